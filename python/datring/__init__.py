@@ -1,0 +1,1 @@
+"""datring simulation and measurement helpers."""

@@ -1,0 +1,284 @@
+"""Waveform measurements for the datring benches."""
+import numpy as np
+
+EDGES = ("rise", "fall")
+
+
+def _series(name, values, minimum=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {values.shape}")
+    if values.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return values
+
+
+def _increasing(name, values, minimum=1):
+    values = _series(name, values, minimum)
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must be strictly increasing")
+    return values
+
+
+def _number(name, value, positive=False):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} must be a number, got {value!r}") from error
+    if not np.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value}")
+    if positive and value <= 0:
+        raise ValueError(f"{name} must be positive, got {value}")
+    return value
+
+
+def _whole(name, value, minimum):
+    try:
+        whole = int(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} must be a whole number, got {value!r}") from error
+    if whole != value or whole < minimum:
+        raise ValueError(f"{name} must be a whole number >= {minimum}, got {value!r}")
+    return whole
+
+
+def _waveform(time, signal):
+    time = _increasing("time", time, 2)
+    signal = _series("signal", signal, 2)
+    if signal.size != time.size:
+        raise ValueError(f"time has {time.size} samples but signal has {signal.size}")
+    return time, signal
+
+
+def crossings(time, signal, level, edge="rise"):
+    """Times where `signal` crosses `level`, linearly interpolated between samples.
+
+    A sample at or above the level is high. A rising crossing goes from low to high and a
+    falling one from high to low, so rises and falls always alternate.
+    """
+    if edge not in EDGES:
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    time, signal = _waveform(time, signal)
+    level = _number("level", level)
+
+    high = signal >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    if index.size == 0:
+        raise ValueError(f"signal never crosses {level:g} on a {edge}")
+
+    # linear interpolation
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+
+def edges_from_columns(time, values, level, edge="rise"):
+    """Crossings of each column of a (samples, columns) array, such as read_wrdata returns."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.shape[1] == 0:
+        raise ValueError(f"values must be a (samples, columns) array, got shape {values.shape}")
+    return [crossings(time, values[:, column], level, edge) for column in range(values.shape[1])]
+
+
+def mean_period(edges):
+    """Mean spacing of successive edges, from the first to the last."""
+    edges = _increasing("edges", edges, 2)
+    return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def frequency(time, signal, level, skip=0):
+    """Mean frequency in Hz over the rising crossings left after skipping the first `skip`."""
+    skip = _whole("skip", skip, 0)
+    rises = crossings(time, signal, level, "rise")[skip:]
+    if rises.size < 3:
+        raise ValueError(f"need two whole periods after skipping {skip}, found {max(rises.size - 1, 0)}")
+    return 1.0 / mean_period(rises)
+
+
+def duty_cycle(time, signal, level):
+    """Percent of time high, over the whole periods that follow the first rising crossing."""
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    if rises.size < 2:
+        raise ValueError("need one whole period, found fewer than two rising crossings")
+
+    # first fall after each rise
+    falls = falls[falls > rises[0]]
+    periods = rises.size - 1
+    if falls.size < periods:
+        raise ValueError("a period has no falling crossing")
+    high = np.sum(falls[:periods] - rises[:-1])
+    return 100.0 * high / (rises[-1] - rises[0])
+
+
+def phase_offsets(ref_edges, fb_edges):
+    """For each fb edge, fb minus its nearest ref edge in seconds, positive when fb is late.
+
+    Only fb edges with a ref edge within half a reference period count. The reference
+    period is the mean spacing of the ref edges.
+    """
+    ref = _increasing("ref_edges", ref_edges, 2)
+    fb = _increasing("fb_edges", fb_edges, 1)
+    half = mean_period(ref) / 2
+
+    # nearest ref edge
+    right = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
+    left = right - 1
+    nearest = np.where(fb - ref[left] <= ref[right] - fb, ref[left], ref[right])
+
+    offsets = fb - nearest
+    offsets = offsets[np.abs(offsets) < half]
+    if offsets.size == 0:
+        raise ValueError("no fb edge lies within half a reference period of a ref edge")
+    return offsets
+
+
+def wander(offsets, last):
+    """Peak-to-peak of the last `last` offsets."""
+    last = _whole("last", last, 2)
+    offsets = _series("offsets", offsets, 1)
+    if offsets.size < last:
+        raise ValueError(f"asked for the last {last} offsets but only {offsets.size} were given")
+    tail = offsets[-last:]
+    return float(np.max(tail) - np.min(tail))
+
+
+def spacing_errors(edges_by_phase, period):
+    """Deviation of each adjacent-phase spacing from period/M, in seconds.
+
+    edges_by_phase holds M rising-edge arrays in phase order, each lagging the one before
+    by period/M. Returns an array of shape (cycles, M) over every cycle that all phases
+    share. Column k is the spacing from phase k to phase k+1, and the last column is the
+    spacing from phase M-1 to phase 0 of the next cycle. A phase edge belongs to a cycle
+    when it is the nearest one to its ideal time and within half a period of it.
+
+    Pass the measured period, such as mean_period of phase 0. A nominal period that is off
+    by dT moves every error by dT/M.
+    """
+    period = _number("period", period, positive=True)
+    if len(edges_by_phase) < 2:
+        raise ValueError(f"need at least two phases, got {len(edges_by_phase)}")
+    phases = [_increasing(f"phase {k} edges", edges, 1) for k, edges in enumerate(edges_by_phase)]
+    count = len(phases)
+    step = period / count
+
+    def nearest(edges, target):
+        best = edges[np.argmin(np.abs(edges - target))]
+        return best if abs(best - target) < period / 2 else None
+
+    rows = []
+    for start in phases[0]:
+        cycle = [start]
+        for k in range(1, count):
+            cycle.append(nearest(phases[k], start + k * step))
+        cycle.append(nearest(phases[0], start + period))
+        if any(edge is None for edge in cycle):
+            continue
+        rows.append(np.diff(cycle) - step)
+
+    if not rows:
+        raise ValueError("no cycle is shared by all phases")
+    return np.array(rows)
+
+
+def reference_spur_dbc(edges, f_out, f_ref):
+    """Reference sideband of a clock from its rising-edge times, in dBc.
+
+    Over the whole reference periods from the first edge, a straight line in edge index
+    (the mean period) and a sine and cosine at f_ref are fitted to the edge times by least
+    squares, together, so that the line does not take up part of the sine. The sine
+    amplitude A is a time error, its phase deviation is beta = 2*pi*f_out*A, and each
+    sideband is beta/2 of the carrier. An error-free clock gives -inf.
+    """
+    f_out = _number("f_out", f_out, positive=True)
+    f_ref = _number("f_ref", f_ref, positive=True)
+    if f_ref >= f_out / 2:
+        raise ValueError(f"f_ref {f_ref:g} must be below half of f_out {f_out:g}")
+    edges = _increasing("edges", edges, 3)
+
+    # whole reference periods
+    # The tiny margins keep rounding from losing the last period or letting in the edge
+    # that starts the next one.
+    whole = np.floor((edges[-1] - edges[0]) * f_ref * (1 + 1e-12))
+    if whole < 2:
+        raise ValueError(f"need two whole reference periods, edges span {(edges[-1] - edges[0]) * f_ref:.3g}")
+    end = edges[0] + whole / f_ref
+    window = edges[edges < end - 0.25 / f_out]
+
+    # line and sine together
+    index = np.arange(window.size)
+    angle = 2 * np.pi * f_ref * (window - edges[0])
+    design = np.column_stack([np.ones(window.size), index, np.cos(angle), np.sin(angle)])
+    solution = np.linalg.lstsq(design, window, rcond=None)[0]
+    amplitude = np.hypot(solution[2], solution[3])
+
+    beta = 2 * np.pi * f_out * amplitude
+    with np.errstate(divide="ignore"):
+        return float(20 * np.log10(beta / 2))
+
+
+def _band(k, table):
+    try:
+        vctrl, f = table
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"band {k} must be a (vctrl, f) pair") from error
+    vctrl = _series(f"band {k} vctrl", vctrl, 2)
+    f = _series(f"band {k} f", f, 2)
+    if f.size != vctrl.size:
+        raise ValueError(f"band {k} has {vctrl.size} vctrl values but {f.size} frequencies")
+
+    # rows in vctrl order
+    order = np.argsort(vctrl)
+    if np.any(np.diff(vctrl[order]) == 0):
+        raise ValueError(f"band {k} repeats a vctrl value")
+    step = np.diff(f[order])
+    if not (np.all(step >= 0) or np.all(step <= 0)) or np.all(step == 0):
+        raise ValueError(f"band {k} frequency is not monotonic in vctrl")
+    return np.min(f), np.max(f)
+
+
+def band_overlap(tables):
+    """Smallest overlap in Hz of adjacent bands, negative for a gap.
+
+    tables is a list of (vctrl, f) per band in band order. Each band's range comes from its
+    own table, and the overlap of bands k and k+1 is min(top) - max(bottom), which does not
+    depend on which of the two is higher.
+    """
+    if len(tables) < 2:
+        raise ValueError(f"need at least two bands, got {len(tables)}")
+    ranges = [_band(k, table) for k, table in enumerate(tables)]
+    overlaps = [min(top_a, top_b) - max(low_a, low_b)
+                for (low_a, top_a), (low_b, top_b) in zip(ranges[:-1], ranges[1:])]
+    return float(min(overlaps))
+
+
+def divider_error_pct(f_ring, f_fb, n):
+    """Percent error of the divided clock: 100*|n*f_fb - f_ring|/f_ring."""
+    f_ring = _number("f_ring", f_ring, positive=True)
+    f_fb = _number("f_fb", f_fb, positive=True)
+    n = _whole("n", n, 1)
+    return 100.0 * abs(n * f_fb - f_ring) / f_ring
+
+
+def kvco(vctrl, f):
+    """Tuning gain in Hz/V, one value per interval of vctrl.
+
+    Value i is (f[i+1] - f[i]) / (vctrl[i+1] - vctrl[i]), the central difference at the
+    interval midpoint (vctrl[i] + vctrl[i+1]) / 2.
+    """
+    vctrl = _increasing("vctrl", vctrl, 2)
+    f = _series("f", f, 2)
+    if f.size != vctrl.size:
+        raise ValueError(f"vctrl has {vctrl.size} values but f has {f.size}")
+    return np.diff(f) / np.diff(vctrl)
+
+
+def midpoints(vctrl):
+    """Interval midpoints that kvco values belong to."""
+    vctrl = _increasing("vctrl", vctrl, 2)
+    return (vctrl[:-1] + vctrl[1:]) / 2

@@ -1,0 +1,132 @@
+"""Run ngspice decks for the datring benches."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+BSIMCMG = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
+END_MARK = "datring_run_complete"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """Corner settings, from signoff's environment or given by hand."""
+
+    def __init__(self, name, process, vdd, temp, res_scale=1.0, cap_scale=1.0,
+                 wire_scale=1.0, header=None, netlist=None, run_dir=None, seed=None):
+        self.name = name
+        self.process = process
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+        self.res_scale = float(res_scale)
+        self.cap_scale = float(cap_scale)
+        self.wire_scale = float(wire_scale)
+        self.header = header
+        self.netlist = netlist
+        self.run_dir = Path(run_dir) if run_dir else None
+        self.seed = seed
+
+    @classmethod
+    def from_signoff(cls):
+        env = os.environ
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not env.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff, missing " + ", ".join(missing))
+        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"],
+                   env.get("SIGNOFF_RES_SCALE", 1.0), env.get("SIGNOFF_CAP_SCALE", 1.0),
+                   env.get("SIGNOFF_WIRE_SCALE", 1.0), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                   env["SIGNOFF_DIR"], env.get("SIGNOFF_SEED") or None)
+
+    def header_lines(self):
+        """Model, temperature and corner parameters for a deck."""
+        if self.header:
+            return [f".include {self.header}"]
+        return [f".include {MODELS / ('7nm_' + self.process.upper() + '.pm')}",
+                f".temp {self.temp:g}",
+                f".param vdd={self.vdd:g}",
+                f".param res_scale={self.res_scale:g}",
+                f".param cap_scale={self.cap_scale:g}",
+                f".param wire_scale={self.wire_scale:g}"]
+
+    def netlist_lines(self, cells=()):
+        """The leaf cells: signoff's netlist, or the built xschem netlists by name."""
+        if self.netlist:
+            return [f".include {self.netlist}"]
+        return [f".include {ROOT / 'build' / 'xschem' / (cell + '.spice')}" for cell in cells]
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 0.70, 25, 1.0, 1.0, 1.0),
+    "ss_hot": Corner("ss_hot", "ss", 0.665, 125, 1.2, 1.2, 1.0),
+    "ff_cold": Corner("ff_cold", "ff", 0.735, -40, 0.8, 0.8, 1.0),
+}
+
+
+def level(name):
+    """Path of a hand-written SPICE level in spice/."""
+    return ROOT / "spice" / f"{name}.sp"
+
+
+def run_deck(text, run_dir, name, timeout=3600):
+    """Run one deck in batch mode and return its log.
+
+    The deck's control block must echo END_MARK as its last step, because an aborted
+    ngspice run can still exit 0.
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {BSIMCMG}\n")
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(text)
+    log = run_dir / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    if END_MARK not in output:
+        raise SimulationError(f"{name}: run did not reach its end, see {log}")
+    failed = re.findall(r"^(\S+)\s*=?\s*failed", output, re.MULTILINE)
+    failed += re.findall(r"meas\S*\s+(\S+)\s+failed", output, re.IGNORECASE)
+    if failed:
+        raise SimulationError(f"{name}: measure failed: {', '.join(sorted(set(failed)))}, see {log}")
+    for pattern in ("Error:", "error:", "singular matrix", "Timestep too small"):
+        if pattern in output:
+            raise SimulationError(f"{name}: '{pattern}' in the log, see {log}")
+    return output
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file written for `columns` vectors: time and values."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
+    time = data[:, 0]
+    return time, data[:, 1::2]
+
+
+def measures(output):
+    """name = value lines printed by ngspice meas or print."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE):
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return found

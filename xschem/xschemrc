@@ -1,0 +1,7 @@
+# datring xschem setup
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [info script]]/symbols
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set top_subckt 1
+set spiceprefix 1
