@@ -1,0 +1,77 @@
+* pfd bench: aligned, ref leading and lagging by 100 ps and by 10 ps
+Vdd vdd 0 {vdd}
+
+* ref and fb edges through a source resistance; fb lags ref by the offsets
+* 0 0 0, +100 +100, -100 -100, +10 +10, -10 -10 ps in cycles 1 to 11
+Vref_src ref_src 0 pwl(0 0 1000p 0 1020p {vdd} 3000p {vdd} 3020p 0 5000p 0 5020p {vdd} 7000p {vdd}
++ 7020p 0 9000p 0 9020p {vdd} 11000p {vdd} 11020p 0 13000p 0 13020p {vdd} 15000p {vdd} 15020p 0
++ 17000p 0 17020p {vdd} 19000p {vdd} 19020p 0 21000p 0 21020p {vdd} 23000p {vdd} 23020p 0 25000p 0
++ 25020p {vdd} 27000p {vdd} 27020p 0 29000p 0 29020p {vdd} 31000p {vdd} 31020p 0 33000p 0 33020p {vdd}
++ 35000p {vdd} 35020p 0 37000p 0 37020p {vdd} 39000p {vdd} 39020p 0 41000p 0 41020p {vdd} 43000p {vdd}
++ 43020p 0)
+Vfb_src fb_src 0 pwl(0 0 1000p 0 1020p {vdd} 3000p {vdd} 3020p 0 5000p 0 5020p {vdd} 7000p {vdd}
++ 7020p 0 9000p 0 9020p {vdd} 11000p {vdd} 11020p 0 13100p 0 13120p {vdd} 15100p {vdd} 15120p 0
++ 17100p 0 17120p {vdd} 19100p {vdd} 19120p 0 20900p 0 20920p {vdd} 22900p {vdd} 22920p 0 24900p 0
++ 24920p {vdd} 26900p {vdd} 26920p 0 29010p 0 29030p {vdd} 31010p {vdd} 31030p 0 33010p 0 33030p {vdd}
++ 35010p {vdd} 35030p 0 36990p 0 37010p {vdd} 38990p {vdd} 39010p 0 40990p 0 41010p {vdd} 42990p {vdd}
++ 43010p 0)
+Rref ref_src ref {1k*res_scale}
+Rfb fb_src fb {1k*res_scale}
+Cref ref 0 {1f*cap_scale}
+Cfb fb 0 {1f*cap_scale}
+
+Xdut vdd 0 ref fb up upb dn dnb pfd
+
+* next stage: the charge pump, biased by one reference unit, output held mid-window
+Iref vdd iref 5u
+Nref iref iref 0 0 nmos_rvt l=40n nfin=4
+Vctrl vctrl 0 {vdd/2}
+Vdum vdum 0 {vdd/2}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Xpump vdd 0 low high low up upb dn dnb iref vctrl vdum low low high high low charge_pump
+
+.tran 1p 44000p 0 2p
+
+.control
+run
+let half = v(vdd)[0] / 2
+
+* cycle 3 aligned, 5 ref leads, 7 ref lags, 9 and 11 by 10 ps; the first cycles clear
+* whatever state the latches start in
+meas tran up_aligned trig v(up) val=$&half td=8.5n rise=1 targ v(up) val=$&half td=8.5n fall=1
+meas tran dn_aligned trig v(dn) val=$&half td=8.5n rise=1 targ v(dn) val=$&half td=8.5n fall=1
+meas tran up_lead trig v(up) val=$&half td=16.5n rise=1 targ v(up) val=$&half td=16.5n fall=1
+meas tran dn_lead trig v(dn) val=$&half td=16.5n rise=1 targ v(dn) val=$&half td=16.5n fall=1
+meas tran up_lag trig v(up) val=$&half td=24.5n rise=1 targ v(up) val=$&half td=24.5n fall=1
+meas tran dn_lag trig v(dn) val=$&half td=24.5n rise=1 targ v(dn) val=$&half td=24.5n fall=1
+meas tran up_lead_small trig v(up) val=$&half td=32.5n rise=1 targ v(up) val=$&half td=32.5n fall=1
+meas tran dn_lead_small trig v(dn) val=$&half td=32.5n rise=1 targ v(dn) val=$&half td=32.5n fall=1
+meas tran up_lag_small trig v(up) val=$&half td=40.5n rise=1 targ v(up) val=$&half td=40.5n fall=1
+meas tran dn_lag_small trig v(dn) val=$&half td=40.5n rise=1 targ v(dn) val=$&half td=40.5n fall=1
+
+* complements against their outputs, aligned cycle
+meas tran up_skew_on trig v(up) val=$&half td=8.5n rise=1 targ v(upb) val=$&half td=8.5n fall=1
+meas tran up_skew_off trig v(up) val=$&half td=8.5n fall=1 targ v(upb) val=$&half td=8.5n rise=1
+meas tran dn_skew_on trig v(dn) val=$&half td=8.5n rise=1 targ v(dnb) val=$&half td=8.5n fall=1
+meas tran dn_skew_off trig v(dn) val=$&half td=8.5n fall=1 targ v(dnb) val=$&half td=8.5n rise=1
+
+let widths = vector(2)
+let widths[0] = up_aligned
+let widths[1] = dn_aligned
+let width_min_ps = 1e12 * vecmin(widths)
+let width_max_ps = 1e12 * vecmax(widths)
+let lead_diff_ps = 1e12 * (up_lead - dn_lead)
+let lag_diff_ps = 1e12 * (up_lag - dn_lag)
+* slope of the width difference across +-10 ps, 1 with no dead zone
+let small_gain = 1e12 * ((up_lead_small - dn_lead_small) - (up_lag_small - dn_lag_small)) / 20
+let skews = vector(4)
+let skews[0] = abs(up_skew_on)
+let skews[1] = abs(up_skew_off)
+let skews[2] = abs(dn_skew_on)
+let skews[3] = abs(dn_skew_off)
+let complement_skew_ps = 1e12 * vecmax(skews)
+print width_min_ps width_max_ps lead_diff_ps lag_diff_ps small_gain complement_skew_ps
+echo datring_run_complete
+.endc
+.end
