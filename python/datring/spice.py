@@ -76,11 +76,12 @@ def level(name):
     return ROOT / "spice" / f"{name}.sp"
 
 
-def run_deck(text, run_dir, name, timeout=3600):
+def run_deck(text, run_dir, name, timeout=3600, tolerate=()):
     """Run one deck in batch mode and return its log.
 
     The deck's control block must echo END_MARK as its last step, because an aborted
-    ngspice run can still exit 0.
+    ngspice run can still exit 0. Log lines that contain one of the strings in `tolerate`
+    are left out of the search for error patterns, and nothing else is.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -103,8 +104,10 @@ def run_deck(text, run_dir, name, timeout=3600):
     failed += re.findall(r"meas\S*\s+(\S+)\s+failed", output, re.IGNORECASE)
     if failed:
         raise SimulationError(f"{name}: measure failed: {', '.join(sorted(set(failed)))}, see {log}")
+    checked = "\n".join(line for line in output.splitlines()
+                        if not any(allowed in line for allowed in tolerate))
     for pattern in ("Error:", "error:", "singular matrix", "Timestep too small"):
-        if pattern in output:
+        if pattern in checked:
             raise SimulationError(f"{name}: '{pattern}' in the log, see {log}")
     return output
 

@@ -1,0 +1,7 @@
+# ring_stage: ring stays in the latched state
+
+The ring_start bench sets every stage to outp = outn, high and low in turn from stage to stage, with a 10 mV difference between the outputs of each stage and the starving bias on. At tt the ring stayed there for the whole 2 ns at both band 0 and band 15 with vctrl at the top of the window, so cycles_min reads 0. Started from a differential state, the same deck counts 11 cycles at band 15.
+
+For the common mode the ring is four inverters with no inversion at the crossing, an even loop, so this state is a static latch. Only the cross-coupled pairs oppose it, and they must do so with the pull-up or pull-down of a starved inverter that holds its rail with the full starving current. In prototype runs an unstarved lvt pair broke the latch at band 15 and 0.46 V on vbn only at 16 fins, where it matches the starving current of about 460 µA. With 8 or 16 fins the ring no longer oscillated at band 0 or at low bias, because the same pair then outweighs the starved inverter when a stage has to flip. Pairs whose sources share the starved rails kept the latch at 16 fins and stopped the ring at 20 and 24 fins. The pair has to win the latched contest and lose the switching one against the same devices at the same gate levels, so we found no size that does both over the 2.5:1 range of stage current.
+
+The pairs stay small (two lvt fins at l = 20n, unstarved), so that every band oscillates. Since the pairs are not starved, they hold each stage differential while pd is high and the starving is off, so a release from power-down starts the ring from a differential state and not from this one. The ring_start row stays unmet, with its best figure of 0 cycles.
