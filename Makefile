@@ -7,9 +7,14 @@ export PYTHONPATH := $(CURDIR)/python
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 OSDI := build/model/ring_osc.osdi
 
-.PHONY: all netlists model test lock signoff pending clean
+.PHONY: all setup netlists model test lock slice signoff pending clean
 
-all: netlists model
+all: setup netlists model
+
+# Python packages the benches and tests import
+setup:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
 
 netlists: $(NETLISTS)
 
@@ -31,7 +36,11 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 lock: all
-	$(PYTHON) benches/settle.py --corner $(CORNER) --plot doc/plots/lock_transient.png
+	$(PYTHON) benches/loop.py settle --corner $(CORNER) --plot doc/plots/lock_transient.png
+
+# timed 2 ns slice of the whole macro, not run in CI
+slice: all
+	$(PYTHON) benches/slice.py --corner $(CORNER)
 
 signoff: all
 	signoff run signoff/datring.toml

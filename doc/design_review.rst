@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+They worked concrete cases at the worst corners and reported faults they could show. A second
+reading of the plan added five cases (R2-1 to R2-5). Each row gives the failing case, its severity,
+the fix, and the bench, row or pending entry that covers it. A covering row that is still unmet is
+named with its pending key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A plain rvt gate on vctrl conducts little below about 0.25 V. Locking near the bottom of the
+       window at N = 12 leaves Kvco at a fifth of its mid value, with fc near 1.9 MHz and 49° of
+       phase margin.
+     - high
+     - vi_stage uses a degenerated rvt transconductor that stays monotonic and near-linear over the
+       whole window. The model takes f(vctrl) per band, not one gain.
+     - vi_stage bench rows on the slope spread; vco bench writes Kvco(vctrl) per band. The model's
+       forced-band cases wait for the model (pending ``model``).
+   * - DR-2
+     - The first loop values put the exact crossover at 7.53 MHz and 6.33 MHz at ff_cold. A linear
+       5-bit trim has steps up to 9.7%, and a constant-gm pump current alone gives 6.21 MHz at
+       ff_cold.
+     - high
+     - Ratiometric loop gain, with the pump and the ring's base current mirrored from one iref and
+       the V-to-I slope set by a resistor of the filter's kind. Loop centred on the exact gain.
+       Trim steps of at most 3%.
+     - pump bench prints the pump current at each corner. Bandwidth and phase margin rows wait for
+       the model (pending).
+   * - DR-3
+     - The divider clocked straight from p0 loads one ring node, leaving 1.5 to 3 ps of systematic
+       spacing error.
+     - high
+     - A tap_buffer on p0 feeds the divider, and seven loaded dummies sit on p1 to p7. The vco
+       bench includes the divider, the tap buffers and every phase buffer with its lane load.
+     - vco bench as built. The spacing row waits for the mismatch bench (pending ``mismatch``).
+   * - DR-4
+     - A single always-on starving device leaves its offset unaveraged, rvt diodes driving lvt
+       starving devices move the mirror gain over temperature, and the top band falls short at
+       ss_hot.
+     - high
+     - Starving devices are rvt like their diodes, inverter cores lvt. The always-on part is B
+       repeated unit instances, so at least 19 units conduct at the 4 GHz band. Band span set
+       from the corners with margin.
+     - vco bench rows tuning_low, tuning_high and band_overlap at every corner.
+   * - DR-5
+     - An NMOS-input cp_buffer bottoms out at 0.29 to 0.35 V, so the lowest third of the window is
+       untracked and the parked branch disturbs vctrl.
+     - medium
+     - Complementary input pair with nbias and pbias.
+     - pump bench, row dummy_tracking.
+   * - DR-6
+     - A binary band search keeps the band on one side of the target, not the nearest, and never
+       counts band 0.
+     - high
+     - Four binary steps, then the untried neighbour is counted and the nearer band kept.
+     - Waits for the controller and its bench (pending ``controller``).
+   * - DR-7
+     - A count-only lock detector can't see a frequency error under 1.56%, so a railed loop
+       reports lock while slipping.
+     - high
+     - Slip detection from a div678 state sampled by the reference, plus the count.
+     - div678 provides the slip output and the divider bench checks its edge position. The logic
+       cases wait for the controller (pending ``controller``).
+   * - DR-8
+     - With the ring's base current from the constant-gm core alone, the free-running frequency
+       rises 1.7 to 2.2 times from -40 to 125 °C and lock is lost after a few kelvin.
+     - high
+     - iref is temperature-compensated in cgm_bias.
+     - cgm_bias bench row on the iref spread over temperature. The model's drift ramp waits for the
+       model (pending).
+   * - DR-9
+     - A feedback counter sampled on the reference clock mid-change can read any value in lock.
+     - high
+     - The counter is started and stopped through two-flop synchronisers and read once stopped.
+     - Waits for the controller (pending ``controller``).
+   * - DR-10
+     - A closed transistor loop over 600 ns takes 50 to 250 minutes a corner, and a fallback built
+       from the same fitted blocks agrees with the model by construction.
+     - high
+     - Two-run form. The settle bench settles with the behavioural ring and dividers fitted at the
+       corner and transistor PFD, pump, buffer, bias and filter. The step bench runs the whole
+       macro on transistors from lock with a 100 ps step.
+     - settle and step benches, rows lock_typical, lock_corners, lock_start, step_count, step_sign.
+       The timed slice is in the README. The model comparison waits for the model (pending).
+   * - R2-1
+     - Calibrated at one temperature end, the loop must hold lock at the other. Half the fine
+       range must cover the landing error plus the whole free-running drift, and the plan's loop
+       gain leaves less.
+     - high
+     - No fix yet. At 4 GHz and tt half the fine range is 5.7%, while half a step, one count and
+       the drift add up to about 12.9%. The loop gain caps the fine range near 13%.
+     - Open as pending ``temperature_relock``, which needs the model.
+   * - R2-2
+     - With outp = outn in every stage, alternating from stage to stage, every main inverter is
+       satisfied and only the cross-coupled pairs oppose the state, so the ring can stay latched
+       after supply ramp or power-down exit.
+     - high
+     - No fix yet. The ring_start bench shows the latch is stable at every corner, because for the
+       common mode the four stages form an even loop. Stronger pairs stopped the low bands. A
+       start circuit is needed.
+     - ring_start bench, own row ring_start, open in pending.
+   * - R2-3
+     - Bias start-up is never simulated, and the operating point can find the running state even
+       where the start-up circuit fails.
+     - medium
+     - The bias_start bench starts cgm_bias from zero current with pd high and releases pd. It
+       settles in 13 to 38 ns over the corners and 32 ns at slow and cold, inside the 0.2 µs wait.
+     - bias_start bench, own row bias_start. Feeding the settling time into the model waits for
+       the model.
+   * - R2-4
+     - Leaving hold, or one slip in bypass, starts a band search under live lanes.
+     - medium
+     - The controller must clear locked and reacquire on the frozen or register codes, searching
+       only if that times out.
+     - Rule recorded with pending ``controller``, which is not built yet.
+   * - R2-5
+     - In power-down the cross-coupled pairs hold half the ring nodes high, so four phase outputs
+       stay high.
+     - medium
+     - phase_buffer has a pd input and a NOR stage in every path, so the output is low in
+       power-down whatever the ring holds.
+     - phase_buffer bench, own rows buffer_pd_level and buffer_pd_current.
