@@ -82,22 +82,6 @@ def tap_mismatch(time, node, dummy_node, level, start):
 
 # deck
 
-def cell_lines(corner, run_dir):
-    """signoff's netlist, or by hand the built leaf netlists turned into subcircuits."""
-    if corner.netlist:
-        return corner.netlist_lines(CELLS)
-    lines = []
-    for cell in CELLS:
-        source = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not source.exists():
-            raise SimulationError(f"no netlist {source}; run make netlists")
-        text = source.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
-        target = Path(run_dir) / f"{cell}.sp"
-        target.write_text(text)
-        lines.append(f".include {target}")
-    return lines
-
-
 def build_deck(corner, run_dir, ratio, rate):
     period = 1.0 / rate
     ndiv0, ndiv1 = CODES[ratio]
@@ -105,7 +89,7 @@ def build_deck(corner, run_dir, ratio, rate):
     vdd = corner.vdd
     lines = [f"* divider at N = {ratio}, {rate / 1e9:g} GHz, {corner.name}"]
     lines += corner.header_lines()
-    lines += cell_lines(corner, run_dir)
+    lines += corner.netlist_lines(CELLS, run_dir)
     lines += [f".include {level('divider')}", f".include {level('tap_load')}", ""]
     lines += [
         "* The divider has no reset and its dynamic nodes leave the operating point open,",

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Pump bench: charge_pump, cp_buffer, cgm_bias and loop_filter over the control window."""
 import argparse
-import re
 import resource
 import sys
 from pathlib import Path
@@ -75,24 +74,6 @@ def trim_steps_pct(currents):
 
 # deck
 
-def cell_lines(corner, run_dir, cells):
-    """signoff's netlist, or by hand the built leaf netlists turned into subcircuits."""
-    if corner.netlist:
-        return corner.netlist_lines(cells)
-    folder = Path(run_dir) / "cells"
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = []
-    for cell in cells:
-        source = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not source.exists():
-            raise SimulationError(f"no netlist {source}; run make netlists")
-        text = re.sub(r"^\*\*\.(subckt|ends)", r".\1", source.read_text(), flags=re.MULTILINE)
-        text = re.sub(r"^\.end\s*$", "", text, flags=re.MULTILINE)
-        (folder / f"{cell}.spice").write_text(text)
-        lines.append(f".include {folder / (cell + '.spice')}")
-    return lines
-
-
 def window(vdd):
     return np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, POINTS)
 
@@ -120,7 +101,7 @@ def code_levels(code, vdd):
 
 def common_lines(corner, run_dir, title):
     vdd = corner.vdd
-    lines = [f"* {title} at {corner.name}"] + corner.header_lines() + cell_lines(corner, run_dir, CELLS)
+    lines = [f"* {title} at {corner.name}"] + corner.header_lines() + corner.netlist_lines(CELLS, run_dir)
     # the default chgtol of 1e-14 C is above a wire load's charge, and ff_cold stalled on an edge
     lines.append(".option chgtol=1e-16")
 

@@ -116,22 +116,6 @@ def pwl(points):
 
 # deck
 
-def cell_lines(corner, run_dir):
-    """signoff's netlist, or by hand the built leaf netlists turned into subcircuits."""
-    if corner.netlist:
-        return corner.netlist_lines(CELLS)
-    lines = []
-    for cell in CELLS:
-        source = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not source.exists():
-            raise SimulationError(f"no netlist {source}; run make netlists")
-        text = source.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
-        target = Path(run_dir) / f"{cell}.sp"
-        target.write_text(text)
-        lines.append(f".include {target}")
-    return lines
-
-
 def nodesets(output):
     """.nodeset lines from the static run's operating point at the top of the window."""
     values = []
@@ -148,7 +132,7 @@ def build_deck(corner, run_dir, segments, points, guesses=()):
     stop = segments[-1].end
     lines = [f"* vco bench, bands {segments[0].band} to {segments[-1].band}, {corner.name}"]
     lines += corner.header_lines()
-    lines += cell_lines(corner, run_dir)
+    lines += corner.netlist_lines(CELLS, run_dir)
     for name in ("vco", "lane_load", "tap_load", "divider"):
         lines.append(f".include {level(name)}")
     lines += [
@@ -229,7 +213,7 @@ def build_static_deck(corner, run_dir):
     vdd = corner.vdd
     lines = [f"* vco bench, starving voltages at DC, {corner.name}"]
     lines += corner.header_lines()
-    lines += cell_lines(corner, run_dir)
+    lines += corner.netlist_lines(CELLS, run_dir)
     lines += [
         f".include {level('vco')}",
         f"Vdd vdd 0 {vdd:g}",

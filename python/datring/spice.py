@@ -57,11 +57,29 @@ class Corner:
                 f".param cap_scale={self.cap_scale:g}",
                 f".param wire_scale={self.wire_scale:g}"]
 
-    def netlist_lines(self, cells=()):
-        """The leaf cells: signoff's netlist, or the built xschem netlists by name."""
+    def netlist_lines(self, cells=(), run_dir=None):
+        """The leaf cells: signoff's netlist, or by hand the built xschem netlists.
+
+        xschem writes a leaf as a commented '**.subckt', so by hand each netlist is copied into
+        run_dir/cells with its subcircuit lines opened.
+        """
         if self.netlist:
             return [f".include {self.netlist}"]
-        return [f".include {ROOT / 'build' / 'xschem' / (cell + '.spice')}" for cell in cells]
+        if run_dir is None:
+            raise SimulationError("leaf netlists by hand need a run folder")
+        folder = Path(run_dir) / "cells"
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = []
+        for cell in cells:
+            source = ROOT / "build" / "xschem" / f"{cell}.spice"
+            if not source.exists():
+                raise SimulationError(f"no netlist {source}, run make netlists")
+            text = re.sub(r"^\*\*\.(subckt|ends)", r".\1", source.read_text(), flags=re.MULTILINE)
+            text = re.sub(r"^\.end\s*$", "", text, flags=re.MULTILINE)
+            target = folder / f"{cell}.sp"
+            target.write_text(text)
+            lines.append(f".include {target}")
+        return lines
 
 
 CORNERS = {
