@@ -1,0 +1,623 @@
+#!/usr/bin/env python3
+"""Closed-loop benches: settle and step."""
+import argparse
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from datring import measure  # noqa: E402
+from datring.spice import (CORNERS, Corner, SimulationError, level, measures,  # noqa: E402
+                           read_wrdata, run_deck)
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+DIVIDE = 16
+NDIV = (0, 1)
+F_TARGET = DIVIDE * F_REF
+TRIM_MID = 16
+START_ERROR = 500e-12
+SETTLE_CYCLES = 160
+WANDER_CYCLES = 16
+LOCK_CYCLES = 6
+STEP_CYCLES = 10
+PHASE_STEP = 100e-12
+WINDOW_EDGE = 0.2
+TABLE_POINTS = 4
+
+# settling run
+PRE_RUN = 60e-9
+FIRST_REF = 2e-9
+SETTLE_STEP = 5e-12
+PRESET_HOLD = 3e-3
+
+# whole-macro run
+FREE_RUN = 72e-9
+STARTED = 16e-9
+STEP_STEP = 2e-12
+
+# ring fits: run lengths and largest steps
+RING_START = 0.5e-9
+SHORT_RUN = 2.5e-9
+DIVIDER_RUN = 6.6e-9
+DIVIDER_START = 1.0e-9
+SEARCH_STEP = 2e-12
+FIT_STEP = 2e-12
+
+LEVELS = ("vco", "divider", "lane_load", "tap_load", "datring")
+CELLS = ["cgm_bias", "vi_stage", "ring_stage", "phase_buffer", "tap_buffer", "tspc_div2",
+                "div678", "pfd", "charge_pump", "cp_buffer", "loop_filter"]
+
+
+# figures
+
+def _finite(name, values, minimum=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values in one dimension")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return values
+
+
+def _rising(name, values, minimum=2):
+    values = _finite(name, values, minimum)
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must rise strictly")
+    return values
+
+
+def count_error(ref_edges, fb_edges, start, stop):
+    """Feedback edges minus reference edges inside [start, stop), in magnitude."""
+    ref_edges = _finite("ref edges", ref_edges, 0)
+    fb_edges = _finite("fb edges", fb_edges, 0)
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise ValueError(f"window [{start}, {stop}) is empty")
+
+    def inside(edges):
+        return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+    if inside(ref_edges) == 0:
+        raise ValueError("no reference edge inside the window")
+    return abs(inside(fb_edges) - inside(ref_edges))
+
+
+def correction_pct(before, after, step):
+    """Share of a reference phase step removed by the loop, in percent.
+
+    before and after are fb-minus-ref offsets in lock before the step and at the end of the
+    run. A step delaying the reference by `step` moves the offset to before - step at once,
+    so 0 % means the loop did nothing and a negative share means it moved the wrong way.
+    """
+    before = _finite("before", before)
+    after = _finite("after", after)
+    step = float(step)
+    if not np.isfinite(step) or step == 0:
+        raise ValueError(f"step must be finite and not zero, got {step}")
+    start = np.mean(before) - step
+    return float(100 * (np.mean(after) - start) / step)
+
+
+def pick_band(frequency_at, target, bits=4):
+    """Band the calibration would keep, and every frequency it measured.
+
+    A binary search on the band code keeps the largest code whose frequency does not
+    exceed the target, then the untried neighbour is counted and the nearer of the two
+    kept. frequency_at(band) must rise with the code.
+    """
+    measured = {}
+
+    def at(band):
+        if band not in measured:
+            value = float(frequency_at(band))
+            if not np.isfinite(value) or value <= 0:
+                raise ValueError(f"band {band} gave frequency {value}")
+            measured[band] = value
+        return measured[band]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if at(trial) <= target:
+            code = trial
+    low = at(code)
+    if code == (1 << bits) - 1 or low > target:
+        return code, measured
+    high = at(code + 1)
+    if high < low:
+        raise ValueError(f"band {code + 1} is slower than band {code}")
+    band = code if target - low <= high - target else code + 1
+    return band, measured
+
+
+def first_steady_edge(edges, period, tolerance=2e-12):
+    """First edge after which two intervals agree within tolerance and lie within 1 % of period."""
+    edges = _finite("edges", edges)
+    intervals = np.diff(edges)
+    for k in range(intervals.size - 1):
+        if (abs(intervals[k] - intervals[k + 1]) < tolerance
+                and abs(intervals[k] - period) < 0.01 * period):
+            return float(edges[k])
+    raise ValueError(f"no two steady intervals among {edges.size} edges")
+
+
+def distinct_times(time, values):
+    """Drop samples that repeat an earlier time, as ngspice writes at some breakpoints."""
+    time = _finite("time", time, 2)
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise ValueError("time runs backwards")
+    keep = np.concatenate([[True], step > 0])
+    return time[keep], np.asarray(values)[keep]
+
+
+def vctrl_for(table_v, table_f, target):
+    """Control voltage that the linear table maps to the target frequency."""
+    table_v = _rising("table vctrl", table_v)
+    table_f = _rising("table frequency", table_f)
+    if table_f.size != table_v.size:
+        raise ValueError("table columns differ in length")
+    if not table_f[0] <= target <= table_f[-1]:
+        raise ValueError(f"target {target:.4g} Hz lies outside the table {table_f[0]:.4g} to {table_f[-1]:.4g} Hz")
+    return float(np.interp(target, table_f, table_v))
+
+
+def divider_delay(ring_edges, fb_edges):
+    """Mean time from the last ring rising edge before each fb rising edge to that edge."""
+    ring_edges = _rising("ring edges", ring_edges)
+    fb_edges = _rising("fb edges", fb_edges, 1)
+    fb_edges = fb_edges[fb_edges > ring_edges[0]]
+    if fb_edges.size == 0:
+        raise ValueError("no fb edge after the first ring edge")
+    before = ring_edges[np.searchsorted(ring_edges, fb_edges) - 1]
+    return float(np.mean(fb_edges - before))
+
+
+# deck pieces
+
+# The operating points of the ring fits pass through singular gmin steps on the internal
+# nodes of unpowered divider devices before they converge, and ngspice warns at each. An
+# operating point that does not converge still prints an error, which fails the run.
+TOLERATED = ("Warning: singular matrix:",)
+
+
+def supply(vdd):
+    return [f"vsupply vdd 0 {vdd:g}"]
+
+
+def control(name, node, value):
+    """A control pin: a static level straight from its source, a PWL through 1 kOhm.
+
+    Static levels through a resistor made runs stop with "timestep too small" on pd, at
+    ff_cold in the ring fits and at tt in the settling run, so only edges see a driver.
+    """
+    if isinstance(value, str) and value.startswith("pwl"):
+        return [f"v{name} {node}_drive 0 {value}", f"r{name} {node}_drive {node} 1k"]
+    return [f"v{name} {node} 0 {value}"]
+
+
+def level_value(bit, vdd):
+    return f"{vdd if bit else 0:g}"
+
+
+def band_lines(band, vdd):
+    lines = []
+    for k in range(4):
+        bit = (band >> k) & 1
+        lines += control(f"b{k}", f"b{k}", level_value(bit, vdd))
+        lines += control(f"bb{k}", f"bb{k}", level_value(1 - bit, vdd))
+    return lines
+
+
+def trim_lines(code, vdd):
+    lines = []
+    for k in range(5):
+        lines += control(f"t{k}", f"t{k}", level_value((code >> k) & 1, vdd))
+    return lines
+
+
+def ndiv_lines(vdd):
+    return control("ndiv0", "ndiv0", level_value(NDIV[0], vdd)) + control("ndiv1", "ndiv1", level_value(NDIV[1], vdd))
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def clock_pwl(edges, vdd, period=T_REF, edge_time=20e-12):
+    """Rising edges at the given times, each followed by a fall half a period later."""
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + period / 2
+        points += [(rise - edge_time / 2, 0.0), (rise + edge_time / 2, vdd),
+                   (fall - edge_time / 2, vdd), (fall + edge_time / 2, 0.0)]
+    return pwl(points)
+
+
+def ring_kick(prefix, vdd):
+    """Snapshot of a running ring as .ic, so the ring starts at once and not from its metastable point."""
+    high = (0, 1, 2, 7)
+    return ".ic " + " ".join(f"v({prefix}p{k})={vdd if k in high else 0:g}" for k in range(8))
+
+
+def clock_path():
+    """Ring, phase buffers with their lane loads, tap buffers, divider and bias, as the vco bench has them.
+
+    The divider and the tap loads run from vdiv, which ramps up from zero, because their
+    dynamic nodes leave the operating point open.
+    """
+    lines = ["xbias vdd 0 pd iref nbias pbias cgm_bias",
+             "xvco vdd 0 pd vctrl iref b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco"]
+    for k in range(8):
+        lines += [f"xph{k} vdd 0 pd p{k} ph{k} phase_buffer", f"xlane{k} ph{k} 0 lane_load"]
+    lines += ["xtap0 vdd 0 p0 tap0 tap_buffer", "xdiv vdiv 0 tap0 ndiv0 ndiv1 fb slip divider",
+              "cfb fb 0 {1f*cap_scale}", "cslip slip 0 {1f*cap_scale}"]
+    for k in range(1, 8):
+        lines += [f"xtap{k} vdd 0 p{k} tap{k} tap_buffer", f"xdummy{k} vdiv 0 tap{k} tap_load"]
+    return lines
+
+
+def cell_lines(corner, run_dir, cells):
+    """signoff's netlist, or by hand the built leaf netlists turned into subcircuits."""
+    if corner.netlist:
+        return corner.netlist_lines(cells)
+    folder = Path(run_dir).resolve() / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for cell in cells:
+        source = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not source.exists():
+            raise SimulationError(f"no netlist {source}; run make netlists")
+        text = re.sub(r"^\*\*\.(subckt|ends)", r".\1", source.read_text(), flags=re.MULTILINE)
+        text = re.sub(r"^\.end\s*$", "", text, flags=re.MULTILINE)
+        (folder / f"{cell}.spice").write_text(text)
+        lines.append(f".include {folder / (cell + '.spice')}")
+    return lines
+
+
+def deck(title, corner, run_dir, body, control_lines, cells=CELLS, levels=(), osdi=None):
+    lines = [f"* {title}"] + corner.header_lines() + cell_lines(corner, run_dir, cells)
+    lines += [f".include {level(name)}" for name in levels]
+
+    # The default chgtol of 1e-14 C is above a wire load's charge, and the ring fits at
+    # ff_cold stopped with "timestep too small" just after the divider supply came up.
+    lines += [".option chgtol=1e-16"]
+    lines += body
+    lines += [".control"]
+    if osdi:
+        lines += [f"pre_osdi {osdi}"]
+    lines += control_lines + ["echo datring_run_complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def levels_present(names):
+    missing = [name for name in names if not level(name).exists()]
+    if missing:
+        raise SimulationError("missing SPICE levels: " + ", ".join(str(level(name)) for name in missing))
+    return names
+
+
+# block fits
+
+def preset_voltage(corner, run_dir):
+    """vctrl that the pump's preset switch sets, with the filter, cp_buffer and bias."""
+    vdd = corner.vdd
+    body = supply(vdd) + control("pd", "pd", 0) + control("cpen", "cp_en", 0)
+    body += control("preset", "preset", f"{vdd:g}") + trim_lines(TRIM_MID, vdd)
+    body += control("up", "up", 0) + control("upb", "upb", f"{vdd:g}")
+    body += control("dn", "dn", 0) + control("dnb", "dnb", f"{vdd:g}")
+    body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
+             "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
+             "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
+             "xlf vctrl 0 loop_filter"]
+    text = deck("preset voltage", corner, run_dir, body,
+                ["op", "let preset_mv = 1000*v(vctrl)", "print preset_mv"])
+    found = measures(run_deck(text, run_dir, "preset", tolerate=TOLERATED))
+    return found["preset_mv"] / 1000
+
+
+def ring_runs(corner, run_dir, name, band, points):
+    """Transistor ring, buffers and divider at one band, one transient per (vctrl, stop, step)."""
+    vdd = corner.vdd
+    body = supply(vdd) + control("pd", "pd", 0) + band_lines(band, vdd) + ndiv_lines(vdd)
+    body += ["vvctrl vctrl_drive 0 dc 0", "rvctrl vctrl_drive vctrl 1k"]
+    body += [f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
+    body += clock_path() + [ring_kick("", vdd)]
+    controls = []
+    for k, (vctrl, stop, step) in enumerate(points):
+        controls += [f"alter vvctrl dc={vctrl:.6g}", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+                     f"wrdata {name}_{k}.txt v(p0) v(fb)", "destroy all"]
+    text = deck(f"ring fit {name}", corner, run_dir, body, controls, levels=levels_present(LEVELS[:-1]))
+    run_deck(text, run_dir, name, tolerate=TOLERATED)
+    results = []
+    for k in range(len(points)):
+        time, values = distinct_times(*read_wrdata(Path(run_dir) / f"{name}_{k}.txt", 2))
+        ring = measure.crossings(time, values[:, 0], vdd / 2)
+        ring = ring[ring > RING_START]
+        if ring.size < 4:
+            raise SimulationError(f"{name} point {k}: the ring gave only {ring.size} edges")
+        try:
+            fb = measure.crossings(time, values[:, 1], vdd / 2)
+        except ValueError:
+            fb = np.array([])
+        results.append((1 / measure.mean_period(ring), ring, fb))
+    return results
+
+
+def fit_ring(corner, run_dir):
+    """Preset voltage, the band calibration would pick, the f(vctrl) table and the divider delay."""
+    preset = preset_voltage(corner, run_dir)
+    low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
+    if not low < preset < high:
+        raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")
+
+    # band search at preset, coarse steps suffice to rank bands
+    search = {}
+
+    def at_preset(band):
+        search[band] = ring_runs(corner, run_dir, f"band{band}", band, [(preset, SHORT_RUN, SEARCH_STEP)])[0][0]
+        return search[band]
+
+    band, _ = pick_band(at_preset, F_TARGET)
+
+    # table over the window, the preset point long enough for the divider
+    points = [(vctrl, SHORT_RUN, FIT_STEP) for vctrl in np.linspace(low, high, TABLE_POINTS)]
+    points.append((preset, DIVIDER_RUN, FIT_STEP))
+    runs = ring_runs(corner, run_dir, "table", band, points)
+    order = np.argsort([point[0] for point in points])
+    table_v = np.array([points[k][0] for k in order])
+    table_f = np.array([runs[k][0] for k in order])
+
+    # divider, from its last whole periods
+    f_ring, ring, fb = runs[-1]
+    fb = fb[fb > DIVIDER_START]
+    if fb.size < 2:
+        raise SimulationError(f"the divider gave {fb.size} fb edges after {DIVIDER_START * 1e9:g} ns at preset")
+    f_fb = 1 / measure.mean_period(fb)
+    if measure.divider_error_pct(f_ring, f_fb, DIVIDE) > 1:
+        raise SimulationError(f"the divider does not divide by {DIVIDE}: ring {f_ring:.4g} Hz, fb {f_fb:.4g} Hz")
+    return {"preset": preset, "band": band, "vctrl": table_v, "f": table_f,
+            "delay": divider_delay(ring, fb), "band_f": search}
+
+
+# settle
+
+def ring_model(fit):
+    params = [f"npoints={len(fit['vctrl'])}"]
+    params += [f"v{k}={v:.6g}" for k, v in enumerate(fit["vctrl"])]
+    params += [f"f{k}={f:.6g}" for k, f in enumerate(fit["f"])]
+    params += [f"ndiv={DIVIDE}", f"fb_delay={fit['delay']:.6g}"]
+    return ".model ringmodel ring_osc " + " ".join(params)
+
+
+def settle_deck(corner, run_dir, fit, osdi, cycles=SETTLE_CYCLES):
+    """Fitted ring model with the transistor pfd, pump, cp_buffer, bias and filter.
+
+    The run starts with uic, because the PFD's latches leave the operating point to gmin
+    stepping. The bias starts up while preset holds vctrl, and the reference already runs,
+    so that the PFD is in its normal cycle when cp_en rises between two reference edges.
+    """
+    vdd = corner.vdd
+    first = FIRST_REF + np.ceil((PRE_RUN - FIRST_REF) / T_REF) * T_REF
+    stop = first + (cycles - 0.5) * T_REF
+    edges = np.arange(FIRST_REF, stop, T_REF)
+
+    # phase so that the fb edge after the first settling ref edge is START_ERROR late
+    f_start = float(np.interp(fit["preset"], fit["vctrl"], fit["f"]))
+    phase = DIVIDE + f_start * fit["delay"] - f_start * (first + START_ERROR)
+    preset = fit["preset"]
+
+    body = supply(vdd) + control("pd", "pd", 0) + trim_lines(TRIM_MID, vdd)
+    body += control("preset", "preset", pwl([(0, vdd), (PRE_RUN, vdd), (PRE_RUN + 50e-12, 0)]))
+    body += control("cpen", "cp_en", pwl([(0, 0), (PRE_RUN, 0), (PRE_RUN + 50e-12, vdd)]))
+    body += [f"vref ref_drive 0 {clock_pwl(edges, vdd)}", "rref ref_drive ref 100"]
+    body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
+             "nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb ringmodel",
+             ring_model(fit),
+             "xpfd vdd 0 ref fb up upb dn dnb pfd",
+             "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
+             "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
+             "xlf vctrl 0 loop_filter",
+             f".ic v(phase)={phase:.9g} v(vctrl)={preset:.6g} v(xlf.zero)={preset:.6g} v(vdum)={preset:.6g}"]
+    controls = [f"tran 1p {stop:.6g} 0 {SETTLE_STEP:.3g} uic", "wrdata settle.txt v(ref) v(fb) v(vctrl)"]
+    return deck("settling run", corner, run_dir, body, controls, osdi=osdi), first
+
+
+def compile_model(run_dir):
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
+    osdi = Path(run_dir).resolve() / "ring_osc.osdi"
+    try:
+        subprocess.run(["openvaf", str(ROOT / "model" / "ring_osc.va"), "-o", str(osdi)],
+                       check=True, capture_output=True, text=True)
+    except OSError as error:
+        raise SimulationError(f"openvaf did not run: {error}") from error
+    except subprocess.CalledProcessError as error:
+        raise SimulationError(f"openvaf failed: {error.stdout}{error.stderr}") from error
+    return osdi
+
+
+def settle(corner, run_dir, plot=None):
+    fit = fit_ring(corner, run_dir)
+    osdi = compile_model(run_dir)
+    text, first = settle_deck(corner, run_dir, fit, osdi)
+    run_deck(text, run_dir, "settle")
+    time, values = distinct_times(*read_wrdata(Path(run_dir) / "settle.txt", 3))
+    vdd = corner.vdd
+
+    # preset must have held vctrl through the bias start-up
+    start_vctrl = float(np.interp(PRE_RUN, time, values[:, 2]))
+    if abs(start_vctrl - fit["preset"]) > PRESET_HOLD:
+        raise SimulationError(f"vctrl at release is {start_vctrl * 1e3:.1f} mV, preset is {fit['preset'] * 1e3:.1f} mV")
+
+    ref = measure.crossings(time, values[:, 0], vdd / 2)
+    fb = measure.crossings(time, values[:, 1], vdd / 2)
+    offsets = measure.phase_offsets(ref, fb)
+    near = kept_fb_edges(ref, fb)
+    keep = near > first - T_REF / 2
+    offsets, near = offsets[keep], near[keep]
+    if offsets.size < WANDER_CYCLES + 1:
+        raise SimulationError(f"only {offsets.size} fb edges lie near a ref edge after release")
+    if abs(near[0] - first) > T_REF / 2:
+        raise SimulationError("no fb edge near the first reference edge after release")
+
+    kvco = measure.kvco(fit["vctrl"], fit["f"])
+    figures = {"start_error_ps": 1e12 * offsets[0],
+               "phase_wander_ps": 1e12 * measure.wander(offsets, WANDER_CYCLES),
+               "final_offset_ps": 1e12 * float(np.mean(offsets[-WANDER_CYCLES:])),
+               "band": fit["band"],
+               "preset_mv": 1e3 * fit["preset"],
+               "final_vctrl_mv": 1e3 * float(np.interp(ref[-1], time, values[:, 2])),
+               "kvco_ghz_per_v": 1e-9 * float(np.interp(fit["preset"], measure.midpoints(fit["vctrl"]), kvco)),
+               "divider_delay_ps": 1e12 * fit["delay"]}
+    if plot:
+        plot_settle(plot, time, values[:, 2], near, offsets, corner)
+    return figures
+
+
+def plot_settle(path, time, vctrl, near, offsets, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.plot(time * 1e9, vctrl * 1e3, linewidth=0.8)
+    top.set_ylabel("vctrl (mV)")
+    bottom.plot(near * 1e9, offsets * 1e12, ".", markersize=3)
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title(f"Settling at {corner.name}, N = {DIVIDE}")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+
+
+# step
+
+def step_deck(corner, run_dir, fit, vlock, ref_edges, enable, stop, name):
+    """The whole macro on transistors, started with uic like the settling run."""
+    vdd = corner.vdd
+    body = supply(vdd) + control("pd", "pd", 0) + control("preset", "preset", 0)
+    body += control("cpen", "cp_en", pwl([(0, 0), (enable, 0), (enable + 50e-12, vdd)]) if enable else 0)
+    body += band_lines(fit["band"], vdd) + trim_lines(TRIM_MID, vdd) + ndiv_lines(vdd)
+    if len(ref_edges):
+        body += [f"vref ref_drive 0 {clock_pwl(ref_edges, vdd)}", "rref ref_drive ref 100"]
+    else:
+        body += control("ref", "ref", 0)
+    body += ["xmacro vdd 0 pd ref fb slip cp_en preset ndiv0 ndiv1 b0 b1 b2 b3 bb0 bb1 bb2 bb3 "
+             "t0 t1 t2 t3 t4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl datring",
+             "cfb fb 0 {1f*cap_scale}", "cslip slip 0 {1f*cap_scale}"]
+    body += [f"xlane{k} ph{k} 0 lane_load" for k in range(8)]
+    body += [ring_kick("xmacro.", vdd),
+             f".ic v(vctrl)={vlock:.6g} v(xmacro.xlf.zero)={vlock:.6g} v(xmacro.vdum)={vlock:.6g}"]
+    controls = [f"tran 1p {stop:.6g} 0 {STEP_STEP:.3g} uic",
+                f"wrdata {name}.txt v(ref) v(fb) v(ph0) v(vctrl) i(vsupply)"]
+    return deck(f"whole macro {name}", corner, run_dir, body, controls, levels=levels_present(LEVELS))
+
+
+def step(corner, run_dir):
+    fit = fit_ring(corner, run_dir)
+    vdd = corner.vdd
+    vlock = vctrl_for(fit["vctrl"], fit["f"], F_TARGET)
+
+    # free run with the pump off, for the fb edges once bias, ring and divider run
+    run_deck(step_deck(corner, run_dir, fit, vlock, [], 0, FREE_RUN, "free"), run_dir, "free")
+    time, values = distinct_times(*read_wrdata(Path(run_dir) / "free.txt", 5))
+    fb = measure.crossings(time, values[:, 1], vdd / 2)
+    first = first_steady_edge(fb[fb > STARTED], T_REF)
+
+    # One ref edge ahead of the first clears what the PFD latched before. cp_en rises
+    # half a cycle later, then LOCK_CYCLES in lock and STEP_CYCLES after the step.
+    total = LOCK_CYCLES + STEP_CYCLES
+    edges = [first + k * T_REF + (PHASE_STEP if k >= LOCK_CYCLES else 0) for k in range(-1, total)]
+    enable = first - T_REF / 2
+    stop = first + (total - 0.5) * T_REF
+    run_deck(step_deck(corner, run_dir, fit, vlock, edges, enable, stop, "step"), run_dir, "step")
+    figures = step_figures(Path(run_dir) / "step.txt", vdd, first)
+    figures.update({"band": fit["band"], "lock_vctrl_mv": 1e3 * vlock})
+    return figures
+
+
+def step_figures(path, vdd, first):
+    """Figures of the stepped whole-macro run, from its first locked reference edge."""
+    total = LOCK_CYCLES + STEP_CYCLES
+    enable = first - T_REF / 2
+    stop = first + (total - 0.5) * T_REF
+    time, values = distinct_times(*read_wrdata(path, 5))
+    ref = measure.crossings(time, values[:, 0], vdd / 2)
+    fb = measure.crossings(time, values[:, 1], vdd / 2)
+    offsets = measure.phase_offsets(ref, fb)
+    near = kept_fb_edges(ref, fb)
+    step_at = first + (LOCK_CYCLES - 0.5) * T_REF
+    before = offsets[(near > first - T_REF / 2) & (near < step_at)]
+    after = offsets[near > stop - T_REF]
+    if before.size != LOCK_CYCLES or after.size != 1:
+        raise SimulationError(f"expected {LOCK_CYCLES} fb edges in lock and one at the end, "
+                              f"found {before.size} and {after.size}")
+
+    # lock window, whole reference periods
+    lock_end = first + LOCK_CYCLES * T_REF
+    window = (time >= first) & (time <= lock_end)
+    ph0 = measure.crossings(time, values[:, 2], vdd / 2)
+    ph0 = ph0[(ph0 >= first) & (ph0 < lock_end)]
+    power = -vdd * _time_average(time[window], values[window, 4])
+
+    return {"count_error": count_error(ref, fb, enable, stop),
+            "correction_pct": correction_pct(before, after, PHASE_STEP),
+            "spur_dbc": measure.reference_spur_dbc(ph0, F_TARGET, F_REF),
+            "power_mw": 1e3 * power,
+            "static_phase_error_ps": 1e12 * float(np.mean(before))}
+
+
+def kept_fb_edges(ref, fb):
+    """fb edges that phase_offsets keeps, in its order."""
+    half = measure.mean_period(ref) / 2
+    right = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
+    left = right - 1
+    nearest = np.where(fb - ref[left] <= ref[right] - fb, ref[left], ref[right])
+    return fb[np.abs(fb - nearest) < half]
+
+
+def _time_average(time, values):
+    if time.size < 2:
+        raise SimulationError("no samples in the averaging window")
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["settle", "step"])
+    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--plot")
+    parser.add_argument("--run-dir")
+    args = parser.parse_args()
+
+    if args.corner:
+        corner = CORNERS[args.corner]
+        run_dir = Path(args.run_dir or ROOT / "build" / "loop" / f"{args.bench}_{corner.name}")
+    else:
+        corner = Corner.from_signoff()
+        run_dir = corner.run_dir
+
+    try:
+        figures = settle(corner, run_dir, args.plot) if args.bench == "settle" else step(corner, run_dir)
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{args.bench} failed: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{args.bench} at {corner.name}: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,263 @@
+"""Figures of the loop benches."""
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parents[1] / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+T = 4e-9
+
+
+# count error
+
+def test_count_error_equal():
+    ref = np.arange(20) * T
+    fb = ref + 30e-12
+    assert loop.count_error(ref, fb, 2e-9, 60e-9) == 0
+
+
+def test_count_error_extra_fb_edge():
+    ref = np.arange(20) * T
+    fb = np.sort(np.append(ref + 30e-12, 10.5 * T))
+    assert loop.count_error(ref, fb, 2e-9, 60e-9) == 1
+
+
+def test_count_error_missing_fb_edge_is_magnitude():
+    ref = np.arange(20) * T
+    fb = np.delete(ref + 30e-12, [5, 6])
+    assert loop.count_error(ref, fb, 2e-9, 60e-9) == 2
+    assert loop.count_error(fb, ref, 2e-9, 60e-9) == 2
+
+
+def test_count_error_window_counts():
+    ref = np.arange(20) * T
+    fb = ref[:10] + 1e-12
+    assert loop.count_error(ref, fb, 0, 40e-9) == 0
+    assert loop.count_error(ref, fb, 0, 60e-9) == 5
+
+
+def test_count_error_garbled():
+    ref = np.arange(20) * T
+    with pytest.raises(ValueError):
+        loop.count_error(ref, ref, 10e-9, 5e-9)
+    with pytest.raises(ValueError):
+        loop.count_error(ref, np.array([np.nan]), 0, 10e-9)
+    with pytest.raises(ValueError):
+        loop.count_error(ref, ref, 200e-9, 300e-9)
+
+
+# correction share
+
+def test_correction_full_none_half():
+    before = np.full(6, 3e-12)
+    assert loop.correction_pct(before, [3e-12], 100e-12) == pytest.approx(100)
+    assert loop.correction_pct(before, [-97e-12], 100e-12) == pytest.approx(0)
+    assert loop.correction_pct(before, [-47e-12], 100e-12) == pytest.approx(50)
+
+
+def test_correction_wrong_way_is_negative():
+    before = np.zeros(6)
+    assert loop.correction_pct(before, [-120e-12], 100e-12) == pytest.approx(-20)
+
+
+def test_correction_step_sign():
+    # an advanced reference (negative step) corrected by 40 %
+    assert loop.correction_pct([0.0], [60e-12], -100e-12) == pytest.approx(40)
+    assert loop.correction_pct([0.0], [-60e-12], 100e-12) == pytest.approx(40)
+
+
+def test_correction_garbled():
+    with pytest.raises(ValueError):
+        loop.correction_pct([], [0.0], 100e-12)
+    with pytest.raises(ValueError):
+        loop.correction_pct([0.0], [np.nan], 100e-12)
+    with pytest.raises(ValueError):
+        loop.correction_pct([0.0], [0.0], 0)
+
+
+# band pick
+
+def table(start, step, bands=16):
+    return lambda band: start + step * band
+
+
+def test_pick_band_nearest_below():
+    # 3.70 + 0.08 k: band 3 at 3.94 GHz and band 4 at 4.02 GHz, band 4 is nearer
+    band, measured = loop.pick_band(table(3.70e9, 0.08e9), 4.0e9)
+    assert band == 4
+    band, _ = loop.pick_band(table(3.71e9, 0.08e9), 4.0e9)
+    assert band == 4
+    band, _ = loop.pick_band(table(3.73e9, 0.08e9), 4.0e9)
+    assert band == 3
+    assert len(measured) <= 6
+
+
+def test_pick_band_ends():
+    band, _ = loop.pick_band(table(4.5e9, 0.1e9), 4.0e9)
+    assert band == 0
+    band, _ = loop.pick_band(table(2.0e9, 0.1e9), 4.0e9)
+    assert band == 15
+
+
+def test_pick_band_counts_band_zero():
+    seen = []
+
+    def frequency(band):
+        seen.append(band)
+        return 3.95e9 + 0.2e9 * band
+
+    band, _ = loop.pick_band(frequency, 4.0e9)
+    assert band == 0
+    assert 0 in seen and 1 in seen
+
+
+def test_pick_band_garbled():
+    with pytest.raises(ValueError):
+        loop.pick_band(lambda band: float("nan"), 4.0e9)
+    with pytest.raises(ValueError):
+        loop.pick_band(lambda band: -1.0, 4.0e9)
+
+
+# table inverse
+
+def test_vctrl_for_known():
+    assert loop.vctrl_for([0.2, 0.35, 0.5], [3.8e9, 4.0e9, 4.3e9], 4.0e9) == pytest.approx(0.35)
+    assert loop.vctrl_for([0.2, 0.35, 0.5], [3.8e9, 4.0e9, 4.3e9], 4.15e9) == pytest.approx(0.425)
+
+
+def test_vctrl_for_garbled():
+    with pytest.raises(ValueError):
+        loop.vctrl_for([0.2, 0.5], [3.8e9, 4.2e9], 4.5e9)
+    with pytest.raises(ValueError):
+        loop.vctrl_for([0.2, 0.5], [4.2e9, 3.8e9], 4.0e9)
+    with pytest.raises(ValueError):
+        loop.vctrl_for([0.2, 0.5], [3.8e9], 4.0e9)
+
+
+# divider delay
+
+def test_divider_delay_known():
+    ring = np.arange(64) * 250e-12
+    fb = ring[16::16] + 120e-12
+    assert loop.divider_delay(ring, fb) == pytest.approx(120e-12)
+
+
+def test_divider_delay_not_a_period_late():
+    ring = np.arange(64) * 250e-12
+    fb = ring[16::16] + 260e-12
+    assert loop.divider_delay(ring, fb) == pytest.approx(10e-12)
+
+
+def test_divider_delay_garbled():
+    with pytest.raises(ValueError):
+        loop.divider_delay([1e-9, 2e-9], [0.5e-9])
+    with pytest.raises(ValueError):
+        loop.divider_delay([], [1e-9])
+
+
+# reference edges
+
+def test_clock_pwl_edges():
+    text = loop.clock_pwl([1e-9, 5e-9], 0.7)
+    values = [float(item) for item in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(1e-9, times, levels) == pytest.approx(0.35)
+    assert np.interp(3e-9, times, levels) == pytest.approx(0.35)
+    assert np.interp(2e-9, times, levels) == pytest.approx(0.7)
+
+
+# free-run start
+
+def test_first_steady_edge_skips_start():
+    edges = np.array([0.016, 5.181, 13.359, 19.744, 24.485, 28.535, 32.5356, 36.5356, 40.5358]) * 1e-9
+    assert loop.first_steady_edge(edges, 4e-9) == pytest.approx(28.535e-9)
+
+
+def test_first_steady_edge_rejects_wrong_ratio():
+    edges = np.arange(10) * 3.75e-9
+    with pytest.raises(ValueError):
+        loop.first_steady_edge(edges, 4e-9)
+
+
+def test_first_steady_edge_garbled():
+    with pytest.raises(ValueError):
+        loop.first_steady_edge([1e-9, 5e-9], 4e-9)
+    with pytest.raises(ValueError):
+        loop.first_steady_edge([1e-9, np.nan, 9e-9, 13e-9], 4e-9)
+
+
+# fb edges that phase_offsets keeps
+
+def test_kept_fb_edges_match_offsets():
+    ref = np.arange(10) * T
+    fb = np.sort(np.concatenate([ref[2:] + 40e-12, [ref[5] + 0.5 * T + 1e-12]]))
+    kept = loop.kept_fb_edges(ref, fb)
+    offsets = loop.measure.phase_offsets(ref, fb)
+    assert kept.size == offsets.size
+    assert np.allclose(kept - offsets, np.round((kept - offsets) / T) * T)
+
+
+def test_kept_fb_edges_early_and_late():
+    ref = np.arange(10) * T
+    fb = ref[1:] + np.where(np.arange(9) % 2, 30e-12, -30e-12)
+    assert np.allclose(loop.kept_fb_edges(ref, fb), fb)
+
+
+# ring model
+
+def run_model(tmp_path, vctrl):
+    from datring.spice import read_wrdata, run_deck
+
+    osdi = loop.compile_model(tmp_path)
+    deck = "\n".join([
+        "* ring model test",
+        f"vsupply vdd 0 0.7",
+        f"vctrl vctrl 0 {vctrl}",
+        "nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb ringmodel",
+        ".model ringmodel ring_osc npoints=3 v0=0.2 v1=0.35 v2=0.5 f0=3.4e9 f1=4e9 f2=4.9e9 ndiv=16 fb_delay=100p",
+        ".ic v(phase)=0",
+        ".control", f"pre_osdi {osdi}", "tran 1p 20n", "wrdata model.txt v(p0) v(p1) v(p4) v(fb)",
+        "echo datring_run_complete", ".endc", ".end", ""])
+    run_deck(deck, tmp_path, "model")
+    return read_wrdata(tmp_path / "model.txt", 4)
+
+
+def test_model_table_and_phases(tmp_path):
+    time, values = run_model(tmp_path, 0.425)
+    p0, p1, p4 = (loop.measure.crossings(time, values[:, k], 0.35) for k in range(3))
+    f = 1 / loop.measure.mean_period(p0)
+    # halfway up the upper segment
+    assert f == pytest.approx(4.45e9, rel=1e-4)
+    # p1 lags p0 by an eighth, p4 by half a period
+    assert np.mean((p1[5:25] - p0[5:25]) % (1 / f)) == pytest.approx(1 / (8 * f), rel=1e-3)
+    assert np.mean((p4[5:25] - p0[5:25]) % (1 / f)) == pytest.approx(1 / (2 * f), rel=1e-3)
+
+
+def test_model_divider(tmp_path):
+    time, values = run_model(tmp_path, 0.35)
+    p0 = loop.measure.crossings(time, values[:, 0], 0.35)
+    fb = loop.measure.crossings(time, values[:, 3], 0.35)
+    assert 1 / loop.measure.mean_period(fb) == pytest.approx(4e9 / 16, rel=1e-4)
+    assert loop.divider_delay(p0, fb) == pytest.approx(100e-12, abs=0.5e-12)
+
+
+# repeated samples
+
+def test_distinct_times_drops_repeats():
+    time = np.array([0.0, 1.0, 1.0, 2.0, 3.0, 3.0])
+    values = np.arange(12.0).reshape(6, 2)
+    kept_time, kept = loop.distinct_times(time, values)
+    assert np.array_equal(kept_time, [0.0, 1.0, 2.0, 3.0])
+    assert np.array_equal(kept[:, 0], [0.0, 2.0, 6.0, 8.0])
+
+
+def test_distinct_times_garbled():
+    with pytest.raises(ValueError):
+        loop.distinct_times([0.0, 2.0, 1.0], np.zeros(3))
+    with pytest.raises(ValueError):
+        loop.distinct_times([0.0, np.nan, 1.0], np.zeros(3))
