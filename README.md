@@ -1,0 +1,106 @@
+# datring
+
+datring is an eight-phase clock PLL for a four-lane serial-link receiver. It multiplies a 250 MHz reference to 3.0, 3.5 or 4.0 GHz and hands eight phases, 45 degrees apart, straight to the lanes' phase interpolators. It is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V ±5% and -40 to 125 °C.
+
+The oscillator is a dual-threshold current-starved ring. Regular-threshold (rvt) devices form the V-to-I stage, the bias mirrors and the starving legs, and low-threshold (lvt) devices form the inverter cores and the cross-coupled pairs. Its four pseudo-differential stages give the eight phases directly, and a 4-bit band code switches binary-weighted starving units. Around the ring sits a plain charge-pump loop.
+
+```
+                 +---------+  up/dn  +-------------+  vctrl  +-----------------------+ p0..p7
+ ref 250 MHz --->| pfd     |-------->| charge_pump |--+----->| vi_stage + 4-stage    |---> 8 phase_buffer ---> ph0..ph7
+          +----->| (NAND)  |         | + cp_buffer |  |      | starved ring, 16 bands|---> tap_buffer (p0) + 7 loaded dummies
+          |      +---------+         +-------------+  |      +-----------------------+            |
+          |                                ^ trim     +-- loop_filter (R-C1 || C2)                  v
+          |   fb 250 MHz  +----------+     |                                                   tspc_div2
+          +---------------| div678   |<-------------------------------------------------------------+
+                          +----------+
+ cgm_bias (constant-gm + CTAT, start-up) ---> iref to vi_stage and charge_pump, nbias and pbias to cp_buffer
+```
+
+## Blocks
+
+Leaf cells are xschem schematics in `xschem/`, netlisted into `build/xschem/` by `make`. The levels above them are SPICE in `spice/`.
+
+| Cell | Kind | Ports | What it does |
+|---|---|---|---|
+| cgm_bias | leaf | vdd vss pd iref nbias pbias | Constant-gm core with start-up plus a CTAT part, so iref stays flat over temperature |
+| vi_stage | leaf | vdd vss pd vctrl iref vbn vbp | Base current from iref plus a part linear in vctrl, set by a resistor of the filter's kind |
+| ring_stage | leaf | vdd vss inp inn outp outn vbn vbp b0..b3 bb0..bb3 | Two starved lvt inverters on rvt unit legs, cross-coupled lvt pair |
+| phase_buffer | leaf | vdd vss pd in out | Inverter chain with a NOR stage, so that power-down drives every phase low |
+| tap_buffer | leaf | vdd vss in out | Buffer from p0 to the divider, repeated as loaded dummies on p1 to p7 |
+| tspc_div2 | leaf | vdd vss clk q qb | TSPC divide-by-2 |
+| div678 | leaf | vdd vss clk ndiv0 ndiv1 fb slip | Self-correcting Johnson divide-by-6/7/8 with the slip state |
+| pfd | leaf | vdd vss ref fb up upb dn dnb | NAND tri-state PFD with an RC reset delay |
+| charge_pump | leaf | vdd vss pd cp_en preset up upb dn dnb iref vctrl vdum t0..t4 | Current-steering pump with 5-bit trim and vctrl preset |
+| cp_buffer | leaf | vdd vss pd nbias pbias inp out | Complementary unity-gain buffer holding vdum at vctrl |
+| loop_filter | leaf | vctrl vss | 12.55 kΩ in series with 9.0 pF, 0.30 pF in parallel |
+| vco | SPICE | vdd vss pd vctrl iref b0..b3 bb0..bb3 p0..p7 | vi_stage and four ring stages |
+| divider | SPICE | vdd vss clk ndiv0 ndiv1 fb slip | tspc_div2 then div678, N = 12, 14 or 16 |
+| datring | SPICE | vdd vss pd ref fb slip cp_en preset ndiv0 ndiv1 b0..b3 bb0..bb3 t0..t4 ph0..ph7 vctrl | The analog macro |
+
+The controller (datring_ctrl), the loop model, the noise budget and the mismatch bench are not built yet. They are listed in `signoff/pending`.
+
+## Results
+
+Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. The vco, pump and block rows come from `signoff run signoff/datring.toml` and `signoff sim` on this design. The settle and step rows come from `signoff sim` runs of those benches, one corner at a time. The step bench takes about 50 minutes a corner on a loaded machine, and its tt and ss_hot runs had not finished when this table was written, so those cells say so.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Lowest frequency of band 0 (tuning_low) | at most 3.0 GHz | 2.277 | 2.103 | 2.357 | vco bench |
+| Highest frequency of band 15 (tuning_high) | at least 4.0 GHz | 6.168 | 5.151 | 7.000 | vco bench |
+| Smallest band overlap (band_overlap) | at least 1 MHz | 108.8 | 47.0 | 171.5 | vco bench |
+| Divider error at the top of every band (divider_top) | at most 1% | 0 | 0 | 0 | vco bench |
+| Dummy node against vctrl (dummy_tracking) | at most 10 mV | 5.46 | 5.34 | 7.17 | pump bench |
+| Pump current at mid trim | 50 µA nominal | 50.6 | 43.0 | 62.9 | pump bench |
+| Pump current times res_scale | ratiometric | 50.6 | 51.6 | 50.3 | pump bench |
+| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 0.24 | 1.97 | no value, the run stops | settle bench |
+| Offset at the first reference edge (lock_start) | at least 250 ps | 492.5 | 495.5 | no value, the run stops | settle bench |
+| Count error, whole macro on transistors (step_count) | 0 | not finished | not finished | 0 | step bench |
+| Share of a 100 ps step removed (step_sign) | at least 5% | not finished | not finished | 108.1 | step bench |
+| Reference spur (reference_spur) | at most -32 dBc | not finished | not finished | -98.7 | step bench |
+| Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | not finished | | 1.34 at ff_cold, for reference | step bench |
+| Static phase error (stretch) | at most 10 ps | not finished | not finished | -0.29 | step bench |
+| Bias start from zero current | at most 200 ns (own row) | 24.4 | 38.2 | 13.2 | bias_start bench |
+| iref spread over -40 to 125 °C | at most 5% (own row) | 0.56 | 0.14 | 1.21 | cgm_bias bench |
+| V-to-I slope spread over the window | at most 25% (own row) | 22.7 | 36.2, unmet | 19.1 | vi_stage bench |
+| V-to-I slope spread over its central 60% | at most 10% (own row) | 6.7 | 10.6, unmet | 5.5 | vi_stage bench |
+| Ring cycles after release from the latched state | at least 5 (own row) | 0, unmet | 0, unmet | 0, unmet | ring_start bench |
+| PFD pulse width, ref and fb aligned | 60 to 100 ps (own rows) | 76.4 | 90.3 | 67.0 | pfd bench |
+| Phase buffer delay into its lane load | at most 30 ps (own row) | 15.6 | 22.2 | 11.3 | phase_buffer bench |
+| Phase buffer output with pd high | at most 10 mV (own row) | 0.10 | 1.19 | 0.05 | phase_buffer bench |
+
+Kvco at mid-window on the 4 GHz band is 1.49 GHz/V at tt (band 7), from the vco bench. Ring and vi_stage draw 0.50 mW at tt and 4 GHz, and the bias, pump and dummy buffer 0.22 mW, from the vco and pump benches. The lock transient at tt is in `doc/plots/lock_transient.png`, from the settle bench (`make lock`).
+
+The crossings were run once by hand, outside CI, on the block benches. At slow and cold (SS, 0.665 V, -40 °C) band 0 of the vco bench reaches only 3.17 GHz, against the 3.0 GHz it must reach, and only 16 starving units conduct at 4 GHz, against 19. This stands in `signoff/pending` under crossings.
+
+The rows of the loop model, the noise budget, the mismatch bench and the controller have no figure yet. They stand in `signoff/pending` with the three unmet rows above.
+
+## Running it
+
+We need `signoff` (the project's sign-off command), ngspice 45, xschem, OpenVAF and the ASAP7 kit under `$PDK_ROOT`. Python 3 with numpy, matplotlib and pytest is installed by `make` when missing. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, since the items in `signoff/pending` are still open.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make lock` | Builds the netlists and the Verilog-A ring, runs the settling run at tt and writes `doc/plots/lock_transient.png` |
+| `make test` | Builds everything and runs the tests of the measurements and bench logic |
+
+`signoff run signoff/datring.toml` runs every bench at the three corners and judges every row. `signoff sim signoff/datring.toml BENCH --corner tt` runs one bench. CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run` whole and prints `signoff/pending`.
+
+## Run time
+
+signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of one corner of each bench, measured on this machine:
+
+| Bench | CPU a corner | What it runs |
+|---|---|---|
+| vco | 8 to 10 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window |
+| settle | 10 to 11 min | Block fits, then the settling run at N = 16 from a 500 ps phase error |
+| step | about 45 min | Block fits, then the whole macro on transistors for 16 reference cycles |
+| pump | 2 min | Pump, dummy buffer, bias and filter over the window |
+| divider | 2.5 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
+| ring_start, phase_buffer, pfd, bias_start | under 1 min each | Block benches |
+| vi_stage, cgm_bias | a few seconds each | Block benches |
+
+A `signoff run` without the step bench took 17 minutes of wall time and 92 CPU minutes on 8 cores. With the step bench the whole run needs about 230 CPU minutes, so it takes about an hour on 8 cores, with the step bench as the long pole. A later machine with 2 cores would need close to two hours, which is CI's limit, so the step bench is the next one to split or shorten.
+
+The whole macro has 1,535 transistors (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter, and the step bench runs the whole macro on transistors from lock for 16 reference cycles.
