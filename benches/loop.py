@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Closed-loop benches: settle and step."""
 import argparse
-import re
 import resource
 import subprocess
 import sys
@@ -263,26 +262,8 @@ def clock_path():
     return lines
 
 
-def cell_lines(corner, run_dir, cells):
-    """signoff's netlist, or by hand the built leaf netlists turned into subcircuits."""
-    if corner.netlist:
-        return corner.netlist_lines(cells)
-    folder = Path(run_dir).resolve() / "cells"
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = []
-    for cell in cells:
-        source = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not source.exists():
-            raise SimulationError(f"no netlist {source}; run make netlists")
-        text = re.sub(r"^\*\*\.(subckt|ends)", r".\1", source.read_text(), flags=re.MULTILINE)
-        text = re.sub(r"^\.end\s*$", "", text, flags=re.MULTILINE)
-        (folder / f"{cell}.spice").write_text(text)
-        lines.append(f".include {folder / (cell + '.spice')}")
-    return lines
-
-
 def deck(title, corner, run_dir, body, control_lines, cells=CELLS, levels=(), osdi=None):
-    lines = [f"* {title}"] + corner.header_lines() + cell_lines(corner, run_dir, cells)
+    lines = [f"* {title}"] + corner.header_lines() + corner.netlist_lines(cells, run_dir)
     lines += [f".include {level(name)}" for name in levels]
 
     # The default chgtol of 1e-14 C is above a wire load's charge, and the ring fits at
