@@ -33,7 +33,7 @@ TABLE_POINTS = 4
 # settling run
 PRE_RUN = 60e-9
 FIRST_REF = 2e-9
-SETTLE_STEP = 5e-12
+SETTLE_STEP = 2e-12
 PRESET_HOLD = 3e-3
 
 # whole-macro run
@@ -191,13 +191,12 @@ def supply(vdd):
 
 
 def control(name, node, value):
-    """A control pin: a static level straight from its source, a PWL through 1 kOhm.
+    """A control pin straight from its source, a level or a PWL with its own edges.
 
-    Static levels through a resistor made runs stop with "timestep too small" on pd, at
-    ff_cold in the ring fits and at tt in the settling run, so only edges see a driver.
+    Controls through a driver resistor made runs stop with "timestep too small" on that
+    pin (pd at ff_cold and at tt, preset at ff_cold), likely because the resistor and the
+    pin's gate load form a picosecond pole that the trapezoidal rule leaves ringing.
     """
-    if isinstance(value, str) and value.startswith("pwl"):
-        return [f"v{name} {node}_drive 0 {value}", f"r{name} {node}_drive {node} 1k"]
     return [f"v{name} {node} 0 {value}"]
 
 

@@ -41,7 +41,7 @@ The controller (datring_ctrl), the loop model, the noise budget and the mismatch
 
 ## Results
 
-Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. The vco, pump and block rows come from `signoff run signoff/datring.toml` and `signoff sim` on this design. The settle and step rows come from `signoff sim` runs of those benches, one corner at a time. The step bench takes about 50 minutes a corner on a loaded machine, and its tt and ss_hot runs had not finished when this table was written, so those cells say so.
+Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. The vco, pump and block rows come from `signoff run signoff/datring.toml` and `signoff sim` on this design. The settle rows come from `python3 benches/loop.py settle --corner NAME` run by hand at each corner, and the step rows from `signoff sim` runs, one corner at a time. The step bench takes about 50 minutes a corner on a loaded machine, and its tt and ss_hot runs had not finished when this table was written, so those cells say so.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -52,8 +52,8 @@ Every figure here comes from the schematics (xschem leaf netlists with estimated
 | Dummy node against vctrl (dummy_tracking) | at most 10 mV | 5.46 | 5.34 | 7.17 | pump bench |
 | Pump current at mid trim | 50 µA nominal | 50.6 | 43.0 | 62.9 | pump bench |
 | Pump current times res_scale | ratiometric | 50.6 | 51.6 | 50.3 | pump bench |
-| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 0.24 | 1.97 | no value, the run stops | settle bench |
-| Offset at the first reference edge (lock_start) | at least 250 ps | 492.5 | 495.5 | no value, the run stops | settle bench |
+| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 0.11 | 2.16 | 0.004 | settle bench |
+| Offset at the first reference edge (lock_start) | at least 250 ps | 492.5 | 495.4 | 488.0 | settle bench |
 | Count error, whole macro on transistors (step_count) | 0 | not finished | not finished | 0 | step bench |
 | Share of a 100 ps step removed (step_sign) | at least 5% | not finished | not finished | 108.1 | step bench |
 | Reference spur (reference_spur) | at most -32 dBc | not finished | not finished | -98.7 | step bench |
@@ -94,7 +94,7 @@ signoff runs the benches in parallel, each ngspice run on one thread. The CPU ti
 | Bench | CPU a corner | What it runs |
 |---|---|---|
 | vco | 8 to 10 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window |
-| settle | 10 to 11 min | Block fits, then the settling run at N = 16 from a 500 ps phase error |
+| settle | 16 to 18 min | Block fits, then the settling run at N = 16 from a 500 ps phase error |
 | step | about 45 min | Block fits, then the whole macro on transistors for 16 reference cycles |
 | pump | 2 min | Pump, dummy buffer, bias and filter over the window |
 | divider | 2.5 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |

@@ -6,6 +6,6 @@ The ring fit decks now run the divider and the tap loads from a supply that ramp
 
 The operating points of the ring fits still pass through gmin stepping, which warns of a singular matrix on internal device nodes, seen at ff_cold in band 5 and at tt on a tap load's device while vdiv is at zero. A 1 TOhm shunt on every node did not remove the warning, so the ring fits and the preset deck tolerate that one warning line. An operating point that does not converge still prints an error and fails the run, and every fit checks the ring's edge count and the divider's ratio.
 
-A maximum step of 5 ps in the ring fits stopped with "timestep too small" shortly after the divider supply came up, and so did 4 ps. At 3 ps the ff_cold fits stopped the same way, with the default chgtol of 1e-14 C, which is above a wire load's charge, and again in band 8 with chgtol at 1e-16 C. The fits and the whole-macro runs now use 2 ps, the step the clock and vco benches use, and chgtol = 1e-16 everywhere. The settling run keeps 5 ps, since its ring is the model.
+A maximum step of 5 ps in the ring fits stopped with "timestep too small" shortly after the divider supply came up, and so did 4 ps. At 3 ps the ff_cold fits stopped the same way, with the default chgtol of 1e-14 C, which is above a wire load's charge, and again in band 8 with chgtol at 1e-16 C. The fits and the whole-macro runs now use 2 ps, the step the clock and vco benches use, and chgtol = 1e-16 everywhere. The settling run first kept 5 ps, since its ring is the model, but at ff_cold it stopped 5.8 ns in while the bias was starting up, so it uses 2 ps as well.
 
-Several of these stops named pd, which held its level through a driver resistor. A settling run at tt with pd through 1 Ohm stopped at 470 ns, where the same run through 1 kOhm had passed. Static controls now come straight from their sources, and only preset, cp_en and the reference, which have edges, see a driver resistance.
+Several of these stops named pd, which held its level through a driver resistor. A settling run at tt with pd through 1 Ohm stopped at 470 ns, where the same run through 1 kOhm had passed, and with the static controls straight from their sources the settling run at ff_cold stopped at 5.8 ns on preset, which still came through 1 kOhm. The resistor and the pin's gate load form a pole near a picosecond, and we think the trapezoidal rule leaves it ringing at steps of several picoseconds. Every control now comes straight from its source, a level or a PWL with its own 50 ps edges. Only the reference, a clock, comes through 100 Ohm.
