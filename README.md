@@ -101,6 +101,6 @@ signoff runs the benches in parallel, each ngspice run on one thread. The CPU ti
 | ring_start, phase_buffer, pfd, bias_start | under 1 min each | Block benches |
 | vi_stage, cgm_bias | a few seconds each | Block benches |
 
-A `signoff run` without the step bench took 17 minutes of wall time and 92 CPU minutes on 8 cores. With the step bench the whole run needs about 230 CPU minutes, so it takes about an hour on 8 cores, with the step bench as the long pole. A later machine with 2 cores would need close to two hours, which is CI's limit, so the step bench is the next one to split or shorten.
+A `signoff run` without the step bench took 17 minutes of wall time and 92 CPU minutes on 8 cores. With the step bench the whole run needs about 250 CPU minutes, so it takes about an hour on 8 cores, with the step bench as the long pole. A later machine with 2 cores would need close to two hours, which is CI's limit, so the step bench is the next one to split or shorten.
 
 The whole macro has 1,535 transistors (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter, and the step bench runs the whole macro on transistors from lock for 16 reference cycles.
