@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from datring.measure import crossings  # noqa: E402
-from datring.spice import (CORNERS, Corner, SimulationError, level, measures, read_wrdata,  # noqa: E402
-                           run_deck)
+from datring.spice import (CORNERS, CROSSINGS, SimulationError, bench_corner, level, measures,  # noqa: E402
+                           print_figures, read_wrdata, run_deck)
 
 CELLS = ["tap_buffer", "tspc_div2", "div678", "pfd"]
 CODES = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
@@ -22,12 +22,6 @@ NOMINAL = {12: 3.0e9, 14: 3.5e9, 16: 4.0e9}
 
 SETTLE_PERIODS = 3
 CHECKED_PERIODS = 4
-
-# the two crossings, passives against transistors
-CROSSINGS = {
-    "ss_cold": Corner("ss_cold", "ss", 0.665, -40, 0.8, 0.8, 1.0),
-    "ff_hot": Corner("ff_hot", "ff", 0.665, 125, 1.2, 1.2, 1.0),
-}
 
 
 # measurement
@@ -184,21 +178,8 @@ def main():
     parser.add_argument("--top-only", action="store_true", help="only the top rate")
     parser.add_argument("--run-dir")
     args = parser.parse_args()
-
-    if args.corner:
-        corner = CORNERS.get(args.corner) or CROSSINGS[args.corner]
-        run_dir = Path(args.run_dir or ROOT / "build" / "divider" / corner.name)
-    else:
-        corner = Corner.from_signoff()
-        run_dir = corner.run_dir
-    try:
-        figures = run(corner, run_dir, args.top_only)
-    except (SimulationError, ValueError) as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    corner, run_dir = bench_corner(args.corner, "divider", args.run_dir, {**CORNERS, **CROSSINGS})
+    return print_figures("divider", corner, lambda: run(corner, run_dir, args.top_only))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Closed-loop benches: settle and step."""
 import argparse
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from datring import measure  # noqa: E402
-from datring.spice import (CORNERS, Corner, SimulationError, level, measures,  # noqa: E402
-                           read_wrdata, run_deck)
+from datring.spice import (CORNERS, SimulationError, bench_corner, level, measures,  # noqa: E402
+                           print_figures, read_wrdata, run_deck)
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -37,9 +36,13 @@ SETTLE_STEP = 2e-12
 PRESET_HOLD = 3e-3
 
 # whole-macro run
-FREE_RUN = 72e-9
-STARTED = 16e-9
+STARTED = 8e-9
+FIRST_PAUSE = 24e-9
+STEADY_TRIES = 12
+STEADY_JUMP = 2e-12
 STEP_STEP = 2e-12
+REF_EDGE = 20e-12
+ENABLE_EDGE = 50e-12
 
 # ring fits: run lengths and largest steps
 RING_START = 0.5e-9
@@ -56,26 +59,10 @@ CELLS = ["cgm_bias", "vi_stage", "ring_stage", "phase_buffer", "tap_buffer", "ts
 
 # figures
 
-def _finite(name, values, minimum=1):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < minimum:
-        raise ValueError(f"{name} needs at least {minimum} values in one dimension")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return values
-
-
-def _rising(name, values, minimum=2):
-    values = _finite(name, values, minimum)
-    if np.any(np.diff(values) <= 0):
-        raise ValueError(f"{name} must rise strictly")
-    return values
-
-
 def count_error(ref_edges, fb_edges, start, stop):
     """Feedback edges minus reference edges inside [start, stop), in magnitude."""
-    ref_edges = _finite("ref edges", ref_edges, 0)
-    fb_edges = _finite("fb edges", fb_edges, 0)
+    ref_edges = measure.series("ref edges", ref_edges, 0)
+    fb_edges = measure.series("fb edges", fb_edges, 0)
     if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
         raise ValueError(f"window [{start}, {stop}) is empty")
 
@@ -94,8 +81,8 @@ def correction_pct(before, after, step):
     run. A step delaying the reference by `step` moves the offset to before - step at once,
     so 0 % means the loop did nothing and a negative share means it moved the wrong way.
     """
-    before = _finite("before", before)
-    after = _finite("after", after)
+    before = measure.series("before", before)
+    after = measure.series("after", after)
     step = float(step)
     if not np.isfinite(step) or step == 0:
         raise ValueError(f"step must be finite and not zero, got {step}")
@@ -137,7 +124,7 @@ def pick_band(frequency_at, target, bits=4):
 
 def first_steady_edge(edges, period, tolerance=2e-12):
     """First edge after which two intervals agree within tolerance and lie within 1 % of period."""
-    edges = _finite("edges", edges)
+    edges = measure.series("edges", edges)
     intervals = np.diff(edges)
     for k in range(intervals.size - 1):
         if (abs(intervals[k] - intervals[k + 1]) < tolerance
@@ -148,7 +135,7 @@ def first_steady_edge(edges, period, tolerance=2e-12):
 
 def distinct_times(time, values):
     """Drop samples that repeat an earlier time, as ngspice writes at some breakpoints."""
-    time = _finite("time", time, 2)
+    time = measure.series("time", time, 2)
     step = np.diff(time)
     if np.any(step < 0):
         raise ValueError("time runs backwards")
@@ -158,8 +145,8 @@ def distinct_times(time, values):
 
 def vctrl_for(table_v, table_f, target):
     """Control voltage that the linear table maps to the target frequency."""
-    table_v = _rising("table vctrl", table_v)
-    table_f = _rising("table frequency", table_f)
+    table_v = measure.increasing("table vctrl", table_v, 2)
+    table_f = measure.increasing("table frequency", table_f, 2)
     if table_f.size != table_v.size:
         raise ValueError("table columns differ in length")
     if not table_f[0] <= target <= table_f[-1]:
@@ -169,8 +156,8 @@ def vctrl_for(table_v, table_f, target):
 
 def divider_delay(ring_edges, fb_edges):
     """Mean time from the last ring rising edge before each fb rising edge to that edge."""
-    ring_edges = _rising("ring edges", ring_edges)
-    fb_edges = _rising("fb edges", fb_edges, 1)
+    ring_edges = measure.increasing("ring edges", ring_edges, 2)
+    fb_edges = measure.increasing("fb edges", fb_edges, 1)
     fb_edges = fb_edges[fb_edges > ring_edges[0]]
     if fb_edges.size == 0:
         raise ValueError("no fb edge after the first ring edge")
@@ -481,46 +468,166 @@ def plot_settle(path, time, vctrl, near, offsets, corner):
 
 # step
 
-def step_deck(corner, run_dir, fit, vlock, ref_edges, enable, stop, name):
-    """The whole macro on transistors, started with uic like the settling run."""
-    vdd = corner.vdd
+def macro_lines(fit, vlock, vdd, ref, cp_en):
+    """The whole macro on transistors with its lane loads, started with uic like the settling run."""
     body = supply(vdd) + control("pd", "pd", 0) + control("preset", "preset", 0)
-    body += control("cpen", "cp_en", pwl([(0, 0), (enable, 0), (enable + 50e-12, vdd)]) if enable else 0)
+    body += control("cpen", "cp_en", cp_en)
     body += band_lines(fit["band"], vdd) + trim_lines(TRIM_MID, vdd) + ndiv_lines(vdd)
-    if len(ref_edges):
-        body += [f"vref ref_drive 0 {clock_pwl(ref_edges, vdd)}", "rref ref_drive ref 100"]
-    else:
-        body += control("ref", "ref", 0)
+    body += [f"vref ref_drive 0 {ref}", "rref ref_drive ref 100"]
     body += ["xmacro vdd 0 pd ref fb slip cp_en preset ndiv0 ndiv1 b0 b1 b2 b3 bb0 bb1 bb2 bb3 "
              "t0 t1 t2 t3 t4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl datring",
              "cfb fb 0 {1f*cap_scale}", "cslip slip 0 {1f*cap_scale}"]
     body += [f"xlane{k} ph{k} 0 lane_load" for k in range(8)]
     body += [ring_kick("xmacro.", vdd),
              f".ic v(vctrl)={vlock:.6g} v(xmacro.xlf.zero)={vlock:.6g} v(xmacro.vdum)={vlock:.6g}"]
+    return body
+
+
+def step_deck(corner, run_dir, fit, vlock, ref_edges, enable, stop, name):
+    """The whole macro with reference edges known before the run."""
+    vdd = corner.vdd
+    cp_en = pwl([(0, 0), (enable, 0), (enable + ENABLE_EDGE, vdd)]) if enable else 0
+    ref = clock_pwl(ref_edges, vdd) if len(ref_edges) else 0
     controls = [f"tran 1p {stop:.6g} 0 {STEP_STEP:.3g} uic",
                 f"wrdata {name}.txt v(ref) v(fb) v(ph0) v(vctrl) i(vsupply)"]
-    return deck(f"whole macro {name}", corner, run_dir, body, controls, levels=levels_present(LEVELS))
+    return deck(f"whole macro {name}", corner, run_dir, macro_lines(fit, vlock, vdd, ref, cp_en), controls,
+                levels=levels_present(LEVELS))
+
+
+def idle_pulse(vdd, edge):
+    """A pulse source held low for the run, whose timing the control block sets later."""
+    return f"pulse(0 {vdd:g} 1 {edge:g} {edge:g} 1 2)"
+
+
+def locked_step_controls(vdd):
+    """Pause until fb runs steady, place ref and cp_en on its phase, step ref, stop.
+
+    One run replaces a free run and a second run from zero, which saves about a third of
+    the bench. At each pause the last two fb intervals must agree within STEADY_JUMP and
+    lie within 1 % of a reference period, else the run goes on two reference periods and
+    looks again, STEADY_TRIES times at most. A pulse source altered at a pause takes its
+    new timing from there on.
+    """
+    half = f"{vdd / 2:g}"
+    high_time = f"{T_REF / 2 - REF_EDGE:.6g}"
+    ref = f"@vref[pulse] = [ 0 {vdd:g} $&delay {REF_EDGE:g} {REF_EDGE:g} {high_time} {T_REF:g} ]"
+    total = LOCK_CYCLES + STEP_CYCLES
+    longest = FIRST_PAUSE + (2 * STEADY_TRIES + total + 4) * T_REF
+    edge = f"meas tran {{}} when v(fb)={half} rise=last from={STARTED:g}"
+    return [
+        f"let period = {T_REF:g}",
+        f"let now = {FIRST_PAUSE:g}",
+        "let tries = 0",
+        "let steady = 0",
+        f"stop when time > {FIRST_PAUSE:g}",
+        f"tran 1p {longest:.6g} 0 {STEP_STEP:.3g} uic",
+
+        "while steady eq 0",
+
+        # rising fb edges so far, since a measure past the first would fail the run
+        f"let high = v(fb) gt {half}",
+        f"let late = time gt {STARTED:g}",
+        "let last = length(high) - 1",
+        "let rises = mean(high[1,last] * (1 - high[0,last - 1]) * late[1,last]) * last",
+        "if rises gt 2.5",
+        edge.format("edge3"),
+        "let bound = edge3 - period / 4",
+        edge.format("edge2") + " to=$&bound",
+        "let bound = edge2 - period / 4",
+        edge.format("edge1") + " to=$&bound",
+        "let jump = abs(edge3 - 2 * edge2 + edge1)",
+        "let miss = abs(edge2 - edge1 - period)",
+        f"if jump lt {STEADY_JUMP:g}",
+        f"if miss lt {0.01 * T_REF:g}",
+        "let steady = 1",
+        "end",
+        "end",
+        "end",
+        "if steady eq 0",
+        "let tries = tries + 1",
+        f"if tries gt {STEADY_TRIES}",
+        f'echo "fb not steady after {STEADY_TRIES} pauses"',
+        "quit",
+        "end",
+        "let now = now + 2 * period",
+        "delete all",
+        "stop when time > $&now",
+        "resume",
+        "end",
+        "end",
+
+        # ref one edge ahead of the first locked fb edge, cp_en half a cycle later
+        "let interval = edge3 - edge2",
+        f"let ahead = ceil((now + period + {2 * REF_EDGE:g} - edge3) / interval)",
+        "let first = edge3 + ahead * interval",
+        f"let delay = first - period - {REF_EDGE / 2:g}",
+        "alter " + ref,
+        "let enable = first - period / 2",
+        f"alter @vcpen[pulse] = [ 0 {vdd:g} $&enable {ENABLE_EDGE:g} {ENABLE_EDGE:g} 1 2 ]",
+        'echo "locked_first_edge = $&first"',
+
+        # phase step while ref is low
+        f"let pause = first + {LOCK_CYCLES - 0.25:g} * period",
+        "delete all",
+        "stop when time > $&pause",
+        "resume",
+        f"let delay = delay + {PHASE_STEP:g}",
+        "alter " + ref,
+
+        f"let finish = first + {total - 0.5:g} * period",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        "wrdata step.txt v(ref) v(fb) v(ph0) v(vctrl) i(vsupply)",
+    ]
+
+
+def bias_point(corner, run_dir, vctrl):
+    """Node voltages of the bias and the V-to-I stage at vctrl, as .ic lines for the macro.
+
+    From zero current the macro's bias takes 40 to 60 ns to settle, which was half of the
+    step run. Its operating point alone is the one it has in the macro, because the ring,
+    pump and dummy buffer load its outputs with gates only.
+    """
+    vdd = corner.vdd
+    body = supply(vdd) + control("pd", "pd", 0) + control("vctrl", "vctrl", f"{vctrl:.6g}")
+    body += ["xbias vdd 0 pd iref nbias pbias cgm_bias", "xvi vdd 0 pd vctrl iref vbn vbp vi_stage"]
+    text = deck("bias point", corner, run_dir, body, ["op", "print all"], cells=["cgm_bias", "vi_stage"])
+    found = measures(run_deck(text, run_dir, "bias", tolerate=TOLERATED))
+
+    # names in the macro
+    places = {"iref": "xmacro.iref", "nbias": "xmacro.nbias", "pbias": "xmacro.pbias",
+              "vbn": "xmacro.xvco.vbn", "vbp": "xmacro.xvco.vbp"}
+    values = {}
+    for name, value in found.items():
+        if name in places:
+            values[places[name]] = value
+        elif name.startswith("xbias."):
+            values["xmacro." + name] = value
+        elif name.startswith("xvi."):
+            values["xmacro.xvco." + name] = value
+    if len(values) < len(places) + 2:
+        raise SimulationError(f"the bias point printed only {len(values)} of its nodes")
+    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(values.items()))]
+
+
+def locked_step_deck(corner, run_dir, fit, vlock):
+    vdd = corner.vdd
+    body = macro_lines(fit, vlock, vdd, idle_pulse(vdd, REF_EDGE), idle_pulse(vdd, ENABLE_EDGE))
+    body += bias_point(corner, run_dir, vlock)
+    return deck("whole macro locked step", corner, run_dir, body, locked_step_controls(vdd),
+                levels=levels_present(LEVELS))
 
 
 def step(corner, run_dir):
     fit = fit_ring(corner, run_dir)
     vdd = corner.vdd
     vlock = vctrl_for(fit["vctrl"], fit["f"], F_TARGET)
-
-    # free run with the pump off, for the fb edges once bias, ring and divider run
-    run_deck(step_deck(corner, run_dir, fit, vlock, [], 0, FREE_RUN, "free"), run_dir, "free")
-    time, values = distinct_times(*read_wrdata(Path(run_dir) / "free.txt", 5))
-    fb = measure.crossings(time, values[:, 1], vdd / 2)
-    first = first_steady_edge(fb[fb > STARTED], T_REF)
-
-    # One ref edge ahead of the first clears what the PFD latched before. cp_en rises
-    # half a cycle later, then LOCK_CYCLES in lock and STEP_CYCLES after the step.
-    total = LOCK_CYCLES + STEP_CYCLES
-    edges = [first + k * T_REF + (PHASE_STEP if k >= LOCK_CYCLES else 0) for k in range(-1, total)]
-    enable = first - T_REF / 2
-    stop = first + (total - 0.5) * T_REF
-    run_deck(step_deck(corner, run_dir, fit, vlock, edges, enable, stop, "step"), run_dir, "step")
-    figures = step_figures(Path(run_dir) / "step.txt", vdd, first)
+    output = run_deck(locked_step_deck(corner, run_dir, fit, vlock), run_dir, "step")
+    found = measures(output)
+    if "locked_first_edge" not in found:
+        raise SimulationError("the step run printed no first locked edge")
+    figures = step_figures(Path(run_dir) / "step.txt", vdd, found["locked_first_edge"])
     figures.update({"band": fit["band"], "lock_vctrl_mv": 1e3 * vlock})
     return figures
 
@@ -578,25 +685,10 @@ def main():
     parser.add_argument("--plot")
     parser.add_argument("--run-dir")
     args = parser.parse_args()
-
-    if args.corner:
-        corner = CORNERS[args.corner]
-        run_dir = Path(args.run_dir or ROOT / "build" / "loop" / f"{args.bench}_{corner.name}")
-    else:
-        corner = Corner.from_signoff()
-        run_dir = corner.run_dir
-
-    try:
-        figures = settle(corner, run_dir, args.plot) if args.bench == "settle" else step(corner, run_dir)
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"{args.bench} failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{args.bench} at {corner.name}: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
-    return 0
+    corner, run_dir = bench_corner(args.corner, f"loop/{args.bench}", args.run_dir)
+    if args.bench == "settle":
+        return print_figures("settle", corner, lambda: settle(corner, run_dir, args.plot))
+    return print_figures("step", corner, lambda: step(corner, run_dir))
 
 
 if __name__ == "__main__":

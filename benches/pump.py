@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Pump bench: charge_pump, cp_buffer, cgm_bias and loop_filter over the control window."""
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -10,7 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from datring.spice import CORNERS, Corner, SimulationError, read_wrdata, run_deck  # noqa: E402
+from datring.spice import (CORNERS, SimulationError, bench_corner, print_figures,  # noqa: E402
+                           read_wrdata, run_deck)
 
 CELLS = ["cgm_bias", "charge_pump", "cp_buffer", "loop_filter"]
 T_REF = 4e-9
@@ -262,25 +262,8 @@ def main():
     parser.add_argument("--corner", choices=sorted(CORNERS))
     parser.add_argument("--run-dir")
     args = parser.parse_args()
-
-    if args.corner:
-        corner = CORNERS[args.corner]
-        run_dir = Path(args.run_dir or ROOT / "build" / "pump" / corner.name)
-    else:
-        corner = Corner.from_signoff()
-        run_dir = corner.run_dir
-
-    try:
-        figures = run(corner, run_dir)
-    except (SimulationError, ValueError) as error:
-        print(f"pump failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"pump at {corner.name}: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
-    return 0
+    corner, run_dir = bench_corner(args.corner, "pump", args.run_dir)
+    return print_figures("pump", corner, lambda: run(corner, run_dir))
 
 
 if __name__ == "__main__":

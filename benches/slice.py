@@ -62,8 +62,8 @@ def main():
     fit = {"band": BAND}
     edges = [loop.FIRST_REF + k * loop.T_REF for k in range(int((START + SLICE) / loop.T_REF) + 1)]
     text = loop.step_deck(corner, run_dir, fit, corner.vdd / 2, edges, loop.FIRST_REF / 2, START + SLICE, "slice")
-    text = text.replace(f"\ntran ", f"\nstop when time > {START:g}\ntran ", 1)
-    text = re.sub(r"\nwrdata [^\n]*", f"\nrusage cputime\ndelete all\nresume\nrusage cputime", text, count=1)
+    text = text.replace("\ntran ", f"\nstop when time > {START:g}\ntran ", 1)
+    text = re.sub(r"\nwrdata [^\n]*", "\nrusage cputime\ndelete all\nresume\nrusage cputime", text, count=1)
     includes = re.findall(r"^\.include (\S+)", text, re.MULTILINE)
     found = subcircuits([path for path in includes if not path.endswith(".pm")])
 

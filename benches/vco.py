@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from datring import measure  # noqa: E402
-from datring.spice import CORNERS, Corner, SimulationError, level, read_wrdata, run_deck  # noqa: E402
+from datring.spice import (CORNERS, CROSSINGS, SimulationError, bench_corner, level,  # noqa: E402
+                           print_figures, read_wrdata, run_deck)
 
 CELLS = ["cgm_bias", "vi_stage", "ring_stage", "phase_buffer", "tap_buffer", "tspc_div2", "div678"]
 BANDS = 16
@@ -47,12 +48,6 @@ TOLERATED = ("Warning: singular matrix:",)
 # rough band frequencies at tt, only used to time the sweep
 F_GUESS_LOW = 2.2e9
 F_GUESS_HIGH = 6.2e9
-
-# the two crossings, passives against transistors
-CROSSINGS = {
-    "ss_cold": Corner("ss_cold", "ss", 0.665, -40, 0.8, 0.8, 1.0),
-    "ff_hot": Corner("ff_hot", "ff", 0.665, 125, 1.2, 1.2, 1.0),
-}
 
 
 def guess(band):
@@ -395,22 +390,8 @@ def main():
     parser.add_argument("--corner", choices=sorted(CORNERS) + sorted(CROSSINGS))
     parser.add_argument("--run-dir")
     args = parser.parse_args()
-
-    if args.corner:
-        corner = CORNERS.get(args.corner) or CROSSINGS[args.corner]
-        run_dir = Path(args.run_dir or ROOT / "build" / "vco" / corner.name)
-    else:
-        corner = Corner.from_signoff()
-        run_dir = corner.run_dir
-    try:
-        tables, divider, power = run(corner, run_dir)
-        figures = figures_from(tables, divider, power, corner.vdd, run_dir)
-    except (SimulationError, ValueError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    corner, run_dir = bench_corner(args.corner, "vco", args.run_dir, {**CORNERS, **CROSSINGS})
+    return print_figures("vco", corner, lambda: figures_from(*run(corner, run_dir), corner.vdd, run_dir))
 
 
 if __name__ == "__main__":

@@ -1,20 +1,13 @@
 """Known-answer tests for the clock benches' own measurements."""
-import importlib.util
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
+from bench_module import load_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12
-
-
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 divider = load_bench("divider")

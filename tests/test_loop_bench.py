@@ -1,13 +1,9 @@
 """Figures of the loop benches."""
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
+from bench_module import load_bench
 
-SPEC = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parents[1] / "benches" / "loop.py")
-loop = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(loop)
+loop = load_bench("loop")
 
 T = 4e-9
 
@@ -171,24 +167,48 @@ def test_clock_pwl_edges():
     assert np.interp(2e-9, times, levels) == pytest.approx(0.7)
 
 
-# free-run start
+# pause and step of the locked run
 
-def test_first_steady_edge_skips_start():
-    edges = np.array([0.016, 5.181, 13.359, 19.744, 24.485, 28.535, 32.5356, 36.5356, 40.5358]) * 1e-9
-    assert loop.first_steady_edge(edges, 4e-9) == pytest.approx(28.535e-9)
-
-
-def test_first_steady_edge_rejects_wrong_ratio():
-    edges = np.arange(10) * 3.75e-9
-    with pytest.raises(ValueError):
-        loop.first_steady_edge(edges, 4e-9)
+VDD = 0.7
+# settling fb: intervals 6, 5, 4.5, 4.2, 4.05 ns, then 4 ns
+SETTLING = [17.0, 23.0, 28.0, 32.5, 36.7, 40.75] + [44.75 + 4 * k for k in range(22)]
 
 
-def test_first_steady_edge_garbled():
-    with pytest.raises(ValueError):
-        loop.first_steady_edge([1e-9, 5e-9], 4e-9)
-    with pytest.raises(ValueError):
-        loop.first_steady_edge([1e-9, np.nan, 9e-9, 13e-9], 4e-9)
+def toy_run(tmp_path, edges_ns):
+    """The locked run's control block on a toy whose fb is a source with the given rising edges."""
+    points = ["0 0"]
+    for rise in edges_ns:
+        points += [f"{rise - 0.01:.4f}n 0", f"{rise + 0.01:.4f}n {VDD}",
+                   f"{rise + 1.99:.4f}n {VDD}", f"{rise + 2.01:.4f}n 0"]
+    lines = ["* locked run controls on a toy", f"vsupply vdd 0 {VDD}", "rload vdd 0 1k",
+             f"vfb fb 0 pwl({' '.join(points)})", "rph0 vdd ph0 1k", "rvctrl vdd vctrl 1k",
+             f"vref ref_drive 0 {loop.idle_pulse(VDD, loop.REF_EDGE)}", "rref ref_drive ref 100",
+             "cref ref 0 1f", f"vcpen cp_en 0 {loop.idle_pulse(VDD, loop.ENABLE_EDGE)}",
+             ".control"] + loop.locked_step_controls(VDD) + ["echo datring_run_complete", ".endc", ".end", ""]
+    output = loop.run_deck("\n".join(lines), tmp_path, "toy")
+    time, values = loop.read_wrdata(tmp_path / "step.txt", 5)
+    ref = loop.measure.crossings(time, values[:, 0], VDD / 2)
+    return loop.measures(output)["locked_first_edge"], ref
+
+
+def test_locked_run_waits_for_steady_fb(tmp_path):
+    first, ref = toy_run(tmp_path, SETTLING)
+    # steady at the pause after 56 ns, last edge 52.75 ns, two periods ahead
+    assert first == pytest.approx(60.75e-9, abs=1e-12)
+    assert ref[0] == pytest.approx(first - T, abs=2e-12)
+
+
+def test_locked_run_steps_ref_later(tmp_path):
+    first, ref = toy_run(tmp_path, SETTLING)
+    assert ref.size == loop.LOCK_CYCLES + loop.STEP_CYCLES + 1
+    intervals = np.diff(ref)
+    assert intervals[loop.LOCK_CYCLES] == pytest.approx(T + loop.PHASE_STEP, abs=2e-12)
+    assert np.delete(intervals, loop.LOCK_CYCLES) == pytest.approx(np.full(intervals.size - 1, T), abs=2e-12)
+
+
+def test_locked_run_fails_without_steady_fb(tmp_path):
+    with pytest.raises(loop.SimulationError):
+        toy_run(tmp_path, [17.0 + 4.5 * k for k in range(40)])
 
 
 # fb edges that phase_offsets keeps
@@ -216,7 +236,7 @@ def run_model(tmp_path, vctrl):
     osdi = loop.compile_model(tmp_path)
     deck = "\n".join([
         "* ring model test",
-        f"vsupply vdd 0 0.7",
+        "vsupply vdd 0 0.7",
         f"vctrl vctrl 0 {vctrl}",
         "nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb ringmodel",
         ".model ringmodel ring_osc npoints=3 v0=0.2 v1=0.35 v2=0.5 f0=3.4e9 f1=4e9 f2=4.9e9 ndiv=16 fb_delay=100p",

@@ -1,13 +1,11 @@
 """Figures of the pump bench."""
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
+from bench_module import load_bench
 
-SPEC = importlib.util.spec_from_file_location("pump_bench", Path(__file__).resolve().parents[1] / "benches" / "pump.py")
-pump = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(pump)
+pump = load_bench("pump")
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -4,7 +4,7 @@ import numpy as np
 EDGES = ("rise", "fall")
 
 
-def _series(name, values, minimum=1):
+def series(name, values, minimum=1):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1:
         raise ValueError(f"{name} must be one-dimensional, got shape {values.shape}")
@@ -15,8 +15,8 @@ def _series(name, values, minimum=1):
     return values
 
 
-def _increasing(name, values, minimum=1):
-    values = _series(name, values, minimum)
+def increasing(name, values, minimum=1):
+    values = series(name, values, minimum)
     if np.any(np.diff(values) <= 0):
         raise ValueError(f"{name} must be strictly increasing")
     return values
@@ -45,8 +45,8 @@ def _whole(name, value, minimum):
 
 
 def _waveform(time, signal):
-    time = _increasing("time", time, 2)
-    signal = _series("signal", signal, 2)
+    time = increasing("time", time, 2)
+    signal = series("signal", signal, 2)
     if signal.size != time.size:
         raise ValueError(f"time has {time.size} samples but signal has {signal.size}")
     return time, signal
@@ -87,7 +87,7 @@ def edges_from_columns(time, values, level, edge="rise"):
 
 def mean_period(edges):
     """Mean spacing of successive edges, from the first to the last."""
-    edges = _increasing("edges", edges, 2)
+    edges = increasing("edges", edges, 2)
     return (edges[-1] - edges[0]) / (edges.size - 1)
 
 
@@ -122,8 +122,8 @@ def phase_offsets(ref_edges, fb_edges):
     Only fb edges with a ref edge within half a reference period count. The reference
     period is the mean spacing of the ref edges.
     """
-    ref = _increasing("ref_edges", ref_edges, 2)
-    fb = _increasing("fb_edges", fb_edges, 1)
+    ref = increasing("ref_edges", ref_edges, 2)
+    fb = increasing("fb_edges", fb_edges, 1)
     half = mean_period(ref) / 2
 
     # nearest ref edge
@@ -141,7 +141,7 @@ def phase_offsets(ref_edges, fb_edges):
 def wander(offsets, last):
     """Peak-to-peak of the last `last` offsets."""
     last = _whole("last", last, 2)
-    offsets = _series("offsets", offsets, 1)
+    offsets = series("offsets", offsets, 1)
     if offsets.size < last:
         raise ValueError(f"asked for the last {last} offsets but only {offsets.size} were given")
     tail = offsets[-last:]
@@ -163,7 +163,7 @@ def spacing_errors(edges_by_phase, period):
     period = _number("period", period, positive=True)
     if len(edges_by_phase) < 2:
         raise ValueError(f"need at least two phases, got {len(edges_by_phase)}")
-    phases = [_increasing(f"phase {k} edges", edges, 1) for k, edges in enumerate(edges_by_phase)]
+    phases = [increasing(f"phase {k} edges", edges, 1) for k, edges in enumerate(edges_by_phase)]
     count = len(phases)
     step = period / count
 
@@ -199,7 +199,7 @@ def reference_spur_dbc(edges, f_out, f_ref):
     f_ref = _number("f_ref", f_ref, positive=True)
     if f_ref >= f_out / 2:
         raise ValueError(f"f_ref {f_ref:g} must be below half of f_out {f_out:g}")
-    edges = _increasing("edges", edges, 3)
+    edges = increasing("edges", edges, 3)
 
     # whole reference periods
     # The tiny margins keep rounding from losing the last period or letting in the edge
@@ -227,8 +227,8 @@ def _band(k, table):
         vctrl, f = table
     except (TypeError, ValueError) as error:
         raise ValueError(f"band {k} must be a (vctrl, f) pair") from error
-    vctrl = _series(f"band {k} vctrl", vctrl, 2)
-    f = _series(f"band {k} f", f, 2)
+    vctrl = series(f"band {k} vctrl", vctrl, 2)
+    f = series(f"band {k} f", f, 2)
     if f.size != vctrl.size:
         raise ValueError(f"band {k} has {vctrl.size} vctrl values but {f.size} frequencies")
 
@@ -271,8 +271,8 @@ def kvco(vctrl, f):
     Value i is (f[i+1] - f[i]) / (vctrl[i+1] - vctrl[i]), the central difference at the
     interval midpoint (vctrl[i] + vctrl[i+1]) / 2.
     """
-    vctrl = _increasing("vctrl", vctrl, 2)
-    f = _series("f", f, 2)
+    vctrl = increasing("vctrl", vctrl, 2)
+    f = series("f", f, 2)
     if f.size != vctrl.size:
         raise ValueError(f"vctrl has {vctrl.size} values but f has {f.size}")
     return np.diff(f) / np.diff(vctrl)
@@ -280,5 +280,5 @@ def kvco(vctrl, f):
 
 def midpoints(vctrl):
     """Interval midpoints that kvco values belong to."""
-    vctrl = _increasing("vctrl", vctrl, 2)
+    vctrl = increasing("vctrl", vctrl, 2)
     return (vctrl[:-1] + vctrl[1:]) / 2

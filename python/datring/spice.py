@@ -1,7 +1,9 @@
 """Run ngspice decks for the datring benches."""
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -88,6 +90,12 @@ CORNERS = {
     "ff_cold": Corner("ff_cold", "ff", 0.735, -40, 0.8, 0.8, 1.0),
 }
 
+# the two crossings, passives against transistors, run by hand
+CROSSINGS = {
+    "ss_cold": Corner("ss_cold", "ss", 0.665, -40, 0.8, 0.8, 1.0),
+    "ff_hot": Corner("ff_hot", "ff", 0.665, 125, 1.2, 1.2, 1.0),
+}
+
 
 def level(name):
     """Path of a hand-written SPICE level in spice/."""
@@ -151,3 +159,29 @@ def measures(output):
         except ValueError:
             continue
     return found
+
+
+def bench_corner(choice, folder, run_dir=None, corners=None):
+    """Corner and run folder of a command bench: by hand when a corner is named, else from signoff."""
+    if choice:
+        corner = (corners or CORNERS)[choice]
+        return corner, Path(run_dir or ROOT / "build" / folder / corner.name)
+    corner = Corner.from_signoff()
+    return corner, corner.run_dir
+
+
+def print_figures(name, corner, work):
+    """Print a bench's figures as name = value lines, and its ngspice CPU time on stderr.
+
+    work() returns the figures. A failed run prints its reason on stderr and gives exit code 1.
+    """
+    try:
+        figures = work()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{name} at {corner.name}: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
+    return 0

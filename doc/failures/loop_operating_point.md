@@ -2,7 +2,7 @@
 
 The first settling deck found its operating point with preset high and cp_en low. The two latches of the pfd left that operating point to gmin stepping, which printed a singular-matrix warning on an internal node of the pfd's MOS capacitor, and the run was rejected. The first ring fit deck had the divider and the seven tap loads on the main supply, and their dynamic TSPC nodes made gmin and source stepping fail with NaN on every node once three or more tap loads were present.
 
-The ring fit decks now run the divider and the tap loads from a supply that ramps up from zero over 200 ps, as the vco bench does, and the preset deck drives up and dn from sources instead of holding the pfd. The settling run and the whole-macro runs start with uic. In the settling run preset holds vctrl for 60 ns while the bias starts up, and the bench fails if vctrl at release is more than 3 mV from the preset voltage, which also catches an initial condition on a filter node that ngspice ignored. The whole-macro runs wait for the bias, ring and divider to start before the reference is placed on the feedback edges. At ss_hot the feedback period was still shrinking 45 ns after the start, because the bias starts more slowly there, so the free run lasts 72 ns and the reference is placed on the first feedback edge after which two periods agree within 2 ps.
+The ring fit decks now run the divider and the tap loads from a supply that ramps up from zero over 200 ps, as the vco bench does, and the preset deck drives up and dn from sources instead of holding the pfd. The settling run and the whole-macro runs start with uic. In the settling run preset holds vctrl for 60 ns while the bias starts up, and the bench fails if vctrl at release is more than 3 mV from the preset voltage, which also catches an initial condition on a filter node that ngspice ignored. The whole-macro runs wait for the bias, ring and divider to start before the reference is placed on the feedback edges. At ss_hot the feedback period was still shrinking 45 ns after the start, because the bias starts more slowly there. The step run therefore pauses every two reference periods from 40 ns on, until the last two feedback periods agree within 2 ps, and only then places the reference on the feedback edges and resumes.
 
 The operating points of the ring fits still pass through gmin stepping, which warns of a singular matrix on internal device nodes, seen at ff_cold in band 5 and at tt on a tap load's device while vdiv is at zero. A 1 TOhm shunt on every node did not remove the warning, so the ring fits and the preset deck tolerate that one warning line. An operating point that does not converge still prints an error and fails the run, and every fit checks the ring's edge count and the divider's ratio.
 
