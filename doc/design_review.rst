@@ -104,10 +104,14 @@ named with its pending key.
        satisfied and only the cross-coupled pairs oppose the state, so the ring can stay latched
        after supply ramp or power-down exit.
      - high
-     - No fix yet. The ring_start bench shows the latch is stable at every corner, because for the
-       common mode the four stages form an even loop. Stronger pairs stopped the low bands. A
-       start circuit is needed.
-     - ring_start bench, own row ring_start, open in pending.
+     - Fixed in ring_stage. For the common mode the four stages form an even loop, so the latch
+       is stable, and stronger pairs stopped the low bands. Each stage now has a latch breaker.
+       Two rvt stacks pull a detect node low only while both inputs are high, and a 16-fin lvt
+       PMOS then pulls outp up, so the stage leaves the latch differential. From the latch the
+       ring starts at every corner and both crossings. Band 15 counts 9 to 13 cycles in 2 ns.
+       Band 0 counts 4 or 5, which is all that 2 ns hold at its frequency.
+     - ring_start bench, own row ring_start. Met at ff_cold and at slow and cold, open in
+       pending at tt and ss_hot with 4 cycles, limited by the band 0 period.
    * - R2-3
      - Bias start-up is never simulated, and the operating point can find the running state even
        where the start-up circuit fails.
