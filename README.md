@@ -24,7 +24,7 @@ Leaf cells are xschem schematics in `xschem/`, netlisted into `build/xschem/` by
 |---|---|---|---|
 | cgm_bias | leaf | vdd vss pd iref nbias pbias | Constant-gm core with start-up plus a CTAT part, so iref stays flat over temperature |
 | vi_stage | leaf | vdd vss pd vctrl iref vbn vbp | Base current from iref plus a part linear in vctrl, set by a resistor of the filter's kind |
-| ring_stage | leaf | vdd vss inp inn outp outn vbn vbp b0..b3 bb0..bb3 | Two starved lvt inverters on rvt unit legs, cross-coupled lvt pair |
+| ring_stage | leaf | vdd vss inp inn outp outn vbn vbp b0..b3 bb0..bb3 | Two starved lvt inverters on rvt unit legs, cross-coupled lvt pair, latch breaker |
 | phase_buffer | leaf | vdd vss pd in out | Inverter chain with a NOR stage, so that power-down drives every phase low |
 | tap_buffer | leaf | vdd vss in out | Buffer from p0 to the divider, repeated as loaded dummies on p1 to p7 |
 | tspc_div2 | leaf | vdd vss clk q qb | TSPC divide-by-2 |
@@ -41,38 +41,42 @@ The controller (datring_ctrl), the loop model, the noise budget and the mismatch
 
 ## Results
 
-Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. The vco, pump and block rows come from `signoff run signoff/datring.toml` and `signoff sim` on this design. The settle rows come from `python3 benches/loop.py settle --corner NAME` run by hand at each corner, and the step rows from `signoff sim` runs, one corner at a time. The step bench takes about 50 minutes a corner on a loaded machine, and its tt and ss_hot runs had not finished when this table was written, so those cells say so.
+Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. Unless a row says otherwise, the figures come from one whole `signoff run signoff/datring.toml`, run by `.ci/run` on a clean clone of the commit that added the latch breaker to ring_stage. That run ended in SIGNOFF OPEN with 33 of 53 items passed, and every item that failed stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 (tuning_low) | at most 3.0 GHz | 2.277 | 2.103 | 2.357 | vco bench |
-| Highest frequency of band 15 (tuning_high) | at least 4.0 GHz | 6.168 | 5.151 | 7.000 | vco bench |
-| Smallest band overlap (band_overlap) | at least 1 MHz | 108.8 | 47.0 | 171.5 | vco bench |
+| Lowest frequency of band 0 (tuning_low) | at most 3.0 GHz | 2.215 | 2.043 | 2.295 | vco bench |
+| Highest frequency of band 15 (tuning_high) | at least 4.0 GHz | 5.979 | 4.994 | 6.787 | vco bench |
+| Smallest band overlap (band_overlap) | at least 1 MHz | 107.3 | 45.5 | 169.6 | vco bench |
 | Divider error at the top of every band (divider_top) | at most 1% | 0 | 0 | 0 | vco bench |
 | Dummy node against vctrl (dummy_tracking) | at most 10 mV | 5.46 | 5.34 | 7.17 | pump bench |
 | Pump current at mid trim | 50 µA nominal | 50.6 | 43.0 | 62.9 | pump bench |
 | Pump current times res_scale | ratiometric | 50.6 | 51.6 | 50.3 | pump bench |
-| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 0.11 | 2.16 | 0.004 | settle bench |
-| Offset at the first reference edge (lock_start) | at least 250 ps | 492.5 | 495.4 | 488.0 | settle bench |
-| Count error, whole macro on transistors (step_count) | 0 | not finished | not finished | 0 | step bench |
-| Share of a 100 ps step removed (step_sign) | at least 5% | not finished | not finished | 108.1 | step bench |
-| Reference spur (reference_spur) | at most -32 dBc | not finished | not finished | -98.7 | step bench |
-| Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | not finished | | 1.34 at ff_cold, for reference | step bench |
-| Static phase error (stretch) | at most 10 ps | not finished | not finished | -0.29 | step bench |
-| Bias start from zero current | at most 200 ns (own row) | 24.4 | 38.2 | 13.2 | bias_start bench |
-| iref spread over -40 to 125 °C | at most 5% (own row) | 0.56 | 0.14 | 1.21 | cgm_bias bench |
-| V-to-I slope spread over the window | at most 25% (own row) | 22.7 | 36.2, unmet | 19.1 | vi_stage bench |
-| V-to-I slope spread over its central 60% | at most 10% (own row) | 6.7 | 10.6, unmet | 5.5 | vi_stage bench |
-| Ring cycles after release from the latched state | at least 5 (own row) | 0, unmet | 0, unmet | 0, unmet | ring_start bench |
-| PFD pulse width, ref and fb aligned | 60 to 100 ps (own rows) | 76.4 | 90.3 | 67.0 | pfd bench |
-| Phase buffer delay into its lane load | at most 30 ps (own row) | 15.6 | 22.2 | 11.3 | phase_buffer bench |
-| Phase buffer output with pd high | at most 10 mV (own row) | 0.10 | 1.19 | 0.05 | phase_buffer bench |
+| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 0.39 | 2.69 | 0.0002 | settle bench |
+| Offset at the first reference edge (lock_start) | at least 250 ps | 636.7 | 495.4 | 487.9 | settle bench |
+| Count error, whole macro on transistors (step_count) | 0 | 0 | 0 | 0 | step bench |
+| Share of a 100 ps step removed (step_sign) | at least 5% | 100.5 | 99.9 | 109.4 | step bench |
+| Reference spur (reference_spur) | at most -32 dBc | -72.9 | -78.5 | -70.3 | step bench |
+| Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | 1.10 | 0.97, for reference | 1.35, for reference | step bench |
+| Static phase error (stretch) | at most 10 ps | -0.60 | 3.80 | 1.08 | step bench |
+| Bias start from zero current (own row) | at most 200 ns | 24.4 | 38.2 | 13.2 | bias_start bench |
+| iref spread over -40 to 125 °C (own row) | at most 5% | 0.56 | 0.14 | 1.21 | cgm_bias bench |
+| V-to-I slope spread over the window (own row) | at most 25% | 22.7 | 36.2, unmet | 19.1 | vi_stage bench |
+| V-to-I slope spread over its central 60% (own row) | at most 10% | 6.7 | 10.6, unmet | 5.5 | vi_stage bench |
+| Ring cycles in 2 ns after release from the latched state (own row) | at least 5 | 4, unmet | 4, unmet | 5 | ring_start bench |
+| PFD pulse width, ref and fb aligned (own rows) | 60 to 100 ps | 76.4 | 90.3 | 67.0 | pfd bench |
+| Phase buffer delay into its lane load (own row) | at most 30 ps | 15.6 | 22.2 | 11.3 | phase_buffer bench |
+| Phase buffer output with pd high (own row) | at most 10 mV | 0.10 | 1.19 | 0.05 | phase_buffer bench |
 
-Kvco at mid-window on the 4 GHz band is 1.49 GHz/V at tt (band 7), from the vco bench. Ring and vi_stage draw 0.50 mW at tt and 4 GHz, and the bias, pump and dummy buffer 0.22 mW, from the vco and pump benches. The lock transient at tt is in `doc/plots/lock_transient.png`, from the settle bench (`make lock`).
+Kvco at mid-window on the band that the settle bench picks is 1.50 GHz/V at tt (band 8), from the settle bench's ring fit. Ring and vi_stage draw 0.51 mW at tt and 4 GHz, from the vco bench.
 
-The crossings were run once by hand, outside CI, on the block benches. At slow and cold (SS, 0.665 V, -40 °C) band 0 of the vco bench reaches only 3.17 GHz, against the 3.0 GHz it must reach, and only 16 starving units conduct at 4 GHz, against 19. This stands in `signoff/pending` under crossings.
+The ring starts from the common-mode latch at every corner. At band 15 the ring_start deck counts 11, 9 and 13 cycles at tt, ss_hot and ff_cold. Band 0 counts only 4 at tt and ss_hot, because at the top of the window it runs near 2.5 and 2.3 GHz, and 2 ns hold no more whole cycles even from a differential start. Those band figures come from `signoff sim` runs of the ring_start bench on the same ring_stage.
 
-The rows of the loop model, the noise budget, the mismatch bench and the controller have no figure yet. They stand in `signoff/pending` with the three unmet rows above.
+The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt) run on the same clean clone after CI, with the same figures as the table. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so during the 60 ns of preset the feedback gains 106 ps a cycle on the reference. The PFD has counted that gain and sees the feedback 3.4 ns early, not 636 ps late. After release it holds dn for most of each cycle, vctrl falls to the pump's limit near 40 mV for about 10 ns, the loop slips one cycle and then locks in about 250 ns. ss_hot and ff_cold start within 12 ps of the intended 500 ps.
+
+The crossings were run once by hand, outside CI, on the block benches. At slow and cold (SS, 0.665 V, -40 °C) band 0 of the vco bench reaches only 3.08 GHz, against the 3.0 GHz it must reach, and only 16 starving units conduct at 4 GHz, against 19. This stands in `signoff/pending` under crossings.
+
+The rows of the loop model, the noise budget, the mismatch bench and the controller have no figure yet. They stand in `signoff/pending` with the unmet rows above.
 
 ## Running it
 
@@ -89,18 +93,18 @@ Two commands do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of one corner of each bench, measured on this machine:
+signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of one corner of each bench, from the whole run above:
 
 | Bench | CPU a corner | What it runs |
 |---|---|---|
-| vco | 8 to 10 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window |
-| settle | 16 to 18 min | Block fits, then the settling run at N = 16 from a 500 ps phase error |
-| step | about 45 min | Block fits, then the whole macro on transistors for 16 reference cycles |
+| vco | 10 to 11 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window |
+| settle | 19 to 21 min | Block fits, then the settling run at N = 16 from a 500 ps phase error |
+| step | 29 to 35 min | Block fits, then the whole macro on transistors from the bias operating point, paused until fb runs steady, then 16 reference cycles |
 | pump | 2 min | Pump, dummy buffer, bias and filter over the window |
-| divider | 2.5 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
+| divider | 3 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
 | ring_start, phase_buffer, pfd, bias_start | under 1 min each | Block benches |
 | vi_stage, cgm_bias | a few seconds each | Block benches |
 
-A `signoff run` without the step bench took 17 minutes of wall time and 92 CPU minutes on 8 cores. With the step bench the whole run needs about 250 CPU minutes, so it takes about an hour on 8 cores, with the step bench as the long pole. A later machine with 2 cores would need close to two hours, which is CI's limit, so the step bench is the next one to split or shorten.
+The whole `.ci/run` took 45 minutes of wall time on 8 cores, with the step bench as the long pole. The benches add up to about 210 CPU minutes, so a machine with 2 cores would need close to two hours, which is CI's limit. The step bench still nears the 30 minutes a corner at which a bench is split, and that stands in `signoff/pending` as step_runtime.
 
-The whole macro has 1,535 transistors (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter, and the step bench runs the whole macro on transistors from lock for 16 reference cycles.
+The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. It starts the bias at its operating point, pauses every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes.
