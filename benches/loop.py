@@ -122,17 +122,6 @@ def pick_band(frequency_at, target, bits=4):
     return band, measured
 
 
-def first_steady_edge(edges, period, tolerance=2e-12):
-    """First edge after which two intervals agree within tolerance and lie within 1 % of period."""
-    edges = measure.series("edges", edges)
-    intervals = np.diff(edges)
-    for k in range(intervals.size - 1):
-        if (abs(intervals[k] - intervals[k + 1]) < tolerance
-                and abs(intervals[k] - period) < 0.01 * period):
-            return float(edges[k])
-    raise ValueError(f"no two steady intervals among {edges.size} edges")
-
-
 def distinct_times(time, values):
     """Drop samples that repeat an earlier time, as ngspice writes at some breakpoints."""
     time = measure.series("time", time, 2)
@@ -486,8 +475,8 @@ def macro_lines(fit, vlock, vdd, ref, cp_en):
 def step_deck(corner, run_dir, fit, vlock, ref_edges, enable, stop, name):
     """The whole macro with reference edges known before the run."""
     vdd = corner.vdd
-    cp_en = pwl([(0, 0), (enable, 0), (enable + ENABLE_EDGE, vdd)]) if enable else 0
-    ref = clock_pwl(ref_edges, vdd) if len(ref_edges) else 0
+    cp_en = pwl([(0, 0), (enable, 0), (enable + ENABLE_EDGE, vdd)])
+    ref = clock_pwl(ref_edges, vdd)
     controls = [f"tran 1p {stop:.6g} 0 {STEP_STEP:.3g} uic",
                 f"wrdata {name}.txt v(ref) v(fb) v(ph0) v(vctrl) i(vsupply)"]
     return deck(f"whole macro {name}", corner, run_dir, macro_lines(fit, vlock, vdd, ref, cp_en), controls,
