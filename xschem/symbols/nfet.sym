@@ -19,5 +19,5 @@ B 5 17.5 -32.5 22.5 -27.5 {name=d dir=inout}
 B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
 B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
-T {@model nfin=@nfin} 25 -18 0 0 0.2 0.2 {}
+T {@model l=@l nfin=@nfin} 25 -18 0 0 0.2 0.2 {}
 T {@name} 25 6 0 0 0.2 0.2 {}

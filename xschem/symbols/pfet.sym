@@ -13,11 +13,12 @@ L 4 20 -30 20 -20 {}
 L 4 5 20 20 20 {}
 L 4 20 20 20 30 {}
 L 4 -5 -15 -5 15 {}
-L 4 -20 0 -5 0 {}
+L 4 -20 0 -10 0 {}
+A 4 -7.5 0 2.5 0 360 {}
 L 4 10 0 20 0 {}
 B 5 17.5 -32.5 22.5 -27.5 {name=d dir=inout}
 B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
 B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
-T {@model nfin=@nfin} 25 -18 0 0 0.2 0.2 {}
+T {@model l=@l nfin=@nfin} 25 -18 0 0 0.2 0.2 {}
 T {@name} 25 6 0 0 0.2 0.2 {}
