@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 OSDI := build/model/ring_osc.osdi
 
-.PHONY: all setup netlists model test lock slice signoff pending clean
+.PHONY: all setup netlists model test lock slice signoff pending compare-netlists clean
 
 all: setup netlists model
 
@@ -47,6 +47,19 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+# every leaf netlist against the one drawn at revision BASE, for a redraw that keeps the circuit
+compare-netlists: netlists
+	@test -n "$(BASE)" || { echo "give BASE=revision"; exit 1; }
+	rm -rf build/base && mkdir -p build/base/netlists
+	git archive $(BASE) xschem | tar -x -C build/base
+	@for cell in $(CELLS); do \
+	  xschem --rcfile build/base/xschem/xschemrc -n -s -q -x -o build/base/netlists \
+	    --tcl 'set undo_type memory' build/base/xschem/$$cell.sch >/dev/null 2>&1 || true; \
+	done
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON) -m datring.netlist build/base/netlists/$$cell.spice build/xschem/$$cell.spice || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
