@@ -83,7 +83,7 @@ meas tran base_rise trig v(in) val=$level rise=3 targ v(out) val=$level rise=3
 meas tran base_fall trig v(in) val=$level fall=3 targ v(out) val=$level fall=3
 set rise0 = "$&base_rise"
 set fall0 = "$&base_fall"
-set devices = ( n.xdut.nm1p1 n.xdut.nm1n1 n.xdut.nm1p2 n.xdut.nm1n2 n.xdut.nm1p3 n.xdut.nm1n3 n.xdut.nm1p4 n.xdut.nm1n4 n.xdut.nm1p5 n.xdut.nm1n5 n.xdut.nm1p6 n.xdut.nm1n6 n.xdut.nm1p7 n.xdut.nm1n7 n.xdut.nm1p8 n.xdut.nm1n8 n.xdut.nm2e1 n.xdut.nm2p1 n.xdut.nm2n1 n.xdut.nm2e2 n.xdut.nm2p2 n.xdut.nm2n2 n.xdut.nm2e3 n.xdut.nm2p3 n.xdut.nm2n3 n.xdut.nm2e4 n.xdut.nm2p4 n.xdut.nm2n4 n.xdut.nm2e5 n.xdut.nm2p5 n.xdut.nm2n5 n.xdut.nm2e6 n.xdut.nm2p6 n.xdut.nm2n6 n.xdut.nm2d )
+set devices = ( n.xdut.nm1p[1] n.xdut.nm1n[1] n.xdut.nm1p[2] n.xdut.nm1n[2] n.xdut.nm1p[3] n.xdut.nm1n[3] n.xdut.nm1p[4] n.xdut.nm1n[4] n.xdut.nm1p[5] n.xdut.nm1n[5] n.xdut.nm1p[6] n.xdut.nm1n[6] n.xdut.nm1p[7] n.xdut.nm1n[7] n.xdut.nnm1p[8] n.xdut.nnm1n[8] n.xdut.nm2e[1] n.xdut.nm2p[1] n.xdut.nm2n[1] n.xdut.nm2e[2] n.xdut.nm2p[2] n.xdut.nm2n[2] n.xdut.nm2e[3] n.xdut.nm2p[3] n.xdut.nm2n[3] n.xdut.nm2e[4] n.xdut.nm2p[4] n.xdut.nm2n[4] n.xdut.nm2e[5] n.xdut.nm2p[5] n.xdut.nm2n[5] n.xdut.nnm2e[6] n.xdut.nnm2p[6] n.xdut.nnm2n[6] n.xdut.nm2d )
 foreach dev $devices
   alter $dev delvtrand=0.03
   tran 0.5p 1000p 0 1p

@@ -4,113 +4,116 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -160 0 0 {name=p3 lab=clk}
-C {devices/opin.sym} -400 -140 0 0 {name=p4 lab=q}
-C {devices/opin.sym} -400 -120 0 0 {name=p5 lab=qb}
-C {pfet.sym} 0 0 0 0 {name=MFa model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=F_a}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=toggle}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {stage 1 p latch, 2 fins} 90 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 0 160 0 0 {name=MFb model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l5 lab=F_x}
-C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=clk}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l7 lab=F_a}
-C {devices/lab_pin.sym} 20 160 0 0 {name=l8 lab=vdd}
-T {stage 1 clock, 2 fins} 90 150 0 0 0.2 0.2 {}
-C {nfet.sym} 0 320 0 0 {name=MFc model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l9 lab=F_x}
-C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=toggle}
-C {devices/lab_pin.sym} 20 350 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 20 320 0 0 {name=l12 lab=vss}
-T {stage 1 pull-down, 2 fins} 90 310 0 0 0.2 0.2 {}
-C {pfet.sym} 0 480 0 0 {name=MFd model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l13 lab=F_y}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=clk}
-C {devices/lab_pin.sym} 20 510 0 0 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vdd}
-T {stage 2 precharge, 2 fins} 90 470 0 0 0.2 0.2 {}
-C {nfet.sym} 0 640 0 0 {name=MFe model=nmos_lvt l=20n nfin=3}
-C {devices/lab_pin.sym} 20 610 0 0 {name=l17 lab=F_y}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=F_x}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l19 lab=F_b}
-C {devices/lab_pin.sym} 20 640 0 0 {name=l20 lab=vss}
-T {3 fins, evaluates ahead of stage 3} 90 630 0 0 0.2 0.2 {}
-C {nfet.sym} 0 800 0 0 {name=MFf model=nmos_lvt l=20n nfin=3}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l21 lab=F_b}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l22 lab=clk}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l24 lab=vss}
-T {3 fins, evaluates ahead of stage 3} 90 790 0 0 0.2 0.2 {}
-C {pfet.sym} 0 960 0 0 {name=MFg model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l25 lab=toggle}
-C {devices/lab_pin.sym} -20 960 0 0 {name=l26 lab=F_y}
-C {devices/lab_pin.sym} 20 990 0 0 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 20 960 0 0 {name=l28 lab=vdd}
-T {stage 3 pull-up, 2 fins} 90 950 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1120 0 0 {name=MFh model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 1090 0 0 {name=l29 lab=toggle}
-C {devices/lab_pin.sym} -20 1120 0 0 {name=l30 lab=clk}
-C {devices/lab_pin.sym} 20 1150 0 0 {name=l31 lab=F_c}
-C {devices/lab_pin.sym} 20 1120 0 0 {name=l32 lab=vss}
-T {stage 3 clock, 2 fins} 90 1110 0 0 0.2 0.2 {}
-C {nfet.sym} 400 0 0 0 {name=MFi model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l33 lab=F_c}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l34 lab=F_y}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l36 lab=vss}
-T {stage 3 pull-down, 2 fins} 490 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 400 160 0 0 {name=M1p model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 420 130 0 0 {name=l37 lab=qb}
-C {devices/lab_pin.sym} 380 160 0 0 {name=l38 lab=toggle}
-C {devices/lab_pin.sym} 420 190 0 0 {name=l39 lab=vdd}
-C {devices/lab_pin.sym} 420 160 0 0 {name=l40 lab=vdd}
-T {2 fins, light load on toggle} 490 150 0 0 0.2 0.2 {}
-C {nfet.sym} 400 320 0 0 {name=M1n model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 420 290 0 0 {name=l41 lab=qb}
-C {devices/lab_pin.sym} 380 320 0 0 {name=l42 lab=toggle}
-C {devices/lab_pin.sym} 420 350 0 0 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 420 320 0 0 {name=l44 lab=vss}
-T {2 fins, light load on toggle} 490 310 0 0 0.2 0.2 {}
-C {pfet.sym} 400 480 0 0 {name=M2p model=pmos_lvt l=20n nfin=5}
-C {devices/lab_pin.sym} 420 450 0 0 {name=l45 lab=q}
-C {devices/lab_pin.sym} 380 480 0 0 {name=l46 lab=qb}
-C {devices/lab_pin.sym} 420 510 0 0 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 420 480 0 0 {name=l48 lab=vdd}
-T {5 fins, drives div678 clocks} 490 470 0 0 0.2 0.2 {}
-C {nfet.sym} 400 640 0 0 {name=M2n model=nmos_lvt l=20n nfin=5}
-C {devices/lab_pin.sym} 420 610 0 0 {name=l49 lab=q}
-C {devices/lab_pin.sym} 380 640 0 0 {name=l50 lab=qb}
-C {devices/lab_pin.sym} 420 670 0 0 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 420 640 0 0 {name=l52 lab=vss}
-T {5 fins, drives div678 clocks} 490 630 0 0 0.2 0.2 {}
-C {cap.sym} 400 800 0 0 {name=Cw_F_a value=\{0.15f*wire_scale\}}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l53 lab=F_a}
-C {devices/lab_pin.sym} 400 830 0 0 {name=l54 lab=vss}
-C {cap.sym} 400 960 0 0 {name=Cw_toggle value=\{0.15f*wire_scale\}}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l55 lab=toggle}
-C {devices/lab_pin.sym} 400 990 0 0 {name=l56 lab=vss}
-C {cap.sym} 400 1120 0 0 {name=Cw_F_x value=\{0.15f*wire_scale\}}
-C {devices/lab_pin.sym} 400 1090 0 0 {name=l57 lab=F_x}
-C {devices/lab_pin.sym} 400 1150 0 0 {name=l58 lab=vss}
-C {cap.sym} 800 0 0 0 {name=Cw_clk value=\{0.15f*wire_scale\}}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l59 lab=clk}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l60 lab=vss}
-C {cap.sym} 800 160 0 0 {name=Cw_F_y value=\{0.15f*wire_scale\}}
-C {devices/lab_pin.sym} 800 130 0 0 {name=l61 lab=F_y}
-C {devices/lab_pin.sym} 800 190 0 0 {name=l62 lab=vss}
-C {cap.sym} 800 320 0 0 {name=Cw_F_b value=\{0.15f*wire_scale\}}
-C {devices/lab_pin.sym} 800 290 0 0 {name=l63 lab=F_b}
-C {devices/lab_pin.sym} 800 350 0 0 {name=l64 lab=vss}
-C {cap.sym} 800 480 0 0 {name=Cw_F_c value=\{0.15f*wire_scale\}}
-C {devices/lab_pin.sym} 800 450 0 0 {name=l65 lab=F_c}
-C {devices/lab_pin.sym} 800 510 0 0 {name=l66 lab=vss}
-C {cap.sym} 800 640 0 0 {name=Cw_qb value=\{0.15f*wire_scale\}}
-C {devices/lab_pin.sym} 800 610 0 0 {name=l67 lab=qb}
-C {devices/lab_pin.sym} 800 670 0 0 {name=l68 lab=vss}
-C {cap.sym} 800 800 0 0 {name=Cw_q value=\{0.15f*wire_scale\}}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l69 lab=q}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l70 lab=vss}
+T {tspc_div2: TSPC flop divide-by-2, toggle fed back to its input} -200 -400 0 0 0.4 0.4 {}
+T {stage 1: p latch, clock, pull-down} -60 -280 0 0 0.2 0.2 {}
+T {2 fins each} -60 -260 0 0 0.2 0.2 {}
+T {stage 2: precharge, 2 fins} 200 -280 0 0 0.2 0.2 {}
+T {evaluate pair 3 fins, ahead of stage 3} 200 -260 0 0 0.2 0.2 {}
+T {stage 3: pull-up, clock, pull-down} 460 -280 0 0 0.2 0.2 {}
+T {2 fins each} 460 -260 0 0 0.2 0.2 {}
+T {2 fins, light load on toggle} 740 -150 0 0 0.2 0.2 {}
+T {5 fins, drives div678 clocks} 1020 -150 0 0 0.2 0.2 {}
+N -100 -200 680 -200 {lab=toggle}
+N -100 -200 -100 -120 {lab=toggle}
+N -100 -120 -20 -120 {lab=toggle}
+N -100 -120 -100 120 {lab=toggle}
+N -100 120 -20 120 {lab=toggle}
+N 20 -90 20 -60 {lab=F_a}
+N 20 -60 20 -30 {lab=F_a}
+N 20 30 20 60 {lab=F_x}
+N 20 60 20 90 {lab=F_x}
+N 20 60 180 60 {lab=F_x}
+N 180 0 180 60 {lab=F_x}
+N 180 0 240 0 {lab=F_x}
+N 280 -90 280 -60 {lab=F_y}
+N 280 -60 280 -30 {lab=F_y}
+N 280 30 280 60 {lab=F_b}
+N 280 60 280 90 {lab=F_b}
+N 280 -60 440 -60 {lab=F_y}
+N 440 -120 440 -60 {lab=F_y}
+N 440 -60 440 120 {lab=F_y}
+N 440 -120 500 -120 {lab=F_y}
+N 440 120 500 120 {lab=F_y}
+N 540 -90 540 -60 {lab=toggle}
+N 540 -60 540 -30 {lab=toggle}
+N 540 30 540 60 {lab=F_c}
+N 540 60 540 90 {lab=F_c}
+N 540 -60 680 -60 {lab=toggle}
+N 680 -200 680 -60 {lab=toggle}
+N 680 -60 780 -60 {lab=toggle}
+N 780 -60 780 60 {lab=toggle}
+N 820 -30 820 0 {lab=qb}
+N 820 0 820 30 {lab=qb}
+N 820 0 960 0 {lab=qb}
+N 960 0 1040 0 {lab=qb}
+N 1040 -60 1040 0 {lab=qb}
+N 1040 0 1040 60 {lab=qb}
+N 960 0 960 200 {lab=qb}
+N 960 200 1220 200 {lab=qb}
+N 1080 -30 1080 0 {lab=q}
+N 1080 0 1080 30 {lab=q}
+N 1080 0 1220 0 {lab=q}
+C {devices/iopin.sym} -200 -320 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -200 -290 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -200 -260 0 0 {name=p3 lab=clk}
+C {devices/opin.sym} 1220 0 0 0 {name=p4 lab=q}
+C {devices/opin.sym} 1220 200 0 0 {name=p5 lab=qb}
+C {pfet.sym} 0 -120 2 1 {name=MFa model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 0 0 2 1 {name=MFb model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} 0 120 0 0 {name=MFc model=nmos_lvt l=20n nfin=2}
+C {pfet.sym} 260 -120 2 1 {name=MFd model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} 260 0 0 0 {name=MFe model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 260 120 0 0 {name=MFf model=nmos_lvt l=20n nfin=3}
+C {pfet.sym} 520 -120 2 1 {name=MFg model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} 520 0 0 0 {name=MFh model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 520 120 0 0 {name=MFi model=nmos_lvt l=20n nfin=2}
+C {pfet.sym} 800 -60 2 1 {name=M1p model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} 800 60 0 0 {name=M1n model=nmos_lvt l=20n nfin=2}
+C {pfet.sym} 1060 -60 2 1 {name=M2p model=pmos_lvt l=20n nfin=5}
+C {nfet.sym} 1060 60 0 0 {name=M2n model=nmos_lvt l=20n nfin=5}
+C {devices/lab_pin.sym} 20 -150 2 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 20 -120 2 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=clk}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=vdd}
+C {devices/lab_pin.sym} 20 120 2 0 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 20 150 2 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 240 -120 0 0 {name=l7 lab=clk}
+C {devices/lab_pin.sym} 280 -150 2 0 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 280 -120 2 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 280 0 2 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 240 120 0 0 {name=l11 lab=clk}
+C {devices/lab_pin.sym} 280 120 2 0 {name=l12 lab=vss}
+C {devices/lab_pin.sym} 280 150 2 0 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 540 -150 2 0 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 540 -120 2 0 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l16 lab=clk}
+C {devices/lab_pin.sym} 540 0 2 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 540 120 2 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 540 150 2 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 820 -90 2 0 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 820 -60 2 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 820 60 2 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 820 90 2 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1080 -90 2 0 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 1080 -60 2 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1080 60 2 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 1080 90 2 0 {name=l27 lab=vss}
+C {devices/lab_wire.sym} 300 -200 0 0 {name=l28 lab=toggle}
+C {devices/lab_wire.sym} 100 60 0 0 {name=l29 lab=F_x}
+C {devices/lab_wire.sym} 360 -60 0 0 {name=l30 lab=F_y}
+C {devices/lab_wire.sym} 900 0 0 0 {name=l31 lab=qb}
+C {devices/lab_pin.sym} 20 -60 2 0 {name=l32 lab=F_a}
+C {devices/lab_pin.sym} 280 60 2 0 {name=l33 lab=F_b}
+C {devices/lab_pin.sym} 540 60 2 0 {name=l34 lab=F_c}
+C {devices/code_shown.sym} -200 260 0 0 {name=wire_loads only_toplevel=false value="
+* wire loads, one a net
+Cw_clk clk vss \{0.15f*wire_scale\}
+Cw_toggle toggle vss \{0.15f*wire_scale\}
+Cw_F_a F_a vss \{0.15f*wire_scale\}
+Cw_F_x F_x vss \{0.15f*wire_scale\}
+Cw_F_y F_y vss \{0.15f*wire_scale\}
+Cw_F_b F_b vss \{0.15f*wire_scale\}
+Cw_F_c F_c vss \{0.15f*wire_scale\}
+Cw_qb qb vss \{0.15f*wire_scale\}
+Cw_q q vss \{0.15f*wire_scale\}
+"}
