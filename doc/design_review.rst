@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases at the worst corners and reported faults they could show. A second
-reading of the plan added five cases (R2-1 to R2-5). Each row gives the failing case, its severity,
-the fix, and the bench, row or pending entry that covers it. A covering row that is still unmet is
-named with its pending key.
+reading of the plan added five cases (R2-1 to R2-5). A reading of the first transistor loop, its
+whole run and its crossing runs added R3-1 to R3-14, and the architecture was revised after it.
+Each row gives the failing case, its severity, the fix, and the bench, row or pending entry that
+covers it. A covering row that is still unmet is named with its pending key, and a fix that is not
+built yet is named with the pending key that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +135,105 @@ named with its pending key.
      - phase_buffer has a pd input and a NOR stage in every path, so the output is low in
        power-down whatever the ring holds.
      - phase_buffer bench, own rows buffer_pd_level and buffer_pd_current.
+   * - R3-1
+     - At band 8 and mid-window the ring slows 6.8% (TT), 9.3% (SS) and 6.1% (FF) from -40 to
+       125 °C at fixed code while half the fine range is 5.7%, so a loop calibrated cold loses
+       lock once the die is hot. Every CI row calibrates at its own temperature and passes.
+     - high
+     - Not built yet. Half the fine range must exceed half the largest step, one count, the
+       measured drift and the 20 mV window margin, with a small PTAT slope in iref pulled first
+       and the loop values recentred on the new Kvco.
+     - Pending ``fine_range`` (drift bench with the rule margin at every corner) and
+       ``temperature_relock`` (the model's temperature check).
+   * - R3-2
+     - At SS, 0.665 V, -40 °C with R -20% band 0 runs at 3.081 GHz at the bottom of the window, so
+       the 3.0 GHz mode can't lock there. The CI corners pair SS with R +20% and hide it.
+     - high
+     - Not built yet. Band span from the crossings with 10% margin at both ends.
+     - Pending ``crossings`` (coverage figures at both crossings as own rows of a short bench).
+   * - R3-3
+     - The PFD runs through the 60 ns of preset, starts with dn on release, drives vctrl to the
+       pump's limit and slips one cycle, which adds about 200 ns to acquisition.
+     - medium
+     - Not built yet. The PFD is held in reset while cp_en is low.
+     - Pending ``pfd_enable_reset`` (the settle bench's slip count after release, own row, zero).
+   * - R3-4
+     - The first whole run took about 210 CPU minutes, so adding the model, noise and mismatch
+       benches stops every later landing on a 2-core machine.
+     - high
+     - Budget of 200 CPU minutes for the whole run (see R3-12).
+     - README run-time table from the whole run. Open as pending ``run_budget`` and
+       ``step_runtime``.
+   * - R3-5
+     - The leaf schematics were grids of devices joined only by net labels, every wire load a
+       separate capacitor symbol, written by drafting scripts that are not in the project.
+     - medium
+     - Every leaf is redrawn by hand as a wired schematic, with repeated units as vector
+       instances and the wire loads in one code block. The schematics are the sources.
+     - ``make compare-netlists BASE=fd977f1`` compared each new netlist with the one drawn before
+       and reported the same devices, connections and sizes for all eleven leaves. The whole run
+       on the redrawn cells is recorded in the README.
+   * - R3-6
+     - The latch breaker kicks only outp, and its dummy on outn matches capacitance, not current,
+       so a dip of the detect node near a crossing leaves a systematic duty and spacing error that
+       no nominal row measures.
+     - medium
+     - None yet, measure it first.
+     - Pending ``mismatch_bench`` (its nominal run reports the systematic spacing and duty of every
+       pair and the detect node's lowest level).
+   * - R3-7
+     - The own row ring_start counts cycles in 2 ns, and band 0 at the top of the window holds only
+       4 cycles there even from a differential start, so the row fails while the ring starts well.
+     - low
+     - Not built yet. A row at least as strict that counts the cycles lost to the start against
+       the band's own free-running frequency, at most one, at bands 0 and 15.
+     - Pending ``ring_start``.
+   * - R3-8
+     - vi_stage's slope spread reaches 36% over the window at ss_hot and 134% at fast and hot
+       with 0.665 V, because the output device has 0.2 V across it at the top of the window.
+     - medium
+     - Taken up in the new vi_stage of R3-1, not built yet.
+     - vi_stage bench rows, open as pending ``vi_slope_window`` and ``vi_slope_center``. The
+       crossing runs stand in pending ``crossings``.
+   * - R3-9
+     - The rule with band 0's step, one count, the drift and the 20 mV margin needs about ±14% of
+       fine range at TT, ±17.5% at SS and ±13% at FF, more than the first revision asked for.
+     - high
+     - Not built yet. The rule is computed per corner with the 20 mV margin, the PTAT slope in
+       iref first, and the temperature check forces the worst landing on each side.
+     - Pending ``fine_range`` and ``temperature_relock``.
+   * - R3-10
+     - With a 4-bit binary code the two crossings differ by 1.89 times at fixed code, so the 10%
+       span margins and 19 conducting units at 4 GHz can't all hold at the slow-and-cold crossing.
+     - high
+     - The 19-unit rule holds at the CI corners, where the mismatch bench runs. About 16 units
+       serve at the slow-and-cold crossing.
+     - Pending ``crossings`` and ``mismatch_bench`` (which reports the conducting units).
+   * - R3-11
+     - After the drift the loop locks near a window edge, where the V-to-I slope may be 25% off,
+       giving fc from 5.2 to 15.0 MHz. The temperature check looked only at the vctrl margin.
+     - medium
+     - The temperature check reports fc and phase margin at the far end and holds them to the
+       bandwidth and phase-margin limits.
+     - Pending ``temperature_relock``.
+   * - R3-12
+     - The first revision budgeted 180 CPU minutes with the step bench at 18, while the same
+       content measured 29 to 35 minutes a corner and the whole run 211 to 217.
+     - high
+     - Budget of 200 CPU minutes in all. The step run starts from node voltages taken from a short
+       transient of the ring and divider alone, keeps its 6 + 10 cycles, and the vco grid shrinks.
+     - README run-time table from the whole run. Open as pending ``run_budget`` and
+       ``step_runtime``.
+   * - R3-13
+     - In hold nothing corrects the ring, and a 10 K rise at SS walks the phase a whole reference
+       period every 0.6 µs while a frozen lock flag stays high.
+     - medium
+     - In hold, slip and count detection keep running and a slip clears locked without a search.
+     - Pending ``controller`` (logic bench case of hold with a 0.65% frequency error).
+   * - R3-14
+     - At SS, 0.665 V, -40 °C with ss_hot's passives (R +20%) the operating point of the ring_start
+       bench fails with a singular matrix on the band legs' internal nodes (kpa, kpb).
+     - medium
+     - Not built yet. Every node that can float in some band code or state gets a defined level.
+     - Pending ``floating_nodes`` and ``crossings`` (every block bench at each crossing with R
+       and C at both ends).

@@ -18,7 +18,11 @@ The oscillator is a dual-threshold current-starved ring. Regular-threshold (rvt)
 
 ## Blocks
 
-Leaf cells are xschem schematics in `xschem/`, netlisted into `build/xschem/` by `make`. The levels above them are SPICE in `spice/`.
+Leaf cells are xschem schematics in `xschem/`, netlisted into `build/xschem/` by `make`. The levels above them are SPICE in `spice/`. Each leaf is drawn by hand as the circuit reads, with PMOS above NMOS and signals flowing left to right. Repeated units are vector instances, and a cell's wire loads are listed once in its `wire_loads` code block. The schematics are the sources, and no script draws them.
+
+A vector instance on the FinFET symbols needs a name that starts with N (`name=Nspa[12:0]`), because the symbol prefixes only the first element. Its first device comes out as `NNspa[12]` and the rest as `Nspa[11]` to `Nspa[0]`.
+
+`make compare-netlists BASE=REVISION` compares every leaf netlist with the one drawn at another revision, as circuits. Ports and their order must match, while internal nets and device names may differ. We ran it against fd977f1, the last revision with the earlier grid drawings, once all eleven leaves were redrawn, and it reported the same devices, connections and sizes in every leaf.
 
 | Cell | Kind | Ports | What it does |
 |---|---|---|---|
@@ -88,6 +92,7 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make lock` | Builds the netlists and the Verilog-A ring, runs the settling run at tt and writes `doc/plots/lock_transient.png` |
 | `make test` | Builds everything and runs the tests of the measurements and bench logic |
+| `make compare-netlists BASE=REVISION` | Compares every leaf netlist with those drawn at REVISION, for a redraw that must keep the circuit |
 
 `signoff run signoff/datring.toml` runs every bench at the three corners and judges every row. `signoff sim signoff/datring.toml BENCH --corner tt` runs one bench. CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run` whole and prints `signoff/pending`.
 
