@@ -238,6 +238,10 @@ def run(corner, run_dir):
         raise SimulationError(f"vctrl ripple {1e3 * np.min(ripple):.3g} mV, the pump did not switch")
     up = trim[TRIM_NOMINAL]
     icp = (up + down) / 2
+
+    # the trim law, for the controller's table
+    rows = ["code,icp_ua"] + [f"{code},{1e6 * current:.4f}" for code, current in enumerate(trim)]
+    (run_dir / "trim.csv").write_text("\n".join(rows) + "\n")
     steps = trim_steps_pct(trim)
     figures = {"dummy_error_mv": 1e3 * float(np.max(errors))}
     for k, error in enumerate(errors):
