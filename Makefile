@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 OSDI := build/model/ring_osc.osdi
 
-.PHONY: all setup netlists model test lock slice signoff pending compare-netlists clean
+.PHONY: all setup netlists model test lock slice characterise signoff pending compare-netlists clean
 
 all: setup netlists model
 
@@ -41,6 +41,21 @@ lock: all
 # timed 2 ns slice of the whole macro, not run in CI
 slice: all
 	$(PYTHON) benches/slice.py --corner $(CORNER)
+
+# vco and pump benches at tt for the controller's tables, about 13 CPU minutes, not run in CI
+CHARACTERISATION := rtl/characterisation
+VCO_RUN := build/signoff/datring.sim.vco/spec/vco/tt
+PUMP_RUN := build/signoff/datring.sim.pump/spec/pump/tt
+
+characterise: all
+	rm -f $(VCO_RUN)/kvco.csv $(PUMP_RUN)/trim.csv
+	signoff sim signoff/datring.toml vco --corner tt
+	signoff sim signoff/datring.toml pump --corner tt
+	@mkdir -p $(CHARACTERISATION)
+	{ echo "# Written by the vco bench at tt"; cat $(VCO_RUN)/kvco.csv; } > $(CHARACTERISATION)/vco_tt.csv.new
+	{ echo "# Written by the pump bench at tt"; cat $(PUMP_RUN)/trim.csv; } > $(CHARACTERISATION)/pump_trim_tt.csv.new
+	mv $(CHARACTERISATION)/vco_tt.csv.new $(CHARACTERISATION)/vco_tt.csv
+	mv $(CHARACTERISATION)/pump_trim_tt.csv.new $(CHARACTERISATION)/pump_trim_tt.csv
 
 signoff: all
 	signoff run signoff/datring.toml
