@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 OSDI := build/model/ring_osc.osdi
 
-.PHONY: all setup netlists model test lock slice characterise signoff pending compare-netlists clean
+.PHONY: all setup netlists model test lock slice characterise tables signoff pending compare-netlists clean
 
 all: setup netlists model
 
@@ -56,6 +56,10 @@ characterise: all
 	{ echo "# Written by the pump bench at tt"; cat $(PUMP_RUN)/trim.csv; } > $(CHARACTERISATION)/pump_trim_tt.csv.new
 	mv $(CHARACTERISATION)/vco_tt.csv.new $(CHARACTERISATION)/vco_tt.csv
 	mv $(CHARACTERISATION)/pump_trim_tt.csv.new $(CHARACTERISATION)/pump_trim_tt.csv
+
+# trim table for the controller and loop values for the logic bench
+tables:
+	$(PYTHON) -m datring.tables
 
 signoff: all
 	signoff run signoff/datring.toml
