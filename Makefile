@@ -6,10 +6,12 @@ export PYTHONPATH := $(CURDIR)/python
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 OSDI := build/model/ring_osc.osdi
+COSIM := build/cosim/datring_ctrl_cosim.so
+RTL := rtl/datring_ctrl.sv rtl/datring_ctrl_table.svh rtl/datring_ctrl_cosim.sv
 
-.PHONY: all setup netlists model test lock slice signoff pending compare-netlists clean
+.PHONY: all setup netlists model cosim test lock slice signoff pending compare-netlists clean
 
-all: setup netlists model
+all: setup netlists model cosim
 
 # Python packages the benches and tests import
 setup:
@@ -31,6 +33,17 @@ model: $(OSDI)
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+cosim: $(COSIM)
+
+# Controller for d_cosim. vlnggen names its library after the first .v file it is given, so the
+# wrapper goes in through a .v link. It can exit 0 after a failed build, so we judge the library.
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../rtl/datring_ctrl_cosim.sv build/cosim/datring_ctrl_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module datring_ctrl_cosim -I../../rtl \
+	  datring_ctrl_cosim.v ../../rtl/datring_ctrl.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat build/cosim/vlnggen.log; echo "no library $@"; exit 1; }
 
 test: all
 	$(PYTHON) -m pytest -q tests

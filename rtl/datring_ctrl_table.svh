@@ -1,0 +1,55 @@
+// Placeholder, to be replaced by the generator python/datring/tables.py: every entry at mid trim.
+localparam int CAL_FAIL_COUNTS = 5;
+function automatic logic [4:0] trim_reset(input logic [5:0] index);
+  case (index)
+    6'd0: trim_reset = 5'd16;
+    6'd1: trim_reset = 5'd16;
+    6'd2: trim_reset = 5'd16;
+    6'd3: trim_reset = 5'd16;
+    6'd4: trim_reset = 5'd16;
+    6'd5: trim_reset = 5'd16;
+    6'd6: trim_reset = 5'd16;
+    6'd7: trim_reset = 5'd16;
+    6'd8: trim_reset = 5'd16;
+    6'd9: trim_reset = 5'd16;
+    6'd10: trim_reset = 5'd16;
+    6'd11: trim_reset = 5'd16;
+    6'd12: trim_reset = 5'd16;
+    6'd13: trim_reset = 5'd16;
+    6'd14: trim_reset = 5'd16;
+    6'd15: trim_reset = 5'd16;
+    6'd16: trim_reset = 5'd16;
+    6'd17: trim_reset = 5'd16;
+    6'd18: trim_reset = 5'd16;
+    6'd19: trim_reset = 5'd16;
+    6'd20: trim_reset = 5'd16;
+    6'd21: trim_reset = 5'd16;
+    6'd22: trim_reset = 5'd16;
+    6'd23: trim_reset = 5'd16;
+    6'd24: trim_reset = 5'd16;
+    6'd25: trim_reset = 5'd16;
+    6'd26: trim_reset = 5'd16;
+    6'd27: trim_reset = 5'd16;
+    6'd28: trim_reset = 5'd16;
+    6'd29: trim_reset = 5'd16;
+    6'd30: trim_reset = 5'd16;
+    6'd31: trim_reset = 5'd16;
+    6'd32: trim_reset = 5'd16;
+    6'd33: trim_reset = 5'd16;
+    6'd34: trim_reset = 5'd16;
+    6'd35: trim_reset = 5'd16;
+    6'd36: trim_reset = 5'd16;
+    6'd37: trim_reset = 5'd16;
+    6'd38: trim_reset = 5'd16;
+    6'd39: trim_reset = 5'd16;
+    6'd40: trim_reset = 5'd16;
+    6'd41: trim_reset = 5'd16;
+    6'd42: trim_reset = 5'd16;
+    6'd43: trim_reset = 5'd16;
+    6'd44: trim_reset = 5'd16;
+    6'd45: trim_reset = 5'd16;
+    6'd46: trim_reset = 5'd16;
+    6'd47: trim_reset = 5'd16;
+    default: trim_reset = 5'd0;
+  endcase
+endfunction
