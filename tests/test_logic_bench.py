@@ -1,0 +1,36 @@
+"""Report parsing of the logic bench."""
+from pathlib import Path
+
+import pytest
+
+from bench_module import load_bench
+
+logic = load_bench("logic")
+CASES = Path(__file__).parent / "cases" / "logic"
+
+
+def report(name):
+    return (CASES / name).read_text()
+
+
+def test_all_pass_gives_counts_and_figures():
+    figures, misses = logic.parse_report(report("all_pass.txt"))
+    assert figures == {"failures": 0, "cases": 2, "lock_time_n12_us": pytest.approx(1.716)}
+    assert misses == []
+
+
+def test_one_failure_is_counted_and_named():
+    figures, misses = logic.parse_report(report("one_failure.txt"))
+    assert (figures["failures"], figures["cases"]) == (1, 2)
+    assert misses == ["lock_n16"]
+
+
+@pytest.mark.parametrize("name", ["count_hides_failure.txt", "no_count.txt", "garbled.txt"])
+def test_bad_report_fails(name):
+    with pytest.raises(ValueError):
+        logic.parse_report(report(name))
+
+
+def test_empty_report_fails():
+    with pytest.raises(ValueError):
+        logic.parse_report("")
