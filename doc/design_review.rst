@@ -64,14 +64,15 @@ built yet is named with the pending key that holds it.
        counts band 0.
      - high
      - Four binary steps, then the untried neighbour is counted and the nearer band kept.
-     - Waits for the controller and its bench (pending ``controller``).
+     - Logic bench cases band_tie, search_ends_band_0 and search_ends_band_15 (rows logic_bench,
+       logic_cases). The window margin waits for the model (pending ``model``).
    * - DR-7
      - A count-only lock detector can't see a frequency error under 1.56%, so a railed loop
        reports lock while slipping.
      - high
      - Slip detection from a div678 state sampled by the reference, plus the count.
-     - div678 provides the slip output and the divider bench checks its edge position. The logic
-       cases wait for the controller (pending ``controller``).
+     - div678 provides the slip output and the divider bench checks its edge position. Logic bench
+       cases pump_disabled and vctrl_railed. Lock time in the model waits for the model.
    * - DR-8
      - With the ring's base current from the constant-gm core alone, the free-running frequency
        rises 1.7 to 2.2 times from -40 to 125 °C and lock is lost after a few kelvin.
@@ -83,7 +84,9 @@ built yet is named with the pending key that holds it.
      - A feedback counter sampled on the reference clock mid-change can read any value in lock.
      - high
      - The counter is started and stopped through two-flop synchronisers and read once stopped.
-     - Waits for the controller (pending ``controller``).
+     - Logic bench cases aperture_0ps, aperture_late_5ps, aperture_early_5ps, aperture_late_20ps
+       and aperture_early_20ps, 10,000 count windows each with every bit sampled within 20 ps of
+       its change given a random value.
    * - DR-10
      - A closed transistor loop over 600 ns takes 50 to 250 minutes a corner, and a fallback built
        from the same fitted blocks agrees with the model by construction.
@@ -125,9 +128,9 @@ built yet is named with the pending key that holds it.
    * - R2-4
      - Leaving hold, or one slip in bypass, starts a band search under live lanes.
      - medium
-     - The controller must clear locked and reacquire on the frozen or register codes, searching
-       only if that times out.
-     - Rule recorded with pending ``controller``, which is not built yet.
+     - datring_ctrl clears locked and reacquires on the frozen or register codes, and searches
+       only if that reacquisition times out.
+     - Logic bench cases hold_drift_exit and bypass_slip.
    * - R2-5
      - In power-down the cross-coupled pairs hold half the ring nodes high, so four phase outputs
        stay high.
@@ -163,7 +166,7 @@ built yet is named with the pending key that holds it.
      - high
      - Budget of 200 CPU minutes for the whole run (see R3-12).
      - README run-time table from the whole run. Open as pending ``run_budget`` and
-       ``step_runtime``.
+       ``step_runtime``, since the bench cuts are not in yet.
    * - R3-5
      - The leaf schematics were grids of devices joined only by net labels, every wire load a
        separate capacitor symbol, written by drafting scripts that are not in the project.
@@ -228,8 +231,9 @@ built yet is named with the pending key that holds it.
      - In hold nothing corrects the ring, and a 10 K rise at SS walks the phase a whole reference
        period every 0.6 µs while a frozen lock flag stays high.
      - medium
-     - In hold, slip and count detection keep running and a slip clears locked without a search.
-     - Pending ``controller`` (logic bench case of hold with a 0.65% frequency error).
+     - In hold, datring_ctrl keeps slip and count detection running, and a slip clears locked
+       without a search.
+     - Logic bench case hold_frequency_error.
    * - R3-14
      - At SS, 0.665 V, -40 °C with ss_hot's passives (R +20%) the operating point of the ring_start
        bench fails with a singular matrix on the band legs' internal nodes (kpa, kpb).

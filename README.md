@@ -41,7 +41,58 @@ A vector instance on the FinFET symbols needs a name that starts with N (`name=N
 | divider | SPICE | vdd vss clk ndiv0 ndiv1 fb slip | tspc_div2 then div678, N = 12, 14 or 16 |
 | datring | SPICE | vdd vss pd ref fb slip cp_en preset ndiv0 ndiv1 b0..b3 bb0..bb3 t0..t4 ph0..ph7 vctrl | The analog macro |
 
-The controller (datring_ctrl), the loop model, the noise budget and the mismatch bench are not built yet. They are listed in `signoff/pending`.
+The loop model, the noise budget and the mismatch bench are not built yet. They are listed in `signoff/pending`.
+
+## Controller
+
+datring_ctrl (`rtl/datring_ctrl.sv`) is the synthesisable SystemVerilog controller that brings the loop up and watches it. It runs on the 250 MHz reference with an active-low asynchronous reset. After reset it starts the bias with vctrl preset to mid-window, searches the band, loads the pump trim for that band and divide ratio, closes the loop and declares lock. The trim table's reset values come from `python/datring/tables.py`, which `make tables` runs on the vco and pump tables measured at tt in `rtl/characterisation/` (`make characterise` measures them again). Each entry is the code whose exact open-loop unity-gain frequency at tt lies nearest 7.75 MHz.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk_ref | in | 1 | 250 MHz reference |
+| clk_fb, slip | in | 1 each | Divided feedback and the divider's slip state |
+| rst_n | in | 1 | Asynchronous reset, active low |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | Register port, synchronous to clk_ref |
+| reg_rdata | out | 8 | Read data at reg_addr |
+| band, band_b | out | 4, 4 | Band code and its complement |
+| trim | out | 5 | Pump-current code |
+| ndiv | out | 2 | Divider mode (0, 1, 2 for N = 12, 14, 16) |
+| pd, cp_en, preset | out | 1 each | Power-down, pump enable, vctrl preset |
+| locked, cal_fail | out | 1 each | Status |
+
+| Address | Register | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | mode | [1:0] 0 lock, 1 hold, 2 bypass, 3 power-down | 0 | read/write |
+| 1 | ndiv | [1:0] divider mode, 3 is used as 2 | 2 | read/write, a change restarts the sequence |
+| 2 | band_reg | [3:0] band in bypass | 8 | read/write |
+| 3 | trim_reg | [4:0] trim in bypass | 16 | read/write |
+| 4 | status | [0] locked, [1] cal_fail, [2] searching, [3] acquiring, [7:4] sequencer state | | read |
+| 5 | band_now | [3:0] band driven | | read |
+| 6 | trim_now | [4:0] trim driven | | read |
+| 7 | count | last finished feedback count, saturating at 255 | 0 | read |
+| 8 | table_index | [5:0] ndiv × 16 + band | 0 | read/write |
+| 9 | table_data | [4:0] trim table entry at table_index | generated | read/write |
+
+| Mode | Behaviour |
+|---|---|
+| lock | Start-up sequence, then closed loop with lock monitoring. Loss of lock starts a new search |
+| hold | Pump disabled and the PFD held in reset, band and trim frozen. Slip and count detection keep running, and a slip clears locked without a search. Leaving hold reacquires on the frozen codes and searches only if that times out |
+| bypass | Calibration skipped, band and trim from band_reg and trim_reg, the loop closes after the start wait. A slip reacquires on the register codes |
+| power-down | pd high, pump off, vctrl preset, registers kept. Leaving it restarts the sequence |
+
+The start-up sequence in reference cycles:
+
+| Step | Cycles | Time |
+|---|---|---|
+| Bias start and preset settling, band 8 driven | 64 | 256 ns |
+| Four binary steps, each 8 cycles of settling and a count of 32, 32, 32 and 64 | 200 | 800 ns |
+| The untried neighbour, 8 cycles of settling and a count of 64, then the nearer band kept | 72 | 288 ns |
+| Load the trim, release preset, enable the pump | 4 | 16 ns |
+| Acquisition, until 64 slip-free cycles and a 64-cycle count within one of 64 | from 64 | from 256 ns |
+
+The start wait covers the 214 ns that the bias start and the preset take at ss_hot from the bottom of the window. Each count also waits a few cycles for its stop handshake. The feedback counter runs on clk_fb and is started and stopped through two-flop synchronisers, and the reference domain reads it only once it has stopped, so a count never changes while it is sampled. Every crossing goes through one `datring_ctrl_capture` stage, which the logic bench disturbs. A slip is the divider's slip state sampled low by the reference, which happens only when the phase error passes about a fifth of a reference period.
+
+The logic bench (`benches/logic.py`) verilates datring_ctrl with a C++ bench that closes its loops around a behavioural loop at tt. The loop takes its ring frequencies and pump currents from `benches/logic/loop_params.h`, which the same generator writes from the same tables, and runs on a picosecond event queue of reference and feedback edges. Its cases are the normal lock at N = 12, 14 and 16, a tie between two bands, searches that end on band 0 and on band 15, a target no band reaches, the pump disabled with a 1% offset, vctrl railed 0.5% slow, hold with a 0.65% error, hold left after 10 µs of drift, a slip in bypass, an ndiv change, power-down and its exit, and feedback edges at 0, ±5 and ±20 ps from the reference over 10,000 count windows. In the last five cases the bench gives random values to every bit that a crossing samples within 20 ps of its change. The reset test (`benches/reset.py`) runs datring_ctrl in Icarus through reset with its inputs at X or toggling and counts the outputs still unknown. `make cosim` builds the d_cosim library of the wrapper `datring_ctrl_cosim` (one 17-bit input vector, one 28-bit output vector) through `ngspice vlnggen`, and `tests/test_cosim.py` clocks it in ngspice from reset to its first band count.
 
 ## Results
 
@@ -84,14 +135,16 @@ The rows of the loop model, the noise budget, the mismatch bench and the control
 
 ## Running it
 
-We need `signoff` (the project's sign-off command), ngspice 45, xschem, OpenVAF and the ASAP7 kit under `$PDK_ROOT`. Python 3 with numpy, matplotlib and pytest is installed by `make` when missing. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, since the items in `signoff/pending` are still open.
+We need `signoff` (the project's sign-off command), ngspice 45, xschem, OpenVAF, Verilator, Icarus Verilog and the ASAP7 kit under `$PDK_ROOT`. Python 3 with numpy, matplotlib and pytest is installed by `make` when missing. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, since the items in `signoff/pending` are still open.
 
-Two commands do all the set-up on a fresh machine:
+The make targets below do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make lock` | Builds the netlists and the Verilog-A ring, runs the settling run at tt and writes `doc/plots/lock_transient.png` |
 | `make test` | Builds everything and runs the tests of the measurements and bench logic |
+| `make characterise` | Runs the vco and pump benches at tt and copies their tables into `rtl/characterisation/`, about 13 CPU minutes |
+| `make tables` | Writes the controller's trim table and the logic bench's loop values from those tables |
 | `make compare-netlists BASE=REVISION` | Compares every leaf netlist with those drawn at REVISION, for a redraw that must keep the circuit |
 
 `signoff run signoff/datring.toml` runs every bench at the three corners and judges every row. `signoff sim signoff/datring.toml BENCH --corner tt` runs one bench. CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run` whole and prints `signoff/pending`.
