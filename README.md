@@ -163,6 +163,6 @@ signoff runs the benches in parallel, each ngspice run on one thread. The CPU ti
 | ring_start, phase_buffer, pfd, bias_start | under 1 min each | Block benches |
 | vi_stage, cgm_bias | a few seconds each | Block benches |
 
-The whole `.ci/run` took 45 and 34 minutes of wall time in two runs on this 8-core machine (same figures in both), with the step bench as the long pole. The benches add up to about 210 CPU minutes, so a machine with 2 cores would need close to two hours, which is CI's limit. The step bench still nears the 30 minutes a corner at which a bench is split, and that stands in `signoff/pending` as step_runtime.
+The latest whole `.ci/run`, on a clean clone of the commit that added the logic rows to the pending list, exited 0 with SIGNOFF OPEN and 35 of 53 items passed, after 60 minutes of wall time and 259 CPU minutes in all. That run shared the machine with other simulations, so its times are high, and the table above still holds the per-bench times of the earlier run. The logic bench met logic_cases (19 cases) and missed logic_bench by one case, and the reset test met logic_reset with no unknown output. Earlier, the whole `.ci/run` took 45 and 34 minutes of wall time in two runs on this 8-core machine (same figures in both), with the step bench as the long pole. The benches add up to about 210 CPU minutes, so a machine with 2 cores would need close to two hours, which is CI's limit. The step bench still nears the 30 minutes a corner at which a bench is split, and that stands in `signoff/pending` as step_runtime.
 
 The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. It starts the bias at its operating point, pauses every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes.
