@@ -240,6 +240,15 @@ void pumpDisabled(Case& c) {
   c.check(watch.lockRises == 0, text("locked rose at cycle %lld", static_cast<long long>(watch.firstRise)));
 }
 
+// locked must fall within one beat of a frequency error
+void checkFallWithinBeat(Case& c, const Watch& watch, int beat) {
+  c.check(watch.firstFall >= 0 && watch.firstFall <= beat,
+          watch.firstFall < 0 ? text("locked did not fall within %d cycles", 2 * beat)
+                              : text("locked fell after %lld cycles, beyond one beat of %d",
+                                     static_cast<long long>(watch.firstFall), beat));
+  if (watch.firstFall >= 0) c.note(text("locked fell after %lld cycles", static_cast<long long>(watch.firstFall)));
+}
+
 void railed(Case& c) {
   if (!lockAt16(c)) return;
 
@@ -252,11 +261,7 @@ void railed(Case& c) {
   c.bench().watch() = Watch{};
   c.bench().run(2 * kBeat, [&c] { return !c.bench().outputs().locked; });
   Watch& watch = c.bench().watch();
-  c.check(watch.firstFall >= 0 && watch.firstFall <= kBeat,
-          watch.firstFall < 0 ? text("locked did not fall within %d cycles", 2 * kBeat)
-                              : text("locked fell after %lld cycles, beyond one beat of %d",
-                                     static_cast<long long>(watch.firstFall), kBeat));
-  if (watch.firstFall >= 0) c.note(text("locked fell after %lld cycles", static_cast<long long>(watch.firstFall)));
+  checkFallWithinBeat(c, watch, kBeat);
   c.bench().run(kBeat);
   c.check(watch.presetRises >= 1 && watch.searched, "no new search after the loss of lock");
 }
@@ -274,11 +279,7 @@ void holdError(Case& c) {
   c.bench().watch() = Watch{};
   c.bench().run(2 * kBeat);
   Watch& watch = c.bench().watch();
-  c.check(watch.firstFall >= 0 && watch.firstFall <= kBeat,
-          watch.firstFall < 0 ? text("locked did not fall within %d cycles", 2 * kBeat)
-                              : text("locked fell after %lld cycles, beyond one beat of %d",
-                                     static_cast<long long>(watch.firstFall), kBeat));
-  if (watch.firstFall >= 0) c.note(text("locked fell after %lld cycles", static_cast<long long>(watch.firstFall)));
+  checkFallWithinBeat(c, watch, kBeat);
   c.checkNoSearch(watch);
   c.check(!watch.pumpEnabled, "cp_en rose in hold");
 }
