@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop benches: settle and step."""
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +24,8 @@ TRIM_MID = 16
 START_ERROR = 500e-12
 SETTLE_CYCLES = 160
 WANDER_CYCLES = 16
+WANDER_LIMIT = 5e-12
+CHECK_CYCLES = 8
 LOCK_CYCLES = 6
 STEP_CYCLES = 10
 PHASE_STEP = 100e-12
@@ -36,19 +39,22 @@ SETTLE_STEP = 2e-12
 PRESET_HOLD = 3e-3
 
 # whole-macro run
-STARTED = 8e-9
-FIRST_PAUSE = 24e-9
+STARTED = 0.2e-9
+STEADY_EDGES = 3
 STEADY_TRIES = 12
 STEADY_JUMP = 2e-12
 STEP_STEP = 2e-12
 REF_EDGE = 20e-12
 ENABLE_EDGE = 50e-12
 
-# ring fits: run lengths and largest steps
+# ring fits: run lengths and largest steps. Runs of 1.5 and 2.5 ns gave the same band
+# frequencies at tt within 1 ppm. A short run keeps 1.5 ns after the start, which holds
+# the four rising edges a frequency needs down to 2.7 GHz.
 RING_START = 0.5e-9
-SHORT_RUN = 2.5e-9
+SHORT_RUN = 2.0e-9
 DIVIDER_RUN = 6.6e-9
 DIVIDER_START = 1.0e-9
+SNAPSHOT = "lock_snapshot.ic"
 SEARCH_STEP = 2e-12
 FIT_STEP = 2e-12
 
@@ -278,8 +284,12 @@ def preset_voltage(corner, run_dir):
     return found["preset_mv"] / 1000
 
 
-def ring_runs(corner, run_dir, name, band, points):
-    """Transistor ring, buffers and divider at one band, one transient per (vctrl, stop, step)."""
+def ring_runs(corner, run_dir, name, band, points, snapshot=None):
+    """Transistor ring, buffers and divider at one band, one transient per (vctrl, stop, step).
+
+    With a snapshot file name, the node voltages at the end of the last transient are
+    written there as .ic lines.
+    """
     vdd = corner.vdd
     body = supply(vdd) + control("pd", "pd", 0) + band_lines(band, vdd) + ndiv_lines(vdd)
     body += ["vvctrl vctrl_drive 0 dc 0", "rvctrl vctrl_drive vctrl 1k"]
@@ -288,7 +298,10 @@ def ring_runs(corner, run_dir, name, band, points):
     controls = []
     for k, (vctrl, stop, step) in enumerate(points):
         controls += [f"alter vvctrl dc={vctrl:.6g}", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
-                     f"wrdata {name}_{k}.txt v(p0) v(fb)", "destroy all"]
+                     f"wrdata {name}_{k}.txt v(p0) v(fb)"]
+        if snapshot and k == len(points) - 1:
+            controls += [f"wrnodev {snapshot}"]
+        controls += ["destroy all"]
     text = deck(f"ring fit {name}", corner, run_dir, body, controls, levels=levels_present(LEVELS[:-1]))
     run_deck(text, run_dir, name, tolerate=TOLERATED)
     results = []
@@ -306,8 +319,13 @@ def ring_runs(corner, run_dir, name, band, points):
     return results
 
 
-def fit_ring(corner, run_dir):
-    """Preset voltage, the band calibration would pick, the f(vctrl) table and the divider delay."""
+def fit_ring(corner, run_dir, at_lock=False):
+    """Preset voltage, the band calibration would pick, the f(vctrl) table and the divider delay.
+
+    The long run, which checks the divider, runs at the preset voltage, or with at_lock at
+    the voltage that the table maps to the target. There it also leaves a snapshot of the
+    ring, buffers, divider and bias for the whole-macro run.
+    """
     preset = preset_voltage(corner, run_dir)
     low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
     if not low < preset < high:
@@ -322,10 +340,18 @@ def fit_ring(corner, run_dir):
 
     band, _ = pick_band(at_preset, F_TARGET)
 
-    # table over the window, the preset point long enough for the divider
+    # table over the window, then the long run
     points = [(vctrl, SHORT_RUN, FIT_STEP) for vctrl in np.linspace(low, high, TABLE_POINTS)]
-    points.append((preset, DIVIDER_RUN, FIT_STEP))
-    runs = ring_runs(corner, run_dir, "table", band, points)
+    snapshot = None
+    if at_lock:
+        runs = ring_runs(corner, run_dir, "table", band, points)
+        long_vctrl = vctrl_for([v for v, _, _ in points], [run[0] for run in runs], F_TARGET)
+        snapshot = Path(run_dir) / SNAPSHOT
+        runs += ring_runs(corner, run_dir, "lock", band, [(long_vctrl, DIVIDER_RUN, FIT_STEP)], SNAPSHOT)
+    else:
+        long_vctrl = preset
+        runs = ring_runs(corner, run_dir, "table", band, points + [(preset, DIVIDER_RUN, FIT_STEP)])
+    points.append((long_vctrl, DIVIDER_RUN, FIT_STEP))
     order = np.argsort([point[0] for point in points])
     table_v = np.array([points[k][0] for k in order])
     table_f = np.array([runs[k][0] for k in order])
@@ -334,12 +360,13 @@ def fit_ring(corner, run_dir):
     f_ring, ring, fb = runs[-1]
     fb = fb[fb > DIVIDER_START]
     if fb.size < 2:
-        raise SimulationError(f"the divider gave {fb.size} fb edges after {DIVIDER_START * 1e9:g} ns at preset")
+        raise SimulationError(f"the divider gave {fb.size} fb edges after {DIVIDER_START * 1e9:g} ns at {long_vctrl:.3f} V")
     f_fb = 1 / measure.mean_period(fb)
     if measure.divider_error_pct(f_ring, f_fb, DIVIDE) > 1:
         raise SimulationError(f"the divider does not divide by {DIVIDE}: ring {f_ring:.4g} Hz, fb {f_fb:.4g} Hz")
     return {"preset": preset, "band": band, "vctrl": table_v, "f": table_f,
-            "delay": divider_delay(ring, fb), "band_f": search}
+            "delay": divider_delay(ring, fb), "band_f": search,
+            "long_vctrl": long_vctrl, "fb": fb, "snapshot": snapshot}
 
 
 # settle
@@ -381,8 +408,82 @@ def settle_deck(corner, run_dir, fit, osdi, cycles=SETTLE_CYCLES):
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
              "xlf vctrl 0 loop_filter",
              f".ic v(phase)={phase:.9g} v(vctrl)={preset:.6g} v(xlf.zero)={preset:.6g} v(vdum)={preset:.6g}"]
-    controls = [f"tran 1p {stop:.6g} 0 {SETTLE_STEP:.3g} uic", "wrdata settle.txt v(ref) v(fb) v(vctrl)"]
+    controls = settle_controls(vdd, first, cycles) + ["wrdata settle.txt v(ref) v(fb) v(vctrl)"]
     return deck("settling run", corner, run_dir, body, controls, osdi=osdi), first
+
+
+def settle_controls(vdd, first, cycles=SETTLE_CYCLES):
+    """Run from release until the loop has settled, counted in reference cycles.
+
+    Every CHECK_CYCLES cycles from WANDER_CYCLES on, the run pauses half a cycle after the
+    last reference edge and looks at the fb edge in each of the last WANDER_CYCLES
+    reference periods. It stops once each period holds one fb edge and their offsets from
+    the reference lie within WANDER_LIMIT peak to peak, which is the lock rows' condition,
+    or else after `cycles` cycles.
+    """
+    half = f"{vdd / 2:g}"
+    longest = first + (cycles + 1) * T_REF
+    edge = "meas tran {} when v({})=" + half + " rise=1 from=$&opening to=$&closing"
+    return [
+        f"let period = {T_REF:g}",
+        f"let first = {first:.9g}",
+        f"let cycles = {WANDER_CYCLES}",
+        "let now = first + (cycles - 0.5) * period",
+        "let done = 0",
+        "stop when time > $&now",
+        f"tran 1p {longest:.6g} 0 {SETTLE_STEP:.3g} uic",
+
+        "while done eq 0",
+        f"let high = v(fb) ge {half}",
+        "let last = length(high) - 1",
+        "let rising = high[1,last] * (1 - high[0,last - 1])",
+        "let later = time[1,last]",
+        "let good = 1",
+        "let latest = -1",
+        "let earliest = 1",
+        f"let count = cycles - {WANDER_CYCLES}",
+        "while count lt cycles",
+        "let opening = first + (count - 0.5) * period",
+        "let closing = opening + period",
+        "let inside = mean(rising * (later ge opening) * (later lt closing)) * last",
+        "if inside gt 1.5",
+        "let good = 0",
+        "end",
+        "if inside lt 0.5",
+        "let good = 0",
+        "end",
+        "if good eq 1",
+        edge.format("fb_edge", "fb"),
+        edge.format("ref_edge", "ref"),
+        "let offset = fb_edge - ref_edge",
+        "if offset gt latest",
+        "let latest = offset",
+        "end",
+        "if offset lt earliest",
+        "let earliest = offset",
+        "end",
+        "end",
+        "let count = count + 1",
+        "end",
+        "if good eq 1",
+        f"if latest - earliest le {WANDER_LIMIT:g}",
+        "let done = 1",
+        "end",
+        "end",
+        "if done eq 0",
+        f"if cycles ge {cycles}",
+        "let done = 2",
+        "else",
+        f"let cycles = cycles + {CHECK_CYCLES}",
+        "let now = first + (cycles - 0.5) * period",
+        "delete all",
+        "stop when time > $&now",
+        "resume",
+        "end",
+        "end",
+        "end",
+        'echo "settle_cycles = $&cycles"',
+    ]
 
 
 def compile_model(run_dir):
@@ -402,7 +503,9 @@ def settle(corner, run_dir, plot=None):
     fit = fit_ring(corner, run_dir)
     osdi = compile_model(run_dir)
     text, first = settle_deck(corner, run_dir, fit, osdi)
-    run_deck(text, run_dir, "settle")
+    found = measures(run_deck(text, run_dir, "settle"))
+    if "settle_cycles" not in found:
+        raise SimulationError("the settling run printed no cycle count")
     time, values = distinct_times(*read_wrdata(Path(run_dir) / "settle.txt", 3))
     vdd = corner.vdd
 
@@ -430,7 +533,8 @@ def settle(corner, run_dir, plot=None):
                "preset_mv": 1e3 * fit["preset"],
                "final_vctrl_mv": 1e3 * float(np.interp(ref[-1], time, values[:, 2])),
                "kvco_ghz_per_v": 1e-9 * float(np.interp(fit["preset"], measure.midpoints(fit["vctrl"]), kvco)),
-               "divider_delay_ps": 1e12 * fit["delay"]}
+               "divider_delay_ps": 1e12 * fit["delay"],
+               "run_cycles": found["settle_cycles"]}
     if plot:
         plot_settle(plot, time, values[:, 2], near, offsets, corner)
     return figures
@@ -457,8 +561,8 @@ def plot_settle(path, time, vctrl, near, offsets, corner):
 
 # step
 
-def macro_lines(fit, vlock, vdd, ref, cp_en):
-    """The whole macro on transistors with its lane loads, started with uic like the settling run."""
+def macro_lines(fit, vlock, vdd, ref, cp_en, state):
+    """The whole macro on transistors with its lane loads, started with uic from a given state."""
     body = supply(vdd) + control("pd", "pd", 0) + control("preset", "preset", 0)
     body += control("cpen", "cp_en", cp_en)
     body += band_lines(fit["band"], vdd) + trim_lines(TRIM_MID, vdd) + ndiv_lines(vdd)
@@ -467,20 +571,72 @@ def macro_lines(fit, vlock, vdd, ref, cp_en):
              "t0 t1 t2 t3 t4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl datring",
              "cfb fb 0 {1f*cap_scale}", "cslip slip 0 {1f*cap_scale}"]
     body += [f"xlane{k} ph{k} 0 lane_load" for k in range(8)]
-    body += [ring_kick("xmacro.", vdd),
-             f".ic v(vctrl)={vlock:.6g} v(xmacro.xlf.zero)={vlock:.6g} v(xmacro.vdum)={vlock:.6g}"]
+    body += state + [f".ic v(vctrl)={vlock:.6g} v(xmacro.xlf.zero)={vlock:.6g} v(xmacro.vdum)={vlock:.6g}"]
     return body
 
 
-def step_deck(corner, run_dir, fit, vlock, ref_edges, enable, stop, name):
-    """The whole macro with reference edges known before the run."""
-    vdd = corner.vdd
-    cp_en = pwl([(0, 0), (enable, 0), (enable + ENABLE_EDGE, vdd)])
-    ref = clock_pwl(ref_edges, vdd)
-    controls = [f"tran 1p {stop:.6g} 0 {STEP_STEP:.3g} uic",
-                f"wrdata {name}.txt v(ref) v(fb) v(ph0) v(vctrl) i(vsupply)"]
-    return deck(f"whole macro {name}", corner, run_dir, macro_lines(fit, vlock, vdd, ref, cp_en), controls,
-                levels=levels_present(LEVELS))
+# sources and drives of the ring fit, which the macro has as its own sources
+SNAPSHOT_SKIPPED = {"vdd", "pd", "vdiv", "vctrl", "vctrl_drive", "ndiv0", "ndiv1"} | \
+    {f"b{k}" for k in range(4)} | {f"bb{k}" for k in range(4)}
+# ring fit nodes that are macro ports, with the same names outside it
+SNAPSHOT_PORTS = {"fb", "slip"} | {f"ph{k}" for k in range(8)}
+# ring fit nodes and instances that lie inside the macro
+SNAPSHOT_INSIDE = {"iref", "nbias", "pbias", "xbias", "xvco", "xdiv"} | {f"p{k}" for k in range(8)} | \
+    {f"tap{k}" for k in range(8)} | {f"xph{k}" for k in range(8)} | {f"xtap{k}" for k in range(8)} | \
+    {f"xdummy{k}" for k in range(1, 8)}
+# ring fit instances outside the macro in both decks
+SNAPSHOT_OUTSIDE = {f"xlane{k}" for k in range(8)}
+
+
+def snapshot_state(text):
+    """.ic lines for the macro from the ring fit's node voltages, as wrnodev writes them.
+
+    Ring, buffers, divider and bias nodes move under xmacro, ports keep their names, and
+    the fit's own sources are left out. Any other node fails, since the two decks must
+    hold the same clock path.
+    """
+    values = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line)
+        if not match:
+            raise SimulationError(f"snapshot line not understood: {line}")
+        node, value = match.group(1), float(match.group(2))
+        if not np.isfinite(value):
+            raise SimulationError(f"snapshot value of {node} is {value}")
+        head = node.split(".")[0]
+        if node in SNAPSHOT_SKIPPED:
+            continue
+        if node in SNAPSHOT_PORTS or head in SNAPSHOT_OUTSIDE:
+            values.append((node, value))
+        elif head in SNAPSHOT_INSIDE:
+            values.append(("xmacro." + node, value))
+        else:
+            raise SimulationError(f"snapshot node {node} has no place in the macro")
+    if not any(node == "xmacro.p0" for node, _ in values) or not any(node == "fb" for node, _ in values):
+        raise SimulationError("the snapshot holds no ring or fb node")
+    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values[start:start + 8])
+            for start in range(0, len(values), 8)]
+
+
+def first_pause(fb_edges, snapshot_time, period):
+    """Time in the macro run by which STEADY_EDGES fb rises after STARTED have passed.
+
+    The macro starts from the fit's state at snapshot_time, so its fb edges continue the
+    fit's at its fb period. A quarter period is added for the edges to complete.
+    """
+    fb_edges = measure.increasing("fb edges", fb_edges, 2)
+    if not np.isfinite(snapshot_time) or snapshot_time < fb_edges[-1]:
+        raise ValueError("the snapshot must come after the last fb edge")
+    interval = measure.mean_period(fb_edges)
+    if not 0.5 * period < interval < 2 * period:
+        raise ValueError(f"fb period {interval:.4g} s is far from {period:.4g} s")
+    edge = fb_edges[-1] - snapshot_time
+    while edge <= STARTED:
+        edge += interval
+    return float(edge + (STEADY_EDGES - 1) * interval + interval / 4)
 
 
 def idle_pulse(vdd, edge):
@@ -488,27 +644,26 @@ def idle_pulse(vdd, edge):
     return f"pulse(0 {vdd:g} 1 {edge:g} {edge:g} 1 2)"
 
 
-def locked_step_controls(vdd):
+def locked_step_controls(vdd, pause):
     """Pause until fb runs steady, place ref and cp_en on its phase, step ref, stop.
 
-    One run replaces a free run and a second run from zero, which saves about a third of
-    the bench. At each pause the last two fb intervals must agree within STEADY_JUMP and
-    lie within 1 % of a reference period, else the run goes on two reference periods and
-    looks again, STEADY_TRIES times at most. A pulse source altered at a pause takes its
+    The first pause comes at `pause`. At each pause the last two fb intervals must agree
+    within STEADY_JUMP and lie within 1 % of a reference period, else the run goes on two
+    reference periods and looks again, STEADY_TRIES times at most. A pulse source altered at a pause takes its
     new timing from there on.
     """
     half = f"{vdd / 2:g}"
     high_time = f"{T_REF / 2 - REF_EDGE:.6g}"
     ref = f"@vref[pulse] = [ 0 {vdd:g} $&delay {REF_EDGE:g} {REF_EDGE:g} {high_time} {T_REF:g} ]"
     total = LOCK_CYCLES + STEP_CYCLES
-    longest = FIRST_PAUSE + (2 * STEADY_TRIES + total + 4) * T_REF
+    longest = pause + (2 * STEADY_TRIES + total + 4) * T_REF
     edge = f"meas tran {{}} when v(fb)={half} rise=last from={STARTED:g}"
     return [
         f"let period = {T_REF:g}",
-        f"let now = {FIRST_PAUSE:g}",
+        f"let now = {pause:.6g}",
         "let tries = 0",
         "let steady = 0",
-        f"stop when time > {FIRST_PAUSE:g}",
+        f"stop when time > {pause:.6g}",
         f"tran 1p {longest:.6g} 0 {STEP_STEP:.3g} uic",
 
         "while steady eq 0",
@@ -518,7 +673,7 @@ def locked_step_controls(vdd):
         f"let late = time gt {STARTED:g}",
         "let last = length(high) - 1",
         "let rises = mean(high[1,last] * (1 - high[0,last - 1]) * late[1,last]) * last",
-        "if rises gt 2.5",
+        f"if rises gt {STEADY_EDGES - 0.5:g}",
         edge.format("edge3"),
         "let bound = edge3 - period / 4",
         edge.format("edge2") + " to=$&bound",
@@ -571,47 +726,23 @@ def locked_step_controls(vdd):
     ]
 
 
-def bias_point(corner, run_dir, vctrl):
-    """Node voltages of the bias and the V-to-I stage at vctrl, as .ic lines for the macro.
-
-    From zero current the macro's bias takes 40 to 60 ns to settle, which was half of the
-    step run. Its operating point alone is the one it has in the macro, because the ring,
-    pump and dummy buffer load its outputs with gates only.
-    """
-    vdd = corner.vdd
-    body = supply(vdd) + control("pd", "pd", 0) + control("vctrl", "vctrl", f"{vctrl:.6g}")
-    body += ["xbias vdd 0 pd iref nbias pbias cgm_bias", "xvi vdd 0 pd vctrl iref vbn vbp vi_stage"]
-    text = deck("bias point", corner, run_dir, body, ["op", "print all"], cells=["cgm_bias", "vi_stage"])
-    found = measures(run_deck(text, run_dir, "bias", tolerate=TOLERATED))
-
-    # names in the macro
-    places = {"iref": "xmacro.iref", "nbias": "xmacro.nbias", "pbias": "xmacro.pbias",
-              "vbn": "xmacro.xvco.vbn", "vbp": "xmacro.xvco.vbp"}
-    values = {}
-    for name, value in found.items():
-        if name in places:
-            values[places[name]] = value
-        elif name.startswith("xbias."):
-            values["xmacro." + name] = value
-        elif name.startswith("xvi."):
-            values["xmacro.xvco." + name] = value
-    if len(values) < len(places) + 2:
-        raise SimulationError(f"the bias point printed only {len(values)} of its nodes")
-    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(values.items()))]
-
-
 def locked_step_deck(corner, run_dir, fit, vlock):
+    """The whole macro from the ring fit's snapshot at vlock, with the bias at its point there."""
     vdd = corner.vdd
-    body = macro_lines(fit, vlock, vdd, idle_pulse(vdd, REF_EDGE), idle_pulse(vdd, ENABLE_EDGE))
-    body += bias_point(corner, run_dir, vlock)
-    return deck("whole macro locked step", corner, run_dir, body, locked_step_controls(vdd),
+    try:
+        state = snapshot_state(Path(fit["snapshot"]).read_text())
+    except OSError as error:
+        raise SimulationError(f"no snapshot from the ring fit: {error}") from error
+    body = macro_lines(fit, vlock, vdd, idle_pulse(vdd, REF_EDGE), idle_pulse(vdd, ENABLE_EDGE), state)
+    pause = first_pause(fit["fb"], DIVIDER_RUN, T_REF)
+    return deck("whole macro locked step", corner, run_dir, body, locked_step_controls(vdd, pause),
                 levels=levels_present(LEVELS))
 
 
 def step(corner, run_dir):
-    fit = fit_ring(corner, run_dir)
+    fit = fit_ring(corner, run_dir, at_lock=True)
     vdd = corner.vdd
-    vlock = vctrl_for(fit["vctrl"], fit["f"], F_TARGET)
+    vlock = fit["long_vctrl"]
     output = run_deck(locked_step_deck(corner, run_dir, fit, vlock), run_dir, "step")
     found = measures(output)
     if "locked_first_edge" not in found:

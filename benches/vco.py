@@ -27,7 +27,10 @@ MIN_CYCLES = 4
 # switch happens at a window edge. The last band stays on until the fb period that holds its
 # top of window has ended.
 ORDER = (15,) + tuple(range(15))
-RAMP_CYCLES = 7
+
+# Six ring cycles a ramp keep the Kvco table at tt within 0.6% rms (2.6% at worst) of the
+# table from seven, while five flattened its shape across the window.
+RAMP_CYCLES = 6
 HOLD_CYCLES = 1.5
 TAIL_CYCLES = 0.5
 SKIP_FB = 1

@@ -1,4 +1,6 @@
 """Figures of the loop benches."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 from bench_module import load_bench
@@ -170,6 +172,7 @@ def test_clock_pwl_edges():
 # pause and step of the locked run
 
 VDD = 0.7
+PAUSE = 24e-9
 # settling fb: intervals 6, 5, 4.5, 4.2, 4.05 ns, then 4 ns
 SETTLING = [17.0, 23.0, 28.0, 32.5, 36.7, 40.75] + [44.75 + 4 * k for k in range(22)]
 
@@ -184,7 +187,7 @@ def toy_run(tmp_path, edges_ns):
              f"vfb fb 0 pwl({' '.join(points)})", "rph0 vdd ph0 1k", "rvctrl vdd vctrl 1k",
              f"vref ref_drive 0 {loop.idle_pulse(VDD, loop.REF_EDGE)}", "rref ref_drive ref 100",
              "cref ref 0 1f", f"vcpen cp_en 0 {loop.idle_pulse(VDD, loop.ENABLE_EDGE)}",
-             ".control"] + loop.locked_step_controls(VDD) + ["echo datring_run_complete", ".endc", ".end", ""]
+             ".control"] + loop.locked_step_controls(VDD, PAUSE) + ["echo datring_run_complete", ".endc", ".end", ""]
     output = loop.run_deck("\n".join(lines), tmp_path, "toy")
     time, values = loop.read_wrdata(tmp_path / "step.txt", 5)
     ref = loop.measure.crossings(time, values[:, 0], VDD / 2)
@@ -209,6 +212,104 @@ def test_locked_run_steps_ref_later(tmp_path):
 def test_locked_run_fails_without_steady_fb(tmp_path):
     with pytest.raises(loop.SimulationError):
         toy_run(tmp_path, [17.0 + 4.5 * k for k in range(40)])
+
+
+# start of the locked run from the ring fit's snapshot
+
+CASES = Path(__file__).parent / "cases" / "loop"
+
+
+def test_snapshot_moves_nodes_into_the_macro():
+    lines = loop.snapshot_state((CASES / "snapshot.ic").read_text())
+    values = dict(item.split("=") for line in lines for item in line.split()[1:])
+    assert values == {"v(xmacro.xbias.su)": "0.00729227", "v(xmacro.iref)": "0.358066",
+                      "v(xmacro.p0)": "0.69", "v(xmacro.p4)": "0.01", "v(ph0)": "0.02",
+                      "v(xmacro.tap0)": "0.68", "v(fb)": "0.7", "v(slip)": "0",
+                      "v(xmacro.xvco.xs0.a)": "0.25", "v(xmacro.xdiv.xdiv2.q)": "0.5",
+                      "v(xmacro.xdummy7.qb)": "0.0114497", "v(xlane3.mid)": "0.125"}
+    assert all(line.startswith(".ic ") and len(line.split()) <= 9 for line in lines)
+
+
+def test_snapshot_garbled():
+    text = (CASES / "snapshot.ic").read_text()
+    for bad in (text + ".ic v(xpump.a) = 0.1\n", text + ".ic v(p1) 0.1\n",
+                text + ".ic v(p1) = nan\n", text.replace("v(p0)", "v(q0)"), "* empty\n"):
+        with pytest.raises(loop.SimulationError):
+            loop.snapshot_state(bad)
+
+
+def test_first_pause_after_three_edges():
+    # fb edges at 1.5 and 5.5 ns, snapshot at 6.6 ns: macro edges at 2.9, 6.9 and 10.9 ns
+    assert loop.first_pause(np.array([1.5e-9, 5.5e-9]), 6.6e-9, T) == pytest.approx(11.9e-9)
+    # an edge right at the snapshot falls before STARTED and is not counted
+    assert loop.first_pause(np.array([2.6e-9, 6.6e-9]), 6.6e-9, T) == pytest.approx(13e-9)
+
+
+def test_first_pause_garbled():
+    with pytest.raises(ValueError):
+        loop.first_pause(np.array([1.5e-9, 5.5e-9]), 5e-9, T)
+    with pytest.raises(ValueError):
+        loop.first_pause(np.array([1.5e-9, 1.6e-9]), 6.6e-9, T)
+    with pytest.raises(ValueError):
+        loop.first_pause(np.array([5.5e-9]), 6.6e-9, T)
+
+
+# stop of the settling run
+
+def settle_toy(tmp_path, offsets_ps, cycles):
+    """The settling run's control block on a toy whose fb edges follow ref by the given offsets."""
+    first = 20e-9
+    ref = [first + (k - 4) * T for k in range(cycles + 6)]
+    fb = [edge + 1e-12 * offset for edge, offset in zip(ref[4:], offsets_ps) if offset is not None]
+
+    def source(edges):
+        points = ["0 0"]
+        for rise in edges:
+            points += [f"{rise - 10e-12:.6e} 0", f"{rise + 10e-12:.6e} {VDD}",
+                       f"{rise + 0.99e-9:.6e} {VDD}", f"{rise + 1.01e-9:.6e} 0"]
+        return f"pwl({' '.join(points)})"
+
+    lines = ["* settling run controls on a toy", f"vref ref 0 {source(ref)}", f"vfb fb 0 {source(fb)}",
+             "rvctrl ref vctrl 1k", ".control"] + loop.settle_controls(VDD, first, cycles) + \
+        ["wrdata settle.txt v(ref) v(fb) v(vctrl)", "echo datring_run_complete", ".endc", ".end", ""]
+    output = loop.run_deck("\n".join(lines), tmp_path, "toy")
+    time, _ = loop.read_wrdata(tmp_path / "settle.txt", 3)
+    return loop.measures(output)["settle_cycles"], time[-1] - first
+
+
+def test_settle_stops_once_settled(tmp_path):
+    # 400 ps shrinking by a fifth each cycle: 11.3 ps at cycle 16, 1.9 ps at cycle 24, so the
+    # 16 cycles before cycle 32 span more than 5 ps and those before cycle 40 less
+    offsets = [400 * 0.8 ** k for k in range(80)]
+    cycles, end = settle_toy(tmp_path, offsets, 80)
+    assert cycles == 40
+    assert end == pytest.approx(39.5 * T, abs=0.1e-9)
+
+
+def test_settle_late_offsets_count(tmp_path):
+    # the same settling, but fb early: the sign must not matter
+    offsets = [-400 * 0.8 ** k for k in range(80)]
+    assert settle_toy(tmp_path, offsets, 80)[0] == 40
+
+
+def test_settle_runs_on_while_wandering(tmp_path):
+    offsets = [3.0 * (-1) ** k for k in range(48)]
+    assert settle_toy(tmp_path, offsets, 48)[0] == 48
+
+
+def test_settle_missing_fb_edge_is_not_settled(tmp_path):
+    # a slipped fb edge in cycle 10 leaves that period empty, so the first check
+    # that passes is at cycle 32
+    offsets = [0.0] * 80
+    offsets[10] = None
+    assert settle_toy(tmp_path, offsets, 80)[0] == 32
+
+
+def test_settle_extra_fb_edge_is_not_settled(tmp_path):
+    # an fb edge pushed into the next period leaves one period empty and one with two
+    offsets = [0.0] * 80
+    offsets[10] = 2500.0
+    assert settle_toy(tmp_path, offsets, 80)[0] == 32
 
 
 # fb edges that phase_offsets keeps

@@ -155,9 +155,9 @@ signoff runs the benches in parallel, each ngspice run on one thread. The CPU ti
 
 | Bench | CPU a corner | What it runs |
 |---|---|---|
-| vco | 10 to 11 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window |
-| settle | 19 to 21 min | Block fits, then the settling run at N = 16 from a 500 ps phase error |
-| step | 29 to 35 min | Block fits, then the whole macro on transistors from the bias operating point, paused until fb runs steady, then 16 reference cycles |
+| vco | 10 to 11 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
+| settle | 19 to 21 min | Block fits, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled |
+| step | 29 to 35 min | Block fits ending in a snapshot at the lock voltage, then the whole macro on transistors from that snapshot, 16 reference cycles once fb runs steady |
 | pump | 2 min | Pump, dummy buffer, bias and filter over the window |
 | divider | 3 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
 | ring_start, phase_buffer, pfd, bias_start | under 1 min each | Block benches |
@@ -165,4 +165,4 @@ signoff runs the benches in parallel, each ngspice run on one thread. The CPU ti
 
 The latest whole `.ci/run`, on a clean clone of the commit that added the logic rows to the pending list, exited 0 with SIGNOFF OPEN and 35 of 53 items passed, after 60 minutes of wall time and 259 CPU minutes in all. That run shared the machine with other simulations, so its times are high, and the table above still holds the per-bench times of the earlier run. The logic bench met logic_cases (19 cases) and missed logic_bench by one case, and the reset test met logic_reset with no unknown output. Earlier, the whole `.ci/run` took 45 and 34 minutes of wall time in two runs on this 8-core machine (same figures in both), with the step bench as the long pole. The benches add up to about 210 CPU minutes, so a machine with 2 cores would need close to two hours, which is CI's limit. The step bench still nears the 30 minutes a corner at which a bench is split, and that stands in `signoff/pending` as step_runtime.
 
-The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. It starts the bias at its operating point, pauses every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes.
+The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. Its ring fit ends with a 6.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run steady. It pauses once three feedback edges have passed, and again every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 32nd cycle on it looks every 8 cycles at the last 32, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 160 cycles. It prints the count as settle.run_cycles.
