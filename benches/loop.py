@@ -412,7 +412,7 @@ def settle_deck(corner, run_dir, fit, osdi, cycles=SETTLE_CYCLES):
     return deck("settling run", corner, run_dir, body, controls, osdi=osdi), first
 
 
-def settle_controls(vdd, first, cycles=SETTLE_CYCLES):
+def settle_controls(vdd, first, cycles=SETTLE_CYCLES, step=SETTLE_STEP):
     """Run from release until the loop has settled, counted in reference cycles.
 
     Every CHECK_CYCLES cycles from WANDER_CYCLES on, the run pauses half a cycle after the
@@ -423,7 +423,10 @@ def settle_controls(vdd, first, cycles=SETTLE_CYCLES):
     """
     half = f"{vdd / 2:g}"
     longest = first + (cycles + 1) * T_REF
-    edge = "meas tran {} when v({})=" + half + " rise=1 from=$&opening to=$&closing"
+    # A measured time keeps only the 7 digits that meas prints, 0.1 ps at 400 ns, so the
+    # offset is measured as one trig and targ difference, which keeps them all.
+    offset = (f"meas tran offset trig v(ref) val={half} rise=1 td=$&opening "
+              f"targ v(fb) val={half} rise=1 td=$&opening")
     return [
         f"let period = {T_REF:g}",
         f"let first = {first:.9g}",
@@ -431,7 +434,7 @@ def settle_controls(vdd, first, cycles=SETTLE_CYCLES):
         "let now = first + (cycles - 0.5) * period",
         "let done = 0",
         "stop when time > $&now",
-        f"tran 1p {longest:.6g} 0 {SETTLE_STEP:.3g} uic",
+        f"tran 1p {longest:.6g} 0 {step:.3g} uic",
 
         "while done eq 0",
         f"let high = v(fb) ge {half}",
@@ -453,9 +456,7 @@ def settle_controls(vdd, first, cycles=SETTLE_CYCLES):
         "let good = 0",
         "end",
         "if good eq 1",
-        edge.format("fb_edge", "fb"),
-        edge.format("ref_edge", "ref"),
-        "let offset = fb_edge - ref_edge",
+        offset,
         "if offset gt latest",
         "let latest = offset",
         "end",

@@ -165,8 +165,7 @@ built yet is named with the pending key that holds it.
        benches stops every later landing on a 2-core machine.
      - high
      - Budget of 200 CPU minutes for the whole run (see R3-12).
-     - README run-time table from the whole run. Open as pending ``run_budget`` and
-       ``step_runtime``, since the bench cuts are not in yet.
+     - README run-time table from the whole run.
    * - R3-5
      - The leaf schematics were grids of devices joined only by net labels, every wire load a
        separate capacitor symbol, written by drafting scripts that are not in the project.
@@ -223,10 +222,12 @@ built yet is named with the pending key that holds it.
      - The first revision budgeted 180 CPU minutes with the step bench at 18, while the same
        content measured 29 to 35 minutes a corner and the whole run 211 to 217.
      - high
-     - Budget of 200 CPU minutes in all. The step run starts from node voltages taken from a short
-       transient of the ring and divider alone, keeps its 6 + 10 cycles, and the vco grid shrinks.
-     - README run-time table from the whole run. Open as pending ``run_budget`` and
-       ``step_runtime``.
+     - Budget of 200 CPU minutes in all. The step run starts from the node voltages at the end of
+       its fit's run of the ring, buffers, divider and bias alone at the lock voltage, and keeps
+       its 6 + 10 cycles. The settling run stops by count once the lock rows' condition holds.
+       The vco bench ramps each band in 6 ring cycles, and the fits' short runs last 2 ns.
+     - README run-time table from the whole run. ``tests/test_loop_bench.py`` checks
+       the snapshot's node mapping and the settling run's stop on toy decks.
    * - R3-13
      - In hold nothing corrects the ring, and a 10 K rise at SS walks the phase a whole reference
        period every 0.6 µs while a frozen lock flag stays high.

@@ -256,21 +256,20 @@ def test_first_pause_garbled():
 
 # stop of the settling run
 
-def settle_toy(tmp_path, offsets_ps, cycles):
+def settle_toy(tmp_path, offsets_ps, cycles, first=20e-9, step=loop.SETTLE_STEP):
     """The settling run's control block on a toy whose fb edges follow ref by the given offsets."""
-    first = 20e-9
     ref = [first + (k - 4) * T for k in range(cycles + 6)]
     fb = [edge + 1e-12 * offset for edge, offset in zip(ref[4:], offsets_ps) if offset is not None]
 
     def source(edges):
         points = ["0 0"]
         for rise in edges:
-            points += [f"{rise - 10e-12:.6e} 0", f"{rise + 10e-12:.6e} {VDD}",
-                       f"{rise + 0.99e-9:.6e} {VDD}", f"{rise + 1.01e-9:.6e} 0"]
+            points += [f"{rise - 10e-12:.9e} 0", f"{rise + 10e-12:.9e} {VDD}",
+                       f"{rise + 0.99e-9:.9e} {VDD}", f"{rise + 1.01e-9:.9e} 0"]
         return f"pwl({' '.join(points)})"
 
     lines = ["* settling run controls on a toy", f"vref ref 0 {source(ref)}", f"vfb fb 0 {source(fb)}",
-             "rvctrl ref vctrl 1k", ".control"] + loop.settle_controls(VDD, first, cycles) + \
+             "rvctrl ref vctrl 1k", ".control"] + loop.settle_controls(VDD, first, cycles, step) + \
         ["wrdata settle.txt v(ref) v(fb) v(vctrl)", "echo datring_run_complete", ".endc", ".end", ""]
     output = loop.run_deck("\n".join(lines), tmp_path, "toy")
     time, _ = loop.read_wrdata(tmp_path / "settle.txt", 3)
@@ -290,6 +289,14 @@ def test_settle_late_offsets_count(tmp_path):
     # the same settling, but fb early: the sign must not matter
     offsets = [-400 * 0.8 ** k for k in range(80)]
     assert settle_toy(tmp_path, offsets, 80)[0] == 40
+
+
+def test_settle_offsets_keep_full_precision(tmp_path):
+    # 5.1 ps peak to peak after 12 us, where the 7 digits that meas prints of a time keep
+    # 10 ps: every edge there would read 10 ps late and the run would stop at once
+    offsets = [0.2 + 5.1 * (k % 2) for k in range(24)]
+    # The toy's edges are breakpoints, so a long step still lands on them.
+    assert settle_toy(tmp_path, offsets, 24, first=12e-6 + 4.9e-12, step=100e-12)[0] == 24
 
 
 def test_settle_runs_on_while_wandering(tmp_path):
