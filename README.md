@@ -96,24 +96,25 @@ The logic bench (`benches/logic.py`) verilates datring_ctrl with a C++ bench tha
 
 ## Results
 
-Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. Unless a row says otherwise, the figures come from one whole `signoff run signoff/datring.toml`, run by `.ci/run` on a clean clone of the commit that added the latch breaker to ring_stage. That run ended in SIGNOFF OPEN with 33 of 53 items passed, and every item that failed stands in `signoff/pending`.
+Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. Unless a row says otherwise, the figures come from one whole `signoff run signoff/datring.toml`, run by `.ci/run` on a clean clone of the commit that measures the settling run's offsets as trig and targ differences. That run ended in SIGNOFF OPEN with 35 of 53 items passed, and every item that failed stands in `signoff/pending`. The block benches' figures are the same as in the earlier whole run on the commit that added the latch breaker to ring_stage, since no circuit changed between the two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest frequency of band 0 (tuning_low) | at most 3.0 GHz | 2.215 | 2.043 | 2.295 | vco bench |
 | Highest frequency of band 15 (tuning_high) | at least 4.0 GHz | 5.979 | 4.994 | 6.787 | vco bench |
-| Smallest band overlap (band_overlap) | at least 1 MHz | 107.3 | 45.5 | 169.6 | vco bench |
+| Smallest band overlap (band_overlap) | at least 1 MHz | 107.1 | 44.4 | 169.6 | vco bench |
 | Divider error at the top of every band (divider_top) | at most 1% | 0 | 0 | 0 | vco bench |
 | Dummy node against vctrl (dummy_tracking) | at most 10 mV | 5.46 | 5.34 | 7.17 | pump bench |
 | Pump current at mid trim | 50 µA nominal | 50.6 | 43.0 | 62.9 | pump bench |
 | Pump current times res_scale | ratiometric | 50.6 | 51.6 | 50.3 | pump bench |
-| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 0.39 | 2.69 | 0.0002 | settle bench |
+| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 3.39 | 4.42 | 3.86 | settle bench |
+| Reference cycles from release to the stop of the settling run (own figure) | at most 160 | 104 | 144 | 56 | settle bench |
 | Offset at the first reference edge (lock_start) | at least 250 ps | 636.7 | 495.4 | 487.9 | settle bench |
 | Count error, whole macro on transistors (step_count) | 0 | 0 | 0 | 0 | step bench |
-| Share of a 100 ps step removed (step_sign) | at least 5% | 100.5 | 99.9 | 109.4 | step bench |
-| Reference spur (reference_spur) | at most -32 dBc | -72.9 | -78.5 | -70.3 | step bench |
+| Share of a 100 ps step removed (step_sign) | at least 5% | 100.4 | 99.9 | 109.6 | step bench |
+| Reference spur (reference_spur) | at most -32 dBc | -73.2 | -80.8 | -75.6 | step bench |
 | Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | 1.10 | 0.97, for reference | 1.35, for reference | step bench |
-| Static phase error (stretch) | at most 10 ps | -0.60 | 3.80 | 1.08 | step bench |
+| Static phase error (stretch) | at most 10 ps | -0.56 | 3.97 | 1.47 | step bench |
 | Bias start from zero current (own row) | at most 200 ns | 24.4 | 38.2 | 13.2 | bias_start bench |
 | iref spread over -40 to 125 °C (own row) | at most 5% | 0.56 | 0.14 | 1.21 | cgm_bias bench |
 | V-to-I slope spread over the window (own row) | at most 25% | 22.7 | 36.2, unmet | 19.1 | vi_stage bench |
@@ -123,11 +124,11 @@ Every figure here comes from the schematics (xschem leaf netlists with estimated
 | Phase buffer delay into its lane load (own row) | at most 30 ps | 15.6 | 22.2 | 11.3 | phase_buffer bench |
 | Phase buffer output with pd high (own row) | at most 10 mV | 0.10 | 1.19 | 0.05 | phase_buffer bench |
 
-Kvco at mid-window on the band that the settle bench picks is 1.50 GHz/V at tt (band 8), from the settle bench's ring fit. Ring and vi_stage draw 0.51 mW at tt and 4 GHz, from the vco bench.
+The settling run stops once the lock rows' condition holds, so its lock figures lie inside 5 ps by the stop itself, and the cycle count says how long each corner took. Run for a fixed 160 cycles, the earlier whole run gave 0.39, 2.69 and 0.0002 ps. Kvco at mid-window on the band that the settle bench picks is 1.50 GHz/V at tt (band 8), from the settle bench's ring fit. Ring and vi_stage draw 0.51 mW at tt and 4 GHz, from the vco bench.
 
 The ring starts from the common-mode latch at every corner. At band 15 the ring_start deck counts 11, 9 and 13 cycles at tt, ss_hot and ff_cold. Band 0 counts only 4 at tt and ss_hot, because at the top of the window it runs near 2.5 and 2.3 GHz, and 2 ns hold no more whole cycles even from a differential start. Those band figures come from `signoff sim` runs of the ring_start bench on the same ring_stage.
 
-The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt) run on the same clean clone after CI, with the same figures as the table. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so during the 60 ns of preset the feedback gains 106 ps a cycle on the reference. The PFD has counted that gain and sees the feedback 3.4 ns early, not 636 ps late. After release it holds dn for most of each cycle, vctrl falls to the pump's limit near 40 mV for about 10 ns, the loop slips one cycle, and the offset stays within 50 ps after 234 ns and within 5 ps after 414 ns. ss_hot and ff_cold start within 12 ps of the intended 500 ps.
+The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt) run in the working tree of the same commit after CI, with the same figures as the table. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so during the 60 ns of preset the feedback gains 106 ps a cycle on the reference. The PFD has counted that gain and sees the feedback 3.4 ns early, not 636 ps late. After release it holds dn for most of each cycle, vctrl falls to the pump's limit near 40 mV for about 10 ns, the loop slips one cycle, and the offset stays within 50 ps after 238 ns and within 5 ps after 418 ns. The run stops at 476 ns, after 104 reference cycles from release. ss_hot and ff_cold start within 12 ps of the intended 500 ps.
 
 The crossings were run once by hand, outside CI, on the block benches. At slow and cold (SS, 0.665 V, -40 °C) band 0 of the vco bench reaches only 3.08 GHz, against the 3.0 GHz it must reach, and only 16 starving units conduct at 4 GHz, against 19. This stands in `signoff/pending` under crossings.
 
@@ -151,18 +152,23 @@ The make targets below do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of one corner of each bench, from the whole run above:
+signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner, from the whole run above. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time.
 
-| Bench | CPU a corner | What it runs |
-|---|---|---|
-| vco | 10 to 11 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
-| settle | 19 to 21 min | Block fits, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled |
-| step | 29 to 35 min | Block fits ending in a snapshot at the lock voltage, then the whole macro on transistors from that snapshot, 16 reference cycles once fb runs steady |
-| pump | 2 min | Pump, dummy buffer, bias and filter over the window |
-| divider | 3 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
-| ring_start, phase_buffer, pfd, bias_start | under 1 min each | Block benches |
-| vi_stage, cgm_bias | a few seconds each | Block benches |
+| Bench | tt | ss_hot | ff_cold | Three corners | What it runs |
+|---|---|---|---|---|---|
+| vco | 10.1 min | 9.5 min | 10.8 min | 30.3 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
+| settle | 16.3 min | 19.3 min | 13.1 min | 48.8 min | Block fits, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled |
+| step | 27.5 min | 25.6 min | 31.9 min | 85.0 min | Block fits ending in a snapshot at the lock voltage, then the whole macro on transistors from that snapshot, 16 reference cycles once fb runs steady |
+| pump | 2.3 min | 2.3 min | 2.3 min | 7.0 min | Pump, dummy buffer, bias and filter over the window |
+| divider | 3.4 min | 3.5 min | 3.3 min | 10.2 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
+| ring_start | 68 s | 64 s | 61 s | 3.2 min | Block bench |
+| bias_start, pfd, phase_buffer | 26 to 33 s each | 27 to 34 s each | 27 to 35 s each | 4.5 min | Block benches |
+| vi_stage, cgm_bias | under 6 s each | under 4 s each | under 5 s each | 0.2 min | Block benches |
+| logic, reset | 0.9 min, once | | | 0.9 min | Verilator bench (build 19 s, run 32 s) and Icarus reset test |
+| Total | | | | 190 min | |
 
-The latest whole `.ci/run`, on a clean clone of the commit that added the logic rows to the pending list, exited 0 with SIGNOFF OPEN and 35 of 53 items passed, after 60 minutes of wall time and 259 CPU minutes in all. That run shared the machine with other simulations, so its times are high, and the table above still holds the per-bench times of the earlier run. The logic bench met logic_cases (19 cases) and missed logic_bench by one case, and the reset test met logic_reset with no unknown output. Earlier, the whole `.ci/run` took 45 and 34 minutes of wall time in two runs on this 8-core machine (same figures in both), with the step bench as the long pole. The benches add up to about 210 CPU minutes, so a machine with 2 cores would need close to two hours, which is CI's limit. The step bench still nears the 30 minutes a corner at which a bench is split, and that stands in `signoff/pending` as step_runtime.
+That whole `.ci/run` ran on a clean clone with an empty HOME beside a copy of the shared folder, on this 8-core machine with nothing else running. It exited 0 with SIGNOFF OPEN and 35 of 53 items passed, after 42 minutes of wall time and 190.8 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), which stays within the 200 that keep CI within 120 minutes on 2 cores. The logic bench met logic_cases (19 cases) and missed logic_bench by one case, and the reset test met logic_reset with no unknown output. The step bench takes 31.9 minutes at ff_cold, past the 30 minutes a corner at which a bench is split, and that stands in `signoff/pending` as step_runtime.
 
-The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. Its ring fit ends with a 6.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run steady. It pauses once three feedback edges have passed, and again every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 32nd cycle on it looks every 8 cycles at the last 32, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 160 cycles. It prints the count as settle.run_cycles.
+The cuts that brought the run under 200 minutes left every row and its limit as it was. The step run starts from a snapshot instead of a 24 to 45 ns pre-roll, the settling run stops once settled (after 104, 144 and 56 of at most 160 cycles), the vco bench ramps each band over 6 ring cycles instead of 7, and the ring fits' short runs last 2 ns instead of 2.5. The run before these cuts, on the commit that added the logic rows to the pending list, took 259 CPU minutes on a machine shared with other simulations.
+
+The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. Its ring fit ends with a 6.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run steady. It pauses once three feedback edges have passed, and again every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 160 cycles. It prints the count as settle.run_cycles.
