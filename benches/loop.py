@@ -412,6 +412,18 @@ def settle_deck(corner, run_dir, fit, osdi, cycles=SETTLE_CYCLES):
     return deck("settling run", corner, run_dir, body, controls, osdi=osdi), first
 
 
+def fb_rising_lines(half):
+    """Control lines for the samples that end a rising fb crossing so far.
+
+    `rising` is 1 at each such sample and `later` holds the sample times, `last` long. A
+    sample at the level counts as high, as in measure.crossings.
+    """
+    return [f"let high = v(fb) ge {half}",
+            "let last = length(high) - 1",
+            "let rising = high[1,last] * (1 - high[0,last - 1])",
+            "let later = time[1,last]"]
+
+
 def settle_controls(vdd, first, cycles=SETTLE_CYCLES, step=SETTLE_STEP):
     """Run from release until the loop has settled, counted in reference cycles.
 
@@ -437,10 +449,7 @@ def settle_controls(vdd, first, cycles=SETTLE_CYCLES, step=SETTLE_STEP):
         f"tran 1p {longest:.6g} 0 {step:.3g} uic",
 
         "while done eq 0",
-        f"let high = v(fb) ge {half}",
-        "let last = length(high) - 1",
-        "let rising = high[1,last] * (1 - high[0,last - 1])",
-        "let later = time[1,last]",
+        *fb_rising_lines(half),
         "let good = 1",
         "let latest = -1",
         "let earliest = 1",
@@ -650,8 +659,8 @@ def locked_step_controls(vdd, pause):
 
     The first pause comes at `pause`. At each pause the last two fb intervals must agree
     within STEADY_JUMP and lie within 1 % of a reference period, else the run goes on two
-    reference periods and looks again, STEADY_TRIES times at most. A pulse source altered at a pause takes its
-    new timing from there on.
+    reference periods and looks again, STEADY_TRIES times at most. A pulse source altered
+    at a pause takes its new timing from there on.
     """
     half = f"{vdd / 2:g}"
     high_time = f"{T_REF / 2 - REF_EDGE:.6g}"
@@ -670,10 +679,8 @@ def locked_step_controls(vdd, pause):
         "while steady eq 0",
 
         # rising fb edges so far, since a measure past the first would fail the run
-        f"let high = v(fb) gt {half}",
-        f"let late = time gt {STARTED:g}",
-        "let last = length(high) - 1",
-        "let rises = mean(high[1,last] * (1 - high[0,last - 1]) * late[1,last]) * last",
+        *fb_rising_lines(half),
+        f"let rises = mean(rising * (later gt {STARTED:g})) * last",
         f"if rises gt {STEADY_EDGES - 0.5:g}",
         edge.format("edge3"),
         "let bound = edge3 - period / 4",
