@@ -165,8 +165,8 @@ built yet is named with the pending key that holds it.
        benches stops every later landing on a 2-core machine.
      - high
      - Budget of 200 CPU minutes for the whole run (see R3-12).
-     - README run-time table from the whole run, 190.8 CPU minutes in all and 202.3 in the
-       next whole run. Open as pending ``run_budget``.
+     - README run-time table from the whole run, 190.8 CPU minutes in all, and 202.3 and 216.7
+       in two later whole runs. Open as pending ``run_budget``.
    * - R3-5
      - The leaf schematics were grids of devices joined only by net labels, every wire load a
        separate capacitor symbol, written by drafting scripts that are not in the project.
@@ -227,7 +227,7 @@ built yet is named with the pending key that holds it.
        its fit's run of the ring, buffers, divider and bias alone at the lock voltage, and keeps
        its 6 + 10 cycles. The settling run stops by count once the lock rows' condition holds.
        The vco bench ramps each band in 6 ring cycles, and the fits' short runs last 2 ns.
-     - README run-time table from the whole run, 190.8 CPU minutes in all (202.3 in the next).
+     - README run-time table from the whole run, 190.8 CPU minutes in all (202.3 and 216.7 in two later runs).
        ``tests/test_loop_bench.py`` checks the snapshot's node mapping and the settling run's
        stop on toy decks. The step bench takes 31.9 minutes at ff_cold, which stays open as
        pending ``step_runtime``.

@@ -167,7 +167,7 @@ signoff runs the benches in parallel, each ngspice run on one thread. The CPU ti
 | logic, reset | 0.9 min, once | | | 0.9 min | Verilator bench (build 19 s, run 32 s) and Icarus reset test |
 | Total | | | | 190 min | |
 
-That whole `.ci/run` ran on a clean clone with an empty HOME beside a copy of the shared folder, on this 8-core machine with nothing else running. It exited 0 with SIGNOFF OPEN and 35 of 53 items passed, after 42 minutes of wall time and 190.8 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), which stays within the 200 that keep CI within 120 minutes on 2 cores. The next whole `.ci/run`, on a clean clone of the commit that recorded this table, gave the same figures but took 202.3 CPU minutes, with every bench 4 to 10% slower, so the budget is not met with margin and stands in `signoff/pending` as run_budget. The logic bench met logic_cases (19 cases) and missed logic_bench by one case, and the reset test met logic_reset with no unknown output. The step bench takes 31.9 minutes at ff_cold, past the 30 minutes a corner at which a bench is split, and that stands in `signoff/pending` as step_runtime.
+That whole `.ci/run` ran on a clean clone with an empty HOME beside a copy of the shared folder, on this 8-core machine with nothing else running. It exited 0 with SIGNOFF OPEN and 35 of 53 items passed, after 42 minutes of wall time and 190.8 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), which stays within the 200 that keep CI within 120 minutes on 2 cores. Two later whole `.ci/run` runs on clean clones, of the commit that recorded this table and of the one after it, gave the same figures but took 202.3 and 216.7 CPU minutes, with the benches slower in each run on the same machine. So the budget is not met with margin, and it stands in `signoff/pending` as run_budget. The logic bench met logic_cases (19 cases) and missed logic_bench by one case, and the reset test met logic_reset with no unknown output. The step bench takes 31.9 minutes at ff_cold, past the 30 minutes a corner at which a bench is split, and that stands in `signoff/pending` as step_runtime.
 
 The cuts that brought the run under 200 minutes left every row and its limit as it was. The step run starts from a snapshot instead of a 24 to 45 ns pre-roll, the settling run stops once settled (after 104, 144 and 56 of at most 160 cycles), the vco bench ramps each band over 6 ring cycles instead of 7, and the ring fits' short runs last 2 ns instead of 2.5. The run before these cuts, on the commit that added the logic rows to the pending list, took 259 CPU minutes on a machine shared with other simulations.
 
