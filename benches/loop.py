@@ -35,7 +35,12 @@ TABLE_POINTS = 4
 # settling run
 PRE_RUN = 60e-9
 FIRST_REF = 2e-9
-SETTLE_STEP = 2e-12
+# The settling run integrates with Gear's method in steps of up to 5 ps, which at tt took
+# under half the points of the trapezoidal rule at 2 ps. With the trapezoidal rule a 5 ps
+# step stopped at ff_cold with "timestep too small" on the bias start-up node. Gear's
+# damping touches no oscillator here, since the ring is behavioural. At 10 ps Gear stopped
+# on ref.
+SETTLE_STEP = 5e-12
 PRESET_HOLD = 3e-3
 
 # whole-macro run
@@ -47,16 +52,39 @@ STEP_STEP = 2e-12
 REF_EDGE = 20e-12
 ENABLE_EDGE = 50e-12
 
-# ring fits: run lengths and largest steps. Runs of 1.5 and 2.5 ns gave the same band
-# frequencies at tt within 1 ppm. A short run keeps 1.5 ns after the start, which holds
-# the four rising edges a frequency needs down to 2.7 GHz.
-RING_START = 0.5e-9
-SHORT_RUN = 2.0e-9
-DIVIDER_RUN = 6.6e-9
+# ring fits. A run starts the ring from a running snapshot (ring_kick), and at tt its first
+# period already matched the later ones within 0.01 ps, so a short run holds three periods
+# at the slowest frequency expected and its last two must agree.
+RING_START = 0.05e-9
+FIT_PERIODS = 3.25
+SETTLED = 5e-4
 DIVIDER_START = 1.0e-9
-SNAPSHOT = "lock_snapshot.ic"
-SEARCH_STEP = 2e-12
 FIT_STEP = 2e-12
+
+# The long run ends after the fb fall that follows the first rise past DIVIDER_START, at
+# about 4.0 ns at tt, since at N = 16 div678 gives a square wave whose half period checks
+# the ratio. The fb rise before 1 ns comes from the divider's starting state.
+DIVIDER_RUN = 4.6e-9
+
+# The band search runs on the ring's physics. The starving current is the number of
+# conducting units times the unit current, so three bands at preset give f for every band.
+ALWAYS_ON = 13
+KNOT_BANDS = (0, 8, 15)
+BAND_FIT_LIMIT = 1.0
+
+# Lowest frequencies expected at preset, below ss_hot's band 0 and band 15, and the lowest
+# table point as a share of the band's frequency at preset. They only set run lengths.
+SLOW_BAND_0 = 1.8e9
+SLOW_BAND_15 = 4.4e9
+TABLE_SLOW = 0.85
+
+# The step bench finds the lock voltage by one secant step from preset, whose second point
+# comes from a first guess of the relative tuning slope, about the first ring's at tt and
+# ss_hot. The lock run must then land within LOCK_FIT_LIMIT percent of the target.
+SLOPE_GUESS = 0.33
+SECANT_MIN = 0.03
+LOCK_FIT_LIMIT = 0.2
+SNAPSHOT = "lock_snapshot.ic"
 
 LEVELS = ("vco", "divider", "lane_load", "tap_load", "datring")
 CELLS = ["cgm_bias", "vi_stage", "ring_stage", "phase_buffer", "tap_buffer", "tspc_div2",
@@ -138,15 +166,62 @@ def distinct_times(time, values):
     return time[keep], np.asarray(values)[keep]
 
 
-def vctrl_for(table_v, table_f, target):
-    """Control voltage that the linear table maps to the target frequency."""
-    table_v = measure.increasing("table vctrl", table_v, 2)
-    table_f = measure.increasing("table frequency", table_f, 2)
-    if table_f.size != table_v.size:
-        raise ValueError("table columns differ in length")
-    if not table_f[0] <= target <= table_f[-1]:
-        raise ValueError(f"target {target:.4g} Hz lies outside the table {table_f[0]:.4g} to {table_f[-1]:.4g} Hz")
-    return float(np.interp(target, table_f, table_v))
+def settled_frequency(edges, tolerance=SETTLED):
+    """Frequency over the last two periods of a run, which must agree within tolerance."""
+    edges = measure.increasing("ring edges", edges, 3)
+    last, before = edges[-1] - edges[-2], edges[-2] - edges[-3]
+    if abs(last - before) > tolerance * last:
+        raise ValueError(f"the ring has not settled: its last periods are {before * 1e12:.3f} "
+                         f"and {last * 1e12:.3f} ps")
+    return float(2 / (edges[-1] - edges[-3]))
+
+
+def band_curve(knots, bands=16):
+    """f of every band at one vctrl from a few measured bands.
+
+    The frequency follows the starving current, ALWAYS_ON units plus the band code, as a
+    near power law, so log f is a quadratic in log units through the knots.
+    """
+    codes = sorted(knots)
+    if len(codes) < 3 or codes[0] < 0 or codes[-1] >= bands:
+        raise ValueError(f"need three bands of 0 to {bands - 1} as knots, got {codes}")
+    frequency = measure.increasing("knot frequencies", [knots[code] for code in codes], 3)
+    coefficients = np.polyfit(np.log(ALWAYS_ON + np.array(codes, dtype=float)), np.log(frequency), 2)
+    curve = np.exp(np.polyval(coefficients, np.log(ALWAYS_ON + np.arange(bands, dtype=float))))
+    if np.any(np.diff(curve) <= 0):
+        raise ValueError("the band curve does not rise with the code")
+    return {band: float(value) for band, value in enumerate(curve)}
+
+
+def fit_run_length(frequency):
+    """Length of a short ring run that holds FIT_PERIODS periods at the given frequency."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"frequency {frequency} is not a positive number")
+    return RING_START + FIT_PERIODS / frequency
+
+
+def slow_guess(band):
+    return SLOW_BAND_0 + (SLOW_BAND_15 - SLOW_BAND_0) * band / 15
+
+
+def secant_start(preset, f_preset, target, low, high):
+    """Second control voltage of the secant to the target, from the slope guess."""
+    step = (target / f_preset - 1) / SLOPE_GUESS
+    step = np.copysign(max(abs(step), SECANT_MIN), step)
+    return float(np.clip(preset + step, low, high))
+
+
+def secant_vctrl(v1, f1, v2, f2, target, low, high):
+    """Control voltage where the line through two points of f(vctrl) meets the target."""
+    values = np.array([v1, f1, v2, f2, target], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a secant point is not a number")
+    if v2 == v1 or (f2 - f1) / (v2 - v1) <= 0:
+        raise ValueError(f"f does not rise from {v1:.3f} V to {v2:.3f} V")
+    vctrl = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+    if not low <= vctrl <= high:
+        raise ValueError(f"the target lies at {vctrl:.3f} V, outside the window")
+    return float(vctrl)
 
 
 def divider_delay(ring_edges, fb_edges):
@@ -284,20 +359,26 @@ def preset_voltage(corner, run_dir):
     return found["preset_mv"] / 1000
 
 
-def ring_runs(corner, run_dir, name, band, points, snapshot=None):
-    """Transistor ring, buffers and divider at one band, one transient per (vctrl, stop, step).
+def ring_runs(corner, run_dir, name, points, snapshot=None):
+    """Transistor ring, buffers and divider, one transient per (band, vctrl, stop).
 
-    With a snapshot file name, the node voltages at the end of the last transient are
-    written there as .ic lines.
+    Each transient starts from the operating point with the ring kicked, and gives the
+    ring's frequency, its rising edges and fb's rising and falling edges. With a snapshot
+    file name, the node voltages at the end of the last transient are written there as
+    .ic lines.
     """
     vdd = corner.vdd
-    body = supply(vdd) + control("pd", "pd", 0) + band_lines(band, vdd) + ndiv_lines(vdd)
+    body = supply(vdd) + control("pd", "pd", 0) + band_lines(points[0][0], vdd) + ndiv_lines(vdd)
     body += ["vvctrl vctrl_drive 0 dc 0", "rvctrl vctrl_drive vctrl 1k"]
     body += [f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
     body += clock_path() + [ring_kick("", vdd)]
     controls = []
-    for k, (vctrl, stop, step) in enumerate(points):
-        controls += [f"alter vvctrl dc={vctrl:.6g}", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+    for k, (band, vctrl, stop) in enumerate(points):
+        for bit in range(4):
+            high = (band >> bit) & 1
+            controls += [f"alter vb{bit} dc={level_value(high, vdd)}",
+                         f"alter vbb{bit} dc={level_value(1 - high, vdd)}"]
+        controls += [f"alter vvctrl dc={vctrl:.6g}", f"tran {FIT_STEP:.3g} {stop:.6g} 0 {FIT_STEP:.3g}",
                      f"wrdata {name}_{k}.txt v(p0) v(fb)"]
         if snapshot and k == len(points) - 1:
             controls += [f"wrnodev {snapshot}"]
@@ -305,68 +386,88 @@ def ring_runs(corner, run_dir, name, band, points, snapshot=None):
     text = deck(f"ring fit {name}", corner, run_dir, body, controls, levels=levels_present(LEVELS[:-1]))
     run_deck(text, run_dir, name, tolerate=TOLERATED)
     results = []
-    for k in range(len(points)):
+    for k, (band, vctrl, _) in enumerate(points):
         time, values = distinct_times(*read_wrdata(Path(run_dir) / f"{name}_{k}.txt", 2))
         ring = measure.crossings(time, values[:, 0], vdd / 2)
         ring = ring[ring > RING_START]
-        if ring.size < 4:
-            raise SimulationError(f"{name} point {k}: the ring gave only {ring.size} edges")
         try:
-            fb = measure.crossings(time, values[:, 1], vdd / 2)
-        except ValueError:
-            fb = np.array([])
-        results.append((1 / measure.mean_period(ring), ring, fb))
+            frequency = settled_frequency(ring)
+        except ValueError as error:
+            raise SimulationError(f"{name} point {k}, band {band} at {vctrl:.3f} V: {error}") from error
+        fb = []
+        for edge in ("rise", "fall"):
+            try:
+                fb.append(measure.crossings(time, values[:, 1], vdd / 2, edge))
+            except ValueError:
+                fb.append(np.array([]))
+        results.append((frequency, ring, *fb))
     return results
 
 
 def fit_ring(corner, run_dir, at_lock=False):
     """Preset voltage, the band calibration would pick, the f(vctrl) table and the divider delay.
 
-    The long run, which checks the divider, runs at the preset voltage, or with at_lock at
-    the voltage that the table maps to the target. There it also leaves a snapshot of the
-    ring, buffers, divider and bias for the whole-macro run.
+    The band comes from the band curve at preset. The long run, which checks the divider,
+    runs at the preset voltage after the table, or with at_lock at the voltage that one
+    secant step from preset gives for the target. There it also leaves a snapshot of the
+    ring, buffers, divider and bias for the whole-macro run, and the table holds only the
+    secant's points.
     """
     preset = preset_voltage(corner, run_dir)
     low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
     if not low < preset < high:
         raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")
 
-    # band search at preset, coarse steps suffice to rank bands
-    search = {}
+    # band curve at preset, then the band the calibration would keep
+    knots = ring_runs(corner, run_dir, "knots",
+                      [(band, preset, fit_run_length(slow_guess(band))) for band in KNOT_BANDS])
+    try:
+        curve = band_curve({band: run[0] for band, run in zip(KNOT_BANDS, knots)})
+        band, _ = pick_band(lambda code: curve[code], F_TARGET)
+    except ValueError as error:
+        raise SimulationError(f"band curve: {error}") from error
 
-    def at_preset(band):
-        search[band] = ring_runs(corner, run_dir, f"band{band}", band, [(preset, SHORT_RUN, SEARCH_STEP)])[0][0]
-        return search[band]
-
-    band, _ = pick_band(at_preset, F_TARGET)
-
-    # table over the window, then the long run
-    points = [(vctrl, SHORT_RUN, FIT_STEP) for vctrl in np.linspace(low, high, TABLE_POINTS)]
+    length = fit_run_length(TABLE_SLOW * curve[band])
     snapshot = None
     if at_lock:
-        runs = ring_runs(corner, run_dir, "table", band, points)
-        long_vctrl = vctrl_for([v for v, _, _ in points], [run[0] for run in runs], F_TARGET)
+        # one secant step from preset, then the long run at the lock voltage
+        second = secant_start(preset, curve[band], F_TARGET, low, high)
+        runs = ring_runs(corner, run_dir, "secant", [(band, second, length)])
+        try:
+            long_vctrl = secant_vctrl(preset, curve[band], second, runs[0][0], F_TARGET, low, high)
+        except ValueError as error:
+            raise SimulationError(f"lock voltage: {error}") from error
         snapshot = Path(run_dir) / SNAPSHOT
-        runs += ring_runs(corner, run_dir, "lock", band, [(long_vctrl, DIVIDER_RUN, FIT_STEP)], SNAPSHOT)
+        runs += ring_runs(corner, run_dir, "lock", [(band, long_vctrl, DIVIDER_RUN)], SNAPSHOT)
+        table = [(preset, curve[band]), (second, runs[0][0]), (long_vctrl, runs[1][0])]
+        fit_error = 100 * (runs[1][0] / F_TARGET - 1)
+        if abs(fit_error) > LOCK_FIT_LIMIT:
+            raise SimulationError(f"the lock run misses {F_TARGET:.4g} Hz by {fit_error:.3f}%")
     else:
+        # table over the window, then the long run at preset
         long_vctrl = preset
-        runs = ring_runs(corner, run_dir, "table", band, points + [(preset, DIVIDER_RUN, FIT_STEP)])
-    points.append((long_vctrl, DIVIDER_RUN, FIT_STEP))
-    order = np.argsort([point[0] for point in points])
-    table_v = np.array([points[k][0] for k in order])
-    table_f = np.array([runs[k][0] for k in order])
+        points = [(band, vctrl, length) for vctrl in np.linspace(low, high, TABLE_POINTS)]
+        runs = ring_runs(corner, run_dir, "table", points + [(band, preset, DIVIDER_RUN)])
+        table = [(vctrl, run[0]) for (_, vctrl, _), run in zip(points, runs)] + [(preset, runs[-1][0])]
+        fit_error = 100 * (curve[band] / runs[-1][0] - 1)
+        if abs(fit_error) > BAND_FIT_LIMIT:
+            raise SimulationError(f"the band curve misses band {band} at preset by {fit_error:.2f}%")
+    table.sort()
+    table_v = np.array([v for v, _ in table])
+    table_f = np.array([f for _, f in table])
 
-    # divider, from its last whole periods
-    f_ring, ring, fb = runs[-1]
+    # divider, from its first rise after the start and the fall after it
+    f_ring, ring, fb, fb_fall = runs[-1]
     fb = fb[fb > DIVIDER_START]
-    if fb.size < 2:
-        raise SimulationError(f"the divider gave {fb.size} fb edges after {DIVIDER_START * 1e9:g} ns at {long_vctrl:.3f} V")
-    f_fb = 1 / measure.mean_period(fb)
+    fall = fb_fall[fb_fall > fb[0]] if fb.size else fb_fall[:0]
+    if fall.size == 0:
+        raise SimulationError(f"the divider gave no fb rise and fall after {DIVIDER_START * 1e9:g} ns at {long_vctrl:.3f} V")
+    f_fb = 1 / (2 * (fall[0] - fb[0]))
     if measure.divider_error_pct(f_ring, f_fb, DIVIDE) > 1:
         raise SimulationError(f"the divider does not divide by {DIVIDE}: ring {f_ring:.4g} Hz, fb {f_fb:.4g} Hz")
     return {"preset": preset, "band": band, "vctrl": table_v, "f": table_f,
-            "delay": divider_delay(ring, fb), "band_f": search,
-            "long_vctrl": long_vctrl, "fb": fb, "snapshot": snapshot}
+            "delay": divider_delay(ring, fb), "fit_error_pct": fit_error,
+            "long_vctrl": long_vctrl, "fb": fb, "fb_period": DIVIDE / f_ring, "snapshot": snapshot}
 
 
 # settle
@@ -407,7 +508,8 @@ def settle_deck(corner, run_dir, fit, osdi, cycles=SETTLE_CYCLES):
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
              "xlf vctrl 0 loop_filter",
-             f".ic v(phase)={phase:.9g} v(vctrl)={preset:.6g} v(xlf.zero)={preset:.6g} v(vdum)={preset:.6g}"]
+             f".ic v(phase)={phase:.9g} v(vctrl)={preset:.6g} v(xlf.zero)={preset:.6g} v(vdum)={preset:.6g}",
+             ".option method=gear"]
     controls = settle_controls(vdd, first, cycles) + ["wrdata settle.txt v(ref) v(fb) v(vctrl)"]
     return deck("settling run", corner, run_dir, body, controls, osdi=osdi), first
 
@@ -544,6 +646,7 @@ def settle(corner, run_dir, plot=None):
                "final_vctrl_mv": 1e3 * float(np.interp(ref[-1], time, values[:, 2])),
                "kvco_ghz_per_v": 1e-9 * float(np.interp(fit["preset"], measure.midpoints(fit["vctrl"]), kvco)),
                "divider_delay_ps": 1e12 * fit["delay"],
+               "band_fit_error_pct": fit["fit_error_pct"],
                "run_cycles": found["settle_cycles"]}
     if plot:
         plot_settle(plot, time, values[:, 2], near, offsets, corner)
@@ -631,19 +734,18 @@ def snapshot_state(text):
             for start in range(0, len(values), 8)]
 
 
-def first_pause(fb_edges, snapshot_time, period):
+def first_pause(fb_edge, snapshot_time, interval):
     """Time in the macro run by which STEADY_EDGES fb rises after STARTED have passed.
 
     The macro starts from the fit's state at snapshot_time, so its fb edges continue the
-    fit's at its fb period. A quarter period is added for the edges to complete.
+    fit's last fb rise at the fb period `interval`. A quarter period is added for the
+    edges to complete.
     """
-    fb_edges = measure.increasing("fb edges", fb_edges, 2)
-    if not np.isfinite(snapshot_time) or snapshot_time < fb_edges[-1]:
+    if not np.isfinite(interval) or interval <= 0:
+        raise ValueError(f"fb period {interval} is not a positive number")
+    if not np.isfinite(fb_edge) or not np.isfinite(snapshot_time) or snapshot_time < fb_edge:
         raise ValueError("the snapshot must come after the last fb edge")
-    interval = measure.mean_period(fb_edges)
-    if not 0.5 * period < interval < 2 * period:
-        raise ValueError(f"fb period {interval:.4g} s is far from {period:.4g} s")
-    edge = fb_edges[-1] - snapshot_time
+    edge = fb_edge - snapshot_time
     while edge <= STARTED:
         edge += interval
     return float(edge + (STEADY_EDGES - 1) * interval + interval / 4)
@@ -742,7 +844,7 @@ def locked_step_deck(corner, run_dir, fit, vlock):
     except OSError as error:
         raise SimulationError(f"no snapshot from the ring fit: {error}") from error
     body = macro_lines(fit, vlock, vdd, idle_pulse(vdd, REF_EDGE), idle_pulse(vdd, ENABLE_EDGE), state)
-    pause = first_pause(fit["fb"], DIVIDER_RUN, T_REF)
+    pause = first_pause(fit["fb"][-1], DIVIDER_RUN, fit["fb_period"])
     return deck("whole macro locked step", corner, run_dir, body, locked_step_controls(vdd, pause),
                 levels=levels_present(LEVELS))
 
@@ -756,7 +858,8 @@ def step(corner, run_dir):
     if "locked_first_edge" not in found:
         raise SimulationError("the step run printed no first locked edge")
     figures = step_figures(Path(run_dir) / "step.txt", vdd, found["locked_first_edge"])
-    figures.update({"band": fit["band"], "lock_vctrl_mv": 1e3 * vlock})
+    figures.update({"band": fit["band"], "lock_vctrl_mv": 1e3 * vlock,
+                    "lock_frequency_error_pct": fit["fit_error_pct"]})
     return figures
 
 

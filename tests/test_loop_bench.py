@@ -120,20 +120,96 @@ def test_pick_band_garbled():
         loop.pick_band(lambda band: -1.0, 4.0e9)
 
 
-# table inverse
+# band curve and short runs
 
-def test_vctrl_for_known():
-    assert loop.vctrl_for([0.2, 0.35, 0.5], [3.8e9, 4.0e9, 4.3e9], 4.0e9) == pytest.approx(0.35)
-    assert loop.vctrl_for([0.2, 0.35, 0.5], [3.8e9, 4.0e9, 4.3e9], 4.15e9) == pytest.approx(0.425)
+def power_law(code):
+    return 1e8 * (loop.ALWAYS_ON + code) ** 1.1
 
 
-def test_vctrl_for_garbled():
+def test_band_curve_follows_a_power_law_in_units():
+    curve = loop.band_curve({band: power_law(band) for band in (0, 8, 15)})
+    for band in (3, 7, 12):
+        assert curve[band] == pytest.approx(power_law(band), rel=1e-9)
+    assert sorted(curve) == list(range(16))
+
+
+def test_band_curve_bends_with_the_knots():
+    # a faster top band bends the curve up between the knots, and a slower one down
+    knots = {0: 2.4e9, 8: 4.1e9, 15: 5.7e9}
+    straight = loop.band_curve(knots)
+    faster = loop.band_curve({**knots, 15: 5.9e9})
+    slower = loop.band_curve({**knots, 15: 5.5e9})
+    assert faster[12] > straight[12] > slower[12]
+    assert straight[8] == pytest.approx(4.1e9)
+
+
+def test_band_curve_garbled():
     with pytest.raises(ValueError):
-        loop.vctrl_for([0.2, 0.5], [3.8e9, 4.2e9], 4.5e9)
+        loop.band_curve({0: 2.4e9, 15: 5.7e9})
     with pytest.raises(ValueError):
-        loop.vctrl_for([0.2, 0.5], [4.2e9, 3.8e9], 4.0e9)
+        loop.band_curve({0: 2.4e9, 8: 4.1e9, 16: 5.7e9})
     with pytest.raises(ValueError):
-        loop.vctrl_for([0.2, 0.5], [3.8e9], 4.0e9)
+        loop.band_curve({0: 5.7e9, 8: 4.1e9, 15: 2.4e9})
+    with pytest.raises(ValueError):
+        loop.band_curve({0: 2.4e9, 8: float("nan"), 15: 5.7e9})
+
+
+def test_settled_frequency_last_two_periods():
+    edges = np.array([0.1, 0.35, 0.60, 0.85]) * 1e-9
+    assert loop.settled_frequency(edges) == pytest.approx(4e9)
+    # a slower first period is left out
+    edges = np.array([0.0, 0.30, 0.55, 0.80]) * 1e-9
+    assert loop.settled_frequency(edges) == pytest.approx(4e9)
+
+
+def test_settled_frequency_not_settled():
+    edges = np.array([0.0, 0.25, 0.50, 0.76]) * 1e-9
+    with pytest.raises(ValueError):
+        loop.settled_frequency(edges)
+    with pytest.raises(ValueError):
+        loop.settled_frequency(edges[::-1])
+
+
+def test_settled_frequency_too_few_edges():
+    with pytest.raises(ValueError):
+        loop.settled_frequency(np.array([0.1, 0.35]) * 1e-9)
+
+
+def test_fit_run_length_holds_the_periods():
+    assert loop.fit_run_length(2e9) == pytest.approx(loop.RING_START + loop.FIT_PERIODS * 0.5e-9)
+    assert loop.fit_run_length(2e9) > loop.fit_run_length(4e9)
+    with pytest.raises(ValueError):
+        loop.fit_run_length(0)
+    with pytest.raises(ValueError):
+        loop.fit_run_length(float("nan"))
+
+
+# lock voltage by one secant step
+
+def test_secant_start_towards_the_target():
+    # 2% slow at preset and 0.33 per volt: about 61 mV up
+    assert loop.secant_start(0.35, 3.92e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35 + 0.02041 / 0.33, rel=1e-3)
+    assert loop.secant_start(0.35, 4.08e9, 4.0e9, 0.2, 0.5) < 0.35
+    # close to the target it still steps SECANT_MIN, and never out of the window
+    assert loop.secant_start(0.35, 4.0e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35 + loop.SECANT_MIN)
+    assert loop.secant_start(0.35, 3.0e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.5)
+
+
+def test_secant_vctrl_known():
+    assert loop.secant_vctrl(0.3, 3.9e9, 0.4, 4.1e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35)
+    assert loop.secant_vctrl(0.4, 4.1e9, 0.3, 3.9e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35)
+    assert loop.secant_vctrl(0.3, 3.9e9, 0.4, 4.1e9, 4.15e9, 0.2, 0.5) == pytest.approx(0.425)
+
+
+def test_secant_vctrl_garbled():
+    with pytest.raises(ValueError):
+        loop.secant_vctrl(0.3, 4.1e9, 0.4, 3.9e9, 4.0e9, 0.2, 0.5)
+    with pytest.raises(ValueError):
+        loop.secant_vctrl(0.3, 3.9e9, 0.3, 4.1e9, 4.0e9, 0.2, 0.5)
+    with pytest.raises(ValueError):
+        loop.secant_vctrl(0.3, 3.9e9, 0.4, 4.0e9, 4.5e9, 0.2, 0.5)
+    with pytest.raises(ValueError):
+        loop.secant_vctrl(0.3, float("nan"), 0.4, 4.1e9, 4.0e9, 0.2, 0.5)
 
 
 # divider delay
@@ -239,19 +315,21 @@ def test_snapshot_garbled():
 
 
 def test_first_pause_after_three_edges():
-    # fb edges at 1.5 and 5.5 ns, snapshot at 6.6 ns: macro edges at 2.9, 6.9 and 10.9 ns
-    assert loop.first_pause(np.array([1.5e-9, 5.5e-9]), 6.6e-9, T) == pytest.approx(11.9e-9)
-    # an edge right at the snapshot falls before STARTED and is not counted
-    assert loop.first_pause(np.array([2.6e-9, 6.6e-9]), 6.6e-9, T) == pytest.approx(13e-9)
+    # last fit edge 1.1 ns before the snapshot: macro edges at 2.9, 6.9 and 10.9 ns
+    assert loop.first_pause(5.5e-9, 6.6e-9, T) == pytest.approx(11.9e-9)
+    # an edge at the snapshot itself comes too early to count
+    assert loop.first_pause(6.6e-9, 6.6e-9, T) == pytest.approx(13e-9)
+    # a shorter fb period brings the pause forward
+    assert loop.first_pause(5.5e-9, 6.6e-9, 3e-9) == pytest.approx(1.9e-9 + 6e-9 + 0.75e-9)
 
 
 def test_first_pause_garbled():
     with pytest.raises(ValueError):
-        loop.first_pause(np.array([1.5e-9, 5.5e-9]), 5e-9, T)
+        loop.first_pause(5.5e-9, 5e-9, T)
     with pytest.raises(ValueError):
-        loop.first_pause(np.array([1.5e-9, 1.6e-9]), 6.6e-9, T)
+        loop.first_pause(5.5e-9, 6.6e-9, 0)
     with pytest.raises(ValueError):
-        loop.first_pause(np.array([5.5e-9]), 6.6e-9, T)
+        loop.first_pause(float("nan"), 6.6e-9, T)
 
 
 # stop of the settling run

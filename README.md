@@ -134,6 +134,10 @@ The crossings were run once by hand, outside CI, on the block benches. At slow a
 
 The rows of the loop model, the noise budget, the mismatch bench and the controller have no figure yet. They stand in `signoff/pending` with the unmet rows above.
 
+Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state, so three periods suffice and the last two must agree. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band, and the bench picks the band from that curve as the controller would. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
+
+In the same one-off run we also tried carrying the control voltage through the units, scaling the curve by the unit current of a DC sweep of vi_stage, or by band 15's own tuning between the window edges. At tt either way missed band 8's measured table by 0.5 to 1.6% at the window edges, which moves Kvco by 10 to 25%. Band 15 tunes over 9.1% of its frequency and band 8 over 11.2%, further apart than the units account for. So the tuning at the picked band stays a direct measurement.
+
 ## Running it
 
 We need `signoff` (the project's sign-off command), ngspice 45, xschem, OpenVAF, Verilator, Icarus Verilog and the ASAP7 kit under `$PDK_ROOT`. Python 3 with numpy, matplotlib and pytest is installed by `make` when missing. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, since the items in `signoff/pending` are still open.
@@ -171,4 +175,4 @@ That whole `.ci/run` ran on a clean clone with an empty HOME beside a copy of th
 
 The cuts that brought the run under 200 minutes left every row and its limit as it was. The step run starts from a snapshot instead of a 24 to 45 ns pre-roll, the settling run stops once settled (after 104, 144 and 56 of at most 160 cycles), the vco bench ramps each band over 6 ring cycles instead of 7, and the ring fits' short runs last 2 ns instead of 2.5. The run before these cuts, on the commit that added the logic rows to the pending list, took 259 CPU minutes on a machine shared with other simulations.
 
-The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. Its ring fit ends with a 6.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run steady. It pauses once three feedback edges have passed, and again every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 160 cycles. It prints the count as settle.run_cycles.
+The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run steady. It pauses once three feedback edges have passed, and again every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 160 cycles. It prints the count as settle.run_cycles.
