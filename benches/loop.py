@@ -52,10 +52,12 @@ STEP_STEP = 2e-12
 REF_EDGE = 20e-12
 ENABLE_EDGE = 50e-12
 
-# ring fits. A run starts the ring from a running snapshot (ring_kick), and at tt its first
-# period already matched the later ones within 0.01 ps, so a short run holds three periods
-# at the slowest frequency expected and its last two must agree.
-RING_START = 0.05e-9
+# ring fits. A run starts the ring from a running snapshot (ring_kick), but its bias and
+# vi_stage start from the operating point of the stopped ring. At ff_cold and 0.4 V the
+# period still grew 0.08% from the one ending 0.7 ns after the start to the next, so a short
+# run lets RING_START pass, then holds three periods at the slowest frequency expected, and
+# its last two must agree.
+RING_START = 0.6e-9
 FIT_PERIODS = 3.25
 SETTLED = 5e-4
 DIVIDER_START = 1.0e-9
