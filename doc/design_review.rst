@@ -165,8 +165,9 @@ built yet is named with the pending key that holds it.
        benches stops every later landing on a 2-core machine.
      - high
      - Budget of 200 CPU minutes for the whole run (see R3-12).
-     - README run-time table from the whole run, 190.8 CPU minutes in all, and 202.3 and 216.7
-       in two later whole runs. Open as pending ``run_budget``.
+     - README run-time table from the whole run, 347.4 CPU minutes in all on a machine that ran
+       the unchanged benches 2.35 times slower than the run of 190.8 minutes before the ring fit
+       cuts, about 148 at that run's speed. Open as pending ``run_budget``.
    * - R3-5
      - The leaf schematics were grids of devices joined only by net labels, every wire load a
        separate capacitor symbol, written by drafting scripts that are not in the project.
@@ -225,12 +226,16 @@ built yet is named with the pending key that holds it.
      - high
      - Budget of 200 CPU minutes in all. The step run starts from the node voltages at the end of
        its fit's run of the ring, buffers, divider and bias alone at the lock voltage, and keeps
-       its 6 + 10 cycles. The settling run stops by count once the lock rows' condition holds.
-       The vco bench ramps each band in 6 ring cycles, and the fits' short runs last 2 ns.
-     - README run-time table from the whole run, 190.8 CPU minutes in all (202.3 and 216.7 in two later runs).
-       ``tests/test_loop_bench.py`` checks the snapshot's node mapping and the settling run's
-       stop on toy decks. The step bench takes 31.9 minutes at ff_cold, which stays open as
-       pending ``step_runtime``.
+       its 6 + 10 cycles. The settling run stops by count once the lock rows' condition holds,
+       and integrates with Gear's method in steps of up to 5 ps. The vco bench ramps each band
+       in 6 ring cycles. The fits pick the band from a band curve through bands 0, 8 and 15 at
+       preset, their short runs hold three periods after 0.6 ns, the step bench finds the lock
+       voltage by one secant step, and the long fit run lasts 4.6 ns.
+     - README run-time table from the whole run, 347.4 CPU minutes in all, about 148 at the
+       speed of the earlier run of 190.8. ``tests/test_loop_bench.py`` checks the snapshot's
+       node mapping, the settling run's stop on toy decks, the band curve, the settled
+       frequency and the secant. The step bench takes 51.6 minutes at ff_cold on this
+       machine, which stays open as pending ``step_runtime``.
    * - R3-13
      - In hold nothing corrects the ring, and a 10 K rise at SS walks the phase a whole reference
        period every 0.6 µs while a frozen lock flag stays high.

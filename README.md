@@ -96,7 +96,7 @@ The logic bench (`benches/logic.py`) verilates datring_ctrl with a C++ bench tha
 
 ## Results
 
-Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. Unless a row says otherwise, the figures come from one whole `signoff run signoff/datring.toml`, run by `.ci/run` on a clean clone of the commit that measures the settling run's offsets as trig and targ differences. That run ended in SIGNOFF OPEN with 35 of 53 items passed, and every item that failed stands in `signoff/pending`. The block benches' figures are the same as in the earlier whole run on the commit that added the latch breaker to ring_stage, since no circuit changed between the two.
+Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. Unless a row says otherwise, the figures come from one whole `signoff run signoff/datring.toml`, run by `.ci/run` on a clean clone of the commit that lets each short ring fit run settle 0.6 ns. That run ended in SIGNOFF OPEN with 35 of 53 items passed, and every item that failed stands in `signoff/pending`. The block benches' figures are the same as in the earlier whole run on the commit that added the latch breaker to ring_stage, since no circuit changed between the two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -107,14 +107,14 @@ Every figure here comes from the schematics (xschem leaf netlists with estimated
 | Dummy node against vctrl (dummy_tracking) | at most 10 mV | 5.46 | 5.34 | 7.17 | pump bench |
 | Pump current at mid trim | 50 µA nominal | 50.6 | 43.0 | 62.9 | pump bench |
 | Pump current times res_scale | ratiometric | 50.6 | 51.6 | 50.3 | pump bench |
-| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 3.39 | 4.42 | 3.86 | settle bench |
-| Reference cycles from release to the stop of the settling run (own figure) | at most 160 | 104 | 144 | 56 | settle bench |
-| Offset at the first reference edge (lock_start) | at least 250 ps | 636.7 | 495.4 | 487.9 | settle bench |
+| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 4.42 | 4.31 | 3.90 | settle bench |
+| Reference cycles from release to the stop of the settling run (own figure) | at most 160 | 96 | 144 | 56 | settle bench |
+| Offset at the first reference edge (lock_start) | at least 250 ps | 636.7 | 495.5 | 487.9 | settle bench |
 | Count error, whole macro on transistors (step_count) | 0 | 0 | 0 | 0 | step bench |
-| Share of a 100 ps step removed (step_sign) | at least 5% | 100.4 | 99.9 | 109.6 | step bench |
-| Reference spur (reference_spur) | at most -32 dBc | -73.2 | -80.8 | -75.6 | step bench |
+| Share of a 100 ps step removed (step_sign) | at least 5% | 100.1 | 94.5 | 109.8 | step bench |
+| Reference spur (reference_spur) | at most -32 dBc | -74.0 | -71.4 | -79.6 | step bench |
 | Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | 1.10 | 0.97, for reference | 1.35, for reference | step bench |
-| Static phase error (stretch) | at most 10 ps | -0.56 | 3.97 | 1.47 | step bench |
+| Static phase error (stretch) | at most 10 ps | -0.78 | -1.00 | 2.51 | step bench |
 | Bias start from zero current (own row) | at most 200 ns | 24.4 | 38.2 | 13.2 | bias_start bench |
 | iref spread over -40 to 125 °C (own row) | at most 5% | 0.56 | 0.14 | 1.21 | cgm_bias bench |
 | V-to-I slope spread over the window (own row) | at most 25% | 22.7 | 36.2, unmet | 19.1 | vi_stage bench |
@@ -124,17 +124,17 @@ Every figure here comes from the schematics (xschem leaf netlists with estimated
 | Phase buffer delay into its lane load (own row) | at most 30 ps | 15.6 | 22.2 | 11.3 | phase_buffer bench |
 | Phase buffer output with pd high (own row) | at most 10 mV | 0.10 | 1.19 | 0.05 | phase_buffer bench |
 
-The settling run stops once the lock rows' condition holds, so its lock figures lie inside 5 ps by the stop itself, and the cycle count says how long each corner took. Run for a fixed 160 cycles, the earlier whole run gave 0.39, 2.69 and 0.0002 ps. Kvco at mid-window on the band that the settle bench picks is 1.50 GHz/V at tt (band 8), from the settle bench's ring fit. Ring and vi_stage draw 0.51 mW at tt and 4 GHz, from the vco bench.
+The settling run stops once the lock rows' condition holds, so its lock figures lie inside 5 ps by the stop itself, and the cycle count says how long each corner took. Run for a fixed 160 cycles, an earlier whole run gave 0.39, 2.69 and 0.0002 ps. The wander at the stop moves by about a picosecond with the integration method, since the stop comes at the first check that finds 5 ps or less. Kvco at mid-window on the band that the settle bench picks is 1.50 GHz/V at tt (band 8), from the settle bench's ring fit. Ring and vi_stage draw 0.51 mW at tt and 4 GHz, from the vco bench.
 
 The ring starts from the common-mode latch at every corner. At band 15 the ring_start deck counts 11, 9 and 13 cycles at tt, ss_hot and ff_cold. Band 0 counts only 4 at tt and ss_hot, because at the top of the window it runs near 2.5 and 2.3 GHz, and 2 ns hold no more whole cycles even from a differential start. Those band figures come from `signoff sim` runs of the ring_start bench on the same ring_stage.
 
-The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt) run in the working tree of the same commit after CI, with the same figures as the table. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so during the 60 ns of preset the feedback gains 106 ps a cycle on the reference. The PFD has counted that gain and sees the feedback 3.4 ns early, not 636 ps late. After release it holds dn for most of each cycle, vctrl falls to the pump's limit near 40 mV for about 10 ns, the loop slips one cycle, and the offset stays within 50 ps after 238 ns and within 5 ps after 418 ns. The run stops at 476 ns, after 104 reference cycles from release. ss_hot and ff_cold start within 12 ps of the intended 500 ps.
+The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt) on the commit before the ring fit cuts, which integrated with the trapezoidal rule at 2 ps, and it was not made again for this run. A one-off run of that deck with Gear's method at 5 ps kept its offsets within 0.4 ps of it and stopped after 96 cycles instead of 104, as this run's tt does. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so during the 60 ns of preset the feedback gains 106 ps a cycle on the reference. The PFD has counted that gain and sees the feedback 3.4 ns early, not 636 ps late. After release it holds dn for most of each cycle, vctrl falls to the pump's limit near 40 mV for about 10 ns, the loop slips one cycle, and the offset stays within 50 ps after 238 ns and within 5 ps after 418 ns. The run stops at 476 ns, after 104 reference cycles from release. ss_hot and ff_cold start within 12 ps of the intended 500 ps.
 
 The crossings were run once by hand, outside CI, on the block benches. At slow and cold (SS, 0.665 V, -40 °C) band 0 of the vco bench reaches only 3.08 GHz, against the 3.0 GHz it must reach, and only 16 starving units conduct at 4 GHz, against 19. This stands in `signoff/pending` under crossings.
 
 The rows of the loop model, the noise budget, the mismatch bench and the controller have no figure yet. They stand in `signoff/pending` with the unmet rows above.
 
-Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state, so three periods suffice and the last two must agree. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band, and the bench picks the band from that curve as the controller would. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
+Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state. Its bias and vi_stage still drift for a few hundred picoseconds, so a short run waits 0.6 ns, then holds three periods whose last two must agree. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band, and the bench picks the band from that curve as the controller would. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
 
 In the same one-off run we also tried carrying the control voltage through the units, scaling the curve by the unit current of a DC sweep of vi_stage, or by band 15's own tuning between the window edges. At tt either way missed band 8's measured table by 0.5 to 1.6% at the window edges, which moves Kvco by 10 to 25%. Band 15 tunes over 9.1% of its frequency and band 8 over 11.2%, further apart than the units account for. So the tuning at the picked band stays a direct measurement.
 
@@ -158,21 +158,21 @@ The make targets below do all the set-up on a fresh machine:
 
 signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner, from the whole run above. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time.
 
-| Bench | tt | ss_hot | ff_cold | Three corners | What it runs |
-|---|---|---|---|---|---|
-| vco | 10.1 min | 9.5 min | 10.8 min | 30.3 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
-| settle | 16.3 min | 19.3 min | 13.1 min | 48.8 min | Block fits, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled |
-| step | 27.5 min | 25.6 min | 31.9 min | 85.0 min | Block fits ending in a snapshot at the lock voltage, then the whole macro on transistors from that snapshot, 16 reference cycles once fb runs steady |
-| pump | 2.3 min | 2.3 min | 2.3 min | 7.0 min | Pump, dummy buffer, bias and filter over the window |
-| divider | 3.4 min | 3.5 min | 3.3 min | 10.2 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
-| ring_start | 68 s | 64 s | 61 s | 3.2 min | Block bench |
-| bias_start, pfd, phase_buffer | 26 to 33 s each | 27 to 34 s each | 27 to 35 s each | 4.5 min | Block benches |
-| vi_stage, cgm_bias | under 6 s each | under 4 s each | under 5 s each | 0.2 min | Block benches |
-| logic, reset | 0.9 min, once | | | 0.9 min | Verilator bench (build 19 s, run 32 s) and Icarus reset test |
-| Total | | | | 190 min | |
+| Bench | tt | ss_hot | ff_cold | Three corners | Earlier run | What it runs |
+|---|---|---|---|---|---|---|
+| vco | 22.0 min | 21.7 min | 25.5 min | 69.1 min | 30.3 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
+| settle | 21.7 min | 25.1 min | 18.4 min | 65.2 min | 48.8 min | Block fits, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled |
+| step | 48.1 min | 48.8 min | 51.6 min | 148.6 min | 85.0 min | Block fits ending in a snapshot at the lock voltage, then the whole macro on transistors from that snapshot, 16 reference cycles once fb runs steady |
+| pump | 6.1 min | 6.4 min | 5.9 min | 18.3 min | 7.0 min | Pump, dummy buffer, bias and filter over the window |
+| divider | 7.5 min | 8.2 min | 8.1 min | 23.9 min | 10.2 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
+| ring_start | 139 s | 126 s | 165 s | 7.1 min | 3.2 min | Block bench |
+| bias_start, pfd, phase_buffer | 60 to 90 s each | 75 to 76 s each | 62 to 77 s each | 11.1 min | 4.5 min | Block benches |
+| vi_stage, cgm_bias | under 13 s each | under 11 s each | under 11 s each | 0.6 min | 0.2 min | Block benches |
+| logic, reset | 1.8 min, once | | | 1.8 min | 0.9 min | Verilator bench (build 41 s, run 69 s) and Icarus reset test |
+| Total | | | | 346 min | 190 min | |
 
-That whole `.ci/run` ran on a clean clone with an empty HOME beside a copy of the shared folder, on this 8-core machine with nothing else running. It exited 0 with SIGNOFF OPEN and 35 of 53 items passed, after 42 minutes of wall time and 190.8 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), which stays within the 200 that keep CI within 120 minutes on 2 cores. Two later whole `.ci/run` runs on clean clones, of the commit that recorded this table and of the one after it, gave the same figures but took 202.3 and 216.7 CPU minutes, with the benches slower in each run on the same machine. So the budget is not met with margin, and it stands in `signoff/pending` as run_budget. The logic bench met logic_cases (19 cases) and missed logic_bench by one case, and the reset test met logic_reset with no unknown output. The step bench takes 31.9 minutes at ff_cold, past the 30 minutes a corner at which a bench is split, and that stands in `signoff/pending` as step_runtime.
+That whole `.ci/run` ran on a clean clone with an empty HOME beside a copy of the shared folder, on this 8-core machine with nothing else running. It exited 0 with SIGNOFF OPEN and 35 of 53 items passed, after 74 minutes of wall time and 347.4 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`). The earlier run, on the commit that measures the settling run's offsets as trig and targ differences, took 190.8. This machine is much slower: the benches that did not change between the two runs (vco, pump, divider and the block benches) took 130.1 CPU minutes here against 55.4 there, 2.35 times as long. At the earlier run's speed this run would take about 148 CPU minutes, and the settle and step benches together about 91 against 134. So the cuts took about a third off the two loop benches, but on this machine the run does not stay within the 200 CPU minutes, and the budget stays open in `signoff/pending` as run_budget. The step bench takes 51.6 minutes at ff_cold here (about 22 at the earlier speed), past the 30 minutes a corner at which a bench is split, which stays open as step_runtime. The logic bench met logic_cases (19 cases) and missed logic_bench by one case, and the reset test met logic_reset with no unknown output.
 
-The cuts that brought the run under 200 minutes left every row and its limit as it was. The step run starts from a snapshot instead of a 24 to 45 ns pre-roll, the settling run stops once settled (after 104, 144 and 56 of at most 160 cycles), the vco bench ramps each band over 6 ring cycles instead of 7, and the ring fits' short runs last 2 ns instead of 2.5. The run before these cuts, on the commit that added the logic rows to the pending list, took 259 CPU minutes on a machine shared with other simulations.
+The cuts left every row and its limit as it was. Before the earlier run, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In this run the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations.
 
 The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run steady. It pauses once three feedback edges have passed, and again every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 160 cycles. It prints the count as settle.run_cycles.
