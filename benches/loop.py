@@ -263,13 +263,17 @@ def level_value(bit, vdd):
     return f"{vdd if bit else 0:g}"
 
 
-def band_lines(band, vdd):
-    lines = []
+def band_levels(band, vdd):
+    """Level of each band pin and its complement, by pin name."""
+    levels = []
     for k in range(4):
         bit = (band >> k) & 1
-        lines += control(f"b{k}", f"b{k}", level_value(bit, vdd))
-        lines += control(f"bb{k}", f"bb{k}", level_value(1 - bit, vdd))
-    return lines
+        levels += [(f"b{k}", level_value(bit, vdd)), (f"bb{k}", level_value(1 - bit, vdd))]
+    return levels
+
+
+def band_lines(band, vdd):
+    return [line for pin, value in band_levels(band, vdd) for line in control(pin, pin, value)]
 
 
 def trim_lines(code, vdd):
@@ -376,10 +380,7 @@ def ring_runs(corner, run_dir, name, points, snapshot=None):
     body += clock_path() + [ring_kick("", vdd)]
     controls = []
     for k, (band, vctrl, stop) in enumerate(points):
-        for bit in range(4):
-            high = (band >> bit) & 1
-            controls += [f"alter vb{bit} dc={level_value(high, vdd)}",
-                         f"alter vbb{bit} dc={level_value(1 - high, vdd)}"]
+        controls += [f"alter v{pin} dc={value}" for pin, value in band_levels(band, vdd)]
         controls += [f"alter vvctrl dc={vctrl:.6g}", f"tran {FIT_STEP:.3g} {stop:.6g} 0 {FIT_STEP:.3g}",
                      f"wrdata {name}_{k}.txt v(p0) v(fb)"]
         if snapshot and k == len(points) - 1:
