@@ -32,7 +32,7 @@ model: $(OSDI)
 
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
-	openvaf $< -o $@
+	openvaf --target_cpu generic $< -o $@
 
 cosim: $(COSIM)
 

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from datring import measure  # noqa: E402
+from datring import measure, model  # noqa: E402
 from datring.spice import (CORNERS, SimulationError, bench_corner, level, measures,  # noqa: E402
                            print_figures, read_wrdata, run_deck)
 
@@ -87,6 +87,10 @@ SLOPE_GUESS = 0.33
 SECANT_MIN = 0.03
 LOCK_FIT_LIMIT = 0.2
 SNAPSHOT = "lock_snapshot.ic"
+
+# the model's step run, its ref edges fast since its PFD samples them as logic
+MODEL_FIRST_REF = 2e-9
+MODEL_REF_EDGE = 2e-12
 
 LEVELS = ("vco", "divider", "lane_load", "tap_load", "datring")
 CELLS = ["cgm_bias", "vi_stage", "ring_stage", "phase_buffer", "tap_buffer", "tspc_div2",
@@ -475,12 +479,11 @@ def fit_ring(corner, run_dir, at_lock=False):
 
 # settle
 
-def ring_model(fit):
-    params = [f"npoints={len(fit['vctrl'])}"]
-    params += [f"v{k}={v:.6g}" for k, v in enumerate(fit["vctrl"])]
-    params += [f"f{k}={f:.6g}" for k, f in enumerate(fit["f"])]
-    params += [f"ndiv={DIVIDE}", f"fb_delay={fit['delay']:.6g}"]
-    return ".model ringmodel ring_osc " + " ".join(params)
+def ring_model(corner, fit):
+    """The Verilog-A ring's model line, its polynomial fitted to the table at the fit's band."""
+    table = [(fit["band"], v, f) for v, f in zip(fit["vctrl"], fit["f"])]
+    ring = model.fit_ring(table, WINDOW_EDGE, corner.vdd - WINDOW_EDGE)
+    return ring, ring.model_line("ringmodel", fit["delay"])
 
 
 def settle_deck(corner, run_dir, fit, osdi, cycles=SETTLE_CYCLES):
@@ -496,17 +499,19 @@ def settle_deck(corner, run_dir, fit, osdi, cycles=SETTLE_CYCLES):
     edges = np.arange(FIRST_REF, stop, T_REF)
 
     # phase so that the fb edge after the first settling ref edge is START_ERROR late
-    f_start = float(np.interp(fit["preset"], fit["vctrl"], fit["f"]))
+    ring, model_line = ring_model(corner, fit)
+    f_start = float(ring.frequency(fit["band"], fit["preset"]))
     phase = DIVIDE + f_start * fit["delay"] - f_start * (first + START_ERROR)
     preset = fit["preset"]
 
     body = supply(vdd) + control("pd", "pd", 0) + trim_lines(TRIM_MID, vdd)
+    body += band_lines(fit["band"], vdd) + ndiv_lines(vdd)
     body += control("preset", "preset", pwl([(0, vdd), (PRE_RUN, vdd), (PRE_RUN + 50e-12, 0)]))
     body += control("cpen", "cp_en", pwl([(0, 0), (PRE_RUN, 0), (PRE_RUN + 50e-12, vdd)]))
     body += [f"vref ref_drive 0 {clock_pwl(edges, vdd)}", "rref ref_drive ref 100"]
     body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
-             "nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb ringmodel",
-             ring_model(fit),
+             "nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb slip b0 b1 b2 b3 ndiv0 ndiv1 ringmodel",
+             model_line,
              "xpfd vdd 0 ref fb up upb dn dnb pfd",
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
@@ -605,7 +610,7 @@ def compile_model(run_dir):
     Path(run_dir).mkdir(parents=True, exist_ok=True)
     osdi = Path(run_dir).resolve() / "ring_osc.osdi"
     try:
-        subprocess.run(["openvaf", str(ROOT / "model" / "ring_osc.va"), "-o", str(osdi)],
+        subprocess.run(["openvaf", "--target_cpu", "generic", str(ROOT / "model" / "ring_osc.va"), "-o", str(osdi)],
                        check=True, capture_output=True, text=True)
     except OSError as error:
         raise SimulationError(f"openvaf did not run: {error}") from error
@@ -860,14 +865,65 @@ def step(corner, run_dir):
     found = measures(output)
     if "locked_first_edge" not in found:
         raise SimulationError("the step run printed no first locked edge")
-    figures = step_figures(Path(run_dir) / "step.txt", vdd, found["locked_first_edge"])
-    figures.update({"band": fit["band"], "lock_vctrl_mv": 1e3 * vlock,
+    figures, before, after = step_figures(Path(run_dir) / "step.txt", vdd, found["locked_first_edge"])
+
+    # the model's response to the same step from the same state
+    modelled = model_step(corner, run_dir, fit, vlock, float(np.mean(before)))
+    figures.update({"model_error_pct": model.response_error_pct(modelled, after, PHASE_STEP),
+                    "band": fit["band"], "lock_vctrl_mv": 1e3 * vlock,
                     "lock_frequency_error_pct": fit["fit_error_pct"]})
     return figures
 
 
+def model_step(corner, run_dir, fit, vlock, offset):
+    """fb minus ref of the behavioural loop at each ref edge after the step.
+
+    The model holds the transistor run's band, trim and vctrl, its ring fitted to the same
+    fit runs, and starts with fb `offset` from ref. Its pump and PFD come from their own
+    transistor runs here.
+    """
+    import model as model_bench
+
+    vdd = corner.vdd
+    blocks = model_bench.pump_currents(corner, run_dir, vlock)
+    blocks["pfd_delay"], blocks["pfd_width"] = model_bench.pfd_timing(corner, run_dir, vlock)
+    blocks["preset"], blocks["preset_ron"] = vlock, 1.0
+    ring, model_line = ring_model(corner, fit)
+    total = LOCK_CYCLES + STEP_CYCLES
+    first = MODEL_FIRST_REF
+    edges = first + np.arange(total) * T_REF + np.where(np.arange(total) >= LOCK_CYCLES, PHASE_STEP, 0.0)
+    f_lock = float(ring.frequency(fit["band"], vlock))
+    cycles = DIVIDE * (-offset / T_REF) + f_lock * fit["delay"] - f_lock * first
+    cycles = float(np.mod(cycles, DIVIDE))
+
+    body = supply(vdd) + band_lines(fit["band"], vdd) + ndiv_lines(vdd) + trim_lines(TRIM_MID, vdd)
+    body += [f"vref ref 0 {clock_pwl(edges, vdd, edge_time=MODEL_REF_EDGE)}",
+             f"vcpen cp_en_a 0 {pwl([(0, 0), (first - T_REF / 2, 0), (first - T_REF / 2 + ENABLE_EDGE, vdd)])}",
+             "vpreset_off preset_a 0 0"]
+    body += [f"vtrim{k} t{k}_a t{k} 0" for k in range(5)]
+    body += model_bench.bridge_models(vdd)
+    body += ["nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb slip b0 b1 b2 b3 ndiv0 ndiv1 ringmodel",
+             model_line]
+    body += model_bench.pfd_pump_lines(vdd, blocks)
+    body += [f".ic v(phase)={cycles:.9g} v(vctrl)={vlock:.6g} v(xlf.zero)={vlock:.6g}"]
+    stop = edges[-1] + T_REF / 2
+    controls = [f"tran 1p {stop:.6g} 0 {STEP_STEP:.3g} uic", "wrdata model_step.txt v(phase) v(vctrl)"]
+    text = deck("model step", corner, run_dir, body, controls, cells=["loop_filter"],
+                osdi=compile_model(run_dir))
+    run_deck(text, run_dir, "model_step")
+    time, values = distinct_times(*read_wrdata(Path(run_dir) / "model_step.txt", 2))
+    after = edges[LOCK_CYCLES:]
+    phase = np.interp(after, time, values[:, 0])
+    frequency = ring.frequency(fit["band"], np.interp(after, time, values[:, 1]))
+    return model.edge_offsets(phase, frequency, fit["delay"], np.full(after.size, DIVIDE), T_REF)
+
+
 def step_figures(path, vdd, first):
-    """Figures of the stepped whole-macro run, from its first locked reference edge."""
+    """Figures of the stepped whole-macro run, from its first locked reference edge.
+
+    Also returns the fb-minus-ref offsets of the cycles before the step and of the
+    STEP_CYCLES after it.
+    """
     total = LOCK_CYCLES + STEP_CYCLES
     enable = first - T_REF / 2
     stop = first + (total - 0.5) * T_REF
@@ -890,11 +946,15 @@ def step_figures(path, vdd, first):
     ph0 = ph0[(ph0 >= first) & (ph0 < lock_end)]
     power = -vdd * _time_average(time[window], values[window, 4])
 
-    return {"count_error": count_error(ref, fb, enable, stop),
-            "correction_pct": correction_pct(before, after, PHASE_STEP),
-            "spur_dbc": measure.reference_spur_dbc(ph0, F_TARGET, F_REF),
-            "power_mw": 1e3 * power,
-            "static_phase_error_ps": 1e12 * float(np.mean(before))}
+    figures = {"count_error": count_error(ref, fb, enable, stop),
+               "correction_pct": correction_pct(before, after, PHASE_STEP),
+               "spur_dbc": measure.reference_spur_dbc(ph0, F_TARGET, F_REF),
+               "power_mw": 1e3 * power,
+               "static_phase_error_ps": 1e12 * float(np.mean(before))}
+    response = offsets[(near > step_at) & (near < stop + T_REF / 2)]
+    if response.size != STEP_CYCLES:
+        raise SimulationError(f"expected {STEP_CYCLES} fb edges after the step, found {response.size}")
+    return figures, before, response
 
 
 def kept_fb_edges(ref, fb):

@@ -1,67 +1,74 @@
-// Behavioural eight-phase ring with a divided feedback output
+// Behavioural eight-phase ring with band pins, divider and slip outputs
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ring_osc(vdd, vss, vctrl, phase, p0, p1, p2, p3, p4, p5, p6, p7, fb);
-    inout vdd, vss, vctrl, phase, p0, p1, p2, p3, p4, p5, p6, p7, fb;
-    electrical vdd, vss, vctrl, phase, p0, p1, p2, p3, p4, p5, p6, p7, fb;
+module ring_osc(vdd, vss, vctrl, phase, p0, p1, p2, p3, p4, p5, p6, p7, fb, slip,
+                b0, b1, b2, b3, n0, n1);
+    inout vdd, vss, vctrl, phase, p0, p1, p2, p3, p4, p5, p6, p7, fb, slip, b0, b1, b2, b3, n0, n1;
+    electrical vdd, vss, vctrl, phase, p0, p1, p2, p3, p4, p5, p6, p7, fb, slip, b0, b1, b2, b3, n0, n1;
 
-    // f(vctrl) table, npoints used, vctrl ascending
-    parameter integer npoints = 2 from [2:8];
-    parameter real v0 = 0.20;
-    parameter real v1 = 0.50;
-    parameter real v2 = 0.0;
-    parameter real v3 = 0.0;
-    parameter real v4 = 0.0;
-    parameter real v5 = 0.0;
-    parameter real v6 = 0.0;
-    parameter real v7 = 0.0;
-    parameter real f0 = 3.5e9;
-    parameter real f1 = 4.5e9;
-    parameter real f2 = 0.0;
-    parameter real f3 = 0.0;
-    parameter real f4 = 0.0;
-    parameter real f5 = 0.0;
-    parameter real f6 = 0.0;
-    parameter real f7 = 0.0;
+    // ln f = sum of c_ik u^i x^k, with u = (vctrl - vcenter) / vspan inside [-1, 1] and
+    // x = ln(always_on + band) - xcenter. Outside [-1, 1] in u the polynomial goes on straight.
+    parameter integer always_on = 13 from [1:inf);
+    parameter real vcenter = 0.35;
+    parameter real vspan = 0.15 from (0:inf);
+    parameter real xcenter = 3.0;
+    parameter real c00 = 22.1;
+    parameter real c01 = 0.0;
+    parameter real c02 = 0.0;
+    parameter real c10 = 0.0;
+    parameter real c11 = 0.0;
+    parameter real c12 = 0.0;
+    parameter real c20 = 0.0;
+    parameter real c21 = 0.0;
+    parameter real c22 = 0.0;
+    parameter real c30 = 0.0;
+    parameter real c31 = 0.0;
+    parameter real c32 = 0.0;
 
-    // divider
-    parameter integer ndiv = 16 from [1:inf);
+    // divider and slip state
     parameter real fb_delay = 0.0;
+    parameter real slip_share = 0.1875 from (0:0.5);
 
     // outputs
     parameter real edge_time = 15e-12 from (0:inf);
     parameter real fb_edge_time = 20e-12 from (0:inf);
+    parameter real pin_width = 0.02 from (0:inf);
     parameter real rout = 200.0 from (0:inf);
     parameter real fmin = 1e8 from (0:inf);
 
-    real vin, f, level, cycles, fb_cycles, soft, fb_soft;
-    real vk[0:7];
-    real fk[0:7];
-    integer k, seg;
+    real level, band, code, ratio, x, u, ue, a0, a1, a2, a3, lnf, f;
+    real cycles, fb_cycles, soft, fb_soft, slip_soft, slip_edge;
 
     analog begin
-        vk[0] = v0; vk[1] = v1; vk[2] = v2; vk[3] = v3;
-        vk[4] = v4; vk[5] = v5; vk[6] = v6; vk[7] = v7;
-        fk[0] = f0; fk[1] = f1; fk[2] = f2; fk[3] = f3;
-        fk[4] = f4; fk[5] = f5; fk[6] = f6; fk[7] = f7;
+        level = V(vdd, vss);
 
-        // segment of the table, end segments extrapolate
-        vin = V(vctrl, vss);
-        seg = 0;
-        for (k = 1; k < npoints - 1; k = k + 1)
-            if (vin > vk[k])
-                seg = k;
-        f = fk[seg] + (fk[seg + 1] - fk[seg]) * (vin - vk[seg]) / (vk[seg + 1] - vk[seg]);
-        if (f < fmin)
-            f = fmin;
+        // band and divider codes, smooth across a pin's edge
+        band = 0.5 * (1 + tanh((V(b0, vss) - 0.5 * level) / pin_width))
+             + (1 + tanh((V(b1, vss) - 0.5 * level) / pin_width))
+             + 2 * (1 + tanh((V(b2, vss) - 0.5 * level) / pin_width))
+             + 4 * (1 + tanh((V(b3, vss) - 0.5 * level) / pin_width));
+        code = 0.5 * (1 + tanh((V(n0, vss) - 0.5 * level) / pin_width))
+             + (1 + tanh((V(n1, vss) - 0.5 * level) / pin_width));
+        // ndiv 0, 1, 2 give 12, 14, 16, and 3 runs as 2
+        ratio = 12 + 2 * min(code, 2.0);
+
+        // polynomial in u at this band
+        x = ln(always_on + band) - xcenter;
+        a0 = c00 + x * (c01 + x * c02);
+        a1 = c10 + x * (c11 + x * c12);
+        a2 = c20 + x * (c21 + x * c22);
+        a3 = c30 + x * (c31 + x * c32);
+        u = (V(vctrl, vss) - vcenter) / vspan;
+        ue = max(-1.0, min(1.0, u));
+        lnf = a0 + ue * (a1 + ue * (a2 + ue * a3)) + (u - ue) * (a1 + ue * (2 * a2 + 3 * ue * a3));
+        f = max(exp(lnf), fmin);
 
         // Phase in cycles. OpenVAF has no working events, so the phase is integrated
         // with ddt and scaled by 1e-9 to keep the node current near an ampere.
         I(phase) <+ ddt(1e-9 * V(phase)) - 1e-9 * f;
 
         // 10-90 % edge time of tanh(sin(2 pi x) / soft) is 2.2 soft / (2 pi f)
-        level = V(vdd, vss);
         cycles = V(phase);
         soft = `M_TWO_PI * f * edge_time / 2.2;
         I(p0, vss) <+ (V(p0, vss) - 0.5 * level * (1 + tanh(sin(`M_TWO_PI * (cycles - 0.0 / 8)) / soft))) / rout;
@@ -74,9 +81,22 @@ module ring_osc(vdd, vss, vctrl, phase, p0, p1, p2, p3, p4, p5, p6, p7, fb);
         I(p7, vss) <+ (V(p7, vss) - 0.5 * level * (1 + tanh(sin(`M_TWO_PI * (cycles - 7.0 / 8)) / soft))) / rout;
 
         // Divider as a function of the same phase. Its rising edge comes when
-        // cycles / ndiv passes an integer, moved late by fb_delay at the present frequency.
-        fb_cycles = (cycles - f * fb_delay) / ndiv;
-        fb_soft = `M_TWO_PI * (f / ndiv) * fb_edge_time / 2.2;
+        // cycles / ratio passes an integer, moved late by fb_delay at the present frequency.
+        fb_cycles = (cycles - f * fb_delay) / ratio;
+        fb_soft = `M_TWO_PI * (f / ratio) * fb_edge_time / 2.2;
         I(fb, vss) <+ (V(fb, vss) - 0.5 * level * (1 + tanh(sin(`M_TWO_PI * fb_cycles) / fb_soft))) / rout;
+
+        // slip is high within slip_share of an fb period around each fb rise, as div678's state
+        slip_edge = cos(`M_TWO_PI * slip_share);
+        slip_soft = sin(`M_TWO_PI * slip_share) * fb_soft;
+        I(slip, vss) <+ (V(slip, vss) - 0.5 * level * (1 + tanh((cos(`M_TWO_PI * fb_cycles) - slip_edge) / slip_soft))) / rout;
+
+        // band and divider pins are inputs
+        I(b0, vss) <+ 1e-9 * V(b0, vss);
+        I(b1, vss) <+ 1e-9 * V(b1, vss);
+        I(b2, vss) <+ 1e-9 * V(b2, vss);
+        I(b3, vss) <+ 1e-9 * V(b3, vss);
+        I(n0, vss) <+ 1e-9 * V(n0, vss);
+        I(n1, vss) <+ 1e-9 * V(n1, vss);
     end
 endmodule

@@ -416,40 +416,65 @@ def test_kept_fb_edges_early_and_late():
 
 # ring model
 
-def run_model(tmp_path, vctrl):
+def model_ring():
+    from datring import model
+    points = [(band, v, f * (1 + 0.03 * band)) for band in (0, 8, 15)
+              for v, f in ((0.2, 3.4e9), (0.35, 4e9), (0.5, 4.9e9))]
+    return model.fit_ring(points, 0.2, 0.5)
+
+
+def run_model(tmp_path, vctrl, band=8, ndiv=(0, 1)):
+    """The Verilog-A ring at one control voltage, band and ndiv code, with pins at the rails."""
     from datring.spice import read_wrdata, run_deck
 
     osdi = loop.compile_model(tmp_path)
+    pins = [f"vb{k} b{k} 0 {0.7 * ((band >> k) & 1):g}" for k in range(4)]
+    pins += [f"vn{k} n{k} 0 {0.7 * ndiv[k]:g}" for k in range(2)]
     deck = "\n".join([
         "* ring model test",
         "vsupply vdd 0 0.7",
         f"vctrl vctrl 0 {vctrl}",
-        "nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb ringmodel",
-        ".model ringmodel ring_osc npoints=3 v0=0.2 v1=0.35 v2=0.5 f0=3.4e9 f1=4e9 f2=4.9e9 ndiv=16 fb_delay=100p",
+        *pins,
+        "nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb slip b0 b1 b2 b3 n0 n1 ringmodel",
+        model_ring().model_line("ringmodel", 100e-12),
         ".ic v(phase)=0",
-        ".control", f"pre_osdi {osdi}", "tran 1p 20n", "wrdata model.txt v(p0) v(p1) v(p4) v(fb)",
+        ".control", f"pre_osdi {osdi}", "tran 1p 20n", "wrdata model.txt v(p0) v(p1) v(p4) v(fb) v(slip)",
         "echo datring_run_complete", ".endc", ".end", ""])
     run_deck(deck, tmp_path, "model")
-    return read_wrdata(tmp_path / "model.txt", 4)
+    return read_wrdata(tmp_path / "model.txt", 5)
 
 
-def test_model_table_and_phases(tmp_path):
-    time, values = run_model(tmp_path, 0.425)
+@pytest.mark.parametrize("band, vctrl", [(8, 0.425), (4, 0.3), (15, 0.55)])
+def test_model_follows_its_equations(tmp_path, band, vctrl):
+    time, values = run_model(tmp_path, vctrl, band)
     p0, p1, p4 = (loop.measure.crossings(time, values[:, k], 0.35) for k in range(3))
     f = 1 / loop.measure.mean_period(p0)
-    # halfway up the upper segment
-    assert f == pytest.approx(4.45e9, rel=1e-4)
+    assert f == pytest.approx(float(model_ring().frequency(band, vctrl)), rel=1e-4)
     # p1 lags p0 by an eighth, p4 by half a period
     assert np.mean((p1[5:25] - p0[5:25]) % (1 / f)) == pytest.approx(1 / (8 * f), rel=1e-3)
     assert np.mean((p4[5:25] - p0[5:25]) % (1 / f)) == pytest.approx(1 / (2 * f), rel=1e-3)
 
 
-def test_model_divider(tmp_path):
-    time, values = run_model(tmp_path, 0.35)
+@pytest.mark.parametrize("ndiv, ratio", [((0, 0), 12), ((1, 0), 14), ((0, 1), 16)])
+def test_model_divider(tmp_path, ndiv, ratio):
+    time, values = run_model(tmp_path, 0.35, 8, ndiv)
     p0 = loop.measure.crossings(time, values[:, 0], 0.35)
     fb = loop.measure.crossings(time, values[:, 3], 0.35)
-    assert 1 / loop.measure.mean_period(fb) == pytest.approx(4e9 / 16, rel=1e-4)
+    f = float(model_ring().frequency(8, 0.35))
+    assert 1 / loop.measure.mean_period(fb) == pytest.approx(f / ratio, rel=1e-4)
     assert loop.divider_delay(p0, fb) == pytest.approx(100e-12, abs=0.5e-12)
+
+
+def test_model_slip_around_fb_rise(tmp_path):
+    time, values = run_model(tmp_path, 0.35)
+    fb = loop.measure.crossings(time, values[:, 3], 0.35)
+    slip_rise = loop.measure.crossings(time, values[:, 4], 0.35)
+    slip_fall = loop.measure.crossings(time, values[:, 4], 0.35, "fall")
+    period = loop.measure.mean_period(fb)
+    # slip rises 0.1875 of an fb period before each fb rise and falls as long after
+    for edge in fb[1:-1]:
+        assert np.min(np.abs(slip_rise - (edge - 0.1875 * period))) < 1e-12
+        assert np.min(np.abs(slip_fall - (edge + 0.1875 * period))) < 1e-12
 
 
 # repeated samples

@@ -248,3 +248,41 @@ def test_committed_tables_name_their_bench():
     for name, bench in (("vco_tt.csv", "vco"), ("pump_trim_tt.csv", "pump")):
         first = (ROOT / "rtl" / "characterisation" / name).read_text().splitlines()[0]
         assert first == f"# Written by the {bench} bench at tt"
+
+
+# trim table read back
+
+def trim_include(tmp_path, codes, extra=""):
+    lines = ["// test include", "function automatic logic [4:0] trim_reset(input logic [5:0] index);",
+             "  case (index)"]
+    lines += [f"    6'd{index}: trim_reset = 5'd{code};" for index, code in codes]
+    lines += [extra, "    default: trim_reset = 5'd0;", "  endcase", "endfunction"]
+    path = tmp_path / "table.svh"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_trim_table_round_trip(tmp_path):
+    codes = [(index, (7 * index + 3) % 32) for index in range(48)]
+    assert tables.read_trim_table(trim_include(tmp_path, codes)) == [code for _, code in codes]
+
+
+def test_read_trim_table_reads_committed_include():
+    codes = tables.read_trim_table()
+    assert len(codes) == 48 and all(0 <= code < 32 for code in codes)
+
+
+@pytest.mark.parametrize("codes, extra", [
+    ([(index, 1) for index in range(47)], ""),
+    ([(index, 1) for index in range(48)], "    6'd5: trim_reset = 5'd2;"),
+    ([(index, 1) for index in range(48)], "    6'd50: trim_reset = 5'd2;"),
+    ([(index, 1) for index in range(48)], "    6'd7: trim_reset = 5'd40;"),
+])
+def test_read_trim_table_garbled(tmp_path, codes, extra):
+    with pytest.raises(tables.TableError):
+        tables.read_trim_table(trim_include(tmp_path, codes, extra))
+
+
+def test_read_trim_table_missing(tmp_path):
+    with pytest.raises(tables.TableError):
+        tables.read_trim_table(tmp_path / "none.svh")

@@ -252,6 +252,28 @@ def cal_fail_counts(table, vdd):
     return math.ceil(COUNT_CYCLES * largest_step(table, vdd))
 
 
+def read_trim_table(path=RTL_INCLUDE):
+    """Trim code at every index ndiv*16 + band, read back from the controller's generated include."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TableError(f"{path}: can't read the trim table ({error.strerror})") from error
+    codes = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = re.fullmatch(r"\s*6'd(\d+): trim_reset = 5'd(\d+);\s*", line)
+        if not match:
+            continue
+        index, code = int(match.group(1)), int(match.group(2))
+        if index in codes or not 0 <= index < len(RATIOS) * INDEX_STRIDE or not 0 <= code < TRIM_CODES:
+            raise TableError(f"{path}:{number}: index {index} or code {code} is repeated or out of range")
+        codes[index] = code
+    missing = [index for index in range(len(RATIOS) * INDEX_STRIDE) if index not in codes]
+    if missing:
+        raise TableError(f"{path}: no trim code for index {', '.join(map(str, missing))}")
+    return [codes[index] for index in range(len(RATIOS) * INDEX_STRIDE)]
+
+
 # writing
 
 def _display(path):

@@ -1,0 +1,573 @@
+#!/usr/bin/env python3
+"""Model bench: block fits at the corner, then the behavioural loop with datring_ctrl from reset release."""
+import argparse
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from datring import measure  # noqa: E402
+from datring import model  # noqa: E402
+from datring.spice import (CORNERS, SimulationError, bench_corner, measures,  # noqa: E402
+                           print_figures, read_wrdata, run_deck)
+from datring.tables import INDEX_STRIDE, TableError, read_trim_table  # noqa: E402
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+RATIOS = (12, 14, 16)
+NDIV_CODES = {12: 0, 14: 1, 16: 2}
+TRIM_CODES = 32
+TRIM_NOMINAL = 16
+WINDOW_EDGE = 0.2
+
+# ring grid: the band curve's bands at the window edges and at preset, and the check
+# points between them
+GRID_BANDS = (0, 8, 15)
+CHECK_BANDS = (4, 12)
+FIT_ERROR_LIMIT = 1.0
+
+# start-up: the controller's wait before its first count
+START_CYCLES = 64
+BIAS_BAND = 0.01
+PRESET_BAND = 5e-3
+PD_RELEASE = 5e-9
+START_RUN = 300e-9
+START_STEP = 50e-12
+
+PRESET_PULL = 20e-3
+
+# PFD timing, from aligned edges and from ref leading
+PFD_LEAD = 100e-12
+PFD_RUN = 8e-9
+
+# filter admittance far below and far above its zero
+FILTER_LOW = 1.0
+FILTER_HIGH = 1e11
+
+# temperature check: the two ends, and band 8 at preset for the drift
+TEMPERATURES = (-40.0, 125.0)
+DRIFT_BAND = 8
+
+# the far end's bypass run, and the registers it writes
+FAR_RUN = 1.6e-6
+ADDR_MODE = 0
+ADDR_BAND = 2
+ADDR_TRIM = 3
+MODE_BYPASS = 2
+
+# model run
+REF_START = 1e-9
+REF_EDGE = 2e-12
+RELEASE = 21e-9
+RUN = 3.2e-6
+MODEL_STEP = 5e-12
+SAMPLE = T_REF / 8
+PIN_EDGE = 10e-12
+COMPLIANCE = 0.05
+FINAL_CYCLES = 16
+
+CELLS = loop.CELLS
+LIBRARY = ROOT / "build" / "cosim" / "datring_ctrl_cosim.so"
+OSDI = "ring_osc.osdi"
+
+
+# block fits
+
+def ring_grid(corner, run_dir, preset):
+    """Transistor ring at the grid bands and control voltages, and the divider delay.
+
+    The last run, band 8 at preset, is long enough for fb edges and gives the delay.
+    """
+    low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
+    points = []
+    for band in GRID_BANDS:
+        for vctrl in (low, high):
+            points.append((band, vctrl, loop.fit_run_length(loop.TABLE_SLOW * loop.slow_guess(band))))
+    points += [(band, preset, loop.fit_run_length(loop.slow_guess(band))) for band in GRID_BANDS if band != 8]
+    points.append((8, preset, loop.DIVIDER_RUN))
+    runs = loop.ring_runs(corner, run_dir, "grid", points)
+    grid = [(band, vctrl, run[0]) for (band, vctrl, _), run in zip(points, runs)]
+    _, ring, fb, _ = runs[-1]
+    fb = fb[fb > loop.DIVIDER_START]
+    if fb.size == 0:
+        raise SimulationError("the divider gave no fb edge in the grid's long run")
+    return grid, loop.divider_delay(ring, fb)
+
+
+def check_points(corner, preset):
+    low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
+    return [(band, vctrl) for band in CHECK_BANDS for vctrl in ((low + preset) / 2, (preset + high) / 2)]
+
+
+def ring_check(corner, run_dir, preset):
+    """Direct transistor runs at bands and voltages between the grid's."""
+    points = [(band, vctrl, loop.fit_run_length(loop.TABLE_SLOW * loop.slow_guess(band)))
+              for band, vctrl in check_points(corner, preset)]
+    runs = loop.ring_runs(corner, run_dir, "check", points)
+    return [(band, vctrl, run[0]) for (band, vctrl, _), run in zip(points, runs)]
+
+
+def pump_currents(corner, run_dir, vctrl, preset=None):
+    """Up current at every trim code and dn current at the nominal code, with vctrl held.
+
+    Given the preset voltage, also the preset switch's resistance, from vctrl held
+    PRESET_PULL above it.
+    """
+    vdd = corner.vdd
+    body = loop.supply(vdd) + loop.control("pd", "pd", 0) + loop.control("cpen", "cp_en", f"{vdd:g}")
+    body += loop.control("preset", "preset", 0) + loop.trim_lines(0, vdd)
+    body += loop.control("up", "up", f"{vdd:g}") + loop.control("upb", "upb", 0)
+    body += loop.control("dn", "dn", 0) + loop.control("dnb", "dnb", f"{vdd:g}")
+    body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
+             "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
+             "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
+             f"vprobe vctrl 0 {vctrl:.6g}"]
+    controls = []
+    for code in range(TRIM_CODES):
+        controls += [f"alter vt{k} dc={loop.level_value((code >> k) & 1, vdd)}" for k in range(5)]
+        controls += ["op", f"let up{code} = i(vprobe)", f"print up{code}"]
+    controls += [f"alter vt{k} dc={loop.level_value((TRIM_NOMINAL >> k) & 1, vdd)}" for k in range(5)]
+    controls += ["alter vup dc=0", f"alter vupb dc={vdd:g}", f"alter vdn dc={vdd:g}", "alter vdnb dc=0",
+                 "op", "let down = -i(vprobe)", "print down"]
+
+    # preset switch, pump off
+    if preset is not None:
+        controls += ["alter vdn dc=0", f"alter vdnb dc={vdd:g}", "alter vcpen dc=0", f"alter vpreset dc={vdd:g}",
+                     f"alter vprobe dc={preset + PRESET_PULL:.6g}", "op", "let pull = -i(vprobe)", "print pull"]
+    text = loop.deck("pump currents", corner, run_dir, body, controls)
+    found = measures(run_deck(text, run_dir, "pump", tolerate=loop.TOLERATED))
+    missing = [f"up{code}" for code in range(TRIM_CODES) if f"up{code}" not in found]
+    missing += [name for name in ("down", "pull") if name not in found and (name == "down" or preset is not None)]
+    if missing:
+        raise SimulationError("the pump run printed no " + ", ".join(missing))
+    up = np.array([found[f"up{code}"] for code in range(TRIM_CODES)])
+    if np.any(up <= 0) or found["down"] <= 0:
+        raise SimulationError("the pump's up or dn current is not positive")
+    blocks = {"icp_up": up, "icp_dn": found["down"]}
+    if preset is not None:
+        if found["pull"] <= 0:
+            raise SimulationError("the preset switch pulls vctrl away from the preset")
+        blocks["preset_ron"] = PRESET_PULL / found["pull"]
+    return blocks
+
+
+def start_up(corner, run_dir):
+    """Bias start from zero current and preset settling from the window's bottom, pd released at once.
+
+    Returns the times from the release until iref's gate line stays within BIAS_BAND of its
+    end value and until vctrl stays within PRESET_BAND of its own, and that end value.
+    """
+    vdd = corner.vdd
+    body = loop.supply(vdd) + loop.control("cpen", "cp_en", 0) + loop.control("preset", "preset", f"{vdd:g}")
+    body += loop.control("pd", "pd", loop.pwl([(0, vdd), (PD_RELEASE, vdd), (PD_RELEASE + 20e-12, 0)]))
+    body += loop.trim_lines(TRIM_NOMINAL, vdd)
+    body += loop.control("up", "up", 0) + loop.control("upb", "upb", f"{vdd:g}")
+    body += loop.control("dn", "dn", 0) + loop.control("dnb", "dnb", f"{vdd:g}")
+    body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
+             "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
+             "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
+             "xlf vctrl 0 loop_filter",
+             f".ic v(vctrl)={WINDOW_EDGE:g} v(xlf.zero)={WINDOW_EDGE:g} v(vdum)={WINDOW_EDGE:g}"]
+    controls = [f"tran 5p {START_RUN:g} 0 {START_STEP:g} uic",
+                "wrdata start.txt v(iref) v(vctrl)"]
+    text = loop.deck("bias start and preset", corner, run_dir, body, controls)
+    run_deck(text, run_dir, "start", tolerate=loop.TOLERATED)
+    time, values = read_wrdata(Path(run_dir) / "start.txt", 2)
+    bias = _settled(time, values[:, 0], BIAS_BAND * values[-1, 0], "iref")
+    settle = _settled(time, values[:, 1], PRESET_BAND, "vctrl")
+    return bias - PD_RELEASE, settle - PD_RELEASE, float(values[-1, 1])
+
+
+def _settled(time, signal, band, name):
+    outside = np.flatnonzero(np.abs(signal - signal[-1]) > band)
+    if outside.size and outside[-1] >= time.size - 2:
+        raise SimulationError(f"{name} has not settled by the end of the start-up run")
+    return float(time[outside[-1] + 1]) if outside.size else float(time[0])
+
+
+def pfd_timing(corner, run_dir, preset):
+    """Ref edge to up, and the reset pulse of up and dn at aligned edges, on the transistor pfd.
+
+    The pfd drives the pump, bias and buffer as in the macro, vctrl held at preset. Edges
+    come through 100 Ω with 20 ps edges: aligned at 2 ns, ref leading by PFD_LEAD at 6 ns.
+    """
+    vdd = corner.vdd
+    ref = loop.clock_pwl([2e-9, 6e-9], vdd)
+    fb = loop.clock_pwl([2e-9, 6e-9 + PFD_LEAD], vdd)
+    body = loop.supply(vdd) + loop.control("pd", "pd", 0) + loop.control("cpen", "cp_en", f"{vdd:g}")
+    body += loop.control("preset", "preset", 0) + loop.trim_lines(TRIM_NOMINAL, vdd)
+    body += [f"vref ref_drive 0 {ref}", "rref ref_drive ref 100",
+             f"vfb fb_drive 0 {fb}", "rfb fb_drive fb 100",
+             "xpfd vdd 0 ref fb up upb dn dnb pfd",
+             "xbias vdd 0 pd iref nbias pbias cgm_bias",
+             "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
+             "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
+             f"vprobe vctrl 0 {preset:.6g}"]
+    half = f"{vdd / 2:g}"
+    controls = [f"tran 1p {PFD_RUN:g} 0 2p uic",
+                f"meas tran aligned_up_rise when v(up)={half} rise=1 from=1.5n",
+                f"meas tran aligned_up_fall when v(up)={half} fall=1 from=1.5n",
+                f"meas tran aligned_dn_rise when v(dn)={half} rise=1 from=1.5n",
+                f"meas tran aligned_dn_fall when v(dn)={half} fall=1 from=1.5n",
+                f"meas tran lead_ref when v(ref)={half} rise=1 from=5.5n",
+                f"meas tran lead_up when v(up)={half} rise=1 from=5.5n"]
+    text = loop.deck("pfd timing", corner, run_dir, body, controls)
+    found = measures(run_deck(text, run_dir, "pfd", tolerate=loop.TOLERATED))
+    try:
+        width = ((found["aligned_up_fall"] - found["aligned_up_rise"])
+                 + (found["aligned_dn_fall"] - found["aligned_dn_rise"])) / 2
+        delay = found["lead_up"] - found["lead_ref"]
+    except KeyError as error:
+        raise SimulationError(f"the pfd run printed no {error}") from error
+    if not 0 < width < T_REF / 4 or not 0 < delay < T_REF / 4:
+        raise SimulationError(f"pfd reset pulse {width:g} s or delay {delay:g} s out of range")
+    return delay, width
+
+
+def filter_values(corner, run_dir):
+    """R, C1 and C2 of the loop_filter cell at the corner, from two AC points."""
+    body = ["vprobe vctrl 0 dc 0 ac 1", "xlf vctrl 0 loop_filter"]
+    controls = []
+    for name, f in (("low", FILTER_LOW), ("high", FILTER_HIGH)):
+        controls += [f"ac lin 1 {f:g} {f:g}", f"let yr_{name} = -real(i(vprobe))",
+                     f"let yi_{name} = -imag(i(vprobe))", f"print yr_{name} yi_{name}"]
+    text = loop.deck("loop filter", corner, run_dir, body, controls, cells=["loop_filter"])
+    found = measures(run_deck(text, run_dir, "filter"))
+    try:
+        low = complex(found["yr_low"], found["yi_low"])
+        high = complex(found["yr_high"], found["yi_high"])
+    except KeyError as error:
+        raise SimulationError(f"the filter run printed no {error}") from error
+    return model.filter_from_admittance(FILTER_LOW, low, FILTER_HIGH, high)
+
+
+class AtTemperature:
+    """The corner's process, supply and passives at another temperature."""
+
+    def __init__(self, corner, temperature):
+        self.corner = corner
+        self.temperature = temperature
+
+    def __getattr__(self, name):
+        return getattr(self.corner, name)
+
+    def header_lines(self):
+        # a later .temp line overrides the corner's own
+        return self.corner.header_lines() + [f".temp {self.temperature:g}"]
+
+
+def drift_runs(corner, run_dir, preset):
+    """Transistor ring at DRIFT_BAND and preset at each temperature end, in Hz by temperature."""
+    found = {}
+    for temperature in TEMPERATURES:
+        name = "cold" if temperature < 0 else "hot"
+        runs = loop.ring_runs(AtTemperature(corner, temperature), run_dir, f"drift_{name}",
+                              [(DRIFT_BAND, preset, loop.fit_run_length(loop.TABLE_SLOW * loop.slow_guess(DRIFT_BAND)))])
+        found[temperature] = runs[0][0]
+    return found
+
+
+def temperature_check(corner, blocks):
+    """Window margin, bandwidth and phase margin at the far temperature end after the worst landing.
+
+    Each end's table is the corner's scaled by DRIFT_BAND's frequency at preset there. For
+    every ratio, calibrating end and side, the band nearest the target at the calibrating
+    end is landed half a step plus one count off it, and the loop holds the target at the
+    other end on that band and its trim from the controller's table. The bandwidth and
+    phase margin come at the locked point clipped to the window.
+    """
+    low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
+    preset, ring = blocks["preset"], blocks["ring"]
+    base = float(ring.frequency(DRIFT_BAND, preset))
+    delay = T_REF / 2 + blocks["fb_delay"] + blocks["pfd_delay"]
+    try:
+        trims = read_trim_table()
+    except TableError as error:
+        raise SimulationError(str(error)) from error
+    cases = []
+    for ratio in RATIOS:
+        target = ratio * F_REF
+        for calibrate, hold in (TEMPERATURES, TEMPERATURES[::-1]):
+            end = ring.scaled(blocks["drift"][calibrate] / base)
+            band = min(range(16), key=lambda b: abs(math.log(float(end.frequency(b, preset)) / target)))
+            for side in (-1, 1):
+                vctrl, far = model.far_end(end, band, target, preset, side,
+                                           blocks["drift"][hold] / blocks["drift"][calibrate], low, high)
+                clipped = min(max(vctrl, low), high)
+                code = trims[NDIV_CODES[ratio] * INDEX_STRIDE + band]
+                icp = pump_average(blocks, code)
+                fc, margin = model.loop_figures(icp, float(far.kvco(band, clipped)), ratio, delay, blocks["filter"])
+                cases.append({"ratio": ratio, "calibrate": calibrate, "side": side, "band": band, "trim": code,
+                              "vctrl_mv": 1e3 * vctrl,
+                              "window_margin_mv": 1e3 * model.window_margin(vctrl, low, high),
+                              "bandwidth_mhz": 1e-6 * fc, "phase_margin_deg": margin, "ring": far})
+    return cases
+
+
+def pump_average(blocks, code):
+    """Mean of up and dn at a trim code, dn scaled from the nominal code."""
+    up = blocks["icp_up"][code]
+    return (up + up * blocks["icp_dn"] / blocks["icp_up"][TRIM_NOMINAL]) / 2
+
+
+# model deck
+
+def bridge_models(vdd):
+    half = f"{vdd / 2:g}"
+    return [f".model to_digital adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)",
+            f".model to_analog dac_bridge(out_low=0 out_high={vdd:g} t_rise={PIN_EDGE:g} t_fall={PIN_EDGE:g})"]
+
+
+def pfd_pump_lines(vdd, blocks, bias=None):
+    """Behavioural PFD, pump and preset switch on ref, fb, cp_en_a, preset_a and trim t0_a to t4_a.
+
+    The flops take the transistor PFD's delay from a ref edge to up, and the reset path
+    the width of its reset pulse. The PFD is held in reset while cp_en is low. The pump
+    current follows the trim code from the transistor pump's table, dn scaled by its
+    measured ratio to up, each falling to zero at its rail over COMPLIANCE. Given a bias
+    node, the pump and the preset switch work only while it is high.
+    """
+    delay, width = blocks["pfd_delay"], blocks["pfd_width"]
+    up = blocks["icp_up"]
+    table = ", ".join(f"{code}, {current:.6g}" for code, current in enumerate(up))
+    code = " + ".join(f"{1 << k}*v(t{k}_a)" for k in range(5))
+    ratio = blocks["icp_dn"] / up[TRIM_NOMINAL]
+    on = f"v({bias}) / {vdd:g} * " if bias else ""
+    return [
+        f".model pfd_flop d_dff(clk_delay={max(delay - 1e-12, 1e-12):.4g} set_delay=1p reset_delay=1p "
+        "ic=0 rise_delay=1p fall_delay=1p)",
+        f".model pfd_and d_and(rise_delay={max(width - 3e-12, 1e-12):.4g} fall_delay=1p)",
+        ".model pfd_or d_or(rise_delay=1p fall_delay=1p)",
+        ".model pfd_not d_inverter(rise_delay=1p fall_delay=1p)",
+        "abridge_pfd [ref fb cp_en_a vdd] [ref_d fb_d cp_en_pfd high_d] to_digital",
+        "aflop_up high_d ref_d null pfd_reset up_d null pfd_flop",
+        "aflop_dn high_d fb_d null pfd_reset dn_d null pfd_flop",
+        "aboth [up_d dn_d] both_d pfd_and",
+        "aidle cp_en_pfd idle_d pfd_not",
+        "areset [both_d idle_d] pfd_reset pfd_or",
+        "abridge_pump [up_d dn_d] [up_a dn_a] to_analog",
+        f"bcode code 0 v = ({code}) / {vdd:g}",
+        f"bpump 0 vctrl i = {on}pwl(v(code), {table}) * (v(up_a) / {vdd:g} * tanh(max({vdd:g} - v(vctrl), 0) / {COMPLIANCE:g})"
+        f" - {ratio:.6g} * v(dn_a) / {vdd:g} * tanh(max(v(vctrl), 0) / {COMPLIANCE:g}))",
+        f"vpreset preset_level 0 {blocks['preset']:.6g}",
+        f"bswitch preset_on 0 v = {on}v(preset_a)",
+        "spreset vctrl preset_level preset_on 0 preset_switch",
+        f".model preset_switch sw(vt={vdd / 2:g} vh=0 ron={blocks['preset_ron']:.6g} roff=1e12)",
+        "xlf vctrl 0 loop_filter",
+    ]
+
+
+def register_writes(vdd, writes, edge):
+    """Sources for register writes, one a reference cycle, the first sampled on the ref edge at `edge`."""
+    count = len(writes)
+    if count == 0:
+        raise ValueError("no register writes")
+    start, end = edge - T_REF / 2, edge + (count - 1) * T_REF + T_REF / 4
+    lines = [f"vwe we_a 0 {loop.pwl([(0, 0), (start, 0), (start + PIN_EDGE, vdd), (end, vdd), (end + PIN_EDGE, 0)])}"]
+    for name, width, field in (("a", 4, 0), ("d", 8, 1)):
+        for k in range(width):
+            points = [(0, 0.0)]
+            for n, write in enumerate(writes):
+                level = vdd * ((write[field] >> k) & 1)
+                at = start + n * T_REF
+                points += [(at, points[-1][1]), (at + PIN_EDGE, level)]
+            lines.append(f"v{name}{k} {name}{k}_a 0 {loop.pwl(points)}")
+    return lines
+
+
+def model_deck(corner, run_dir, blocks, ratio, osdi, name, ring=None, writes=(), run=RUN):
+    """The behavioural loop with datring_ctrl from reset, the register writes made after release.
+
+    The ring starts at the bottom of the window. The bias comes up bias_start after pd
+    falls, and until then the preset switch and the pump are off. Every output is
+    sampled at SAMPLE, where each ref edge falls.
+    """
+    vdd = corner.vdd
+    ring = ring or blocks["ring"]
+    first_after = REF_START + math.ceil((RELEASE - REF_START) / T_REF) * T_REF
+    high_time = T_REF / 2 - REF_EDGE
+    inputs = "rst_a ref fb slip we_a " + " ".join(f"a{k}_a" for k in (3, 2, 1, 0)) + " " + \
+        " ".join(f"d{k}_a" for k in range(7, -1, -1))
+    digital = "rst_d ref_c fb_c slip_d we_d " + " ".join(f"a{k}_d" for k in (3, 2, 1, 0)) + " " + \
+        " ".join(f"d{k}_d" for k in range(7, -1, -1))
+    outputs = ("b3 b2 b1 b0 bb3 bb2 bb1 bb0 t4 t3 t2 t1 t0 n1 n0 pd cp_en preset locked cal_fail "
+               "r7 r6 r5 r4 r3 r2 r1 r0")
+    shown = "b3 b2 b1 b0 t4 t3 t2 t1 t0 n1 n0 cp_en preset locked cal_fail"
+    lines = [f"* datring model at N = {ratio}"] + corner.header_lines() + corner.netlist_lines(["loop_filter"], run_dir)
+    lines += loop.supply(vdd)
+    lines += [f"vref ref 0 pulse(0 {vdd:g} {REF_START - REF_EDGE / 2:.6g} {REF_EDGE:g} {REF_EDGE:g} "
+              f"{high_time:.6g} {T_REF:g})",
+              f"vrst rst_a 0 {loop.pwl([(0, 0), (RELEASE, 0), (RELEASE + PIN_EDGE, vdd)])}"]
+    lines += register_writes(vdd, [(1, NDIV_CODES[ratio])] + list(writes), first_after + T_REF)
+    lines += bridge_models(vdd)
+    lines += [f'.model controller d_cosim(simulation="./{LIBRARY.name}" delay=1p)',
+              f"abridge_in [{inputs}] [{digital}] to_digital",
+              f"actrl [{digital}] [{outputs}] controller",
+              f"abridge_out [{shown}] [" + " ".join(f"{pin}_a" for pin in shown.split()) + "] to_analog",
+              f".model bias_start d_inverter(rise_delay={blocks['bias_start']:.4g} fall_delay=1p)",
+              "abias pd bias_on bias_start",
+              "abridge_bias [bias_on] [bias_a] to_analog",
+              "nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb slip b0_a b1_a b2_a b3_a n0_a n1_a ringmodel",
+              ring.model_line("ringmodel", blocks["fb_delay"])]
+    lines += pfd_pump_lines(vdd, blocks, "bias_a")
+    lines += [f".ic v(phase)=0 v(vctrl)={WINDOW_EDGE:g} v(xlf.zero)={WINDOW_EDGE:g}", ".options interp"]
+    saved = "v(phase) v(vctrl) " + " ".join(f"v({pin}_a)" for pin in shown.split())
+    controls = [f"pre_osdi {osdi}", f"save {saved}",
+                f"tran {SAMPLE:.6g} {run:g} 0 {MODEL_STEP:g} uic",
+                f"wrdata {name}.txt {saved}", "echo datring_run_complete"]
+    return "\n".join(lines + [".control"] + controls + [".endc", ".end", ""]), len(saved.split())
+
+
+def run_model(corner, run_dir, blocks, ratio, osdi, name=None, ring=None, writes=(), run=RUN, require_lock=True):
+    """One model run from reset release at `ratio`, and its figures.
+
+    A run that ends unlocked fails, or with require_lock off gives only locked = 0 and its
+    last control voltage.
+    """
+    vdd = corner.vdd
+    ring = ring or blocks["ring"]
+    name = name or f"model_{ratio}"
+    text, columns = model_deck(corner, run_dir, blocks, ratio, osdi, name, ring, writes, run)
+    run_deck(text, run_dir, name, timeout=1800)
+    time, values = read_wrdata(Path(run_dir) / f"{name}.txt", columns)
+    phase, vctrl = values[:, 0], values[:, 1]
+    bits = values[:, 2:] > vdd / 2
+    band_bits, trim_bits, ndiv_bits = bits[:, 0:4], bits[:, 4:9], bits[:, 9:11]
+    cp_en, locked, cal_fail = bits[:, 11], bits[:, 13], bits[:, 14]
+    band = band_bits @ np.array([8, 4, 2, 1])
+    trim = trim_bits @ np.array([16, 8, 4, 2, 1])
+    ratio_now = 12 + 2 * np.minimum(ndiv_bits @ np.array([2, 1]), 2)
+    if ratio_now[-1] != ratio:
+        raise SimulationError(f"the controller runs the divider at N = {ratio_now[-1]}, not {ratio}")
+    if not locked[-1]:
+        if require_lock:
+            raise SimulationError(f"{name}: not locked at the end of the {run * 1e6:g} µs run")
+        return {"locked": 0, "vctrl_mv": 1e3 * float(vctrl[-1])}
+
+    # ref edges after the loop closed for good
+    on = time >= REF_START
+    edges = on & (np.abs(np.mod(time - REF_START + T_REF / 2, T_REF) - T_REF / 2) < SAMPLE / 4)
+    closed = np.flatnonzero(~cp_en)
+    start = time[closed[-1]] if closed.size else 0.0
+    edges &= time > start
+    frequency = ring.frequency(band[edges], vctrl[edges])
+    offsets = model.edge_offsets(phase[edges], frequency, blocks["fb_delay"], ratio_now[edges], T_REF)
+    rises = np.flatnonzero(locked[1:] & ~locked[:-1]) + 1
+    lock = model.lock_time(RELEASE, time[rises[-1]], time[edges], offsets)
+
+    # loop at the locked point
+    tail = time >= time[-1] - FINAL_CYCLES * T_REF
+    vlock = float(np.mean(vctrl[tail]))
+    code = int(trim[-1])
+    icp = pump_average(blocks, code)
+    kvco = float(ring.kvco(band[-1], vlock))
+    delay = T_REF / 2 + blocks["fb_delay"] + blocks["pfd_delay"]
+    fc, margin = model.loop_figures(icp, kvco, ratio, delay, blocks["filter"])
+    return {"locked": 1, "lock_time_us": 1e6 * lock, "band": int(band[-1]), "trim": code, "vctrl_mv": 1e3 * vlock,
+            "window_margin_mv": 1e3 * model.window_margin(vlock, WINDOW_EDGE, vdd - WINDOW_EDGE),
+            "kvco_ghz_per_v": 1e-9 * kvco, "icp_ua": 1e6 * icp, "bandwidth_mhz": 1e-6 * fc,
+            "phase_margin_deg": margin, "cal_fail": int(cal_fail[-1]),
+            "static_offset_ps": 1e12 * float(np.mean(offsets[-FINAL_CYCLES:]))}
+
+
+# bench
+
+def compile_ring(run_dir):
+    osdi = loop.compile_model(run_dir)
+    if not LIBRARY.is_file():
+        raise SimulationError(f"no controller library {LIBRARY}, run make cosim")
+    link = Path(run_dir) / LIBRARY.name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(LIBRARY)
+    return osdi
+
+
+def fit_blocks(corner, run_dir):
+    """Every block measurement the model takes, at the corner."""
+    preset = loop.preset_voltage(corner, run_dir)
+    low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
+    if not low < preset < high:
+        raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")
+    blocks = {"preset": preset}
+    blocks["bias_start"], blocks["preset_settle"], blocks["preset_end"] = start_up(corner, run_dir)
+    blocks.update(pump_currents(corner, run_dir, preset, preset))
+    blocks["pfd_delay"], blocks["pfd_width"] = pfd_timing(corner, run_dir, preset)
+    blocks["filter"] = filter_values(corner, run_dir)
+    grid, blocks["fb_delay"] = ring_grid(corner, run_dir, preset)
+    blocks["ring"] = model.fit_ring(grid, low, high)
+    blocks["check"] = ring_check(corner, run_dir, preset)
+    blocks["fit_error"] = model.fit_error_pct(blocks["ring"], blocks["check"])
+    blocks["drift"] = drift_runs(corner, run_dir, preset)
+    if abs(blocks["fit_error"]) > FIT_ERROR_LIMIT:
+        raise SimulationError(f"the ring fit misses a direct run by {blocks['fit_error']:.2f}%")
+    return blocks
+
+
+def run(corner, run_dir):
+    run_dir = Path(run_dir)
+    blocks = fit_blocks(corner, run_dir)
+    osdi = compile_ring(run_dir)
+    runs = {ratio: run_model(corner, run_dir, blocks, ratio, osdi) for ratio in RATIOS}
+
+    # per-ratio table in the run folder
+    names = list(runs[RATIOS[0]])
+    rows = ["ratio," + ",".join(names)]
+    rows += [f"{ratio}," + ",".join(f"{runs[ratio][name]:.6g}" for name in names) for ratio in RATIOS]
+    (run_dir / "model_runs.csv").write_text("\n".join(rows) + "\n")
+
+    cases = temperature_check(corner, blocks)
+    names = [name for name in cases[0] if name != "ring"]
+    rows = [",".join(names)] + [",".join(f"{case[name]:.6g}" for name in names) for case in cases]
+    (run_dir / "temperature_check.csv").write_text("\n".join(rows) + "\n")
+
+    # the worst case run at the far end, band and trim forced through bypass
+    worst = min(cases, key=lambda case: case["window_margin_mv"])
+    writes = [(ADDR_BAND, worst["band"]), (ADDR_TRIM, worst["trim"]), (ADDR_MODE, MODE_BYPASS)]
+    far = run_model(corner, run_dir, blocks, worst["ratio"], osdi, "far_end", worst["ring"], writes, FAR_RUN,
+                    require_lock=False)
+
+    figures = {"lock_time_us": max(r["lock_time_us"] for r in runs.values()),
+               "bandwidth_min_mhz": min(r["bandwidth_mhz"] for r in runs.values()),
+               "bandwidth_max_mhz": max(r["bandwidth_mhz"] for r in runs.values()),
+               "phase_margin_deg": min(r["phase_margin_deg"] for r in runs.values()),
+               "window_margin_mv": min(r["window_margin_mv"] for r in runs.values()),
+               "cal_fail_runs": sum(r["cal_fail"] for r in runs.values())}
+    for ratio, result in runs.items():
+        for name in ("lock_time_us", "band", "trim", "vctrl_mv", "bandwidth_mhz", "phase_margin_deg"):
+            figures[f"n{ratio}_{name}"] = result[name]
+    figures.update({"temperature_margin_mv": min(case["window_margin_mv"] for case in cases),
+                    "temperature_bandwidth_min_mhz": min(case["bandwidth_mhz"] for case in cases),
+                    "temperature_bandwidth_max_mhz": max(case["bandwidth_mhz"] for case in cases),
+                    "temperature_phase_margin_deg": min(case["phase_margin_deg"] for case in cases),
+                    "temperature_far_locked": far["locked"],
+                    "temperature_far_vctrl_mv": far["vctrl_mv"],
+                    "drift_pct": 100 * (blocks["drift"][TEMPERATURES[0]] / blocks["drift"][TEMPERATURES[1]] - 1)})
+    figures.update({"ring_fit_error_pct": abs(blocks["fit_error"]),
+                    "bias_start_ns": 1e9 * blocks["bias_start"],
+                    "preset_settle_ns": 1e9 * blocks["preset_settle"],
+                    "start_margin_ns": 1e9 * (START_CYCLES * T_REF - max(blocks["bias_start"], blocks["preset_settle"])),
+                    "pfd_delay_ps": 1e12 * blocks["pfd_delay"],
+                    "pfd_reset_ps": 1e12 * blocks["pfd_width"],
+                    "divider_delay_ps": 1e12 * blocks["fb_delay"]})
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--run-dir")
+    args = parser.parse_args()
+    corner, run_dir = bench_corner(args.corner, "model", args.run_dir)
+    return print_figures("model", corner, lambda: run(corner, run_dir))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

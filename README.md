@@ -94,6 +94,37 @@ The start wait covers the 214 ns that the bias start and the preset take at ss_h
 
 The logic bench (`benches/logic.py`) verilates datring_ctrl with a C++ bench that closes its loops around a behavioural loop at tt. The loop takes its ring frequencies and pump currents from `benches/logic/loop_params.h`, which the same generator writes from the same tables, and runs on a picosecond event queue of reference and feedback edges. Its cases are the normal lock at N = 12, 14 and 16, a tie between two bands, searches that end on band 0 and on band 15, a target no band reaches, the pump disabled with a 1% offset, vctrl railed 0.5% slow, hold with a 0.65% error, hold left after 10 µs of drift, a slip in bypass, an ndiv change, power-down and its exit, and feedback edges at 0, ±5 and ±20 ps from the reference over 10,000 count windows. In the last five cases the bench gives random values to every bit that a crossing samples within 20 ps of its change. The reset test (`benches/reset.py`) runs datring_ctrl in Icarus through reset with its inputs at X or toggling and counts the outputs still unknown. `make cosim` builds the d_cosim library of the wrapper `datring_ctrl_cosim` (one 17-bit input vector, one 28-bit output vector) through `ngspice vlnggen`, and `tests/test_cosim.py` clocks it in ngspice from reset to its first band count.
 
+## Model
+
+The model is the whole lock sequence in ngspice with the real controller in it. The model bench (`benches/model.py`) measures every block it needs at its corner, fits the model and runs it from reset release at N = 12, 14 and 16.
+
+The ring is `model/ring_osc.va`, compiled by OpenVAF. It integrates its phase in cycles with ddt on an internal node and makes the eight phases, fb and the divider's slip state as smooth functions of that phase, since OpenVAF's event functions don't simulate correctly. Its frequency follows one table for every band,
+
+ln f = Σ c_ik u^i x^k, with u = (vctrl - v_mid) / (half the window) and x = ln(13 + band) - x_mid,
+
+cubic at most in u and quadratic in x. Outside the window ln f goes on in a straight line. The band and ndiv pins are driven by the controller, so the ring follows the band search, and fb divides by 12, 14 or 16. slip is high within 0.1875 of an fb period around each fb rise, as div678's state is.
+
+datring_ctrl runs through d_cosim from its Verilator build, with one input and one output vector and bridges with 1 ps delays. The PFD is two XSPICE flops reset through an AND gate, with the transistor pfd's delay from a ref edge to up and its reset pulse width, and it is held in reset while cp_en is low. The pump is a behavioural current with the transistor pump's up current at every trim code and its dn to up ratio, and it falls to zero at each rail over 50 mV. The preset is a switch with the transistor switch's resistance to the measured preset voltage. The bias comes up the measured bias start after pd falls, and the pump and preset work only from then. The filter is the loop_filter cell itself.
+
+Every value comes from a run in the same bench at the same corner:
+
+| Block run | What the model takes |
+|---|---|
+| Pump, dummy buffer, bias and filter at their operating point | Preset voltage |
+| The same from pd release with vctrl at the bottom of the window | Bias start (iref within 1%) and preset settling (vctrl within 5 mV) |
+| Pump at 32 trim codes, vctrl held at preset | Up current at every code, dn at code 16, the preset switch's resistance |
+| Transistor pfd driving the pump, aligned edges and ref 100 ps ahead | Reset pulse width, delay from ref to up |
+| loop_filter cell at 1 Hz and 100 GHz | R, C1 and C2 from its admittance |
+| Loaded ring (phase buffers, lane loads, tap buffers, divider, bias) at bands 0, 8 and 15, each at the window's edges and at preset | The ring's table, and the divider delay from the longer run at band 8 |
+| The same at bands 4 and 12, each at two control voltages between the table's | The fit's largest error (own row model_ring_fit, at most 1%) |
+| The same at band 8 and preset at -40 and 125 °C | The drift for the temperature check |
+
+Each model run lasts 3.2 µs at steps of at most 5 ps. The bench writes the ndiv register on the second reference edge after release, which restarts the sequence at N = 12 and 14. Lock time is the later of the lock flag and the last reference edge after which the fb offset stays within 5 ps of its final mean. The bandwidth and phase margin come from the exact open-loop gain on the band, trim and locked vctrl that the controller picked: the measured Icp at that trim (mean of up and dn), Kvco from the fit at that band and vctrl, the measured R, C1 and C2, and a delay of half a reference period plus the divider and PFD delays. The window margin is the locked vctrl's distance from the nearer edge of the window. The bench also checks that the start wait covers the bias start and the preset settling (own row model_start_wait) and that no run ends with cal_fail (own row model_calibration).
+
+The temperature check takes the worst landing. The ring's table at each temperature end is the corner's table scaled by the drift that band 8 at preset shows there. For each ratio, each calibrating end and each side, the band nearest the target at the calibrating end is set half a step (the larger one to a neighbour) plus one 64-cycle count off the target, and the loop must then hold the target at the other end on that band with the trim the controller's table gives it. The bench prints the smallest window margin and the bandwidth and phase margin there (own rows temperature_window, temperature_bandwidth_low and _high, temperature_phase_margin), all twelve cases into `temperature_check.csv`, and runs the worst case in the model at the far end with the band and trim forced through bypass (own row temperature_far_lock). The scaling takes the drift as the same share at every band and control voltage, which the drift bench's own runs at several points can check.
+
+The step bench runs the model's response to the same 100 ps step. Its model holds the transistor run's band, trim and lock vctrl, its ring fitted to the same fit runs at that band, and it starts with fb at the transistor run's mean offset before the step. Its pump and PFD come from their own transistor runs in that bench. The bench prints the largest difference between the two runs' fb-minus-ref offsets over the ten cycles after the step, as a share of the step (step.model_error_pct).
+
 ## Results
 
 Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. Unless a row says otherwise, the figures come from one whole `signoff run signoff/datring.toml`, run by `.ci/run` on a clean clone of the commit that lets each short ring fit run settle 0.6 ns. That run ended in SIGNOFF OPEN with 35 of 53 items passed, and every item that failed stands in `signoff/pending`. The block benches' figures are the same as in the earlier whole run on the commit that added the latch breaker to ring_stage, since no circuit changed between the two.
