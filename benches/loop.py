@@ -365,16 +365,18 @@ def preset_voltage(corner, run_dir):
     return found["preset_mv"] / 1000
 
 
-def ring_runs(corner, run_dir, name, points, snapshot=None):
+def ring_runs(corner, run_dir, name, points, snapshot=None, temp=None):
     """Transistor ring, buffers and divider, one transient per (band, vctrl, stop).
 
     Each transient starts from the operating point with the ring kicked, and gives the
     ring's frequency, its rising edges and fb's rising and falling edges. With a snapshot
     file name, the node voltages at the end of the last transient are written there as
-    .ic lines.
+    .ic lines. With temp, a .temp line after the corner's header overrides its temperature,
+    since ngspice keeps the last one.
     """
     vdd = corner.vdd
-    body = supply(vdd) + control("pd", "pd", 0) + band_lines(points[0][0], vdd) + ndiv_lines(vdd)
+    body = [f".temp {temp:g}"] if temp is not None else []
+    body += supply(vdd) + control("pd", "pd", 0) + band_lines(points[0][0], vdd) + ndiv_lines(vdd)
     body += ["vvctrl vctrl_drive 0 dc 0", "rvctrl vctrl_drive vctrl 1k"]
     body += [f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
     body += clock_path() + [ring_kick("", vdd)]

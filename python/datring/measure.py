@@ -282,3 +282,63 @@ def midpoints(vctrl):
     """Interval midpoints that kvco values belong to."""
     vctrl = increasing("vctrl", vctrl, 2)
     return (vctrl[:-1] + vctrl[1:]) / 2
+
+
+COUNT_PCT = 100 / 64
+TUNING_POINTS = ("bottom", "above bottom", "middle", "below top", "top")
+
+
+def _ring_end(name, end, kept):
+    """Tuning points and band frequencies of one temperature end, checked."""
+    try:
+        vctrl, f, band_0, band_1 = end["vctrl"], end["f"], end["band_0"], end["band_1"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{name} end needs vctrl, f, band_0 and band_1") from error
+    vctrl = increasing(f"{name} vctrl", vctrl)
+    f = series(f"{name} f", f)
+    if vctrl.size != len(TUNING_POINTS) or f.size != len(TUNING_POINTS):
+        raise ValueError(f"{name} end needs {len(TUNING_POINTS)} tuning points "
+                         f"({', '.join(TUNING_POINTS)}), got {vctrl.size} and {f.size}")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError(f"{name} f must be positive and rise with vctrl")
+    middle = (vctrl[0] + vctrl[-1]) / 2
+    if abs(vctrl[2] - middle) > 1e-3:
+        raise ValueError(f"{name} middle point {vctrl[2]:.4f} V is not the window's middle {middle:.4f} V")
+    inner = (vctrl[1] - vctrl[0], vctrl[-1] - vctrl[-2])
+    if any(step > 2 * kept for step in inner):
+        raise ValueError(f"{name} edge points lie more than {2 * kept * 1e3:g} mV inside the window")
+    band_0 = _number(f"{name} band_0", band_0, positive=True)
+    band_1 = _number(f"{name} band_1", band_1, positive=True)
+    if band_1 <= band_0:
+        raise ValueError(f"{name} band 1 ({band_1:g} Hz) is not faster than band 0 ({band_0:g} Hz)")
+    return vctrl, f, band_0, band_1
+
+
+def drift_rule(cold, hot, kept=0.02, count_pct=COUNT_PCT):
+    """The architecture's fine-range rule at one corner, figures in percent.
+
+    cold and hot are the ring at fixed code at the two temperature ends. Each holds "vctrl"
+    and "f" at the start band, five points rising over the window (its bottom, a point just
+    above it, its middle, a point just below the top, its top), and "band_0" and "band_1",
+    those bands' frequencies at mid-window. Half the fine range must exceed half the band
+    step, one count, the drift and the share of f that the `kept` volts at the edge cover.
+
+    The drift is the cold mid-window f over the hot one, minus 1. The need takes its
+    magnitude, since the loop must follow the drift whichever way it goes. The fine range
+    is the smaller of the two ends, the step and the edge share the larger.
+    """
+    kept = _number("kept", kept, positive=True)
+    count_pct = _number("count_pct", count_pct)
+    if count_pct < 0:
+        raise ValueError(f"count_pct must not be negative, got {count_pct}")
+    ends = [_ring_end("cold", cold, kept), _ring_end("hot", hot, kept)]
+
+    fine = min(50 * (f[-1] - f[0]) / f[2] for _, f, _, _ in ends)
+    step = max(100 * (band_1 / band_0 - 1) for _, _, band_0, band_1 in ends)
+    edge = max(max(100 * kept * (f[1] - f[0]) / (v[1] - v[0]) / f[0],
+                   100 * kept * (f[-1] - f[-2]) / (v[-1] - v[-2]) / f[-1]) for v, f, _, _ in ends)
+    drift = 100 * (ends[0][1][2] / ends[1][1][2] - 1)
+    need = step / 2 + count_pct + abs(drift) + edge
+    return {"drift_pct": float(drift), "fine_range_pct": float(fine), "band_step_pct": float(step),
+            "edge_share_pct": float(edge), "rule_need_pct": float(need),
+            "rule_margin_pct": float(fine - need)}
