@@ -146,7 +146,8 @@ built yet is named with the pending key that holds it.
      - Not built yet. Half the fine range must exceed half the largest step, one count, the
        measured drift and the 20 mV window margin, with a small PTAT slope in iref pulled first
        and the loop values recentred on the new Kvco.
-     - Pending ``fine_range`` (drift bench with the rule margin at every corner) and
+     - Own row drift_rule of the drift bench (the rule margin at every corner), open as pending
+       ``drift_rule``. Pending ``fine_range`` (the wider fine range and the PTAT slope) and
        ``temperature_relock`` (the model's temperature check).
    * - R3-2
      - At SS, 0.665 V, -40 °C with R -20% band 0 runs at 3.081 GHz at the bottom of the window, so
@@ -205,7 +206,8 @@ built yet is named with the pending key that holds it.
      - high
      - Not built yet. The rule is computed per corner with the 20 mV margin, the PTAT slope in
        iref first, and the temperature check forces the worst landing on each side.
-     - Pending ``fine_range`` and ``temperature_relock``.
+     - Own row drift_rule of the drift bench, open as pending ``drift_rule``. Pending
+       ``fine_range`` and ``temperature_relock``.
    * - R3-10
      - With a 4-bit binary code the two crossings differ by 1.89 times at fixed code, so the 10%
        span margins and 19 conducting units at 4 GHz can't all hold at the slow-and-cold crossing.

@@ -123,12 +123,27 @@ Every figure here comes from the schematics (xschem leaf netlists with estimated
 | PFD pulse width, ref and fb aligned (own rows) | 60 to 100 ps | 76.4 | 90.3 | 67.0 | pfd bench |
 | Phase buffer delay into its lane load (own row) | at most 30 ps | 15.6 | 22.2 | 11.3 | phase_buffer bench |
 | Phase buffer output with pd high (own row) | at most 10 mV | 0.10 | 1.19 | 0.05 | phase_buffer bench |
+| Fine-range rule margin from -40 to 125 °C (drift_rule, own row) | at least 0% | -9.15, unmet | -10.86, unmet | -10.71, unmet | drift bench, `signoff sim` at f7c6177 |
 
 The settling run stops once the lock rows' condition holds, so its lock figures lie inside 5 ps by the stop itself, and the cycle count says how long each corner took. Run for a fixed 160 cycles, an earlier whole run gave 0.39, 2.69 and 0.0002 ps. The wander at the stop moves by about a picosecond with the integration method, since the stop comes at the first check that finds 5 ps or less. Kvco at mid-window on the band that the settle bench picks is 1.50 GHz/V at tt (band 8), from the settle bench's ring fit. Ring and vi_stage draw 0.51 mW at tt and 4 GHz, from the vco bench.
 
 The ring starts from the common-mode latch at every corner. At band 15 the ring_start deck counts 11, 9 and 13 cycles at tt, ss_hot and ff_cold. Band 0 counts only 4 at tt and ss_hot, because at the top of the window it runs near 2.5 and 2.3 GHz, and 2 ns hold no more whole cycles even from a differential start. Those band figures come from `signoff sim` runs of the ring_start bench on the same ring_stage.
 
 The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt) on the commit before the ring fit cuts, which integrated with the trapezoidal rule at 2 ps, and it was not made again for this run. A one-off run of that deck with Gear's method at 5 ps kept its offsets within 0.4 ps of it and stopped after 96 cycles instead of 104, as this run's tt does. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so during the 60 ns of preset the feedback gains 106 ps a cycle on the reference. The PFD has counted that gain and sees the feedback 3.4 ns early, not 636 ps late. After release it holds dn for most of each cycle, vctrl falls to the pump's limit near 40 mV for about 10 ns, the loop slips one cycle, and the offset stays within 50 ps after 238 ns and within 5 ps after 418 ns. The run stops at 476 ns, after 104 reference cycles from release. ss_hot and ff_cold start within 12 ps of the intended 500 ps.
+
+The drift bench (`benches/drift.py`) checks the fine-range rule of the architecture (Bias and loop gain) at each corner. It runs the ring loaded as in the loop benches' ring fits, with phase buffers, tap buffers and the divider, at the corner's process, supply and passives, once at -40 °C and once at 125 °C, set by a `.temp` line that overrides the corner's. It checks in each log that every analysis ran at the temperature asked for. At both ends it measures band 8, where the band search starts and which is the 4 GHz band at tt, at the bottom of the window, 20 mV above it, the middle, 20 mV below the top and the top. It also measures bands 0 and 1 at mid-window. Each is a short run that waits 0.6 ns and holds three periods, as in the ring fits. The figures below come from `signoff sim signoff/datring.toml drift` at each corner on f7c6177, on the schematics.
+
+| Figure | Meaning | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| drift_pct | f at mid-window at -40 °C over f at 125 °C, minus 1 | 7.34 | 8.46 | 5.83 |
+| fine_range_pct | Half of (f_top - f_bottom)/f_mid, the smaller end | 5.45 | 4.26 | 6.84 |
+| band_step_pct | Band 1 over band 0 at mid-window, minus 1, the larger end | 9.28 | 8.73 | 9.60 |
+| edge_share_pct | Rise of f over the 20 mV at a window edge as a share of f at that edge, the larger edge and end | 1.06 | 0.74 | 5.37 |
+| rule_need_pct | Half the step, plus 1.5625 for one 64-cycle count, plus the drift's magnitude, plus the edge share | 14.60 | 15.12 | 17.55 |
+| rule_margin_pct | fine_range_pct less rule_need_pct, at least 0 by the row drift_rule | -9.15 | -10.86 | -10.71 |
+| f_mid_cold_ghz, f_mid_hot_ghz | Band 8 at mid-window at -40 and 125 °C | 4.177, 3.892 | 3.860, 3.559 | 4.494, 4.247 |
+
+The rule fails at every corner, as it must on the present ring, whose fine range covers about a third of what the rule needs. The wider fine range and the PTAT slope in iref are not built yet, and drift_rule stands in `signoff/pending`. At tt the mid-window frequencies match the 4.177 and 3.892 GHz of the design review. At ss_hot and ff_cold the bench runs with the corner's supply and passives, so its drift differs from the architecture's figures for SS and FF, which were taken with nominal R. Band 0's step at tt is 9.28%, more than the 1/13 (7.7%) by which its starving current grows, so there the frequency rises about 1.2 times as fast as the current. The bench takes the edge share from the point 20 mV inside each edge rather than from a quadratic through the bottom, middle and top. On this bench's tt frequencies, from a run by hand of the same code whose figures matched the run above in every printed digit, that quadratic gives 0.85% at the top edge at 125 °C where the inner point gives 1.06%, and the need would come out that much short. At ff_cold the top 20 mV of the window at 125 °C lift band 8 by 5.4%, from 4.541 to 4.799 GHz, where the quadratic would read 1.77%. There vi_stage no longer holds its resistor node at vctrl, as the failure note "vi_stage: the current jumps at the top of the window on FF at 125 °C" describes.
 
 The crossings were run once by hand, outside CI, on the block benches. At slow and cold (SS, 0.665 V, -40 °C) band 0 of the vco bench reaches only 3.08 GHz, against the 3.0 GHz it must reach, and only 16 starving units conduct at 4 GHz, against 19. This stands in `signoff/pending` under crossings.
 
@@ -168,10 +183,13 @@ signoff runs the benches in parallel, each ngspice run on one thread. The CPU ti
 | ring_start | 139 s | 126 s | 165 s | 7.1 min | 3.2 min | Block bench |
 | bias_start, pfd, phase_buffer | 60 to 90 s each | 75 to 76 s each | 62 to 77 s each | 11.1 min | 4.5 min | Block benches |
 | vi_stage, cgm_bias | under 13 s each | under 11 s each | under 11 s each | 0.6 min | 0.2 min | Block benches |
+| drift | 14.7 min | 14.4 min | 13.0 min | 42.1 min | not in that run | Ring with phase buffers, tap buffers and divider at -40 and 125 °C, band 8 at five points over the window and bands 0 and 1 at mid-window, 14 short runs, `signoff sim` at f7c6177 |
 | logic, reset | 1.8 min, once | | | 1.8 min | 0.9 min | Verilator bench (build 41 s, run 69 s) and Icarus reset test |
 | Total | | | | 346 min | 190 min | |
 
 That whole `.ci/run` ran on a clean clone with an empty HOME beside a copy of the shared folder, on this 8-core machine with nothing else running. It exited 0 with SIGNOFF OPEN and 35 of 53 items passed, after 74 minutes of wall time and 347.4 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`). The earlier run, on the commit that measures the settling run's offsets as trig and targ differences, took 190.8. This machine is much slower: the benches that did not change between the two runs (vco, pump, divider and the block benches) took 130.1 CPU minutes here against 55.4 there, 2.35 times as long. At the earlier run's speed this run would take about 148 CPU minutes, and the settle and step benches together about 91 against 134. So the cuts took about a third off the two loop benches, but on this machine the run does not stay within the 200 CPU minutes, and the budget stays open in `signoff/pending` as run_budget. The step bench takes 51.6 minutes at ff_cold here (about 22 at the earlier speed), past the 30 minutes a corner at which a bench is split, which stays open as step_runtime. The logic bench met logic_cases (19 cases) and missed logic_bench by one case, and the reset test met logic_reset with no unknown output.
+
+The drift bench came after that whole run. Its CPU times above are ngspice's CPU lines in its logs from one `signoff sim` run at each corner on f7c6177, run one at a time while other simulations kept the machine's other cores busy. It adds about 42.1 CPU minutes to a whole run on this machine, against the 4 minutes a corner we aimed for. Each of its 14 runs spends about 11 CPU seconds on its operating point and about 22 a nanosecond of the loaded ring at the ring fits' 2 ps step, from a run by hand of the same code at tt with the machine nearly idle, which took 712 CPU seconds. Three points over the window with a quadratic at the edges would save four runs, about 4 minutes a corner, at the cost in the edge share given under Results.
 
 The cuts left every row and its limit as it was. Before the earlier run, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In this run the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations.
 
