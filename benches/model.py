@@ -248,28 +248,14 @@ def filter_values(corner, run_dir):
     return model.filter_from_admittance(FILTER_LOW, low, FILTER_HIGH, high)
 
 
-class AtTemperature:
-    """The corner's process, supply and passives at another temperature."""
-
-    def __init__(self, corner, temperature):
-        self.corner = corner
-        self.temperature = temperature
-
-    def __getattr__(self, name):
-        return getattr(self.corner, name)
-
-    def header_lines(self):
-        # a later .temp line overrides the corner's own
-        return self.corner.header_lines() + [f".temp {self.temperature:g}"]
-
-
 def drift_runs(corner, run_dir, preset):
     """Transistor ring at DRIFT_BAND and preset at each temperature end, in Hz by temperature."""
     found = {}
     for temperature in TEMPERATURES:
         name = "cold" if temperature < 0 else "hot"
-        runs = loop.ring_runs(AtTemperature(corner, temperature), run_dir, f"drift_{name}",
-                              [(DRIFT_BAND, preset, loop.fit_run_length(loop.TABLE_SLOW * loop.slow_guess(DRIFT_BAND)))])
+        runs = loop.ring_runs(corner, run_dir, f"drift_{name}",
+                              [(DRIFT_BAND, preset, loop.fit_run_length(loop.TABLE_SLOW * loop.slow_guess(DRIFT_BAND)))],
+                              temp=temperature)
         found[temperature] = runs[0][0]
     return found
 
