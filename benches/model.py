@@ -533,7 +533,8 @@ def run(corner, run_dir):
                     "temperature_bandwidth_min_mhz": min(case["bandwidth_mhz"] for case in cases),
                     "temperature_bandwidth_max_mhz": max(case["bandwidth_mhz"] for case in cases),
                     "temperature_phase_margin_deg": min(case["phase_margin_deg"] for case in cases),
-                    "temperature_far_locked": far["locked"],
+                    "temperature_far_locked": int(far["locked"] == 1 and model.window_margin(
+                        far["vctrl_mv"] / 1e3, WINDOW_EDGE, corner.vdd - WINDOW_EDGE) >= 0),
                     "temperature_far_vctrl_mv": far["vctrl_mv"],
                     "drift_pct": 100 * (blocks["drift"][TEMPERATURES[0]] / blocks["drift"][TEMPERATURES[1]] - 1)})
     figures.update({"ring_fit_error_pct": abs(blocks["fit_error"]),

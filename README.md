@@ -121,7 +121,7 @@ Every value comes from a run in the same bench at the same corner:
 
 Each model run lasts 3.2 µs at steps of at most 5 ps. The bench writes the ndiv register on the second reference edge after release, which restarts the sequence at N = 12 and 14. Lock time is the later of the lock flag and the last reference edge after which the fb offset stays within 5 ps of its final mean. The bandwidth and phase margin come from the exact open-loop gain on the band, trim and locked vctrl that the controller picked: the measured Icp at that trim (mean of up and dn), Kvco from the fit at that band and vctrl, the measured R, C1 and C2, and a delay of half a reference period plus the divider and PFD delays. The window margin is the locked vctrl's distance from the nearer edge of the window. The bench also checks that the start wait covers the bias start and the preset settling (own row model_start_wait) and that no run ends with cal_fail (own row model_calibration).
 
-The temperature check takes the worst landing. The ring's table at each temperature end is the corner's table scaled by the drift that band 8 at preset shows there. For each ratio, each calibrating end and each side, the band nearest the target at the calibrating end is set half a step (the larger one to a neighbour) plus one 64-cycle count off the target, and the loop must then hold the target at the other end on that band with the trim the controller's table gives it. The bench prints the smallest window margin and the bandwidth and phase margin there (own rows temperature_window, temperature_bandwidth_low and _high, temperature_phase_margin), all twelve cases into `temperature_check.csv`, and runs the worst case in the model at the far end with the band and trim forced through bypass (own row temperature_far_lock). The scaling takes the drift as the same share at every band and control voltage, which the drift bench's own runs at several points can check.
+The temperature check takes the worst landing. The ring's table at each temperature end is the corner's table scaled by the drift that band 8 at preset shows there. For each ratio, each calibrating end and each side, the band nearest the target at the calibrating end is set half a step (the larger one to a neighbour) plus one 64-cycle count off the target, and the loop must then hold the target at the other end on that band with the trim the controller's table gives it. The bench prints the smallest window margin and the bandwidth and phase margin there (own rows temperature_window, temperature_bandwidth_low and _high, temperature_phase_margin), all twelve cases into `temperature_check.csv`, and runs the worst case in the model at the far end with the band and trim forced through bypass (own row temperature_far_lock). That run counts only if it ends locked with vctrl inside the window, since the model's pump and ring go on past the window's edges, where the transistor circuits were not characterised. The scaling takes the drift as the same share at every band and control voltage, which the drift bench's own runs at several points can check.
 
 The step bench runs the model's response to the same 100 ps step. Its model holds the transistor run's band, trim and lock vctrl, its ring fitted to the same fit runs at that band, and it starts with fb at the transistor run's mean offset before the step. Its pump and PFD come from their own transistor runs in that bench. The bench prints the largest difference between the two runs' fb-minus-ref offsets over the ten cycles after the step, as a share of the step (step.model_error_pct).
 
