@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from datring import measure  # noqa: E402
 from datring.spice import (CORNERS, SimulationError, bench_corner, level, measures,  # noqa: E402
-                           print_figures, read_wrdata, run_deck)
+                           print_figures, progress, read_wrdata, run_deck)
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -34,6 +34,7 @@ TABLE_POINTS = 4
 
 # settling run
 PRE_RUN = 60e-9
+PROGRESS = "settling run:"
 FIRST_REF = 2e-9
 # The settling run integrates with Gear's method in steps of up to 5 ps, which at tt took
 # under half the points of the trapezoidal rule at 2 ps. With the trapezoidal rule a 5 ps
@@ -416,12 +417,14 @@ def fit_ring(corner, run_dir, at_lock=False):
     ring, buffers, divider and bias for the whole-macro run, and the table holds only the
     secant's points.
     """
+    progress(f"preset voltage at {corner.name}: pump, dummy buffer, bias and filter")
     preset = preset_voltage(corner, run_dir)
     low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
     if not low < preset < high:
         raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")
 
     # band curve at preset, then the band the calibration would keep
+    progress(f"ring fit: bands {', '.join(map(str, KNOT_BANDS))} at the preset {preset * 1e3:.1f} mV")
     knots = ring_runs(corner, run_dir, "knots",
                       [(band, preset, fit_run_length(slow_guess(band))) for band in KNOT_BANDS])
     try:
@@ -432,6 +435,8 @@ def fit_ring(corner, run_dir, at_lock=False):
 
     length = fit_run_length(TABLE_SLOW * curve[band])
     snapshot = None
+    progress(f"ring fit: band {band}, " + ("secant step and lock run" if at_lock else
+                                            f"{TABLE_POINTS} points over the window and the divider run"))
     if at_lock:
         # one secant step from preset, then the long run at the lock voltage
         second = secant_start(preset, curve[band], F_TARGET, low, high)
@@ -507,7 +512,7 @@ def settle_deck(corner, run_dir, fit, osdi, cycles=SETTLE_CYCLES):
     body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
              "nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb ringmodel",
              ring_model(fit),
-             "xpfd vdd 0 ref fb up upb dn dnb pfd",
+             "xpfd vdd 0 cp_en ref fb up upb dn dnb pfd",
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
              "xlf vctrl 0 loop_filter",
@@ -554,6 +559,8 @@ def settle_controls(vdd, first, cycles=SETTLE_CYCLES, step=SETTLE_STEP):
         f"tran 1p {longest:.6g} 0 {step:.3g} uic",
 
         "while done eq 0",
+        "let now_ns = now * 1e9",
+        f'echo "{PROGRESS} $&now_ns ns simulated, $&cycles reference cycles from release"',
         *fb_rising_lines(half),
         "let good = 1",
         "let latest = -1",
@@ -618,7 +625,9 @@ def settle(corner, run_dir, plot=None):
     fit = fit_ring(corner, run_dir)
     osdi = compile_model(run_dir)
     text, first = settle_deck(corner, run_dir, fit, osdi)
-    found = measures(run_deck(text, run_dir, "settle"))
+    progress(f"settling run: preset holds vctrl for {PRE_RUN * 1e9:g} ns, then the loop runs from release "
+             f"until it has settled, at most {SETTLE_CYCLES} reference cycles")
+    found = measures(run_deck(text, run_dir, "settle", stream=PROGRESS))
     if "settle_cycles" not in found:
         raise SimulationError("the settling run printed no cycle count")
     time, values = distinct_times(*read_wrdata(Path(run_dir) / "settle.txt", 3))
@@ -642,6 +651,7 @@ def settle(corner, run_dir, plot=None):
 
     kvco = measure.kvco(fit["vctrl"], fit["f"])
     figures = {"start_error_ps": 1e12 * offsets[0],
+               "slips": measure.cycle_slips(ref, fb, PRE_RUN, time[-1]),
                "phase_wander_ps": 1e12 * measure.wander(offsets, WANDER_CYCLES),
                "final_offset_ps": 1e12 * float(np.mean(offsets[-WANDER_CYCLES:])),
                "band": fit["band"],

@@ -1,4 +1,5 @@
-* pfd bench: aligned, ref leading and lagging by 100 ps and by 10 ps
+* pfd bench: aligned, ref leading and lagging by 100 ps and by 10 ps, then a ref and an fb
+* edge with enable low, and an aligned cycle after enable rises again
 Vdd vdd 0 {vdd}
 
 * ref and fb edges through a source resistance; fb lags ref by the offsets
@@ -8,19 +9,23 @@ Vref_src ref_src 0 pwl(0 0 1000p 0 1020p {vdd} 3000p {vdd} 3020p 0 5000p 0 5020p
 + 17000p 0 17020p {vdd} 19000p {vdd} 19020p 0 21000p 0 21020p {vdd} 23000p {vdd} 23020p 0 25000p 0
 + 25020p {vdd} 27000p {vdd} 27020p 0 29000p 0 29020p {vdd} 31000p {vdd} 31020p 0 33000p 0 33020p {vdd}
 + 35000p {vdd} 35020p 0 37000p 0 37020p {vdd} 39000p {vdd} 39020p 0 41000p 0 41020p {vdd} 43000p {vdd}
-+ 43020p 0)
++ 43020p 0 45000p 0 45020p {vdd} 47000p {vdd} 47020p 0 51000p 0 51020p {vdd} 53000p {vdd} 53020p 0)
 Vfb_src fb_src 0 pwl(0 0 1000p 0 1020p {vdd} 3000p {vdd} 3020p 0 5000p 0 5020p {vdd} 7000p {vdd}
 + 7020p 0 9000p 0 9020p {vdd} 11000p {vdd} 11020p 0 13100p 0 13120p {vdd} 15100p {vdd} 15120p 0
 + 17100p 0 17120p {vdd} 19100p {vdd} 19120p 0 20900p 0 20920p {vdd} 22900p {vdd} 22920p 0 24900p 0
 + 24920p {vdd} 26900p {vdd} 26920p 0 29010p 0 29030p {vdd} 31010p {vdd} 31030p 0 33010p 0 33030p {vdd}
 + 35010p {vdd} 35030p 0 36990p 0 37010p {vdd} 38990p {vdd} 39010p 0 40990p 0 41010p {vdd} 42990p {vdd}
-+ 43010p 0)
++ 43010p 0 46000p 0 46020p {vdd} 48000p {vdd} 48020p 0 51000p 0 51020p {vdd} 53000p {vdd} 53020p 0)
 Rref ref_src ref {1k*res_scale}
 Rfb fb_src fb {1k*res_scale}
 Cref ref 0 {1f*cap_scale}
 Cfb fb 0 {1f*cap_scale}
 
-Xdut vdd 0 ref fb up upb dn dnb pfd
+* enable high for cycles 1 to 11, low from 44 to 49 ns over a ref rise at 45 ns and an fb rise
+* at 46 ns (1 ns of up if enabled), high again for an aligned cycle at 51 ns
+Ven en 0 pwl(0 {vdd} 44000p {vdd} 44020p 0 49000p 0 49020p {vdd})
+
+Xdut vdd 0 en ref fb up upb dn dnb pfd
 
 * next stage: the charge pump, biased by one reference unit, output held mid-window
 Iref vdd iref 5u
@@ -31,7 +36,7 @@ Vlow low 0 0
 Vhigh high 0 {vdd}
 Xpump vdd 0 low high low up upb dn dnb iref vctrl vdum low low high high low charge_pump
 
-.tran 1p 44000p 0 2p
+.tran 1p 54000p 0 2p
 
 .control
 run
@@ -49,6 +54,16 @@ meas tran up_lead_small trig v(up) val=$&half td=32.5n rise=1 targ v(up) val=$&h
 meas tran dn_lead_small trig v(dn) val=$&half td=32.5n rise=1 targ v(dn) val=$&half td=32.5n fall=1
 meas tran up_lag_small trig v(up) val=$&half td=40.5n rise=1 targ v(up) val=$&half td=40.5n fall=1
 meas tran dn_lag_small trig v(dn) val=$&half td=40.5n rise=1 targ v(dn) val=$&half td=40.5n fall=1
+
+* enable low: the highest level of up or dn, and the deepest drop of upb or dnb, from the
+* fall of enable to its rise
+meas tran off_up max v(up) from=44.02n to=49n
+meas tran off_dn max v(dn) from=44.02n to=49n
+meas tran off_upb min v(upb) from=44.02n to=49n
+meas tran off_dnb min v(dnb) from=44.02n to=49n
+* the aligned cycle after enable rises, against the aligned cycle 3
+meas tran up_reenabled trig v(up) val=$&half td=50.5n rise=1 targ v(up) val=$&half td=50.5n fall=1
+meas tran dn_reenabled trig v(dn) val=$&half td=50.5n rise=1 targ v(dn) val=$&half td=50.5n fall=1
 
 * complements against their outputs, aligned cycle
 meas tran up_skew_on trig v(up) val=$&half td=8.5n rise=1 targ v(upb) val=$&half td=8.5n fall=1
@@ -71,7 +86,18 @@ let skews[1] = abs(up_skew_off)
 let skews[2] = abs(dn_skew_on)
 let skews[3] = abs(dn_skew_off)
 let complement_skew_ps = 1e12 * vecmax(skews)
+let offs = vector(4)
+let offs[0] = off_up
+let offs[1] = off_dn
+let offs[2] = v(vdd)[0] - off_upb
+let offs[3] = v(vdd)[0] - off_dnb
+let disabled_peak_mv = 1e3 * vecmax(offs)
+let changes = vector(2)
+let changes[0] = abs(up_reenabled - up_aligned)
+let changes[1] = abs(dn_reenabled - dn_aligned)
+let reenabled_change_ps = 1e12 * vecmax(changes)
 print width_min_ps width_max_ps lead_diff_ps lag_diff_ps small_gain complement_skew_ps
+print disabled_peak_mv reenabled_change_ps
 echo datring_run_complete
 .endc
 .end

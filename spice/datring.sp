@@ -39,7 +39,7 @@ xdummy6 vdd vss tap6 tap_load
 xdummy7 vdd vss tap7 tap_load
 
 * loop
-xpfd vdd vss ref fb up upb dn dnb pfd
+xpfd vdd vss cp_en ref fb up upb dn dnb pfd
 xcp vdd vss pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump
 xbuf vdd vss pd nbias pbias vctrl vdum cp_buffer
 xlf vctrl vss loop_filter

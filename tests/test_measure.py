@@ -320,6 +320,55 @@ def test_phase_offsets_garbled():
         measure.phase_offsets(REF, REF[-1] + [1e-6, 2e-6])
 
 
+# cycle_slips
+
+# release half a period before ref edge 2, stop half a period after ref edge 17
+SLIP_START = REF[2] - 0.5 / F_REF
+SLIP_STOP = REF[17] + 0.5 / F_REF
+
+
+def test_cycle_slips_clean_trace():
+    # fb wanders within a third of a period, one edge near each ref edge
+    fb = REF[1:19] + 0.3 / F_REF * np.sin(np.arange(18))
+    assert measure.cycle_slips(REF, fb, SLIP_START, SLIP_STOP) == 0
+
+
+def test_cycle_slips_missing_fb_edge():
+    fb = np.delete(REF[1:19] + 40 * PS, 7)
+    assert measure.cycle_slips(REF, fb, SLIP_START, SLIP_STOP) == 1
+
+
+def test_cycle_slips_extra_fb_edge():
+    fb = np.sort(np.append(REF[1:19] + 40 * PS, REF[9] + 0.45 / F_REF))
+    assert measure.cycle_slips(REF, fb, SLIP_START, SLIP_STOP) == 1
+
+
+def test_cycle_slips_drifting_fb_loses_one_period():
+    # fb drifts late by 1.05 periods over 16 periods, so one window holds no edge
+    fb = REF[2:18] + 0.3 / F_REF + np.linspace(0, 1.05 / F_REF, 16)
+    fb = fb[fb < SLIP_STOP]
+    assert measure.cycle_slips(REF, fb, SLIP_START, SLIP_STOP) == 1
+
+
+def test_cycle_slips_edges_outside_do_not_count():
+    # fb edges before release and after the stop are left out, whatever their number
+    fb = np.concatenate([REF[:2] + 0.1 / F_REF, REF[2:18] + 20 * PS, REF[18:] + 0.1 / F_REF])
+    assert measure.cycle_slips(REF, fb, SLIP_START, SLIP_STOP) == 0
+
+
+def test_cycle_slips_garbled():
+    fb = REF[1:19] + 40 * PS
+    for ref, edges in (([], fb), (REF, []), (REF[:1], fb), (REF, fb[::-1]),
+                       (np.where(REF == REF[4], np.nan, REF), fb), (REF, np.append(fb, np.inf))):
+        with pytest.raises(ValueError):
+            measure.cycle_slips(ref, edges, SLIP_START, SLIP_STOP)
+    for start, stop in ((SLIP_STOP, SLIP_START), (SLIP_START, SLIP_START), (np.nan, SLIP_STOP),
+                        (SLIP_START, "end"), (REF[2] - 0.1 / F_REF, SLIP_STOP),
+                        (SLIP_START, REF[17] + 0.1 / F_REF), (REF[-1] + 1.0, REF[-1] + 2.0)):
+        with pytest.raises(ValueError):
+            measure.cycle_slips(REF, fb, start, stop)
+
+
 # wander
 
 def test_wander_last_only():

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pfd: NAND tri-state phase detector with an RC reset delay} -200 -300 0 0 0.4 0.4 {}
-T {NAND latches. rd, the delayed reset, is active low.} -20 -130 0 0 0.2 0.2 {}
+T {NAND latches. rd, the delayed reset, is active low, and en low holds it low.} -20 -130 0 0 0.2 0.2 {}
 T {Each output passes three stages. The complement's path has
 an always-on pass gate in place of its first inverter.} 2220 -150 0 0 0.2 0.2 {}
 T {ref side} -200 -10 0 0 0.3 0.3 {}
@@ -26,10 +26,18 @@ T {sets the pulse width} 1340 620 0 0 0.2 0.2 {}
 T {gate capacitor, low half} 1480 830 0 0 0.2 0.2 {}
 T {gate capacitor, high half} 1720 830 0 0 0.2 0.2 {}
 T {restores the slow edge, 2 fins} 1940 530 0 0 0.2 0.2 {}
-T {3 fins, fans out to four gates} 2180 530 0 0 0.2 0.2 {}
+T {enable pull-up, 2 fins} 2200 530 0 0 0.2 0.2 {}
+T {3 fins, fans out to four gates} 2420 530 0 0 0.2 0.2 {}
 T {The reset delay is mostly R into gate capacitance, so its spread
 follows res_scale as well as the devices. Gate delay alone spreads
 1.9 times over the corners, the width window 1.67 times.} 1480 900 0 0 0.2 0.2 {}
+T {enable at the foot, 4 fins} 2040 870 0 0 0.2 0.2 {}
+T {rd_b is a NAND of rc and en. With en low, rd_b stays high and rd low,
+so both latches stay cleared and up and dn stay off, whatever ref and fb do.
+When en rises with ref or fb high, that side waits for its fall, so the first
+edge that counts is the next rise. The reset edge, rd_b rising, goes through
+Mrd2p as before. en's 4-fin device keeps the release edge near that of one
+2-fin device, and adds no load to the RC node.} 2040 910 0 0 0.2 0.2 {}
 T {fb side} -200 1190 0 0 0.3 0.3 {}
 T {input inverter, 2 fins} -20 1130 0 0 0.2 0.2 {}
 T {edge capture, 2 fins} 180 1130 0 0 0.2 0.2 {}
@@ -156,6 +164,7 @@ N 660 570 900 570 {lab=vdd}
 N 900 570 1140 570 {lab=vdd}
 N 1140 570 1980 570 {lab=vdd}
 N 1980 570 2220 570 {lab=vdd}
+N 2220 570 2460 570 {lab=vdd}
 N 380 600 380 660 {lab=r1}
 N 380 660 380 720 {lab=r1}
 N 380 720 1100 720 {lab=r1}
@@ -182,14 +191,16 @@ N 1940 600 1940 660 {lab=rc}
 N 1940 660 1940 720 {lab=rc}
 N 1980 630 1980 660 {lab=rd_b}
 N 1980 660 1980 690 {lab=rd_b}
-N 1980 660 2180 660 {lab=rd_b}
-N 2180 600 2180 660 {lab=rd_b}
-N 2180 660 2180 720 {lab=rd_b}
-N 2220 630 2220 660 {lab=rd}
-N 2220 660 2220 690 {lab=rd}
-N 2220 660 2320 660 {lab=rd}
-N 1980 750 2220 750 {lab=vss}
-N 2220 750 2280 750 {lab=vss}
+N 1980 660 2220 660 {lab=rd_b}
+N 2220 660 2420 660 {lab=rd_b}
+N 2220 630 2220 660 {lab=rd_b}
+N 2420 600 2420 660 {lab=rd_b}
+N 2420 660 2420 720 {lab=rd_b}
+N 2460 630 2460 660 {lab=rd}
+N 2460 660 2460 690 {lab=rd}
+N 2460 660 2560 660 {lab=rd}
+N 1980 750 1980 790 {lab=Mrd2_s1}
+N 2460 750 2520 750 {lab=vss}
 N -40 1170 20 1170 {lab=vdd}
 N 20 1170 220 1170 {lab=vdd}
 N 220 1170 460 1170 {lab=vdd}
@@ -300,6 +311,7 @@ N 2780 1650 3020 1650 {lab=vss}
 N 3020 1650 3080 1650 {lab=vss}
 C {devices/iopin.sym} -200 -220 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -190 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -200 -160 0 0 {name=p9 lab=en}
 C {devices/ipin.sym} -120 60 0 0 {name=p3 lab=ref}
 C {devices/ipin.sym} -120 1260 0 0 {name=p4 lab=fb}
 C {devices/opin.sym} 3140 60 0 0 {name=p5 lab=up}
@@ -359,8 +371,10 @@ C {nfet.sym} 1520 780 0 0 {name=Mcn model=nmos_lvt l=20n nfin=12}
 C {pfet.sym} 1760 780 2 1 {name=Mcp model=pmos_lvt l=20n nfin=12}
 C {pfet.sym} 1960 600 2 1 {name=Mrd2p model=pmos_lvt l=20n nfin=2}
 C {nfet.sym} 1960 720 0 0 {name=Mrd2n model=nmos_lvt l=20n nfin=2}
-C {pfet.sym} 2200 600 2 1 {name=Mrd3p model=pmos_lvt l=20n nfin=3}
-C {nfet.sym} 2200 720 0 0 {name=Mrd3n model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 1960 820 0 0 {name=Mrd2ne model=nmos_lvt l=20n nfin=4}
+C {pfet.sym} 2200 600 2 1 {name=Mrd2pe model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 2440 600 2 1 {name=Mrd3p model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 2440 720 0 0 {name=Mrd3n model=nmos_lvt l=20n nfin=3}
 C {pfet.sym} 2520 0 2 1 {name=Muo1p model=pmos_lvt l=20n nfin=2}
 C {nfet.sym} 2520 120 0 0 {name=Muo1n model=nmos_lvt l=20n nfin=2}
 C {pfet.sym} 2760 0 2 1 {name=Muo2p model=pmos_lvt l=20n nfin=2}
@@ -391,7 +405,7 @@ C {devices/lab_pin.sym} 3080 150 2 0 {name=rail3 lab=vss}
 C {devices/lab_pin.sym} 3080 270 2 0 {name=rail4 lab=vdd}
 C {devices/lab_pin.sym} 3080 450 2 0 {name=rail5 lab=vss}
 C {devices/lab_pin.sym} 360 570 0 0 {name=rail6 lab=vdd}
-C {devices/lab_pin.sym} 2280 750 2 0 {name=rail7 lab=vss}
+C {devices/lab_pin.sym} 2520 750 2 0 {name=rail7 lab=vss}
 C {devices/lab_pin.sym} -40 1170 0 0 {name=rail8 lab=vdd}
 C {devices/lab_pin.sym} -40 1550 0 0 {name=rail9 lab=vss}
 C {devices/lab_pin.sym} 3080 1350 2 0 {name=rail10 lab=vss}
@@ -400,6 +414,7 @@ C {devices/lab_pin.sym} 3080 1650 2 0 {name=rail12 lab=vss}
 C {devices/lab_pin.sym} 1140 1050 2 0 {name=rail13 lab=vss}
 C {devices/lab_pin.sym} 1540 810 2 0 {name=rail14 lab=vss}
 C {devices/lab_pin.sym} 1780 810 2 0 {name=rail15 lab=vdd}
+C {devices/lab_pin.sym} 1980 850 2 0 {name=rail16 lab=vss}
 C {devices/lab_pin.sym} 20 0 2 0 {name=b_Mrip lab=vdd}
 C {devices/lab_pin.sym} 20 120 2 0 {name=b_Mrin lab=vss}
 C {devices/lab_pin.sym} 220 0 2 0 {name=b_Mr1p0 lab=vdd}
@@ -450,8 +465,10 @@ C {devices/lab_pin.sym} 1140 920 2 0 {name=b_Mresetn2 lab=vss}
 C {devices/lab_pin.sym} 1140 1020 2 0 {name=b_Mresetn3 lab=vss}
 C {devices/lab_pin.sym} 1980 600 2 0 {name=b_Mrd2p lab=vdd}
 C {devices/lab_pin.sym} 1980 720 2 0 {name=b_Mrd2n lab=vss}
-C {devices/lab_pin.sym} 2220 600 2 0 {name=b_Mrd3p lab=vdd}
-C {devices/lab_pin.sym} 2220 720 2 0 {name=b_Mrd3n lab=vss}
+C {devices/lab_pin.sym} 1980 820 2 0 {name=b_Mrd2ne lab=vss}
+C {devices/lab_pin.sym} 2220 600 2 0 {name=b_Mrd2pe lab=vdd}
+C {devices/lab_pin.sym} 2460 600 2 0 {name=b_Mrd3p lab=vdd}
+C {devices/lab_pin.sym} 2460 720 2 0 {name=b_Mrd3n lab=vss}
 C {devices/lab_pin.sym} 2540 0 2 0 {name=b_Muo1p lab=vdd}
 C {devices/lab_pin.sym} 2540 120 2 0 {name=b_Muo1n lab=vss}
 C {devices/lab_pin.sym} 2780 0 2 0 {name=b_Muo2p lab=vdd}
@@ -509,6 +526,8 @@ C {devices/lab_pin.sym} 1100 600 0 0 {name=g_Mresetp3 lab=f2}
 C {devices/lab_pin.sym} 1100 820 0 0 {name=g_Mresetn1 lab=r2}
 C {devices/lab_pin.sym} 1100 920 0 0 {name=g_Mresetn2 lab=f1}
 C {devices/lab_pin.sym} 1100 1020 0 0 {name=g_Mresetn3 lab=f2}
+C {devices/lab_pin.sym} 1940 820 0 0 {name=g_Mrd2ne lab=en}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=g_Mrd2pe lab=en}
 C {devices/lab_wire.sym} 100 60 0 0 {name=n_ra lab=ra}
 C {devices/lab_wire.sym} 540 60 0 0 {name=n_r1 lab=r1}
 C {devices/lab_wire.sym} 980 60 0 0 {name=n_r2 lab=r2}
@@ -528,8 +547,9 @@ C {devices/lab_pin.sym} 1140 770 2 0 {name=n_Mreset_s1 lab=Mreset_s1}
 C {devices/lab_pin.sym} 1140 870 2 0 {name=n_Mreset_s2 lab=Mreset_s2}
 C {devices/lab_pin.sym} 1140 970 2 0 {name=n_Mreset_s3 lab=Mreset_s3}
 C {devices/lab_wire.sym} 1620 660 0 0 {name=n_rc lab=rc}
-C {devices/lab_wire.sym} 2080 660 0 0 {name=n_rd_b lab=rd_b}
-C {devices/lab_pin.sym} 2320 660 2 0 {name=n_rd lab=rd}
+C {devices/lab_wire.sym} 2320 660 0 0 {name=n_rd_b lab=rd_b}
+C {devices/lab_pin.sym} 1980 770 2 0 {name=n_Mrd2_s1 lab=Mrd2_s1}
+C {devices/lab_pin.sym} 2560 660 2 0 {name=n_rd lab=rd}
 C {devices/lab_wire.sym} 100 1260 0 0 {name=n_fa lab=fa}
 C {devices/lab_wire.sym} 540 1260 0 0 {name=n_f1 lab=f1}
 C {devices/lab_wire.sym} 980 1260 0 0 {name=n_f2 lab=f2}
@@ -575,6 +595,8 @@ Cw_Mreset_s2 Mreset_s2 vss \{0.15f*wire_scale\}
 Cw_Mreset_s3 Mreset_s3 vss \{0.15f*wire_scale\}
 Cw_rc rc vss \{0.15f*wire_scale\}
 Cw_rd_b rd_b vss \{0.15f*wire_scale\}
+Cw_en en vss \{0.15f*wire_scale\}
+Cw_Mrd2_s1 Mrd2_s1 vss \{0.15f*wire_scale\}
 Cw_u_i1 u_i1 vss \{0.15f*wire_scale\}
 Cw_u_i2 u_i2 vss \{0.15f*wire_scale\}
 Cw_up up vss \{0.15f*wire_scale\}

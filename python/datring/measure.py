@@ -138,6 +138,33 @@ def phase_offsets(ref_edges, fb_edges):
     return offsets
 
 
+def cycle_slips(ref_edges, fb_edges, start, stop):
+    """Whole reference periods that fb gains or loses against ref between start and stop.
+
+    The span [start, stop) is cut into one window for each ref rising edge inside it, at
+    the midpoints between successive edges, so the first window opens at start and the
+    last closes at stop. A locked loop puts one fb rising edge in each window. A window
+    with n fb edges counts |n - 1| slips: none is a period lost, two a period gained. Each
+    end window must reach at least a quarter of the mean ref period past its own edge, so
+    that start and stop lie near halfway between ref edges and no edge is cut off.
+    """
+    ref = increasing("ref_edges", ref_edges, 2)
+    fb = increasing("fb_edges", fb_edges, 1)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise ValueError(f"stop {stop:g} must come after start {start:g}")
+    inside = ref[(ref >= start) & (ref < stop)]
+    if inside.size == 0:
+        raise ValueError("no ref edge lies between start and stop")
+    quarter = mean_period(ref) / 4
+    if inside[0] - start < quarter or stop - inside[-1] < quarter:
+        raise ValueError("start and stop must lie at least a quarter period from the ref edges inside")
+    bounds = np.concatenate([[start], (inside[:-1] + inside[1:]) / 2, [stop]])
+    counts = np.histogram(fb[(fb >= start) & (fb < stop)], bins=bounds)[0]
+    return int(np.sum(np.abs(counts - 1)))
+
+
 def wander(offsets, last):
     """Peak-to-peak of the last `last` offsets."""
     last = _whole("last", last, 2)

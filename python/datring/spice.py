@@ -2,8 +2,10 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -102,12 +104,51 @@ def level(name):
     return ROOT / "spice" / f"{name}.sp"
 
 
-def run_deck(text, run_dir, name, timeout=3600, tolerate=()):
+def progress(message):
+    """A progress line on stderr, at once, so that a long bench shows where it is."""
+    print(message, file=sys.stderr, flush=True)
+
+
+def _run_streamed(command, run_dir, timeout, prefix):
+    """Run ngspice like subprocess.run, passing stdout lines that start with prefix to progress."""
+    # ngspice buffers its output into a pipe, so it is made to write each line at once
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL"] + command
+    process = subprocess.Popen(command, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, bufsize=1)
+    errors = []
+    reader = threading.Thread(target=lambda: errors.append(process.stderr.read()), daemon=True)
+    reader.start()
+    timed_out = threading.Event()
+
+    def kill():
+        timed_out.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, kill)
+    timer.start()
+    lines = []
+    try:
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith(prefix):
+                progress(line.rstrip())
+        process.wait()
+    finally:
+        timer.cancel()
+    reader.join()
+    if timed_out.is_set():
+        raise subprocess.TimeoutExpired(command, timeout)
+    return subprocess.CompletedProcess(command, process.returncode, "".join(lines), "".join(errors))
+
+
+def run_deck(text, run_dir, name, timeout=3600, tolerate=(), stream=None):
     """Run one deck in batch mode and return its log.
 
     The deck's control block must echo END_MARK as its last step, because an aborted
     ngspice run can still exit 0. Log lines that contain one of the strings in `tolerate`
-    are left out of the search for error patterns, and nothing else is.
+    are left out of the search for error patterns, and nothing else is. With `stream`, the
+    output lines that start with it are passed to stderr while the run goes on.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -115,9 +156,12 @@ def run_deck(text, run_dir, name, timeout=3600, tolerate=()):
     deck = run_dir / f"{name}.sp"
     deck.write_text(text)
     log = run_dir / f"{name}.log"
+    command = ["ngspice", "-b", deck.name]
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True,
-                                text=True, timeout=timeout)
+        if stream:
+            result = _run_streamed(command, run_dir, timeout, stream)
+        else:
+            result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
     output = result.stdout + result.stderr
