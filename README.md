@@ -33,7 +33,7 @@ A vector instance on the FinFET symbols needs a name that starts with N (`name=N
 | tap_buffer | leaf | vdd vss in out | Buffer from p0 to the divider, repeated as loaded dummies on p1 to p7 |
 | tspc_div2 | leaf | vdd vss clk q qb | TSPC divide-by-2 |
 | div678 | leaf | vdd vss clk ndiv0 ndiv1 fb slip | Self-correcting Johnson divide-by-6/7/8 with the slip state |
-| pfd | leaf | vdd vss ref fb up upb dn dnb | NAND tri-state PFD with an RC reset delay |
+| pfd | leaf | vdd vss en ref fb up upb dn dnb | NAND tri-state PFD with an RC reset delay, held cleared with up and dn off while en is low. The macro drives en from cp_en |
 | charge_pump | leaf | vdd vss pd cp_en preset up upb dn dnb iref vctrl vdum t0..t4 | Current-steering pump with 5-bit trim and vctrl preset |
 | cp_buffer | leaf | vdd vss pd nbias pbias inp out | Complementary unity-gain buffer holding vdum at vctrl |
 | loop_filter | leaf | vctrl vss | 12.55 kΩ in series with 9.0 pF, 0.30 pF in parallel |
@@ -146,7 +146,7 @@ The make targets below do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | Builds the netlists and the Verilog-A ring, runs the settling run at tt and writes `doc/plots/lock_transient.png` |
+| `make lock` | Builds the netlists and the Verilog-A ring, runs the settling run at tt and writes `doc/plots/lock_transient.png`. It prints each step as it starts (preset voltage, ring fits, settling run) and the settling run's simulated time at each of its checks, every 8 reference cycles. About 23 minutes on one thread (22.3 CPU minutes, 22:43 of wall time on 55aa70c, beside other runs on this 8-core machine) |
 | `make test` | Builds everything and runs the tests of the measurements and bench logic |
 | `make characterise` | Runs the vco and pump benches at tt and copies their tables into `rtl/characterisation/`, about 13 CPU minutes |
 | `make tables` | Writes the controller's trim table and the logic bench's loop values from those tables |
