@@ -334,7 +334,7 @@ def test_first_pause_garbled():
 
 # stop of the settling run
 
-def settle_toy(tmp_path, offsets_ps, cycles, first=20e-9, step=loop.SETTLE_STEP):
+def settle_toy(tmp_path, offsets_ps, cycles, first=20e-9, step=loop.SETTLE_STEP, stream=None):
     """The settling run's control block on a toy whose fb edges follow ref by the given offsets."""
     ref = [first + (k - 4) * T for k in range(cycles + 6)]
     fb = [edge + 1e-12 * offset for edge, offset in zip(ref[4:], offsets_ps) if offset is not None]
@@ -349,7 +349,7 @@ def settle_toy(tmp_path, offsets_ps, cycles, first=20e-9, step=loop.SETTLE_STEP)
     lines = ["* settling run controls on a toy", f"vref ref 0 {source(ref)}", f"vfb fb 0 {source(fb)}",
              "rvctrl ref vctrl 1k", ".control"] + loop.settle_controls(VDD, first, cycles, step) + \
         ["wrdata settle.txt v(ref) v(fb) v(vctrl)", "echo datring_run_complete", ".endc", ".end", ""]
-    output = loop.run_deck("\n".join(lines), tmp_path, "toy")
+    output = loop.run_deck("\n".join(lines), tmp_path, "toy", stream=stream)
     time, _ = loop.read_wrdata(tmp_path / "settle.txt", 3)
     return loop.measures(output)["settle_cycles"], time[-1] - first
 
@@ -361,6 +361,16 @@ def test_settle_stops_once_settled(tmp_path):
     cycles, end = settle_toy(tmp_path, offsets, 80)
     assert cycles == 40
     assert end == pytest.approx(39.5 * T, abs=0.1e-9)
+
+
+def test_settle_prints_its_progress_at_each_check(tmp_path, capsys):
+    offsets = [400 * 0.8 ** k for k in range(80)]
+    assert settle_toy(tmp_path, offsets, 80, stream=loop.PROGRESS)[0] == 40
+    lines = capsys.readouterr().err.splitlines()
+    assert [line.split(",")[1].strip() for line in lines] == \
+        [f"{cycles} reference cycles from release" for cycles in (16, 24, 32, 40)]
+    # the check at 16 cycles comes 15.5 periods after the first edge at 20 ns
+    assert lines[0].startswith(loop.PROGRESS + " 82 ns simulated")
 
 
 def test_settle_late_offsets_count(tmp_path):

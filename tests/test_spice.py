@@ -49,3 +49,19 @@ def test_wrdata_columns(tmp_path):
         read_wrdata(path, 3)
     with pytest.raises(SimulationError):
         read_wrdata(tmp_path / "missing.txt", 1)
+
+
+def test_streamed_lines_pass_at_once(tmp_path, capsys):
+    extra = 'echo "progress: halfway"\necho "not progress"'
+    output = run_deck(DIVIDER.format(extra=extra, end=END_MARK), tmp_path, "divider", stream="progress:")
+    assert measures(output)["vout"] == pytest.approx(0.25, rel=1e-6)
+    assert "not progress" in output
+    assert capsys.readouterr().err.splitlines() == ["progress: halfway"]
+
+
+def test_streamed_run_keeps_its_checks(tmp_path):
+    with pytest.raises(SimulationError, match="did not reach its end"):
+        run_deck(DIVIDER.format(extra="", end="stopped early"), tmp_path, "divider", stream="progress:")
+    with pytest.raises(SimulationError):
+        run_deck(DIVIDER.format(extra="meas tran never when v(out)=2.0", end=END_MARK), tmp_path,
+                 "divider", stream="progress:")
