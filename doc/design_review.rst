@@ -158,8 +158,16 @@ built yet is named with the pending key that holds it.
      - The PFD runs through the 60 ns of preset, starts with dn on release, drives vctrl to the
        pump's limit and slips one cycle, which adds about 200 ns to acquisition.
      - medium
-     - Not built yet. The PFD is held in reset while cp_en is low.
-     - Pending ``pfd_enable_reset`` (the settle bench's slip count after release, own row, zero).
+     - The pfd has an enable port, which the macro drives from cp_en. rd_b, the gate after the RC
+       reset delay, is a NAND of the delay node and en, so en low holds the delayed reset active:
+       both latches stay cleared, up and dn stay off, and the loop closes from a clean PFD state at
+       the first reference edge after cp_en rises. With en high the reset edge takes the same
+       path as before, and the aligned pulse width moved by 0.2 to 0.5 ps.
+     - Own row ``settle_slips`` (settle bench, whole reference periods gained or lost from release
+       to the stop, zero): 0 at tt, ss_hot and ff_cold in ``signoff sim`` runs on 55aa70c,
+       where tt started 492.7 ps late instead of 3.4 ns early. Own row ``pfd_disabled`` (pfd bench,
+       up and dn with enable low over a ref and an fb rise, at most 70 mV): 0.19, 0.17 and 0.27 mV
+       at tt, ss_hot and ff_cold.
    * - R3-4
      - The first whole run took about 210 CPU minutes, so adding the model, noise and mismatch
        benches stops every later landing on a 2-core machine.

@@ -96,7 +96,7 @@ The logic bench (`benches/logic.py`) verilates datring_ctrl with a C++ bench tha
 
 ## Results
 
-Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. Unless a row says otherwise, the figures come from one whole `signoff run signoff/datring.toml`, run by `.ci/run` on a clean clone of the commit that lets each short ring fit run settle 0.6 ns. That run ended in SIGNOFF OPEN with 35 of 53 items passed, and every item that failed stands in `signoff/pending`. The block benches' figures are the same as in the earlier whole run on the commit that added the latch breaker to ring_stage, since no circuit changed between the two.
+Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. Unless a row says otherwise, the figures come from one whole `signoff run signoff/datring.toml`, run by `.ci/run` on a clean clone of the commit that lets each short ring fit run settle 0.6 ns. That run ended in SIGNOFF OPEN with 35 of 53 items passed, and every item that failed stands in `signoff/pending`. The rows of the settle and pfd benches come instead from `signoff sim` runs of those benches at each corner on 55aa70c, which holds the PFD cleared while cp_en is low (one bench and corner at a time, each ngspice run on one thread). On the same commit the divider bench at tt gave the same figures as before to the last printed digit. The step bench was not run again: in its whole-macro run the PFD now stays cleared until cp_en rises, half a reference period before the first locked reference edge, so its rows still stand from the whole run. The block benches' figures are the same as in the earlier whole run on the commit that added the latch breaker to ring_stage, since no circuit changed between the two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -107,9 +107,10 @@ Every figure here comes from the schematics (xschem leaf netlists with estimated
 | Dummy node against vctrl (dummy_tracking) | at most 10 mV | 5.46 | 5.34 | 7.17 | pump bench |
 | Pump current at mid trim | 50 µA nominal | 50.6 | 43.0 | 62.9 | pump bench |
 | Pump current times res_scale | ratiometric | 50.6 | 51.6 | 50.3 | pump bench |
-| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 4.42 | 4.31 | 3.90 | settle bench |
-| Reference cycles from release to the stop of the settling run (own figure) | at most 160 | 96 | 144 | 56 | settle bench |
-| Offset at the first reference edge (lock_start) | at least 250 ps | 636.7 | 495.5 | 487.9 | settle bench |
+| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 4.55 | 4.32 | 3.88 | settle bench, 55aa70c |
+| Reference cycles from release to the stop of the settling run (own figure) | at most 160 | 120 | 144 | 56 | settle bench, 55aa70c |
+| Offset at the first reference edge (lock_start) | at least 250 ps | 492.7 | 495.5 | 487.9 | settle bench, 55aa70c |
+| Cycle slips from release to the stop of the settling run (settle_slips) | 0 | 0 | 0 | 0 | settle bench, 55aa70c |
 | Count error, whole macro on transistors (step_count) | 0 | 0 | 0 | 0 | step bench |
 | Share of a 100 ps step removed (step_sign) | at least 5% | 100.1 | 94.5 | 109.8 | step bench |
 | Reference spur (reference_spur) | at most -32 dBc | -74.0 | -71.4 | -79.6 | step bench |
@@ -120,7 +121,8 @@ Every figure here comes from the schematics (xschem leaf netlists with estimated
 | V-to-I slope spread over the window (own row) | at most 25% | 22.7 | 36.2, unmet | 19.1 | vi_stage bench |
 | V-to-I slope spread over its central 60% (own row) | at most 10% | 6.7 | 10.6, unmet | 5.5 | vi_stage bench |
 | Ring cycles in 2 ns after release from the latched state (own row) | at least 5 | 4, unmet | 4, unmet | 5 | ring_start bench |
-| PFD pulse width, ref and fb aligned (own rows) | 60 to 100 ps | 76.4 | 90.3 | 67.0 | pfd bench |
+| PFD pulse width, ref and fb aligned (own rows) | 60 to 100 ps | 76.2 | 89.8 | 66.8 | pfd bench, 55aa70c |
+| PFD up and dn with enable low over a ref and an fb rise (pfd_disabled) | at most 70 mV | 0.19 | 0.17 | 0.27 | pfd bench, 55aa70c |
 | Phase buffer delay into its lane load (own row) | at most 30 ps | 15.6 | 22.2 | 11.3 | phase_buffer bench |
 | Phase buffer output with pd high (own row) | at most 10 mV | 0.10 | 1.19 | 0.05 | phase_buffer bench |
 
@@ -128,7 +130,7 @@ The settling run stops once the lock rows' condition holds, so its lock figures 
 
 The ring starts from the common-mode latch at every corner. At band 15 the ring_start deck counts 11, 9 and 13 cycles at tt, ss_hot and ff_cold. Band 0 counts only 4 at tt and ss_hot, because at the top of the window it runs near 2.5 and 2.3 GHz, and 2 ns hold no more whole cycles even from a differential start. Those band figures come from `signoff sim` runs of the ring_start bench on the same ring_stage.
 
-The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt) on the commit before the ring fit cuts, which integrated with the trapezoidal rule at 2 ps, and it was not made again for this run. A one-off run of that deck with Gear's method at 5 ps kept its offsets within 0.4 ps of it and stopped after 96 cycles instead of 104, as this run's tt does. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so during the 60 ns of preset the feedback gains 106 ps a cycle on the reference. The PFD has counted that gain and sees the feedback 3.4 ns early, not 636 ps late. After release it holds dn for most of each cycle, vctrl falls to the pump's limit near 40 mV for about 10 ns, the loop slips one cycle, and the offset stays within 50 ps after 238 ns and within 5 ps after 418 ns. The run stops at 476 ns, after 104 reference cycles from release. ss_hot and ff_cold start within 12 ps of the intended 500 ps.
+The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt: the ring model fitted to the transistor ring at tt, with the transistor pfd, pump, dummy buffer, bias and filter from the schematics) on 55aa70c, and its figures are those of the tt settle row above to the last digit. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 492.7 ps late. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so the feedback gains about 106 ps a cycle on the reference. The first up pulses raise vctrl, averaged over each reference period, from 351 to 402 mV, the offset passes zero after four cycles and overshoots to -452 ps at 110 ns, and vctrl falls to 269 mV at 142 ns and settles at 278 mV. The loop slips no cycle, the offset lies within 50 ps of its final value after 318 ns and within 5 ps after 458 ns, and the run stops at 540 ns, after 120 reference cycles from release. Before the enable, the PFD ran through the 60 ns of preset and counted the feedback's gain, so it saw the feedback 3.4 ns early, held dn for most of each cycle after release, drove vctrl to the pump's limit near 40 mV for about 10 ns and slipped one cycle. That run, in the whole run above, met the stop condition after 96 cycles: the slip took out most of the phase error at once, while the clean start works it off through the loop, so at tt the slip-free run takes 24 cycles more to settle within 5 ps. ff_cold and ss_hot start within 13 ps of the intended 500 ps and slip no cycle either.
 
 The crossings were run once by hand, outside CI, on the block benches. At slow and cold (SS, 0.665 V, -40 °C) band 0 of the vco bench reaches only 3.08 GHz, against the 3.0 GHz it must reach, and only 16 starving units conduct at 4 GHz, against 19. This stands in `signoff/pending` under crossings.
 
@@ -175,4 +177,6 @@ That whole `.ci/run` ran on a clean clone with an empty HOME beside a copy of th
 
 The cuts left every row and its limit as it was. Before the earlier run, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In this run the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations.
 
-The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run steady. It pauses once three feedback edges have passed, and again every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 160 cycles. It prints the count as settle.run_cycles.
+The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run steady. It pauses once three feedback edges have passed, and again every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 160 cycles. It prints the count as settle.run_cycles. It also counts the cycle slips from release to the stop as settle.slips (`measure.cycle_slips`): the span is cut at the midpoints between reference edges into one window around each, and a window holding n feedback edges counts |n - 1|, so a period with no feedback edge or with two counts one. At each check it prints the simulated time, which `make lock` and the bench's log show as the run goes.
+
+With the PFD held cleared until cp_en rises (55aa70c), `signoff sim` of the settle bench took 22.4, 17.0 and 15.4 CPU minutes at tt, ss_hot and ff_cold, run one at a time beside other work on this machine, against 21.7, 25.1 and 18.4 in the whole run above. At tt the settling run now goes on for 120 reference cycles instead of 96, since it no longer slips.
