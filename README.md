@@ -130,7 +130,7 @@ The settling run stops once the lock rows' condition holds, so its lock figures 
 
 The ring starts from the common-mode latch at every corner. At band 15 the ring_start deck counts 11, 9 and 13 cycles at tt, ss_hot and ff_cold. Band 0 counts only 4 at tt and ss_hot, because at the top of the window it runs near 2.5 and 2.3 GHz, and 2 ns hold no more whole cycles even from a differential start. Those band figures come from `signoff sim` runs of the ring_start bench on the same ring_stage.
 
-The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt: the ring model fitted to the transistor ring at tt, with the transistor pfd, pump, dummy buffer, bias and filter from the schematics) on 55aa70c, and its figures are those of the tt settle row above to the last digit. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 492.7 ps late. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so the feedback gains about 106 ps a cycle on the reference. The first up pulses raise vctrl, averaged over each reference period, from 351 to 402 mV, the offset passes zero after four cycles and overshoots to -452 ps at 110 ns, and vctrl falls to 269 mV at 142 ns and settles at 278 mV. The loop slips no cycle, the offset lies within 50 ps of its final value after 318 ns and within 5 ps after 458 ns, and the run stops at 540 ns, after 120 reference cycles from release. Before the enable, the PFD ran through the 60 ns of preset and counted the feedback's gain, so it saw the feedback 3.4 ns early, held dn for most of each cycle after release, drove vctrl to the pump's limit near 40 mV for about 10 ns and slipped one cycle. That run, in the whole run above, met the stop condition after 96 cycles: the slip took out most of the phase error at once, while the clean start works it off through the loop, so at tt the slip-free run takes 24 cycles more to settle within 5 ps. ff_cold and ss_hot start within 13 ps of the intended 500 ps and slip no cycle either.
+The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt: the ring model fitted to the transistor ring at tt, with the transistor pfd, pump, dummy buffer, bias and filter from the schematics) on 55aa70c, and its figures are those of the tt settle row above to the last digit. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 492.7 ps late. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so the feedback gains about 106 ps a cycle on the reference. The first up pulses raise vctrl, averaged over each reference period, from 351 to 402 mV, the offset passes zero after four cycles and overshoots to -452 ps at 110 ns, and vctrl falls to 269 mV at 142 ns and settles at 278 mV. The loop slips no cycle, the offset lies within 50 ps of its final value after 318 ns and within 5 ps after 458 ns, and the run stops at 540 ns, after 120 reference cycles from release. Before the enable, the PFD ran through the 60 ns of preset and counted the feedback's gain, so it saw the feedback 3.4 ns early, held dn for most of each cycle after release, drove vctrl to the pump's limit near 40 mV for about 10 ns and slipped one cycle. That run, in the whole run above, met the stop condition after 96 cycles. The slip-free run takes 24 cycles more at tt, since it works off its overshoot of -452 ps through the loop, which settles slowly at the end (the offset still drifts by about 0.3 ps a cycle at the stop, ending at -9.4 ps against the step bench's -0.78 ps static phase error). ff_cold and ss_hot start within 13 ps of the intended 500 ps and slip no cycle either.
 
 The crossings were run once by hand, outside CI, on the block benches. At slow and cold (SS, 0.665 V, -40 °C) band 0 of the vco bench reaches only 3.08 GHz, against the 3.0 GHz it must reach, and only 16 starving units conduct at 4 GHz, against 19. This stands in `signoff/pending` under crossings.
 
