@@ -205,7 +205,7 @@ def pfd_timing(corner, run_dir, preset):
     body += loop.control("preset", "preset", 0) + loop.trim_lines(TRIM_NOMINAL, vdd)
     body += [f"vref ref_drive 0 {ref}", "rref ref_drive ref 100",
              f"vfb fb_drive 0 {fb}", "rfb fb_drive fb 100",
-             "xpfd vdd 0 ref fb up upb dn dnb pfd",
+             "xpfd vdd 0 cp_en ref fb up upb dn dnb pfd",
              "xbias vdd 0 pd iref nbias pbias cgm_bias",
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
