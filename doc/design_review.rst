@@ -25,8 +25,10 @@ built yet is named with the pending key that holds it.
      - high
      - vi_stage uses a degenerated rvt transconductor that stays monotonic and near-linear over the
        whole window. The model takes f(vctrl) per band, not one gain.
-     - vi_stage bench rows on the slope spread; vco bench writes Kvco(vctrl) per band. The model's
-       forced-band cases wait for the model (pending ``model``).
+     - vi_stage bench rows on the slope spread; vco bench writes Kvco(vctrl) per band. The model
+       bench's runs at N = 12, 14 and 16 (rows bandwidth_low, bandwidth_high, phase_margin,
+       vctrl_window) and its temperature check, which forces the band half a step plus one count
+       off the target on each side through bypass.
    * - DR-2
      - The first loop values put the exact crossover at 7.53 MHz and 6.33 MHz at ff_cold. A linear
        5-bit trim has steps up to 9.7%, and a constant-gm pump current alone gives 6.21 MHz at
@@ -35,8 +37,8 @@ built yet is named with the pending key that holds it.
      - Ratiometric loop gain, with the pump and the ring's base current mirrored from one iref and
        the V-to-I slope set by a resistor of the filter's kind. Loop centred on the exact gain.
        Trim steps of at most 3%.
-     - pump bench prints the pump current at each corner. Bandwidth and phase margin rows wait for
-       the model (pending).
+     - pump bench prints the pump current at each corner. The model bench's bandwidth and phase
+       margin rows at every corner, with bandwidth_low open in pending at ss_hot (5.91 MHz).
    * - DR-3
      - The divider clocked straight from p0 loads one ring node, leaving 1.5 to 3 ps of systematic
        spacing error.
@@ -65,21 +67,23 @@ built yet is named with the pending key that holds it.
      - high
      - Four binary steps, then the untried neighbour is counted and the nearer band kept.
      - Logic bench cases band_tie, search_ends_band_0 and search_ends_band_15 (rows logic_bench,
-       logic_cases). The window margin waits for the model (pending ``model``).
+       logic_cases). The model bench's row vctrl_window.
    * - DR-7
      - A count-only lock detector can't see a frequency error under 1.56%, so a railed loop
        reports lock while slipping.
      - high
      - Slip detection from a div678 state sampled by the reference, plus the count.
      - div678 provides the slip output and the divider bench checks its edge position. Logic bench
-       cases pump_disabled and vctrl_railed. Lock time in the model waits for the model.
+       cases pump_disabled and vctrl_railed. The model bench's lock_time row takes the later of
+       the lock flag and the phase settling within 5 ps.
    * - DR-8
      - With the ring's base current from the constant-gm core alone, the free-running frequency
        rises 1.7 to 2.2 times from -40 to 125 °C and lock is lost after a few kelvin.
      - high
      - iref is temperature-compensated in cgm_bias.
-     - cgm_bias bench row on the iref spread over temperature. The model's drift ramp waits for the
-       model (pending).
+     - cgm_bias bench row on the iref spread over temperature. The drift bench's drift_rule row
+       and the model bench's temperature check, which holds lock at the far end after the
+       measured drift as a step rather than a ramp.
    * - DR-9
      - A feedback counter sampled on the reference clock mid-change can read any value in lock.
      - high
@@ -95,7 +99,9 @@ built yet is named with the pending key that holds it.
        corner and transistor PFD, pump, buffer, bias and filter. The step bench runs the whole
        macro on transistors from lock with a 100 ps step.
      - settle and step benches, rows lock_typical, lock_corners, lock_start, step_count, step_sign.
-       The timed slice is in the README. The model comparison waits for the model (pending).
+       The timed slice is in the README. The step bench's row model_agreement compares the
+       model's response to the same step from the same state, and ``tests/test_model.py`` feeds
+       the comparison a response with twice the loop gain, which reads over 20%.
    * - R2-1
      - Calibrated at one temperature end, the loop must hold lock at the other. Half the fine
        range must cover the landing error plus the whole free-running drift, and the plan's loop
@@ -103,7 +109,8 @@ built yet is named with the pending key that holds it.
      - high
      - No fix yet. At 4 GHz and tt half the fine range is 5.7%, while half a step, one count and
        the drift add up to about 12.9%. The loop gain caps the fine range near 13%.
-     - Open as pending ``temperature_relock``, which needs the model.
+     - The model bench's temperature check, open in pending as temperature_window and
+       temperature_far_lock, and the drift bench's drift_rule.
    * - R2-2
      - With outp = outn in every stage, alternating from stage to stage, every main inverter is
        satisfied and only the cross-coupled pairs oppose the state, so the ring can stay latched
@@ -123,8 +130,9 @@ built yet is named with the pending key that holds it.
      - medium
      - The bias_start bench starts cgm_bias from zero current with pd high and releases pd. It
        settles in 13 to 38 ns over the corners and 32 ns at slow and cold, inside the 0.2 µs wait.
-     - bias_start bench, own row bias_start. Feeding the settling time into the model waits for
-       the model.
+     - bias_start bench, own row bias_start. The model bench measures the bias start and the
+       preset settling at its corner, runs the model with both in it, and holds them to the start
+       wait (own row model_start_wait).
    * - R2-4
      - Leaving hold, or one slip in bypass, starts a band search under live lanes.
      - medium
@@ -147,8 +155,10 @@ built yet is named with the pending key that holds it.
        measured drift and the 20 mV window margin, with a small PTAT slope in iref pulled first
        and the loop values recentred on the new Kvco.
      - Own row drift_rule of the drift bench (the rule margin at every corner), open as pending
-       ``drift_rule``. Pending ``fine_range`` (the wider fine range and the PTAT slope) and
-       ``temperature_relock`` (the model's temperature check).
+       ``drift_rule``. The model bench's temperature check (own rows temperature_window,
+       temperature_bandwidth_low and _high, temperature_phase_margin, temperature_far_lock),
+       whose window and far-end rows stand open in pending. Pending ``fine_range`` (the wider
+       fine range and the PTAT slope).
    * - R3-2
      - At SS, 0.665 V, -40 °C with R -20% band 0 runs at 3.081 GHz at the bottom of the window, so
        the 3.0 GHz mode can't lock there. The CI corners pair SS with R +20% and hide it.
@@ -212,10 +222,12 @@ built yet is named with the pending key that holds it.
      - The rule with band 0's step, one count, the drift and the 20 mV margin needs about ±14% of
        fine range at TT, ±17.5% at SS and ±13% at FF, more than the first revision asked for.
      - high
-     - Not built yet. The rule is computed per corner with the 20 mV margin, the PTAT slope in
-       iref first, and the temperature check forces the worst landing on each side.
-     - Own row drift_rule of the drift bench, open as pending ``drift_rule``. Pending
-       ``fine_range`` and ``temperature_relock``.
+     - The rule is computed per corner with the 20 mV margin by the drift bench, and the model
+       bench's temperature check forces the worst landing on each side. The PTAT slope in iref
+       and the wider fine range are not built yet.
+     - Own row drift_rule of the drift bench, open as pending ``drift_rule``. The temperature
+       check's rows, of which temperature_window and temperature_far_lock stand open. Pending
+       ``fine_range``.
    * - R3-10
      - With a 4-bit binary code the two crossings differ by 1.89 times at fixed code, so the 10%
        span margins and 19 conducting units at 4 GHz can't all hold at the slow-and-cold crossing.
@@ -228,8 +240,11 @@ built yet is named with the pending key that holds it.
        giving fc from 5.2 to 15.0 MHz. The temperature check looked only at the vctrl margin.
      - medium
      - The temperature check reports fc and phase margin at the far end and holds them to the
-       bandwidth and phase-margin limits.
-     - Pending ``temperature_relock``.
+       bandwidth and phase-margin limits. The new vi_stage is not built yet.
+     - Own rows temperature_bandwidth_low, temperature_bandwidth_high and
+       temperature_phase_margin of the model bench at every corner, with
+       temperature_bandwidth_low open in pending at ss_hot. ``tests/test_model.py`` checks the
+       far-end point on a made-up table where the band just fails and just holds.
    * - R3-12
      - The first revision budgeted 180 CPU minutes with the step bench at 18, while the same
        content measured 29 to 35 minutes a corner and the whole run 211 to 217.
