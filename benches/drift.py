@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """drift bench: the loaded ring at fixed code at both temperature ends, and the fine-range rule."""
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from datring import measure  # noqa: E402
-from datring.spice import CORNERS, SimulationError, bench_corner, print_figures  # noqa: E402
+from datring.spice import SimulationError, bench_main  # noqa: E402
 
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 
@@ -79,12 +78,7 @@ def drift(corner, run_dir):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS))
-    parser.add_argument("--run-dir")
-    args = parser.parse_args()
-    corner, run_dir = bench_corner(args.corner, "drift", args.run_dir)
-    return print_figures("drift", corner, lambda: drift(corner, run_dir))
+    return bench_main("drift", __doc__, drift)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """Model bench: block fits at the corner, then the behavioural loop with datring_ctrl from reset release."""
-import argparse
-import cmath
 import math
 import sys
 from pathlib import Path
@@ -13,19 +11,15 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from datring import measure  # noqa: E402
 from datring import model  # noqa: E402
-from datring.spice import (CORNERS, SimulationError, bench_corner, measures,  # noqa: E402
-                           print_figures, read_wrdata, run_deck)
-from datring.tables import INDEX_STRIDE, TableError, read_trim_table  # noqa: E402
+from datring.spice import SimulationError, bench_main, measures, read_wrdata, run_deck  # noqa: E402
+from datring.tables import (F_REF, INDEX_STRIDE, RATIOS, TRIM_CODES, TableError,  # noqa: E402
+                            read_trim_table)
 
-F_REF = 250e6
 T_REF = 1 / F_REF
-RATIOS = (12, 14, 16)
 NDIV_CODES = {12: 0, 14: 1, 16: 2}
-TRIM_CODES = 32
-TRIM_NOMINAL = 16
-WINDOW_EDGE = 0.2
+TRIM_NOMINAL = loop.TRIM_MID
+WINDOW_EDGE = loop.WINDOW_EDGE
 
 # ring grid: the band curve's bands at the window edges and at preset, and the check
 # points between them
@@ -548,12 +542,7 @@ def run(corner, run_dir):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS))
-    parser.add_argument("--run-dir")
-    args = parser.parse_args()
-    corner, run_dir = bench_corner(args.corner, "model", args.run_dir)
-    return print_figures("model", corner, lambda: run(corner, run_dir))
+    return bench_main("model", __doc__, run)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Pump bench: charge_pump, cp_buffer, cgm_bias and loop_filter over the control window."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -9,8 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from datring.spice import (CORNERS, SimulationError, bench_corner, print_figures,  # noqa: E402
-                           read_wrdata, run_deck)
+from datring.spice import SimulationError, bench_main, read_wrdata, run_deck  # noqa: E402
 
 CELLS = ["cgm_bias", "charge_pump", "cp_buffer", "loop_filter"]
 T_REF = 4e-9
@@ -262,12 +260,7 @@ def run(corner, run_dir):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS))
-    parser.add_argument("--run-dir")
-    args = parser.parse_args()
-    corner, run_dir = bench_corner(args.corner, "pump", args.run_dir)
-    return print_figures("pump", corner, lambda: run(corner, run_dir))
+    return bench_main("pump", __doc__, run)
 
 
 if __name__ == "__main__":

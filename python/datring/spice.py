@@ -1,4 +1,5 @@
 """Run ngspice decks for the datring benches."""
+import argparse
 import os
 import re
 import resource
@@ -229,3 +230,13 @@ def print_figures(name, corner, work):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"{name} at {corner.name}: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
     return 0
+
+
+def bench_main(name, description, work):
+    """Command-line entry of a command bench: --corner and --run-dir by hand, else signoff's."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--run-dir")
+    args = parser.parse_args()
+    corner, run_dir = bench_corner(args.corner, name, args.run_dir)
+    return print_figures(name, corner, lambda: work(corner, run_dir))
