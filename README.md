@@ -123,11 +123,23 @@ Each model run lasts 3.2 µs at steps of at most 5 ps. The bench writes the ndiv
 
 The temperature check takes the worst landing. The ring's table at each temperature end is the corner's table scaled by the drift that band 8 at preset shows there. For each ratio, each calibrating end and each side, the band nearest the target at the calibrating end is set half a step (the larger one to a neighbour) plus one 64-cycle count off the target, and the loop must then hold the target at the other end on that band with the trim the controller's table gives it. The bench prints the smallest window margin and the bandwidth and phase margin there (own rows temperature_window, temperature_bandwidth_low and _high, temperature_phase_margin), all twelve cases into `temperature_check.csv`, and runs the worst case in the model at the far end with the band and trim forced through bypass (own row temperature_far_lock). That run counts only if it ends locked with vctrl inside the window, since the model's pump and ring go on past the window's edges, where the transistor circuits were not characterised. The scaling takes the drift as the same share at every band and control voltage, which the drift bench's own runs at several points can check.
 
+At each corner the model locks at every ratio from reset release with the band and trim that datring_ctrl picks. From the whole run on c6498ac (model bench, so every figure here is the model's):
+
+| Corner | N | Band | Trim | Locked vctrl | Lock time | Unity gain | Phase margin |
+|---|---|---|---|---|---|---|---|
+| tt | 12 / 14 / 16 | 3 / 5 / 7 | 4 / 6 / 8 | 345 / 392 / 428 mV | 1.89 / 1.85 / 1.95 µs | 7.74 / 7.81 / 7.86 MHz | 63.8 / 63.7 / 63.7° |
+| ss_hot | 12 / 14 / 16 | 5 / 8 / 10 | 1 / 3 / 5 | 306 / 280 / 401 mV | 1.93 / 2.06 / 2.30 µs | 6.04 / 5.91 / 6.27 MHz | 64.9 / 65.0 / 64.6° |
+| ff_cold | 12 / 14 / 16 | 2 / 4 / 6 | 7 / 9 / 11 | 390 / 390 / 383 mV | 1.72 / 1.70 / 1.72 µs | 9.32 / 9.39 / 9.45 MHz | 62.0 / 62.0 / 61.9° |
+
+The ring's fit misses the direct runs at bands 4 and 12 by at most 0.12%. The bias starts in 23, 36 and 12 ns and the preset settles within 5 mV in 119, 121 and 97 ns at tt, ss_hot and ff_cold, well inside the 256 ns start wait. At ss_hot the crossover falls to 5.9 to 6.3 MHz, below the 6 MHz of bandwidth_low at N = 14. There Kvco at the locked point is 1.01 to 1.27 GHz/V against 1.23 to 1.48 at tt, while Icp times res_scale stays within 5% of tt, so the ring's tuning, not the pump, moves the loop gain. The corners span 1.62 times in crossover against the window's 1.67, and the row stays open in `signoff/pending` until the new vi_stage of the fine-range redesign.
+
+The temperature check fails its window row at every corner, as the review expected: with the worst landing the loop needs vctrl 97 to 276 mV beyond the window's edge at the far end. Its bandwidth and phase margin hold except at ss_hot, where the far end's crossover is 5.73 MHz. These rows wait for the fine-range redesign, whose first attempt stands in `signoff/pending` under fine_range.
+
 The step bench runs the model's response to the same 100 ps step. Its model holds the transistor run's band, trim and lock vctrl, its ring fitted to the same fit runs at that band, and it starts with fb at the transistor run's mean offset before the step. Its pump and PFD come from their own transistor runs in that bench. The bench prints the largest difference between the two runs' fb-minus-ref offsets over the ten cycles after the step, as a share of the step (step.model_error_pct).
 
 ## Results
 
-Every figure here comes from the schematics (xschem leaf netlists with estimated wire loads, no layout), and none from a loop model, which is not built yet. Unless a row says otherwise, the figures come from one whole `signoff run signoff/datring.toml`, run by `.ci/run` on a clean clone of the commit that lets each short ring fit run settle 0.6 ns. That run ended in SIGNOFF OPEN with 35 of 53 items passed, and every item that failed stands in `signoff/pending`. The rows of the settle and pfd benches come instead from `signoff sim` runs of those benches at each corner on 55aa70c, which holds the PFD cleared while cp_en is low (one bench and corner at a time, each ngspice run on one thread). On the same commit the divider bench at tt gave the same figures as before to the last printed digit. The step bench was not run again: in its whole-macro run the PFD now stays cleared until cp_en rises, half a reference period before the first locked reference edge, so its rows still stand from the whole run. The block benches' figures are the same as in the earlier whole run on the commit that added the latch breaker to ring_stage, since no circuit changed between the two.
+The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model bench's, which come from the loop model fitted to the schematics at its corner. Unless a row says otherwise, they come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of c6498ac, which adds the model bench, the model's step response and the pfd enable. That run shared this machine with other simulations, and the vco bench at tt and ff_cold ran past the default 30 minutes of wall time there and was stopped, so those two corners of the vco rows come from the whole run of 63b7d68. The vco bench has not changed since, and its ss_hot figures agree between the two runs to the last printed digit. The block benches' figures that no run since has changed come from the whole run on the commit that added the latch breaker to ring_stage.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -138,15 +150,16 @@ Every figure here comes from the schematics (xschem leaf netlists with estimated
 | Dummy node against vctrl (dummy_tracking) | at most 10 mV | 5.46 | 5.34 | 7.17 | pump bench |
 | Pump current at mid trim | 50 µA nominal | 50.6 | 43.0 | 62.9 | pump bench |
 | Pump current times res_scale | ratiometric | 50.6 | 51.6 | 50.3 | pump bench |
-| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 4.55 | 4.32 | 3.88 | settle bench, 55aa70c |
-| Reference cycles from release to the stop of the settling run (own figure) | at most 160 | 120 | 144 | 56 | settle bench, 55aa70c |
-| Offset at the first reference edge (lock_start) | at least 250 ps | 492.7 | 495.5 | 487.9 | settle bench, 55aa70c |
-| Cycle slips from release to the stop of the settling run (settle_slips) | 0 | 0 | 0 | 0 | settle bench, 55aa70c |
+| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 4.57 | 4.42 | 3.80 | settle bench |
+| Reference cycles from release to the stop of the settling run (own figure) | at most 160 | 120 | 144 | 56 | settle bench |
+| Offset at the first reference edge (lock_start) | at least 250 ps | 492.7 | 495.4 | 487.9 | settle bench |
+| Cycle slips from release to the stop of the settling run (settle_slips) | 0 | 0 | 0 | 0 | settle bench |
 | Count error, whole macro on transistors (step_count) | 0 | 0 | 0 | 0 | step bench |
-| Share of a 100 ps step removed (step_sign) | at least 5% | 100.1 | 94.5 | 109.8 | step bench |
-| Reference spur (reference_spur) | at most -32 dBc | -74.0 | -71.4 | -79.6 | step bench |
+| Share of a 100 ps step removed (step_sign) | at least 5% | 100.1 | 94.6 | 110.1 | step bench |
+| Model against transistors over the 10 cycles after the step (model_agreement) | at most 20% | 0.99 | 5.07 | 1.80 | step bench, model and schematic |
+| Reference spur (reference_spur) | at most -32 dBc | -74.2 | -71.5 | -80.9 | step bench |
 | Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | 1.10 | 0.97, for reference | 1.35, for reference | step bench |
-| Static phase error (stretch) | at most 10 ps | -0.78 | -1.00 | 2.51 | step bench |
+| Static phase error (stretch) | at most 10 ps | -0.77 | -1.01 | 2.49 | step bench |
 | Bias start from zero current (own row) | at most 200 ns | 24.4 | 38.2 | 13.2 | bias_start bench |
 | iref spread over -40 to 125 °C (own row) | at most 5% | 0.56 | 0.14 | 1.21 | cgm_bias bench |
 | V-to-I slope spread over the window (own row) | at most 25% | 22.7 | 36.2, unmet | 19.1 | vi_stage bench |
@@ -156,7 +169,19 @@ Every figure here comes from the schematics (xschem leaf netlists with estimated
 | PFD up and dn with enable low over a ref and an fb rise (pfd_disabled) | at most 70 mV | 0.19 | 0.17 | 0.27 | pfd bench, 55aa70c |
 | Phase buffer delay into its lane load (own row) | at most 30 ps | 15.6 | 22.2 | 11.3 | phase_buffer bench |
 | Phase buffer output with pd high (own row) | at most 10 mV | 0.10 | 1.19 | 0.05 | phase_buffer bench |
-| Fine-range rule margin from -40 to 125 °C (drift_rule, own row) | at least 0% | -9.15, unmet | -10.86, unmet | -10.71, unmet | drift bench, `signoff sim` at f7c6177 |
+| Fine-range rule margin from -40 to 125 °C (drift_rule, own row) | at least 0% | -9.15, unmet | -10.86, unmet | -10.71, unmet | drift bench |
+| Lock time from reset release, worst of N = 12, 14, 16 (lock_time) | at most 3 µs | 1.95 | 2.30 | 1.72 | model bench, model |
+| Lowest unity-gain frequency (bandwidth_low) | at least 6 MHz | 7.74 | 5.91, unmet | 9.32 | model bench, model |
+| Highest unity-gain frequency (bandwidth_high) | at most 10 MHz | 7.86 | 6.27 | 9.45 | model bench, model |
+| Lowest phase margin (phase_margin) | at least 55° | 63.7 | 64.6 | 61.9 | model bench, model |
+| Locked vctrl's distance from the window (vctrl_window) | at least 20 mV | 72.4 | 63.7 | 144.7 | model bench, model |
+| Model ring against direct runs at bands 4 and 12 (model_ring_fit, own row) | at most 1% | 0.11 | 0.12 | 0.11 | model bench |
+| Start wait less bias start and preset settling (model_start_wait, own row) | at least 0 ns | 137.3 | 135.0 | 159.3 | model bench |
+| Model runs ending in cal_fail (model_calibration, own row) | 0 | 0 | 0 | 0 | model bench, model |
+| Window margin at the far temperature end, worst landing (temperature_window, own row) | at least 20 mV | -162.0, unmet | -276.3, unmet | -97.2, unmet | model bench, model |
+| Unity-gain frequency at the far end (temperature_bandwidth_low and _high, own rows) | 6 to 10 MHz | 7.25 to 8.07 | 5.73, unmet, to 7.05 | 8.57 to 9.45 | model bench, model |
+| Phase margin at the far end (temperature_phase_margin, own row) | at least 55° | 63.5 | 63.6 | 61.9 | model bench, model |
+| Worst case run at the far end, locked inside the window (temperature_far_lock, own row) | 1 | 0, unmet | 0, unmet | 0, unmet | model bench, model |
 
 The settling run stops once the lock rows' condition holds, so its lock figures lie inside 5 ps by the stop itself, and the cycle count says how long each corner took. Run for a fixed 160 cycles, an earlier whole run gave 0.39, 2.69 and 0.0002 ps. The wander at the stop moves by about a picosecond with the integration method, since the stop comes at the first check that finds 5 ps or less. Kvco at mid-window on the band that the settle bench picks is 1.50 GHz/V at tt (band 8), from the settle bench's ring fit. Ring and vi_stage draw 0.51 mW at tt and 4 GHz, from the vco bench.
 
@@ -180,7 +205,7 @@ The rule fails at every corner, as it must on the present ring, whose fine range
 
 The crossings were run once by hand, outside CI, on the block benches. At slow and cold (SS, 0.665 V, -40 °C) band 0 of the vco bench reaches only 3.08 GHz, against the 3.0 GHz it must reach, and only 16 starving units conduct at 4 GHz, against 19. This stands in `signoff/pending` under crossings.
 
-The rows of the loop model, the noise budget, the mismatch bench and the controller have no figure yet. They stand in `signoff/pending` with the unmet rows above.
+The rows of the noise budget, the mismatch bench and the controller's flow have no figure yet. They stand in `signoff/pending` with the unmet rows above.
 
 Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state. Its bias and vi_stage still drift for a few hundred picoseconds, so a short run waits 0.6 ns, then holds three periods whose last two must agree. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band, and the bench picks the band from that curve as the controller would. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
 
@@ -204,28 +229,25 @@ The make targets below do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner, from the whole run above. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time.
+signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on c6498ac. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time.
 
-| Bench | tt | ss_hot | ff_cold | Three corners | Earlier run | What it runs |
+| Bench | tt | ss_hot | ff_cold | Three corners | Run of 63b7d68 | What it runs |
 |---|---|---|---|---|---|---|
-| vco | 22.0 min | 21.7 min | 25.5 min | 69.1 min | 30.3 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
-| settle | 21.7 min | 25.1 min | 18.4 min | 65.2 min | 48.8 min | Block fits, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled |
-| step | 48.1 min | 48.8 min | 51.6 min | 148.6 min | 85.0 min | Block fits ending in a snapshot at the lock voltage, then the whole macro on transistors from that snapshot, 16 reference cycles once fb runs steady |
-| pump | 6.1 min | 6.4 min | 5.9 min | 18.3 min | 7.0 min | Pump, dummy buffer, bias and filter over the window |
-| divider | 7.5 min | 8.2 min | 8.1 min | 23.9 min | 10.2 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
-| ring_start | 139 s | 126 s | 165 s | 7.1 min | 3.2 min | Block bench |
-| bias_start, pfd, phase_buffer | 60 to 90 s each | 75 to 76 s each | 62 to 77 s each | 11.1 min | 4.5 min | Block benches |
-| vi_stage, cgm_bias | under 13 s each | under 11 s each | under 11 s each | 0.6 min | 0.2 min | Block benches |
-| drift | 14.7 min | 14.4 min | 13.0 min | 42.1 min | not in that run | Ring with phase buffers, tap buffers and divider at -40 and 125 °C, band 8 at five points over the window and bands 0 and 1 at mid-window, 14 short runs, `signoff sim` at f7c6177 |
-| logic, reset | 1.8 min, once | | | 1.8 min | 0.9 min | Verilator bench (build 41 s, run 69 s) and Icarus reset test |
-| Total | | | | 346 min | 190 min | |
+| vco | stopped at 30 min of wall time | 19.0 min | stopped at 30 min of wall time | about 67 min, with tt and ff_cold from the run of 63b7d68 | 69.1 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
+| settle | 20.6 min | 22.4 min | 16.5 min | 59.5 min | 65.2 min | Block fits, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled |
+| step | 50.3 min | 50.3 min | 56.8 min | 157.4 min | 148.6 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors from that snapshot for 16 reference cycles once fb runs steady, then the pump and PFD runs and the model's step response |
+| model | 19.3 min | 17.8 min | 22.5 min | 59.6 min | not in that run | Preset, start-up, pump, PFD and filter runs, 15 short runs of the loaded ring, three model runs from reset and the far-end run |
+| drift | 14.0 min | 14.0 min | 16.5 min | 44.5 min | not in that run | Ring with phase buffers, tap buffers and divider at -40 and 125 °C, band 8 at five points over the window and bands 0 and 1 at mid-window |
+| pump | 4.7 min | 4.8 min | 5.5 min | 15.0 min | 18.3 min | Pump, dummy buffer, bias and filter over the window |
+| divider | 7.6 min | 7.9 min | 7.4 min | 22.8 min | 23.9 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
+| ring_start | 137 s | 115 s | 147 s | 6.7 min | 7.1 min | Block bench |
+| bias_start, pfd, phase_buffer | 48 to 73 s each | 44 to 73 s each | 61 to 79 s each | 9.9 min | 11.1 min | Block benches |
+| vi_stage, cgm_bias | under 15 s each | under 11 s each | under 12 s each | 0.6 min | 0.6 min | Block benches |
+| logic, reset | 1.7 min, once | | | 1.7 min | 1.8 min | Verilator bench (build 36 s, run 66 s) and Icarus reset test |
+| Total | | | | 398 min | 346 min | |
 
-That whole `.ci/run` ran on a clean clone with an empty HOME beside a copy of the shared folder, on this 8-core machine with nothing else running. It exited 0 with SIGNOFF OPEN and 35 of 53 items passed, after 74 minutes of wall time and 347.4 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`). The earlier run, on the commit that measures the settling run's offsets as trig and targ differences, took 190.8. This machine is much slower: the benches that did not change between the two runs (vco, pump, divider and the block benches) took 130.1 CPU minutes here against 55.4 there, 2.35 times as long. At the earlier run's speed this run would take about 148 CPU minutes, and the settle and step benches together about 91 against 134. So the cuts took about a third off the two loop benches, but on this machine the run does not stay within the 200 CPU minutes, and the budget stays open in `signoff/pending` as run_budget. The step bench takes 51.6 minutes at ff_cold here (about 22 at the earlier speed), past the 30 minutes a corner at which a bench is split, which stays open as step_runtime. The logic bench met logic_cases (19 cases) and missed logic_bench by one case, and the reset test met logic_reset with no unknown output.
+That `.ci/run` ran on a clean clone with an empty HOME beside a copy of the shared folder, on this 8-core machine, while three `signoff sim` runs of the step and model benches and the fine-range runs shared it for most of its 94 minutes of wall time. It took 398.0 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), against 347.4 for the run of 63b7d68 with nothing else running, and its per-bench figures are inflated by the sharing. It ended in SIGNOFF FAIL, only because the vco bench at tt and ff_cold had not finished after the default 30 minutes a corner and was stopped, which left its rows at those corners without a value. Every other item that failed stands in `signoff/pending`. The vco bench now has 45 minutes a corner, as the settle bench has. The run of 623481e (190.8 CPU minutes) ran the unchanged benches about 2.35 times as fast as this machine, and at that speed this run would take about 170 CPU minutes. On this machine it does not stay within the 200 CPU minutes, and the budget stays open in `signoff/pending` as run_budget. The model bench adds about 60 and the drift bench about 45 CPU minutes here. The step bench takes 56.8 minutes at ff_cold here, past the 30 minutes a corner at which a bench is split, which stays open as step_runtime.
 
-The drift bench came after that whole run. Its CPU times above are ngspice's CPU lines in its logs from one `signoff sim` run at each corner on f7c6177, run one at a time while other simulations kept the machine's other cores busy. It adds about 42.1 CPU minutes to a whole run on this machine, against the 4 minutes a corner we aimed for. Each of its 14 runs spends about 11 CPU seconds on its operating point and about 22 a nanosecond of the loaded ring at the ring fits' 2 ps step, from a run by hand of the same code at tt with the machine nearly idle, which took 712 CPU seconds. Three points over the window with a quadratic at the edges would save four runs, about 4 minutes a corner, at the cost in the edge share given under Results.
-
-The cuts left every row and its limit as it was. Before the earlier run, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In this run the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations.
+The cuts left every row and its limit as it was. Before the run of 623481e, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In the run of 63b7d68 the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations.
 
 The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run steady. It pauses once three feedback edges have passed, and again every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 160 cycles. It prints the count as settle.run_cycles. It also counts the cycle slips from release to the stop as settle.slips (`measure.cycle_slips`): the span is cut at the midpoints between reference edges into one window around each, and a window holding n feedback edges counts |n - 1|, so a period with no feedback edge or with two counts one. At each check it prints the simulated time, which `make lock` and the bench's log show as the run goes.
-
-With the PFD held cleared until cp_en rises (55aa70c), `signoff sim` of the settle bench took 22.4, 17.0 and 15.4 CPU minutes at tt, ss_hot and ff_cold, run one at a time beside other work on this machine, against 21.7, 25.1 and 18.4 in the whole run above. At tt the settling run now goes on for 120 reference cycles instead of 96, since it no longer slips.
