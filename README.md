@@ -187,7 +187,7 @@ The settling run stops once the lock rows' condition holds, so its lock figures 
 
 The ring starts from the common-mode latch at every corner. At band 15 the ring_start deck counts 11, 9 and 13 cycles at tt, ss_hot and ff_cold. Band 0 counts only 4 at tt and ss_hot, because at the top of the window it runs near 2.5 and 2.3 GHz, and 2 ns hold no more whole cycles even from a differential start. Those band figures come from `signoff sim` runs of the ring_start bench on the same ring_stage.
 
-The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt: the ring model fitted to the transistor ring at tt, with the transistor pfd, pump, dummy buffer, bias and filter from the schematics) on 55aa70c, and its figures are those of the tt settle row above to the last digit. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 492.7 ps late. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so the feedback gains about 106 ps a cycle on the reference. The first up pulses raise vctrl, averaged over each reference period, from 351 to 402 mV, the offset passes zero after four cycles and overshoots to -452 ps at 110 ns, and vctrl falls to 269 mV at 142 ns and settles at 278 mV. The loop slips no cycle, the offset lies within 50 ps of its final value after 318 ns and within 5 ps after 458 ns, and the run stops at 540 ns, after 120 reference cycles from release. Before the enable, the PFD ran through the 60 ns of preset and counted the feedback's gain, so it saw the feedback 3.4 ns early, held dn for most of each cycle after release, drove vctrl to the pump's limit near 40 mV for about 10 ns and slipped one cycle. That run, in the whole run above, met the stop condition after 96 cycles. The slip-free run takes 24 cycles more at tt, since it works off its overshoot of -452 ps through the loop, which settles slowly at the end (the offset still drifts by about 0.3 ps a cycle at the stop, ending at -9.4 ps against the step bench's -0.78 ps static phase error). ff_cold and ss_hot start within 13 ps of the intended 500 ps and slip no cycle either.
+The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt: the ring model fitted to the transistor ring at tt, with the transistor pfd, pump, dummy buffer, bias and filter from the schematics) on 55aa70c, which gave the same figures as that commit's settle bench at tt. The ring model has since become one polynomial fit instead of linear interpolation between the table's points, which moved the tt wander from 4.55 to 4.57 ps and left the start offset, the slip count and the 120 cycles as they were, and the plot was not made again. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 492.7 ps late. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so the feedback gains about 106 ps a cycle on the reference. The first up pulses raise vctrl, averaged over each reference period, from 351 to 402 mV, the offset passes zero after four cycles and overshoots to -452 ps at 110 ns, and vctrl falls to 269 mV at 142 ns and settles at 278 mV. The loop slips no cycle, the offset lies within 50 ps of its final value after 318 ns and within 5 ps after 458 ns, and the run stops at 540 ns, after 120 reference cycles from release. Before the enable, the PFD ran through the 60 ns of preset and counted the feedback's gain, so it saw the feedback 3.4 ns early, held dn for most of each cycle after release, drove vctrl to the pump's limit near 40 mV for about 10 ns and slipped one cycle. That run, in the whole run above, met the stop condition after 96 cycles. The slip-free run takes 24 cycles more at tt, since it works off its overshoot of -452 ps through the loop, which settles slowly at the end (the offset still drifts by about 0.3 ps a cycle at the stop, ending at -9.4 ps against the step bench's -0.78 ps static phase error). ff_cold and ss_hot start within 13 ps of the intended 500 ps and slip no cycle either.
 
 The drift bench (`benches/drift.py`) checks the fine-range rule of the architecture (Bias and loop gain) at each corner. It runs the ring loaded as in the loop benches' ring fits, with phase buffers, tap buffers and the divider, at the corner's process, supply and passives, once at -40 °C and once at 125 °C, set by a `.temp` line that overrides the corner's. It checks in each log that every analysis ran at the temperature asked for. At both ends it measures band 8, where the band search starts and which is the 4 GHz band at tt, at the bottom of the window, 20 mV above it, the middle, 20 mV below the top and the top. It also measures bands 0 and 1 at mid-window. Each is a short run that waits 0.6 ns and holds three periods, as in the ring fits. The figures below come from `signoff sim signoff/datring.toml drift` at each corner on f7c6177, on the schematics.
 
