@@ -41,7 +41,7 @@ A vector instance on the FinFET symbols needs a name that starts with N (`name=N
 | divider | SPICE | vdd vss clk ndiv0 ndiv1 fb slip | tspc_div2 then div678, N = 12, 14 or 16 |
 | datring | SPICE | vdd vss pd ref fb slip cp_en preset ndiv0 ndiv1 b0..b3 bb0..bb3 t0..t4 ph0..ph7 vctrl | The analog macro |
 
-The loop model, the noise budget and the mismatch bench are not built yet. They are listed in `signoff/pending`.
+The loop model is described under Model below. The noise budget and the mismatch bench are not built yet. They are listed in `signoff/pending`.
 
 ## Controller
 
