@@ -184,11 +184,10 @@ built yet is named with the pending key that holds it.
        benches stops every later landing on a 2-core machine.
      - high
      - Budget of 200 CPU minutes for the whole run (see R3-12).
-     - README run-time table from the whole run of c6498ac, 398.0 CPU minutes in all on this
-       machine while other simulations shared it (347.4 for the run of 63b7d68 alone), about 170
-       at the speed of the run of 623481e, which ran the unchanged benches 2.35 times as fast. The
-       model bench adds about 60 and the drift bench about 45 of them. Open as pending
-       ``run_budget``.
+     - README run-time table from the whole run of 2b971bf, 440.6 CPU minutes in all on this
+       machine (347.4 for the run of 63b7d68), about 187 at the speed of the run of 623481e,
+       which ran the unchanged benches 2.35 times as fast. The model bench adds about 64 and the
+       drift bench about 43 of them. Open as pending ``run_budget``.
    * - R3-5
      - The leaf schematics were grids of devices joined only by net labels, every wire load a
        separate capacitor symbol, written by drafting scripts that are not in the project.
@@ -258,12 +257,11 @@ built yet is named with the pending key that holds it.
        in 6 ring cycles. The fits pick the band from a band curve through bands 0, 8 and 15 at
        preset, their short runs hold three periods after 0.6 ns, the step bench finds the lock
        voltage by one secant step, and the long fit run lasts 4.6 ns.
-     - README run-time table from the whole run of c6498ac, 398.0 CPU minutes on a shared
-       machine. ``tests/test_loop_bench.py`` checks the snapshot's node mapping, the settling
+     - README run-time table from the whole run of 2b971bf, 440.6 CPU minutes on this machine. ``tests/test_loop_bench.py`` checks the snapshot's node mapping, the settling
        run's stop on toy decks, the band curve, the settled frequency and the secant. The model
        bench fits the ring at three bands and three control voltages instead of band sweeps,
        since carrying vctrl through the units missed by up to 1.6%, as its failure note says. The step
-       bench takes 56.8 minutes at ff_cold on this machine, open as pending ``step_runtime``.
+       bench takes 52.8 minutes at ff_cold on this machine, open as pending ``step_runtime``.
    * - R3-13
      - In hold nothing corrects the ring, and a 10 K rise at SS walks the phase a whole reference
        period every 0.6 µs while a frozen lock flag stays high.

@@ -229,24 +229,24 @@ The make targets below do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on c6498ac. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time.
+signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on 2b971bf, which differs from c6498ac only in the vco bench's 45 minutes and gave the same figures. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time.
 
 | Bench | tt | ss_hot | ff_cold | Three corners | Run of 63b7d68 | What it runs |
 |---|---|---|---|---|---|---|
-| vco | stopped at 30 min of wall time | 19.0 min | stopped at 30 min of wall time | about 67 min, with tt and ff_cold from the run of 63b7d68 | 69.1 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
-| settle | 20.6 min | 22.4 min | 16.5 min | 59.5 min | 65.2 min | Block fits, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled |
-| step | 50.3 min | 50.3 min | 56.8 min | 157.4 min | 148.6 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors from that snapshot for 16 reference cycles once fb runs steady, then the pump and PFD runs and the model's step response |
-| model | 19.3 min | 17.8 min | 22.5 min | 59.6 min | not in that run | Preset, start-up, pump, PFD and filter runs, 15 short runs of the loaded ring, three model runs from reset and the far-end run |
-| drift | 14.0 min | 14.0 min | 16.5 min | 44.5 min | not in that run | Ring with phase buffers, tap buffers and divider at -40 and 125 °C, band 8 at five points over the window and bands 0 and 1 at mid-window |
-| pump | 4.7 min | 4.8 min | 5.5 min | 15.0 min | 18.3 min | Pump, dummy buffer, bias and filter over the window |
-| divider | 7.6 min | 7.9 min | 7.4 min | 22.8 min | 23.9 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
-| ring_start | 137 s | 115 s | 147 s | 6.7 min | 7.1 min | Block bench |
-| bias_start, pfd, phase_buffer | 48 to 73 s each | 44 to 73 s each | 61 to 79 s each | 9.9 min | 11.1 min | Block benches |
-| vi_stage, cgm_bias | under 15 s each | under 11 s each | under 12 s each | 0.6 min | 0.6 min | Block benches |
-| logic, reset | 1.7 min, once | | | 1.7 min | 1.8 min | Verilator bench (build 36 s, run 66 s) and Icarus reset test |
-| Total | | | | 398 min | 346 min | |
+| vco | 21.3 min | 20.2 min | 22.4 min | 63.9 min | 69.1 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
+| settle | 21.1 min | 22.7 min | 16.7 min | 60.5 min | 65.2 min | Block fits, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled |
+| step | 47.4 min | 48.2 min | 52.8 min | 148.4 min | 148.6 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors from that snapshot for 16 reference cycles once fb runs steady, then the pump and PFD runs and the model's step response |
+| model | 20.8 min | 19.1 min | 23.9 min | 63.8 min | not in that run | Preset, start-up, pump, PFD and filter runs, 15 short runs of the loaded ring, three model runs from reset and the far-end run |
+| drift | 13.8 min | 13.7 min | 15.7 min | 43.2 min | not in that run | Ring with phase buffers, tap buffers and divider at -40 and 125 °C, band 8 at five points over the window and bands 0 and 1 at mid-window |
+| pump | 6.1 min | 6.1 min | 6.1 min | 18.3 min | 18.3 min | Pump, dummy buffer, bias and filter over the window |
+| divider | 8.1 min | 7.3 min | 6.9 min | 22.3 min | 23.9 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
+| ring_start | 115 s | 104 s | 122 s | 5.7 min | 7.1 min | Block bench |
+| bias_start, pfd, phase_buffer | 65 to 91 s each | 51 to 71 s each | 56 to 74 s each | 10.1 min | 11.1 min | Block benches |
+| vi_stage, cgm_bias | under 11 s each | under 10 s each | under 11 s each | 0.5 min | 0.6 min | Block benches |
+| logic, reset | 1.8 min, once | | | 1.8 min | 1.8 min | Verilator bench (build 33 s, run 75 s) and Icarus reset test |
+| Total | | | | 438 min | 346 min | |
 
-That `.ci/run` ran on a clean clone with an empty HOME beside a copy of the shared folder, on this 8-core machine, while three `signoff sim` runs of the step and model benches and the fine-range runs shared it for most of its 94 minutes of wall time. It took 398.0 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), against 347.4 for the run of 63b7d68 with nothing else running, and its per-bench figures are inflated by the sharing. It ended in SIGNOFF FAIL, only because the vco bench at tt and ff_cold had not finished after the default 30 minutes a corner and was stopped, which left its rows at those corners without a value. Every other item that failed stands in `signoff/pending`. The vco bench now has 45 minutes a corner, as the settle bench has. The run of 623481e (190.8 CPU minutes) ran the unchanged benches about 2.35 times as fast as this machine, and at that speed this run would take about 170 CPU minutes. On this machine it does not stay within the 200 CPU minutes, and the budget stays open in `signoff/pending` as run_budget. The model bench adds about 60 and the drift bench about 45 CPU minutes here. The step bench takes 56.8 minutes at ff_cold here, past the 30 minutes a corner at which a bench is split, which stays open as step_runtime.
+That `.ci/run` ran on a clean clone of 2b971bf with an empty HOME beside a copy of the shared folder, on this 8-core machine, with another whole run finishing beside it for its first 20 minutes. It exited 0 with SIGNOFF OPEN and 47 of 64 items passed, after 81 minutes of wall time and 440.6 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), against 347.4 for the run of 63b7d68. Every item that failed stands in `signoff/pending`. The run before it, on c6498ac, ended in SIGNOFF FAIL only because the vco bench at tt and ff_cold passed the default 30 minutes a corner while other simulations loaded the machine, so the vco bench now has 45 minutes, as the settle bench has. The run of 623481e (190.8 CPU minutes) ran the unchanged benches about 2.35 times as fast as this machine, and at that speed this run would take about 187 CPU minutes. On this machine it does not stay within the 200 CPU minutes, and the budget stays open in `signoff/pending` as run_budget. The model bench adds about 64 and the drift bench about 43 CPU minutes here. The step bench takes 52.8 minutes at ff_cold here, past the 30 minutes a corner at which a bench is split, which stays open as step_runtime.
 
 The cuts left every row and its limit as it was. Before the run of 623481e, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In the run of 63b7d68 the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations.
 
