@@ -123,7 +123,7 @@ Each model run lasts 3.2 µs at steps of at most 5 ps. The bench writes the ndiv
 
 The temperature check takes the worst landing. The ring's table at each temperature end is the corner's table scaled by the drift that band 8 at preset shows there. For each ratio, each calibrating end and each side, the band nearest the target at the calibrating end is set half a step (the larger one to a neighbour) plus one 64-cycle count off the target, and the loop must then hold the target at the other end on that band with the trim the controller's table gives it. The bench prints the smallest window margin and the bandwidth and phase margin there (own rows temperature_window, temperature_bandwidth_low and _high, temperature_phase_margin), all twelve cases into `temperature_check.csv`, and runs the worst case in the model at the far end with the band and trim forced through bypass (own row temperature_far_lock). That run counts only if it ends locked with vctrl inside the window, since the model's pump and ring go on past the window's edges, where the transistor circuits were not characterised. The scaling takes the drift as the same share at every band and control voltage, which the drift bench's own runs at several points can check.
 
-At each corner the model locks at every ratio from reset release with the band and trim that datring_ctrl picks. From the whole run on c6498ac (model bench, so every figure here is the model's):
+At each corner the model locks at every ratio from reset release with the band and trim that datring_ctrl picks. From the whole run on 2b971bf (model bench, so every figure here is the model's):
 
 | Corner | N | Band | Trim | Locked vctrl | Lock time | Unity gain | Phase margin |
 |---|---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ The step bench runs the model's response to the same 100 ps step. Its model hold
 
 ## Results
 
-The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model bench's, which come from the loop model fitted to the schematics at its corner. Unless a row says otherwise, they come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of c6498ac, which adds the model bench, the model's step response and the pfd enable. That run shared this machine with other simulations, and the vco bench at tt and ff_cold ran past the default 30 minutes of wall time there and was stopped, so those two corners of the vco rows come from the whole run of 63b7d68. The vco bench has not changed since, and its ss_hot figures agree between the two runs to the last printed digit. The block benches' figures that no run since has changed come from the whole run on the commit that added the latch breaker to ring_stage.
+The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model bench's, which come from the loop model fitted to the schematics at its corner. Unless a row says otherwise, they come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of 2b971bf, which adds the model bench, the model's step response and the pfd enable. It ended in SIGNOFF OPEN with 47 of 64 items passed. The run before it, on c6498ac, gave the same figures wherever both finished. The block benches' figures that no run since has changed come from the whole run on the commit that added the latch breaker to ring_stage.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
