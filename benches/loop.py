@@ -899,7 +899,6 @@ def model_step(corner, run_dir, fit, vlock, offset):
     vdd = corner.vdd
     blocks = model_bench.pump_currents(corner, run_dir, vlock)
     blocks["pfd_delay"], blocks["pfd_width"] = model_bench.pfd_timing(corner, run_dir, vlock)
-    blocks["preset"], blocks["preset_ron"] = vlock, 1.0
     ring, model_line = ring_model(corner, fit)
     total = LOCK_CYCLES + STEP_CYCLES
     first = MODEL_FIRST_REF
@@ -910,13 +909,12 @@ def model_step(corner, run_dir, fit, vlock, offset):
 
     body = supply(vdd) + band_lines(fit["band"], vdd) + ndiv_lines(vdd) + trim_lines(TRIM_MID, vdd)
     body += [f"vref ref 0 {clock_pwl(edges, vdd, edge_time=MODEL_REF_EDGE)}",
-             f"vcpen cp_en_a 0 {pwl([(0, 0), (first - T_REF / 2, 0), (first - T_REF / 2 + ENABLE_EDGE, vdd)])}",
-             "vpreset_off preset_a 0 0"]
+             f"vcpen cp_en_a 0 {pwl([(0, 0), (first - T_REF / 2, 0), (first - T_REF / 2 + ENABLE_EDGE, vdd)])}"]
     body += [f"vtrim{k} t{k}_a t{k} 0" for k in range(5)]
     body += model_bench.bridge_models(vdd)
     body += ["nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb slip b0 b1 b2 b3 ndiv0 ndiv1 ringmodel",
              model_line]
-    body += model_bench.pfd_pump_lines(vdd, blocks)
+    body += model_bench.pfd_pump_lines(vdd, blocks) + ["xlf vctrl 0 loop_filter"]
     body += [f".ic v(phase)={cycles:.9g} v(vctrl)={vlock:.6g} v(xlf.zero)={vlock:.6g}"]
     stop = edges[-1] + T_REF / 2
     controls = [f"tran 1p {stop:.6g} 0 {STEP_STEP:.3g} uic", "wrdata model_step.txt v(phase) v(vctrl)"]

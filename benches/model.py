@@ -306,13 +306,13 @@ def bridge_models(vdd):
 
 
 def pfd_pump_lines(vdd, blocks, bias=None):
-    """Behavioural PFD, pump and preset switch on ref, fb, cp_en_a, preset_a and trim t0_a to t4_a.
+    """Behavioural PFD and pump on ref, fb, cp_en_a and trim t0_a to t4_a, driving vctrl.
 
     The flops take the transistor PFD's delay from a ref edge to up, and the reset path
     the width of its reset pulse. The PFD is held in reset while cp_en is low. The pump
     current follows the trim code from the transistor pump's table, dn scaled by its
     measured ratio to up, each falling to zero at its rail over COMPLIANCE. Given a bias
-    node, the pump and the preset switch work only while it is high.
+    node, the pump works only while it is high.
     """
     delay, width = blocks["pfd_delay"], blocks["pfd_width"]
     up = blocks["icp_up"]
@@ -336,12 +336,15 @@ def pfd_pump_lines(vdd, blocks, bias=None):
         f"bcode code 0 v = ({code}) / {vdd:g}",
         f"bpump 0 vctrl i = {on}pwl(v(code), {table}) * (v(up_a) / {vdd:g} * tanh(max({vdd:g} - v(vctrl), 0) / {COMPLIANCE:g})"
         f" - {ratio:.6g} * v(dn_a) / {vdd:g} * tanh(max(v(vctrl), 0) / {COMPLIANCE:g}))",
-        f"vpreset preset_level 0 {blocks['preset']:.6g}",
-        f"bswitch preset_on 0 v = {on}v(preset_a)",
-        "spreset vctrl preset_level preset_on 0 preset_switch",
-        f".model preset_switch sw(vt={vdd / 2:g} vh=0 ron={blocks['preset_ron']:.6g} roff=1e12)",
-        "xlf vctrl 0 loop_filter",
     ]
+
+
+def preset_lines(vdd, blocks, bias):
+    """The preset switch from vctrl to the measured preset, closed while preset_a and the bias are high."""
+    return [f"vpreset preset_level 0 {blocks['preset']:.6g}",
+            f"bswitch preset_on 0 v = v({bias}) / {vdd:g} * v(preset_a)",
+            "spreset vctrl preset_level preset_on 0 preset_switch",
+            f".model preset_switch sw(vt={vdd / 2:g} vh=0 ron={blocks['preset_ron']:.6g} roff=1e12)"]
 
 
 def register_writes(vdd, writes, edge):
@@ -396,7 +399,8 @@ def model_deck(corner, run_dir, blocks, ratio, osdi, name, ring=None, writes=(),
               "abridge_bias [bias_on] [bias_a] to_analog",
               "nring vdd 0 vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 fb slip b0_a b1_a b2_a b3_a n0_a n1_a ringmodel",
               ring.model_line("ringmodel", blocks["fb_delay"])]
-    lines += pfd_pump_lines(vdd, blocks, "bias_a")
+    lines += pfd_pump_lines(vdd, blocks, "bias_a") + preset_lines(vdd, blocks, "bias_a")
+    lines += ["xlf vctrl 0 loop_filter"]
     lines += [f".ic v(phase)=0 v(vctrl)={WINDOW_EDGE:g} v(xlf.zero)={WINDOW_EDGE:g}", ".options interp"]
     saved = "v(phase) v(vctrl) " + " ".join(f"v({pin}_a)" for pin in shown.split())
     controls = [f"pre_osdi {osdi}", f"save {saved}",
