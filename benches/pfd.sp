@@ -27,14 +27,16 @@ Ven en 0 pwl(0 {vdd} 44000p {vdd} 44020p 0 49000p 0 49020p {vdd})
 
 Xdut vdd 0 en ref fb up upb dn dnb pfd
 
-* next stage: the charge pump, biased by one reference unit, output held mid-window
-Iref vdd iref 5u
-Nref iref iref 0 0 nmos_rvt l=40n nfin=4
-Vctrl vctrl 0 {vdd/2}
-Vdum vdum 0 {vdd/2}
+* next stage as in the macro: the pump on cgm_bias, with its dummy buffer and the loop filter.
+* The pump's cp_en is the PFD's enable, as the macro drives both from cp_en. vctrl starts
+* mid-window from the operating point.
 Vlow low 0 0
 Vhigh high 0 {vdd}
-Xpump vdd 0 low high low up upb dn dnb iref vctrl vdum low low high high low charge_pump
+Xbias vdd 0 low iref nbias pbias cgm_bias
+Xpump vdd 0 low en low up upb dn dnb iref vctrl vdum low low high high low charge_pump
+Xbuf vdd 0 low nbias pbias vctrl vdum cp_buffer
+Xlf vctrl 0 loop_filter
+.ic v(vctrl)={vdd/2} v(xlf.zero)={vdd/2} v(vdum)={vdd/2}
 
 .tran 1p 54000p 0 2p
 
@@ -96,8 +98,23 @@ let changes = vector(2)
 let changes[0] = abs(up_reenabled - up_aligned)
 let changes[1] = abs(dn_reenabled - dn_aligned)
 let reenabled_change_ps = 1e12 * vecmax(changes)
-print width_min_ps width_max_ps lead_diff_ps lag_diff_ps small_gain complement_skew_ps
-print disabled_peak_mv reenabled_change_ps
+
+* load pump alive: vctrl jumps up across the lead cycle's extra 100 ps of up and down across
+* the lag cycle's extra dn. A dead bias or swapped outputs give no figures, so every row fails.
+meas tran vctrl_lead_before find v(vctrl) at=16.9n
+meas tran vctrl_lead_after find v(vctrl) at=17.4n
+meas tran vctrl_lag_before find v(vctrl) at=24.9n
+meas tran vctrl_lag_after find v(vctrl) at=25.4n
+let pump_lead_mv = 1e3 * (vctrl_lead_after - vctrl_lead_before)
+let pump_lag_mv = 1e3 * (vctrl_lag_after - vctrl_lag_before)
+echo "load pump step: lead $&pump_lead_mv mV, lag $&pump_lag_mv mV"
+if (pump_lead_mv gt 5) & (pump_lag_mv lt -5)
+  print width_min_ps width_max_ps lead_diff_ps lag_diff_ps small_gain complement_skew_ps
+  print disabled_peak_mv reenabled_change_ps
+  print pump_lead_mv pump_lag_mv
+else
+  echo "the load pump did not move vctrl both ways, no figures"
+end
 echo datring_run_complete
 .endc
 .end
