@@ -66,9 +66,11 @@ let levels = vector(2)
 let levels[0] = pd_level_high
 let levels[1] = pd_level_low
 let pd_level_mv = 1e3 * vecmax(levels)
+* Magnitudes, so that a current flowing back into the supply can't read as a small one. Its
+* size costs the same leakage whichever way it flows.
 let currents = vector(2)
-let currents[0] = pd_current_high
-let currents[1] = pd_current_low
+let currents[0] = abs(pd_current_high)
+let currents[1] = abs(pd_current_low)
 let pd_current_ua = 1e6 * vecmax(currents)
 print delay_ps skew_ps duty_pct duty_error_pct edge_ps power_uw pd_level_mv pd_current_ua
 
