@@ -1,13 +1,17 @@
 """Figures of the pump bench."""
 from pathlib import Path
 
+import re
+
 import numpy as np
 import pytest
 from bench_module import load_bench
+from datring.spice import Corner
 
 pump = load_bench("pump")
 
 CASES = Path(__file__).resolve().parent / "cases"
+UA = 1e-6
 
 
 # tracking error
@@ -81,20 +85,155 @@ def test_trim_steps_garbled():
 
 def test_read_currents_from_case():
     run_dir = CASES / "pump_trim"
-    trim, down, time, preset = pump.read_currents(run_dir)
+    trim, down, time, preset = pump.read_currents(run_dir, [pump.TRIM_NOMINAL])
     assert trim[0] == pytest.approx(34e-6, rel=1e-3)
     assert trim[16] == pytest.approx(50e-6, rel=1e-3)
     assert trim[31] == pytest.approx(65e-6, rel=1e-3)
-    assert down == pytest.approx(49e-6, rel=1e-3)
+    assert down == {16: pytest.approx(49e-6, rel=1e-3)}
     assert preset[-1] == pytest.approx(0.35)
+
+
+def write_trim_run(folder, up, down, step=0.25e-9):
+    """pump_trim.txt with up[k] in step k and then -down[j] in each dn step, preset at 0.35 V."""
+    levels = list(up) + [-current for current in down]
+    time = np.arange(0, pump.START + len(levels) * pump.TRIM_STEP + step / 2, step)
+    index = np.floor((time - pump.START) / pump.TRIM_STEP).astype(int)
+    current = np.where(index >= 0, np.take(levels, np.clip(index, 0, len(levels) - 1)), 0.0)
+    rows = np.column_stack([time, current, time, np.full(time.size, 0.35)])
+    np.savetxt(folder / "pump_trim.txt", rows)
+
+
+def test_read_currents_dn_at_each_code(tmp_path):
+    up = (34 + np.arange(32)) * UA
+    write_trim_run(tmp_path, up, [33 * UA, 49 * UA, 68 * UA])
+    trim, down, _, _ = pump.read_currents(tmp_path, [0, 16, 31])
+    assert trim == pytest.approx(up, rel=1e-9)
+    assert down == {0: pytest.approx(33 * UA), 16: pytest.approx(49 * UA), 31: pytest.approx(68 * UA)}
+    # the steps belong to the codes in the order given
+    _, swapped, _, _ = pump.read_currents(tmp_path, [31, 16, 0])
+    assert swapped[31] == pytest.approx(33 * UA)
+    assert swapped[0] == pytest.approx(68 * UA)
 
 
 def test_read_currents_missing_or_garbled(tmp_path):
     with pytest.raises(pump.SimulationError):
-        pump.read_currents(tmp_path)
+        pump.read_currents(tmp_path, [16])
     (tmp_path / "pump_trim.txt").write_text("0 1e-6\n1e-9 2e-6\n")
     with pytest.raises(pump.SimulationError):
-        pump.read_currents(tmp_path)
+        pump.read_currents(tmp_path, [16])
+
+
+def test_read_currents_missing_dn_step(tmp_path):
+    write_trim_run(tmp_path, (34 + np.arange(32)) * UA, [49 * UA, 33 * UA])
+    with pytest.raises(pump.SimulationError):
+        pump.read_currents(tmp_path, [16, 0, 31])
+
+
+def test_read_currents_repeated_code(tmp_path):
+    write_trim_run(tmp_path, (34 + np.arange(32)) * UA, [49 * UA, 49 * UA])
+    with pytest.raises(ValueError):
+        pump.read_currents(tmp_path, [16, 16])
+    with pytest.raises(ValueError):
+        pump.read_currents(tmp_path, [])
+
+
+# codes from the controller's table
+
+def test_table_codes_lowest_and_highest():
+    assert pump.table_codes([11, 7, 0, 24, 3, 16]) == (0, 24)
+    assert pump.table_codes([5]) == (5, 5)
+    assert pump.table_codes(np.array([9, 2, 30])) == (2, 30)
+
+
+@pytest.mark.parametrize("codes", [[], [3, 32], [-1, 5], [2.5, 4], [True, 4], ["7"]])
+def test_table_codes_garbled(codes):
+    with pytest.raises(ValueError):
+        pump.table_codes(codes)
+
+
+def test_table_codes_from_committed_table():
+    low, high = pump.table_codes(pump.read_trim_table())
+    assert 0 <= low <= high < pump.TRIM_CODES
+
+
+def test_run_codes_once_each():
+    assert pump.run_codes(0, 24) == [0, 16, 24]
+    assert pump.run_codes(16, 24) == [16, 24]
+    assert pump.run_codes(5, 5) == [5, 16]
+    assert pump.run_codes(20, 30) == [16, 20, 30]
+
+
+# dn against up at one code
+
+def test_dn_up_ratio_known():
+    assert pump.dn_up_ratio(50 * UA, 45 * UA) == pytest.approx(0.9)
+    assert pump.dn_up_ratio(45 * UA, 50 * UA) == pytest.approx(50 / 45)
+
+
+def test_dn_up_ratio_garbled():
+    for up, down in ((50 * UA, -45 * UA), (-50 * UA, 45 * UA), (0, 45 * UA), (float("nan"), 45 * UA)):
+        with pytest.raises(ValueError):
+            pump.dn_up_ratio(up, down)
+
+
+# worst tracking over the codes
+
+def test_worst_code_either_order():
+    errors = {0: 3e-3, 16: 7e-3, 24: 5e-3}
+    assert pump.worst_code(errors) == (16, pytest.approx(7e-3))
+    assert pump.worst_code(dict(reversed(list(errors.items())))) == (16, pytest.approx(7e-3))
+    assert pump.worst_code({0: 9e-3, 24: 2e-3}) == (0, pytest.approx(9e-3))
+    assert pump.worst_code({24: 2e-3, 0: 9e-3}) == (0, pytest.approx(9e-3))
+
+
+def test_worst_code_garbled():
+    for errors in ({}, {0: float("nan"), 16: 1e-3}, {0: -8e-3, 16: 1e-3}):
+        with pytest.raises(ValueError):
+            pump.worst_code(errors)
+
+
+# decks
+
+HAND = Corner("tt", "tt", 0.7, 25, header="header.sp", netlist="cells.sp")
+
+
+def trim_levels(deck, suffix=""):
+    """Code at the middle of every step of the trim sources vt0..vt4 in a deck."""
+    waves = {}
+    for bit in range(5):
+        match = re.search(rf"^vt{bit}{suffix} \S+ 0 (?:pwl\((.*)\)|(\S+))$", deck, re.MULTILINE)
+        assert match, f"no source vt{bit}{suffix}"
+        if match.group(2) is not None:
+            waves[bit] = ([0.0, 1.0], [float(match.group(2))] * 2)
+        else:
+            values = [float(value) for value in match.group(1).split()]
+            waves[bit] = (values[0::2], values[1::2])
+    return waves
+
+
+def code_at(waves, time, vdd=0.7):
+    return sum((np.interp(time, *waves[bit]) > vdd / 2) << bit for bit in range(5))
+
+
+def test_trim_deck_steps_through_codes():
+    deck = pump.trim_deck(HAND, None, [0, 16, 24])
+    waves = trim_levels(deck)
+    middles = pump.START + (np.arange(35) + 0.5) * pump.TRIM_STEP
+    codes = [code_at(waves, time) for time in middles]
+    assert codes == list(range(32)) + [0, 16, 24]
+    stop = float(re.search(r"^tran \S+ (\S+)", deck, re.MULTILINE).group(1))
+    assert stop >= pump.START + 35 * pump.TRIM_STEP
+
+
+def test_wave_deck_copies_per_code():
+    deck = pump.wave_deck(HAND, None, [3, 16, 29])
+    for index, code in enumerate((3, 16, 29)):
+        assert code_at(trim_levels(deck, f"_{index}"), 0.0) == code
+    pumps = re.findall(r"^xcp(\d+) .* (t0_\d) t1_\d t2_\d t3_\d t4_\d charge_pump$", deck, re.MULTILINE)
+    assert [int(k) for k, _ in pumps] == list(range(15))
+    assert [trim for _, trim in pumps] == ["t0_0"] * 5 + ["t0_1"] * 5 + ["t0_2"] * 5
+    written = re.search(r"^wrdata pump_wave.txt (.*)$", deck, re.MULTILINE).group(1).split()
+    assert written[:2] == ["v(vctrl0)", "v(vdum0)"] and len(written) == 30
 
 
 # settling
