@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from bench_module import load_bench
+from datring.spice import SimulationError, measures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12
@@ -109,3 +110,37 @@ def test_phase_buffer_steps_every_device():
     assert listed, "no device list in the phase_buffer bench"
     stepped = {name.removeprefix("n.xdut.") for name in listed.group(1).split()}
     assert stepped == devices
+
+
+# phase_buffer power-down current
+
+def pd_current_lines():
+    """The bench's own lines that turn the two power-down readings into pd_current_ua."""
+    deck = (ROOT / "benches" / "phase_buffer.sp").read_text()
+    block = re.search(r"^let currents = vector\(2\)\n.*?^let pd_current_ua = .*?$", deck, re.MULTILINE | re.DOTALL)
+    assert block, "no pd_current_ua lines in the phase_buffer bench"
+    return block.group(0)
+
+
+def pd_current(tmp_path, high, low):
+    lines = ["* pd_current_ua from known readings", "R1 a 0 1k", "V1 a 0 0", ".control", "op"]
+    lines += [f"let {name} = {value!r}" for name, value in (("pd_current_high", high), ("pd_current_low", low))
+              if value is not None]
+    lines += [pd_current_lines(), "print pd_current_ua", "echo datring_run_complete", ".endc", ".end"]
+    output = run_deck("\n".join(lines) + "\n", tmp_path, "pd_current", timeout=60)
+    return measures(output)["pd_current_ua"]
+
+
+@pytest.mark.parametrize("high, low", [(-2e-6, 0.5e-6), (0.5e-6, -2e-6)])
+def test_pd_current_reversed_reads_its_size(tmp_path, high, low):
+    assert pd_current(tmp_path, high, low) == pytest.approx(2.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("high, low", [(12e-9, 7e-9), (7e-9, 12e-9)])
+def test_pd_current_larger_of_two(tmp_path, high, low):
+    assert pd_current(tmp_path, high, low) == pytest.approx(0.012, rel=1e-4)
+
+
+def test_pd_current_missing_reading_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        pd_current(tmp_path, 12e-9, None)
