@@ -148,7 +148,8 @@ def common_lines(corner, run_dir, title, release=True):
               ".ends"]
 
     # With release, pd is held for the first nanoseconds so that the bias starts as it does
-    # from power-down. Without it, pd stays low and the run starts from the operating point.
+    # from power-down, and the deck starts with uic. Without it, pd stays low and the run starts
+    # from the operating point, which takes gmin stepping.
     pdn = [(0, 0), (PD_RELEASE, 0), (PD_RELEASE + EDGE, vdd)] if release else [(0, vdd)]
     return lines + [pwl("vpdn", "pdn", pdn),
                     "Npdp pd pdn vdd vdd pmos_lvt l=20n nfin=4",
@@ -169,13 +170,12 @@ def wave_deck(corner, run_dir, codes):
     # pulse sources, each driving its own inverter per copy
     lines += [pwl("vupn", "upn", up, True, vdd), pwl("vupp", "upp", up, False, vdd),
               pwl("vdnn", "dnn", down, True, vdd), pwl("vdnp", "dnp", down, False, vdd)]
-    copy = 0
     for index, code in enumerate(codes):
         trims = " ".join(f"t{bit}_{index}" for bit in range(5))
         for bit, level in enumerate(code_levels(code, vdd)):
             lines.append(f"vt{bit}_{index} t{bit}_{index} 0 {level:g}")
-        for point in window(vdd):
-            k = copy
+        for offset, point in enumerate(window(vdd)):
+            k = index * POINTS + offset
             lines += [f"xdu{k} upn up{k} vdd drive", f"xdub{k} upp upb{k} vdd drive",
                       f"xdd{k} dnn dn{k} vdd drive", f"xddb{k} dnp dnb{k} vdd drive",
                       f"xbias{k} vdd 0 pd iref{k} nbias{k} pbias{k} cgm_bias",
@@ -183,11 +183,10 @@ def wave_deck(corner, run_dir, codes):
                       f"xbuf{k} vdd 0 pd nbias{k} pbias{k} vctrl{k} vdum{k} cp_buffer",
                       f"xlf{k} vctrl{k} 0 loop_filter",
                       f".ic v(vctrl{k})={point:.6g} v(xlf{k}.zero)={point:.6g} v(vdum{k})={point:.6g}"]
-            copy += 1
 
     control = [".control",
                f"tran 2p {WAVE_START + CYCLES * T_REF:g} 0 {WAVE_MAX_STEP:g}",
-               "wrdata pump_wave.txt " + " ".join(f"v(vctrl{k}) v(vdum{k})" for k in range(copy)),
+               "wrdata pump_wave.txt " + " ".join(f"v(vctrl{k}) v(vdum{k})" for k in range(len(codes) * POINTS)),
                "echo datring_run_complete", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
