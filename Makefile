@@ -55,20 +55,19 @@ lock: all
 slice: all
 	$(PYTHON) benches/slice.py --corner $(CORNER)
 
-# vco and pump benches at tt for the controller's tables, about 13 CPU minutes, not run in CI
+# The controller's tables, not run in CI. The vco bench at tt gives the logic bench's f(vctrl),
+# and each corner and crossing its preset, pump and loaded-ring runs, about 100 CPU minutes.
 CHARACTERISATION := rtl/characterisation
 VCO_RUN := build/signoff/datring.sim.vco/spec/vco/tt
-PUMP_RUN := build/signoff/datring.sim.pump/spec/pump/tt
+POINTS := tt ss_hot ff_cold ss_cold ff_hot
 
 characterise: all
-	rm -f $(VCO_RUN)/kvco.csv $(PUMP_RUN)/trim.csv
+	rm -f $(VCO_RUN)/kvco.csv
 	signoff sim signoff/datring.toml vco --corner tt
-	signoff sim signoff/datring.toml pump --corner tt
 	@mkdir -p $(CHARACTERISATION)
 	{ echo "# Written by the vco bench at tt"; cat $(VCO_RUN)/kvco.csv; } > $(CHARACTERISATION)/vco_tt.csv.new
-	{ echo "# Written by the pump bench at tt"; cat $(PUMP_RUN)/trim.csv; } > $(CHARACTERISATION)/pump_trim_tt.csv.new
 	mv $(CHARACTERISATION)/vco_tt.csv.new $(CHARACTERISATION)/vco_tt.csv
-	mv $(CHARACTERISATION)/pump_trim_tt.csv.new $(CHARACTERISATION)/pump_trim_tt.csv
+	for point in $(POINTS); do $(PYTHON) benches/characterise.py $$point || exit 1; done
 
 # trim table for the controller and loop values for the logic bench
 tables:
