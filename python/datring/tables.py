@@ -1,4 +1,4 @@
-"""Controller trim table and logic-bench loop values from the vco and pump benches at tt."""
+"""Controller trim table and logic-bench loop values from the characterisation at the corners and crossings."""
 import argparse
 import math
 import re
@@ -8,18 +8,30 @@ from pathlib import Path
 
 import numpy as np
 
-from datring.spice import CORNERS
+from datring.calibration import reachable_bands
+from datring.spice import CORNERS, CROSSINGS
 
 ROOT = Path(__file__).resolve().parents[2]
 GENERATOR = "python/datring/tables.py"
-VCO_TABLE = ROOT / "rtl" / "characterisation" / "vco_tt.csv"
-PUMP_TABLE = ROOT / "rtl" / "characterisation" / "pump_trim_tt.csv"
+CHARACTERISATION = ROOT / "rtl" / "characterisation"
+VCO_TABLE = CHARACTERISATION / "vco_tt.csv"
+RECORD = CHARACTERISATION / "trim_record.txt"
 RTL_INCLUDE = ROOT / "rtl" / "datring_ctrl_table.svh"
 LOOP_HEADER = ROOT / "benches" / "logic" / "loop_params.h"
 
 CORNER = "tt"
 VCO_COLUMNS = ("band", "vctrl_v", "f_ghz", "kvco_ghz_per_v")
-PUMP_COLUMNS = ("code", "icp_ua")
+POINTS = {**CORNERS, **CROSSINGS}
+POINT_COLUMNS = ("name", "value")
+POINT_VALUES = ("preset_v", "dn_up_ratio")
+PUMP_COLUMNS = ("code", "icp_up_ua")
+BAND_COLUMNS = ("band", "f_ghz", "direct")
+RING_COLUMNS = ("band", "vctrl_v", "f_ghz")
+
+# band fits over the window
+FIT_RUNS = 7
+FIT_ORDER = 4
+FIT_RESIDUAL = 5e-4
 HEADER_LINE = re.compile(r"^# Written by the (\S+) bench at (\S+)$")
 
 BANDS = 16
@@ -44,6 +56,11 @@ F_HIGHEST = 1e11
 BISECTIONS = 200
 
 
+def characterisation_line(point):
+    """First line of a table that the characterisation writes at a point."""
+    return f"# Written by the characterisation at {point}"
+
+
 class TableError(ValueError):
     """A measurement table that can't be read or used."""
 
@@ -64,19 +81,6 @@ class VcoTable:
     vctrl: np.ndarray
     frequency: np.ndarray
     kvco: np.ndarray
-
-
-@dataclass(frozen=True)
-class Entry:
-    ratio: int
-    band: int
-    vctrl: float
-    clipped: bool
-    kvco: float
-    code: int
-    icp: float
-    fc: float
-    phase_margin: float
 
 
 # reading
@@ -160,18 +164,6 @@ def read_vco(path, vdd):
     return VcoTable(grid, frequency, kvco)
 
 
-def read_pump(path):
-    """Pump up current in A for every trim code."""
-    rows = _rows(path, "pump", PUMP_COLUMNS)
-    codes = [_whole(path, number, code, "code", TRIM_CODES) for number, (code, _) in rows]
-    if codes != list(range(TRIM_CODES)):
-        raise TableError(f"{path}: codes must run 0 to {TRIM_CODES - 1} in order, once each")
-    current = np.array([1e-6 * icp for _, (_, icp) in rows])
-    if current[0] <= 0 or np.any(np.diff(current) <= 0):
-        raise TableError(f"{path}: pump current must be positive and rise with the code")
-    return current
-
-
 # loop
 
 def loop_delay(f_ref=F_REF):
@@ -216,40 +208,277 @@ def phase_margin(f, delay, loop_filter=Filter()):
     return np.degrees(radians)
 
 
-def lock_point(table, band, target):
-    """vctrl where the band runs at target (clipped to the window) and Kvco there."""
-    frequency = table.frequency[band]
-    clipped = not frequency[0] <= target <= frequency[-1]
-    vctrl = float(np.interp(target, frequency, table.vctrl))
-    return vctrl, clipped, float(np.interp(vctrl, table.vctrl, table.kvco[band]))
+# characterisation tables
+
+@dataclass(frozen=True)
+class BandFit:
+    """ln f of one band as a quartic in vctrl, least squares over its direct runs."""
+    coefficients: np.ndarray
+    worst_residual: float
+
+    def frequency(self, vctrl):
+        return np.exp(np.polyval(self.coefficients, vctrl))
+
+    def relative_slope(self, vctrl):
+        """Kvco/f in 1/V."""
+        return np.polyval(np.polyder(self.coefficients), vctrl)
 
 
-def choose(table, current, f_ref=F_REF, target_fc=TARGET_FC, loop_filter=Filter()):
-    """The trim code whose unity-gain frequency is nearest target_fc, for every ratio and band."""
-    delay = loop_delay(f_ref)
-    entries = []
+@dataclass(frozen=True)
+class Point:
+    """One corner or crossing's measured tables."""
+    name: str
+    vdd: float
+    res_scale: float
+    cap_scale: float
+    preset: float
+    dn_up_ratio: float
+    up: np.ndarray
+    bands: np.ndarray
+    fits: dict
+
+    @property
+    def window(self):
+        return WINDOW_MARGIN, self.vdd - WINDOW_MARGIN
+
+    @property
+    def filter(self):
+        return Filter(FILTER_R * self.res_scale, FILTER_C1 * self.cap_scale, FILTER_C2 * self.cap_scale)
+
+    @property
+    def current(self):
+        """Mean of up and dn at every code, dn scaled from the nominal code as the pump bench measures it."""
+        return self.up * (1 + self.dn_up_ratio) / 2
+
+    def reachable(self, ratio):
+        return reachable_bands(self.bands, ratio, F_REF)
+
+
+def _characterised(path, point, columns):
+    """Rows of a characterisation table, after its first line naming the point."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: can't read the characterisation table ({error.strerror})") from error
+    if not lines or lines[0].strip() != characterisation_line(point):
+        raise TableError(f"{path}:1: first line must be '{characterisation_line(point)}'")
+    body = [(number, line.strip()) for number, line in enumerate(lines[1:], start=2) if line.strip()]
+    if not body or tuple(body[0][1].split(",")) != columns:
+        raise TableError(f"{path}: column line must be '{','.join(columns)}'")
+    rows = []
+    for number, line in body[1:]:
+        fields = line.split(",")
+        if len(fields) != len(columns):
+            raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}: {line!r}")
+        rows.append((number, fields))
+    if not rows:
+        raise TableError(f"{path}: no data rows")
+    return rows
+
+
+def _numbers(path, number, fields):
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise TableError(f"{path}:{number}: not a number in {','.join(fields)!r}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise TableError(f"{path}:{number}: not a finite number in {','.join(fields)!r}")
+    return values
+
+
+def fit_band(vctrl, frequency, window):
+    """Quartic fit of ln f over the window from at least FIT_RUNS direct runs spanning it."""
+    vctrl, frequency = np.asarray(vctrl, dtype=float), np.asarray(frequency, dtype=float)
+    order = np.argsort(vctrl)
+    vctrl, frequency = vctrl[order], frequency[order]
+    if vctrl.size < FIT_RUNS or np.any(np.diff(vctrl) <= 0):
+        raise TableError(f"need {FIT_RUNS} distinct control voltages, got {vctrl.size}")
+    if vctrl[0] > window[0] + 1e-4 or vctrl[-1] < window[1] - 1e-4:
+        raise TableError(f"runs from {vctrl[0]:g} to {vctrl[-1]:g} V do not span the window")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise TableError("frequency does not rise with vctrl")
+    coefficients = np.polyfit(vctrl, np.log(frequency), FIT_ORDER)
+    residual = float(np.max(np.abs(np.exp(np.polyval(coefficients, vctrl)) / frequency - 1)))
+    fit = BandFit(coefficients, residual)
+    dense = np.linspace(*window, 101)
+    if np.any(fit.relative_slope(dense) <= 0):
+        raise TableError("the fitted frequency does not rise over the window")
+    if residual > FIT_RESIDUAL:
+        raise TableError(f"the fit misses a run by {100 * residual:.3f}%")
+    return fit
+
+
+def read_point(folder, name):
+    """The four tables that the characterisation writes at one point."""
+    if name not in POINTS:
+        raise TableError(f"no corner or crossing named {name}")
+    corner = POINTS[name]
+    folder = Path(folder)
+
+    path = folder / f"{name}_point.csv"
+    values = {}
+    for number, (key, value) in _characterised(path, name, POINT_COLUMNS):
+        values[key] = _numbers(path, number, [value])[0]
+    missing = [key for key in POINT_VALUES if key not in values]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing)}")
+    window = (WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN)
+    if not window[0] < values["preset_v"] < window[1]:
+        raise TableError(f"{path}: preset {values['preset_v']:g} V lies outside the window")
+    if not 0 < values["dn_up_ratio"] < 2:
+        raise TableError(f"{path}: dn to up ratio {values['dn_up_ratio']:g} is not near 1")
+
+    path = folder / f"{name}_pump.csv"
+    rows = [(number, _numbers(path, number, fields)) for number, fields in _characterised(path, name, PUMP_COLUMNS)]
+    codes = [_whole(path, number, code, "code", TRIM_CODES) for number, (code, _) in rows]
+    if codes != list(range(TRIM_CODES)):
+        raise TableError(f"{path}: codes must run 0 to {TRIM_CODES - 1} in order, once each")
+    up = np.array([1e-6 * icp for _, (_, icp) in rows])
+    if up[0] <= 0 or np.any(np.diff(up) <= 0):
+        raise TableError(f"{path}: pump current must be positive and rise with the code")
+
+    path = folder / f"{name}_bands.csv"
+    rows = [(number, _numbers(path, number, fields)) for number, fields in _characterised(path, name, BAND_COLUMNS)]
+    bands = [_whole(path, number, band, "band", BANDS) for number, (band, _, _) in rows]
+    if bands != list(range(BANDS)):
+        raise TableError(f"{path}: bands must run 0 to {BANDS - 1} in order, once each")
+    at_preset = np.array([1e9 * f for _, (_, f, _) in rows])
+    if at_preset[0] <= 0 or np.any(np.diff(at_preset) <= 0):
+        raise TableError(f"{path}: band frequency must be positive and rise with the band")
+
+    path = folder / f"{name}_ring.csv"
+    runs = {}
+    for number, fields in _characterised(path, name, RING_COLUMNS):
+        band, vctrl, f_ghz = _numbers(path, number, fields)
+        runs.setdefault(_whole(path, number, band, "band", BANDS), []).append((vctrl, 1e9 * f_ghz))
+    fits = {}
+    for band, points in sorted(runs.items()):
+        if len(points) < FIT_RUNS:
+            continue
+        try:
+            fits[band] = fit_band([v for v, _ in points], [f for _, f in points], window)
+        except TableError as error:
+            raise TableError(f"{path}: band {band}: {error}") from error
+    point = Point(name, corner.vdd, corner.res_scale, corner.cap_scale, values["preset_v"],
+                  values["dn_up_ratio"], up, at_preset, fits)
     for ratio in RATIOS:
-        for band in range(BANDS):
-            vctrl, clipped, kvco = lock_point(table, band, ratio * f_ref)
-            fc = unity_gain(current, kvco, ratio, delay, loop_filter)
-            code = int(np.argmin(np.abs(fc - target_fc)))
-            entries.append(Entry(ratio, band, vctrl, clipped, kvco, code, float(current[code]),
-                                 float(fc[code]), float(phase_margin(fc[code], delay, loop_filter))))
-    return entries
+        for band in point.reachable(ratio):
+            if band not in fits:
+                raise TableError(f"{path}: band {band} is reachable at N = {ratio} but has no runs over the window")
+    return point
 
 
-def largest_step(table, vdd):
-    """Largest step between adjacent bands at mid-window, as a share of the lower band."""
-    middle = np.array([np.interp(vdd / 2, table.vctrl, f) for f in table.frequency])
-    steps = np.diff(middle) / middle[:-1]
-    if np.any(steps <= 0):
-        band = int(np.argmax(steps <= 0))
-        raise TableError(f"band {band + 1} runs no faster than band {band} at mid-window")
-    return float(np.max(steps))
+# landings and entries
+
+@dataclass(frozen=True)
+class Landing:
+    """One way the loop can lock on a band at a point."""
+    point: str
+    side: int
+    vctrl: float
+    clipped: bool
+    kvco: float
 
 
-def cal_fail_counts(table, vdd):
-    return math.ceil(COUNT_CYCLES * largest_step(table, vdd))
+@dataclass(frozen=True)
+class Entry:
+    ratio: int
+    band: int
+    landings: tuple
+    inherited: tuple
+    code: int
+    fc: tuple
+    phase_margin: tuple
+
+
+def landing_share(point, band):
+    """Half the larger step to a neighbour at preset, plus one 64-cycle count."""
+    f = point.bands
+    steps = [f[band] / f[band - 1] - 1] if band > 0 else []
+    steps += [f[band + 1] / f[band] - 1] if band < BANDS - 1 else []
+    return max(steps) / 2 + 1 / COUNT_CYCLES
+
+
+def lock_at(point, band, target, frequency):
+    """vctrl where the band's fit reaches `frequency`, clipped to the window, and Kvco there for a ring at target."""
+    fit = point.fits[band]
+    low, high = point.window
+    if frequency <= fit.frequency(low):
+        vctrl, clipped = low, frequency < fit.frequency(low)
+    elif frequency >= fit.frequency(high):
+        vctrl, clipped = high, frequency > fit.frequency(high)
+    else:
+        below, above = low, high
+        for _ in range(BISECTIONS):
+            middle = (below + above) / 2
+            below, above = (middle, above) if fit.frequency(middle) < frequency else (below, middle)
+        vctrl, clipped = (below + above) / 2, False
+    return float(vctrl), bool(clipped), float(target * fit.relative_slope(vctrl))
+
+
+def landings(point, ratio, band):
+    """The lock point, and the lock points with the band landed half a step plus one count off either side.
+
+    A band whose preset frequency lies a share d above the target locks where its curve reads
+    f(preset)/(1 + d), and one d below where it reads f(preset)/(1 - d). The curve is scaled
+    to reach the target there, so Kvco is the target times the relative slope.
+    """
+    target = ratio * F_REF
+    share = landing_share(point, band)
+    at_preset = float(point.fits[band].frequency(point.preset))
+    found = []
+    for side, frequency in ((0, target), (-1, at_preset / (1 + share)), (1, at_preset / (1 - share))):
+        vctrl, clipped, kvco = lock_at(point, band, target, frequency)
+        found.append(Landing(point.name, side, vctrl, clipped, kvco))
+    return found
+
+
+def loop_figures(point, landing, ratio, delay):
+    """fc at every code and the phase margin at each, for one landing."""
+    fc = unity_gain(point.current, landing.kvco, ratio, delay, point.filter)
+    return fc, phase_margin(fc, delay, point.filter)
+
+
+def centre(points, ratio, band, f_ref=F_REF, target_fc=TARGET_FC):
+    """The entry for one ratio and band: the code whose worst landing lies nearest target_fc in log.
+
+    The landings are those of every point where a count can reach the band. A band that no
+    count reaches takes the landings of its nearest reached band below and above, so it
+    keeps their relative slope.
+    """
+    delay = loop_delay(f_ref)
+    by_name = {point.name: point for point in points}
+    reached = {b for point in points for b in point.reachable(ratio)}
+    if not reached:
+        raise TableError(f"no band is reachable at N = {ratio}")
+    sources = (band,) if band in reached else tuple(
+        b for b in (max((b for b in reached if b < band), default=None),
+                    min((b for b in reached if b > band), default=None)) if b is not None)
+    found = [landing for b in sources for point in points if b in point.reachable(ratio)
+             for landing in landings(point, ratio, b)]
+    figures = [loop_figures(by_name[landing.point], landing, ratio, delay) for landing in found]
+    fc = np.array([f for f, _ in figures])
+    margin = np.array([m for _, m in figures])
+    worst = np.max(np.abs(np.log(fc / target_fc)), axis=0)
+    code = int(np.argmin(worst))
+    return Entry(ratio, band, tuple(found), () if sources == (band,) else sources, code,
+                 (float(np.min(fc[:, code])), float(np.max(fc[:, code]))),
+                 (float(np.min(margin[:, code])), float(np.max(margin[:, code]))))
+
+
+def choose(points, f_ref=F_REF, target_fc=TARGET_FC):
+    """Every (ratio, band) entry, centred on the points given."""
+    return [centre(points, ratio, band, f_ref, target_fc) for ratio in RATIOS for band in range(BANDS)]
+
+
+def largest_point_step(points):
+    """Largest step between adjacent bands at preset over the points, as a share of the lower band."""
+    return max(float(np.max(point.bands[1:] / point.bands[:-1] - 1)) for point in points)
+
+
+def cal_fail_counts(points):
+    return math.ceil(COUNT_CYCLES * largest_point_step(points))
 
 
 def read_trim_table(path=RTL_INCLUDE):
@@ -281,9 +510,9 @@ def _display(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def source_line(comment, vco_path, pump_path):
-    pump = Path(pump_path).name if Path(pump_path).parent == Path(vco_path).parent else _display(pump_path)
-    return f"{comment} Generated by {GENERATOR} from {_display(vco_path)} and {pump}. Do not edit."
+def source_line(comment, folder, names):
+    return (f"{comment} Generated by {GENERATOR} from the characterisation in {_display(folder)} "
+            f"at {', '.join(names)}. Do not edit.")
 
 
 def trim_table(entries):
@@ -331,7 +560,7 @@ def render_header(table, current, entries, counts, vdd, first_line, f_ref=F_REF,
         "constexpr double kFrequency[kBands][kGridPoints] = {",
         f"    {frequency}}};",
         "",
-        "// pump bench, up current in A",
+        "// characterisation at tt, pump up current in A at preset",
         f"constexpr int kTrimCodes = {TRIM_CODES};",
         f"constexpr double kPumpCurrent[kTrimCodes] = {_array(current)};",
         "",
@@ -355,54 +584,109 @@ def render_header(table, current, entries, counts, vdd, first_line, f_ref=F_REF,
     return "\n".join(lines) + "\n"
 
 
-def summary(entries, table, vdd):
-    lines = [" N band  vctrl V  Kvco GHz/V  code  Icp uA  fc MHz  PM deg"]
+def _range(values, scale, digits):
+    return f"{values[0] * scale:.{digits}f} to {values[1] * scale:.{digits}f}"
+
+
+def record(points, entries, counts):
+    """Every entry with the points and landings it was centred on."""
+    by_name = {point.name: point for point in points}
+    delay = loop_delay()
+    lines = []
+    for point in points:
+        reach = "; ".join(f"N = {ratio}: {', '.join(map(str, point.reachable(ratio)))}" for ratio in RATIOS)
+        lines.append(f"point {point.name}: vdd {point.vdd:g} V, R x{point.res_scale:g}, C x{point.cap_scale:g}, "
+                     f"preset {point.preset:.4f} V, dn/up {point.dn_up_ratio:.4f}, reachable bands {reach}")
+    lines.append(f"largest band step at preset {100 * largest_point_step(points):.3f}%, "
+                 f"CAL_FAIL_COUNTS = ceil(64 x step) = {counts}")
+    lines += ["", by_point(points, entries), ""]
+    lines.append(" N band code  fc MHz          PM deg        centred on")
     for entry in entries:
-        mark = " clipped" if entry.clipped else ""
-        lines.append(f"{entry.ratio:2d} {entry.band:4d}  {entry.vctrl:7.4f}  {entry.kvco / 1e9:10.4f}  "
-                     f"{entry.code:4d}  {entry.icp * 1e6:6.2f}  {entry.fc / 1e6:6.3f}  {entry.phase_margin:6.2f}{mark}")
-    for ratio in RATIOS:
-        chosen = [entry for entry in entries if entry.ratio == ratio]
-        fc = [entry.fc / 1e6 for entry in chosen]
-        lines.append(f"N = {ratio}: fc {min(fc):.3f} to {max(fc):.3f} MHz, "
-                     f"phase margin {min(entry.phase_margin for entry in chosen):.2f} to "
-                     f"{max(entry.phase_margin for entry in chosen):.2f} deg, "
-                     f"{sum(entry.clipped for entry in chosen)} bands clipped to the window")
-    step = largest_step(table, vdd)
-    lines.append(f"largest band step at mid-window {100 * step:.3f}%, "
-                 f"CAL_FAIL_COUNTS = ceil(64 x {step:.5f}) = {math.ceil(COUNT_CYCLES * step)}")
+        source = "" if not entry.inherited else f" (no landing, from band {' and '.join(map(str, entry.inherited))})"
+        lines.append(f"{entry.ratio:2d} {entry.band:4d} {entry.code:4d}  {_range(entry.fc, 1e-6, 3):14s}  "
+                     f"{_range(entry.phase_margin, 1, 2):12s}  "
+                     f"{', '.join(sorted({landing.point for landing in entry.landings}))}{source}")
+        for landing in entry.landings:
+            point = by_name[landing.point]
+            fc = float(unity_gain(point.current[entry.code], landing.kvco, entry.ratio, delay, point.filter))
+            side = {0: "lock", -1: "fast", 1: "slow"}[landing.side]
+            mark = " clipped" if landing.clipped else ""
+            lines.append(f"        {landing.point:8s} {side:4s} vctrl {landing.vctrl:.4f} V  "
+                         f"Kvco {landing.kvco / 1e9:.4f} GHz/V  Icp {point.current[entry.code] * 1e6:6.2f} uA  "
+                         f"fc {fc / 1e6:6.3f} MHz  PM {float(phase_margin(fc, delay, point.filter)):5.2f} deg{mark}")
+    return "\n".join(lines) + "\n"
+
+
+def by_point(points, entries):
+    """Each point's reachable bands with their codes and the loop figures at that point's landings."""
+    delay = loop_delay()
+    codes = {(entry.ratio, entry.band): entry.code for entry in entries}
+    lines = [" point    N band code  Icp uA  fc at lock  fc MHz over the landings  PM deg"]
+    for point in points:
+        for ratio in RATIOS:
+            for band in point.reachable(ratio):
+                code = codes[(ratio, band)]
+                found = landings(point, ratio, band)
+                fc = [float(unity_gain(point.current[code], landing.kvco, ratio, delay, point.filter))
+                      for landing in found]
+                margin = [float(phase_margin(f, delay, point.filter)) for f in fc]
+                lines.append(f" {point.name:8s}{ratio:2d} {band:4d} {code:4d}  {point.current[code] * 1e6:6.2f}  "
+                             f"{fc[0] / 1e6:7.3f}     {min(fc) / 1e6:6.3f} to {max(fc) / 1e6:6.3f}        "
+                             f"{min(margin):5.2f} to {max(margin):5.2f}")
     return "\n".join(lines)
 
 
-def generate(vco_path=VCO_TABLE, pump_path=PUMP_TABLE, vdd=None):
-    """Text of the RTL include and the loop header, and the summary."""
-    vdd = CORNERS[CORNER].vdd if vdd is None else vdd
-    table = read_vco(vco_path, vdd)
-    current = read_pump(pump_path)
-    entries = choose(table, current)
-    counts = cal_fail_counts(table, vdd)
-    rtl = render_rtl(entries, counts, source_line("//", vco_path, pump_path))
-    header = render_header(table, current, entries, counts, vdd, source_line("//", vco_path, pump_path))
-    return rtl, header, summary(entries, table, vdd)
+def summary(points, entries):
+    lines = [by_point(points, entries)]
+    for ratio in RATIOS:
+        reached = [entry for entry in entries if entry.ratio == ratio and not entry.inherited]
+        lines.append(f"N = {ratio}: fc {min(e.fc[0] for e in reached) / 1e6:.3f} to "
+                     f"{max(e.fc[1] for e in reached) / 1e6:.3f} MHz, phase margin "
+                     f"{min(e.phase_margin[0] for e in reached):.2f} to {max(e.phase_margin[1] for e in reached):.2f} deg "
+                     f"over the reachable bands {', '.join(str(e.band) for e in reached)}")
+    return "\n".join(lines)
+
+
+def read_points(folder=CHARACTERISATION, names=tuple(POINTS)):
+    return [read_point(folder, name) for name in names]
+
+
+def generate(folder=CHARACTERISATION, vco_path=VCO_TABLE, names=tuple(POINTS)):
+    """Text of the RTL include, the loop header and the record, and the summary."""
+    points = read_points(folder, names)
+    typical = next((point for point in points if point.name == CORNER), None)
+    if typical is None:
+        raise TableError(f"the logic bench's loop values need the characterisation at {CORNER}")
+    table = read_vco(vco_path, typical.vdd)
+    entries = choose(points)
+    counts = cal_fail_counts(points)
+    rtl = render_rtl(entries, counts, source_line("//", folder, names))
+    header = render_header(table, typical.up, entries, counts, typical.vdd,
+                           f"// Generated by {GENERATOR} from {_display(vco_path)} and the characterisation "
+                           f"in {_display(folder)} at {', '.join(names)}. Do not edit.")
+    text = source_line("#", folder, names) + "\n" + record(points, entries, counts)
+    return rtl, header, text, summary(points, entries)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the controller's trim table and the logic bench's loop values")
+    parser.add_argument("--characterisation", default=CHARACTERISATION, help="folder of the characterisation tables")
     parser.add_argument("--vco", default=VCO_TABLE, help="vco bench table at tt")
-    parser.add_argument("--pump", default=PUMP_TABLE, help="pump bench trim table at tt")
     parser.add_argument("--rtl", default=RTL_INCLUDE, help="SystemVerilog include to write")
     parser.add_argument("--header", default=LOOP_HEADER, help="C++ header to write")
+    parser.add_argument("--record", default=RECORD, help="record of every entry to write")
+    parser.add_argument("--points", default=",".join(POINTS), help="corners and crossings to centre on")
     args = parser.parse_args(argv)
     try:
-        rtl, header, report = generate(args.vco, args.pump)
+        rtl, header, text, report = generate(args.characterisation, args.vco, tuple(args.points.split(",")))
     except TableError as error:
         print(f"error: {error}")
         return 2
-    for path, text in ((args.rtl, rtl), (args.header, header)):
+    for path, content in ((args.rtl, rtl), (args.header, header), (args.record, text)):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
-        Path(path).write_text(text)
+        Path(path).write_text(content)
     print(report)
-    print(f"wrote {_display(args.rtl)} and {_display(args.header)}")
+    print(f"wrote {_display(args.rtl)}, {_display(args.header)} and {_display(args.record)}")
     return 0
 
 
