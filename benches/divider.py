@@ -61,6 +61,17 @@ def slip_distances(fb_edges, slip_rises, slip_falls, period):
     return np.array(leads), np.array(lags)
 
 
+def ratio_slip_edges(ratio, leads, lags):
+    """Mean slip edges at one ratio, in fb periods and in ring cycles before and after fb's rise."""
+    leads = np.asarray(leads, dtype=float)
+    lags = np.asarray(lags, dtype=float)
+    if leads.size == 0 or lags.size == 0:
+        raise ValueError(f"no slip edges at N = {ratio}")
+    lead, lag = float(np.mean(leads)), float(np.mean(lags))
+    return {f"slip_lead_n{ratio}": lead, f"slip_lag_n{ratio}": lag,
+            f"slip_lead_cycles_n{ratio}": lead * ratio, f"slip_lag_cycles_n{ratio}": lag * ratio}
+
+
 def tap_mismatch(time, node, dummy_node, level, start):
     """Largest time between the crossings of the divider's node and the dummy's, after start."""
     worst = 0.0
@@ -162,6 +173,8 @@ def run(corner, run_dir, top_only=False):
         count_error = max(count_error, int(np.max(np.abs(counts - ratio))))
         tap_error = max(tap_error, mismatch)
         distances += list(leads) + list(lags)
+        if rate == NOMINAL[ratio]:
+            figures.update(ratio_slip_edges(ratio, leads, lags))
         if ratio == 16 and rate == NOMINAL[16]:
             figures["power_uw"] = 1e6 * currents[0] * corner.vdd
             figures["tap_power_uw"] = 1e6 * currents[1] * corner.vdd

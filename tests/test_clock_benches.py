@@ -70,6 +70,27 @@ def test_slip_needs_positive_period():
         divider.slip_distances([1e-9], [0.5e-9], [1.5e-9], 0)
 
 
+# slip edges per ratio
+
+def test_ratio_slip_edges_in_cycles():
+    edges = divider.ratio_slip_edges(16, [0.1875, 0.1875], [0.3125, 0.3125])
+    assert edges["slip_lead_n16"] == pytest.approx(0.1875)
+    assert edges["slip_lag_n16"] == pytest.approx(0.3125)
+    assert edges["slip_lead_cycles_n16"] == pytest.approx(3)
+    assert edges["slip_lag_cycles_n16"] == pytest.approx(5)
+
+
+def test_ratio_slip_edges_keep_their_sides():
+    edges = divider.ratio_slip_edges(12, [0.25], [0.125])
+    assert edges["slip_lead_cycles_n12"] == pytest.approx(3)
+    assert edges["slip_lag_cycles_n12"] == pytest.approx(1.5)
+
+
+def test_ratio_slip_edges_need_edges():
+    with pytest.raises(ValueError):
+        divider.ratio_slip_edges(14, [], [0.2])
+
+
 # tap mismatch
 
 def ramp_clock(time, rises, width=125 * PS, edge=20 * PS, vdd=0.7):
