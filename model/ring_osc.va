@@ -26,9 +26,15 @@ module ring_osc(vdd, vss, vctrl, phase, p0, p1, p2, p3, p4, p5, p6, p7, fb, slip
     parameter real c31 = 0.0;
     parameter real c32 = 0.0;
 
-    // divider and slip state
+    // divider and slip state. div678's slip state rises slip_lead ring cycles before fb's rise
+    // and falls slip_lag after it, at each ratio (divider bench at tt).
     parameter real fb_delay = 0.0;
-    parameter real slip_share = 0.1875 from (0:0.5);
+    parameter real slip_lead_n12 = 2.99 from (0:6);
+    parameter real slip_lag_n12 = 3.02 from (0:6);
+    parameter real slip_lead_n14 = 2.99 from (0:7);
+    parameter real slip_lag_n14 = 3.02 from (0:7);
+    parameter real slip_lead_n16 = 2.98 from (0:8);
+    parameter real slip_lag_n16 = 5.02 from (0:8);
 
     // outputs
     parameter real edge_time = 15e-12 from (0:inf);
@@ -39,6 +45,7 @@ module ring_osc(vdd, vss, vctrl, phase, p0, p1, p2, p3, p4, p5, p6, p7, fb, slip
 
     real level, band, code, ratio, x, u, ue, a0, a1, a2, a3, lnf, f;
     real cycles, fb_cycles, soft, fb_soft, slip_soft, slip_edge;
+    real upper, lower, slip_lead, slip_lag, slip_centre, slip_half;
 
     analog begin
         level = V(vdd, vss);
@@ -86,10 +93,18 @@ module ring_osc(vdd, vss, vctrl, phase, p0, p1, p2, p3, p4, p5, p6, p7, fb, slip
         fb_soft = `M_TWO_PI * (f / ratio) * fb_edge_time / 2.2;
         I(fb, vss) <+ (V(fb, vss) - 0.5 * level * (1 + tanh(sin(`M_TWO_PI * fb_cycles) / fb_soft))) / rout;
 
-        // slip is high within slip_share of an fb period around each fb rise, as div678's state
-        slip_edge = cos(`M_TWO_PI * slip_share);
-        slip_soft = sin(`M_TWO_PI * slip_share) * fb_soft;
-        I(slip, vss) <+ (V(slip, vss) - 0.5 * level * (1 + tanh((cos(`M_TWO_PI * fb_cycles) - slip_edge) / slip_soft))) / rout;
+        // Slip edges straight between the ratios, so they stay continuous in the divider code
+        upper = max(0.0, min(1.0, (ratio - 14) / 2));
+        lower = max(0.0, min(1.0, (ratio - 12) / 2));
+        slip_lead = slip_lead_n12 + lower * (slip_lead_n14 - slip_lead_n12) + upper * (slip_lead_n16 - slip_lead_n14);
+        slip_lag = slip_lag_n12 + lower * (slip_lag_n14 - slip_lag_n12) + upper * (slip_lag_n16 - slip_lag_n14);
+
+        // slip is high from slip_lead before each fb rise to slip_lag after it
+        slip_centre = 0.5 * (slip_lag - slip_lead) / ratio;
+        slip_half = 0.5 * (slip_lag + slip_lead) / ratio;
+        slip_edge = cos(`M_TWO_PI * slip_half);
+        slip_soft = sin(`M_TWO_PI * slip_half) * fb_soft;
+        I(slip, vss) <+ (V(slip, vss) - 0.5 * level * (1 + tanh((cos(`M_TWO_PI * (fb_cycles - slip_centre)) - slip_edge) / slip_soft))) / rout;
 
         // band and divider pins are inputs
         I(b0, vss) <+ 1e-9 * V(b0, vss);
