@@ -6,6 +6,13 @@
 // the table, closes the loop and declares lock after 64 slip-free cycles with a 64-cycle count
 // within one. A slip or a count off by two restarts the search in lock mode, reacquires on the
 // register codes in bypass and only clears locked in hold.
+//
+// A count window whose feedback side never answered its handshake reads as no count, which is
+// a loss in lock and never passes a search step or the lock check. In the search it raises
+// cal_fail and the fault bit (status[7]) at once and goes back to START, so a ring that starts
+// late is still found. A second acquisition timeout with no lock between raises both as well.
+// The fault bit clears when locked rises, and cal_fail when a search keeps a band within
+// CAL_FAIL_COUNTS or when bypass loads its codes, provided the fault bit is low.
 
 // verilator lint_off DECLFILENAME
 // The capture stage lives in this file so that the controller reads on its own.
@@ -88,16 +95,16 @@ module datring_ctrl #(
     MODE_POWER_DOWN = 2'd3
   } mode_t;
 
-  // The codes read back in status[7:4]
-  typedef enum logic [3:0] {
-    STATE_POWER_DOWN = 4'd0,
-    STATE_START = 4'd1,
-    STATE_SEARCH = 4'd2,
-    STATE_NEIGHBOUR = 4'd3,
-    STATE_LOAD = 4'd4,
-    STATE_ACQUIRE = 4'd5,
-    STATE_LOCKED = 4'd6,
-    STATE_HOLD = 4'd7
+  // The codes read back in status[6:4]
+  typedef enum logic [2:0] {
+    STATE_POWER_DOWN = 3'd0,
+    STATE_START = 3'd1,
+    STATE_SEARCH = 3'd2,
+    STATE_NEIGHBOUR = 3'd3,
+    STATE_LOAD = 3'd4,
+    STATE_ACQUIRE = 3'd5,
+    STATE_LOCKED = 3'd6,
+    STATE_HOLD = 3'd7
   } state_t;
 
   typedef enum logic [1:0] {
@@ -132,6 +139,9 @@ module datring_ctrl #(
   logic [7:0] count_latest;
   logic count_good;
   logic [6:0] slip_run;
+  logic search_miss;
+  logic fault;
+  logic timed_out;
 
   // Measurement engine
   measure_t measure_phase;
@@ -266,7 +276,8 @@ module datring_ctrl #(
   logic measure_flush;
   logic program_search, program_monitor;
   logic measure_long;
-  logic measure_stopped, measure_done;
+  logic measure_answered, measure_stopped, measure_done;
+  logic count_missing;
   logic [7:0] measure_count;
 
   assign program_search = state == STATE_SEARCH || state == STATE_NEIGHBOUR;
@@ -274,10 +285,12 @@ module datring_ctrl #(
   assign measure_long = state != STATE_SEARCH || search_bit == 2'd0;
   assign measure_count = count_capture_q;
 
-  // A window whose fb side never answered ends on the timeout
+  // A window whose fb side never answered ends on the timeout and holds no count
+  assign measure_answered = ack_seen && !ack;
   assign measure_stopped = measure_phase == MEASURE_STOP &&
-                           ((ack_seen && !ack) || measure_timer == MEASURE_WIDTH'(STOP_TIMEOUT - 1));
+                           (measure_answered || measure_timer == MEASURE_WIDTH'(STOP_TIMEOUT - 1));
   assign measure_done = measure_stopped && !measure_discard;
+  assign count_missing = measure_done && !measure_answered;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -346,7 +359,7 @@ module datring_ctrl #(
   logic loss;
   logic lock_ready;
 
-  assign count_near = distance_to_target(measure_count) <= 8'd1;
+  assign count_near = measure_answered && distance_to_target(measure_count) <= 8'd1;
   assign count_far = !count_near;
   assign slip_free = slip_run == 7'(LOCK_CYCLES);
   assign loss = !slip_sync || (measure_done && count_far);
@@ -382,7 +395,9 @@ module datring_ctrl #(
   logic [1:0] search_bit_next;
   logic [3:0] last_band_next;
   logic [7:0] last_count_next;
-  logic cal_fail_next;
+  logic search_miss_next;
+  logic fault_next;
+  logic timed_out_next;
 
   always_comb begin
     state_next = state;
@@ -392,7 +407,9 @@ module datring_ctrl #(
     search_bit_next = search_bit;
     last_band_next = last_band;
     last_count_next = last_count;
-    cal_fail_next = cal_fail;
+    search_miss_next = search_miss;
+    fault_next = fault;
+    timed_out_next = timed_out;
 
     if (mode_next == MODE_POWER_DOWN) begin
       if (state != STATE_POWER_DOWN) begin
@@ -430,7 +447,11 @@ module datring_ctrl #(
         end
 
         STATE_SEARCH: begin
-          if (measure_done) begin
+          if (count_missing) begin
+            state_next = STATE_START;
+            transition = 1'b1;
+            fault_next = 1'b1;
+          end else if (measure_done) begin
             if (search_bit != 2'd0) begin
               band_next = (trial_kept ? band : band & ~trial_bit) | (trial_bit >> 1);
               search_bit_next = search_bit - 2'd1;
@@ -448,7 +469,11 @@ module datring_ctrl #(
         end
 
         STATE_NEIGHBOUR: begin
-          if (measure_done) begin
+          if (count_missing) begin
+            state_next = STATE_START;
+            transition = 1'b1;
+            fault_next = 1'b1;
+          end else if (measure_done) begin
             state_next = STATE_LOAD;
             transition = 1'b1;
           end
@@ -468,6 +493,8 @@ module datring_ctrl #(
           end else if (sequence_timer == SEQUENCE_WIDTH'(ACQUIRE_TIMEOUT - 1)) begin
             state_next = STATE_START;
             transition = 1'b1;
+            timed_out_next = 1'b1;
+            if (timed_out) fault_next = 1'b1;
           end
         end
 
@@ -490,23 +517,28 @@ module datring_ctrl #(
           band_next = FIRST_BAND;
           trim_next = start_trim;
           search_bit_next = 2'd3;
-          cal_fail_next = 1'b0;
         end
 
         STATE_LOAD: begin
           if (mode_next == MODE_BYPASS) begin
             band_next = band_reg_next;
             trim_next = trim_reg_next;
-            cal_fail_next = 1'b0;
+            search_miss_next = 1'b0;
           end else begin
             band_next = final_band;
             trim_next = table_trim;
-            cal_fail_next = final_distance > 8'(CAL_FAIL_COUNTS);
+            search_miss_next = final_distance > 8'(CAL_FAIL_COUNTS);
           end
         end
 
         default: ;
       endcase
+    end
+
+    // Lock ends a run of timeouts and clears the fault
+    if (state_next == STATE_LOCKED) begin
+      timed_out_next = 1'b0;
+      fault_next = 1'b0;
     end
   end
 
@@ -526,6 +558,9 @@ module datring_ctrl #(
       count_latest <= 8'd0;
       count_good <= 1'b0;
       slip_run <= 7'd0;
+      search_miss <= 1'b0;
+      fault <= 1'b0;
+      timed_out <= 1'b0;
       band <= FIRST_BAND;
       band_b <= ~FIRST_BAND;
       trim <= trim_reset({2'd2, FIRST_BAND});
@@ -543,7 +578,10 @@ module datring_ctrl #(
       search_bit <= search_bit_next;
       last_band <= last_band_next;
       last_count <= last_count_next;
-      if (measure_done) count_latest <= measure_count;
+      if (measure_done) count_latest <= measure_answered ? measure_count : 8'd0;
+      search_miss <= search_miss_next;
+      fault <= fault_next;
+      timed_out <= timed_out_next;
 
       if (transition && state_next == STATE_ACQUIRE) count_good <= 1'b0;
       else if (measure_done) count_good <= count_near;
@@ -561,7 +599,7 @@ module datring_ctrl #(
                 state_next == STATE_SEARCH || state_next == STATE_NEIGHBOUR;
       locked <= state_next == STATE_LOCKED ||
                 (state_next == STATE_HOLD && locked && !loss);
-      cal_fail <= cal_fail_next;
+      cal_fail <= search_miss_next || fault_next;
     end
   end
 
@@ -572,7 +610,7 @@ module datring_ctrl #(
       ADDR_NDIV: reg_rdata = {6'd0, ndiv_reg};
       ADDR_BAND: reg_rdata = {4'd0, band_reg};
       ADDR_TRIM: reg_rdata = {3'd0, trim_reg};
-      ADDR_STATUS: reg_rdata = {state, state == STATE_ACQUIRE, program_search, cal_fail, locked};
+      ADDR_STATUS: reg_rdata = {fault, state, state == STATE_ACQUIRE, program_search, cal_fail, locked};
       ADDR_BAND_NOW: reg_rdata = {4'd0, band};
       ADDR_TRIM_NOW: reg_rdata = {3'd0, trim};
       ADDR_COUNT: reg_rdata = count_latest;
