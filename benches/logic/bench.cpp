@@ -313,6 +313,7 @@ void Bench::readOutputs() {
   outputs_.locked = design_.locked;
   outputs_.calFail = design_.cal_fail;
   outputs_.status = design_.reg_addr == kStatusAddress ? design_.reg_rdata : -1;
+  if (outputs_.status >= 0) outputs_.fault = (outputs_.status & kStatusFault) != 0;
 }
 
 void Bench::settle() {
@@ -357,6 +358,7 @@ void Bench::settle() {
     if (outputs_.preset && !previous_.preset) {
       if (watch.firstPreset < 0) watch.firstPreset = watch.cycles;
       ++watch.presetRises;
+      watch.presetRiseCycles.push_back(watch.cycles);
     }
     if (outputs_.status >= 0 && (outputs_.status & kStatusSearching)) watch.searched = true;
     watch.pumpEnabled = watch.pumpEnabled || outputs_.pumpEnable;
@@ -364,6 +366,18 @@ void Bench::settle() {
     if (outputs_.band != previous_.band) ++watch.bandChanges;
     if (outputs_.trim != previous_.trim) ++watch.trimChanges;
     if (outputs_.calFail && !previous_.calFail) ++watch.calFailRises;
+    if (!outputs_.calFail && previous_.calFail) ++watch.calFailFalls;
+    if (outputs_.fault && !previous_.fault) {
+      if (watch.firstFault < 0) watch.firstFault = watch.cycles;
+      ++watch.faultRises;
+    }
+    if (!outputs_.fault && previous_.fault) ++watch.faultFalls;
+
+    // slip as the reference edge finds it, and spells of lock
+    watch.slipRun = slipLevel_ ? watch.slipRun + 1 : 0;
+    watch.slipRunLongest = std::max(watch.slipRunLongest, watch.slipRun);
+    watch.lockedRun = outputs_.locked ? watch.lockedRun + 1 : 0;
+    watch.lockedRunLongest = std::max(watch.lockedRunLongest, watch.lockedRun);
     if ((outputs_.band ^ outputs_.bandComplement) != 0xf) watch.complementBad = true;
     previous_ = outputs_;
   }

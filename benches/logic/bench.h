@@ -42,11 +42,13 @@ struct Outputs {
   bool locked = false;
   bool calFail = false;
   int status = -1;
+  bool fault = false;
 };
 
 // Status register bits
 constexpr int kStatusSearching = 1 << 2;
 constexpr int kStatusAcquiring = 1 << 3;
+constexpr int kStatusFault = 1 << 7;
 
 // What happened since the last clear, counted at reference rising edges
 struct Watch {
@@ -64,6 +66,15 @@ struct Watch {
   int bandChanges = 0;
   int trimChanges = 0;
   int calFailRises = 0;
+  int calFailFalls = 0;
+  int faultRises = 0;
+  int faultFalls = 0;
+  int64_t firstFault = -1;
+  std::vector<int64_t> presetRiseCycles;
+  int64_t slipRun = 0;
+  int64_t slipRunLongest = 0;
+  int64_t lockedRun = 0;
+  int64_t lockedRunLongest = 0;
   bool complementBad = false;
   uint64_t feedbackEdges = 0;
   int64_t offsetLow = INT64_MAX;

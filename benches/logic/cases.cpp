@@ -41,6 +41,10 @@ constexpr int kAcquireTimeout = 1024;
 constexpr int kReacquireLimit = kAcquireTimeout + 64;
 constexpr int kApertureWindows = 10000;
 constexpr int kWindowCycleLimit = 100;
+constexpr int kLongCount = 64;
+constexpr int kStopTimeout = 16;
+constexpr int kDeadRingCycles = 3000;
+constexpr int kSlowRingCycles = 6000;
 
 constexpr int kRatios[3] = {12, 14, 16};
 
@@ -425,6 +429,159 @@ void aperture(Case& c, int offset) {
               static_cast<unsigned long long>(windows), static_cast<unsigned long long>(randomised)));
 }
 
+// The dead-ring cases: locked low, never rising, the fault bit and cal_fail high at the end,
+// and cal_fail never falling once it rose
+void checkDeadRing(Case& c) {
+  Watch& watch = c.bench().watch();
+  const Outputs& out = c.bench().outputs();
+  c.check(watch.lockRises == 0, text("locked rose %d times with the ring dead", watch.lockRises));
+  c.check(!out.locked, "locked high at the end");
+  c.check(out.fault, "fault bit low at the end");
+  c.check(out.calFail, "cal_fail low at the end");
+  c.check(watch.calFailFalls == 0, text("cal_fail fell %d times", watch.calFailFalls));
+  c.check(watch.faultFalls == 0, text("the fault bit fell %d times", watch.faultFalls));
+  if (watch.firstFault >= 0) c.note(text("fault bit after %lld cycles", static_cast<long long>(watch.firstFault)));
+}
+
+// Runs to the first reference edge of the next count window
+void toWindowStart(Case& c) {
+  const Crossing* enable = nullptr;
+  for (const Crossing& crossing : c.bench().crossings())
+    if (crossing.name == "u_enable_capture") enable = &crossing;
+  uint64_t first = enable->rises;
+  c.bench().run(2 * kWindowCycleLimit, [&] { return enable->rises != first; });
+}
+
+// The ring stops `offset` reference cycles into a count window in lock. It stops just after a
+// reference edge, where slip is high, so only the count can see it.
+void stopInLock(Case& c, int offset) {
+  if (!lockAt16(c)) return;
+  toWindowStart(c);
+  c.bench().run(offset);
+  bool slipHigh = c.model().slipHigh();
+  c.model().stop(true);
+  c.bench().watch() = Watch{};
+  c.bench().run(kDeadRingCycles);
+  Watch& watch = c.bench().watch();
+  constexpr int kFallLimit = kLongCount + kStopTimeout + 4;
+  c.check(watch.firstFall >= 0 && watch.firstFall <= kFallLimit,
+          watch.firstFall < 0 ? std::string("locked did not fall")
+                              : text("locked fell after %lld cycles, beyond %d",
+                                     static_cast<long long>(watch.firstFall), kFallLimit));
+  checkDeadRing(c);
+  c.note(text("slip %s at the stop", slipHigh ? "high" : "low"));
+  if (watch.firstFall >= 0) c.note(text("locked fell after %lld cycles", static_cast<long long>(watch.firstFall)));
+}
+
+// fb at a tenth of its rate, answering its stop handshake 12 to 22 cycles after the window
+void tenthFromLock(Case& c) {
+  if (!lockAt16(c)) return;
+  c.model().drift(c.bench().now(), c.bench().now(), 0.1);
+  c.bench().watch() = Watch{};
+  c.bench().run(kSlowRingCycles);
+  Watch& watch = c.bench().watch();
+  c.check(watch.firstFall >= 0, "locked did not fall");
+  checkDeadRing(c);
+  if (watch.firstFall >= 0) c.note(text("locked fell after %lld cycles", static_cast<long long>(watch.firstFall)));
+}
+
+void tenthFromReset(Case& c) {
+  c.model().drift(0, 0, 0.1);
+  start(c, kResetNdiv);
+  c.bench().run(kSlowRingCycles);
+  checkDeadRing(c);
+}
+
+void ringNeverStarts(Case& c) {
+  c.model().stop(true);
+  start(c, kResetNdiv);
+  c.bench().run(kDeadRingCycles);
+  Watch& watch = c.bench().watch();
+  checkDeadRing(c);
+  c.check(!watch.pumpEnabled, "cp_en rose with the ring dead");
+
+  // START, then the first search window with its settling and stop timeout
+  constexpr int kFaultLimit = 64 + 1 + 8 + 32 + kStopTimeout + 4;
+  c.check(watch.firstFault >= 0 && watch.firstFault <= kFaultLimit,
+          text("fault bit after %lld cycles, expected within %d", static_cast<long long>(watch.firstFault),
+               kFaultLimit));
+  c.check(watch.feedbackEdges == 0, "fb ran");
+}
+
+// The ring starts 1000 cycles late: the search that failed starts again and finds it
+void ringStartsLate(Case& c) {
+  c.model().stop(true);
+  start(c, kResetNdiv);
+  c.bench().run(1000);
+  c.check(c.bench().outputs().fault && c.bench().outputs().calFail, "fault bit or cal_fail low with the ring dead");
+  c.model().stop(false);
+  c.bench().watch() = Watch{};
+  if (!c.lock(kLockLimit)) {
+    c.check(false, text("no lock within %d cycles of the ring starting", kLockLimit));
+    return;
+  }
+  const Outputs& out = c.bench().outputs();
+  int expected = nearestBand(c.model(), targetHz(kResetNdiv));
+  c.check(out.band == expected || out.band == expected - 1, text("locked on band %d", out.band));
+  c.check(!out.fault, "fault bit high in lock");
+  c.check(!out.calFail, "cal_fail high in lock");
+  c.note(text("band %d, lock %lld cycles after the ring started", out.band,
+              static_cast<long long>(c.bench().watch().firstRise)));
+}
+
+// Pump dead and the ring 3% fast at the preset: every acquisition times out. The first
+// timeout only starts again, the second raises the fault bit and cal_fail.
+void acquireTimeouts(Case& c) {
+  double target = targetHz(kResetNdiv);
+  int band = nearestBand(c.model(), target);
+  c.model().scaleTable(1.03 * target / c.model().tableFrequency(band, kPresetVoltage), 0);
+  c.model().setPumpGain(0);
+  start(c, kResetNdiv);
+  c.bench().run(kSlowRingCycles);
+  Watch& watch = c.bench().watch();
+  const Outputs& out = c.bench().outputs();
+  c.check(watch.lockRises == 0, "locked rose");
+  c.check(watch.presetRiseCycles.size() >= 2,
+          text("%zu acquisition timeouts, expected at least 2", watch.presetRiseCycles.size()));
+  if (watch.presetRiseCycles.size() >= 2)
+    c.check(watch.firstFault == watch.presetRiseCycles[1],
+            text("fault bit at cycle %lld, expected at the second timeout at %lld",
+                 static_cast<long long>(watch.firstFault), static_cast<long long>(watch.presetRiseCycles[1])));
+  c.check(watch.calFailRises == 1 && watch.calFailFalls == 0,
+          text("cal_fail rose %d and fell %d times, expected once and never", watch.calFailRises, watch.calFailFalls));
+  c.check(out.fault && out.calFail, "fault bit or cal_fail low at the end");
+  c.note(text("band %d, count %d", out.band, c.bench().read(kCount)));
+}
+
+// Pump dead at N = 16 with the ring 0.7% off at the preset. div678's slip state is 8 ring
+// cycles wide (3 before fb's rise to 5 after), 0.5 of a reference period at the target. Its
+// width and the phase drift a cycle both scale with the ring's period, so the reference edge
+// stays inside it for 0.5 / 0.007 = 71.4 cycles a beat whether the ring runs fast or slow. That
+// is more than the 64 slip-free cycles that lock needs, and the count reads 63 to 65. So we
+// expect locked to rise falsely in both directions, and to fall at the first slip, after at
+// most 72 - 64 cycles. The window's asymmetry about fb's rise moves where the run starts and
+// not how long it lasts.
+void deadPumpNear(Case& c, double factor) {
+  double target = targetHz(kResetNdiv);
+  int band = nearestBand(c.model(), target);
+  c.model().scaleTable(factor * target / c.model().tableFrequency(band, kPresetVoltage), 0);
+  c.model().setPumpGain(0);
+  start(c, kResetNdiv);
+  c.bench().run(3 * kLockLimit);
+  Watch& watch = c.bench().watch();
+  int longest = static_cast<int>(std::floor(0.5 / std::fabs(1 - factor))) + 1;
+  c.check(watch.slipRunLongest >= longest - 1 && watch.slipRunLongest <= longest,
+          text("longest slip-free run %lld cycles, expected %d to %d", static_cast<long long>(watch.slipRunLongest),
+               longest - 1, longest));
+  c.check(watch.lockRises >= 1, "locked never rose, where the slip window lets it");
+  c.check(watch.lockedRunLongest <= longest - 64 + 2,
+          text("locked held for %lld cycles, beyond %d", static_cast<long long>(watch.lockedRunLongest),
+               longest - 64 + 2));
+  c.note(text("locked rose %d times, longest slip-free run %lld cycles, longest lock %lld cycles", watch.lockRises,
+              static_cast<long long>(watch.slipRunLongest), static_cast<long long>(watch.lockedRunLongest)));
+  c.figure(text("dead_pump_%s_slip_run", factor > 1 ? "fast" : "slow"), watch.slipRunLongest);
+}
+
 struct Named {
   const char* name;
   Run run;
@@ -451,6 +608,21 @@ const std::vector<Named>& allCases() {
       {"aperture_early_5ps", [](Case& c) { aperture(c, -5); }},
       {"aperture_late_20ps", [](Case& c) { aperture(c, 20); }},
       {"aperture_early_20ps", [](Case& c) { aperture(c, -20); }},
+      {"fb_stop_window_0", [](Case& c) { stopInLock(c, 0); }},
+      {"fb_stop_window_8", [](Case& c) { stopInLock(c, 8); }},
+      {"fb_stop_window_16", [](Case& c) { stopInLock(c, 16); }},
+      {"fb_stop_window_24", [](Case& c) { stopInLock(c, 24); }},
+      {"fb_stop_window_32", [](Case& c) { stopInLock(c, 32); }},
+      {"fb_stop_window_40", [](Case& c) { stopInLock(c, 40); }},
+      {"fb_stop_window_48", [](Case& c) { stopInLock(c, 48); }},
+      {"fb_stop_window_56", [](Case& c) { stopInLock(c, 56); }},
+      {"fb_tenth_from_lock", tenthFromLock},
+      {"fb_tenth_from_reset", tenthFromReset},
+      {"ring_never_starts", ringNeverStarts},
+      {"ring_starts_late", ringStartsLate},
+      {"acquire_timeouts", acquireTimeouts},
+      {"dead_pump_fast_0p7", [](Case& c) { deadPumpNear(c, 1.007); }},
+      {"dead_pump_slow_0p7", [](Case& c) { deadPumpNear(c, 0.993); }},
   };
   return cases;
 }

@@ -19,7 +19,14 @@ constexpr double kPumpStepPs = 20;
 constexpr double kQuietStepPs = 250;
 
 constexpr double kLowestHz = 1e6;
-constexpr double kSlipShare = 0.1875;
+
+// div678's slip state in ring cycles before and after fb's rise, divider bench at tt
+struct SlipEdges {
+  int ratio;
+  double lead;
+  double lag;
+};
+constexpr SlipEdges kSlipEdges[] = {{12, 2.99, 3.02}, {14, 2.99, 3.02}, {16, 2.98, 5.02}};
 
 }  // namespace
 
@@ -107,8 +114,15 @@ double LoopModel::cyclesOver(Node start, double from, double span, double curren
 }
 
 double LoopModel::threshold(int index) const {
-  static constexpr double kShares[4] = {kSlipShare, 0.5, 1 - kSlipShare, 1.0};
-  return kShares[index] * ratio_;
+  const SlipEdges* edges = &kSlipEdges[2];
+  for (const SlipEdges& entry : kSlipEdges)
+    if (entry.ratio == ratio_) edges = &entry;
+  switch (index) {
+    case 0: return edges->lag;
+    case 1: return 0.5 * ratio_;
+    case 2: return ratio_ - edges->lead;
+    default: return ratio_;
+  }
 }
 
 RingEdge LoopModel::edgeAt(int index) const {
@@ -120,7 +134,8 @@ RingEdge LoopModel::edgeAt(int index) const {
 bool LoopModel::advance(double end, RingEvent& event) {
   while (true) {
     // an edge already due, also after a phase jump
-    if (!powerDown_ && cycles_ >= threshold(next_)) {
+    bool running = !powerDown_ && !stopped_;
+    if (running && cycles_ >= threshold(next_)) {
       event = {edgeAt(next_), time_};
       switch (event.edge) {
         case RingEdge::SlipFall: slipHigh_ = false; break;
@@ -142,7 +157,7 @@ bool LoopModel::advance(double end, RingEvent& event) {
     double current = preset_ ? 0 : pumpCurrent();
     double span = std::min(end - time_, current != 0 ? kPumpStepPs : kQuietStepPs);
     Node node{vctrl_, vc1_};
-    if (!powerDown_) {
+    if (running) {
       double gained = cyclesOver(node, time_, span, current);
       double needed = threshold(next_) - cycles_;
       bool crossed = gained >= needed;

@@ -38,6 +38,9 @@ class LoopModel {
   void drift(double start, double end, double factor);
   void jump(double cycles) { cycles_ += cycles; }
 
+  // The ring stops where it is, fb and slip keep their levels
+  void stop(bool on) { stopped_ = on; }
+
   double time() const { return time_; }
   double vctrl() const { return vctrl_; }
   int ratio() const { return ratio_; }
@@ -81,6 +84,7 @@ class LoopModel {
   double offset_ = 0;
   double pumpGain_ = 1;
   bool pinned_ = false;
+  bool stopped_ = false;
   double driftStart_ = 0;
   double driftEnd_ = 0;
   double driftTarget_ = 1;
