@@ -529,7 +529,8 @@ void ringStartsLate(Case& c) {
               static_cast<long long>(c.bench().watch().firstRise)));
 }
 
-// Pump dead and the ring 3% fast at the preset: every acquisition times out. The first
+// Pump dead with the nearest band 3% fast at the preset. Whichever band the search keeps runs
+// 2 to 3% off, which slips every 30 to 50 cycles, so every acquisition times out. The first
 // timeout only starts again, the second raises the fault bit and cal_fail.
 void acquireTimeouts(Case& c) {
   double target = targetHz(kResetNdiv);
@@ -582,6 +583,47 @@ void deadPumpNear(Case& c, double factor) {
   c.figure(text("dead_pump_%s_slip_run", factor > 1 ? "fast" : "slow"), watch.slipRunLongest);
 }
 
+// In bypass a stopped ring reacquires on the register codes, and its second timeout raises
+// the fault bit and cal_fail
+void stopInBypass(Case& c) {
+  double target = targetHz(kResetNdiv);
+  int band = nearestBand(c.model(), target);
+  c.bench().reset(kResetCycles);
+  c.bench().write(kBandRegister, band);
+  c.bench().write(kTrimRegister, kTrim[kResetNdiv][band]);
+  c.bench().write(kMode, kModeBypass);
+  if (!c.lock(kLockLimit)) {
+    c.check(false, text("no lock in bypass within %d cycles", kLockLimit));
+    return;
+  }
+  c.bench().run(kSettleCycles);
+  c.model().stop(true);
+  c.bench().watch() = Watch{};
+  c.bench().run(3 * kReacquireLimit);
+  Watch& watch = c.bench().watch();
+  c.check(watch.firstFall >= 0, "locked did not fall");
+  checkDeadRing(c);
+  c.check(!watch.searched, "bypass searched");
+  c.check(watch.firstFault > kAcquireTimeout, "fault bit before the second acquisition timeout");
+}
+
+// In hold a stopped ring only clears locked: no search, and the fault bit stays low
+void stopInHold(Case& c) {
+  if (!lockAt16(c)) return;
+  c.bench().write(kMode, kModeHold);
+  c.bench().run(100);
+  c.model().stop(true);
+  c.bench().watch() = Watch{};
+  c.bench().run(kDeadRingCycles);
+  Watch& watch = c.bench().watch();
+  const Outputs& out = c.bench().outputs();
+  c.check(watch.firstFall >= 0 && watch.firstFall <= kLongCount + kStopTimeout + 4,
+          "locked did not fall within one count window and its stop timeout");
+  c.check(watch.lockRises == 0, "locked rose again");
+  c.checkNoSearch(watch);
+  c.check(!out.fault && !out.calFail, "fault bit or cal_fail high in hold");
+}
+
 struct Named {
   const char* name;
   Run run;
@@ -603,11 +645,6 @@ const std::vector<Named>& allCases() {
       {"bypass_slip", bypassSlip},
       {"ndiv_change", ndivChange},
       {"power_down", powerDown},
-      {"aperture_0ps", [](Case& c) { aperture(c, 0); }},
-      {"aperture_late_5ps", [](Case& c) { aperture(c, 5); }},
-      {"aperture_early_5ps", [](Case& c) { aperture(c, -5); }},
-      {"aperture_late_20ps", [](Case& c) { aperture(c, 20); }},
-      {"aperture_early_20ps", [](Case& c) { aperture(c, -20); }},
       {"fb_stop_window_0", [](Case& c) { stopInLock(c, 0); }},
       {"fb_stop_window_8", [](Case& c) { stopInLock(c, 8); }},
       {"fb_stop_window_16", [](Case& c) { stopInLock(c, 16); }},
@@ -616,6 +653,8 @@ const std::vector<Named>& allCases() {
       {"fb_stop_window_40", [](Case& c) { stopInLock(c, 40); }},
       {"fb_stop_window_48", [](Case& c) { stopInLock(c, 48); }},
       {"fb_stop_window_56", [](Case& c) { stopInLock(c, 56); }},
+      {"fb_stop_bypass", stopInBypass},
+      {"fb_stop_hold", stopInHold},
       {"fb_tenth_from_lock", tenthFromLock},
       {"fb_tenth_from_reset", tenthFromReset},
       {"ring_never_starts", ringNeverStarts},
@@ -623,6 +662,11 @@ const std::vector<Named>& allCases() {
       {"acquire_timeouts", acquireTimeouts},
       {"dead_pump_fast_0p7", [](Case& c) { deadPumpNear(c, 1.007); }},
       {"dead_pump_slow_0p7", [](Case& c) { deadPumpNear(c, 0.993); }},
+      {"aperture_0ps", [](Case& c) { aperture(c, 0); }},
+      {"aperture_late_5ps", [](Case& c) { aperture(c, 5); }},
+      {"aperture_early_5ps", [](Case& c) { aperture(c, -5); }},
+      {"aperture_late_20ps", [](Case& c) { aperture(c, 20); }},
+      {"aperture_early_20ps", [](Case& c) { aperture(c, -20); }},
   };
   return cases;
 }
