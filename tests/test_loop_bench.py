@@ -481,10 +481,10 @@ def test_model_slip_around_fb_rise(tmp_path):
     slip_rise = loop.measure.crossings(time, values[:, 4], 0.35)
     slip_fall = loop.measure.crossings(time, values[:, 4], 0.35, "fall")
     period = loop.measure.mean_period(fb)
-    # slip rises 0.1875 of an fb period before each fb rise and falls as long after
+    # at N = 16 slip rises 2.98 ring cycles before each fb rise and falls 5.02 after it
     for edge in fb[1:-1]:
-        assert np.min(np.abs(slip_rise - (edge - 0.1875 * period))) < 1e-12
-        assert np.min(np.abs(slip_fall - (edge + 0.1875 * period))) < 1e-12
+        assert np.min(np.abs(slip_rise - (edge - 2.98 / 16 * period))) < 1e-12
+        assert np.min(np.abs(slip_fall - (edge + 5.02 / 16 * period))) < 1e-12
 
 
 # repeated samples
