@@ -276,3 +276,137 @@ built yet is named with the pending key that holds it.
      - Not built yet. Every node that can float in some band code or state gets a defined level.
      - Pending ``floating_nodes`` and ``crossings`` (every block bench at each crossing with R
        and C at both ends).
+
+A reading of the landed controller and model, its netlists, RTL, benches and a whole run repeated
+on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-10 to R4-13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The settling run stops at the first check whose last 16 offsets span 5 ps, and that span is
+       the lock rows' figure, so lock_typical and lock_corners can't fail once the run stops. At
+       tt it stopped with the offset still rising 0.26 ps a cycle.
+     - high
+     - After its stop the settling run goes on for a fixed 32 reference cycles. The wander is
+       taken over the last 16 of them, and the means of the last two 16-cycle windows must agree
+       within 1 ps.
+     - Own row settle_hold of the settle bench at every corner, with lock_typical and
+       lock_corners over the last 16 held cycles. ``tests/test_loop_bench.py`` feeds the hold
+       figure a 0.3 ps a cycle ramp, which fails, and a settled exponential, which passes.
+   * - R4-2
+     - The settle and step benches ran band 8 and trim 16 at tt, N = 16, while the controller
+       keeps band 7 on a count tie and loads trim 8, the other side of the window. Dummy
+       tracking and the dn current were measured at code 16 only.
+     - high
+     - The settle and step benches find every band the controller's count rule can reach on
+       their own fit (``python/datring/calibration.py``), run the one whose lock point lies
+       nearer the window's edge, load its trim from the generated table and print the
+       reachable bands, the band and the trim. The pump bench adds the lowest and highest codes
+       the table holds.
+     - settle and step benches at every corner (figures reachable_low, reachable_high, band,
+       trim). Pump bench row dummy_tracking over codes 0, 16 and 19 at every corner.
+       ``tests/test_calibration.py`` checks the count rule on known band sets.
+   * - R4-3
+     - The trim table came from the tt tables alone, which was most of bandwidth_low's miss at
+       ss_hot (5.91 MHz).
+     - high
+     - ``make characterise`` measures the pump at every code and the loaded ring by direct runs at
+       the three corners and both crossings, and the generator centres each entry on the loop
+       gains of every point whose search can land on it.
+     - ``tests/test_tables.py`` (known tables at two points, a missing or garbled point fails).
+       The model bench's rows bandwidth_low and bandwidth_high at every corner.
+   * - R4-4
+     - A ring that stops in lock could be declared locked again, since a count window whose
+       feedback side never answered read the counter's last value. An acquisition that never
+       locked retried forever with no status.
+     - high
+     - A window whose feedback never answered its stop handshake holds no count, clears locked
+       and can't pass a search step or the lock check. Two acquisition timeouts with no lock
+       between raise the fault bit (status[7]) and cal_fail.
+     - Logic bench cases fb_stop_window_0 to fb_stop_window_56, fb_stop_bypass, fb_stop_hold and
+       acquire_timeouts. ``doc/failures/ctrl_dead_ring_lock.md``.
+   * - R4-5
+     - div678's slip state is not symmetric about fb's rise at N = 16, while the model and the
+       logic bench's loop used ±0.1875 at every ratio, so the model's lock flag was stricter than
+       the circuit's.
+     - medium
+     - The divider bench prints the slip edges per ratio, and ring_osc.va and the logic bench's
+       loop take them (3 ring cycles before fb's rise at every ratio, 5 after at N = 16 and 3
+       after at N = 14 and 12).
+     - Divider bench figures per ratio, ``tests/test_ring_osc.py``, and the logic bench cases
+       dead_pump_fast_0p7 and dead_pump_slow_0p7. These show that a dead pump within 0.78% can
+       still raise locked for a few cycles each beat in either direction, since the window is
+       half a reference period wide. That is a limit of the 64-cycle slip-free rule, and no
+       change was made to it.
+   * - R4-6
+     - The model's Kvco is the derivative of its fit and was never compared with the circuit's.
+     - medium
+     - The model bench runs the loaded ring 20 mV either side of each locked point and compares
+       the Kvco.
+     - Own row model_kvco of the model bench at every corner.
+   * - R4-7
+     - The pfd bench loaded its pump with an ideal iref and ideal sources on vctrl and vdum.
+     - low
+     - The load pump is biased by cgm_bias and drives cp_buffer and loop_filter, as in the macro.
+     - pfd bench at every corner, with every pfd row unchanged to within 0.01 ps.
+   * - R4-8
+     - Three as_printed exceptions had no reason, pd_current_ua's sign was not guarded, a pending
+       row quoted stale figures, and vctrl floats in power-down while the start wait was checked
+       from 0.2 V.
+     - low
+     - Each exception has its reason, the phase buffer bench takes the magnitude of each
+       power-down current, and the pending rows quote the whole run of this landing. The preset
+       is not held in power-down, so the model bench checks the bias start and the preset
+       settling from 0 V.
+     - phase_buffer bench, ``tests/test_clock_benches.py``. Own row model_start_wait of the model
+       bench at every corner.
+   * - R4-9
+     - The whole run took 244 CPU minutes on an idle machine before the noise, mismatch, fault
+       and flow runs, past what a 2-core CI can finish in 120 minutes.
+     - high
+     - The step run starts at its first locked edge and holds 5 + 5 cycles, the drift bench's
+       runs go into the model bench, the pump bench runs from its operating point, and the step
+       deck's solver was chosen by one timed comparison.
+     - README run-time table from the whole run of this landing. Pending ``run_budget`` while the
+       total stays above 200 CPU minutes.
+   * - R4-10
+     - With 2 or 3 cycles after the step, a model with half the loop gain reads 11.7 to 19.7%
+       against the 20% limit and passes.
+     - high
+     - Five locked cycles, the step and five more. The agreement is taken over the five after
+       the step and the spur over four whole periods before it.
+     - Step bench at every corner. ``tests/test_model.py`` feeds the comparison charge-pump loop
+       responses with half and double the gain over five cycles, which read over 20%.
+   * - R4-11
+     - With no count clearing locked, a stopped ring restarts the search, whose windows all read
+       no count, and the controller searches forever with every status bit low. A ring at a
+       tenth of its speed does the same, and cal_fail blinks at each restart.
+     - high
+     - A no-count window in the search raises cal_fail and the fault bit at once and the
+       sequence starts again. cal_fail holds until a search succeeds.
+     - Logic bench cases fb_tenth_from_lock, fb_tenth_from_reset, ring_never_starts and
+       ring_starts_late.
+   * - R4-12
+     - At tt, N = 16 the search keeps band 7 or band 8 depending on how a fractional count reads,
+       and a bench that runs one deterministic pick covers only one of them.
+     - medium
+     - Every band that a count can reach owns its table entry, and the settle and step benches
+       run the reachable band whose lock point lies nearer the window's edge.
+     - ``tests/test_tables.py`` and ``tests/test_calibration.py`` with a fractional count near a
+       boundary. The settle and step benches print both reachable bands.
+   * - R4-13
+     - At FF, 0.665 V, 125 °C with R and C +20% the search lands on an entry centred on ss_hot's
+       Kvco, and the ring there has about 1.3 times that, putting the bandwidth over 10 MHz.
+     - medium
+     - Entries are centred on the geometric middle of the gains at the corners, the crossings
+       and half a step plus one count either side, with Kvco from direct runs of the loaded ring.
+     - ``rtl/characterisation/trim_record.txt`` from ``make tables``: every entry's fc over its
+       landings lies within 6.84 to 9.64 MHz at the five points. The crossing runs of the model
+       itself were not made.
