@@ -38,7 +38,7 @@ built yet is named with the pending key that holds it.
        the V-to-I slope set by a resistor of the filter's kind. Loop centred on the exact gain.
        Trim steps of at most 3%.
      - pump bench prints the pump current at each corner. The model bench's bandwidth and phase
-       margin rows at every corner, with bandwidth_low open in pending at ss_hot (5.91 MHz).
+       margin rows at every corner, on the trim table centred over the corners and crossings (R4-3).
    * - DR-3
      - The divider clocked straight from p0 loads one ring node, leaving 1.5 to 3 ps of systematic
        spacing error.
@@ -81,7 +81,7 @@ built yet is named with the pending key that holds it.
        rises 1.7 to 2.2 times from -40 to 125 °C and lock is lost after a few kelvin.
      - high
      - iref is temperature-compensated in cgm_bias.
-     - cgm_bias bench row on the iref spread over temperature. The drift bench's drift_rule row
+     - cgm_bias bench row on the iref spread over temperature. The model bench's drift_rule row
        and the model bench's temperature check, which holds lock at the far end after the
        measured drift as a step rather than a ramp.
    * - DR-9
@@ -110,7 +110,7 @@ built yet is named with the pending key that holds it.
      - No fix yet. At 4 GHz and tt half the fine range is 5.7%, while half a step, one count and
        the drift add up to about 12.9%. The loop gain caps the fine range near 13%.
      - The model bench's temperature check, open in pending as temperature_window and
-       temperature_far_lock, and the drift bench's drift_rule.
+       temperature_far_lock, and the model bench's drift_rule.
    * - R2-2
      - With outp = outn in every stage, alternating from stage to stage, every main inverter is
        satisfied and only the cross-coupled pairs oppose the state, so the ring can stay latched
@@ -154,7 +154,7 @@ built yet is named with the pending key that holds it.
      - Not built yet. Half the fine range must exceed half the largest step, one count, the
        measured drift and the 20 mV window margin, with a small PTAT slope in iref pulled first
        and the loop values recentred on the new Kvco.
-     - Own row drift_rule of the drift bench (the rule margin at every corner), open as pending
+     - Own row drift_rule of the model bench (the rule margin at every corner), open as pending
        ``drift_rule``. The model bench's temperature check (own rows temperature_window,
        temperature_bandwidth_low and _high, temperature_phase_margin, temperature_far_lock),
        whose window and far-end rows stand open in pending. Pending ``fine_range`` (the wider
@@ -223,10 +223,10 @@ built yet is named with the pending key that holds it.
      - The rule with band 0's step, one count, the drift and the 20 mV margin needs about ±14% of
        fine range at TT, ±17.5% at SS and ±13% at FF, more than the first revision asked for.
      - high
-     - The rule is computed per corner with the 20 mV margin by the drift bench, and the model
+     - The rule is computed per corner with the 20 mV margin by the model bench's temperature runs, and the model
        bench's temperature check forces the worst landing on each side. The PTAT slope in iref
        and the wider fine range are not built yet.
-     - Own row drift_rule of the drift bench, open as pending ``drift_rule``. The temperature
+     - Own row drift_rule of the model bench, open as pending ``drift_rule``. The temperature
        check's rows, of which temperature_window and temperature_far_lock stand open. Pending
        ``fine_range``.
    * - R3-10
@@ -244,7 +244,7 @@ built yet is named with the pending key that holds it.
        bandwidth and phase-margin limits. The new vi_stage is not built yet.
      - Own rows temperature_bandwidth_low, temperature_bandwidth_high and
        temperature_phase_margin of the model bench at every corner, with
-       temperature_bandwidth_low open in pending at ss_hot. ``tests/test_model.py`` checks the
+       temperature_bandwidth_low met at ss_hot since the table of R4-3. ``tests/test_model.py`` checks the
        far-end point on a made-up table where the band just fails and just holds.
    * - R3-12
      - The first revision budgeted 180 CPU minutes with the step bench at 18, while the same
