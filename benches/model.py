@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block fits at the corner, then the behavioural loop with datring_ctrl from reset release."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from datring import model  # noqa: E402
+from datring import measure, model  # noqa: E402
 from datring.spice import SimulationError, bench_main, measures, read_wrdata, run_deck  # noqa: E402
 from datring.tables import (F_REF, INDEX_STRIDE, RATIOS, TRIM_CODES, TableError,  # noqa: E402
                             read_trim_table)
@@ -27,6 +28,11 @@ GRID_BANDS = (0, 8, 15)
 CHECK_BANDS = (4, 12)
 FIT_ERROR_LIMIT = 1.0
 
+# Runs whose frequency the fit already gives are timed for FIT_SLOW of it, which covers
+# the fit's error. KVCO_STEP either side of each locked point gives the ring's own Kvco.
+FIT_SLOW = 0.95
+KVCO_STEP = 20e-3
+
 # start-up: the controller's wait before its first count
 START_CYCLES = 64
 BIAS_BAND = 0.01
@@ -37,6 +43,10 @@ START_STEP = 50e-12
 
 PRESET_PULL = 20e-3
 
+# The pump's preset switch is gated off while pd is high, so vctrl floats in power-down
+# and may have fallen to ground by the time pd falls. The start checks begin there.
+START_VCTRL = 0.0
+
 # PFD timing, from aligned edges and from ref leading
 PFD_LEAD = 100e-12
 PFD_RUN = 8e-9
@@ -45,9 +55,16 @@ PFD_RUN = 8e-9
 FILTER_LOW = 1.0
 FILTER_HIGH = 1e11
 
-# temperature check: the two ends, and band 8 at preset for the drift
+# Temperature ends. Band 8 is where the band search starts, and the 4 GHz band at tt. It
+# runs at each window edge, KEPT inside each (the vctrl_window row's margin) and at
+# mid-window, and bands 0 and 1 at mid-window. A run at the other end is timed for
+# TEMPERATURE_SLOW of the fit's frequency at the corner, since the ring drifts by under
+# 10% over the range.
 TEMPERATURES = (-40.0, 125.0)
 DRIFT_BAND = 8
+STEP_BANDS = (0, 1)
+KEPT = 0.02
+TEMPERATURE_SLOW = 0.85
 
 # the far end's bypass run, and the registers it writes
 FAR_RUN = 1.6e-6
@@ -100,12 +117,30 @@ def check_points(corner, preset):
     return [(band, vctrl) for band in CHECK_BANDS for vctrl in ((low + preset) / 2, (preset + high) / 2)]
 
 
-def ring_check(corner, run_dir, preset):
+def timed(points, ring, share=FIT_SLOW):
+    """(band, vctrl, stop) for (band, vctrl) points, each run timed for `share` of the fit's f."""
+    return [(band, vctrl, loop.fit_run_length(share * float(ring.frequency(band, vctrl)))) for band, vctrl in points]
+
+
+def ring_check(corner, run_dir, preset, ring):
     """Direct transistor runs at bands and voltages between the grid's."""
-    points = [(band, vctrl, loop.fit_run_length(loop.TABLE_SLOW * loop.slow_guess(band)))
-              for band, vctrl in check_points(corner, preset)]
+    points = timed(check_points(corner, preset), ring)
     runs = loop.ring_runs(corner, run_dir, "check", points)
     return [(band, vctrl, run[0]) for (band, vctrl, _), run in zip(points, runs)]
+
+
+def kvco_check(corner, run_dir, ring, runs):
+    """The loaded ring KVCO_STEP either side of each ratio's locked point, on the band picked.
+
+    Returns the ring's Kvco in Hz/V by ratio.
+    """
+    points = []
+    for ratio in RATIOS:
+        vlock = runs[ratio]["vctrl_mv"] / 1e3
+        points += [(runs[ratio]["band"], vlock + side * KVCO_STEP) for side in (-1, 1)]
+    found = loop.ring_runs(corner, run_dir, "kvco", timed(points, ring))
+    pairs = [(vctrl, run[0]) for (_, vctrl), run in zip(points, found)]
+    return {ratio: model.circuit_kvco(pairs[2 * k], pairs[2 * k + 1]) for k, ratio in enumerate(RATIOS)}
 
 
 def pump_currents(corner, run_dir, vctrl, preset=None):
@@ -153,7 +188,7 @@ def pump_currents(corner, run_dir, vctrl, preset=None):
 
 
 def start_up(corner, run_dir):
-    """Bias start from zero current and preset settling from the window's bottom, pd released at once.
+    """Bias start from zero current and preset settling from START_VCTRL, pd released at once.
 
     Returns the times from the release until iref's gate line stays within BIAS_BAND of its
     end value and until vctrl stays within PRESET_BAND of its own, and that end value.
@@ -168,7 +203,7 @@ def start_up(corner, run_dir):
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
              "xlf vctrl 0 loop_filter",
-             f".ic v(vctrl)={WINDOW_EDGE:g} v(xlf.zero)={WINDOW_EDGE:g} v(vdum)={WINDOW_EDGE:g}"]
+             f".ic v(vctrl)={START_VCTRL:g} v(xlf.zero)={START_VCTRL:g} v(vdum)={START_VCTRL:g}"]
     controls = [f"tran 5p {START_RUN:g} 0 {START_STEP:g} uic",
                 "wrdata start.txt v(iref) v(vctrl)"]
     text = loop.deck("bias start and preset", corner, run_dir, body, controls)
@@ -242,22 +277,59 @@ def filter_values(corner, run_dir):
     return model.filter_from_admittance(FILTER_LOW, low, FILTER_HIGH, high)
 
 
-def drift_runs(corner, run_dir, preset):
-    """Transistor ring at DRIFT_BAND and preset at each temperature end, in Hz by temperature."""
+def tuning_points(vdd):
+    """DRIFT_BAND's control voltages: each window edge, KEPT inside it, and the middle."""
+    low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
+    return [low, low + KEPT, (low + high) / 2, high - KEPT, high]
+
+
+def end_points(vdd):
+    """(band, vctrl) of one temperature end: the tuning points, then STEP_BANDS at mid-window."""
+    tuning = tuning_points(vdd)
+    return [(DRIFT_BAND, vctrl) for vctrl in tuning] + [(band, tuning[2]) for band in STEP_BANDS]
+
+
+def analysis_temperatures(log):
+    """Temperatures of every analysis in an ngspice log."""
+    return [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
+
+
+def check_temperature(log, temp, runs):
+    """Every transient of the run must have been done at the temperature asked for."""
+    found = analysis_temperatures(log)
+    if len(found) < runs:
+        raise SimulationError(f"the log names the temperature of {len(found)} analyses, expected {runs}")
+    wrong = sorted({value for value in found if abs(value - temp) > 1e-6})
+    if wrong:
+        raise SimulationError(f"analyses ran at {wrong} °C, not at {temp:g} °C")
+
+
+def temperature_end(corner, run_dir, ring, grid, temp):
+    """The loaded ring at end_points at one temperature end, in the form measure.drift_rule takes.
+
+    At a corner that sits at this end, the grid's own runs at DRIFT_BAND's window edges
+    are the same runs, so they are taken from there.
+    """
+    name = "cold" if temp < 0 else "hot"
+    points = end_points(corner.vdd)
     found = {}
-    for temperature in TEMPERATURES:
-        name = "cold" if temperature < 0 else "hot"
-        runs = loop.ring_runs(corner, run_dir, f"drift_{name}",
-                              [(DRIFT_BAND, preset, loop.fit_run_length(loop.TABLE_SLOW * loop.slow_guess(DRIFT_BAND)))],
-                              temp=temperature)
-        found[temperature] = runs[0][0]
-    return found
+    if abs(temp - corner.temp) < 1e-6:
+        check_temperature((Path(run_dir) / "grid.log").read_text(), temp, len(grid))
+        found = {(band, round(vctrl, 6)): f for band, vctrl, f in grid}
+    missing = [point for point in points if (point[0], round(point[1], 6)) not in found]
+    runs = loop.ring_runs(corner, run_dir, f"temperature_{name}", timed(missing, ring, TEMPERATURE_SLOW),
+                          temp=temp)
+    check_temperature((Path(run_dir) / f"temperature_{name}.log").read_text(), temp, len(missing))
+    found.update({(band, round(vctrl, 6)): run[0] for (band, vctrl), run in zip(missing, runs)})
+    f = [found[band, round(vctrl, 6)] for band, vctrl in points]
+    count = len(tuning_points(corner.vdd))
+    return {"vctrl": tuning_points(corner.vdd), "f": f[:count], "band_0": f[count], "band_1": f[count + 1]}
 
 
 def temperature_check(corner, blocks):
     """Window margin, bandwidth and phase margin at the far temperature end after the worst landing.
 
-    Each end's table is the corner's scaled by DRIFT_BAND's frequency at preset there. For
+    Each end's table is the corner's scaled by DRIFT_BAND's frequency at mid-window there. For
     every ratio, calibrating end and side, the band nearest the target at the calibrating
     end is landed half a step plus one count off it, and the loop holds the target at the
     other end on that band and its trim from the controller's table. The bandwidth and
@@ -265,7 +337,7 @@ def temperature_check(corner, blocks):
     """
     low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
     preset, ring = blocks["preset"], blocks["ring"]
-    base = float(ring.frequency(DRIFT_BAND, preset))
+    base = float(ring.frequency(DRIFT_BAND, (low + high) / 2))
     delay = T_REF / 2 + blocks["fb_delay"] + blocks["pfd_delay"]
     try:
         trims = read_trim_table()
@@ -368,7 +440,7 @@ def register_writes(vdd, writes, edge):
 def model_deck(corner, run_dir, blocks, ratio, osdi, name, ring=None, writes=(), run=RUN):
     """The behavioural loop with datring_ctrl from reset, the register writes made after release.
 
-    The ring starts at the bottom of the window. The bias comes up bias_start after pd
+    vctrl starts at START_VCTRL. The bias comes up bias_start after pd
     falls, and until then the preset switch and the pump are off. Every output is
     sampled at SAMPLE, where each ref edge falls.
     """
@@ -401,7 +473,7 @@ def model_deck(corner, run_dir, blocks, ratio, osdi, name, ring=None, writes=(),
               ring.model_line("ringmodel", blocks["fb_delay"])]
     lines += pfd_pump_lines(vdd, blocks, "bias_a") + preset_lines(vdd, blocks, "bias_a")
     lines += ["xlf vctrl 0 loop_filter"]
-    lines += [f".ic v(phase)=0 v(vctrl)={WINDOW_EDGE:g} v(xlf.zero)={WINDOW_EDGE:g}", ".options interp"]
+    lines += [f".ic v(phase)=0 v(vctrl)={START_VCTRL:g} v(xlf.zero)={START_VCTRL:g}", ".options interp"]
     saved = "v(phase) v(vctrl) " + " ".join(f"v({pin}_a)" for pin in shown.split())
     controls = [f"pre_osdi {osdi}", f"save {saved}",
                 f"tran {SAMPLE:.6g} {run:g} 0 {MODEL_STEP:g} uic",
@@ -487,11 +559,15 @@ def fit_blocks(corner, run_dir):
     blocks["filter"] = filter_values(corner, run_dir)
     grid, blocks["fb_delay"] = ring_grid(corner, run_dir, preset)
     blocks["ring"] = model.fit_ring(grid, low, high)
-    blocks["check"] = ring_check(corner, run_dir, preset)
+    blocks["check"] = ring_check(corner, run_dir, preset, blocks["ring"])
     blocks["fit_error"] = model.fit_error_pct(blocks["ring"], blocks["check"])
-    blocks["drift"] = drift_runs(corner, run_dir, preset)
     if abs(blocks["fit_error"]) > FIT_ERROR_LIMIT:
         raise SimulationError(f"the ring fit misses a direct run by {blocks['fit_error']:.2f}%")
+
+    # The temperature check's drift is band 8 at mid-window, the drift rule's own, so the
+    # two see one drift and no run is added for it.
+    blocks["ends"] = {temp: temperature_end(corner, run_dir, blocks["ring"], grid, temp) for temp in TEMPERATURES}
+    blocks["drift"] = {temp: end["f"][2] for temp, end in blocks["ends"].items()}
     return blocks
 
 
@@ -500,6 +576,9 @@ def run(corner, run_dir):
     blocks = fit_blocks(corner, run_dir)
     osdi = compile_ring(run_dir)
     runs = {ratio: run_model(corner, run_dir, blocks, ratio, osdi) for ratio in RATIOS}
+    circuit = kvco_check(corner, run_dir, blocks["ring"], runs)
+    for ratio in RATIOS:
+        runs[ratio]["kvco_circuit_ghz_per_v"] = 1e-9 * circuit[ratio]
 
     # per-ratio table in the run folder
     names = list(runs[RATIOS[0]])
@@ -524,8 +603,11 @@ def run(corner, run_dir):
                "phase_margin_deg": min(r["phase_margin_deg"] for r in runs.values()),
                "window_margin_mv": min(r["window_margin_mv"] for r in runs.values()),
                "cal_fail_runs": sum(r["cal_fail"] for r in runs.values())}
+    figures["kvco_error_pct"] = model.kvco_error_pct([runs[ratio]["kvco_ghz_per_v"] for ratio in RATIOS],
+                                                     [runs[ratio]["kvco_circuit_ghz_per_v"] for ratio in RATIOS])
     for ratio, result in runs.items():
-        for name in ("lock_time_us", "band", "trim", "vctrl_mv", "bandwidth_mhz", "phase_margin_deg"):
+        for name in ("lock_time_us", "band", "trim", "vctrl_mv", "bandwidth_mhz", "phase_margin_deg",
+                     "kvco_ghz_per_v", "kvco_circuit_ghz_per_v"):
             figures[f"n{ratio}_{name}"] = result[name]
     figures.update({"temperature_margin_mv": min(case["window_margin_mv"] for case in cases),
                     "temperature_bandwidth_min_mhz": min(case["bandwidth_mhz"] for case in cases),
@@ -533,9 +615,12 @@ def run(corner, run_dir):
                     "temperature_phase_margin_deg": min(case["phase_margin_deg"] for case in cases),
                     "temperature_far_locked": int(far["locked"] == 1 and model.window_margin(
                         far["vctrl_mv"] / 1e3, WINDOW_EDGE, corner.vdd - WINDOW_EDGE) >= 0),
-                    "temperature_far_vctrl_mv": far["vctrl_mv"],
-                    "drift_pct": 100 * (blocks["drift"][TEMPERATURES[0]] / blocks["drift"][TEMPERATURES[1]] - 1)})
+                    "temperature_far_vctrl_mv": far["vctrl_mv"]})
+    cold, hot = (blocks["ends"][temp] for temp in TEMPERATURES)
+    figures.update(measure.drift_rule(cold, hot, KEPT))
+    figures.update({"f_mid_cold_ghz": 1e-9 * cold["f"][2], "f_mid_hot_ghz": 1e-9 * hot["f"][2]})
     figures.update({"ring_fit_error_pct": abs(blocks["fit_error"]),
+                    "preset_mv": 1e3 * blocks["preset"],
                     "bias_start_ns": 1e9 * blocks["bias_start"],
                     "preset_settle_ns": 1e9 * blocks["preset_settle"],
                     "start_margin_ns": 1e9 * (START_CYCLES * T_REF - max(blocks["bias_start"], blocks["preset_settle"])),

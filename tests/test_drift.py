@@ -1,4 +1,4 @@
-"""The drift rule and the drift bench's runs."""
+"""The drift rule and the model bench's runs at the temperature ends."""
 import copy
 import csv
 from pathlib import Path
@@ -7,10 +7,10 @@ import numpy as np
 import pytest
 from bench_module import load_bench
 
-from datring import measure
+from datring import measure, model
 from datring.spice import Corner, SimulationError
 
-drift = load_bench("drift")
+bench = load_bench("model")
 
 CASES = Path(__file__).resolve().parent / "cases" / "drift"
 
@@ -134,34 +134,62 @@ def test_rule_garbled_arguments():
 
 # bench
 
-def test_run_points():
-    points = drift.run_points(0.7)
-    assert [band for band, _, _ in points] == [8, 8, 8, 8, 8, 0, 1]
-    assert [vctrl for _, vctrl, _ in points] == pytest.approx([0.2, 0.22, 0.35, 0.48, 0.5, 0.35, 0.35])
-    assert all(stop > drift.loop.RING_START for _, _, stop in points)
+def fitted_ring():
+    points = [(b, v, 4e9 * (1 + 0.3 * (v - 0.35)) * 1.06 ** (b - 8)) for b in (0, 8, 15) for v in (0.2, 0.35, 0.5)]
+    return model.fit_ring(points, 0.2, 0.5)
+
+
+def test_end_points():
+    points = bench.end_points(0.7)
+    assert [band for band, _ in points] == [8, 8, 8, 8, 8, 0, 1]
+    assert [vctrl for _, vctrl in points] == pytest.approx([0.2, 0.22, 0.35, 0.48, 0.5, 0.35, 0.35])
+    timed = bench.timed(points, fitted_ring(), bench.TEMPERATURE_SLOW)
+    assert all(stop > bench.loop.RING_START for _, _, stop in timed)
+
+    # band 0 runs slowest, so its run is the longest
+    assert max(timed, key=lambda point: point[2])[0] == 0
 
 
 def test_check_temperature():
     log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n" * 3
-    drift.check_temperature(log, -40, 3)
+    bench.check_temperature(log, -40, 3)
     with pytest.raises(SimulationError):
-        drift.check_temperature(log, 125, 3)
+        bench.check_temperature(log, 125, 3)
     with pytest.raises(SimulationError):
-        drift.check_temperature(log, -40, 4)
+        bench.check_temperature(log, -40, 4)
     with pytest.raises(SimulationError):
-        drift.check_temperature(log + "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n", -40, 3)
+        bench.check_temperature(log + "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n", -40, 3)
+
+
+def stopped(decks):
+    def stop(text, run_dir, name, tolerate=()):
+        decks.append(text)
+        raise SimulationError("not run")
+    return stop
 
 
 def test_ring_runs_overrides_the_corner_temperature(tmp_path, monkeypatch):
     decks = []
-
-    def stop(text, run_dir, name, tolerate=()):
-        decks.append(text)
-        raise SimulationError("not run")
-
-    monkeypatch.setattr(drift.loop, "run_deck", stop)
+    monkeypatch.setattr(bench.loop, "run_deck", stopped(decks))
     corner = Corner("tt", "tt", 0.7, 25, netlist=str(tmp_path / "cells.spice"))
     with pytest.raises(SimulationError):
-        drift.ring_end(corner, tmp_path, "cold", -40)
+        bench.temperature_end(corner, tmp_path, fitted_ring(), [], -40)
     lines = decks[0].splitlines()
     assert lines.index(".temp 25") < lines.index(".temp -40")
+    assert sum(line.startswith("tran ") for line in lines) == 7
+
+
+def test_end_at_the_corner_temperature_takes_the_grid_edges(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(bench.loop, "run_deck", stopped(decks))
+    corner = Corner("ss_hot", "ss", 0.7, 125, netlist=str(tmp_path / "cells.spice"))
+    grid = [(8, 0.2, 3.6e9), (8, 0.5, 4.4e9), (8, 0.351, 4.0e9)]
+    (tmp_path / "grid.log").write_text("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n" * 3)
+    with pytest.raises(SimulationError):
+        bench.temperature_end(corner, tmp_path, fitted_ring(), grid, 125)
+    assert sum(line.startswith("tran ") for line in decks[0].splitlines()) == 5
+
+    # a grid run at another temperature is never taken
+    (tmp_path / "grid.log").write_text("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n" * 3)
+    with pytest.raises(SimulationError, match="not at 125"):
+        bench.temperature_end(corner, tmp_path, fitted_ring(), grid, 125)

@@ -308,3 +308,52 @@ def test_far_end_side_and_direction():
         model.far_end(ring, 8, 4e9, 0.35, 0, 1.0, LOW, HIGH)
     with pytest.raises(ValueError):
         model.far_end(ring, 8, 4e9, 0.35, 1, float("nan"), LOW, HIGH)
+
+
+# Kvco against the circuit
+
+def test_circuit_kvco_known_answer():
+    # 60 MHz over 40 mV
+    assert model.circuit_kvco((0.33, 4.00e9), (0.37, 4.06e9)) == pytest.approx(1.5e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("below, above", [
+    ((0.37, 4.06e9), (0.33, 4.00e9)),          # runs swapped
+    ((0.33, 4.06e9), (0.37, 4.00e9)),          # f falls
+    ((0.33, 4.00e9), (0.33, 4.06e9)),          # one vctrl
+    ((0.33, float("nan")), (0.37, 4.06e9)),
+    ((0.33, -4.00e9), (0.37, 4.06e9)),
+    ((0.33,), (0.37, 4.06e9)),
+    (None, (0.37, 4.06e9)),
+])
+def test_circuit_kvco_garbled(below, above):
+    with pytest.raises(ValueError):
+        model.circuit_kvco(below, above)
+
+
+def test_kvco_error_catches_a_factor_of_two():
+    assert model.kvco_error_pct([3.0e9], [1.5e9]) == pytest.approx(100.0)
+    assert model.kvco_error_pct([0.75e9], [1.5e9]) == pytest.approx(50.0)
+    assert model.kvco_error_pct([1.5e9], [1.5e9]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_kvco_error_picks_the_worst_either_order():
+    # 3% high at one ratio, 6% low at another, 1% high at the third
+    circuit = [1.2e9, 1.4e9, 1.6e9]
+    shares = [1.03, 0.94, 1.01]
+    modelled = [c * share for c, share in zip(circuit, shares)]
+    assert model.kvco_error_pct(modelled, circuit) == pytest.approx(6.0)
+    assert model.kvco_error_pct(modelled[::-1], circuit[::-1]) == pytest.approx(6.0)
+    assert model.kvco_error_pct(modelled[:1], circuit[:1]) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("modelled, circuit", [
+    ([], []),
+    ([1.5e9, 1.4e9], [1.5e9]),
+    ([float("nan")], [1.5e9]),
+    ([1.5e9], [0.0]),
+    ([-1.5e9], [1.5e9]),
+])
+def test_kvco_error_garbled(modelled, circuit):
+    with pytest.raises(ValueError):
+        model.kvco_error_pct(modelled, circuit)

@@ -123,6 +123,31 @@ def fit_error_pct(fit, points):
     return float(errors[np.argmax(np.abs(errors))])
 
 
+def circuit_kvco(below, above):
+    """Kvco in Hz/V of the ring from two (vctrl, f) runs, below and above the point."""
+    try:
+        (v_below, f_below), (v_above, f_above) = below, above
+    except (TypeError, ValueError) as error:
+        raise ValueError("each run must be a (vctrl, f) pair") from error
+    for name, f in (("f below", f_below), ("f above", f_above)):
+        measure._number(name, f, positive=True)
+    slope = float(measure.kvco([v_below, v_above], [f_below, f_above])[0])
+    if slope <= 0:
+        raise ValueError(f"f falls from {v_below:.3f} to {v_above:.3f} V")
+    return slope
+
+
+def kvco_error_pct(model_kvco, circuit_kvco):
+    """Largest |model / circuit - 1| over matching Kvco values, in percent."""
+    model_kvco = measure.series("model Kvco", model_kvco)
+    circuit_kvco = measure.series("circuit Kvco", circuit_kvco)
+    if model_kvco.size != circuit_kvco.size:
+        raise ValueError(f"{model_kvco.size} model values for {circuit_kvco.size} circuit values")
+    if np.any(model_kvco <= 0) or np.any(circuit_kvco <= 0):
+        raise ValueError("Kvco must be positive")
+    return float(100 * np.max(np.abs(model_kvco / circuit_kvco - 1)))
+
+
 # filter
 
 def filter_from_admittance(low, y_low, high, y_high):
