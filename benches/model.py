@@ -33,12 +33,14 @@ FIT_ERROR_LIMIT = 1.0
 FIT_SLOW = 0.95
 KVCO_STEP = 20e-3
 
-# start-up: the controller's wait before its first count
+# Start-up: the controller's wait before its first count. vctrl settles onto the preset
+# through R and C1 (about 130 ns at tt), so it is judged against the preset voltage of the
+# operating point, and the run lasts long enough to see it settle past the wait.
 START_CYCLES = 64
 BIAS_BAND = 0.01
 PRESET_BAND = 5e-3
 PD_RELEASE = 5e-9
-START_RUN = 300e-9
+START_RUN = 800e-9
 START_STEP = 50e-12
 
 PRESET_PULL = 20e-3
@@ -187,11 +189,12 @@ def pump_currents(corner, run_dir, vctrl, preset=None):
     return blocks
 
 
-def start_up(corner, run_dir):
+def start_up(corner, run_dir, preset):
     """Bias start from zero current and preset settling from START_VCTRL, pd released at once.
 
     Returns the times from the release until iref's gate line stays within BIAS_BAND of its
-    end value and until vctrl stays within PRESET_BAND of its own, and that end value.
+    end value and until vctrl stays within PRESET_BAND of the preset voltage, and vctrl's
+    end value.
     """
     vdd = corner.vdd
     body = loop.supply(vdd) + loop.control("cpen", "cp_en", 0) + loop.control("preset", "preset", f"{vdd:g}")
@@ -210,12 +213,14 @@ def start_up(corner, run_dir):
     run_deck(text, run_dir, "start", tolerate=loop.TOLERATED)
     time, values = read_wrdata(Path(run_dir) / "start.txt", 2)
     bias = _settled(time, values[:, 0], BIAS_BAND * values[-1, 0], "iref")
-    settle = _settled(time, values[:, 1], PRESET_BAND, "vctrl")
+    settle = _settled(time, values[:, 1], PRESET_BAND, "vctrl", preset)
     return bias - PD_RELEASE, settle - PD_RELEASE, float(values[-1, 1])
 
 
-def _settled(time, signal, band, name):
-    outside = np.flatnonzero(np.abs(signal - signal[-1]) > band)
+def _settled(time, signal, band, name, final=None):
+    """Time from which signal stays within band of final, by default its own last value."""
+    final = signal[-1] if final is None else final
+    outside = np.flatnonzero(np.abs(signal - final) > band)
     if outside.size and outside[-1] >= time.size - 2:
         raise SimulationError(f"{name} has not settled by the end of the start-up run")
     return float(time[outside[-1] + 1]) if outside.size else float(time[0])
@@ -553,7 +558,7 @@ def fit_blocks(corner, run_dir):
     if not low < preset < high:
         raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")
     blocks = {"preset": preset}
-    blocks["bias_start"], blocks["preset_settle"], blocks["preset_end"] = start_up(corner, run_dir)
+    blocks["bias_start"], blocks["preset_settle"], blocks["preset_end"] = start_up(corner, run_dir, preset)
     blocks.update(pump_currents(corner, run_dir, preset, preset))
     blocks["pfd_delay"], blocks["pfd_width"] = pfd_timing(corner, run_dir, preset)
     blocks["filter"] = filter_values(corner, run_dir)

@@ -1,8 +1,9 @@
-"""Loop model equations: ring fit, filter, loop gain, lock time and the step comparison."""
+"""Loop model equations: ring fit, filter, loop gain, lock time, the step and Kvco comparisons, and the preset settling."""
 import math
 
 import numpy as np
 import pytest
+from bench_module import load_bench
 
 from datring import model
 from datring.tables import Filter
@@ -357,3 +358,23 @@ def test_kvco_error_picks_the_worst_either_order():
 def test_kvco_error_garbled(modelled, circuit):
     with pytest.raises(ValueError):
         model.kvco_error_pct(modelled, circuit)
+
+
+# model bench: preset settling
+
+def test_preset_settles_against_the_preset_voltage():
+    bench = load_bench("model")
+    tau, preset = 130e-9, 0.35
+    time = np.linspace(0, 800e-9, 8001)
+    vctrl = preset * (1 - np.exp(-time / tau))
+    expected = tau * math.log(preset / 5e-3)
+    assert bench._settled(time, vctrl, 5e-3, "vctrl", preset) == pytest.approx(expected, abs=0.2e-9)
+
+    # against the run's own end the tail still left reads short
+    tail = preset * math.exp(-800e-9 / tau)
+    short = tau * math.log(preset / (5e-3 + tail))
+    assert bench._settled(time, vctrl, 5e-3, "vctrl") == pytest.approx(short, abs=0.2e-9)
+
+    # a run that ends before the preset is reached fails
+    with pytest.raises(bench.SimulationError):
+        bench._settled(time[:3001], vctrl[:3001], 5e-3, "vctrl", preset)
