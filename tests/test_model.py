@@ -1,8 +1,9 @@
-"""Loop model equations: ring fit, filter, loop gain, lock time and the step comparison."""
+"""Loop model equations: ring fit, filter, loop gain, lock time, the step and Kvco comparisons, and the preset settling."""
 import math
 
 import numpy as np
 import pytest
+from bench_module import load_bench
 
 from datring import model
 from datring.tables import Filter
@@ -308,3 +309,72 @@ def test_far_end_side_and_direction():
         model.far_end(ring, 8, 4e9, 0.35, 0, 1.0, LOW, HIGH)
     with pytest.raises(ValueError):
         model.far_end(ring, 8, 4e9, 0.35, 1, float("nan"), LOW, HIGH)
+
+
+# Kvco against the circuit
+
+def test_circuit_kvco_known_answer():
+    # 60 MHz over 40 mV
+    assert model.circuit_kvco((0.33, 4.00e9), (0.37, 4.06e9)) == pytest.approx(1.5e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("below, above", [
+    ((0.37, 4.06e9), (0.33, 4.00e9)),          # runs swapped
+    ((0.33, 4.06e9), (0.37, 4.00e9)),          # f falls
+    ((0.33, 4.00e9), (0.33, 4.06e9)),          # one vctrl
+    ((0.33, float("nan")), (0.37, 4.06e9)),
+    ((0.33, -4.00e9), (0.37, 4.06e9)),
+    ((0.33,), (0.37, 4.06e9)),
+    (None, (0.37, 4.06e9)),
+])
+def test_circuit_kvco_garbled(below, above):
+    with pytest.raises(ValueError):
+        model.circuit_kvco(below, above)
+
+
+def test_kvco_error_catches_a_factor_of_two():
+    assert model.kvco_error_pct([3.0e9], [1.5e9]) == pytest.approx(100.0)
+    assert model.kvco_error_pct([0.75e9], [1.5e9]) == pytest.approx(50.0)
+    assert model.kvco_error_pct([1.5e9], [1.5e9]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_kvco_error_picks_the_worst_either_order():
+    # 3% high at one ratio, 6% low at another, 1% high at the third
+    circuit = [1.2e9, 1.4e9, 1.6e9]
+    shares = [1.03, 0.94, 1.01]
+    modelled = [c * share for c, share in zip(circuit, shares)]
+    assert model.kvco_error_pct(modelled, circuit) == pytest.approx(6.0)
+    assert model.kvco_error_pct(modelled[::-1], circuit[::-1]) == pytest.approx(6.0)
+    assert model.kvco_error_pct(modelled[:1], circuit[:1]) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("modelled, circuit", [
+    ([], []),
+    ([1.5e9, 1.4e9], [1.5e9]),
+    ([float("nan")], [1.5e9]),
+    ([1.5e9], [0.0]),
+    ([-1.5e9], [1.5e9]),
+])
+def test_kvco_error_garbled(modelled, circuit):
+    with pytest.raises(ValueError):
+        model.kvco_error_pct(modelled, circuit)
+
+
+# model bench: preset settling
+
+def test_preset_settles_against_the_preset_voltage():
+    bench = load_bench("model")
+    tau, preset = 130e-9, 0.35
+    time = np.linspace(0, 800e-9, 8001)
+    vctrl = preset * (1 - np.exp(-time / tau))
+    expected = tau * math.log(preset / 5e-3)
+    assert bench._settled(time, vctrl, 5e-3, "vctrl", preset) == pytest.approx(expected, abs=0.2e-9)
+
+    # against the run's own end the tail still left reads short
+    tail = preset * math.exp(-800e-9 / tau)
+    short = tau * math.log(preset / (5e-3 + tail))
+    assert bench._settled(time, vctrl, 5e-3, "vctrl") == pytest.approx(short, abs=0.2e-9)
+
+    # a run that ends before the preset is reached fails
+    with pytest.raises(bench.SimulationError):
+        bench._settled(time[:3001], vctrl[:3001], 5e-3, "vctrl", preset)
