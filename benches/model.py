@@ -15,7 +15,7 @@ import loop  # noqa: E402
 from datring import measure, model  # noqa: E402
 from datring.spice import SimulationError, bench_main, measures, read_wrdata, run_deck  # noqa: E402
 from datring.tables import (F_REF, INDEX_STRIDE, RATIOS, TRIM_CODES, TableError,  # noqa: E402
-                            read_trim_table)
+                            controller_parameter, read_trim_table)
 
 T_REF = 1 / F_REF
 NDIV_CODES = {12: 0, 14: 1, 16: 2}
@@ -36,7 +36,7 @@ KVCO_STEP = 20e-3
 # Start-up: the controller's wait before its first count. vctrl settles onto the preset
 # through R and C1 (about 130 ns at tt), so it is judged against the preset voltage of the
 # operating point, and the run lasts long enough to see it settle past the wait.
-START_CYCLES = 64
+START_CYCLES = controller_parameter("START_CYCLES")
 BIAS_BAND = 0.01
 PRESET_BAND = 5e-3
 PD_RELEASE = 5e-9

@@ -37,7 +37,7 @@ endmodule
 // verilator lint_on DECLFILENAME
 
 module datring_ctrl #(
-  parameter int START_CYCLES = 64,
+  parameter int START_CYCLES = 128,
   parameter int SETTLE_CYCLES = 8,
   parameter int ACQUIRE_TIMEOUT = 1024
 ) (

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from datring.spice import measures, run_deck
+from datring.tables import controller_parameter
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = Path(__file__).resolve().parent / "cases" / "cosim" / "ctrl_start.sp"
@@ -14,7 +15,7 @@ HIGH = 0.7
 NS = 1e-9
 T_REF = 4 * NS
 FIRST_EDGE = 24 * NS     # first reference edge after reset release
-START_CYCLES = 64
+START_CYCLES = controller_parameter("START_CYCLES")
 SETTLE_CYCLES = 8
 SHORT_COUNT = 32
 STOP_TIMEOUT = 16

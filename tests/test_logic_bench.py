@@ -1,12 +1,15 @@
 """Report parsing of the logic bench."""
+import re
 from pathlib import Path
 
 import pytest
 
 from bench_module import load_bench
+from datring.tables import controller_parameter
 
 logic = load_bench("logic")
 CASES = Path(__file__).parent / "cases" / "logic"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def report(name):
@@ -34,3 +37,9 @@ def test_bad_report_fails(name):
 def test_empty_report_fails():
     with pytest.raises(ValueError):
         logic.parse_report("")
+
+
+def test_bench_start_wait_is_the_controller_s():
+    text = (ROOT / "benches" / "logic" / "cases.cpp").read_text()
+    found = re.findall(r"constexpr int kStartCycles = (\d+);", text)
+    assert found == [str(controller_parameter("START_CYCLES"))]

@@ -363,3 +363,24 @@ def test_read_trim_table_garbled(tmp_path, codes, extra):
 def test_read_trim_table_missing(tmp_path):
     with pytest.raises(tables.TableError):
         tables.read_trim_table(tmp_path / "none.svh")
+
+
+# controller parameters
+
+def test_controller_parameter_reads_the_rtl(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("module m #(\n  parameter int START_CYCLES = 128,\n  parameter int SETTLE_CYCLES = 8\n) ();\n")
+    assert tables.controller_parameter("START_CYCLES", source) == 128
+    assert tables.controller_parameter("SETTLE_CYCLES", source) == 8
+
+
+def test_controller_parameter_missing_or_twice_fails(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("module m #(parameter int START_CYCLES = 64, parameter int START_CYCLES = 96) ();\n")
+    with pytest.raises(TableError):
+        tables.controller_parameter("START_CYCLES", source)
+    with pytest.raises(TableError):
+        tables.controller_parameter("ACQUIRE_TIMEOUT", source)
+    with pytest.raises(TableError):
+        tables.controller_parameter("START_CYCLES", tmp_path / "none.sv")
+

@@ -373,8 +373,9 @@ void Bench::settle() {
     }
     if (!outputs_.fault && previous_.fault) ++watch.faultFalls;
 
-    // slip as the reference edge finds it, and spells of lock
-    watch.slipRun = slipLevel_ ? watch.slipRun + 1 : 0;
+    // Slip as the reference edge finds it while the pump runs. The search changes the band,
+    // which can turn the drift round inside the window, so its cycles don't count.
+    watch.slipRun = (slipLevel_ && outputs_.pumpEnable) ? watch.slipRun + 1 : 0;
     watch.slipRunLongest = std::max(watch.slipRunLongest, watch.slipRun);
     watch.lockedRun = outputs_.locked ? watch.lockedRun + 1 : 0;
     watch.lockedRunLongest = std::max(watch.lockedRunLongest, watch.lockedRun);

@@ -41,6 +41,8 @@ constexpr int kAcquireTimeout = 1024;
 constexpr int kReacquireLimit = kAcquireTimeout + 64;
 constexpr int kApertureWindows = 10000;
 constexpr int kWindowCycleLimit = 100;
+// datring_ctrl's START_CYCLES, which tests/test_logic_bench.py holds to the RTL
+constexpr int kStartCycles = 128;
 constexpr int kLongCount = 64;
 constexpr int kStopTimeout = 16;
 constexpr int kDeadRingCycles = 3000;
@@ -501,7 +503,7 @@ void ringNeverStarts(Case& c) {
   c.check(!watch.pumpEnabled, "cp_en rose with the ring dead");
 
   // START, then the first search window with its settling and stop timeout
-  constexpr int kFaultLimit = 64 + 1 + 8 + 32 + kStopTimeout + 4;
+  constexpr int kFaultLimit = kStartCycles + 1 + 8 + 32 + kStopTimeout + 4;
   c.check(watch.firstFault >= 0 && watch.firstFault <= kFaultLimit,
           text("fault bit after %lld cycles, expected within %d", static_cast<long long>(watch.firstFault),
                kFaultLimit));

@@ -17,6 +17,7 @@ CHARACTERISATION = ROOT / "rtl" / "characterisation"
 VCO_TABLE = CHARACTERISATION / "vco_tt.csv"
 RECORD = CHARACTERISATION / "trim_record.txt"
 RTL_INCLUDE = ROOT / "rtl" / "datring_ctrl_table.svh"
+CONTROLLER = ROOT / "rtl" / "datring_ctrl.sv"
 LOOP_HEADER = ROOT / "benches" / "logic" / "loop_params.h"
 
 CORNER = "tt"
@@ -479,6 +480,19 @@ def largest_point_step(points):
 
 def cal_fail_counts(points):
     return math.ceil(COUNT_CYCLES * largest_point_step(points))
+
+
+def controller_parameter(name, path=CONTROLLER):
+    """Default value of one integer parameter of datring_ctrl, read from its source."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TableError(f"{path}: can't read the controller ({error.strerror})") from error
+    found = re.findall(rf"\bparameter\s+int\s+{re.escape(name)}\s*=\s*(\d+)\s*[,)]", text)
+    if len(found) != 1:
+        raise TableError(f"{path}: {len(found)} definitions of parameter {name}, expected one")
+    return int(found[0])
 
 
 def read_trim_table(path=RTL_INCLUDE):

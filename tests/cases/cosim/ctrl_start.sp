@@ -25,7 +25,7 @@ abridge_out [b3 b2 b1 b0 bb3 bb2 bb1 bb0 pd cp_en preset locked cal_fail r7 r6 r
 +  r7_a r6_a r5_a r4_a r3_a r2_a r1_a r0_a] to_analog
 
 .control
-tran 20p 600n 0 20p uic
+tran 20p 860n 0 20p uic
 meas tran pd_reset find v(pd_a) at=10n
 meas tran pd_fall when v(pd_a)=0.35 fall=1
 meas tran preset_start find v(preset_a) at=100n
@@ -40,18 +40,18 @@ meas tran bb1_start find v(bb1_a) at=270n
 meas tran bb0_start find v(bb0_a) at=270n
 meas tran b3_fall when v(b3_a)=0.35 fall=1
 meas tran b2_rise when v(b2_a)=0.35 rise=1
-meas tran b1_counted find v(b1_a) at=590n
-meas tran b0_counted find v(b0_a) at=590n
-meas tran preset_counted find v(preset_a) at=590n
-meas tran cp_en_counted find v(cp_en_a) at=590n
-meas tran r7_counted find v(r7_a) at=590n
-meas tran r6_counted find v(r6_a) at=590n
-meas tran r5_counted find v(r5_a) at=590n
-meas tran r4_counted find v(r4_a) at=590n
-meas tran r3_counted find v(r3_a) at=590n
-meas tran r2_counted find v(r2_a) at=590n
-meas tran r1_counted find v(r1_a) at=590n
-meas tran r0_counted find v(r0_a) at=590n
+meas tran b1_counted find v(b1_a) at=846n
+meas tran b0_counted find v(b0_a) at=846n
+meas tran preset_counted find v(preset_a) at=846n
+meas tran cp_en_counted find v(cp_en_a) at=846n
+meas tran r7_counted find v(r7_a) at=846n
+meas tran r6_counted find v(r6_a) at=846n
+meas tran r5_counted find v(r5_a) at=846n
+meas tran r4_counted find v(r4_a) at=846n
+meas tran r3_counted find v(r3_a) at=846n
+meas tran r2_counted find v(r2_a) at=846n
+meas tran r1_counted find v(r1_a) at=846n
+meas tran r0_counted find v(r0_a) at=846n
 echo "datring_run_complete"
 .endc
 .end
