@@ -481,7 +481,8 @@ def fit_ring(corner, run_dir, at_lock=False):
         raise SimulationError(f"the divider does not divide by {DIVIDE}: ring {f_ring:.4g} Hz, fb {f_fb:.4g} Hz")
     return {"preset": preset, "band": band, "vctrl": table_v, "f": table_f,
             "delay": divider_delay(ring, fb), "fit_error_pct": fit_error,
-            "long_vctrl": long_vctrl, "fb": fb, "fb_period": DIVIDE / f_ring, "snapshot": snapshot}
+            "long_vctrl": long_vctrl, "fb": fb, "fb_period": DIVIDE / f_ring, "snapshot": snapshot,
+            "trim": TRIM_MID}
 
 
 # settle
