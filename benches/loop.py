@@ -26,8 +26,9 @@ SETTLE_CYCLES = 160
 WANDER_CYCLES = 16
 WANDER_LIMIT = 5e-12
 CHECK_CYCLES = 8
-LOCK_CYCLES = 6
-STEP_CYCLES = 10
+LOCK_CYCLES = 5
+STEP_CYCLES = 5
+SPUR_CYCLES = 4
 PHASE_STEP = 100e-12
 WINDOW_EDGE = 0.2
 TABLE_POINTS = 4
@@ -44,14 +45,14 @@ FIRST_REF = 2e-9
 SETTLE_STEP = 5e-12
 PRESET_HOLD = 3e-3
 
-# whole-macro run
+# whole-macro run. cp_en rises half a reference period before the first locked edge, and
+# not before STARTED, so the first edge comes at least STARTED + T_REF / 2 into the run.
 STARTED = 0.2e-9
-STEADY_EDGES = 3
-STEADY_TRIES = 12
-STEADY_JUMP = 2e-12
 STEP_STEP = 2e-12
 REF_EDGE = 20e-12
 ENABLE_EDGE = 50e-12
+# KLU, on this deck only, since it breaks .noise
+STEP_SOLVER = []
 
 # ring fits. A run starts the ring from a running snapshot (ring_kick), but its bias and
 # vi_stage start from the operating point of the stopped ring. At ff_cold and 0.4 V the
@@ -699,7 +700,7 @@ def macro_lines(fit, vlock, vdd, ref, cp_en, state):
     """The whole macro on transistors with its lane loads, started with uic from a given state."""
     body = supply(vdd) + control("pd", "pd", 0) + control("preset", "preset", 0)
     body += control("cpen", "cp_en", cp_en)
-    body += band_lines(fit["band"], vdd) + trim_lines(TRIM_MID, vdd) + ndiv_lines(vdd)
+    body += band_lines(fit["band"], vdd) + trim_lines(fit["trim"], vdd) + ndiv_lines(vdd)
     body += [f"vref ref_drive 0 {ref}", "rref ref_drive ref 100"]
     body += ["xmacro vdd 0 pd ref fb slip cp_en preset ndiv0 ndiv1 b0 b1 b2 b3 bb0 bb1 bb2 bb3 "
              "t0 t1 t2 t3 t4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl datring",
@@ -755,135 +756,73 @@ def snapshot_state(text):
             for start in range(0, len(values), 8)]
 
 
-def first_pause(fb_edge, snapshot_time, interval):
-    """Time in the macro run by which STEADY_EDGES fb rises after STARTED have passed.
+def first_locked_edge(fb_edge, snapshot_time, interval):
+    """Time in the macro run of the first fb rise at which the loop can close.
 
     The macro starts from the fit's state at snapshot_time, so its fb edges continue the
-    fit's last fb rise at the fb period `interval`. A quarter period is added for the
-    edges to complete.
+    fit's last fb rise at the fb period `interval`. The first one at least STARTED plus
+    half a reference period into the run leaves room for cp_en before it.
     """
     if not np.isfinite(interval) or interval <= 0:
         raise ValueError(f"fb period {interval} is not a positive number")
     if not np.isfinite(fb_edge) or not np.isfinite(snapshot_time) or snapshot_time < fb_edge:
         raise ValueError("the snapshot must come after the last fb edge")
     edge = fb_edge - snapshot_time
-    while edge <= STARTED:
-        edge += interval
-    return float(edge + (STEADY_EDGES - 1) * interval + interval / 4)
+    skipped = np.ceil((STARTED + T_REF / 2 - edge) / interval)
+    return float(edge + skipped * interval)
 
 
-def idle_pulse(vdd, edge):
-    """A pulse source held low for the run, whose timing the control block sets later."""
-    return f"pulse(0 {vdd:g} 1 {edge:g} {edge:g} 1 2)"
-
-
-def locked_step_controls(vdd, pause):
-    """Pause until fb runs steady, place ref and cp_en on its phase, step ref, stop.
-
-    The first pause comes at `pause`. At each pause the last two fb intervals must agree
-    within STEADY_JUMP and lie within 1 % of a reference period, else the run goes on two
-    reference periods and looks again, STEADY_TRIES times at most. A pulse source altered
-    at a pause takes its new timing from there on.
-    """
-    half = f"{vdd / 2:g}"
-    high_time = f"{T_REF / 2 - REF_EDGE:.6g}"
-    ref = f"@vref[pulse] = [ 0 {vdd:g} $&delay {REF_EDGE:g} {REF_EDGE:g} {high_time} {T_REF:g} ]"
+def locked_ref_edges(first):
+    """Reference rises from the first locked edge, the last STEP_CYCLES late by PHASE_STEP."""
     total = LOCK_CYCLES + STEP_CYCLES
-    longest = pause + (2 * STEADY_TRIES + total + 4) * T_REF
-    edge = f"meas tran {{}} when v(fb)={half} rise=last from={STARTED:g}"
-    return [
-        f"let period = {T_REF:g}",
-        f"let now = {pause:.6g}",
-        "let tries = 0",
-        "let steady = 0",
-        f"stop when time > {pause:.6g}",
-        f"tran 1p {longest:.6g} 0 {STEP_STEP:.3g} uic",
+    return first + np.arange(total) * T_REF + np.where(np.arange(total) >= LOCK_CYCLES, PHASE_STEP, 0.0)
 
-        "while steady eq 0",
 
-        # rising fb edges so far, since a measure past the first would fail the run
-        *fb_rising_lines(half),
-        f"let rises = mean(rising * (later gt {STARTED:g})) * last",
-        f"if rises gt {STEADY_EDGES - 0.5:g}",
-        edge.format("edge3"),
-        "let bound = edge3 - period / 4",
-        edge.format("edge2") + " to=$&bound",
-        "let bound = edge2 - period / 4",
-        edge.format("edge1") + " to=$&bound",
-        "let jump = abs(edge3 - 2 * edge2 + edge1)",
-        "let miss = abs(edge2 - edge1 - period)",
-        f"if jump lt {STEADY_JUMP:g}",
-        f"if miss lt {0.01 * T_REF:g}",
-        "let steady = 1",
-        "end",
-        "end",
-        "end",
-        "if steady eq 0",
-        "let tries = tries + 1",
-        f"if tries gt {STEADY_TRIES}",
-        f'echo "fb not steady after {STEADY_TRIES} pauses"',
-        "quit",
-        "end",
-        "let now = now + 2 * period",
-        "delete all",
-        "stop when time > $&now",
-        "resume",
-        "end",
-        "end",
+def locked_step_sources(vdd, first):
+    """ref from the first locked edge on, with its phase step, and cp_en half a period before."""
+    enable = first - T_REF / 2
+    ref = clock_pwl(locked_ref_edges(first), vdd, edge_time=REF_EDGE)
+    cp_en = pwl([(0, 0), (enable - ENABLE_EDGE / 2, 0), (enable + ENABLE_EDGE / 2, vdd)])
+    return ref, cp_en
 
-        # ref one edge ahead of the first locked fb edge, cp_en half a cycle later
-        "let interval = edge3 - edge2",
-        f"let ahead = ceil((now + period + {2 * REF_EDGE:g} - edge3) / interval)",
-        "let first = edge3 + ahead * interval",
-        f"let delay = first - period - {REF_EDGE / 2:g}",
-        "alter " + ref,
-        "let enable = first - period / 2",
-        f"alter @vcpen[pulse] = [ 0 {vdd:g} $&enable {ENABLE_EDGE:g} {ENABLE_EDGE:g} 1 2 ]",
-        'echo "locked_first_edge = $&first"',
 
-        # phase step while ref is low
-        f"let pause = first + {LOCK_CYCLES - 0.25:g} * period",
-        "delete all",
-        "stop when time > $&pause",
-        "resume",
-        f"let delay = delay + {PHASE_STEP:g}",
-        "alter " + ref,
-
-        f"let finish = first + {total - 0.5:g} * period",
-        "delete all",
-        "stop when time > $&finish",
-        "resume",
-        "wrdata step.txt v(ref) v(fb) v(ph0) v(vctrl) i(vsupply)",
-    ]
+def locked_step_controls(first):
+    """One transient to half a reference period after the last reference edge."""
+    finish = first + (LOCK_CYCLES + STEP_CYCLES - 0.5) * T_REF
+    return [f"tran 1p {finish:.6g} 0 {STEP_STEP:.3g} uic",
+            "wrdata step.txt v(ref) v(fb) v(ph0) v(vctrl) i(vsupply)"]
 
 
 def locked_step_deck(corner, run_dir, fit, vlock):
-    """The whole macro from the ring fit's snapshot at vlock, with the bias at its point there."""
+    """The whole macro from the ring fit's snapshot at vlock, ref placed on the fb edges it predicts.
+
+    Returns the deck and the first locked edge.
+    """
     vdd = corner.vdd
     try:
         state = snapshot_state(Path(fit["snapshot"]).read_text())
     except OSError as error:
         raise SimulationError(f"no snapshot from the ring fit: {error}") from error
-    body = macro_lines(fit, vlock, vdd, idle_pulse(vdd, REF_EDGE), idle_pulse(vdd, ENABLE_EDGE), state)
-    pause = first_pause(fit["fb"][-1], DIVIDER_RUN, fit["fb_period"])
-    return deck("whole macro locked step", corner, run_dir, body, locked_step_controls(vdd, pause),
+    first = first_locked_edge(fit["fb"][-1], DIVIDER_RUN, fit["fb_period"])
+    ref, cp_en = locked_step_sources(vdd, first)
+    body = macro_lines(fit, vlock, vdd, ref, cp_en, state) + STEP_SOLVER
+    text = deck("whole macro locked step", corner, run_dir, body, locked_step_controls(first),
                 levels=levels_present(LEVELS))
+    return text, first
 
 
 def step(corner, run_dir):
     fit = fit_ring(corner, run_dir, at_lock=True)
     vdd = corner.vdd
     vlock = fit["long_vctrl"]
-    output = run_deck(locked_step_deck(corner, run_dir, fit, vlock), run_dir, "step")
-    found = measures(output)
-    if "locked_first_edge" not in found:
-        raise SimulationError("the step run printed no first locked edge")
-    figures, before, after = step_figures(Path(run_dir) / "step.txt", vdd, found["locked_first_edge"])
+    text, first = locked_step_deck(corner, run_dir, fit, vlock)
+    run_deck(text, run_dir, "step")
+    figures, before, after = step_figures(Path(run_dir) / "step.txt", vdd, first)
 
     # the model's response to the same step from the same state
     modelled = model_step(corner, run_dir, fit, vlock, float(np.mean(before)))
     figures.update({"model_error_pct": model.response_error_pct(modelled, after, PHASE_STEP),
-                    "band": fit["band"], "lock_vctrl_mv": 1e3 * vlock,
+                    "band": fit["band"], "trim": fit["trim"], "lock_vctrl_mv": 1e3 * vlock,
                     "lock_frequency_error_pct": fit["fit_error_pct"]})
     return figures
 
@@ -901,14 +840,13 @@ def model_step(corner, run_dir, fit, vlock, offset):
     blocks = model_bench.pump_currents(corner, run_dir, vlock)
     blocks["pfd_delay"], blocks["pfd_width"] = model_bench.pfd_timing(corner, run_dir, vlock)
     ring, model_line = ring_model(corner, fit)
-    total = LOCK_CYCLES + STEP_CYCLES
     first = MODEL_FIRST_REF
-    edges = first + np.arange(total) * T_REF + np.where(np.arange(total) >= LOCK_CYCLES, PHASE_STEP, 0.0)
+    edges = locked_ref_edges(first)
     f_lock = float(ring.frequency(fit["band"], vlock))
     cycles = DIVIDE * (-offset / T_REF) + f_lock * fit["delay"] - f_lock * first
     cycles = float(np.mod(cycles, DIVIDE))
 
-    body = supply(vdd) + band_lines(fit["band"], vdd) + ndiv_lines(vdd) + trim_lines(TRIM_MID, vdd)
+    body = supply(vdd) + band_lines(fit["band"], vdd) + ndiv_lines(vdd) + trim_lines(fit["trim"], vdd)
     body += [f"vref ref 0 {clock_pwl(edges, vdd, edge_time=MODEL_REF_EDGE)}",
              f"vcpen cp_en_a 0 {pwl([(0, 0), (first - T_REF / 2, 0), (first - T_REF / 2 + ENABLE_EDGE, vdd)])}"]
     body += [f"vtrim{k} t{k}_a t{k} 0" for k in range(5)]
@@ -932,8 +870,9 @@ def model_step(corner, run_dir, fit, vlock, offset):
 def step_figures(path, vdd, first):
     """Figures of the stepped whole-macro run, from its first locked reference edge.
 
-    Also returns the fb-minus-ref offsets of the cycles before the step and of the
-    STEP_CYCLES after it.
+    Also returns the fb-minus-ref offsets of the LOCK_CYCLES cycles before the step and of
+    the STEP_CYCLES after it. The spur and the power come from the SPUR_CYCLES whole
+    reference periods that end half a period before the step.
     """
     total = LOCK_CYCLES + STEP_CYCLES
     enable = first - T_REF / 2
@@ -945,26 +884,28 @@ def step_figures(path, vdd, first):
     near = kept_fb_edges(ref, fb)
     step_at = first + (LOCK_CYCLES - 0.5) * T_REF
     before = offsets[(near > first - T_REF / 2) & (near < step_at)]
-    after = offsets[near > stop - T_REF]
-    if before.size != LOCK_CYCLES or after.size != 1:
-        raise SimulationError(f"expected {LOCK_CYCLES} fb edges in lock and one at the end, "
-                              f"found {before.size} and {after.size}")
+    response = offsets[(near > step_at) & (near < stop)]
+    if before.size != LOCK_CYCLES or response.size != STEP_CYCLES:
+        raise SimulationError(f"expected {LOCK_CYCLES} fb edges in lock and {STEP_CYCLES} after the step, "
+                              f"found {before.size} and {response.size}")
 
-    # lock window, whole reference periods
-    lock_end = first + LOCK_CYCLES * T_REF
-    window = (time >= first) & (time <= lock_end)
+    # lock window, whole reference periods of ph0 from its first rise in it, and one
+    # rise more, since the spur counts the periods between its first and last rise
     ph0 = measure.crossings(time, values[:, 2], vdd / 2)
-    ph0 = ph0[(ph0 >= first) & (ph0 < lock_end)]
+    ph0 = ph0[ph0 >= step_at - SPUR_CYCLES * T_REF]
+    if ph0.size == 0:
+        raise SimulationError("no ph0 edge in the lock window")
+    lock_end = ph0[0] + SPUR_CYCLES * T_REF
+    ph0 = ph0[ph0 < lock_end + 1.5 / F_TARGET]
+    window = (time >= ph0[0]) & (time <= lock_end)
     power = -vdd * _time_average(time[window], values[window, 4])
 
     figures = {"count_error": count_error(ref, fb, enable, stop),
-               "correction_pct": correction_pct(before, after, PHASE_STEP),
+               "correction_pct": correction_pct(before, response[-1:], PHASE_STEP),
                "spur_dbc": measure.reference_spur_dbc(ph0, F_TARGET, F_REF),
                "power_mw": 1e3 * power,
-               "static_phase_error_ps": 1e12 * float(np.mean(before))}
-    response = offsets[(near > step_at) & (near < stop + T_REF / 2)]
-    if response.size != STEP_CYCLES:
-        raise SimulationError(f"expected {STEP_CYCLES} fb edges after the step, found {response.size}")
+               "static_phase_error_ps": 1e12 * float(np.mean(before)),
+               "first_offset_ps": 1e12 * float(before[0])}
     return figures, before, response
 
 
