@@ -52,7 +52,7 @@ STEP_STEP = 2e-12
 REF_EDGE = 20e-12
 ENABLE_EDGE = 50e-12
 # KLU, on this deck only, since it breaks .noise
-STEP_SOLVER = []
+STEP_SOLVER = [".options klu"]
 
 # ring fits. A run starts the ring from a running snapshot (ring_kick), but its bias and
 # vi_stage start from the operating point of the stopped ring. At ff_cold and 0.4 V the
