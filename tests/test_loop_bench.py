@@ -245,49 +245,40 @@ def test_clock_pwl_edges():
     assert np.interp(2e-9, times, levels) == pytest.approx(0.7)
 
 
-# pause and step of the locked run
+# reference and enable of the locked run
 
 VDD = 0.7
-PAUSE = 24e-9
-# settling fb: intervals 6, 5, 4.5, 4.2, 4.05 ns, then 4 ns
-SETTLING = [17.0, 23.0, 28.0, 32.5, 36.7, 40.75] + [44.75 + 4 * k for k in range(22)]
+FIRST = 5.9e-9
 
 
-def toy_run(tmp_path, edges_ns):
-    """The locked run's control block on a toy whose fb is a source with the given rising edges."""
-    points = ["0 0"]
-    for rise in edges_ns:
-        points += [f"{rise - 0.01:.4f}n 0", f"{rise + 0.01:.4f}n {VDD}",
-                   f"{rise + 1.99:.4f}n {VDD}", f"{rise + 2.01:.4f}n 0"]
-    lines = ["* locked run controls on a toy", f"vsupply vdd 0 {VDD}", "rload vdd 0 1k",
-             f"vfb fb 0 pwl({' '.join(points)})", "rph0 vdd ph0 1k", "rvctrl vdd vctrl 1k",
-             f"vref ref_drive 0 {loop.idle_pulse(VDD, loop.REF_EDGE)}", "rref ref_drive ref 100",
-             "cref ref 0 1f", f"vcpen cp_en 0 {loop.idle_pulse(VDD, loop.ENABLE_EDGE)}",
-             ".control"] + loop.locked_step_controls(VDD, PAUSE) + ["echo datring_run_complete", ".endc", ".end", ""]
-    output = loop.run_deck("\n".join(lines), tmp_path, "toy")
-    time, values = loop.read_wrdata(tmp_path / "step.txt", 5)
+def toy_run(tmp_path, first=FIRST):
+    """The locked run's sources and control block on a toy with its output nodes loaded."""
+    ref, cp_en = loop.locked_step_sources(VDD, first)
+    lines = ["* locked run on a toy", f"vsupply vdd 0 {VDD}", "rload vdd 0 1k", "rfb vdd fb 1k",
+             "rph0 vdd ph0 1k", "rvctrl vdd vctrl 1k", f"vref ref_drive 0 {ref}", "rref ref_drive ref 100",
+             "cref ref 0 1f", f"vcpen cp_en 0 {cp_en}", "rcpen cp_en 0 1k",
+             ".control"] + loop.locked_step_controls(first) + \
+        ["wrdata enable.txt v(cp_en)", "echo datring_run_complete", ".endc", ".end", ""]
+    loop.run_deck("\n".join(lines), tmp_path, "toy")
+    time, values = loop.distinct_times(*loop.read_wrdata(tmp_path / "step.txt", 5))
+    enable_time, enable = loop.distinct_times(*loop.read_wrdata(tmp_path / "enable.txt", 1))
     ref = loop.measure.crossings(time, values[:, 0], VDD / 2)
-    return loop.measures(output)["locked_first_edge"], ref
+    return ref, loop.measure.crossings(enable_time, enable[:, 0], VDD / 2), time[-1]
 
 
-def test_locked_run_waits_for_steady_fb(tmp_path):
-    first, ref = toy_run(tmp_path, SETTLING)
-    # steady at the pause after 56 ns, last edge 52.75 ns, two periods ahead
-    assert first == pytest.approx(60.75e-9, abs=1e-12)
-    assert ref[0] == pytest.approx(first - T, abs=2e-12)
+def test_locked_run_starts_on_the_first_edge(tmp_path):
+    ref, enable, end = toy_run(tmp_path)
+    assert ref[0] == pytest.approx(FIRST, abs=1e-12)
+    assert enable == pytest.approx([FIRST - T / 2], abs=1e-12)
+    assert end == pytest.approx(FIRST + 9.5 * T, abs=1e-12)
 
 
 def test_locked_run_steps_ref_later(tmp_path):
-    first, ref = toy_run(tmp_path, SETTLING)
-    assert ref.size == loop.LOCK_CYCLES + loop.STEP_CYCLES + 1
+    ref, _, _ = toy_run(tmp_path)
+    assert ref.size == loop.LOCK_CYCLES + loop.STEP_CYCLES == 10
     intervals = np.diff(ref)
-    assert intervals[loop.LOCK_CYCLES] == pytest.approx(T + loop.PHASE_STEP, abs=2e-12)
-    assert np.delete(intervals, loop.LOCK_CYCLES) == pytest.approx(np.full(intervals.size - 1, T), abs=2e-12)
-
-
-def test_locked_run_fails_without_steady_fb(tmp_path):
-    with pytest.raises(loop.SimulationError):
-        toy_run(tmp_path, [17.0 + 4.5 * k for k in range(40)])
+    assert intervals[loop.LOCK_CYCLES - 1] == pytest.approx(T + loop.PHASE_STEP, abs=1e-12)
+    assert np.delete(intervals, loop.LOCK_CYCLES - 1) == pytest.approx(np.full(intervals.size - 1, T), abs=1e-12)
 
 
 # start of the locked run from the ring fit's snapshot
@@ -314,22 +305,99 @@ def test_snapshot_garbled():
             loop.snapshot_state(bad)
 
 
-def test_first_pause_after_three_edges():
-    # last fit edge 1.1 ns before the snapshot: macro edges at 2.9, 6.9 and 10.9 ns
-    assert loop.first_pause(5.5e-9, 6.6e-9, T) == pytest.approx(11.9e-9)
-    # an edge at the snapshot itself comes too early to count
-    assert loop.first_pause(6.6e-9, 6.6e-9, T) == pytest.approx(13e-9)
-    # a shorter fb period brings the pause forward
-    assert loop.first_pause(5.5e-9, 6.6e-9, 3e-9) == pytest.approx(1.9e-9 + 6e-9 + 0.75e-9)
+def test_first_locked_edge_leaves_room_for_the_enable():
+    # last fit edge 1.1 ns before the snapshot: macro edges at 2.9, 6.9 ns
+    assert loop.first_locked_edge(5.5e-9, 6.6e-9, T) == pytest.approx(2.9e-9)
+    # an edge at the snapshot itself, or 1.9 ns into the run, comes too early for cp_en
+    assert loop.first_locked_edge(6.6e-9, 6.6e-9, T) == pytest.approx(4e-9)
+    assert loop.first_locked_edge(4.5e-9, 6.6e-9, T) == pytest.approx(5.9e-9)
+    # a shorter fb period moves the edge
+    assert loop.first_locked_edge(4.5e-9, 6.6e-9, 3e-9) == pytest.approx(3.9e-9)
 
 
-def test_first_pause_garbled():
+def test_first_locked_edge_garbled():
     with pytest.raises(ValueError):
-        loop.first_pause(5.5e-9, 5e-9, T)
+        loop.first_locked_edge(5.5e-9, 5e-9, T)
     with pytest.raises(ValueError):
-        loop.first_pause(5.5e-9, 6.6e-9, 0)
+        loop.first_locked_edge(5.5e-9, 6.6e-9, 0)
     with pytest.raises(ValueError):
-        loop.first_pause(float("nan"), 6.6e-9, T)
+        loop.first_locked_edge(float("nan"), 6.6e-9, T)
+
+
+# figures of the locked run
+
+F_OUT = 4e9
+
+
+def edge_points(edges, high):
+    """Rising edges 2 ps wide, each falling `high` later, as (time, level) points."""
+    points = []
+    for rise in edges:
+        points += [(rise - 1e-12, 0.0), (rise + 1e-12, VDD), (rise + high - 1e-12, VDD), (rise + high + 1e-12, 0.0)]
+    return points
+
+
+def write_step_run(path, offsets_ps, ph0_wobble=0.0, wobble_after=0.0, supply=(-1e-3, -1e-3)):
+    """A step.txt whose fb follows each ref edge by the given offsets.
+
+    ph0 runs at 4 GHz with a time error of ph0_wobble (wobble_after after the step) at the
+    reference frequency, and the supply current is supply[0] before the stepped ref edge, supply[1] after.
+    """
+    ref = loop.locked_ref_edges(FIRST)
+    fb = [edge + 1e-12 * offset for edge, offset in zip(ref, offsets_ps) if offset is not None]
+    step_at = FIRST + (loop.LOCK_CYCLES - 0.5) * T
+    ideal = np.arange(0.3e-9, FIRST + 9.6 * T, 1 / F_OUT)
+    wobble = np.where(ideal < step_at, ph0_wobble, wobble_after)
+    ph0 = ideal + wobble * np.sin(2 * np.pi * ideal / T)
+    end = FIRST + 9.5 * T
+    time = np.unique(np.concatenate([np.linspace(0, end, 2001)] +
+                                    [np.array([t for t, _ in edge_points(edges, high)])
+                                     for edges, high in ((ref, T / 2), (fb, T / 2), (ph0, 0.5 / F_OUT))]))
+    time = time[(time >= 0) & (time <= end)]
+
+    def wave(edges, high):
+        points = [(0.0, 0.0)] + edge_points(edges, high)
+        return np.interp(time, [t for t, _ in points], [v for _, v in points])
+
+    current = np.where(time < ref[loop.LOCK_CYCLES], supply[0], supply[1])
+    columns = [wave(ref, T / 2), wave(fb, T / 2), wave(ph0, 0.5 / F_OUT), np.full(time.size, 0.4), current]
+    np.savetxt(path, np.column_stack([c for column in columns for c in (time, column)]))
+
+
+LOCKED = [-2.0, -1.0, 0.0, 1.0, 2.0, -100.0, -80.0, -60.0, -50.0, -40.0]
+
+
+def test_step_figures_known(tmp_path):
+    write_step_run(tmp_path / "step.txt", LOCKED, ph0_wobble=0.1e-12, wobble_after=5e-12,
+                   supply=(-1e-3, -3e-3))
+    figures, before, response = loop.step_figures(tmp_path / "step.txt", VDD, FIRST)
+    assert before * 1e12 == pytest.approx(LOCKED[:5], abs=0.01)
+    assert response * 1e12 == pytest.approx(LOCKED[5:], abs=0.01)
+    assert figures["count_error"] == 0
+    assert figures["static_phase_error_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["first_offset_ps"] == pytest.approx(-2.0, abs=0.01)
+    # from 0 ps less the step to -40 ps: 60 % removed
+    assert figures["correction_pct"] == pytest.approx(60.0, abs=0.1)
+    # 0.1 ps at 4 GHz: 20 log10(pi * 4e9 * 0.1e-12) = -58.0 dBc, the wobble after the step left out
+    assert figures["spur_dbc"] == pytest.approx(-58.02, abs=0.1)
+    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_step_figures_late_static_error(tmp_path):
+    late = [offset + 3.0 for offset in LOCKED]
+    write_step_run(tmp_path / "step.txt", late)
+    figures, _, _ = loop.step_figures(tmp_path / "step.txt", VDD, FIRST)
+    assert figures["static_phase_error_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["spur_dbc"] < -100
+
+
+def test_step_figures_missing_edge_fails(tmp_path):
+    for missing in (2, 7):
+        offsets = list(LOCKED)
+        offsets[missing] = None
+        write_step_run(tmp_path / "step.txt", offsets)
+        with pytest.raises(loop.SimulationError):
+            loop.step_figures(tmp_path / "step.txt", VDD, FIRST)
 
 
 # stop of the settling run

@@ -228,6 +228,72 @@ def test_comparison_garbled():
         model.response_error_pct(response(0.3), response(0.3), 0)
 
 
+
+# step comparison on a charge-pump loop, at the architecture's loop values and fc = 7.85 MHz
+
+PUMP, RESISTOR, C1, C2, KVCO, RATIO, PERIOD = 50e-6, 12.55e3, 9e-12, 0.3e-12, 1.22e9, 16, 4e-9
+
+
+def impulse_response(gain, cycles=5, step=100e-12):
+    """fb minus ref after a ref step, each pump pulse taken as a charge at the ref edge.
+
+    Between edges the filter's total charge stays and the difference of its two capacitor
+    voltages decays with R·C1·C2/(C1 + C2), which gives each cycle's vctrl area in closed form.
+    """
+    tau = RESISTOR * C1 * C2 / (C1 + C2)
+    decay = math.exp(-PERIOD / tau)
+    charge, split, offset, offsets = 0.0, 0.0, -step, []
+    for _ in range(cycles):
+        offsets.append(offset)
+        kick = PUMP * offset
+        charge += kick
+        split += kick / C2
+        area = charge / (C1 + C2) * PERIOD + C1 / (C1 + C2) * split * tau * (1 - decay)
+        split *= decay
+        offset -= gain * KVCO * PERIOD / RATIO * area
+    return np.array(offsets)
+
+
+def pulse_response(gain, cycles=5, step=100e-12, points=4000):
+    """The same loop with each pump pulse as wide as the offset, integrated in small steps."""
+    dt = PERIOD / points
+    v1, v2, offset, offsets = 0.0, 0.0, -step, []
+    for _ in range(cycles):
+        offsets.append(offset)
+        area = 0.0
+        for k in range(points):
+            pump = math.copysign(PUMP, offset) if k * dt < abs(offset) else 0.0
+            current = (v2 - v1) / RESISTOR
+            v2 += dt * (pump - current) / C2
+            v1 += dt * current / C1
+            area += v2 * dt
+        offset -= gain * KVCO * PERIOD / RATIO * area
+    return np.array(offsets)
+
+
+def test_loop_response_corrects_the_step():
+    offsets = pulse_response(1.0)
+    assert offsets[0] == pytest.approx(-100e-12)
+    assert np.all(np.diff(offsets) > 0)
+    # about 57 ps of the 100 ps corrected by the fifth edge
+    assert offsets[-1] == pytest.approx(-43.3e-12, abs=1e-12)
+
+
+def test_half_gain_reads_over_limit_in_five_cycles():
+    # 25 %, the first of the five edges coming before any correction
+    assert model.response_error_pct(pulse_response(0.5), impulse_response(1.0), 100e-12) > 20
+    assert model.response_error_pct(impulse_response(1.0), pulse_response(0.5), 100e-12) > 20
+
+
+def test_double_gain_reads_over_limit_in_five_cycles():
+    # 35 %
+    assert model.response_error_pct(pulse_response(2.0), impulse_response(1.0), 100e-12) > 20
+    assert model.response_error_pct(impulse_response(1.0), pulse_response(2.0), 100e-12) > 20
+
+
+def test_same_gain_reads_near_zero_in_five_cycles():
+    assert model.response_error_pct(pulse_response(1.0), impulse_response(1.0), 100e-12) < 1
+
 # offsets from the model ring's phase
 
 def test_edge_offsets_sign_and_delay():
