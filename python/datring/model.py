@@ -202,8 +202,8 @@ def lock_time(release, locked_rise, times, offsets, band=SETTLE_BAND):
 def response_error_pct(model, transistor, step):
     """Largest difference of two step responses, as a share of the step in percent.
 
-    Each response is the fb-minus-ref offsets of the cycles after the step, less that run's
-    mean offset before it.
+    Each response is the fb-minus-ref offsets of the cycles after the step, the two runs
+    started from the same offset before it.
     """
     model = measure.series("model response", model, 1)
     transistor = measure.series("transistor response", transistor, 1)
