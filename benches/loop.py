@@ -294,7 +294,8 @@ def ndiv_lines(vdd):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    # Times keep 9 digits, since 6 would round a reference edge at 40 ns to 0.1 ps.
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
 def clock_pwl(edges, vdd, period=T_REF, edge_time=20e-12):

@@ -245,6 +245,13 @@ def test_clock_pwl_edges():
     assert np.interp(2e-9, times, levels) == pytest.approx(0.7)
 
 
+
+def test_clock_pwl_keeps_late_edges_exact():
+    text = loop.clock_pwl([40.00003e-9], 0.7)
+    values = [float(item) for item in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.interp(0.35, levels[1:3], times[1:3]) == pytest.approx(40.00003e-9, abs=1e-16)
+
 # reference and enable of the locked run
 
 VDD = 0.7
