@@ -45,9 +45,13 @@ FIRST_REF = 2e-9
 SETTLE_STEP = 5e-12
 PRESET_HOLD = 3e-3
 
-# whole-macro run. cp_en rises half a reference period before the first locked edge, and
-# not before STARTED, so the first edge comes at least STARTED + T_REF / 2 into the run.
+# whole-macro run. Restarted from the fit's snapshot, the macro's fb ran 0.43 ns behind the
+# fit's edges at tt, and its ring period settled from 249.5 to 249.9 ps over the first 3 ns.
+# So the run pauses after PAUSE_EDGES fb rises, then places the reference on the next fb
+# rise that the fit's fb period predicts from the last one, with cp_en half a period before.
 STARTED = 0.2e-9
+PAUSE_EDGES = 2
+PAUSE_TRIES = 8
 STEP_STEP = 2e-12
 REF_EDGE = 20e-12
 ENABLE_EDGE = 50e-12
@@ -757,20 +761,26 @@ def snapshot_state(text):
             for start in range(0, len(values), 8)]
 
 
-def first_locked_edge(fb_edge, snapshot_time, interval):
-    """Time in the macro run of the first fb rise at which the loop can close.
+def first_pause(fb_edge, snapshot_time, interval):
+    """Time in the macro run by which PAUSE_EDGES fb rises after STARTED should have passed.
 
-    The macro starts from the fit's state at snapshot_time, so its fb edges continue the
-    fit's last fb rise at the fb period `interval`. The first one at least STARTED plus
-    half a reference period into the run leaves room for cp_en before it.
+    The macro starts from the fit's state at snapshot_time, so its fb edges follow the
+    fit's last fb rise at the fb period `interval`. A quarter period is added for the
+    edges to complete.
     """
     if not np.isfinite(interval) or interval <= 0:
         raise ValueError(f"fb period {interval} is not a positive number")
     if not np.isfinite(fb_edge) or not np.isfinite(snapshot_time) or snapshot_time < fb_edge:
         raise ValueError("the snapshot must come after the last fb edge")
     edge = fb_edge - snapshot_time
-    skipped = np.ceil((STARTED + T_REF / 2 - edge) / interval)
-    return float(edge + skipped * interval)
+    while edge <= STARTED:
+        edge += interval
+    return float(edge + (PAUSE_EDGES - 1) * interval + interval / 4)
+
+
+def idle_pulse(vdd, edge):
+    """A pulse source held low for the run, whose timing the control block sets later."""
+    return f"pulse(0 {vdd:g} 1 {edge:g} {edge:g} 1 2)"
 
 
 def locked_ref_edges(first):
@@ -779,46 +789,94 @@ def locked_ref_edges(first):
     return first + np.arange(total) * T_REF + np.where(np.arange(total) >= LOCK_CYCLES, PHASE_STEP, 0.0)
 
 
-def locked_step_sources(vdd, first):
-    """ref from the first locked edge on, with its phase step, and cp_en half a period before."""
-    enable = first - T_REF / 2
-    ref = clock_pwl(locked_ref_edges(first), vdd, edge_time=REF_EDGE)
-    cp_en = pwl([(0, 0), (enable - ENABLE_EDGE / 2, 0), (enable + ENABLE_EDGE / 2, vdd)])
-    return ref, cp_en
+def locked_step_controls(vdd, pause, interval):
+    """Pause after PAUSE_EDGES fb rises, place ref and cp_en on the next one, step ref, stop.
 
+    If fewer rises have passed at `pause`, the run goes on a quarter period at a time,
+    PAUSE_TRIES times at most. The first reference rise comes on the first fb rise, at the
+    fb period `interval` from the last one, that leaves half a period for cp_en after the
+    pause. A pulse source altered at a pause takes its new timing from there on.
+    """
+    half = f"{vdd / 2:g}"
+    high_time = f"{T_REF / 2 - REF_EDGE:.6g}"
+    ref = f"@vref[pulse] = [ 0 {vdd:g} $&delay {REF_EDGE:g} {REF_EDGE:g} {high_time} {T_REF:g} ]"
+    total = LOCK_CYCLES + STEP_CYCLES
+    longest = pause + (PAUSE_TRIES + total + 4) * T_REF
+    return [
+        f"let period = {T_REF:g}",
+        f"let now = {pause:.6g}",
+        "let tries = 0",
+        "let found = 0",
+        f"stop when time > {pause:.6g}",
+        f"tran 1p {longest:.6g} 0 {STEP_STEP:.3g} uic",
 
-def locked_step_controls(first):
-    """One transient to half a reference period after the last reference edge."""
-    finish = first + (LOCK_CYCLES + STEP_CYCLES - 0.5) * T_REF
-    return [f"tran 1p {finish:.6g} 0 {STEP_STEP:.3g} uic",
-            "wrdata step.txt v(ref) v(fb) v(ph0) v(vctrl) i(vsupply)"]
+        # rising fb edges so far, since a measure past the first would fail the run
+        "while found eq 0",
+        *fb_rising_lines(half),
+        f"let rises = mean(rising * (later gt {STARTED:g})) * last",
+        f"if rises gt {PAUSE_EDGES - 0.5:g}",
+        "let found = 1",
+        "else",
+        "let tries = tries + 1",
+        f"if tries gt {PAUSE_TRIES}",
+        f'echo "fewer than {PAUSE_EDGES} fb rises after {PAUSE_TRIES} pauses"',
+        "quit",
+        "end",
+        "let now = now + period / 4",
+        "delete all",
+        "stop when time > $&now",
+        "resume",
+        "end",
+        "end",
+
+        # ref on the first fb edge that leaves room for cp_en, cp_en half a cycle before
+        f"meas tran last_edge when v(fb)={half} rise=last from={STARTED:g}",
+        f"let interval = {interval:.9g}",
+        f"let ahead = ceil((now + period / 2 + {ENABLE_EDGE:g} - last_edge) / interval)",
+        "let first = last_edge + ahead * interval",
+        f"let delay = first - {REF_EDGE / 2:g}",
+        "alter " + ref,
+        f"let enable = first - period / 2 - {ENABLE_EDGE / 2:g}",
+        f"alter @vcpen[pulse] = [ 0 {vdd:g} $&enable {ENABLE_EDGE:g} {ENABLE_EDGE:g} 1 2 ]",
+        'echo "locked_first_edge = $&first"',
+
+        # phase step while ref is low
+        f"let pause = first + {LOCK_CYCLES - 0.25:g} * period",
+        "delete all",
+        "stop when time > $&pause",
+        "resume",
+        f"let delay = delay + {PHASE_STEP:g}",
+        "alter " + ref,
+
+        f"let finish = first + {total - 0.5:g} * period",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        "wrdata step.txt v(ref) v(fb) v(ph0) v(vctrl) i(vsupply)",
+    ]
 
 
 def locked_step_deck(corner, run_dir, fit, vlock):
-    """The whole macro from the ring fit's snapshot at vlock, ref placed on the fb edges it predicts.
-
-    Returns the deck and the first locked edge.
-    """
+    """The whole macro from the ring fit's snapshot at vlock, with the bias at its point there."""
     vdd = corner.vdd
     try:
         state = snapshot_state(Path(fit["snapshot"]).read_text())
     except OSError as error:
         raise SimulationError(f"no snapshot from the ring fit: {error}") from error
-    first = first_locked_edge(fit["fb"][-1], DIVIDER_RUN, fit["fb_period"])
-    ref, cp_en = locked_step_sources(vdd, first)
-    body = macro_lines(fit, vlock, vdd, ref, cp_en, state) + STEP_SOLVER
-    text = deck("whole macro locked step", corner, run_dir, body, locked_step_controls(first),
-                levels=levels_present(LEVELS))
-    return text, first
+    body = macro_lines(fit, vlock, vdd, idle_pulse(vdd, REF_EDGE), idle_pulse(vdd, ENABLE_EDGE), state)
+    pause = first_pause(fit["fb"][-1], DIVIDER_RUN, fit["fb_period"])
+    return deck("whole macro locked step", corner, run_dir, body + STEP_SOLVER,
+                locked_step_controls(vdd, pause, fit["fb_period"]), levels=levels_present(LEVELS))
 
 
 def step(corner, run_dir):
     fit = fit_ring(corner, run_dir, at_lock=True)
     vdd = corner.vdd
     vlock = fit["long_vctrl"]
-    text, first = locked_step_deck(corner, run_dir, fit, vlock)
-    run_deck(text, run_dir, "step")
-    figures, before, after = step_figures(Path(run_dir) / "step.txt", vdd, first)
+    found = measures(run_deck(locked_step_deck(corner, run_dir, fit, vlock), run_dir, "step"))
+    if "locked_first_edge" not in found:
+        raise SimulationError("the step run printed no first locked edge")
+    figures, before, after = step_figures(Path(run_dir) / "step.txt", vdd, found["locked_first_edge"])
 
     # the model's response to the same step from the same state
     modelled = model_step(corner, run_dir, fit, vlock, float(np.mean(before)))

@@ -252,40 +252,66 @@ def test_clock_pwl_keeps_late_edges_exact():
     times, levels = values[0::2], values[1::2]
     assert np.interp(0.35, levels[1:3], times[1:3]) == pytest.approx(40.00003e-9, abs=1e-16)
 
-# reference and enable of the locked run
+# pause, reference and enable of the locked run
 
 VDD = 0.7
-FIRST = 5.9e-9
+PAUSE = 6.4e-9
+# fb as the macro gave it at tt, 0.43 ns behind the fit's prediction
+MACRO_FB = [1.8159 + 3.9972 * k for k in range(14)]
 
 
-def toy_run(tmp_path, first=FIRST):
-    """The locked run's sources and control block on a toy with its output nodes loaded."""
-    ref, cp_en = loop.locked_step_sources(VDD, first)
-    lines = ["* locked run on a toy", f"vsupply vdd 0 {VDD}", "rload vdd 0 1k", "rfb vdd fb 1k",
-             "rph0 vdd ph0 1k", "rvctrl vdd vctrl 1k", f"vref ref_drive 0 {ref}", "rref ref_drive ref 100",
-             "cref ref 0 1f", f"vcpen cp_en 0 {cp_en}", "rcpen cp_en 0 1k",
-             ".control"] + loop.locked_step_controls(first) + \
+def toy_run(tmp_path, edges_ns, pause=PAUSE, interval=T):
+    """The locked run's control block on a toy whose fb is a source with the given rising edges."""
+    points = ["0 0"]
+    for rise in edges_ns:
+        points += [f"{rise - 0.01:.4f}n 0", f"{rise + 0.01:.4f}n {VDD}",
+                   f"{rise + 1.99:.4f}n {VDD}", f"{rise + 2.01:.4f}n 0"]
+    lines = ["* locked run controls on a toy", f"vsupply vdd 0 {VDD}", "rload vdd 0 1k",
+             f"vfb fb 0 pwl({' '.join(points)})", "rph0 vdd ph0 1k", "rvctrl vdd vctrl 1k",
+             f"vref ref_drive 0 {loop.idle_pulse(VDD, loop.REF_EDGE)}", "rref ref_drive ref 100",
+             "cref ref 0 1f", f"vcpen cp_en 0 {loop.idle_pulse(VDD, loop.ENABLE_EDGE)}", "rcpen cp_en 0 1k",
+             ".control"] + loop.locked_step_controls(VDD, pause, interval) + \
         ["wrdata enable.txt v(cp_en)", "echo datring_run_complete", ".endc", ".end", ""]
-    loop.run_deck("\n".join(lines), tmp_path, "toy")
+    output = loop.run_deck("\n".join(lines), tmp_path, "toy")
     time, values = loop.distinct_times(*loop.read_wrdata(tmp_path / "step.txt", 5))
     enable_time, enable = loop.distinct_times(*loop.read_wrdata(tmp_path / "enable.txt", 1))
     ref = loop.measure.crossings(time, values[:, 0], VDD / 2)
-    return ref, loop.measure.crossings(enable_time, enable[:, 0], VDD / 2), time[-1]
+    return (loop.measures(output)["locked_first_edge"], ref,
+            loop.measure.crossings(enable_time, enable[:, 0], VDD / 2), time[-1])
 
 
-def test_locked_run_starts_on_the_first_edge(tmp_path):
-    ref, enable, end = toy_run(tmp_path)
-    assert ref[0] == pytest.approx(FIRST, abs=1e-12)
-    assert enable == pytest.approx([FIRST - T / 2], abs=1e-12)
-    assert end == pytest.approx(FIRST + 9.5 * T, abs=1e-12)
+def test_locked_run_starts_on_the_next_fb_edge(tmp_path):
+    first, ref, enable, end = toy_run(tmp_path, MACRO_FB)
+    # second rise 5.8131 ns, then one fit period on
+    assert first == pytest.approx(9.8131e-9, abs=1e-13)
+    assert ref[0] == pytest.approx(first, abs=1e-12)
+    assert enable == pytest.approx([first - T / 2], abs=1e-12)
+    assert end == pytest.approx(first + 9.5 * T, abs=1e-12)
+
+
+def test_locked_run_waits_for_a_late_second_edge(tmp_path):
+    # second rise 1.5 ns after the pause: two quarter periods more, then the next edge
+    first, ref, _, _ = toy_run(tmp_path, [3.9 + 4 * k for k in range(14)])
+    assert first == pytest.approx(11.9e-9, abs=1e-13)
+    assert ref[0] == pytest.approx(first, abs=1e-12)
+
+
+def test_locked_run_extrapolates_at_the_given_period(tmp_path):
+    first, _, _, _ = toy_run(tmp_path, MACRO_FB, interval=3.99e-9)
+    assert first == pytest.approx(9.8031e-9, abs=1e-13)
 
 
 def test_locked_run_steps_ref_later(tmp_path):
-    ref, _, _ = toy_run(tmp_path)
+    _, ref, _, _ = toy_run(tmp_path, MACRO_FB)
     assert ref.size == loop.LOCK_CYCLES + loop.STEP_CYCLES == 10
     intervals = np.diff(ref)
     assert intervals[loop.LOCK_CYCLES - 1] == pytest.approx(T + loop.PHASE_STEP, abs=1e-12)
     assert np.delete(intervals, loop.LOCK_CYCLES - 1) == pytest.approx(np.full(intervals.size - 1, T), abs=1e-12)
+
+
+def test_locked_run_fails_without_a_second_edge(tmp_path):
+    with pytest.raises(loop.SimulationError):
+        toy_run(tmp_path, [1.8])
 
 
 # start of the locked run from the ring fit's snapshot
@@ -312,26 +338,27 @@ def test_snapshot_garbled():
             loop.snapshot_state(bad)
 
 
-def test_first_locked_edge_leaves_room_for_the_enable():
-    # last fit edge 1.1 ns before the snapshot: macro edges at 2.9, 6.9 ns
-    assert loop.first_locked_edge(5.5e-9, 6.6e-9, T) == pytest.approx(2.9e-9)
-    # an edge at the snapshot itself, or 1.9 ns into the run, comes too early for cp_en
-    assert loop.first_locked_edge(6.6e-9, 6.6e-9, T) == pytest.approx(4e-9)
-    assert loop.first_locked_edge(4.5e-9, 6.6e-9, T) == pytest.approx(5.9e-9)
-    # a shorter fb period moves the edge
-    assert loop.first_locked_edge(4.5e-9, 6.6e-9, 3e-9) == pytest.approx(3.9e-9)
+def test_first_pause_after_two_edges():
+    # last fit edge 1.1 ns before the snapshot: macro edges at 2.9 and 6.9 ns
+    assert loop.first_pause(5.5e-9, 6.6e-9, T) == pytest.approx(7.9e-9)
+    # an edge at the snapshot itself comes too early to count
+    assert loop.first_pause(6.6e-9, 6.6e-9, T) == pytest.approx(9e-9)
+    # a shorter fb period brings the pause forward
+    assert loop.first_pause(5.5e-9, 6.6e-9, 3e-9) == pytest.approx(1.9e-9 + 3e-9 + 0.75e-9)
 
 
-def test_first_locked_edge_garbled():
+def test_first_pause_garbled():
     with pytest.raises(ValueError):
-        loop.first_locked_edge(5.5e-9, 5e-9, T)
+        loop.first_pause(5.5e-9, 5e-9, T)
     with pytest.raises(ValueError):
-        loop.first_locked_edge(5.5e-9, 6.6e-9, 0)
+        loop.first_pause(5.5e-9, 6.6e-9, 0)
     with pytest.raises(ValueError):
-        loop.first_locked_edge(float("nan"), 6.6e-9, T)
+        loop.first_pause(float("nan"), 6.6e-9, T)
 
 
 # figures of the locked run
+
+FIRST = 9.8131e-9
 
 F_OUT = 4e9
 
