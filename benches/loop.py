@@ -12,13 +12,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from datring import measure, model  # noqa: E402
+from datring.calibration import reachable_bands  # noqa: E402
 from datring.spice import (CORNERS, SimulationError, bench_corner, level, measures,  # noqa: E402
                            print_figures, progress, read_wrdata, run_deck)
+from datring.tables import INDEX_STRIDE, TableError, read_trim_table  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
 DIVIDE = 16
 NDIV = (0, 1)
+NDIV_CODE = NDIV[0] + 2 * NDIV[1]
 F_TARGET = DIVIDE * F_REF
 TRIM_MID = 16
 START_ERROR = 500e-12
@@ -26,6 +29,7 @@ SETTLE_CYCLES = 160
 WANDER_CYCLES = 16
 WANDER_LIMIT = 5e-12
 CHECK_CYCLES = 8
+HOLD_CYCLES = 32
 LOCK_CYCLES = 6
 STEP_CYCLES = 10
 PHASE_STEP = 100e-12
@@ -74,6 +78,12 @@ DIVIDER_RUN = 4.6e-9
 ALWAYS_ON = 13
 KNOT_BANDS = (0, 8, 15)
 BAND_FIT_LIMIT = 1.0
+
+# Where a count can land on two bands, the benches run the one whose lock point lies nearer
+# the window's edge. Band TUNING_BAND run at both window edges gives the relative tuning
+# curve, which each band's frequency at preset scales to its lock point estimate.
+TUNING_BAND = 8
+TUNING_GRID = 1001
 
 # Lowest frequencies expected at preset, below ss_hot's band 0 and band 15, and the lowest
 # table point as a share of the band's frequency at preset. They only set run lengths.
@@ -131,38 +141,6 @@ def correction_pct(before, after, step):
     return float(100 * (np.mean(after) - start) / step)
 
 
-def pick_band(frequency_at, target, bits=4):
-    """Band the calibration would keep, and every frequency it measured.
-
-    A binary search on the band code keeps the largest code whose frequency does not
-    exceed the target, then the untried neighbour is counted and the nearer of the two
-    kept. frequency_at(band) must rise with the code.
-    """
-    measured = {}
-
-    def at(band):
-        if band not in measured:
-            value = float(frequency_at(band))
-            if not np.isfinite(value) or value <= 0:
-                raise ValueError(f"band {band} gave frequency {value}")
-            measured[band] = value
-        return measured[band]
-
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if at(trial) <= target:
-            code = trial
-    low = at(code)
-    if code == (1 << bits) - 1 or low > target:
-        return code, measured
-    high = at(code + 1)
-    if high < low:
-        raise ValueError(f"band {code + 1} is slower than band {code}")
-    band = code if target - low <= high - target else code + 1
-    return band, measured
-
-
 def distinct_times(time, values):
     """Drop samples that repeat an earlier time, as ngspice writes at some breakpoints."""
     time = measure.series("time", time, 2)
@@ -198,6 +176,68 @@ def band_curve(knots, bands=16):
     if np.any(np.diff(curve) <= 0):
         raise ValueError("the band curve does not rise with the code")
     return {band: float(value) for band, value in enumerate(curve)}
+
+
+def tuning_curve(points):
+    """log(f/f_preset) of one band as a quadratic in vctrl through three (vctrl, f) points.
+
+    The points are the window's low edge, preset and the high edge, in any order. The
+    curve must rise across the span of the points.
+    """
+    if len(points) != 3:
+        raise ValueError(f"need three tuning points, got {len(points)}")
+    vctrl, frequency = (np.array(column, dtype=float) for column in zip(*sorted(points)))
+    if not np.all(np.isfinite(vctrl)) or np.any(np.diff(vctrl) <= 0):
+        raise ValueError("tuning points need three distinct control voltages")
+    frequency = measure.series("tuning frequencies", frequency, 3)
+    if np.any(frequency <= 0):
+        raise ValueError("tuning frequencies must be positive")
+    coefficients = np.polyfit(vctrl, np.log(frequency / frequency[1]), 2)
+    slope = np.polyder(coefficients)
+    if np.polyval(slope, vctrl[0]) <= 0 or np.polyval(slope, vctrl[-1]) <= 0:
+        raise ValueError("the tuning curve does not rise across the window")
+    return coefficients, float(vctrl[0]), float(vctrl[-1])
+
+
+def lock_estimate(tuning, f_preset, target):
+    """Control voltage where a band whose frequency at preset is f_preset meets the target.
+
+    The band tunes by the ratio of the tuning curve. Outside the curve's span the line
+    from its end slope continues it, so a band that can't lock gets a voltage outside.
+    """
+    coefficients, low, high = tuning
+    for name, value in (("f_preset", f_preset), ("target", target)):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive number, got {value}")
+    wanted = np.log(target / f_preset)
+    grid = np.linspace(low, high, TUNING_GRID)
+    curve = np.polyval(coefficients, grid)
+    slope = np.polyder(coefficients)
+    if wanted < curve[0]:
+        return float(low + (wanted - curve[0]) / np.polyval(slope, low))
+    if wanted > curve[-1]:
+        return float(high + (wanted - curve[-1]) / np.polyval(slope, high))
+    return float(np.interp(wanted, curve, grid))
+
+
+def edge_band(estimates, low, high):
+    """Band whose estimated lock voltage lies nearest the window's edge, the lower on a tie.
+
+    A voltage outside the window counts as nearer than any inside it.
+    """
+    if not estimates:
+        raise ValueError("no band to choose from")
+    margin = {band: min(vctrl - low, high - vctrl) for band, vctrl in estimates.items()}
+    if not all(np.isfinite(value) for value in margin.values()):
+        raise ValueError("a lock estimate is not a number")
+    return min(sorted(margin), key=lambda band: margin[band])
+
+
+def choice_figures(fit):
+    """The bands a count can reach, the band run, its trim and its estimated lock voltage."""
+    return {"reachable_low": min(fit["reachable"]), "reachable_high": max(fit["reachable"]),
+            "reachable_count": len(fit["reachable"]), "band": fit["band"], "trim": fit["trim"],
+            "lock_estimate_mv": 1e3 * fit["lock_estimate"]}
 
 
 def fit_run_length(frequency):
@@ -415,9 +455,12 @@ def ring_runs(corner, run_dir, name, points, snapshot=None, temp=None):
 
 
 def fit_ring(corner, run_dir, at_lock=False):
-    """Preset voltage, the band calibration would pick, the f(vctrl) table and the divider delay.
+    """Preset voltage, the controller's band and trim, the f(vctrl) table and the divider delay.
 
-    The band comes from the band curve at preset. The long run, which checks the divider,
+    The band curve at preset gives every band that the controller's counts can reach at
+    N = 16, and band TUNING_BAND run at both window edges gives each its lock point
+    estimate. The fit runs the reachable band whose estimate lies nearer the window's edge,
+    with the trim the controller's table gives it. The long run, which checks the divider,
     runs at the preset voltage after the table, or with at_lock at the voltage that one
     secant step from preset gives for the target. There it also leaves a snapshot of the
     ring, buffers, divider and bias for the whole-macro run, and the table holds only the
@@ -428,16 +471,30 @@ def fit_ring(corner, run_dir, at_lock=False):
     low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
     if not low < preset < high:
         raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")
+    try:
+        trims = read_trim_table()
+    except TableError as error:
+        raise SimulationError(str(error)) from error
 
-    # band curve at preset, then the band the calibration would keep
-    progress(f"ring fit: bands {', '.join(map(str, KNOT_BANDS))} at the preset {preset * 1e3:.1f} mV")
+    # band curve at preset and the tuning band at both edges
+    progress(f"ring fit: bands {', '.join(map(str, KNOT_BANDS))} at the preset {preset * 1e3:.1f} mV, "
+             f"band {TUNING_BAND} at {low * 1e3:.0f} and {high * 1e3:.0f} mV")
+    edge_length = fit_run_length(TABLE_SLOW * slow_guess(TUNING_BAND))
     knots = ring_runs(corner, run_dir, "knots",
-                      [(band, preset, fit_run_length(slow_guess(band))) for band in KNOT_BANDS])
+                      [(band, preset, fit_run_length(slow_guess(band))) for band in KNOT_BANDS] +
+                      [(TUNING_BAND, low, edge_length), (TUNING_BAND, high, edge_length)])
+    edges = {low: knots[-2], high: knots[-1]}
     try:
         curve = band_curve({band: run[0] for band, run in zip(KNOT_BANDS, knots)})
-        band, _ = pick_band(lambda code: curve[code], F_TARGET)
+        reachable = reachable_bands([curve[code] for code in range(16)], DIVIDE, F_REF)
+        tuning = tuning_curve([(low, edges[low][0]), (preset, curve[TUNING_BAND]), (high, edges[high][0])])
+        estimates = {code: lock_estimate(tuning, curve[code], F_TARGET) for code in reachable}
+        band = edge_band(estimates, low, high)
     except ValueError as error:
-        raise SimulationError(f"band curve: {error}") from error
+        raise SimulationError(f"band choice: {error}") from error
+    trim = trims[NDIV_CODE * INDEX_STRIDE + band]
+    progress("band choice: reachable " + ", ".join(f"{code} (lock near {1e3 * estimates[code]:.0f} mV)"
+                                                    for code in reachable) + f", band {band} run with trim {trim}")
 
     length = fit_run_length(TABLE_SLOW * curve[band])
     snapshot = None
@@ -458,11 +515,15 @@ def fit_ring(corner, run_dir, at_lock=False):
         if abs(fit_error) > LOCK_FIT_LIMIT:
             raise SimulationError(f"the lock run misses {F_TARGET:.4g} Hz by {fit_error:.3f}%")
     else:
-        # table over the window, then the long run at preset
+        # table over the window, then the long run at preset. The tuning band's edge runs
+        # serve as its table's end points.
         long_vctrl = preset
-        points = [(band, vctrl, length) for vctrl in np.linspace(low, high, TABLE_POINTS)]
+        grid = [low, *np.linspace(low, high, TABLE_POINTS)[1:-1], high]
+        reused = edges if band == TUNING_BAND else {}
+        points = [(band, vctrl, length) for vctrl in grid if vctrl not in reused]
         runs = ring_runs(corner, run_dir, "table", points + [(band, preset, DIVIDER_RUN)])
-        table = [(vctrl, run[0]) for (_, vctrl, _), run in zip(points, runs)] + [(preset, runs[-1][0])]
+        table = [(vctrl, run[0]) for (_, vctrl, _), run in zip(points, runs)] + \
+            [(vctrl, run[0]) for vctrl, run in reused.items()] + [(preset, runs[-1][0])]
         fit_error = 100 * (curve[band] / runs[-1][0] - 1)
         if abs(fit_error) > BAND_FIT_LIMIT:
             raise SimulationError(f"the band curve misses band {band} at preset by {fit_error:.2f}%")
@@ -479,7 +540,8 @@ def fit_ring(corner, run_dir, at_lock=False):
     f_fb = 1 / (2 * (fall[0] - fb[0]))
     if measure.divider_error_pct(f_ring, f_fb, DIVIDE) > 1:
         raise SimulationError(f"the divider does not divide by {DIVIDE}: ring {f_ring:.4g} Hz, fb {f_fb:.4g} Hz")
-    return {"preset": preset, "band": band, "vctrl": table_v, "f": table_f,
+    return {"preset": preset, "band": band, "trim": trim, "reachable": reachable,
+            "lock_estimate": estimates[band], "vctrl": table_v, "f": table_f,
             "delay": divider_delay(ring, fb), "fit_error_pct": fit_error,
             "long_vctrl": long_vctrl, "fb": fb, "fb_period": DIVIDE / f_ring, "snapshot": snapshot}
 
@@ -511,7 +573,7 @@ def settle_deck(corner, run_dir, fit, osdi, cycles=SETTLE_CYCLES):
     phase = DIVIDE + f_start * fit["delay"] - f_start * (first + START_ERROR)
     preset = fit["preset"]
 
-    body = supply(vdd) + control("pd", "pd", 0) + trim_lines(TRIM_MID, vdd)
+    body = supply(vdd) + control("pd", "pd", 0) + trim_lines(fit["trim"], vdd)
     body += band_lines(fit["band"], vdd) + ndiv_lines(vdd)
     body += control("preset", "preset", pwl([(0, vdd), (PRE_RUN, vdd), (PRE_RUN + 50e-12, 0)]))
     body += control("cpen", "cp_en", pwl([(0, 0), (PRE_RUN, 0), (PRE_RUN + 50e-12, vdd)]))
@@ -542,16 +604,17 @@ def fb_rising_lines(half):
 
 
 def settle_controls(vdd, first, cycles=SETTLE_CYCLES, step=SETTLE_STEP):
-    """Run from release until the loop has settled, counted in reference cycles.
+    """Run from release until the loop has settled, then hold, counted in reference cycles.
 
     Every CHECK_CYCLES cycles from WANDER_CYCLES on, the run pauses half a cycle after the
     last reference edge and looks at the fb edge in each of the last WANDER_CYCLES
-    reference periods. It stops once each period holds one fb edge and their offsets from
-    the reference lie within WANDER_LIMIT peak to peak, which is the lock rows' condition,
-    or else after `cycles` cycles.
+    reference periods. Once each period holds one fb edge and their offsets from the
+    reference lie within WANDER_LIMIT peak to peak, it runs HOLD_CYCLES more cycles and
+    stops, so that the lock figures come from the hold. A run that has not settled after
+    `cycles` cycles stops there.
     """
     half = f"{vdd / 2:g}"
-    longest = first + (cycles + 1) * T_REF
+    longest = first + (cycles + HOLD_CYCLES + 1) * T_REF
     # A measured time keeps only the 7 digits that meas prints, 0.1 ps at 400 ns, so the
     # offset is measured as one trig and targ difference, which keeps them all.
     offset = (f"meas tran offset trig v(ref) val={half} rise=1 td=$&opening "
@@ -612,6 +675,17 @@ def settle_controls(vdd, first, cycles=SETTLE_CYCLES, step=SETTLE_STEP):
         "end",
         "end",
         'echo "settle_cycles = $&cycles"',
+
+        # hold
+        "let total = cycles",
+        "if done eq 1",
+        f"let total = cycles + {HOLD_CYCLES}",
+        "let now = first + (total - 0.5) * period",
+        "delete all",
+        "stop when time > $&now",
+        "resume",
+        "end",
+        'echo "run_cycles = $&total"',
     ]
 
 
@@ -633,12 +707,16 @@ def settle(corner, run_dir, plot=None):
     osdi = compile_model(run_dir)
     text, first = settle_deck(corner, run_dir, fit, osdi)
     progress(f"settling run: preset holds vctrl for {PRE_RUN * 1e9:g} ns, then the loop runs from release "
-             f"until it has settled, at most {SETTLE_CYCLES} reference cycles")
+             f"until it has settled, at most {SETTLE_CYCLES} reference cycles, and holds {HOLD_CYCLES} more")
     found = measures(run_deck(text, run_dir, "settle", stream=PROGRESS))
-    if "settle_cycles" not in found:
+    if "settle_cycles" not in found or "run_cycles" not in found:
         raise SimulationError("the settling run printed no cycle count")
     time, values = distinct_times(*read_wrdata(Path(run_dir) / "settle.txt", 3))
     vdd = corner.vdd
+    end = first + (found["run_cycles"] - 0.5) * T_REF
+    if abs(time[-1] - end) > T_REF / 4:
+        raise SimulationError(f"the settling run ended at {time[-1] * 1e9:.2f} ns, not at {end * 1e9:.2f} ns "
+                              f"after {found['run_cycles']:g} cycles")
 
     # preset must have held vctrl through the bias start-up
     start_vctrl = float(np.interp(PRE_RUN, time, values[:, 2]))
@@ -651,7 +729,7 @@ def settle(corner, run_dir, plot=None):
     near = kept_fb_edges(ref, fb)
     keep = near > first - T_REF / 2
     offsets, near = offsets[keep], near[keep]
-    if offsets.size < WANDER_CYCLES + 1:
+    if offsets.size < 2 * WANDER_CYCLES + 1:
         raise SimulationError(f"only {offsets.size} fb edges lie near a ref edge after release")
     if abs(near[0] - first) > T_REF / 2:
         raise SimulationError("no fb edge near the first reference edge after release")
@@ -660,14 +738,16 @@ def settle(corner, run_dir, plot=None):
     figures = {"start_error_ps": 1e12 * offsets[0],
                "slips": measure.cycle_slips(ref, fb, PRE_RUN, time[-1]),
                "phase_wander_ps": 1e12 * measure.wander(offsets, WANDER_CYCLES),
+               "hold_shift_ps": 1e12 * measure.hold_shift(offsets, WANDER_CYCLES),
                "final_offset_ps": 1e12 * float(np.mean(offsets[-WANDER_CYCLES:])),
-               "band": fit["band"],
+               **choice_figures(fit),
                "preset_mv": 1e3 * fit["preset"],
                "final_vctrl_mv": 1e3 * float(np.interp(ref[-1], time, values[:, 2])),
                "kvco_ghz_per_v": 1e-9 * float(np.interp(fit["preset"], measure.midpoints(fit["vctrl"]), kvco)),
                "divider_delay_ps": 1e12 * fit["delay"],
                "band_fit_error_pct": fit["fit_error_pct"],
-               "run_cycles": found["settle_cycles"]}
+               "settled_cycles": found["settle_cycles"],
+               "run_cycles": found["run_cycles"]}
     if plot:
         plot_settle(plot, time, values[:, 2], near, offsets, corner)
     return figures

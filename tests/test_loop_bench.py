@@ -77,47 +77,94 @@ def test_correction_garbled():
         loop.correction_pct([0.0], [0.0], 0)
 
 
-# band pick
+# band choice
 
-def table(start, step, bands=16):
-    return lambda band: start + step * band
-
-
-def test_pick_band_nearest_below():
-    # 3.70 + 0.08 k: band 3 at 3.94 GHz and band 4 at 4.02 GHz, band 4 is nearer
-    band, measured = loop.pick_band(table(3.70e9, 0.08e9), 4.0e9)
-    assert band == 4
-    band, _ = loop.pick_band(table(3.71e9, 0.08e9), 4.0e9)
-    assert band == 4
-    band, _ = loop.pick_band(table(3.73e9, 0.08e9), 4.0e9)
-    assert band == 3
-    assert len(measured) <= 6
+def linear_tuning(slope=1.2, low=0.2, preset=0.35, high=0.5):
+    """Tuning points of a band whose log f rises by `slope` a volt."""
+    return [(vctrl, 4e9 * np.exp(slope * (vctrl - preset))) for vctrl in (low, preset, high)]
 
 
-def test_pick_band_ends():
-    band, _ = loop.pick_band(table(4.5e9, 0.1e9), 4.0e9)
-    assert band == 0
-    band, _ = loop.pick_band(table(2.0e9, 0.1e9), 4.0e9)
-    assert band == 15
+def test_tuning_curve_through_its_points():
+    points = [(0.2, 3.1e9), (0.35, 4.0e9), (0.5, 4.6e9)]
+    coefficients, low, high = loop.tuning_curve(points[::-1])
+    assert (low, high) == (0.2, 0.5)
+    for vctrl, frequency in points:
+        assert np.polyval(coefficients, vctrl) == pytest.approx(np.log(frequency / 4.0e9), abs=1e-12)
 
 
-def test_pick_band_counts_band_zero():
-    seen = []
-
-    def frequency(band):
-        seen.append(band)
-        return 3.95e9 + 0.2e9 * band
-
-    band, _ = loop.pick_band(frequency, 4.0e9)
-    assert band == 0
-    assert 0 in seen and 1 in seen
-
-
-def test_pick_band_garbled():
+def test_tuning_curve_garbled():
     with pytest.raises(ValueError):
-        loop.pick_band(lambda band: float("nan"), 4.0e9)
+        loop.tuning_curve([(0.2, 3e9), (0.5, 4e9)])
     with pytest.raises(ValueError):
-        loop.pick_band(lambda band: -1.0, 4.0e9)
+        loop.tuning_curve([(0.2, 3e9), (0.2, 3.5e9), (0.5, 4e9)])
+    with pytest.raises(ValueError):
+        loop.tuning_curve([(0.2, 3e9), (0.35, np.nan), (0.5, 4e9)])
+    with pytest.raises(ValueError):
+        loop.tuning_curve([(0.2, 3e9), (0.35, -1.0), (0.5, 4e9)])
+    # falling with vctrl
+    with pytest.raises(ValueError):
+        loop.tuning_curve([(0.2, 4.6e9), (0.35, 4.0e9), (0.5, 3.1e9)])
+
+
+def test_lock_estimate_known():
+    tuning = loop.tuning_curve(linear_tuning())
+    # a band 6 % fast at preset locks where exp(1.2 dv) = 1/1.06, 48.6 mV below preset
+    assert loop.lock_estimate(tuning, 4.24e9, 4e9) == pytest.approx(0.35 - np.log(1.06) / 1.2, abs=1e-4)
+    assert loop.lock_estimate(tuning, 4e9 / 1.06, 4e9) == pytest.approx(0.35 + np.log(1.06) / 1.2, abs=1e-4)
+
+
+def test_lock_estimate_bends_with_the_curve():
+    # the top half tunes half as fast as the bottom half
+    points = [(0.2, 4e9 * np.exp(-0.15 * 1.6)), (0.35, 4e9), (0.5, 4e9 * np.exp(0.15 * 0.8))]
+    tuning = loop.tuning_curve(points)
+    faster = loop.lock_estimate(tuning, 4e9 * np.exp(-0.1), 4e9)
+    slower = loop.lock_estimate(tuning, 4e9 * np.exp(0.1), 4e9)
+    assert faster - 0.35 > 0.35 - slower
+
+
+def test_lock_estimate_outside_the_window():
+    tuning = loop.tuning_curve(linear_tuning())
+    # 0.3 V of tuning spans exp(0.36): a band 50 % fast locks below the window
+    assert loop.lock_estimate(tuning, 6e9, 4e9) == pytest.approx(0.35 - np.log(1.5) / 1.2, abs=1e-4)
+    assert loop.lock_estimate(tuning, 2.5e9, 4e9) == pytest.approx(0.35 + np.log(1.6) / 1.2, abs=1e-4)
+
+
+def test_lock_estimate_garbled():
+    tuning = loop.tuning_curve(linear_tuning())
+    with pytest.raises(ValueError):
+        loop.lock_estimate(tuning, np.nan, 4e9)
+    with pytest.raises(ValueError):
+        loop.lock_estimate(tuning, 4e9, 0.0)
+
+
+def test_edge_band_nearer_the_edge():
+    # band 7 locks 72 mV below the top, band 8 78 mV above the bottom
+    assert loop.edge_band({7: 0.428, 8: 0.278}, 0.2, 0.5) == 7
+    assert loop.edge_band({8: 0.278, 7: 0.428}, 0.2, 0.5) == 7
+    # and the other way round
+    assert loop.edge_band({7: 0.422, 8: 0.272}, 0.2, 0.5) == 8
+    assert loop.edge_band({8: 0.272, 7: 0.422}, 0.2, 0.5) == 8
+
+
+def test_edge_band_single_tie_and_outside():
+    assert loop.edge_band({10: 0.40}, 0.2, 0.5) == 10
+    assert loop.edge_band({8: 0.3, 7: 0.4}, 0.2, 0.5) == 7
+    # a band that can't lock inside the window is the one to run
+    assert loop.edge_band({4: 0.21, 5: 0.52}, 0.2, 0.5) == 5
+    assert loop.edge_band({4: 0.18, 5: 0.49}, 0.2, 0.5) == 4
+
+
+def test_edge_band_garbled():
+    with pytest.raises(ValueError):
+        loop.edge_band({}, 0.2, 0.5)
+    with pytest.raises(ValueError):
+        loop.edge_band({7: np.nan, 8: 0.3}, 0.2, 0.5)
+
+
+def test_choice_figures():
+    fit = {"reachable": [7, 8], "band": 7, "trim": 8, "lock_estimate": 0.428}
+    assert loop.choice_figures(fit) == {"reachable_low": 7, "reachable_high": 8, "reachable_count": 2,
+                                        "band": 7, "trim": 8, "lock_estimate_mv": pytest.approx(428)}
 
 
 # band curve and short runs
@@ -335,8 +382,12 @@ def test_first_pause_garbled():
 # stop of the settling run
 
 def settle_toy(tmp_path, offsets_ps, cycles, first=20e-9, step=loop.SETTLE_STEP, stream=None):
-    """The settling run's control block on a toy whose fb edges follow ref by the given offsets."""
-    ref = [first + (k - 4) * T for k in range(cycles + 6)]
+    """The settling run's control block on a toy whose fb edges follow ref by the given offsets.
+
+    Returns the cycles at the stop check, the cycles run, the run's length after the first
+    edge and the fb-minus-ref offsets from the first edge on.
+    """
+    ref = [first + (k - 4) * T for k in range(cycles + loop.HOLD_CYCLES + 6)]
     fb = [edge + 1e-12 * offset for edge, offset in zip(ref[4:], offsets_ps) if offset is not None]
 
     def source(edges):
@@ -350,22 +401,43 @@ def settle_toy(tmp_path, offsets_ps, cycles, first=20e-9, step=loop.SETTLE_STEP,
              "rvctrl ref vctrl 1k", ".control"] + loop.settle_controls(VDD, first, cycles, step) + \
         ["wrdata settle.txt v(ref) v(fb) v(vctrl)", "echo datring_run_complete", ".endc", ".end", ""]
     output = loop.run_deck("\n".join(lines), tmp_path, "toy", stream=stream)
-    time, _ = loop.read_wrdata(tmp_path / "settle.txt", 3)
-    return loop.measures(output)["settle_cycles"], time[-1] - first
+    time, values = loop.distinct_times(*loop.read_wrdata(tmp_path / "settle.txt", 3))
+    found = loop.measures(output)
+    ref = loop.measure.crossings(time, values[:, 0], VDD / 2)
+    fb = loop.measure.crossings(time, values[:, 1], VDD / 2)
+    offsets = loop.measure.phase_offsets(ref[ref > first - T / 2], fb)
+    return found["settle_cycles"], found["run_cycles"], time[-1] - first, offsets
+
+
+def settle_cycles(tmp_path, offsets_ps, cycles, **options):
+    return settle_toy(tmp_path, offsets_ps, cycles, **options)[0]
 
 
 def test_settle_stops_once_settled(tmp_path):
     # 400 ps shrinking by a fifth each cycle: 11.3 ps at cycle 16, 1.9 ps at cycle 24, so the
-    # 16 cycles before cycle 32 span more than 5 ps and those before cycle 40 less
-    offsets = [400 * 0.8 ** k for k in range(80)]
-    cycles, end = settle_toy(tmp_path, offsets, 80)
-    assert cycles == 40
-    assert end == pytest.approx(39.5 * T, abs=0.1e-9)
+    # 16 cycles before cycle 32 span more than 5 ps and those before cycle 40 less. The
+    # run then holds 32 cycles.
+    offsets = [400 * 0.8 ** k for k in range(120)]
+    cycles, run, end, measured = settle_toy(tmp_path, offsets, 80)
+    assert (cycles, run) == (40, 40 + loop.HOLD_CYCLES)
+    assert end == pytest.approx(71.5 * T, abs=0.1e-9)
+    assert measured.size == run
+    assert loop.measure.hold_shift(measured, loop.WANDER_CYCLES) < 0.1e-12
+
+
+def test_settle_hold_shows_a_ramp(tmp_path):
+    # 0.3 ps a cycle spans 4.5 ps over 16 cycles, so the check passes at once, but the
+    # means of the hold's two windows lie 4.8 ps apart
+    offsets = [-30 + 0.3 * k for k in range(60)]
+    cycles, run, _, measured = settle_toy(tmp_path, offsets, 80)
+    assert (cycles, run) == (16, 48)
+    assert loop.measure.wander(measured, loop.WANDER_CYCLES) < loop.WANDER_LIMIT
+    assert loop.measure.hold_shift(measured, loop.WANDER_CYCLES) == pytest.approx(4.8e-12, abs=0.05e-12)
 
 
 def test_settle_prints_its_progress_at_each_check(tmp_path, capsys):
-    offsets = [400 * 0.8 ** k for k in range(80)]
-    assert settle_toy(tmp_path, offsets, 80, stream=loop.PROGRESS)[0] == 40
+    offsets = [400 * 0.8 ** k for k in range(120)]
+    assert settle_cycles(tmp_path, offsets, 80, stream=loop.PROGRESS) == 40
     lines = capsys.readouterr().err.splitlines()
     assert [line.split(",")[1].strip() for line in lines] == \
         [f"{cycles} reference cycles from release" for cycles in (16, 24, 32, 40)]
@@ -375,8 +447,8 @@ def test_settle_prints_its_progress_at_each_check(tmp_path, capsys):
 
 def test_settle_late_offsets_count(tmp_path):
     # the same settling, but fb early: the sign must not matter
-    offsets = [-400 * 0.8 ** k for k in range(80)]
-    assert settle_toy(tmp_path, offsets, 80)[0] == 40
+    offsets = [-400 * 0.8 ** k for k in range(120)]
+    assert settle_cycles(tmp_path, offsets, 80) == 40
 
 
 def test_settle_offsets_keep_full_precision(tmp_path):
@@ -384,27 +456,30 @@ def test_settle_offsets_keep_full_precision(tmp_path):
     # 10 ps: every edge there would read 10 ps late and the run would stop at once
     offsets = [0.2 + 5.1 * (k % 2) for k in range(24)]
     # The toy's edges are breakpoints, so a long step still lands on them.
-    assert settle_toy(tmp_path, offsets, 24, first=12e-6 + 4.9e-12, step=100e-12)[0] == 24
+    assert settle_cycles(tmp_path, offsets, 24, first=12e-6 + 4.9e-12, step=100e-12) == 24
 
 
 def test_settle_runs_on_while_wandering(tmp_path):
+    # never settled, so the run ends at its last check without a hold
     offsets = [3.0 * (-1) ** k for k in range(48)]
-    assert settle_toy(tmp_path, offsets, 48)[0] == 48
+    cycles, run, end, _ = settle_toy(tmp_path, offsets, 48)
+    assert (cycles, run) == (48, 48)
+    assert end == pytest.approx(47.5 * T, abs=0.1e-9)
 
 
 def test_settle_missing_fb_edge_is_not_settled(tmp_path):
     # a slipped fb edge in cycle 10 leaves that period empty, so the first check
     # that passes is at cycle 32
-    offsets = [0.0] * 80
+    offsets = [0.0] * 120
     offsets[10] = None
-    assert settle_toy(tmp_path, offsets, 80)[0] == 32
+    assert settle_cycles(tmp_path, offsets, 80) == 32
 
 
 def test_settle_extra_fb_edge_is_not_settled(tmp_path):
     # an fb edge pushed into the next period leaves one period empty and one with two
-    offsets = [0.0] * 80
+    offsets = [0.0] * 120
     offsets[10] = 2500.0
-    assert settle_toy(tmp_path, offsets, 80)[0] == 32
+    assert settle_cycles(tmp_path, offsets, 80) == 32
 
 
 # fb edges that phase_offsets keeps

@@ -397,6 +397,52 @@ def test_wander_garbled():
         measure.wander([1.0, np.nan, 2.0], 2)
 
 
+# hold shift
+
+def test_hold_shift_ramp():
+    # 0.3 ps a cycle: the window means lie 16 cycles apart, 4.8 ps
+    offsets = 0.3 * PS * np.arange(40)
+    assert measure.hold_shift(offsets, 16) == pytest.approx(4.8 * PS)
+    assert measure.hold_shift(-offsets, 16) == pytest.approx(4.8 * PS)
+
+
+def test_hold_shift_settled_decay():
+    # -40 ps decaying by a fifth a cycle is below 0.1 ps after 27 cycles
+    offsets = -0.77 * PS - 40 * PS * 0.8 ** np.arange(72)
+    assert measure.hold_shift(offsets, 16) < 0.05 * PS
+    # the same decay caught 8 cycles after its start still shifts by more than 1 ps
+    assert measure.hold_shift(offsets[:40], 16) > 1 * PS
+
+
+def test_hold_shift_windows_in_both_orders():
+    # last window 2 ps above the one before, then below it
+    offsets = np.concatenate([np.zeros(5), np.full(16, 1.0), np.full(16, 3.0)]) * PS
+    assert measure.hold_shift(offsets, 16) == pytest.approx(2 * PS)
+    flipped = np.concatenate([np.zeros(5), np.full(16, 3.0), np.full(16, 1.0)]) * PS
+    assert measure.hold_shift(flipped, 16) == pytest.approx(2 * PS)
+
+
+def test_hold_shift_last_windows_only():
+    # a large early error outside the two windows does not count
+    offsets = np.concatenate([[400.0, 200.0], np.full(32, 1.0)]) * PS
+    assert measure.hold_shift(offsets, 16) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_hold_shift_garbled():
+    with pytest.raises(ValueError):
+        measure.hold_shift(np.zeros(31), 16)
+    with pytest.raises(ValueError):
+        measure.hold_shift([], 16)
+    with pytest.raises(ValueError):
+        measure.hold_shift(np.append(np.zeros(31), np.nan), 16)
+    with pytest.raises(ValueError):
+        measure.hold_shift(np.zeros(32), 0)
+    with pytest.raises(ValueError):
+        measure.hold_shift(np.zeros(32), 15.5)
+    with pytest.raises(ValueError):
+        measure.hold_shift(np.zeros((2, 16)), 16)
+
+
 # spacing_errors
 
 def expected_spacing(moved, by=2 * PS, count=8):

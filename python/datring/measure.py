@@ -175,6 +175,21 @@ def wander(offsets, last):
     return float(np.max(tail) - np.min(tail))
 
 
+def hold_shift(offsets, window):
+    """Shift of the mean offset from the second-last `window` offsets to the last `window`.
+
+    A loop that holds lock gives the same mean in both windows. A residual settling tail
+    moves it, by about `window` times its drift a cycle. Returns the magnitude.
+    """
+    window = _whole("window", window, 1)
+    offsets = series("offsets", offsets, 1)
+    if offsets.size < 2 * window:
+        raise ValueError(f"two windows of {window} need {2 * window} offsets, got {offsets.size}")
+    last = offsets[-window:]
+    before = offsets[-2 * window:-window]
+    return float(abs(np.mean(last) - np.mean(before)))
+
+
 def spacing_errors(edges_by_phase, period):
     """Deviation of each adjacent-phase spacing from period/M, in seconds.
 
