@@ -25,7 +25,9 @@ NDIV_CODE = NDIV[0] + 2 * NDIV[1]
 F_TARGET = DIVIDE * F_REF
 TRIM_MID = 16
 START_ERROR = 500e-12
-SETTLE_CYCLES = 160
+# The lock-time budget gives acquisition 200 reference cycles. At ss_hot on band 11 the loop
+# met the stop condition after 168.
+SETTLE_CYCLES = 200
 WANDER_CYCLES = 16
 WANDER_LIMIT = 5e-12
 CHECK_CYCLES = 8
