@@ -962,7 +962,7 @@ def step(corner, run_dir):
     # the model's response to the same step from the same state
     modelled = model_step(corner, run_dir, fit, vlock, float(np.mean(before)))
     figures.update({"model_error_pct": model.response_error_pct(modelled, after, PHASE_STEP),
-                    "band": fit["band"], "trim": fit["trim"], "lock_vctrl_mv": 1e3 * vlock,
+                    **choice_figures(fit), "lock_vctrl_mv": 1e3 * vlock,
                     "lock_frequency_error_pct": fit["fit_error_pct"]})
     return figures
 

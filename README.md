@@ -45,7 +45,7 @@ The loop model is described under Model below. The noise budget and the mismatch
 
 ## Controller
 
-datring_ctrl (`rtl/datring_ctrl.sv`) is the synthesisable SystemVerilog controller that brings the loop up and watches it. It runs on the 250 MHz reference with an active-low asynchronous reset. After reset it starts the bias with vctrl preset to mid-window, searches the band, loads the pump trim for that band and divide ratio, closes the loop and declares lock. The trim table's reset values come from `python/datring/tables.py`, which `make tables` runs on the vco and pump tables measured at tt in `rtl/characterisation/` (`make characterise` measures them again). Each entry is the code whose exact open-loop unity-gain frequency at tt lies nearest 7.75 MHz.
+datring_ctrl (`rtl/datring_ctrl.sv`) is the synthesisable SystemVerilog controller that brings the loop up and watches it. It runs on the 250 MHz reference with an active-low asynchronous reset. After reset it starts the bias with vctrl preset to mid-window, searches the band, loads the pump trim for that band and divide ratio, closes the loop and declares lock. The trim table's reset values come from `python/datring/tables.py`, which `make tables` runs on the characterisation in `rtl/characterisation/`. `make characterise` (`benches/characterise.py`, outside CI) measures it at the three corners and at both crossings of the specification's ranges (SS, 0.665 V, -40 °C with R and C -20%, and FF, 0.665 V, 125 °C with R and C +20%): the preset voltage, the pump at all 32 codes and the loaded ring by direct transient runs, the band curve at preset and eight points over the window for every band that a count can reach there. The band the search keeps stands for the process's speed, so at each point the generator takes every band that the controller's count rule can reach (`python/datring/calibration.py`, where a fractional count reads either side), and centres each (ratio, band) entry on the loop gains that can land on it. These are the lock point at each point where the band is reachable and the lock points half a step plus one count either side of it, each with that point's Kvco, pump current and filter spread. The entry's code is the one whose worst exact open-loop unity-gain frequency over those landings lies nearest 7.75 MHz. A band that nothing lands on takes its neighbours' relative slope. The generator's record, `rtl/characterisation/trim_record.txt`, lists every entry with its landings, and over every reachable band and point it predicts 6.84 to 9.64 MHz with at least 59.1° of phase margin. CAL_FAIL_COUNTS is 7, from the largest band step at preset over the five points (9.62%, ff_cold's band 0 to 1).
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -66,10 +66,10 @@ datring_ctrl (`rtl/datring_ctrl.sv`) is the synthesisable SystemVerilog controll
 | 1 | ndiv | [1:0] divider mode, 3 is used as 2 | 2 | read/write, a change restarts the sequence |
 | 2 | band_reg | [3:0] band in bypass | 8 | read/write |
 | 3 | trim_reg | [4:0] trim in bypass | 16 | read/write |
-| 4 | status | [0] locked, [1] cal_fail, [2] searching, [3] acquiring, [7:4] sequencer state | | read |
+| 4 | status | [0] locked, [1] cal_fail, [2] searching, [3] acquiring, [6:4] sequencer state (0 power-down, 1 start, 2 search, 3 neighbour, 4 load, 5 acquire, 6 locked, 7 hold), [7] fault | | read |
 | 5 | band_now | [3:0] band driven | | read |
 | 6 | trim_now | [4:0] trim driven | | read |
-| 7 | count | last finished feedback count, saturating at 255 | 0 | read |
+| 7 | count | last finished feedback count, saturating at 255, or 0 after a window that the feedback never answered | 0 | read |
 | 8 | table_index | [5:0] ndiv × 16 + band | 0 | read/write |
 | 9 | table_data | [4:0] trim table entry at table_index | generated | read/write |
 
@@ -78,21 +78,23 @@ datring_ctrl (`rtl/datring_ctrl.sv`) is the synthesisable SystemVerilog controll
 | lock | Start-up sequence, then closed loop with lock monitoring. Loss of lock starts a new search |
 | hold | Pump disabled and the PFD held in reset, band and trim frozen. Slip and count detection keep running, and a slip clears locked without a search. Leaving hold reacquires on the frozen codes and searches only if that times out |
 | bypass | Calibration skipped, band and trim from band_reg and trim_reg, the loop closes after the start wait. A slip reacquires on the register codes |
-| power-down | pd high, pump off, vctrl preset, registers kept. Leaving it restarts the sequence |
+| power-down | pd high, pump off, registers kept. The pump's preset switch is off with pd, so vctrl is not held and may fall to 0 V. Leaving power-down restarts the sequence |
 
 The start-up sequence in reference cycles:
 
 | Step | Cycles | Time |
 |---|---|---|
-| Bias start and preset settling, band 8 driven | 64 | 256 ns |
+| Bias start and preset settling, band 8 driven | 128 | 512 ns |
 | Four binary steps, each 8 cycles of settling and a count of 32, 32, 32 and 64 | 200 | 800 ns |
 | The untried neighbour, 8 cycles of settling and a count of 64, then the nearer band kept | 72 | 288 ns |
 | Load the trim, release preset, enable the pump | 4 | 16 ns |
 | Acquisition, until 64 slip-free cycles and a 64-cycle count within one of 64 | from 64 | from 256 ns |
 
-The start wait covers the 214 ns that the bias start and the preset take at ss_hot from the bottom of the window. Each count also waits a few cycles for its stop handshake. The feedback counter runs on clk_fb and is started and stopped through two-flop synchronisers, and the reference domain reads it only once it has stopped, so a count never changes while it is sampled. Every crossing goes through one `datring_ctrl_capture` stage, which the logic bench disturbs. A slip is the divider's slip state sampled low by the reference, which happens only when the phase error passes about a fifth of a reference period.
+The start wait covers the bias start and the preset settling from 0 V, where vctrl may have fallen in power-down. From 0 V vctrl charges C1 through R, and at ss_hot it takes 382 ns to come within 5 mV of the preset (model bench), more than the 256 ns of the first controller, so the wait is 128 cycles. The note "charge_pump: preset from 0 V misses the start wait" in `doc/failures/` has the figures. Each count also waits a few cycles for its stop handshake. The feedback counter runs on clk_fb and is started and stopped through two-flop synchronisers, and the reference domain reads it only once it has stopped, so a count never changes while it is sampled. Every crossing goes through one `datring_ctrl_capture` stage, which the logic bench disturbs. A slip is the divider's slip state sampled low by the reference. div678 holds that state from 3 ring cycles before fb's rise to 5 after it at N = 16 (-0.1875 to +0.3125 of a reference period), and from 3 before to 3 after at N = 14 and 12 (±0.214 and ±0.25), from the divider bench at tt.
 
-The logic bench (`benches/logic.py`) verilates datring_ctrl with a C++ bench that closes its loops around a behavioural loop at tt. The loop takes its ring frequencies and pump currents from `benches/logic/loop_params.h`, which the same generator writes from the same tables, and runs on a picosecond event queue of reference and feedback edges. Its cases are the normal lock at N = 12, 14 and 16, a tie between two bands, searches that end on band 0 and on band 15, a target no band reaches, the pump disabled with a 1% offset, vctrl railed 0.5% slow, hold with a 0.65% error, hold left after 10 µs of drift, a slip in bypass, an ndiv change, power-down and its exit, and feedback edges at 0, ±5 and ±20 ps from the reference over 10,000 count windows. In the last five cases the bench gives random values to every bit that a crossing samples within 20 ps of its change. The reset test (`benches/reset.py`) runs datring_ctrl in Icarus through reset with its inputs at X or toggling and counts the outputs still unknown. `make cosim` builds the d_cosim library of the wrapper `datring_ctrl_cosim` (one 17-bit input vector, one 28-bit output vector) through `ngspice vlnggen`, and `tests/test_cosim.py` clocks it in ngspice from reset to its first band count.
+A count window whose feedback never answered its stop handshake within 16 cycles holds no count. In lock, hold or bypass it clears locked like any loss. In the search it raises cal_fail and the fault bit (status[7]) at once, and the sequence starts again from START, so a ring that starts late is still found. A second acquisition timeout with no lock between raises both as well. The fault bit clears when locked rises. cal_fail holds until a search keeps a band within seven counts of the target, or bypass loads its codes, with the fault bit low. A dead pump within 0.78% of the target can still raise locked for a few cycles each beat, because the slip window is half a reference period wide and 64 slip-free cycles fit inside it. That is a limit of the lock rule, which two logic-bench cases show.
+
+The logic bench (`benches/logic.py`) verilates datring_ctrl with a C++ bench that closes its loops around a behavioural loop at tt. The loop takes its ring frequencies (the vco bench at tt) and pump currents from `benches/logic/loop_params.h`, which the same generator writes, and the slip window per ratio from the divider bench, and runs on a picosecond event queue of reference and feedback edges. Its cases are the normal lock at N = 12, 14 and 16, a tie between two bands, searches that end on band 0 and on band 15, a target no band reaches, the pump disabled with a 1% offset, vctrl railed 0.5% slow, hold with a 0.65% error, hold left after 10 µs of drift, a slip in bypass, an ndiv change, power-down and its exit, the ring stopped at eight points of a count window in lock (one every 8 cycles) and once each in bypass and hold, the ring at a tenth of its rate from lock and from reset, a ring that never starts and one that starts 1000 cycles late, repeated acquisition timeouts with the pump dead, a dead pump 0.7% fast and 0.7% slow at N = 16, and feedback edges at 0, ±5 and ±20 ps from the reference over 10,000 count windows. In the last five cases the bench gives random values to every bit that a crossing samples within 20 ps of its change. The reset test (`benches/reset.py`) runs datring_ctrl in Icarus through reset with its inputs at X or toggling and counts the outputs still unknown. `make cosim` builds the d_cosim library of the wrapper `datring_ctrl_cosim` (one 17-bit input vector, one 28-bit output vector) through `ngspice vlnggen`, and `tests/test_cosim.py` clocks it in ngspice from reset to its first band count.
 
 ## Model
 
@@ -102,7 +104,7 @@ The ring is `model/ring_osc.va`, compiled by OpenVAF. It integrates its phase in
 
 ln f = Σ c_ik u^i x^k, with u = (vctrl - v_mid) / (half the window) and x = ln(13 + band) - x_mid,
 
-cubic at most in u and quadratic in x. Outside the window ln f goes on in a straight line. The band and ndiv pins are driven by the controller, so the ring follows the band search, and fb divides by 12, 14 or 16. slip is high within 0.1875 of an fb period around each fb rise, as div678's state is.
+cubic at most in u and quadratic in x. Outside the window ln f goes on in a straight line. The band and ndiv pins are driven by the controller, so the ring follows the band search, and fb divides by 12, 14 or 16. slip is high from slip_lead ring cycles before each fb rise to slip_lag after it, with the divider bench's edges at tt (2.99 and 3.02 at N = 12 and 14, 2.98 and 5.02 at N = 16), straight between the ratios.
 
 datring_ctrl runs through d_cosim from its Verilator build, with one input and one output vector and bridges with 1 ps delays. The PFD is two XSPICE flops reset through an AND gate, with the transistor pfd's delay from a ref edge to up and its reset pulse width, and it is held in reset while cp_en is low. The pump is a behavioural current with the transistor pump's up current at every trim code and its dn to up ratio, and it falls to zero at each rail over 50 mV. The preset is a switch with the transistor switch's resistance to the measured preset voltage. The bias comes up the measured bias start after pd falls, and the pump and preset work only from then. The filter is the loop_filter cell itself.
 
@@ -111,17 +113,18 @@ Every value comes from a run in the same bench at the same corner:
 | Block run | What the model takes |
 |---|---|
 | Pump, dummy buffer, bias and filter at their operating point | Preset voltage |
-| The same from pd release with vctrl at the bottom of the window | Bias start (iref within 1%) and preset settling (vctrl within 5 mV) |
+| The same from pd release with vctrl at 0 V, where it may have fallen in power-down | Bias start (iref within 1%) and preset settling (vctrl within 5 mV of the operating point's preset) |
 | Pump at 32 trim codes, vctrl held at preset | Up current at every code, dn at code 16, the preset switch's resistance |
 | Transistor pfd driving the pump, aligned edges and ref 100 ps ahead | Reset pulse width, delay from ref to up |
 | loop_filter cell at 1 Hz and 100 GHz | R, C1 and C2 from its admittance |
 | Loaded ring (phase buffers, lane loads, tap buffers, divider, bias) at bands 0, 8 and 15, each at the window's edges and at preset | The ring's table, and the divider delay from the longer run at band 8 |
 | The same at bands 4 and 12, each at two control voltages between the table's | The fit's largest error (own row model_ring_fit, at most 1%) |
-| The same at band 8 and preset at -40 and 125 °C | The drift for the temperature check |
+| The same at -40 and 125 °C: band 8 at each window edge, 20 mV inside each and mid-window, bands 0 and 1 at mid-window. At ss_hot and ff_cold the end at the corner's own temperature reuses the table's band 8 runs at the window edges | The fine-range rule (own row drift_rule) and the drift for the temperature check |
+| The same 20 mV either side of each ratio's locked point, on the band the controller picked | The circuit's Kvco against the model's (own row model_kvco, at most 5%) |
 
-Each model run lasts 3.2 µs at steps of at most 5 ps. The bench writes the ndiv register on the second reference edge after release, which restarts the sequence at N = 12 and 14. Lock time is the later of the lock flag and the last reference edge after which the fb offset stays within 5 ps of its final mean. The bandwidth and phase margin come from the exact open-loop gain on the band, trim and locked vctrl that the controller picked: the measured Icp at that trim (mean of up and dn), Kvco from the fit at that band and vctrl, the measured R, C1 and C2, and a delay of half a reference period plus the divider and PFD delays. The window margin is the locked vctrl's distance from the nearer edge of the window. The bench also checks that the start wait covers the bias start and the preset settling (own row model_start_wait) and that no run ends with cal_fail (own row model_calibration).
+Each model run starts with vctrl at 0 V and lasts 3.2 µs at steps of at most 5 ps. The bench writes the ndiv register on the second reference edge after release, which restarts the sequence at N = 12 and 14. Lock time is the later of the lock flag and the last reference edge after which the fb offset stays within 5 ps of its final mean. The bandwidth and phase margin come from the exact open-loop gain on the band, trim and locked vctrl that the controller picked: the measured Icp at that trim (mean of up and dn), Kvco from the fit at that band and vctrl, the measured R, C1 and C2, and a delay of half a reference period plus the divider and PFD delays. The window margin is the locked vctrl's distance from the nearer edge of the window. The bench also checks that the start wait covers the bias start and the preset settling (own row model_start_wait) and that no run ends with cal_fail (own row model_calibration).
 
-The temperature check takes the worst landing. The ring's table at each temperature end is the corner's table scaled by the drift that band 8 at preset shows there. For each ratio, each calibrating end and each side, the band nearest the target at the calibrating end is set half a step (the larger one to a neighbour) plus one 64-cycle count off the target, and the loop must then hold the target at the other end on that band with the trim the controller's table gives it. The bench prints the smallest window margin and the bandwidth and phase margin there (own rows temperature_window, temperature_bandwidth_low and _high, temperature_phase_margin), all twelve cases into `temperature_check.csv`, and runs the worst case in the model at the far end with the band and trim forced through bypass (own row temperature_far_lock). That run counts only if it ends locked with vctrl inside the window, since the model's pump and ring go on past the window's edges, where the transistor circuits were not characterised. The scaling takes the drift as the same share at every band and control voltage, which the drift bench's own runs at several points can check.
+The temperature check takes the worst landing. The ring's table at each temperature end is the corner's table scaled by the drift that band 8 at mid-window shows there, the drift rule's own point. For each ratio, each calibrating end and each side, the band nearest the target at the calibrating end is set half a step (the larger one to a neighbour) plus one 64-cycle count off the target, and the loop must then hold the target at the other end on that band with the trim the controller's table gives it. The bench prints the smallest window margin and the bandwidth and phase margin there (own rows temperature_window, temperature_bandwidth_low and _high, temperature_phase_margin), all twelve cases into `temperature_check.csv`, and runs the worst case in the model at the far end with the band and trim forced through bypass (own row temperature_far_lock). That run counts only if it ends locked with vctrl inside the window, since the model's pump and ring go on past the window's edges, where the transistor circuits were not characterised. The scaling takes the drift as the same share at every band and control voltage, which the rule's runs at several points can check.
 
 At each corner the model locks at every ratio from reset release with the band and trim that datring_ctrl picks. From the whole run on 2b971bf (model bench, so every figure here is the model's):
 
@@ -221,7 +224,7 @@ The make targets below do all the set-up on a fresh machine:
 |---|---|
 | `make lock` | Builds the netlists and the Verilog-A ring, runs the settling run at tt and writes `doc/plots/lock_transient.png`. It prints each step as it starts (preset voltage, ring fits, settling run) and the settling run's simulated time at each of its checks, every 8 reference cycles. About 23 minutes on one thread (22.3 CPU minutes, 22:43 of wall time on 55aa70c, beside other runs on this 8-core machine) |
 | `make test` | Builds everything and runs the tests of the measurements and bench logic |
-| `make characterise` | Runs the vco and pump benches at tt and copies their tables into `rtl/characterisation/`, about 13 CPU minutes |
+| `make characterise` | Runs the vco bench at tt for the logic bench's loop values, and `benches/characterise.py` at the three corners and both crossings for the trim table, writing both into `rtl/characterisation/`, about 98 CPU minutes |
 | `make tables` | Writes the controller's trim table and the logic bench's loop values from those tables |
 | `make compare-netlists BASE=REVISION` | Compares every leaf netlist with those drawn at REVISION, for a redraw that must keep the circuit |
 
