@@ -184,10 +184,9 @@ built yet is named with the pending key that holds it.
        benches stops every later landing on a 2-core machine.
      - high
      - Budget of 200 CPU minutes for the whole run (see R3-12).
-     - README run-time table from the whole run of 2b971bf, 440.6 CPU minutes in all on this
-       machine (347.4 for the run of 63b7d68), about 187 at the speed of the run of 623481e,
-       which ran the unchanged benches 2.35 times as fast. The model bench adds about 64 and the
-       drift bench about 43 of them. Open as pending ``run_budget``.
+     - README run-time table from the whole run of e2a55fb, 189.1 CPU minutes in all with
+       nothing else on this machine. The noise, mismatch, flow and fault runs are not in it yet,
+       and four benches pass their budget a corner, so pending ``run_budget`` stays open.
    * - R3-5
      - The leaf schematics were grids of devices joined only by net labels, every wire load a
        separate capacitor symbol, written by drafting scripts that are not in the project.
@@ -252,12 +251,12 @@ built yet is named with the pending key that holds it.
      - high
      - Budget of 200 CPU minutes in all. The step run starts from the node voltages at the end of
        its fit's run of the ring, buffers, divider and bias alone at the lock voltage, and keeps
-       its 6 + 10 cycles. The settling run stops by count once the lock rows' condition holds,
+       its cycles (5 + 5 since R4-10). The settling run stops by count once the lock rows' condition holds,
        and integrates with Gear's method in steps of up to 5 ps. The vco bench ramps each band
        in 6 ring cycles. The fits pick the band from a band curve through bands 0, 8 and 15 at
        preset, their short runs hold three periods after 0.6 ns, the step bench finds the lock
        voltage by one secant step, and the long fit run lasts 4.6 ns.
-     - README run-time table from the whole run of 2b971bf, 440.6 CPU minutes on this machine. ``tests/test_loop_bench.py`` checks the snapshot's node mapping, the settling
+     - README run-time table from the whole run of e2a55fb, 189.1 CPU minutes. ``tests/test_loop_bench.py`` checks the snapshot's node mapping, the settling
        run's stop on toy decks, the band curve, the settled frequency and the secant. The model
        bench fits the ring at three bands and three control voltages instead of band sweeps,
        since carrying vctrl through the units missed by up to 1.6%, as its failure note says. The step
@@ -298,7 +297,8 @@ on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-
        taken over the last 16 of them, and the means of the last two 16-cycle windows must agree
        within 1 ps.
      - Own row settle_hold of the settle bench at every corner, with lock_typical and
-       lock_corners over the last 16 held cycles. ``tests/test_loop_bench.py`` feeds the hold
+       lock_corners over the last 16 held cycles. Met at tt and ff_cold, open in pending
+       ``settle_hold`` at ss_hot (1.74 ps), where the loop still drifts on its slower zero. ``tests/test_loop_bench.py`` feeds the hold
        figure a 0.3 ps a cycle ramp, which fails, and a settled exponential, which passes.
    * - R4-2
      - The settle and step benches ran band 8 and trim 16 at tt, N = 16, while the controller
@@ -311,7 +311,9 @@ on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-
        reachable bands, the band and the trim. The pump bench adds the lowest and highest codes
        the table holds.
      - settle and step benches at every corner (figures reachable_low, reachable_high, band,
-       trim). Pump bench row dummy_tracking over codes 0, 16 and 19 at every corner.
+       trim). They run the model bench's pick at tt and ff_cold. At ss_hot the model kept band
+       10 and the benches run band 11, the other reachable band, whose lock point lies nearer the
+       edge, as R4-12 asks. Pump bench row dummy_tracking over codes 0, 16 and 19 at every corner.
        ``tests/test_calibration.py`` checks the count rule on known band sets.
    * - R4-3
      - The trim table came from the tt tables alone, which was most of bandwidth_low's miss at
@@ -362,7 +364,7 @@ on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-
        from 0.2 V.
      - low
      - Each exception has its reason, the phase buffer bench takes the magnitude of each
-       power-down current, and the pending rows quote the whole run of this landing. The preset
+       power-down current, and the pending rows quote the whole run of e2a55fb. The preset
        is not held in power-down, so the model bench checks the bias start and the preset
        settling from 0 V.
      - phase_buffer bench, ``tests/test_clock_benches.py``. Own row model_start_wait of the model
@@ -371,11 +373,13 @@ on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-
      - The whole run took 244 CPU minutes on an idle machine before the noise, mismatch, fault
        and flow runs, past what a 2-core CI can finish in 120 minutes.
      - high
-     - The step run starts at its first locked edge and holds 5 + 5 cycles, the drift bench's
-       runs go into the model bench, the pump bench runs from its operating point, and the step
-       deck's solver was chosen by one timed comparison.
-     - README run-time table from the whole run of this landing. Pending ``run_budget`` while the
-       total stays above 200 CPU minutes.
+     - The step run starts from a pause after the macro's second feedback rise instead of an 18
+       to 26 ns pre-roll and holds 5 + 5 cycles, the drift bench's runs go into the model bench,
+       the pump bench runs from its operating point, and the step deck runs on KLU, chosen by one
+       timed comparison with SPARSE at tt (same figures, 880 against 936 CPU seconds).
+     - README run-time table from the whole run of e2a55fb: 189.1 CPU minutes, with the step
+       bench at 14.5 to 18.5 minutes a corner. Pending ``run_budget`` for the benches still over
+       their budget and the runs not built yet.
    * - R4-10
      - With 2 or 3 cycles after the step, a model with half the loop gain reads 11.7 to 19.7%
        against the 20% limit and passes.
@@ -383,7 +387,7 @@ on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-
      - Five locked cycles, the step and five more. The agreement is taken over the five after
        the step and the spur over four whole periods before it.
      - Step bench at every corner. ``tests/test_model.py`` feeds the comparison charge-pump loop
-       responses with half and double the gain over five cycles, which read over 20%.
+       responses with half and double the gain over five cycles, which read 25% and 35%.
    * - R4-11
      - With no count clearing locked, a stopped ring restarts the search, whose windows all read
        no count, and the controller searches forever with every status bit low. A ring at a

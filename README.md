@@ -126,23 +126,23 @@ Each model run starts with vctrl at 0 V and lasts 3.2 µs at steps of at most 5 
 
 The temperature check takes the worst landing. The ring's table at each temperature end is the corner's table scaled by the drift that band 8 at mid-window shows there, the drift rule's own point. For each ratio, each calibrating end and each side, the band nearest the target at the calibrating end is set half a step (the larger one to a neighbour) plus one 64-cycle count off the target, and the loop must then hold the target at the other end on that band with the trim the controller's table gives it. The bench prints the smallest window margin and the bandwidth and phase margin there (own rows temperature_window, temperature_bandwidth_low and _high, temperature_phase_margin), all twelve cases into `temperature_check.csv`, and runs the worst case in the model at the far end with the band and trim forced through bypass (own row temperature_far_lock). That run counts only if it ends locked with vctrl inside the window, since the model's pump and ring go on past the window's edges, where the transistor circuits were not characterised. The scaling takes the drift as the same share at every band and control voltage, which the rule's runs at several points can check.
 
-At each corner the model locks at every ratio from reset release with the band and trim that datring_ctrl picks. From the whole run on 2b971bf (model bench, so every figure here is the model's):
+At each corner the model locks at every ratio from reset release with the band and trim that datring_ctrl picks. From the whole run on e2a55fb (model bench, so every figure here is the model's):
 
 | Corner | N | Band | Trim | Locked vctrl | Lock time | Unity gain | Phase margin |
 |---|---|---|---|---|---|---|---|
-| tt | 12 / 14 / 16 | 3 / 5 / 7 | 4 / 6 / 8 | 345 / 392 / 428 mV | 1.89 / 1.85 / 1.95 µs | 7.74 / 7.81 / 7.86 MHz | 63.8 / 63.7 / 63.7° |
-| ss_hot | 12 / 14 / 16 | 5 / 8 / 10 | 1 / 3 / 5 | 306 / 280 / 401 mV | 1.93 / 2.06 / 2.30 µs | 6.04 / 5.91 / 6.27 MHz | 64.9 / 65.0 / 64.6° |
-| ff_cold | 12 / 14 / 16 | 2 / 4 / 6 | 7 / 9 / 11 | 390 / 390 / 383 mV | 1.72 / 1.70 / 1.72 µs | 9.32 / 9.39 / 9.45 MHz | 62.0 / 62.0 / 61.9° |
+| tt | 12 / 14 / 16 | 3 / 5 / 8 | 3 / 5 / 7 | 345 / 392 / 279 mV | 2.17 / 2.09 / 2.17 µs | 7.56 / 7.63 / 7.54 MHz | 63.9 / 63.9 / 63.9° |
+| ss_hot | 12 / 14 / 16 | 5 / 8 / 10 | 9 / 13 / 15 | 306 / 280 / 401 mV | 2.34 / 2.06 / 2.42 µs | 7.21 / 7.26 / 7.62 MHz | 63.4 / 63.3 / 62.7° |
+| ff_cold | 12 / 14 / 16 | 2 / 4 / 6 | 0 / 1 / 2 | 390 / 390 / 383 mV | 1.97 / 1.97 / 1.97 µs | 7.89 / 7.82 / 7.76 MHz | 61.9 / 61.9 / 61.9° |
 
-The ring's fit misses the direct runs at bands 4 and 12 by at most 0.12%. The bias starts in 23, 36 and 12 ns and the preset settles within 5 mV in 119, 121 and 97 ns at tt, ss_hot and ff_cold, well inside the 256 ns start wait. At ss_hot the crossover falls to 5.9 to 6.3 MHz, below the 6 MHz of bandwidth_low at N = 14. There Kvco at the locked point is 1.01 to 1.27 GHz/V against 1.23 to 1.48 at tt, while Icp times res_scale stays within 5% of tt, so the ring's tuning, not the pump, moves the loop gain. The corners span 1.62 times in crossover against the window's 1.67, and the row stays open in `signoff/pending` until the new vi_stage of the fine-range redesign.
+The ring's fit misses the direct runs at bands 4 and 12 by at most 0.12%, and its Kvco at each locked point lies within 2.1 to 2.5% of the loaded ring's own, 20 mV either side. From vctrl at 0 V the bias starts in 23, 36 and 12 ns and the preset settles within 5 mV in 262, 382 and 167 ns at tt, ss_hot and ff_cold, inside the 512 ns start wait. The trim table centred over the corners and crossings holds every corner's crossover within 7.2 to 7.9 MHz, where the table from tt alone gave 5.9 to 6.3 MHz at ss_hot. At tt, N = 16, this run kept band 8 where the run before it kept band 7, since the two lie within one count of a tie, and both own a table entry. The lock time now includes the 128-cycle start wait, 256 ns more than before.
 
-The temperature check fails its window row at every corner, as the review expected: with the worst landing the loop needs vctrl 97 to 276 mV beyond the window's edge at the far end. Its bandwidth and phase margin hold except at ss_hot, where the far end's crossover is 5.73 MHz. These rows wait for the fine-range redesign, whose first attempt stands in `signoff/pending` under fine_range.
+The temperature check fails its window row at every corner, as the review expected: with the worst landing the loop needs vctrl 97 to 276 mV beyond the window's edge at the far end. Its bandwidth and phase margin hold at every corner on the new table. The window rows wait for the fine-range redesign, whose first attempt stands in `signoff/pending` under fine_range.
 
-The step bench runs the model's response to the same 100 ps step. Its model holds the transistor run's band, trim and lock vctrl, its ring fitted to the same fit runs at that band, and it starts with fb at the transistor run's mean offset before the step. Its pump and PFD come from their own transistor runs in that bench. The bench prints the largest difference between the two runs' fb-minus-ref offsets over the ten cycles after the step, as a share of the step (step.model_error_pct).
+The step bench runs the model's response to the same 100 ps step. Its model holds the transistor run's band, trim and lock vctrl, its ring fitted to the same fit runs at that band, and it starts with fb at the transistor run's mean offset before the step. Its pump and PFD come from their own transistor runs in that bench. The bench prints the largest difference between the two runs' fb-minus-ref offsets over the five cycles after the step, as a share of the step (step.model_error_pct). `tests/test_model.py` builds step responses of a sampled charge-pump loop at the architecture's values, and over those five cycles a loop with half the gain reads 25% and one with double the gain 35%, against the 20% limit.
 
 ## Results
 
-The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model bench's, which come from the loop model fitted to the schematics at its corner. Unless a row says otherwise, they come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of 2b971bf, which adds the model bench, the model's step response and the pfd enable. It ended in SIGNOFF OPEN with 47 of 64 items passed. The run before it, on c6498ac, gave the same figures wherever both finished. The block benches' figures that no run since has changed come from the whole run on the commit that added the latch breaker to ring_stage.
+The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model bench's, which come from the loop model fitted to the schematics at its corner. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of e2a55fb, which ended in SIGNOFF OPEN with 50 of 66 items passed. Every item that failed stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -150,57 +150,60 @@ The figures come from the schematics (xschem leaf netlists with estimated wire l
 | Highest frequency of band 15 (tuning_high) | at least 4.0 GHz | 5.979 | 4.994 | 6.787 | vco bench |
 | Smallest band overlap (band_overlap) | at least 1 MHz | 107.1 | 44.4 | 169.6 | vco bench |
 | Divider error at the top of every band (divider_top) | at most 1% | 0 | 0 | 0 | vco bench |
-| Dummy node against vctrl (dummy_tracking) | at most 10 mV | 5.46 | 5.34 | 7.17 | pump bench |
+| Dummy node against vctrl, worst of trim codes 0, 16 and 19 (dummy_tracking) | at most 10 mV | 5.80 | 5.58 | 7.64 | pump bench |
 | Pump current at mid trim | 50 µA nominal | 50.6 | 43.0 | 62.9 | pump bench |
 | Pump current times res_scale | ratiometric | 50.6 | 51.6 | 50.3 | pump bench |
-| Lock, peak-to-peak offset over the last 16 cycles (lock_typical, lock_corners) | at most 5 ps | 4.57 | 4.42 | 3.80 | settle bench |
-| Reference cycles from release to the stop of the settling run (own figure) | at most 160 | 120 | 144 | 56 | settle bench |
-| Offset at the first reference edge (lock_start) | at least 250 ps | 492.7 | 495.4 | 487.9 | settle bench |
+| Lock, peak-to-peak offset over the last 16 held cycles (lock_typical, lock_corners) | at most 5 ps | 0.58 | 1.21 | 0.06 | settle bench |
+| Mean offset of the hold's second 16 cycles against its first (settle_hold, own row) | at most 1 ps | 0.86 | 1.74, unmet | 0.09 | settle bench |
+| Bands a count can reach at N = 16, band run and its trim (own figures) | | 7 and 8, 7, 7 | 10 and 11, 11, 16 | 6, 6, 2 | settle and step benches |
+| Reference cycles from release to the stop of the settling run (own figure) | at most 200 | 120 | 168 | 72 | settle bench |
+| Offset at the first reference edge (lock_start) | at least 250 ps | 493.3 | 495.5 | 490.1 | settle bench |
 | Cycle slips from release to the stop of the settling run (settle_slips) | 0 | 0 | 0 | 0 | settle bench |
 | Count error, whole macro on transistors (step_count) | 0 | 0 | 0 | 0 | step bench |
-| Share of a 100 ps step removed (step_sign) | at least 5% | 100.1 | 94.6 | 110.1 | step bench |
-| Model against transistors over the 10 cycles after the step (model_agreement) | at most 20% | 0.99 | 5.07 | 1.80 | step bench, model and schematic |
-| Reference spur (reference_spur) | at most -32 dBc | -74.2 | -71.5 | -80.9 | step bench |
-| Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | 1.10 | 0.97, for reference | 1.35, for reference | step bench |
-| Static phase error (stretch) | at most 10 ps | -0.77 | -1.01 | 2.49 | step bench |
+| Share of a 100 ps step removed after 5 cycles (step_sign) | at least 5% | 59.7 | 43.3 | 62.0 | step bench |
+| Model against transistors over the 5 cycles after the step (model_agreement) | at most 20% | 1.30 | 4.48 | 0.56 | step bench, model and schematic |
+| Reference spur over 4 locked periods (reference_spur) | at most -32 dBc | -75.1 | -73.1 | -72.0 | step bench |
+| Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | 1.09 | 0.97, for reference | 1.33, for reference | step bench |
+| Static phase error (stretch) | at most 10 ps | 1.50 | -3.04 | 1.85 | step bench |
 | Bias start from zero current (own row) | at most 200 ns | 24.4 | 38.2 | 13.2 | bias_start bench |
 | iref spread over -40 to 125 °C (own row) | at most 5% | 0.56 | 0.14 | 1.21 | cgm_bias bench |
 | V-to-I slope spread over the window (own row) | at most 25% | 22.7 | 36.2, unmet | 19.1 | vi_stage bench |
 | V-to-I slope spread over its central 60% (own row) | at most 10% | 6.7 | 10.6, unmet | 5.5 | vi_stage bench |
 | Ring cycles in 2 ns after release from the latched state (own row) | at least 5 | 4, unmet | 4, unmet | 5 | ring_start bench |
-| PFD pulse width, ref and fb aligned (own rows) | 60 to 100 ps | 76.2 | 89.8 | 66.8 | pfd bench, 55aa70c |
-| PFD up and dn with enable low over a ref and an fb rise (pfd_disabled) | at most 70 mV | 0.19 | 0.17 | 0.27 | pfd bench, 55aa70c |
+| PFD pulse width, ref and fb aligned (own rows) | 60 to 100 ps | 76.2 | 89.8 | 66.8 | pfd bench, its pump biased by cgm_bias into cp_buffer and loop_filter |
+| PFD up and dn with enable low over a ref and an fb rise (pfd_disabled) | at most 70 mV | 0.19 | 0.17 | 0.27 | pfd bench |
 | Phase buffer delay into its lane load (own row) | at most 30 ps | 15.6 | 22.2 | 11.3 | phase_buffer bench |
 | Phase buffer output with pd high (own row) | at most 10 mV | 0.10 | 1.19 | 0.05 | phase_buffer bench |
-| Fine-range rule margin from -40 to 125 °C (drift_rule, own row) | at least 0% | -9.15, unmet | -10.86, unmet | -10.71, unmet | drift bench |
-| Lock time from reset release, worst of N = 12, 14, 16 (lock_time) | at most 3 µs | 1.95 | 2.30 | 1.72 | model bench, model |
-| Lowest unity-gain frequency (bandwidth_low) | at least 6 MHz | 7.74 | 5.91, unmet | 9.32 | model bench, model |
-| Highest unity-gain frequency (bandwidth_high) | at most 10 MHz | 7.86 | 6.27 | 9.45 | model bench, model |
-| Lowest phase margin (phase_margin) | at least 55° | 63.7 | 64.6 | 61.9 | model bench, model |
-| Locked vctrl's distance from the window (vctrl_window) | at least 20 mV | 72.4 | 63.7 | 144.7 | model bench, model |
+| Fine-range rule margin from -40 to 125 °C (drift_rule, own row) | at least 0% | -9.15, unmet | -10.86, unmet | -10.71, unmet | model bench |
+| Lock time from reset release, worst of N = 12, 14, 16 (lock_time) | at most 3 µs | 2.17 | 2.42 | 1.97 | model bench, model |
+| Lowest unity-gain frequency (bandwidth_low) | at least 6 MHz | 7.54 | 7.21 | 7.76 | model bench, model |
+| Highest unity-gain frequency (bandwidth_high) | at most 10 MHz | 7.63 | 7.62 | 7.89 | model bench, model |
+| Lowest phase margin (phase_margin) | at least 55° | 63.9 | 62.7 | 61.9 | model bench, model |
+| Locked vctrl's distance from the window (vctrl_window) | at least 20 mV | 79.0 | 63.7 | 144.7 | model bench, model |
+| Model Kvco against the loaded ring 20 mV either side of each locked point (model_kvco, own row) | at most 5% | 2.53 | 2.07 | 2.14 | model bench |
 | Model ring against direct runs at bands 4 and 12 (model_ring_fit, own row) | at most 1% | 0.11 | 0.12 | 0.11 | model bench |
-| Start wait less bias start and preset settling (model_start_wait, own row) | at least 0 ns | 137.3 | 135.0 | 159.3 | model bench |
+| Start wait less bias start and preset settling from 0 V (model_start_wait, own row) | at least 0 ns | 249.6 | 129.7 | 345.0 | model bench |
 | Model runs ending in cal_fail (model_calibration, own row) | 0 | 0 | 0 | 0 | model bench, model |
-| Window margin at the far temperature end, worst landing (temperature_window, own row) | at least 20 mV | -162.0, unmet | -276.3, unmet | -97.2, unmet | model bench, model |
-| Unity-gain frequency at the far end (temperature_bandwidth_low and _high, own rows) | 6 to 10 MHz | 7.25 to 8.07 | 5.73, unmet, to 7.05 | 8.57 to 9.45 | model bench, model |
-| Phase margin at the far end (temperature_phase_margin, own row) | at least 55° | 63.5 | 63.6 | 61.9 | model bench, model |
+| Window margin at the far temperature end, worst landing (temperature_window, own row) | at least 20 mV | -161.9, unmet | -276.3, unmet | -97.0, unmet | model bench, model |
+| Unity-gain frequency at the far end (temperature_bandwidth_low and _high, own rows) | 6 to 10 MHz | 7.15 to 8.84 | 6.97 to 7.68 | 7.41 to 8.94 | model bench, model |
+| Phase margin at the far end (temperature_phase_margin, own row) | at least 55° | 62.8 | 62.7 | 61.7 | model bench, model |
 | Worst case run at the far end, locked inside the window (temperature_far_lock, own row) | 1 | 0, unmet | 0, unmet | 0, unmet | model bench, model |
 
-The settling run stops once the lock rows' condition holds, so its lock figures lie inside 5 ps by the stop itself, and the cycle count says how long each corner took. Run for a fixed 160 cycles, an earlier whole run gave 0.39, 2.69 and 0.0002 ps. The wander at the stop moves by about a picosecond with the integration method, since the stop comes at the first check that finds 5 ps or less. Kvco at mid-window on the band that the settle bench picks is 1.50 GHz/V at tt (band 8), from the settle bench's ring fit. Ring and vi_stage draw 0.51 mW at tt and 4 GHz, from the vco bench.
+The settling run stops once the lock rows' condition holds and then holds 32 more reference cycles, so the lock rows take the wander over the last 16 of them, and the own row settle_hold compares the means of the hold's two 16-cycle windows, so a loop that still drifts fails. At tt and ff_cold the hold moves by 0.86 and 0.09 ps. At ss_hot it moves by 1.74 ps, because the loop still works off the 2.4% frequency error of its start from preset on the slower zero of R and C1 at +20%, and settle_hold stands in `signoff/pending` there. Kvco at the lock point of the band that the settle bench runs is 1.44 GHz/V at tt (band 7), from its ring fit. Ring and vi_stage draw 0.51 mW at tt and 4 GHz, from the vco bench.
 
 The ring starts from the common-mode latch at every corner. At band 15 the ring_start deck counts 11, 9 and 13 cycles at tt, ss_hot and ff_cold. Band 0 counts only 4 at tt and ss_hot, because at the top of the window it runs near 2.5 and 2.3 GHz, and 2 ns hold no more whole cycles even from a differential start. Those band figures come from `signoff sim` runs of the ring_start bench on the same ring_stage.
 
-The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` (the settle bench at tt: the ring model fitted to the transistor ring at tt, with the transistor pfd, pump, dummy buffer, bias and filter from the schematics) on 55aa70c, which gave the same figures as that commit's settle bench at tt. The ring model has since become one polynomial fit instead of linear interpolation between the table's points, which moved the tt wander from 4.55 to 4.57 ps and left the start offset, the slip count and the 120 cycles as they were, and the plot was not made again. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 492.7 ps late. At tt the fitted ring runs at 4.11 GHz on band 8 at the preset voltage, so the feedback gains about 106 ps a cycle on the reference. The first up pulses raise vctrl, averaged over each reference period, from 351 to 402 mV, the offset passes zero after four cycles and overshoots to -452 ps at 110 ns, and vctrl falls to 269 mV at 142 ns and settles at 278 mV. The loop slips no cycle, the offset lies within 50 ps of its final value after 318 ns and within 5 ps after 458 ns, and the run stops at 540 ns, after 120 reference cycles from release. Before the enable, the PFD ran through the 60 ns of preset and counted the feedback's gain, so it saw the feedback 3.4 ns early, held dn for most of each cycle after release, drove vctrl to the pump's limit near 40 mV for about 10 ns and slipped one cycle. That run, in the whole run above, met the stop condition after 96 cycles. The slip-free run takes 24 cycles more at tt, since it works off its overshoot of -452 ps through the loop, which settles slowly at the end (the offset still drifts by about 0.3 ps a cycle at the stop, ending at -9.4 ps against the step bench's -0.78 ps static phase error). ff_cold and ss_hot start within 13 ps of the intended 500 ps and slip no cycle either.
+The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from the settle bench at tt on df6605f (`python3 benches/loop.py settle --corner tt --plot`, which `make lock` runs): the ring model fitted to the transistor ring at tt, with the transistor pfd, pump, dummy buffer, bias and filter from the schematics. That run kept band 7 of the reachable bands 7 and 8, since its lock point lies nearer the window's edge, with trim 8 from the table before the one centred over the corners and crossings, which now gives trim 7, and the plot was not made again on the new table. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 493 ps late. Band 7 runs below 4 GHz at the preset voltage, so the offset first grows, to 574 ps at 79 ns, and then falls without crossing zero as vctrl rises to settle at 429 mV. The loop slips no cycle, the offset lies within 50 ps of its final value after 314 ns and within 5 ps after 486 ns, the stop check passes at 540 ns and the hold ends at 668 ns.
 
-The drift bench (`benches/drift.py`) checks the fine-range rule of the architecture (Bias and loop gain) at each corner. It runs the ring loaded as in the loop benches' ring fits, with phase buffers, tap buffers and the divider, at the corner's process, supply and passives, once at -40 °C and once at 125 °C, set by a `.temp` line that overrides the corner's. It checks in each log that every analysis ran at the temperature asked for. At both ends it measures band 8, where the band search starts and which is the 4 GHz band at tt, at the bottom of the window, 20 mV above it, the middle, 20 mV below the top and the top. It also measures bands 0 and 1 at mid-window. Each is a short run that waits 0.6 ns and holds three periods, as in the ring fits. The figures below come from `signoff sim signoff/datring.toml drift` at each corner on f7c6177, on the schematics.
+The model bench's runs at -40 and 125 °C check the fine-range rule of the architecture (Bias and loop gain) at each corner. They run the ring loaded as in the loop benches' ring fits, with phase buffers, tap buffers and the divider, at the corner's process, supply and passives, set to each temperature end by a `.temp` line that overrides the corner's, and the bench checks in each log that every analysis ran at the temperature asked for. At both ends they measure band 8, where the band search starts, at the bottom of the window, 20 mV above it, the middle, 20 mV below the top and the top, and bands 0 and 1 at mid-window. Each is a short run that waits 0.6 ns and holds three periods, as in the ring fits. These runs replace the drift bench of earlier landings, and give the same figures. The figures below come from the model bench in the whole run on e2a55fb, on the schematics.
 
 | Figure | Meaning | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| drift_pct | f at mid-window at -40 °C over f at 125 °C, minus 1 | 7.34 | 8.46 | 5.83 |
+| drift_pct | f at mid-window at -40 °C over f at 125 °C, minus 1 | 7.34 | 8.46 | 5.82 |
 | fine_range_pct | Half of (f_top - f_bottom)/f_mid, the smaller end | 5.45 | 4.26 | 6.84 |
 | band_step_pct | Band 1 over band 0 at mid-window, minus 1, the larger end | 9.28 | 8.73 | 9.60 |
 | edge_share_pct | Rise of f over the 20 mV at a window edge as a share of f at that edge, the larger edge and end | 1.06 | 0.74 | 5.37 |
-| rule_need_pct | Half the step, plus 1.5625 for one 64-cycle count, plus the drift's magnitude, plus the edge share | 14.60 | 15.12 | 17.55 |
+| rule_need_pct | Half the step, plus 1.5625 for one 64-cycle count, plus the drift's magnitude, plus the edge share | 14.60 | 15.13 | 17.55 |
 | rule_margin_pct | fine_range_pct less rule_need_pct, at least 0 by the row drift_rule | -9.15 | -10.86 | -10.71 |
 | f_mid_cold_ghz, f_mid_hot_ghz | Band 8 at mid-window at -40 and 125 °C | 4.177, 3.892 | 3.860, 3.559 | 4.494, 4.247 |
 
@@ -210,7 +213,7 @@ The crossings were run once by hand, outside CI, on the block benches. At slow a
 
 The rows of the noise budget, the mismatch bench and the controller's flow have no figure yet. They stand in `signoff/pending` with the unmet rows above.
 
-Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state. Its bias and vi_stage still drift for a few hundred picoseconds, so a short run waits 0.6 ns, then holds three periods whose last two must agree. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band, and the bench picks the band from that curve as the controller would. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
+Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state. Its bias and vi_stage still drift for a few hundred picoseconds, so a short run waits 0.6 ns, then holds three periods whose last two must agree. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band. On that curve the bench finds every band that the controller's count rule can reach at N = 16 (`python/datring/calibration.py`) and runs the one whose lock point lies nearer the window's edge, with the trim that the controller's table gives it. The lock points come from each band's frequency at preset scaled by band 8's own tuning, measured at both window edges in the same ring deck. Both loop benches make the same choice and print the reachable bands (reachable_low, reachable_high), the band and the trim. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
 
 In the same one-off run we also tried carrying the control voltage through the units, scaling the curve by the unit current of a DC sweep of vi_stage, or by band 15's own tuning between the window edges. At tt either way missed band 8's measured table by 0.5 to 1.6% at the window edges, which moves Kvco by 10 to 25%. Band 15 tunes over 9.1% of its frequency and band 8 over 11.2%, further apart than the units account for. So the tuning at the picked band stays a direct measurement.
 
@@ -232,25 +235,24 @@ The make targets below do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on 2b971bf, which differs from c6498ac only in the vco bench's 45 minutes and gave the same figures. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time.
+signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on e2a55fb, made with nothing else on this 8-core machine. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The budget a corner is the architecture's (Benches and run time).
 
-| Bench | tt | ss_hot | ff_cold | Three corners | Run of 63b7d68 | What it runs |
-|---|---|---|---|---|---|---|
-| vco | 21.3 min | 20.2 min | 22.4 min | 63.9 min | 69.1 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
-| settle | 21.1 min | 22.7 min | 16.7 min | 60.5 min | 65.2 min | Block fits, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled |
-| step | 47.4 min | 48.2 min | 52.8 min | 148.4 min | 148.6 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors from that snapshot for 16 reference cycles once fb runs steady, then the pump and PFD runs and the model's step response |
-| model | 20.8 min | 19.1 min | 23.9 min | 63.8 min | not in that run | Preset, start-up, pump, PFD and filter runs, 15 short runs of the loaded ring, three model runs from reset and the far-end run |
-| drift | 13.8 min | 13.7 min | 15.7 min | 43.2 min | not in that run | Ring with phase buffers, tap buffers and divider at -40 and 125 °C, band 8 at five points over the window and bands 0 and 1 at mid-window |
-| pump | 6.1 min | 6.1 min | 6.1 min | 18.3 min | 18.3 min | Pump, dummy buffer, bias and filter over the window |
-| divider | 8.1 min | 7.3 min | 6.9 min | 22.3 min | 23.9 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
-| ring_start | 115 s | 104 s | 122 s | 5.7 min | 7.1 min | Block bench |
-| bias_start, pfd, phase_buffer | 65 to 91 s each | 51 to 71 s each | 56 to 74 s each | 10.1 min | 11.1 min | Block benches |
-| vi_stage, cgm_bias | under 11 s each | under 10 s each | under 11 s each | 0.5 min | 0.6 min | Block benches |
-| logic, reset | 1.8 min, once | | | 1.8 min | 1.8 min | Verilator bench (build 33 s, run 75 s) and Icarus reset test |
-| Total | | | | 438 min | 346 min | |
+| Bench | tt | ss_hot | ff_cold | Three corners | Budget a corner | Run of 2b971bf, loaded machine | What it runs |
+|---|---|---|---|---|---|---|---|
+| vco | 9.9 min | 9.5 min | 10.5 min | 29.9 min | 8 min | 63.9 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
+| settle | 11.7 min | 12.7 min | 10.5 min | 34.9 min | 11 min | 60.5 min | Block fits with band 8 at both window edges for the band choice, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled, and a 32-cycle hold |
+| step | 15.4 min | 14.5 min | 18.5 min | 48.4 min | 17 min | 148.4 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors (KLU) from a pause after its second fb rise for 5 locked cycles, the step and 5 more, then the pump and PFD runs and the model's step response |
+| model | 16.7 min | 16.0 min | 17.5 min | 50.2 min | 20 min | 107.0 min with the drift bench | Preset, start-up, pump, PFD and filter runs, 31 to 33 short runs of the loaded ring (fit, check, the drift rule's points at both temperature ends, Kvco at each locked point), three model runs from reset and the far-end run |
+| pump | 2.0 min | 1.8 min | 2.0 min | 5.8 min | 7 min with the divider and block benches | 18.3 min | Pump, dummy buffer, bias and filter over the window at trim codes 0, 16 and 19, from the operating point |
+| divider | 3.3 min | 3.4 min | 3.2 min | 9.8 min | | 22.3 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
+| ring_start | 55 s | 49 s | 57 s | 2.7 min | | 5.7 min | Block bench |
+| bias_start, pfd, phase_buffer | 25 to 47 s each | 25 to 49 s each | 24 to 49 s each | 5.3 min | | 10.1 min | Block benches |
+| vi_stage, cgm_bias | under 6 s each | under 5 s each | under 5 s each | 0.2 min | | 0.5 min | Block benches |
+| logic, reset | 0.8 min, once | | | 0.8 min | 5 min with the flow | 1.8 min | Verilator bench (build 18 s, run 32 s) and Icarus reset test |
+| Total | | | | 188.0 min | | 438 min | |
 
-That `.ci/run` ran on a clean clone of 2b971bf with an empty HOME beside a copy of the shared folder, on this 8-core machine, with another whole run finishing beside it for its first 20 minutes. It exited 0 with SIGNOFF OPEN and 47 of 64 items passed, after 81 minutes of wall time and 440.6 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), against 347.4 for the run of 63b7d68. Every item that failed stands in `signoff/pending`. The run before it, on c6498ac, ended in SIGNOFF FAIL only because the vco bench at tt and ff_cold passed the default 30 minutes a corner while other simulations loaded the machine, so the vco bench now has 45 minutes, as the settle bench has. The run of 623481e (190.8 CPU minutes) ran the unchanged benches about 2.35 times as fast as this machine, and at that speed this run would take about 187 CPU minutes. On this machine it does not stay within the 200 CPU minutes, and the budget stays open in `signoff/pending` as run_budget. The model bench adds about 64 and the drift bench about 43 CPU minutes here. The step bench takes 52.8 minutes at ff_cold here, past the 30 minutes a corner at which a bench is split, which stays open as step_runtime.
+That `.ci/run` ran on a clean clone of e2a55fb with an empty HOME beside a copy of the shared folder. It exited 0 with SIGNOFF OPEN and 50 of 66 items passed, after 32.9 minutes of wall time and 189.1 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), within the 200 CPU minutes that a 2-core CI machine can run in 120 minutes. The run of 2b971bf took 440.6 CPU minutes on the same machine while other simulations ran beside it, so the two totals are not compared bench by bench. Four benches still pass their budget a corner: vco (about 10 against 8 minutes, a bench these cuts left as it was), settle at ss_hot (12.7 against 11, since it runs to the 200-cycle acquisition budget there), step at ff_cold (18.5 against 17) and the pump, divider and block benches together (about 8 against 7). The noise, mismatch, flow and fault runs are not built yet. This stands in `signoff/pending` as run_budget.
 
-The cuts left every row and its limit as it was. Before the run of 623481e, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In the run of 63b7d68 the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations.
+The cuts left every row and its limit as it was. Before the run of 623481e, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In the run of 63b7d68 the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations. In the run of e2a55fb the step run starts from a short pause after the macro's second feedback rise and holds 5 + 5 cycles instead of 6 + 10 after an 18 to 26 ns pre-roll, its transient runs on KLU, the drift bench's runs moved into the model bench, the model bench reuses the table's band 8 runs at its own temperature, and the pump bench runs its switching deck from the operating point at a 20 ps step.
 
-The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 16 reference cycles. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run steady. It pauses once three feedback edges have passed, and again every two reference periods until the last two feedback periods agree within 2 ps, then places the reference on the feedback edges and resumes. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 160 cycles. It prints the count as settle.run_cycles. It also counts the cycle slips from release to the stop as settle.slips (`measure.cycle_slips`): the span is cut at the midpoints between reference edges into one window around each, and a window holding n feedback edges counts |n - 1|, so a period with no feedback edge or with two counts one. At each check it prints the simulated time, which `make lock` and the bench's log show as the run goes.
+The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 5 locked reference cycles, the 100 ps step and 5 more. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run. The run pauses after the macro's second feedback rise and places the first reference edge on the next one, with cp_en half a period before it. Placing it on the edge that the fit's snapshot predicts put it 428 ps early at tt, as the note "Step run: the macro's feedback ran behind the fit's prediction" in `doc/failures/` describes, so the pause costs one feedback period. The whole-macro transient runs on KLU. A timed comparison at tt with the default SPARSE solver on the same deck gave the same figures to every printed digit, with 880 against 936 CPU seconds for the whole bench on a loaded machine, so the step deck keeps KLU and no deck with .noise uses it. The spur and the power come from the 4 whole reference periods before the step, the static phase error from the 5 locked cycles, and the model's agreement from the 5 cycles after the step. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 200 cycles, the acquisition budget of the architecture, and then holds 32 more cycles. It prints the stop's count as settle.settled_cycles and the whole run's as settle.run_cycles. It also counts the cycle slips from release to the stop as settle.slips (`measure.cycle_slips`): the span is cut at the midpoints between reference edges into one window around each, and a window holding n feedback edges counts |n - 1|, so a period with no feedback edge or with two counts one. At each check it prints the simulated time, which `make lock` and the bench's log show as the run goes.
