@@ -105,8 +105,8 @@ def _lines(path, bench):
     return [(number, line.strip()) for number, line in enumerate(lines[1:], start=2) if line.strip()]
 
 
-def _rows(path, bench, columns):
-    lines = _lines(path, bench)
+def _fields(path, lines, columns):
+    """Fields of each data row under a table's column line, numbered as in the file."""
     if not lines or tuple(lines[0][1].split(",")) != columns:
         raise TableError(f"{path}: column line must be '{','.join(columns)}'")
     rows = []
@@ -114,16 +114,14 @@ def _rows(path, bench, columns):
         fields = line.split(",")
         if len(fields) != len(columns):
             raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}: {line!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise TableError(f"{path}:{number}: not a number in {line!r}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}:{number}: not a finite number in {line!r}")
-        rows.append((number, values))
+        rows.append((number, fields))
     if not rows:
         raise TableError(f"{path}: no data rows")
     return rows
+
+
+def _rows(path, bench, columns):
+    return [(number, _numbers(path, number, fields)) for number, fields in _fields(path, _lines(path, bench), columns)]
 
 
 def _whole(path, number, value, name, limit):
@@ -265,17 +263,7 @@ def _characterised(path, point, columns):
     if not lines or lines[0].strip() != characterisation_line(point):
         raise TableError(f"{path}:1: first line must be '{characterisation_line(point)}'")
     body = [(number, line.strip()) for number, line in enumerate(lines[1:], start=2) if line.strip()]
-    if not body or tuple(body[0][1].split(",")) != columns:
-        raise TableError(f"{path}: column line must be '{','.join(columns)}'")
-    rows = []
-    for number, line in body[1:]:
-        fields = line.split(",")
-        if len(fields) != len(columns):
-            raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}: {line!r}")
-        rows.append((number, fields))
-    if not rows:
-        raise TableError(f"{path}: no data rows")
-    return rows
+    return _fields(path, body, columns)
 
 
 def _numbers(path, number, fields):
