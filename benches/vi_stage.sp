@@ -26,7 +26,8 @@ Nprobe_p dp vbp vdd vdd pmos_rvt l=40n nfin=2
 Vprobe_p dp 0 {vdd/2}
 
 .control
-dc Vctrl 0.15 0.6 0.005
+* swept downward: the operating point at 0.15 V failed to converge at ff_cold
+dc Vctrl 0.6 0.15 -0.005
 let in = -i(Vprobe_n)
 let ip = i(Vprobe_p)
 let sn = deriv(in)

@@ -26,9 +26,9 @@ T {MS4: lifts b while c is high} 390 -30 0 0 0.2 0.2 {}
 T {CB: dominant pole of the CTAT loop} 620 200 0 0 0.2 0.2 {}
 T {MP7: CTAT mirror diode, long} 640 -250 0 0 0.2 0.2 {}
 T {MN6: loop inverter, one unit} 680 120 0 0 0.2 0.2 {}
-T {MO1: PTAT weight, 5/4 of core} 860 -250 0 0 0.2 0.2 {}
-T {MO2: CTAT weight, flat at 15/5} 1080 -250 0 0 0.2 0.2 {}
-T {MB: four reference units, 5 uA each} 1000 120 0 0 0.2 0.2 {}
+T {MO1: PTAT weight, 13/16 of core} 860 -250 0 0 0.2 0.2 {}
+T {MO2: CTAT weight, iref rises 8% hot at tt} 1080 -250 0 0 0.2 0.2 {}
+T {MB: eight reference units, 5 uA each} 1000 120 0 0 0.2 0.2 {}
 T {MT1: one unit from iref} 1340 120 0 0 0.2 0.2 {}
 T {MT2: pbias diode, 5 uA unit} 1300 -250 0 0 0.2 0.2 {}
 T {MT3: copy of MT2} 1560 -250 0 0 0.2 0.2 {}
@@ -199,14 +199,14 @@ C {nfet.sym} 680 60 0 0 {name=MN6 model=nmos_rvt l=40n nfin=4}
 C {devices/lab_pin.sym} 700 60 2 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 700 90 2 0 {name=l37 lab=vss}
 C {devices/lab_wire.sym} 400 -300 0 0 {name=l38 lab=c}
-C {pfet.sym} 880 -160 2 1 {name=MO1 model=pmos_rvt l=80n nfin=5}
+C {pfet.sym} 880 -160 2 1 {name=MO1 model=pmos_rvt l=80n nfin=13}
 C {devices/lab_pin.sym} 900 -190 2 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 900 -160 2 0 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 860 -160 0 0 {name=l41 lab=pg}
-C {pfet.sym} 1100 -160 2 1 {name=MO2 model=pmos_rvt l=80n nfin=15}
+C {pfet.sym} 1100 -160 2 1 {name=MO2 model=pmos_rvt l=80n nfin=27}
 C {devices/lab_pin.sym} 1120 -190 2 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1120 -160 2 0 {name=l43 lab=vdd}
-C {nfet.sym} 1140 60 0 1 {name=NMB[4:1] model=nmos_rvt l=40n nfin=4}
+C {nfet.sym} 1140 60 0 1 {name=NMB[8:1] model=nmos_rvt l=40n nfin=4}
 C {devices/lab_pin.sym} 1120 60 0 0 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 1120 90 0 0 {name=l45 lab=vss}
 C {nfet.sym} 1380 60 0 0 {name=MT1 model=nmos_rvt l=40n nfin=4}

@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {charge_pump: current-steering pump, 5-bit trim, vctrl preset} -180 -910 0 0 0.4 0.4 {}
-T {Icp = (34 + fine) uA x (t4 ? 40/27 : 1), fine = t3..t0, 50.4 uA at code 16, steps under 3%} -180 -860 0 0 0.2 0.2 {}
+T {Icp = (34 + fine) x 20 uA / (t4 ? 50 : 74), fine = t3..t0, 13.6 uA at code 16, steps under 3%} -180 -860 0 0 0.2 0.2 {}
 T {iref mirror, t4 coarse leg} -260 -790 0 0 0.3 0.3 {}
 T {trim DAC, PMOS source bank} 460 -790 0 0 0.3 0.3 {}
 T {up mirror} 1640 -790 0 0 0.3 0.3 {}
 T {steering switches} 2120 -790 0 0 0.3 0.3 {}
 T {NMOS sink bank} 700 -170 0 0 0.3 0.3 {}
 T {pd clamp, minimum} -260 -720 0 0 0.2 0.2 {}
-T {sets nominal Icp, 10 uA in} -20 -720 0 0 0.2 0.2 {}
-T {coarse leg, 40/27} 220 -720 0 0 0.2 0.2 {}
+T {sets nominal Icp, 5 uA in} -20 -720 0 0 0.2 0.2 {}
+T {coarse leg, 74/50} 220 -720 0 0 0.2 0.2 {}
 T {t4 low keeps MPX in} 270 -460 0 0 0.2 0.2 {}
 T {base, 34 fine units} 460 -720 0 0 0.2 0.2 {}
 T {trim bit 0, 1 unit} 700 -720 0 0 0.2 0.2 {}
@@ -25,7 +25,7 @@ T {up diode, long} 1640 -720 0 0 0.2 0.2 {}
 T {pd clamp, minimum} 1880 -720 0 0 0.2 0.2 {}
 T {up source, 4x MPCD} 2120 -720 0 0 0.2 0.2 {}
 T {pd cut, low drop} -200 -240 0 0 0.2 0.2 {}
-T {reference units, 5 uA each} -20 -20 0 0 0.2 0.2 {}
+T {reference unit, 5 uA} -20 -20 0 0 0.2 0.2 {}
 T {pd clamp, minimum} 240 -20 0 0 0.2 0.2 {}
 T {DAC sum diode, long} 460 -20 0 0 0.2 0.2 {}
 T {copy of MNB for up} 1660 -20 0 0 0.2 0.2 {}
@@ -187,7 +187,7 @@ C {pfet.sym} -240 -600 2 1 {name=MPC1 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} -220 -630 2 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -220 -600 2 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -260 -600 0 0 {name=l3 lab=pdb}
-C {pfet.sym} 0 -600 2 1 {name=MPA model=pmos_rvt l=40n nfin=27}
+C {pfet.sym} 0 -600 2 1 {name=MPA model=pmos_rvt l=40n nfin=50}
 C {devices/lab_pin.sym} 20 -630 2 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 20 -600 2 0 {name=l5 lab=vdd}
 C {devices/lab_wire.sym} 100 -660 0 0 {name=l6 lab=pa}
@@ -195,10 +195,10 @@ C {nfet.sym} 0 -200 0 0 {name=MR3 model=nmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l7 lab=pdb}
 C {devices/lab_pin.sym} 20 -200 2 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 20 -150 2 0 {name=l9 lab=ra}
-C {nfet.sym} 0 -100 0 0 {name=NMR[2:1] model=nmos_rvt l=40n nfin=4}
+C {nfet.sym} 0 -100 0 0 {name=MR model=nmos_rvt l=40n nfin=4}
 C {devices/lab_pin.sym} 20 -70 2 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 20 -100 2 0 {name=l11 lab=vss}
-C {pfet.sym} 240 -600 2 1 {name=MPX model=pmos_rvt l=40n nfin=13}
+C {pfet.sym} 240 -600 2 1 {name=MPX model=pmos_rvt l=40n nfin=24}
 C {devices/lab_pin.sym} 260 -630 2 0 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 260 -600 2 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 260 -550 2 0 {name=l14 lab=px}

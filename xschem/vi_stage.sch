@@ -25,10 +25,10 @@ T {fold sources >= n tail} 210 -380 0 0 0.2 0.2 {}
 T {fold mirror diode} 50 50 0 0 0.2 0.2 {}
 T {fold mirror out} 410 50 0 0 0.2 0.2 {}
 T {i = x / r, copied into vbn} 600 -580 0 0 0.25 0.25 {}
-T {long, wide: vsd 0.2 at top} 560 -470 0 0 0.2 0.2 {}
-T {26k: fine range near 12%} 720 -280 0 0 0.2 0.2 {}
-T {copy of po} 990 -470 0 0 0.2 0.2 {}
-T {17 x 5u base part} 1210 -470 0 0 0.2 0.2 {}
+T {300n: holds the copy ratio at vsd 0.2} 560 -470 0 0 0.2 0.2 {}
+T {33k, copied 4x: fine range near 16%} 720 -280 0 0 0.2 0.2 {}
+T {four copies of po} 990 -470 0 0 0.2 0.2 {}
+T {9 x 5u base part} 1210 -470 0 0 0.2 0.2 {}
 T {8 ring starving units per bank} 1230 -150 0 0 0.25 0.25 {}
 T {8 ring units, about 12u each} 1040 50 0 0 0.2 0.2 {}
 T {copy to p bank} 1430 50 0 0 0.2 0.2 {}
@@ -141,10 +141,10 @@ C {pfet.sym} 180 -400 2 0 {name=top2 model=pmos_rvt l=40n nfin=4}
 C {pfet.sym} 380 -400 2 1 {name=top1 model=pmos_rvt l=40n nfin=4}
 C {nfet.sym} 180 0 0 1 {name=md model=nmos_rvt l=40n nfin=4}
 C {nfet.sym} 380 0 0 0 {name=mo model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 720 -400 2 0 {name=po model=pmos_rvt l=100n nfin=32}
-C {res.sym} 700 -300 0 0 {name=Rvi value=\{26k*res_scale\}}
-C {pfet.sym} 960 -400 2 1 {name=pm model=pmos_rvt l=100n nfin=32}
-C {pfet.sym} 1180 -400 2 1 {name=Nbase[16:0] model=pmos_rvt l=40n nfin=4}
+C {pfet.sym} 720 -400 2 0 {name=po model=pmos_rvt l=300n nfin=32}
+C {res.sym} 700 -300 0 0 {name=Rvi value=\{33k*res_scale\}}
+C {pfet.sym} 960 -400 2 1 {name=Npm[3:0] model=pmos_rvt l=300n nfin=32}
+C {pfet.sym} 1180 -400 2 1 {name=Nbase[8:0] model=pmos_rvt l=40n nfin=4}
 C {nfet.sym} 1220 0 0 1 {name=Ndn[7:0] model=nmos_rvt l=40n nfin=2}
 C {nfet.sym} 1400 0 0 0 {name=Nmir[7:0] model=nmos_rvt l=40n nfin=2}
 C {pfet.sym} 1400 -400 2 1 {name=Ndp[7:0] model=pmos_rvt l=40n nfin=2}
