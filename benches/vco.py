@@ -224,7 +224,8 @@ def build_static_deck(corner, run_dir):
         f"Vhigh high 0 {vdd:g}",
         "Xvco vdd 0 pd vctrl iref high high high high low low low low p0 p1 p2 p3 p4 p5 p6 p7 vco",
         ".control",
-        f"dc Vctrl {WINDOW_MARGIN - 0.05:g} {vdd - WINDOW_MARGIN + 0.05:g} 0.005",
+        # swept downward: the operating point at the bottom failed to converge at ff_cold
+        f"dc Vctrl {vdd - WINDOW_MARGIN + 0.05:g} {WINDOW_MARGIN - 0.05:g} -0.005",
         "wrdata vi_static.txt v(xvco.vbn) v(xvco.vbp)",
         f"alter Vctrl {vdd - WINDOW_MARGIN:g}",
         "op",
@@ -302,6 +303,9 @@ def fb_periods(rises, fb_rises, skip):
     """
     rises = np.asarray(rises, dtype=float)
     fb_rises = np.asarray(fb_rises, dtype=float)[skip:]
+    # an fb edge after the last ring edge closes a period that the wave does not cover
+    if rises.size:
+        fb_rises = fb_rises[fb_rises <= rises[-1]]
     if fb_rises.size < 2:
         raise SimulationError(f"fewer than two fb edges after the first {skip}")
     if rises.size < 2 or rises[0] > fb_rises[0] or rises[-1] < fb_rises[-1]:
@@ -343,6 +347,8 @@ def run(corner, run_dir, bands=ORDER):
     run_deck(build_deck(corner, run_dir, segments, points, nodesets(static_output)), run_dir, "vco",
              tolerate=TOLERATED)
     sweep, static = read_wrdata(run_dir / "vi_static.txt", 2)
+    rising = np.argsort(sweep)
+    sweep, static = sweep[rising], static[rising]
     time, values = read_wrdata(run_dir / "vco_wave.txt", 5)
     p0, fb, iring, vbn, vbp = values.T
     half = corner.vdd / 2

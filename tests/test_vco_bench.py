@@ -131,6 +131,14 @@ def test_fb_periods_catch_a_miscount():
     assert errors == pytest.approx([0, 100 / 17, 0])
 
 
+def test_fb_periods_drop_an_fb_edge_after_the_last_ring_edge():
+    rises = np.arange(100) * 250 * PS
+    fb = np.append(rises[[10, 26, 43]] + 40 * PS, rises[-1] + 40 * PS)
+    periods = vco.fb_periods(rises, fb, 0)
+    assert len(periods) == 2
+    assert [error for _, _, error in periods] == pytest.approx([0, 100 / 17])
+
+
 def test_fb_periods_need_two_edges_after_skip():
     rises = np.arange(100) * 250 * PS
     with pytest.raises(SimulationError):
