@@ -9,7 +9,7 @@ OSDI := build/model/ring_osc.osdi
 COSIM := build/cosim/datring_ctrl_cosim.so
 RTL := rtl/datring_ctrl.sv rtl/datring_ctrl_table.svh rtl/datring_ctrl_cosim.sv
 
-.PHONY: all setup netlists model cosim test lock slice characterise tables signoff pending compare-netlists clean
+.PHONY: all setup netlists model cosim test lock slice characterise tables tuning-plot signoff pending compare-netlists clean
 
 all: setup netlists model cosim
 
@@ -72,6 +72,11 @@ characterise: all
 # trim table for the controller and loop values for the logic bench
 tables:
 	$(PYTHON) -m datring.tables
+
+# tuning curves from the vco bench's runs at the three corners, e.g. VCO_RUNS=build/signoff/datring/spec/vco
+VCO_RUNS ?= build/signoff/datring/spec/vco
+tuning-plot:
+	$(PYTHON) benches/tuning_plot.py $(VCO_RUNS)
 
 signoff: all
 	signoff run signoff/datring.toml
