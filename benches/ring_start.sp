@@ -70,28 +70,18 @@ Xtapload7 vtap 0 tap7 tap_load
 * symmetric circuit stays on an unstable balance point in simulation.
 .ic v(p0)={vdd} v(p4)={vdd-0.01} v(p1)=0 v(p5)=0.01 v(p2)={vdd} v(p6)={vdd-0.01} v(p3)=0 v(p7)=0.01
 
+* Each band runs long enough for several steady cycles after the start, and writes
+* stage 0's outputs for benches/ring_start.py, which measures the cycles lost. Band 15 runs
+* more than twice as fast as band 0, so a shorter run holds as many cycles.
 .control
-let cycles = vector(2)
-let index = 0
-foreach code 0 15
-  alterparam band=$code
-  reset
-  tran 2p 2.2n 0 2p
-  let supply = v(vdd)[0]
-  let high = v(p0) gt supply / 2
-  let late = time ge 0.2n
-  let count = length(high) - 1
-  let rises = high[1,count] * (1 - high[0,count - 1]) * late[1,count]
-  let edges = mean(rises) * count
-  let cycles[index] = edges - 1 + (edges lt 1)
-  let index = index + 1
-end
-let fewest = cycles[0] * (cycles[0] le cycles[1]) + cycles[1] * (cycles[0] gt cycles[1])
-let band0 = cycles[0]
-let band15 = cycles[1]
-echo "cycles_band0 = $&band0"
-echo "cycles_band15 = $&band15"
-echo "cycles_min = $&fewest"
+alterparam band=0
+reset
+tran 2p 4n 0 2p
+wrdata ring_start_b0.dat v(p0) v(p4)
+alterparam band=15
+reset
+tran 2p 2.5n 0 2p
+wrdata ring_start_b15.dat v(p0) v(p4)
 echo datring_run_complete
 .endc
 .end

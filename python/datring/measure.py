@@ -384,3 +384,74 @@ def drift_rule(cold, hot, kept=0.02, count_pct=COUNT_PCT):
     return {"drift_pct": float(drift), "fine_range_pct": float(fine), "band_step_pct": float(step),
             "edge_share_pct": float(edge), "rule_need_pct": float(need),
             "rule_margin_pct": float(fine - need)}
+
+
+def differential_edges(time, diff, hysteresis):
+    """Zero crossings of a differential signal, both ways, each counted once.
+
+    A crossing counts only when the signal, after passing -hysteresis, goes on to pass
+    +hysteresis (or the other way round), and its time is the last zero crossing before
+    that, linearly interpolated. So a slow start that wanders about zero gives one edge and
+    not a burst. The first pass of either level sets the side the signal starts on and is no
+    edge. Returns the edge times and their directions (+1 rising, -1 falling).
+    """
+    time, diff = _waveform(time, diff)
+    hysteresis = _number("hysteresis", hysteresis, positive=True)
+
+    times, directions = [], []
+    side = 0
+    last_zero = None
+    for i in range(1, diff.size):
+        a, b = diff[i - 1], diff[i]
+        if (a < 0) != (b < 0):
+            last_zero = time[i - 1] - a * (time[i] - time[i - 1]) / (b - a)
+        if b >= hysteresis and side <= 0:
+            if side < 0:
+                times.append(last_zero)
+                directions.append(1)
+            side = 1
+        elif b <= -hysteresis and side >= 0:
+            if side > 0:
+                times.append(last_zero)
+                directions.append(-1)
+            side = -1
+    return np.array(times), np.array(directions, dtype=int)
+
+
+def start_cycles_lost(time, diff, hysteresis, steady_cycles=4, spread_max=0.02):
+    """Cycles that a ring's start costs against its own free-running period, from t = 0.
+
+    diff is a stage's differential output (outp - outn) from release at t = 0, when the
+    stage sits at outp = outn. The edges are its zero crossings both ways, as
+    differential_edges gives them, numbered j = 1, 2, ... from release. A ring that had run
+    freely from t = 0 starts on such a crossing, so its edge j lies at j*T/2.
+
+    The steady window is the last 2*steady_cycles + 1 edges, steady_cycles whole periods.
+    The free-running period T is their span over steady_cycles. Each edge in the window and
+    the one two edges on is one period, and (largest - smallest)/T of those is the spread,
+    which must not exceed spread_max. The cycles lost are t_j/T - j/2, averaged over the
+    last 2*steady_cycles edges (as many rising as falling, so the duty cycle cancels).
+    At least one whole period must come before the window, so that it holds no part of
+    the first cycle.
+
+    Returns lost, T, the spread and the edge count.
+    """
+    steady_cycles = _whole("steady_cycles", steady_cycles, 2)
+    spread_max = _number("spread_max", spread_max, positive=True)
+    edges, _ = differential_edges(time, diff, hysteresis)
+    window = 2 * steady_cycles + 1
+    if edges.size < window + 2:
+        raise ValueError(f"need {window + 2} edges ({steady_cycles} steady periods and one before), "
+                         f"found {edges.size}")
+    steady = edges[-window:]
+    period = (steady[-1] - steady[0]) / steady_cycles
+    if period <= 0:
+        raise ValueError("the steady edges do not advance")
+    periods = steady[2:] - steady[:-2]
+    spread = float((np.max(periods) - np.min(periods)) / period)
+    if spread > spread_max:
+        raise ValueError(f"the ring does not settle, period spread {100 * spread:.2f}% "
+                         f"over the last {steady_cycles} periods (at most {100 * spread_max:g}%)")
+    number = np.arange(1, edges.size + 1)[-(window - 1):]
+    lost = float(np.mean(edges[-(window - 1):] / period - number / 2))
+    return {"lost": lost, "period": float(period), "spread": spread, "edges": int(edges.size)}
