@@ -9,25 +9,25 @@
 Vdd vdd 0 {vdd}
 Vtap vtap 0 pwl(0 0 200p {vdd})
 Vpd pdin 0 0
-Rpd pdin pd 1k
+Rpd pdin pd {1k*res_scale}
 
 * bias
 Xbias vdd 0 pd iref nbias pbias cgm_bias
 
 * vctrl at the top of the window, band code from its drivers
 Vctrl vsrc 0 {vdd-0.2}
-Rctrl vsrc vctrl 100
+Rctrl vsrc vctrl {100*res_scale}
 Cctrl vctrl 0 {0.3p*cap_scale}
 Vb0 b0s 0 {vdd*band/15}
 Vbb0 bb0s 0 {vdd*(1-band/15)}
-Rb0 b0s b0 1k
-Rb1 b0s b1 1k
-Rb2 b0s b2 1k
-Rb3 b0s b3 1k
-Rbb0 bb0s bb0 1k
-Rbb1 bb0s bb1 1k
-Rbb2 bb0s bb2 1k
-Rbb3 bb0s bb3 1k
+Rb0 b0s b0 {1k*res_scale}
+Rb1 b0s b1 {1k*res_scale}
+Rb2 b0s b2 {1k*res_scale}
+Rb3 b0s b3 {1k*res_scale}
+Rbb0 bb0s bb0 {1k*res_scale}
+Rbb1 bb0s bb1 {1k*res_scale}
+Rbb2 bb0s bb2 {1k*res_scale}
+Rbb3 bb0s bb3 {1k*res_scale}
 
 Xvco vdd 0 pd vctrl iref b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco
 
