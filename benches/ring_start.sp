@@ -9,25 +9,25 @@
 Vdd vdd 0 {vdd}
 Vtap vtap 0 pwl(0 0 200p {vdd})
 Vpd pdin 0 0
-Rpd pdin pd 1k
+Rpd pdin pd {1k*res_scale}
 
 * bias
 Xbias vdd 0 pd iref nbias pbias cgm_bias
 
 * vctrl at the top of the window, band code from its drivers
 Vctrl vsrc 0 {vdd-0.2}
-Rctrl vsrc vctrl 100
+Rctrl vsrc vctrl {100*res_scale}
 Cctrl vctrl 0 {0.3p*cap_scale}
 Vb0 b0s 0 {vdd*band/15}
 Vbb0 bb0s 0 {vdd*(1-band/15)}
-Rb0 b0s b0 1k
-Rb1 b0s b1 1k
-Rb2 b0s b2 1k
-Rb3 b0s b3 1k
-Rbb0 bb0s bb0 1k
-Rbb1 bb0s bb1 1k
-Rbb2 bb0s bb2 1k
-Rbb3 bb0s bb3 1k
+Rb0 b0s b0 {1k*res_scale}
+Rb1 b0s b1 {1k*res_scale}
+Rb2 b0s b2 {1k*res_scale}
+Rb3 b0s b3 {1k*res_scale}
+Rbb0 bb0s bb0 {1k*res_scale}
+Rbb1 bb0s bb1 {1k*res_scale}
+Rbb2 bb0s bb2 {1k*res_scale}
+Rbb3 bb0s bb3 {1k*res_scale}
 
 Xvco vdd 0 pd vctrl iref b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco
 
@@ -70,28 +70,18 @@ Xtapload7 vtap 0 tap7 tap_load
 * symmetric circuit stays on an unstable balance point in simulation.
 .ic v(p0)={vdd} v(p4)={vdd-0.01} v(p1)=0 v(p5)=0.01 v(p2)={vdd} v(p6)={vdd-0.01} v(p3)=0 v(p7)=0.01
 
+* Each band runs long enough for several steady cycles after the start, and writes
+* stage 0's outputs for benches/ring_start.py, which measures the cycles lost. Band 15 runs
+* more than twice as fast as band 0, so a shorter run holds as many cycles.
 .control
-let cycles = vector(2)
-let index = 0
-foreach code 0 15
-  alterparam band=$code
-  reset
-  tran 2p 2.2n 0 2p
-  let supply = v(vdd)[0]
-  let high = v(p0) gt supply / 2
-  let late = time ge 0.2n
-  let count = length(high) - 1
-  let rises = high[1,count] * (1 - high[0,count - 1]) * late[1,count]
-  let edges = mean(rises) * count
-  let cycles[index] = edges - 1 + (edges lt 1)
-  let index = index + 1
-end
-let fewest = cycles[0] * (cycles[0] le cycles[1]) + cycles[1] * (cycles[0] gt cycles[1])
-let band0 = cycles[0]
-let band15 = cycles[1]
-echo "cycles_band0 = $&band0"
-echo "cycles_band15 = $&band15"
-echo "cycles_min = $&fewest"
+alterparam band=0
+reset
+tran 2p 4n 0 2p
+wrdata ring_start_b0.dat v(p0) v(p4)
+alterparam band=15
+reset
+tran 2p 2.5n 0 2p
+wrdata ring_start_b15.dat v(p0) v(p4)
 echo datring_run_complete
 .endc
 .end
