@@ -459,3 +459,90 @@ Cw_detect detect vss \{0.15f*wire_scale\}
 Cw_detect_a detect_a vss \{0.15f*wire_scale\}
 Cw_detect_b detect_b vss \{0.15f*wire_scale\}
 "}
+T {keepers: leg node to its rail while the leg is off} 1200 -240 0 0 0.2 0.2 {}
+T {With its switch open a leg's inner node sat between two nearly off devices, and at SS, -40 C the} 1520 -120 0 0 0.2 0.2 {}
+T {operating point went singular there. A minimum keeper, gated by the switch's complement, ties the} 1520 -100 0 0 0.2 0.2 {}
+T {node to the leg's rail and is off while the leg conducts.} 1520 -80 0 0 0.2 0.2 {}
+T {keepers: leg node to its rail while the leg is off} 1200 200 0 0 0.2 0.2 {}
+T {keepers: leg node to its rail while the leg is off} 1200 660 0 0 0.2 0.2 {}
+T {keepers: leg node to its rail while the leg is off} 1200 1100 0 0 0.2 0.2 {}
+C {pfet.sym} 360 -230 2 1 {name=keep_pa0_0 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 340 -230 0 0 {name=lk1 lab=b0}
+C {devices/lab_pin.sym} 380 -260 2 0 {name=lk2 lab=vdd}
+C {devices/lab_pin.sym} 380 -230 2 0 {name=lk3 lab=vdd}
+C {devices/lab_pin.sym} 380 -200 2 0 {name=lk4 lab=kpa0_0}
+C {nfet.sym} 360 230 0 0 {name=keep_na0_0 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 340 230 0 0 {name=lk5 lab=bb0}
+C {devices/lab_pin.sym} 380 200 2 0 {name=lk6 lab=kna0_0}
+C {devices/lab_pin.sym} 380 230 2 0 {name=lk7 lab=vss}
+C {devices/lab_pin.sym} 380 260 2 0 {name=lk8 lab=vss}
+C {pfet.sym} 620 -230 2 1 {name=Nkeep_pa1[1:0] model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 600 -230 0 0 {name=lk9 lab=b1}
+C {devices/lab_pin.sym} 640 -260 2 0 {name=lk10 lab=vdd}
+C {devices/lab_pin.sym} 640 -230 2 0 {name=lk11 lab=vdd}
+C {devices/lab_pin.sym} 640 -200 2 0 {name=lk12 lab=kpa1[1:0]}
+C {nfet.sym} 620 230 0 0 {name=Nkeep_na1[1:0] model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 600 230 0 0 {name=lk13 lab=bb1}
+C {devices/lab_pin.sym} 640 200 2 0 {name=lk14 lab=kna1[1:0]}
+C {devices/lab_pin.sym} 640 230 2 0 {name=lk15 lab=vss}
+C {devices/lab_pin.sym} 640 260 2 0 {name=lk16 lab=vss}
+C {pfet.sym} 880 -230 2 1 {name=Nkeep_pa2[3:0] model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 -230 0 0 {name=lk17 lab=b2}
+C {devices/lab_pin.sym} 900 -260 2 0 {name=lk18 lab=vdd}
+C {devices/lab_pin.sym} 900 -230 2 0 {name=lk19 lab=vdd}
+C {devices/lab_pin.sym} 900 -200 2 0 {name=lk20 lab=kpa2[3:0]}
+C {nfet.sym} 880 230 0 0 {name=Nkeep_na2[3:0] model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 230 0 0 {name=lk21 lab=bb2}
+C {devices/lab_pin.sym} 900 200 2 0 {name=lk22 lab=kna2[3:0]}
+C {devices/lab_pin.sym} 900 230 2 0 {name=lk23 lab=vss}
+C {devices/lab_pin.sym} 900 260 2 0 {name=lk24 lab=vss}
+C {pfet.sym} 1140 -230 2 1 {name=Nkeep_pa3[7:0] model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1120 -230 0 0 {name=lk25 lab=b3}
+C {devices/lab_pin.sym} 1160 -260 2 0 {name=lk26 lab=vdd}
+C {devices/lab_pin.sym} 1160 -230 2 0 {name=lk27 lab=vdd}
+C {devices/lab_pin.sym} 1160 -200 2 0 {name=lk28 lab=kpa3[7:0]}
+C {nfet.sym} 1140 230 0 0 {name=Nkeep_na3[7:0] model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1120 230 0 0 {name=lk29 lab=bb3}
+C {devices/lab_pin.sym} 1160 200 2 0 {name=lk30 lab=kna3[7:0]}
+C {devices/lab_pin.sym} 1160 230 2 0 {name=lk31 lab=vss}
+C {devices/lab_pin.sym} 1160 260 2 0 {name=lk32 lab=vss}
+C {pfet.sym} 360 670 2 1 {name=keep_pb0_0 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 340 670 0 0 {name=lk33 lab=b0}
+C {devices/lab_pin.sym} 380 640 2 0 {name=lk34 lab=vdd}
+C {devices/lab_pin.sym} 380 670 2 0 {name=lk35 lab=vdd}
+C {devices/lab_pin.sym} 380 700 2 0 {name=lk36 lab=kpb0_0}
+C {nfet.sym} 360 1130 0 0 {name=keep_nb0_0 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 340 1130 0 0 {name=lk37 lab=bb0}
+C {devices/lab_pin.sym} 380 1100 2 0 {name=lk38 lab=knb0_0}
+C {devices/lab_pin.sym} 380 1130 2 0 {name=lk39 lab=vss}
+C {devices/lab_pin.sym} 380 1160 2 0 {name=lk40 lab=vss}
+C {pfet.sym} 620 670 2 1 {name=Nkeep_pb1[1:0] model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 600 670 0 0 {name=lk41 lab=b1}
+C {devices/lab_pin.sym} 640 640 2 0 {name=lk42 lab=vdd}
+C {devices/lab_pin.sym} 640 670 2 0 {name=lk43 lab=vdd}
+C {devices/lab_pin.sym} 640 700 2 0 {name=lk44 lab=kpb1[1:0]}
+C {nfet.sym} 620 1130 0 0 {name=Nkeep_nb1[1:0] model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 600 1130 0 0 {name=lk45 lab=bb1}
+C {devices/lab_pin.sym} 640 1100 2 0 {name=lk46 lab=knb1[1:0]}
+C {devices/lab_pin.sym} 640 1130 2 0 {name=lk47 lab=vss}
+C {devices/lab_pin.sym} 640 1160 2 0 {name=lk48 lab=vss}
+C {pfet.sym} 880 670 2 1 {name=Nkeep_pb2[3:0] model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 670 0 0 {name=lk49 lab=b2}
+C {devices/lab_pin.sym} 900 640 2 0 {name=lk50 lab=vdd}
+C {devices/lab_pin.sym} 900 670 2 0 {name=lk51 lab=vdd}
+C {devices/lab_pin.sym} 900 700 2 0 {name=lk52 lab=kpb2[3:0]}
+C {nfet.sym} 880 1130 0 0 {name=Nkeep_nb2[3:0] model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 1130 0 0 {name=lk53 lab=bb2}
+C {devices/lab_pin.sym} 900 1100 2 0 {name=lk54 lab=knb2[3:0]}
+C {devices/lab_pin.sym} 900 1130 2 0 {name=lk55 lab=vss}
+C {devices/lab_pin.sym} 900 1160 2 0 {name=lk56 lab=vss}
+C {pfet.sym} 1140 670 2 1 {name=Nkeep_pb3[7:0] model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1120 670 0 0 {name=lk57 lab=b3}
+C {devices/lab_pin.sym} 1160 640 2 0 {name=lk58 lab=vdd}
+C {devices/lab_pin.sym} 1160 670 2 0 {name=lk59 lab=vdd}
+C {devices/lab_pin.sym} 1160 700 2 0 {name=lk60 lab=kpb3[7:0]}
+C {nfet.sym} 1140 1130 0 0 {name=Nkeep_nb3[7:0] model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1120 1130 0 0 {name=lk61 lab=bb3}
+C {devices/lab_pin.sym} 1160 1100 2 0 {name=lk62 lab=knb3[7:0]}
+C {devices/lab_pin.sym} 1160 1130 2 0 {name=lk63 lab=vss}
+C {devices/lab_pin.sym} 1160 1160 2 0 {name=lk64 lab=vss}
