@@ -9,7 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from datring import measure  # noqa: E402
+from datring import measure, units  # noqa: E402
+from datring.netlist import NetlistError  # noqa: E402
 from datring.spice import (CORNERS, CROSSINGS, SimulationError, bench_corner, level,  # noqa: E402
                            print_figures, read_wrdata, run_deck)
 
@@ -51,6 +52,8 @@ TOLERATED = ("Warning: singular matrix:",)
 # rough band frequencies at tt, only used to time the sweep
 F_GUESS_LOW = 2.2e9
 F_GUESS_HIGH = 6.2e9
+
+TARGET = 4e9
 
 
 def guess(band):
@@ -363,7 +366,14 @@ def run(corner, run_dir, bands=ORDER):
     return tables, divider, power
 
 
-def figures_from(tables, divider, power, vdd, run_dir):
+def units_4g(tables, unit_count, vdd):
+    """Units conducting at the band whose mid-window frequency lies nearest 4 GHz."""
+    middle = vdd / 2
+    mid = {band: float(resample(*tables[band], [middle])[0]) for band in sorted(tables)}
+    return units.units_at(unit_count, mid, TARGET)[1]
+
+
+def figures_from(tables, divider, power, vdd, run_dir, unit_count):
     grid = np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, GRID_POINTS)
     missing = [band for band in range(BANDS) if band not in tables]
     if missing:
@@ -384,7 +394,8 @@ def figures_from(tables, divider, power, vdd, run_dir):
         "fmax_ghz": resampled[-1][1][-1] / 1e9,
         "band_overlap_mhz": measure.band_overlap(resampled) / 1e6,
         "divider_error_pct": max(divider.values()),
-        "power_4g_mw": power_at(power, 4e9) * 1e3,
+        "power_4g_mw": power_at(power, TARGET) * 1e3,
+        "units_4g": units_4g(tables, unit_count, vdd),
     }
 
 
@@ -394,7 +405,15 @@ def main():
     parser.add_argument("--run-dir")
     args = parser.parse_args()
     corner, run_dir = bench_corner(args.corner, "vco", args.run_dir, {**CORNERS, **CROSSINGS})
-    return print_figures("vco", corner, lambda: figures_from(*run(corner, run_dir), corner.vdd, run_dir))
+
+    def work():
+        try:
+            unit_count = units.read(units.netlist_path(corner))
+        except NetlistError as error:
+            raise SimulationError(f"ring_stage units: {error}") from error
+        return figures_from(*run(corner, run_dir), corner.vdd, run_dir, unit_count)
+
+    return print_figures("vco", corner, work)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 from bench_module import load_bench
 
+from datring import units
+
 ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12
 NS = 1e-9
@@ -12,6 +14,11 @@ NS = 1e-9
 
 vco = load_bench("vco")
 SimulationError = vco.SimulationError
+
+
+def binary_count(always_on=13):
+    weights = {(bit, True): 2 ** bit for bit in range(4)}
+    return units.UnitCount({"rn": units.Rail("rn", always_on, weights)})
 
 
 # schedule
@@ -155,7 +162,7 @@ def test_worst_divider_error_in_both_orders(errors, tmp_path):
     grid = np.linspace(0.2, 0.5, 8)
     tables = {band: (grid, 2.4e9 * (1 + band / 10) * (1 + 0.4 * (grid - 0.35))) for band in range(16)}
     power = [(3e9, 1e-3), (5e9, 2e-3)]
-    figures = vco.figures_from(tables, errors, power, 0.7, tmp_path)
+    figures = vco.figures_from(tables, errors, power, 0.7, tmp_path, binary_count())
     assert figures["divider_error_pct"] == pytest.approx(3.0)
     assert figures["power_4g_mw"] == pytest.approx(1.5)
     assert (tmp_path / "kvco.csv").read_text().count("\n") == 1 + 16 * vco.GRID_POINTS
@@ -165,7 +172,25 @@ def test_figures_fail_on_a_missing_band(tmp_path):
     grid = np.linspace(0.2, 0.5, 8)
     tables = {band: (grid, 1e9 * (band + 1) + grid) for band in range(15)}
     with pytest.raises(SimulationError):
-        vco.figures_from(tables, {0: 0.0}, [(3e9, 1e-3), (5e9, 2e-3)], 0.7, tmp_path)
+        vco.figures_from(tables, {0: 0.0}, [(3e9, 1e-3), (5e9, 2e-3)], 0.7, tmp_path, binary_count())
+
+
+def test_units_4g_known_answer():
+    # mid-window f of band b is 2.5 + 0.25 b GHz, so band 6 runs at 4 GHz
+    grid = np.linspace(0.2, 0.5, 8)
+    tables = {band: (grid, (2.5e9 + 0.25e9 * band) * (1 + grid - 0.35)) for band in range(16)}
+    assert vco.units_4g(tables, binary_count(), 0.7) == 19
+    assert vco.units_4g(tables, binary_count(always_on=10), 0.7) == 16
+    # at half speed band 15 is nearest
+    half = {band: (grid, f / 2) for band, (grid, f) in tables.items()}
+    assert vco.units_4g(half, binary_count(), 0.7) == 28
+
+
+def test_units_4g_reads_the_middle_of_the_window():
+    # band 5 holds 4 GHz at mid-window and band 6 only at the top
+    grid = np.linspace(0.2, 0.5, 8)
+    tables = {band: (grid, (2.5e9 + 0.3e9 * band) * (1 + 2 * (grid - 0.35))) for band in range(16)}
+    assert vco.units_4g(tables, binary_count(), 0.7) == 18
 
 
 def test_power_needs_a_bracket():
