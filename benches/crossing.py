@@ -45,9 +45,6 @@ PLACES = ("bottom", "middle", "top")
 # guess and ff_hot at 0.86 to 0.94, and a span widened to meet the crossing rows lowers both.
 SPEED = {"ss_cold": 1.3, "ff_hot": 0.75}
 
-CELLS = ["cgm_bias", "vi_stage", "ring_stage", "phase_buffer", "tap_buffer", "tspc_div2", "div678"]
-
-
 def crossing_corner(name, netlist=None):
     """The crossing's corner with signoff's cells and a header written by hand."""
     base = CROSSINGS[name]
