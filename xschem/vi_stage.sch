@@ -229,3 +229,11 @@ Cw_x x vss \{0.15f*wire_scale\}
 Cw_tp tp vss \{0.15f*wire_scale\}
 Cw_pdb pdb vss \{0.15f*wire_scale\}
 "}
+T {n tail to vss} -230 530 0 0 0.2 0.2 {}
+T {With iref off and vctrl low every device on tn is off in power-down, and the operating point} -230 560 0 0 0.2 0.2 {}
+T {failed at SS, -40 C. A minimum clamp gives it a level.} -230 580 0 0 0.2 0.2 {}
+C {nfet.sym} -260 480 0 0 {name=pdtail model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} -280 480 0 0 {name=l_pdtail_g lab=pd}
+C {devices/lab_pin.sym} -240 450 2 0 {name=l_pdtail_d lab=tn}
+C {devices/lab_pin.sym} -240 480 2 0 {name=l_pdtail_b lab=vss}
+C {devices/lab_pin.sym} -240 510 2 0 {name=l_pdtail_s lab=vss}
