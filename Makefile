@@ -9,7 +9,7 @@ OSDI := build/model/ring_osc.osdi
 COSIM := build/cosim/datring_ctrl_cosim.so
 RTL := rtl/datring_ctrl.sv rtl/datring_ctrl_table.svh rtl/datring_ctrl_cosim.sv
 
-.PHONY: all setup netlists model cosim test lock slice characterise tables signoff pending compare-netlists clean
+.PHONY: all setup netlists model cosim test lock slice characterise crossings tables signoff pending compare-netlists clean
 
 all: setup netlists model cosim
 
@@ -68,6 +68,10 @@ characterise: all
 	{ echo "# Written by the vco bench at tt"; cat $(VCO_RUN)/kvco.csv; } > $(CHARACTERISATION)/vco_tt.csv.new
 	mv $(CHARACTERISATION)/vco_tt.csv.new $(CHARACTERISATION)/vco_tt.csv
 	for point in $(POINTS); do $(PYTHON) benches/characterise.py $$point || exit 1; done
+
+# Every block's shortest bench once at the crossings, not run in CI. It writes doc/crossings.md.
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 # trim table for the controller and loop values for the logic bench
 tables:

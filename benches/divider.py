@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from datring.measure import crossings  # noqa: E402
-from datring.spice import (CORNERS, CROSSINGS, SimulationError, bench_corner, level, measures,  # noqa: E402
-                           print_figures, read_wrdata, run_deck)
+from datring.spice import (CORNERS, CROSSING_CASES, CROSSINGS, SimulationError, bench_corner, level,  # noqa: E402
+                           measures, print_figures, read_wrdata, run_deck)
 
 CELLS = ["tap_buffer", "tspc_div2", "div678", "pfd"]
 CODES = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
@@ -187,11 +187,12 @@ def run(corner, run_dir, top_only=False):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS) + sorted(CROSSINGS))
+    cases = {**CORNERS, **CROSSINGS, **CROSSING_CASES}
+    parser.add_argument("--corner", choices=sorted(cases))
     parser.add_argument("--top-only", action="store_true", help="only the top rate")
     parser.add_argument("--run-dir")
     args = parser.parse_args()
-    corner, run_dir = bench_corner(args.corner, "divider", args.run_dir, {**CORNERS, **CROSSINGS})
+    corner, run_dir = bench_corner(args.corner, "divider", args.run_dir, cases)
     return print_figures("divider", corner, lambda: run(corner, run_dir, args.top_only))
 
 

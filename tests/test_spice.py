@@ -65,3 +65,10 @@ def test_streamed_run_keeps_its_checks(tmp_path):
     with pytest.raises(SimulationError):
         run_deck(DIVIDER.format(extra="meas tran never when v(out)=2.0", end=END_MARK), tmp_path,
                  "divider", stream="progress:")
+
+
+def test_compatibility_mode_set_or_left_out(tmp_path):
+    run_deck(DIVIDER.format(extra="", end=END_MARK), tmp_path / "hsa", "divider")
+    assert "set ngbehavior=hsa" in (tmp_path / "hsa" / ".spiceinit").read_text()
+    run_deck(DIVIDER.format(extra="", end=END_MARK), tmp_path / "plain", "divider", behaviour=None)
+    assert "ngbehavior" not in (tmp_path / "plain" / ".spiceinit").read_text()

@@ -99,6 +99,14 @@ CROSSINGS = {
     "ff_hot": Corner("ff_hot", "ff", 0.665, 125, 1.2, 1.2, 1.0),
 }
 
+# The crossings with the passives at both ends, for one run of each block bench by hand
+CROSSING_CASES = {
+    "ss_cold_rlow": Corner("ss_cold_rlow", "ss", 0.665, -40, 0.8, 0.8, 1.0),
+    "ss_cold_rhigh": Corner("ss_cold_rhigh", "ss", 0.665, -40, 1.2, 1.2, 1.0),
+    "ff_hot_rlow": Corner("ff_hot_rlow", "ff", 0.665, 125, 0.8, 0.8, 1.0),
+    "ff_hot_rhigh": Corner("ff_hot_rhigh", "ff", 0.665, 125, 1.2, 1.2, 1.0),
+}
+
 
 def level(name):
     """Path of a hand-written SPICE level in spice/."""
@@ -143,17 +151,19 @@ def _run_streamed(command, run_dir, timeout, prefix):
     return subprocess.CompletedProcess(command, process.returncode, "".join(lines), "".join(errors))
 
 
-def run_deck(text, run_dir, name, timeout=3600, tolerate=(), stream=None):
+def run_deck(text, run_dir, name, timeout=3600, tolerate=(), stream=None, behaviour="hsa"):
     """Run one deck in batch mode and return its log.
 
     The deck's control block must echo END_MARK as its last step, because an aborted
     ngspice run can still exit 0. Log lines that contain one of the strings in `tolerate`
     are left out of the search for error patterns, and nothing else is. With `stream`, the
-    output lines that start with it are passed to stderr while the run goes on.
+    output lines that start with it are passed to stderr while the run goes on. With
+    behaviour None ngspice runs without a compatibility mode, as signoff runs a deck bench.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {BSIMCMG}\n")
+    settings = ["set num_threads=1"] + ([f"set ngbehavior={behaviour}"] if behaviour else []) + [f"osdi {BSIMCMG}"]
+    (run_dir / ".spiceinit").write_text("\n".join(settings) + "\n")
     deck = run_dir / f"{name}.sp"
     deck.write_text(text)
     log = run_dir / f"{name}.log"
@@ -235,8 +245,8 @@ def print_figures(name, corner, work):
 def bench_main(name, description, work):
     """Command-line entry of a command bench: --corner and --run-dir by hand, else signoff's."""
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--corner", choices=sorted(CORNERS) + sorted(CROSSING_CASES))
     parser.add_argument("--run-dir")
     args = parser.parse_args()
-    corner, run_dir = bench_corner(args.corner, name, args.run_dir)
+    corner, run_dir = bench_corner(args.corner, name, args.run_dir, {**CORNERS, **CROSSING_CASES})
     return print_figures(name, corner, lambda: work(corner, run_dir))

@@ -1,0 +1,2 @@
+* included through $ROOT
+.param probe_level=1
