@@ -384,11 +384,6 @@ def deck(title, corner, run_dir, body, control_lines, cells=CELLS, levels=(), os
     # The default chgtol of 1e-14 C is above a wire load's charge, and the ring fits at
     # ff_cold stopped with "timestep too small" just after the divider supply came up.
     lines += [".option chgtol=1e-16"]
-
-    # With iref rising toward heat, the transient operating point of the loaded ring at SS
-    # and -40 °C (band 0, mid-window) failed after gmin and source stepping. A 1 TΩ shunt on
-    # every node (under 1 pA) lets it converge.
-    lines += [".option rshunt=1e12"]
     lines += body
     lines += [".control"]
     if osdi:
