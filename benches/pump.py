@@ -17,6 +17,9 @@ PULSE = 80e-12
 LEAD = 10e-12           # phase error of a loop in lock, up and dn leading by turns
 EDGE = 20e-12
 PD_RELEASE = 5e-9
+# pd falls over 100 ps. With the 20 ps edge of the other inputs the ff_cold run from uic
+# stopped with "timestep too small" on pd just as the eight-unit bias started.
+PD_EDGE = 100e-12
 START = 60e-9
 WAVE_START = 4e-9
 CYCLES = 12
@@ -150,7 +153,7 @@ def common_lines(corner, run_dir, title, release=True):
     # With release, pd is held for the first nanoseconds so that the bias starts as it does
     # from power-down, and the deck starts with uic. Without it, pd stays low and the run starts
     # from the operating point, which takes gmin stepping.
-    pdn = [(0, 0), (PD_RELEASE, 0), (PD_RELEASE + EDGE, vdd)] if release else [(0, vdd)]
+    pdn = [(0, 0), (PD_RELEASE, 0), (PD_RELEASE + PD_EDGE, vdd)] if release else [(0, vdd)]
     return lines + [pwl("vpdn", "pdn", pdn),
                     "Npdp pd pdn vdd vdd pmos_lvt l=20n nfin=4",
                     "Npdn pd pdn 0 0 nmos_lvt l=20n nfin=4"]
