@@ -16,6 +16,12 @@ def test_units_of_a_binary_stage():
     assert [count.units(code) for code in range(4)] == [3, 4, 5, 6]
 
 
+def test_keepers_are_not_units():
+    count = units.read(CASES / "keepers.spice")
+    assert count.always_on == 3
+    assert [count.units(code) for code in range(4)] == [3, 4, 5, 6]
+
+
 def test_weaker_rail_sets_the_count():
     count = units.read(CASES / "uneven.spice")
     assert count.rails["rn"].always_on == 4

@@ -2,7 +2,8 @@
 
 A starving unit is a transistor whose gate is a starving bias port (vbn or vbp). It is always
 on when its other end is a starving rail itself, and switched when a band switch (gate on a
-band port bK or bbK) joins it to the rail. Units are counted per rail, and the units that
+band port bK or bbK) joins it to the rail. A band-gated device from a leg's node to a supply
+is the leg's keeper and is not counted. Units are counted per rail, and the units that
 conduct at a band code are the fewest over the rails, since the weakest position sets the
 spacing. The frequency of each band at mid-window then picks the band nearest a target.
 """
@@ -100,6 +101,9 @@ def count(text, name="ring_stage"):
         if gate_kind(device) != "switch":
             continue
         drain, gate, source, _ = device.nets
+        # a keeper holds an open leg's node at a supply and carries no starving current
+        if drain in supplies or source in supplies:
+            continue
         rails = [net for net in (drain, source) if net in used]
         if len(rails) != 1:
             raise NetlistError(f"band switch {device.name} does not join one node to one rail")
