@@ -155,6 +155,9 @@ def run_one(kind, name, case, configuration=CONFIGURATION, runs=RUNS):
             result["expected"] = expected
             output = run_deck(text, run_dir, name, timeout=TIMEOUT, tolerate=TOLERATED, behaviour=None)
             result["figures"] = parse_figures(output, expected)
+            if benches[name].get("post"):
+                result["figures"].update(run_post(benches[name]["post"], run_dir))
+                result["expected"] = list(dict.fromkeys(expected + list(result["figures"])))
         else:
             command = [sys.executable, str(ROOT / "benches" / f"{name}.py"), "--corner", case,
                        "--run-dir", str(run_dir)]
@@ -175,6 +178,21 @@ def run_one(kind, name, case, configuration=CONFIGURATION, runs=RUNS):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = used.ru_utime + used.ru_stime
     return result
+
+
+def run_post(post, run_dir):
+    """A deck bench's post script in its run folder, as signoff runs it, and its figures."""
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"), SIGNOFF_DIR=str(run_dir))
+    try:
+        done = subprocess.run(post.split(), cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT,
+                              env=environment)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"post script timed out after {TIMEOUT} s") from error
+    (Path(run_dir) / "post.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        last = [line for line in done.stderr.splitlines() if line.strip()]
+        raise SimulationError("post script: " + (last[-1] if last else f"exit {done.returncode}"))
+    return parse_figures(done.stdout, (), strict=True)
 
 
 def run_all(benches, cases, workers=WORKERS):

@@ -103,3 +103,18 @@ def test_error_names_the_trouble_and_drops_the_root(tmp_path):
     text = crossings.describe(f"run: ngspice exited 1, see {log}", root=tmp_path)
     assert text == 'run: ngspice exited 1, see run.log (doAnalyses: OP:  Timestep too small; trouble with node "xb.su")'
     assert crossings.describe("timed out after 3600 s") == "timed out after 3600 s"
+
+
+def test_post_script_figures_and_failure(tmp_path):
+    good = tmp_path / "good.py"
+    good.write_text("import os\nprint('cycles_lost_max = 0.25')\nprint('folder_named =', int(bool(os.environ['SIGNOFF_DIR'])))\n")
+    figures = crossings.run_post(f"python3 {good}", tmp_path)
+    assert figures == {"cycles_lost_max": 0.25, "folder_named": 1}
+    bad = tmp_path / "bad.py"
+    bad.write_text("import sys\nprint('ring_start failed: no file', file=sys.stderr)\nsys.exit(1)\n")
+    with pytest.raises(SimulationError, match="no file"):
+        crossings.run_post(f"python3 {bad}", tmp_path)
+    garbled = tmp_path / "garbled.py"
+    garbled.write_text("print('cycles lost: many')\n")
+    with pytest.raises(SimulationError, match="unparsed"):
+        crossings.run_post(f"python3 {garbled}", tmp_path)
