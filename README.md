@@ -26,9 +26,9 @@ A vector instance on the FinFET symbols needs a name that starts with N (`name=N
 
 | Cell | Kind | Ports | What it does |
 |---|---|---|---|
-| cgm_bias | leaf | vdd vss pd iref nbias pbias | Constant-gm core with start-up plus a CTAT part, so iref stays flat over temperature |
-| vi_stage | leaf | vdd vss pd vctrl iref vbn vbp | Base current from iref plus a part linear in vctrl, set by a resistor of the filter's kind |
-| ring_stage | leaf | vdd vss inp inn outp outn vbn vbp b0..b3 bb0..bb3 | Two starved lvt inverters on rvt unit legs, cross-coupled lvt pair, latch breaker |
+| cgm_bias | leaf | vdd vss pd iref nbias pbias | Constant-gm core with start-up plus a CTAT part, weighted so that iref rises a few percent with heat and cancels most of the ring's slowing |
+| vi_stage | leaf | vdd vss pd vctrl iref vbn vbp | Base current from iref plus a part linear in vctrl, set by a resistor of the filter's kind and copied four times |
+| ring_stage | leaf | vdd vss inp inn outp outn vbn vbp b0..b3 bb0..bb3 | Two starved lvt inverters on rvt unit legs with a keeper on every switched leg, cross-coupled lvt pair, latch breaker |
 | phase_buffer | leaf | vdd vss pd in out | Inverter chain with a NOR stage, so that power-down drives every phase low |
 | tap_buffer | leaf | vdd vss in out | Buffer from p0 to the divider, repeated as loaded dummies on p1 to p7 |
 | tspc_div2 | leaf | vdd vss clk q qb | TSPC divide-by-2 |
@@ -40,6 +40,18 @@ A vector instance on the FinFET symbols needs a name that starts with N (`name=N
 | vco | SPICE | vdd vss pd vctrl iref b0..b3 bb0..bb3 p0..p7 | vi_stage and four ring stages |
 | divider | SPICE | vdd vss clk ndiv0 ndiv1 fb slip | tspc_div2 then div678, N = 12, 14 or 16 |
 | datring | SPICE | vdd vss pd ref fb slip cp_en preset ndiv0 ndiv1 b0..b3 bb0..bb3 t0..t4 ph0..ph7 vctrl | The analog macro |
+
+## Tuning plan
+
+The ring's frequency is set in three layers. The band code picks how many starving units conduct, 13 always on plus 1, 2, 4 and 8 switched, so band 0's step to band 1 is the largest at about 9.5%. vctrl then tunes within the band through vi_stage, whose output is nine 5 µA base units from iref plus four copies of vctrl/33 kΩ, so about ±16 to ±23% of the band's mid-window frequency lies within the control window. And iref itself rises with heat, because cgm_bias weights its constant-gm (PTAT) part 13 fins against 27 of its CTAT part over eight 5 µA reference units. The ring slows by 7 to 8.5% from -40 to 125 °C at fixed current, and the rising iref takes back most of that.
+
+Lanes run live while the die warms or cools, so after a band search at one temperature the loop must hold lock to the other end with no new search. The architecture's rule (Bias and loop gain) is that half the fine range must cover half the largest band step, one 64-cycle count, the drift at fixed code and the 20 mV that vctrl keeps from each window edge. The model bench measures every term at each corner from the loaded ring at -40 and 125 °C (own row drift_rule), and its temperature check runs the worst landing through the model at the far end (own rows temperature_window, temperature_bandwidth_low and _high, temperature_phase_margin, temperature_far_lock).
+
+The wider fine range raises Kvco about 3.7 times at tt, so the pump's nominal current came down in proportion, from 50.4 to 13.6 µA at trim code 16 (one reference unit into a 50-fin diode), and the trim table was generated again (`make characterise`, `make tables`). The V-to-I stage's output device and its four copies are 300 nm long at 32 fins, so the copies follow it when it loses headroom at the top of the window (see the note "Fine range: the V-to-I copy ratio rises at the top of the window").
+
+The band span must hold at the crossings of the specification's ranges with 10% margin at each end. Band 0 at the bottom of the window must reach 2.7 GHz at SS, 0.665 V, -40 °C with R and C -20%, where iref is highest, and band 15 at the top must reach 4.4 GHz at FF, 0.665 V, 125 °C with R and C +20%. The crossing bench builds both decks itself and runs once (own rows crossing_*). At every CI corner at least 19 units conduct at the band nearest 4 GHz (own row vco_units), and at the slow-and-cold crossing at least 16 (crossing_cold_units), counted from the ring_stage netlist.
+
+Every switched leg has a one-fin keeper that ties its inner node to the rail while the leg is open, and vi_stage's input tail is clamped in power-down. Without them these nodes sat between off devices, and the operating point failed at slow and cold.
 
 The loop model is described under Model below. The noise budget and the mismatch bench are not built yet. They are listed in `signoff/pending`.
 

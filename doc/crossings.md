@@ -6,23 +6,25 @@ Each block's shortest bench ran once on the schematic netlists at the crossings 
 
 | Bench | Figure | Limit of its row | ss_cold_rlow | ss_cold_rhigh | ff_hot_rlow | ff_hot_rhigh |
 |---|---|---|---|---|---|---|
-| cgm_bias | iref_cold_ua |  | 6.516 | 4.165 | 6.068 | 3.878 |
-| cgm_bias | iref_room_ua |  | 6.524 | 4.172 | 6.082 | 3.858 |
-| cgm_bias | iref_hot_ua |  | 6.427 | 4.161 | 6.104 | 3.848 |
-| cgm_bias | iref_spread_pct | at most 5 % | 0.794 | 0.1431 | 0.2968 | 0.422 |
-| cgm_bias | CPU s | | 0.09822 | 0.1347 | 0.08422 | 0.1349 |
-| bias_start | iref_running_ua |  | 6.516 | 4.165 | 6.104 | 3.848 |
-| bias_start | iref_final_ua |  | 6.511 | 4.16 | 6.097 | 3.842 |
-| bias_start | settle_ns | at most 200 ns | 21.16 | 44.66 | 14.21 | 28.18 |
-| bias_start | CPU s | | 36.02 | 39.3 | 37.34 | 40.94 |
-| vi_stage | slope_spread_window_pct | at most 25 % | 7.681 | failed (1) | 51 | 139.6 |
-| vi_stage | slope_spread_center_pct | at most 10 % | 7.544 | failed (1) | 12.6 | 16.55 |
-| vi_stage | slope_mid_ua_per_v |  | 5.524 | failed (1) | 5.539 | 3.917 |
-| vi_stage | CPU s | | 6.492 | 151.6 | 3.703 | 4.226 |
-| ring_start | cycles_band0 |  | 5 | 4 | 5 | 3 |
-| ring_start | cycles_band15 |  | 13 | 10 | 11 | 7 |
-| ring_start | cycles_min | at least 5 | 5 | 4 | 5 | 3 |
-| ring_start | CPU s | | 73.33 | 68.07 | 62.41 | 59.41 |
+| cgm_bias | iref_cold_ua |  | 6.537 | 4.156 | 6.072 | 3.867 |
+| cgm_bias | iref_room_ua |  | 6.689 | 4.268 | 6.25 | 3.957 |
+| cgm_bias | iref_hot_ua |  | 6.795 | 4.419 | 6.529 | 4.126 |
+| cgm_bias | iref_spread_pct | at most 5 % | 1.939 | 3.077 | 3.622 | 3.242 |
+| cgm_bias | CPU s | | 0.2036 | 0.1851 | 0.1886 | 0.1888 |
+| bias_start | iref_running_ua |  | failed (1) | failed (2) | 6.529 | 4.126 |
+| bias_start | iref_final_ua |  | failed (1) | failed (2) | 6.541 | 4.139 |
+| bias_start | settle_ns | at most 200 ns | failed (1) | failed (2) | 13.57 | 27.16 |
+| bias_start | CPU s | | 54.25 | 53.71 | 41.62 | 43.72 |
+| vi_stage | slope_spread_window_pct | at most 25 % | 23.39 | 6.508 | 11.28 | 60.89 |
+| vi_stage | slope_spread_center_pct | at most 10 % | 17.58 | 5.614 | 7.215 | 12.91 |
+| vi_stage | slope_mid_ua_per_v |  | 18.33 | 12.67 | 17.77 | 12.55 |
+| vi_stage | CPU s | | 5.856 | 7.964 | 4.585 | 6.015 |
+| ring_start | cycles_lost_max | at most 1 cycles | 0.5551 | 0.2591 | 0.3008 | 0.3362 |
+| ring_start | cycles_lost_b0 |  | 0.1105 | 0.09849 | 0.1299 | 0.1788 |
+| ring_start | cycles_lost_b15 |  | 0.5551 | 0.2591 | 0.3008 | 0.3362 |
+| ring_start | f_free_b0_ghz |  | 3.343 | 2.402 | 2.816 | 1.902 |
+| ring_start | f_free_b15_ghz |  | 6.949 | 5.547 | 6.317 | 4.66 |
+| ring_start | CPU s | | 136.8 | 125 | 113.6 | 108 |
 | phase_buffer | delay_ps | at most 30 ps | 16.87 | 20.8 | 13.55 | 16.63 |
 | phase_buffer | skew_ps |  | 0.00615 | -0.3339 | -0.2289 | -0.5695 |
 | phase_buffer | duty_pct |  | 50 | 50.13 | 50.08 | 50.2 |
@@ -34,57 +36,57 @@ Each block's shortest bench ran once on the schematic netlists at the crossings 
 | phase_buffer | spacing_sigma_ps | at most 0.4 ps | 0.281 | 0.4088 | 0.2319 | 0.3413 |
 | phase_buffer | duty_sigma_pct | at most 0.4 % | 0.1225 | 0.183 | 0.1148 | 0.1792 |
 | phase_buffer | devices_stepped |  | 35 | 35 | 35 | 35 |
-| phase_buffer | CPU s | | 26.26 | 26.58 | 28.6 | 30.12 |
-| pfd | width_min_ps | at least 60 ps | 68.36 | 82.66 | 72.71 | 90.7 |
-| pfd | width_max_ps | at most 100 ps | 68.43 | 82.7 | 72.78 | 90.74 |
-| pfd | lead_diff_ps | at least 90 ps; at most 110 ps | 100.5 | 100.5 | 100.5 | 100.5 |
-| pfd | lag_diff_ps | at least -110 ps; at most -90 ps | -100 | -100 | -99.98 | -99.97 |
-| pfd | small_gain | at least 0.9; at most 1.1 | 1.022 | 1.021 | 1.02 | 1.021 |
-| pfd | complement_skew_ps | at most 5 ps | 1.061 | 1.018 | 1.148 | 1.06 |
-| pfd | disabled_peak_mv | at most 70 mV | 0.1716 | 0.1648 | 0.2373 | 0.2227 |
-| pfd | reenabled_change_ps |  | 1.268 | 1.26 | 1.446 | 1.343 |
-| pfd | pump_lead_mv |  | 18.55 | 9.149 | 20.59 | 9.459 |
-| pfd | pump_lag_mv |  | -18.87 | -9.163 | -18.95 | -9.411 |
-| pfd | CPU s | | 48.97 | 48.61 | 50.79 | 51.1 |
-| pump | dummy_error_mv | at most 10 mV | failed (2) | failed (3) | 9.286 | 5.674 |
-| pump | dummy_error_code |  | failed (2) | failed (3) | 19 | 19 |
-| pump | dummy_error_0_mv |  | failed (2) | failed (3) | 8.222 | 5.467 |
-| pump | dummy_error_1_mv |  | failed (2) | failed (3) | 5.069 | 3.495 |
-| pump | dummy_error_2_mv |  | failed (2) | failed (3) | 3.884 | 2.514 |
-| pump | dummy_error_3_mv |  | failed (2) | failed (3) | 5.478 | 1.975 |
-| pump | dummy_error_4_mv |  | failed (2) | failed (3) | 8.715 | 3.768 |
-| pump | code_low |  | failed (2) | failed (3) | 0 | 0 |
-| pump | dummy_error_low_mv |  | failed (2) | failed (3) | 6.688 | 4.695 |
-| pump | dn_up_ratio_low |  | failed (2) | failed (3) | 0.9702 | 0.9591 |
-| pump | code_nominal |  | failed (2) | failed (3) | 16 | 16 |
-| pump | dummy_error_nominal_mv |  | failed (2) | failed (3) | 8.715 | 5.467 |
-| pump | dn_up_ratio_nominal |  | failed (2) | failed (3) | 0.9809 | 0.9684 |
-| pump | code_high |  | failed (2) | failed (3) | 19 | 19 |
-| pump | dummy_error_high_mv |  | failed (2) | failed (3) | 9.286 | 5.674 |
-| pump | dn_up_ratio_high |  | failed (2) | failed (3) | 0.9835 | 0.9706 |
-| pump | dummy_error_low_0_mv |  | failed (2) | failed (3) | 6.579 | 4.695 |
-| pump | dummy_error_low_1_mv |  | failed (2) | failed (3) | 3.909 | 2.873 |
-| pump | dummy_error_low_2_mv |  | failed (2) | failed (3) | 2.708 | 2.055 |
-| pump | dummy_error_low_3_mv |  | failed (2) | failed (3) | 3.919 | 1.598 |
-| pump | dummy_error_low_4_mv |  | failed (2) | failed (3) | 6.688 | 2.934 |
-| pump | dummy_error_high_0_mv |  | failed (2) | failed (3) | 8.661 | 5.674 |
-| pump | dummy_error_high_1_mv |  | failed (2) | failed (3) | 5.372 | 3.661 |
-| pump | dummy_error_high_2_mv |  | failed (2) | failed (3) | 4.208 | 2.636 |
-| pump | dummy_error_high_3_mv |  | failed (2) | failed (3) | 5.915 | 2.163 |
-| pump | dummy_error_high_4_mv |  | failed (2) | failed (3) | 9.286 | 3.995 |
-| pump | vctrl_ripple_min_mv |  | failed (2) | failed (3) | 3.497 | 1.403 |
-| pump | icp_ua |  | failed (2) | failed (3) | 64.11 | 42.02 |
-| pump | icp_up_ua |  | failed (2) | failed (3) | 64.73 | 42.69 |
-| pump | icp_dn_ua |  | failed (2) | failed (3) | 63.49 | 41.34 |
-| pump | icp_mismatch_pct |  | failed (2) | failed (3) | 1.933 | 3.209 |
-| pump | icp_res_ua |  | failed (2) | failed (3) | 51.29 | 50.42 |
-| pump | trim_low_ratio |  | failed (2) | failed (3) | 0.7033 | 0.7024 |
-| pump | trim_high_ratio |  | failed (2) | failed (3) | 1.393 | 1.399 |
-| pump | trim_step_max_pct |  | failed (2) | failed (3) | 2.674 | 2.672 |
-| pump | trim_step_min_pct |  | failed (2) | failed (3) | 1.682 | 1.767 |
-| pump | preset_error_mv |  | failed (2) | failed (3) | 1.209 | -1.579 |
-| pump | preset_settle_ns |  | failed (2) | failed (3) | 70.24 | 146.5 |
-| pump | CPU s | | 131.8 | 132.5 | 115.8 | 106.7 |
+| phase_buffer | CPU s | | 27.29 | 27.48 | 27.99 | 29.23 |
+| pfd | width_min_ps | at least 60 ps | 68.36 | not printed | 72.71 | not printed |
+| pfd | width_max_ps | at most 100 ps | 68.43 | not printed | 72.78 | not printed |
+| pfd | lead_diff_ps | at least 90 ps; at most 110 ps | 100.5 | not printed | 100.5 | not printed |
+| pfd | lag_diff_ps | at least -110 ps; at most -90 ps | -100 | not printed | -99.98 | not printed |
+| pfd | small_gain | at least 0.9; at most 1.1 | 1.022 | not printed | 1.02 | not printed |
+| pfd | complement_skew_ps | at most 5 ps | 1.063 | not printed | 1.148 | not printed |
+| pfd | disabled_peak_mv | at most 70 mV | 0.1716 | not printed | 0.2373 | not printed |
+| pfd | reenabled_change_ps |  | 1.268 | not printed | 1.446 | not printed |
+| pfd | pump_lead_mv |  | 5.543 | not printed | 6.818 | not printed |
+| pfd | pump_lag_mv |  | -5.397 | not printed | -5.929 | not printed |
+| pfd | CPU s | | 55.1 | 54.26 | 49.02 | 49.64 |
+| pump | dummy_error_mv | at most 10 mV | 3.565 | failed (3) | 4.739 | 3.698 |
+| pump | dummy_error_code |  | 19 | failed (3) | 19 | 19 |
+| pump | dummy_error_0_mv |  | 2.126 | failed (3) | 4.318 | 3.63 |
+| pump | dummy_error_1_mv |  | 2.332 | failed (3) | 2.128 | 1.968 |
+| pump | dummy_error_2_mv |  | 2.42 | failed (3) | 1.399 | 1.353 |
+| pump | dummy_error_3_mv |  | 2.882 | failed (3) | 2.323 | 0.98 |
+| pump | dummy_error_4_mv |  | 3.417 | failed (3) | 4.59 | 2.095 |
+| pump | code_low |  | 0 | failed (3) | 0 | 0 |
+| pump | dummy_error_low_mv |  | 2.853 | failed (3) | 4.035 | 3.371 |
+| pump | dn_up_ratio_low |  | 0.9987 | failed (3) | 0.9405 | 0.9287 |
+| pump | code_nominal |  | 16 | failed (3) | 16 | 16 |
+| pump | dummy_error_nominal_mv |  | 3.417 | failed (3) | 4.59 | 3.63 |
+| pump | dn_up_ratio_nominal |  | 1.004 | failed (3) | 0.9499 | 0.9387 |
+| pump | code_high |  | 19 | failed (3) | 19 | 19 |
+| pump | dummy_error_high_mv |  | 3.565 | failed (3) | 4.739 | 3.698 |
+| pump | dn_up_ratio_high |  | 1.005 | failed (3) | 0.9519 | 0.9408 |
+| pump | dummy_error_low_0_mv |  | 1.917 | failed (3) | 3.745 | 3.371 |
+| pump | dummy_error_low_1_mv |  | 1.988 | failed (3) | 1.689 | 1.755 |
+| pump | dummy_error_low_2_mv |  | 2.068 | failed (3) | 1.034 | 1.193 |
+| pump | dummy_error_low_3_mv |  | 2.405 | failed (3) | 1.895 | 0.8498 |
+| pump | dummy_error_low_4_mv |  | 2.853 | failed (3) | 4.035 | 1.85 |
+| pump | dummy_error_high_0_mv |  | 2.214 | failed (3) | 4.471 | 3.698 |
+| pump | dummy_error_high_1_mv |  | 2.43 | failed (3) | 2.245 | 2.024 |
+| pump | dummy_error_high_2_mv |  | 2.524 | failed (3) | 1.502 | 1.396 |
+| pump | dummy_error_high_3_mv |  | 3.009 | failed (3) | 2.441 | 1.015 |
+| pump | dummy_error_high_4_mv |  | 3.565 | failed (3) | 4.739 | 2.159 |
+| pump | vctrl_ripple_min_mv |  | 1.044 | failed (3) | 1.531 | 0.9138 |
+| pump | icp_ua |  | 17.46 | failed (3) | 20.49 | 13.47 |
+| pump | icp_up_ua |  | 17.43 | failed (3) | 21.02 | 13.9 |
+| pump | icp_dn_ua |  | 17.5 | failed (3) | 19.97 | 13.05 |
+| pump | icp_mismatch_pct |  | -0.4108 | failed (3) | 5.14 | 6.323 |
+| pump | icp_res_ua |  | 13.97 | failed (3) | 16.39 | 16.17 |
+| pump | trim_low_ratio |  | 0.6897 | failed (3) | 0.7051 | 0.7089 |
+| pump | trim_high_ratio |  | 1.421 | failed (3) | 1.395 | 1.387 |
+| pump | trim_step_max_pct |  | 2.838 | failed (3) | 2.66 | 2.64 |
+| pump | trim_step_min_pct |  | 1.937 | failed (3) | 1.82 | 1.744 |
+| pump | preset_error_mv |  | 0.9595 | failed (3) | 1.208 | -1.58 |
+| pump | preset_settle_ns |  | 90.4 | failed (3) | 70.25 | 146.6 |
+| pump | CPU s | | 115.3 | 115.1 | 128.3 | 120.5 |
 | divider | slip_lead_n12 |  | 0.249 | 0.2488 | 0.2491 | 0.2489 |
 | divider | slip_lag_n12 |  | 0.2515 | 0.2516 | 0.2512 | 0.2513 |
 | divider | slip_lead_cycles_n12 |  | 2.988 | 2.985 | 2.99 | 2.987 |
@@ -103,12 +105,12 @@ Each block's shortest bench ran once on the schematic netlists at the crossings 
 | divider | tap_mismatch_ps | at most 0.05 ps | 9.991e-08 | 1.388e-07 | 7.26e-08 | 1.185e-07 |
 | divider | slip_distance_min | at least 0.15 ref periods | 0.1858 | 0.1854 | 0.1861 | 0.1858 |
 | divider | slip_distance_max | at most 0.35 ref periods | 0.315 | 0.3153 | 0.3146 | 0.3147 |
-| divider | CPU s | | 205.9 | 207 | 213.8 | 210 |
+| divider | CPU s | | 231.3 | 229.3 | 220.8 | 224.4 |
 
 Failed runs:
 
-- (1) vi_stage at ss_cold_rhigh: vi_stage: ngspice exited 1, see build/crossings/ss_cold_rhigh/vi_stage/vi_stage.log (doAnalyses: DC:  Timestep too small;  vctrl = 0.15: trouble with node "pd")
-- (2) pump at ss_cold_rlow: pump bench failed: pump_wave: ngspice exited 1, see build/crossings/ss_cold_rlow/pump/pump_wave.log (doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "pd")
+- (1) bias_start at ss_cold_rlow: bias_start: 'Error:' in the log, see build/crossings/ss_cold_rlow/bias_start/bias_start.log (doAnalyses: OP:  Timestep too small; trouble with node "xbias.su")
+- (2) bias_start at ss_cold_rhigh: bias_start: 'Error:' in the log, see build/crossings/ss_cold_rhigh/bias_start/bias_start.log (doAnalyses: OP:  Timestep too small; trouble with node "xbias.su")
 - (3) pump at ss_cold_rhigh: pump bench failed: pump_wave: ngspice exited 1, see build/crossings/ss_cold_rhigh/pump/pump_wave.log (doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "pd")
 
-Total ngspice CPU of this run: 37.0 minutes.
+Total ngspice CPU of this run: 40.1 minutes.
