@@ -93,10 +93,12 @@ TUNING_BAND = 8
 TUNING_GRID = 1001
 
 # Lowest frequencies expected at preset, below ss_hot's band 0 and band 15, and the lowest
-# table point as a share of the band's frequency at preset. They only set run lengths.
+# table point as a share of the band's frequency at preset. They only set run lengths. The
+# wide fine range puts the window's bottom near 0.75 of the preset frequency, and at 0.85 the
+# characterisation's band 15 run at 0.2 V at fast and hot held too few periods.
 SLOW_BAND_0 = 1.8e9
 SLOW_BAND_15 = 4.4e9
-TABLE_SLOW = 0.85
+TABLE_SLOW = 0.7
 
 # The step bench finds the lock voltage by one secant step from preset, whose second point
 # comes from a first guess of the relative tuning slope, about the first ring's at tt and

@@ -31,7 +31,7 @@ RING_COLUMNS = ("band", "vctrl_v", "f_ghz")
 
 # band fits over the window
 FIT_RUNS = 7
-FIT_ORDER = 4
+FIT_ORDER = 5
 FIT_RESIDUAL = 5e-4
 HEADER_LINE = re.compile(r"^# Written by the (\S+) bench at (\S+)$")
 
@@ -211,7 +211,7 @@ def phase_margin(f, delay, loop_filter=Filter()):
 
 @dataclass(frozen=True)
 class BandFit:
-    """ln f of one band as a quartic in vctrl, least squares over its direct runs."""
+    """ln f of one band as a quintic in vctrl, least squares over its direct runs."""
     coefficients: np.ndarray
     worst_residual: float
 
@@ -277,7 +277,7 @@ def _numbers(path, number, fields):
 
 
 def fit_band(vctrl, frequency, window):
-    """Quartic fit of ln f over the window from at least FIT_RUNS direct runs spanning it."""
+    """Quintic fit of ln f over the window from at least FIT_RUNS direct runs spanning it."""
     vctrl, frequency = np.asarray(vctrl, dtype=float), np.asarray(frequency, dtype=float)
     order = np.argsort(vctrl)
     vctrl, frequency = vctrl[order], frequency[order]
