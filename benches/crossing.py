@@ -42,8 +42,9 @@ PLACES = ("bottom", "middle", "top")
 
 # Lowest frequency expected in each band at a crossing, as a share of the loop bench's slow
 # guess. It only sets run lengths. On the first ring ss_cold ran at 1.54 to 1.71 times the
-# guess and ff_hot at 0.86 to 0.94, and a span widened to meet the crossing rows lowers both.
-SPEED = {"ss_cold": 1.3, "ff_hot": 0.75}
+# guess and ff_hot at 0.86 to 0.94. The wide fine range puts the window's bottom near 0.75 of
+# the middle, and at 1.3 the ss_cold run of band 1 at the bottom held too few periods.
+SPEED = {"ss_cold": 1.0, "ff_hot": 0.55}
 
 def crossing_corner(name, netlist=None):
     """The crossing's corner with signoff's cells and a header written by hand."""

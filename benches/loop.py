@@ -101,9 +101,10 @@ SLOW_BAND_15 = 4.4e9
 TABLE_SLOW = 0.7
 
 # The step bench finds the lock voltage by one secant step from preset, whose second point
-# comes from a first guess of the relative tuning slope, about the first ring's at tt and
-# ss_hot. The lock run must then land within LOCK_FIT_LIMIT percent of the target.
-SLOPE_GUESS = 0.33
+# comes from a first guess of the relative tuning slope, about the ring's at tt and ss_hot
+# (1.44 /V at band 8 and mid-window at tt since the fine range was widened, 0.33 before).
+# The lock run must then land within LOCK_FIT_LIMIT percent of the target.
+SLOPE_GUESS = 1.3
 SECANT_MIN = 0.03
 LOCK_FIT_LIMIT = 0.2
 SNAPSHOT = "lock_snapshot.ic"
