@@ -234,8 +234,8 @@ def test_fit_run_length_holds_the_periods():
 # lock voltage by one secant step
 
 def test_secant_start_towards_the_target():
-    # 2% slow at preset and 0.33 per volt: about 61 mV up
-    assert loop.secant_start(0.35, 3.92e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35 + 0.02041 / 0.33, rel=1e-3)
+    # 7.5% slow at preset and 1.3 per volt: about 62 mV up
+    assert loop.secant_start(0.35, 3.72e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35 + 0.07527 / 1.3, rel=1e-3)
     assert loop.secant_start(0.35, 4.08e9, 4.0e9, 0.2, 0.5) < 0.35
     # close to the target it still steps SECANT_MIN, and never out of the window
     assert loop.secant_start(0.35, 4.0e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35 + loop.SECANT_MIN)
