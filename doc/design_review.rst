@@ -151,20 +151,24 @@ built yet is named with the pending key that holds it.
        125 °C at fixed code while half the fine range is 5.7%, so a loop calibrated cold loses
        lock once the die is hot. Every CI row calibrates at its own temperature and passes.
      - high
-     - Not built yet. Half the fine range must exceed half the largest step, one count, the
-       measured drift and the 20 mV window margin, with a small PTAT slope in iref pulled first
-       and the loop values recentred on the new Kvco.
-     - Own row drift_rule of the model bench (the rule margin at every corner), open as pending
-       ``drift_rule``. The model bench's temperature check (own rows temperature_window,
-       temperature_bandwidth_low and _high, temperature_phase_margin, temperature_far_lock),
-       whose window and far-end rows stand open in pending. Pending ``fine_range`` (the wider
-       fine range and the PTAT slope).
+     - cgm_bias weights its PTAT part 13 fins against 27 CTAT fins over eight reference units, so
+       iref rises 6 to 9% from -40 to 125 °C and takes back most of the ring's
+       slowing. vi_stage copies vctrl/33 kΩ four times over nine base units, which gives about
+       ±16 to ±23% of fine range. The pump's nominal current fell from 50.4 to 13.6 µA to hold
+       the loop gain, and the trim table was generated again from a new characterisation.
+     - Own row drift_rule of the model bench (the rule margin at every corner) and the model
+       bench's temperature check (own rows temperature_window, temperature_bandwidth_low and
+       _high, temperature_phase_margin, temperature_far_lock), with their figures in the README
+       from the whole run.
    * - R3-2
      - At SS, 0.665 V, -40 °C with R -20% band 0 runs at 3.081 GHz at the bottom of the window, so
        the 3.0 GHz mode can't lock there. The CI corners pair SS with R +20% and hide it.
      - high
-     - Not built yet. Band span from the crossings with 10% margin at both ends.
-     - Pending ``crossings`` (coverage figures at both crossings as own rows of a short bench).
+     - The fine range of R3-1 widens each band, so band 0 at the bottom of the window reaches
+       about 2.35 GHz there.
+     - Own rows crossing_cold_low, crossing_cold_high, crossing_hot_low, crossing_hot_high,
+       crossing_cold_overlap and crossing_hot_overlap of the crossing bench, which builds both
+       crossings' decks itself and runs once.
    * - R3-3
      - The PFD runs through the 60 ns of preset, starts with dn on release, drives vctrl to the
        pump's limit and slips one cycle, which adds about 200 ns to acquisition.
@@ -208,43 +212,49 @@ built yet is named with the pending key that holds it.
      - The own row ring_start counts cycles in 2 ns, and band 0 at the top of the window holds only
        4 cycles there even from a differential start, so the row fails while the ring starts well.
      - low
-     - Not built yet. A row at least as strict that counts the cycles lost to the start against
-       the band's own free-running frequency, at most one, at bands 0 and 15.
-     - Pending ``ring_start``.
+     - The row ring_start now takes the cycles lost to the start from the latched state against
+       the band's own free-running frequency in the same run, the worse of bands 0 and 15, at
+       most one. The deck writes p0 and p4, and ``benches/ring_start.py`` reads them.
+     - Own row ring_start of the ring_start bench at every corner. ``tests/test_ring_start.py``
+       checks the count on made-up traces with a known delay, the worst band in both orders and
+       missing, garbled, short and unsettled traces.
    * - R3-8
      - vi_stage's slope spread reaches 36% over the window at ss_hot and 134% at fast and hot
        with 0.665 V, because the output device has 0.2 V across it at the top of the window.
      - medium
-     - Taken up in the new vi_stage of R3-1, not built yet.
-     - vi_stage bench rows, open as pending ``vi_slope_window`` and ``vi_slope_center``. The
-       crossing runs stand in pending ``crossings``.
+     - The output device and its four copies are 300 nm long at 32 fins, so the copies follow it
+       when it loses headroom at the top of the window.
+     - vi_stage bench rows vi_slope_window and vi_slope_center at every corner. The crossing runs
+       in ``doc/crossings.md``, where fast and hot with R +20% still reads 60.9% over the window
+       and slow and cold with R -20% 17.6% over its centre, open in pending ``crossings``.
    * - R3-9
      - The rule with band 0's step, one count, the drift and the 20 mV margin needs about ±14% of
        fine range at TT, ±17.5% at SS and ±13% at FF, more than the first revision asked for.
      - high
-     - The rule is computed per corner with the 20 mV margin by the model bench's temperature runs, and the model
-       bench's temperature check forces the worst landing on each side. The PTAT slope in iref
-       and the wider fine range are not built yet.
-     - Own row drift_rule of the model bench, open as pending ``drift_rule``. The temperature
-       check's rows, of which temperature_window and temperature_far_lock stand open. Pending
-       ``fine_range``.
+     - The rule is computed per corner with the 20 mV margin by the model bench's temperature
+       runs, and the temperature check forces the worst landing on each side. The PTAT slope in
+       iref and the wider fine range of R3-1 are built.
+     - Own row drift_rule of the model bench and the temperature check's rows, with their
+       figures in the README from the whole run.
    * - R3-10
      - With a 4-bit binary code the two crossings differ by 1.89 times at fixed code, so the 10%
        span margins and 19 conducting units at 4 GHz can't all hold at the slow-and-cold crossing.
      - high
      - The 19-unit rule holds at the CI corners, where the mismatch bench runs. About 16 units
-       serve at the slow-and-cold crossing.
-     - Pending ``crossings`` and ``mismatch_bench`` (which reports the conducting units).
+       serve at the slow-and-cold crossing. The units are counted from the ring_stage netlist.
+     - Own rows vco_units (vco bench, at least 19 at every corner) and crossing_cold_units
+       (crossing bench, at least 16). Pending ``mismatch_bench`` (which reports the conducting
+       units).
    * - R3-11
      - After the drift the loop locks near a window edge, where the V-to-I slope may be 25% off,
        giving fc from 5.2 to 15.0 MHz. The temperature check looked only at the vctrl margin.
      - medium
      - The temperature check reports fc and phase margin at the far end and holds them to the
-       bandwidth and phase-margin limits. The new vi_stage is not built yet.
+       bandwidth and phase-margin limits. The PTAT slope keeps the drift small, and the new
+       vi_stage keeps its slope near the edges (R3-8).
      - Own rows temperature_bandwidth_low, temperature_bandwidth_high and
-       temperature_phase_margin of the model bench at every corner, with
-       temperature_bandwidth_low met at ss_hot since the table of R4-3. ``tests/test_model.py`` checks the
-       far-end point on a made-up table where the band just fails and just holds.
+       temperature_phase_margin of the model bench at every corner. ``tests/test_model.py``
+       checks the far-end point on a made-up table where the band just fails and just holds.
    * - R3-12
      - The first revision budgeted 180 CPU minutes with the step bench at 18, while the same
        content measured 29 to 35 minutes a corner and the whole run 211 to 217.
@@ -272,9 +282,12 @@ built yet is named with the pending key that holds it.
      - At SS, 0.665 V, -40 °C with ss_hot's passives (R +20%) the operating point of the ring_start
        bench fails with a singular matrix on the band legs' internal nodes (kpa, kpb).
      - medium
-     - Not built yet. Every node that can float in some band code or state gets a defined level.
-     - Pending ``floating_nodes`` and ``crossings`` (every block bench at each crossing with R
-       and C at both ends).
+     - Every band leg's inner node has a minimum keeper to its rail while its switch is open, and
+       the V-to-I stage's tail is clamped in power-down. ``make crossings`` runs every block
+       bench at SS and FF with R and C at both ends and writes ``doc/crossings.md``.
+     - ring_start bench at ss_hot with ``--at temp=-40``, converged after the keepers. The crossing
+       runs in ``doc/crossings.md``. What still has no level, and the crossing runs that fail, stand
+       in pending ``floating_nodes`` and ``crossings``.
 
 A reading of the landed controller and model, its netlists, RTL, benches and a whole run repeated
 on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-10 to R4-13.
