@@ -108,7 +108,9 @@ meas tran vctrl_lag_after find v(vctrl) at=25.4n
 let pump_lead_mv = 1e3 * (vctrl_lead_after - vctrl_lead_before)
 let pump_lag_mv = 1e3 * (vctrl_lag_after - vctrl_lag_before)
 echo "load pump step: lead $&pump_lead_mv mV, lag $&pump_lag_mv mV"
-if (pump_lead_mv gt 5) & (pump_lag_mv lt -5)
+* A dead or reversed load pump moves vctrl by well under 1 mV. The pump at 13.6 uA moves it
+* by about 2 to 4 mV per pulse pair, a quarter of what it did at 50 uA.
+if (pump_lead_mv gt 1) & (pump_lag_mv lt -1)
   print width_min_ps width_max_ps lead_diff_ps lag_diff_ps small_gain complement_skew_ps
   print disabled_peak_mv reenabled_change_ps
   print pump_lead_mv pump_lag_mv
