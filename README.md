@@ -244,23 +244,24 @@ The make targets below do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on e2a55fb, made with nothing else on this 8-core machine. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The budget a corner is the architecture's (Benches and run time).
+signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on 8211740, made with nothing else on this 8-core machine. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The budget a corner is the architecture's (Benches and run time).
 
-| Bench | tt | ss_hot | ff_cold | Three corners | Budget a corner | Run of 2b971bf, loaded machine | What it runs |
-|---|---|---|---|---|---|---|---|
-| vco | 9.9 min | 9.5 min | 10.5 min | 29.9 min | 8 min | 63.9 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
-| settle | 11.7 min | 12.7 min | 10.5 min | 34.9 min | 11 min | 60.5 min | Block fits with band 8 at both window edges for the band choice, then the settling run at N = 16 from a 500 ps phase error, stopped by count once settled, and a 32-cycle hold |
-| step | 15.4 min | 14.5 min | 18.5 min | 48.4 min | 17 min | 148.4 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors (KLU) from a pause after its second fb rise for 5 locked cycles, the step and 5 more, then the pump and PFD runs and the model's step response |
-| model | 16.7 min | 16.0 min | 17.5 min | 50.2 min | 20 min | 107.0 min with the drift bench | Preset, start-up, pump, PFD and filter runs, 31 to 33 short runs of the loaded ring (fit, check, the drift rule's points at both temperature ends, Kvco at each locked point), three model runs from reset and the far-end run |
-| pump | 2.0 min | 1.8 min | 2.0 min | 5.8 min | 7 min with the divider and block benches | 18.3 min | Pump, dummy buffer, bias and filter over the window at trim codes 0, 16 and 19, from the operating point |
-| divider | 3.3 min | 3.4 min | 3.2 min | 9.8 min | | 22.3 min | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
-| ring_start | 55 s | 49 s | 57 s | 2.7 min | | 5.7 min | Block bench |
-| bias_start, pfd, phase_buffer | 25 to 47 s each | 25 to 49 s each | 24 to 49 s each | 5.3 min | | 10.1 min | Block benches |
-| vi_stage, cgm_bias | under 6 s each | under 5 s each | under 5 s each | 0.2 min | | 0.5 min | Block benches |
-| logic, reset | 0.8 min, once | | | 0.8 min | 5 min with the flow | 1.8 min | Verilator bench (build 18 s, run 32 s) and Icarus reset test |
-| Total | | | | 188.0 min | | 438 min | |
+| Bench | tt | ss_hot | ff_cold | Three corners | Budget a corner | What it runs |
+|---|---|---|---|---|---|---|
+| vco | 12.0 min | 11.3 min | 12.8 min | 36.1 min | 8 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
+| settle | 11.0 min | 11.8 min | 12.8 min | 35.6 min | 11 min | Block fits with band 8 at both window edges for the band choice, then the settling run at N = 16 and a 32-cycle hold |
+| step | 19.0 min | 17.5 min | 22.2 min, failed | 58.7 min | 17 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors (KLU) for 5 locked cycles, the step and 5 more, then the pump and PFD runs and the model's step response |
+| model | 21.2 min | 19.2 min | 22.3 min | 62.7 min | 20 min | Preset, start-up, pump, PFD and filter runs, short runs of the loaded ring (fit, check, the drift rule's points at both temperature ends, Kvco at each locked point), three model runs from reset and the far-end run |
+| crossing | 10.9 min, once | | | 10.9 min | | The loaded ring at 8 points at each of the two crossings, built by the bench itself |
+| pump | 1.9 min | 1.8 min | 2.1 min | 5.8 min | 7 min with the divider and block benches | Pump, dummy buffer, bias and filter over the window at trim codes 0, 16 and 19 |
+| divider | 3.5 min | 3.5 min | 3.5 min | 10.4 min | | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
+| ring_start | 1.7 min | 1.5 min | 1.7 min | 5.0 min | | Bands 0 and 15 released from the latch for 4 and 2.5 ns |
+| bias_start, pfd, phase_buffer | 0.4 to 0.9 min each | 0.4 to 0.9 min each | 0.4 to 0.9 min each | 5.4 min | | Block benches |
+| vi_stage, cgm_bias | under 6 s each | under 5 s each | under 6 s each | 0.3 min | | Block benches |
+| logic, reset | 0.8 min, once | | | 0.8 min | 5 min with the flow | Verilator bench (build 17 s, run 28 s) and Icarus reset test |
+| Total | | | | 232 min | | |
 
-That `.ci/run` ran on a clean clone of e2a55fb with an empty HOME beside a copy of the shared folder. It exited 0 with SIGNOFF OPEN and 50 of 66 items passed, after 32.9 minutes of wall time and 189.1 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), within the 200 CPU minutes that a 2-core CI machine can run in 120 minutes. The run of 2b971bf took 440.6 CPU minutes on the same machine while other simulations ran beside it, so the two totals are not compared bench by bench. Four benches still pass their budget a corner: vco (about 10 against 8 minutes, a bench these cuts left as it was), settle at ss_hot (12.7 against 11, since it runs to the 200-cycle acquisition budget there), step at ff_cold (18.5 against 17) and the pump, divider and block benches together (about 8 against 7). The noise, mismatch, flow and fault runs are not built yet. This stands in `signoff/pending` as run_budget.
+That `.ci/run` ran on a clean clone of 8211740 with an empty HOME beside a copy of the shared folder. It exited 1 with SIGNOFF FAIL and 54 of 74 items passed, as the Results say, after 35.8 minutes of wall time and 232.6 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), over the 200 CPU minutes that a 2-core CI machine can run in 120 minutes. The wide fine range lengthens every short ring run at the window's bottom, and the crossing bench is new. This stands in `signoff/pending` as run_budget.
 
 The cuts left every row and its limit as it was. Before the run of 623481e, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In the run of 63b7d68 the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations. In the run of e2a55fb the step run starts from a short pause after the macro's second feedback rise and holds 5 + 5 cycles instead of 6 + 10 after an 18 to 26 ns pre-roll, its transient runs on KLU, the drift bench's runs moved into the model bench, the model bench reuses the table's band 8 runs at its own temperature, and the pump bench runs its switching deck from the operating point at a 20 ps step.
 
