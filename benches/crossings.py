@@ -161,17 +161,7 @@ def run_one(kind, name, case, configuration=CONFIGURATION, runs=RUNS):
         else:
             command = [sys.executable, str(ROOT / "benches" / f"{name}.py"), "--corner", case,
                        "--run-dir", str(run_dir)]
-            environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"))
-            try:
-                done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT,
-                                      env=environment)
-            except subprocess.TimeoutExpired as error:
-                raise SimulationError(f"timed out after {TIMEOUT} s") from error
-            (run_dir / "command.log").write_text(done.stdout + done.stderr)
-            if done.returncode != 0:
-                last = [line for line in done.stderr.splitlines() if line.strip()]
-                raise SimulationError(last[-1] if last else f"exit {done.returncode}")
-            result["figures"] = parse_figures(done.stdout, (), strict=True)
+            result["figures"] = run_script(command, run_dir / "command.log")
             result["expected"] = list(dict.fromkeys(list(result["figures"]) + result["expected"]))
     except (SimulationError, OSError, KeyError) as error:
         result["error"] = describe(str(error))
@@ -180,19 +170,24 @@ def run_one(kind, name, case, configuration=CONFIGURATION, runs=RUNS):
     return result
 
 
-def run_post(post, run_dir):
-    """A deck bench's post script in its run folder, as signoff runs it, and its figures."""
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"), SIGNOFF_DIR=str(run_dir))
+def run_script(command, log, environment=(), prefix=""):
+    """A bench script run from the root, its output kept in log, and every line of it a figure."""
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"), **dict(environment))
     try:
-        done = subprocess.run(post.split(), cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT,
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT,
                               env=environment)
     except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"post script timed out after {TIMEOUT} s") from error
-    (Path(run_dir) / "post.log").write_text(done.stdout + done.stderr)
+        raise SimulationError(f"{prefix}timed out after {TIMEOUT} s") from error
+    Path(log).write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         last = [line for line in done.stderr.splitlines() if line.strip()]
-        raise SimulationError("post script: " + (last[-1] if last else f"exit {done.returncode}"))
+        raise SimulationError(prefix + (last[-1] if last else f"exit {done.returncode}"))
     return parse_figures(done.stdout, (), strict=True)
+
+
+def run_post(post, run_dir):
+    """A deck bench's post script in its run folder, as signoff runs it, and its figures."""
+    return run_script(post.split(), Path(run_dir) / "post.log", {"SIGNOFF_DIR": str(run_dir)}, "post script: ")
 
 
 def run_all(benches, cases, workers=WORKERS):
