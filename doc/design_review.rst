@@ -287,9 +287,10 @@ built yet is named with the pending key that holds it.
        bench at SS and FF with R and C at both ends and writes ``doc/crossings.md``.
      - ring_start bench at ss_hot with ``--at temp=-40``, converged after the keepers. The crossing
        runs in ``doc/crossings.md``. What still has no level, and the crossing runs that fail, stand
-       in pending ``floating_nodes`` and ``crossings``. The pump's preset island
-       still has no level while preset is released, and the step bench's pump run at ff_cold
-       failed on it in the whole run of 8211740.
+       in pending ``floating_nodes`` and ``crossings``. The pump's preset island had no level
+       while preset was released, and the step bench's pump run at ff_cold failed on it in the
+       whole run of 8211740. A one-fin keeper pair now ties it to vdum then, and the step bench
+       at ff_cold ran in the whole run recorded in the README.
 
 A reading of the landed controller and model, its netlists, RTL, benches and a whole run repeated
 on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-10 to R4-13.
