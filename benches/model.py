@@ -206,7 +206,10 @@ def start_up(corner, run_dir, preset):
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
              "xlf vctrl 0 loop_filter",
-             f".ic v(vctrl)={START_VCTRL:g} v(xlf.zero)={START_VCTRL:g} v(vdum)={START_VCTRL:g}"]
+             f".ic v(vctrl)={START_VCTRL:g} v(xlf.zero)={START_VCTRL:g} v(vdum)={START_VCTRL:g}",
+             # The bias's start-up snaps in a few picoseconds, and the trapezoidal rule stalled
+             # on it ("timestep too small" at su) at tt, so this start-up run uses Gear's method.
+             ".option method=gear"]
     controls = [f"tran 5p {START_RUN:g} 0 {START_STEP:g} uic",
                 "wrdata start.txt v(iref) v(vctrl)"]
     text = loop.deck("bias start and preset", corner, run_dir, body, controls)

@@ -48,7 +48,7 @@ T {divider halves, 1k source} 3340 -130 0 0 0.2 0.2 {}
 T {footer, 175 uA in preset} 3340 20 0 0 0.2 0.2 {}
 T {header, drop as MFT} 3340 -290 0 0 0.2 0.2 {}
 T {preset switch pair, small against R} 2680 -420 0 0 0.2 0.2 {}
-T {island keeper to vdum, 1 fin} 2680 110 0 0 0.2 0.2 {}
+T {island keeper to vdum, 1 fin, long for weak} 2680 110 0 0 0.2 0.2 {}
 T {Holds the divider island at vctrl's copy while preset is released, so the island has a level} 2680 140 0 0 0.2 0.2 {}
 T {and the open switch pair sees no voltage. The island's leakage goes into vdum, not the filter.} 2680 165 0 0 0.2 0.2 {}
 T {switch drivers, 3 fins for switch edges} -300 600 0 0 0.3 0.3 {}
@@ -178,10 +178,10 @@ C {pfet.sym} 2940 -200 0 0 {name=MGP model=pmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 2960 -200 2 0 {name=l126 lab=vdd}
 C {devices/lab_pin.sym} 2920 -200 0 0 {name=l127 lab=preb}
 C {devices/lab_wire.sym} 3080 -130 0 0 {name=l123 lab=vmid}
-C {nfet.sym} 2700 40 0 0 {name=MKN model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 2700 40 0 0 {name=MKN model=nmos_lvt l=40n nfin=1}
 C {devices/lab_pin.sym} 2720 40 2 0 {name=l200 lab=vss}
 C {devices/lab_pin.sym} 2680 40 0 0 {name=l201 lab=preb}
-C {pfet.sym} 2940 40 0 0 {name=MKP model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 2940 40 0 0 {name=MKP model=pmos_lvt l=40n nfin=1}
 C {devices/lab_pin.sym} 2960 40 2 0 {name=l202 lab=vdd}
 C {devices/lab_pin.sym} 2920 40 0 0 {name=l203 lab=pre}
 C {devices/lab_pin.sym} 2840 70 3 0 {name=l204 lab=vdum}
