@@ -290,7 +290,7 @@ built yet is named with the pending key that holds it.
        in pending ``floating_nodes`` and ``crossings``. The pump's preset island had no level
        while preset was released, and the step bench's pump run at ff_cold failed on it in the
        whole run of 8211740. A one-fin keeper pair now ties it to vdum then, and the step bench
-       at ff_cold ran in the whole run recorded in the README.
+       at ff_cold met its rows in the whole run of 0b44e3a.
 
 A reading of the landed controller and model, its netlists, RTL, benches and a whole run repeated
 on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-10 to R4-13.
