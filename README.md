@@ -200,7 +200,7 @@ The settling run stops once the lock rows' condition holds and then holds 32 mor
 
 The ring starts from the common-mode latch at every corner and at both bands the ring_start bench runs. The deck releases bands 0 and 15 with vctrl at the top of the window from the latched state (outp = outn in every stage), and `benches/ring_start.py` reads p0 - p4, takes each band's free-running period from its last four cycles and counts how many cycles the start cost against a ring that had run freely from release. Band 0 loses 0.12, 0.12 and 0.12 cycles and band 15 loses 0.28, 0.36 and 0.27 at tt, ss_hot and ff_cold, against at most one (own row ring_start, from the ring_start bench in the whole run, schematic). The row replaces a count of whole cycles in 2 ns, which band 0 near 2.3 to 2.9 GHz could not pass even from a differential start.
 
-The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from the settle bench at tt on df6605f (`python3 benches/loop.py settle --corner tt --plot`, which `make lock` runs): the ring model fitted to the transistor ring at tt, with the transistor pfd, pump, dummy buffer, bias and filter from the schematics. That run kept band 7 of the reachable bands 7 and 8, since its lock point lies nearer the window's edge, with trim 8 from the table before the one centred over the corners and crossings, which now gives trim 7, and the plot was not made again on the new table. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 493 ps late. Band 7 runs below 4 GHz at the preset voltage, so the offset first grows, to 574 ps at 79 ns, and then falls without crossing zero as vctrl rises to settle at 429 mV. The loop slips no cycle, the offset lies within 50 ps of its final value after 314 ns and within 5 ps after 486 ns, the stop check passes at 540 ns and the hold ends at 668 ns.
+The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` on 9d88532 (`python3 benches/loop.py settle --corner tt --plot`): the ring model fitted to the transistor ring at tt, with the transistor PFD, pump, dummy buffer, bias and filter from the schematics. The run keeps band 9, the only band a count reaches there, with trim 5 from the table. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 487 ps late. The preset lies 5 mV below the lock point, so vctrl jumps with the first pump pulses and settles at 357 mV while the offset falls without crossing zero. The loop slips no cycle, the offset lies within 50 ps of its final value after 134 ns and within 5 ps after 254 ns, the stop check passes after 56 cycles at 286 ns and the hold ends at 412 ns.
 
 The model bench's runs at -40 and 125 °C check the fine-range rule of the architecture (Bias and loop gain) at each corner. They run the ring loaded as in the loop benches' ring fits, with phase buffers, tap buffers and the divider, at the corner's process, supply and passives, set to each temperature end by a `.temp` line that overrides the corner's, and the bench checks in each log that every analysis ran at the temperature asked for. At both ends they measure band 8, where the band search starts, at the bottom of the window, 20 mV above it, the middle, 20 mV below the top and the top, and bands 0 and 1 at mid-window. Each is a short run that waits 0.6 ns and holds three periods, as in the ring fits. These runs replace the drift bench of earlier landings, and give the same figures. The figures below come from the model bench in the whole run on e2a55fb, on the schematics.
 
