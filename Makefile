@@ -9,7 +9,7 @@ OSDI := build/model/ring_osc.osdi
 COSIM := build/cosim/datring_ctrl_cosim.so
 RTL := rtl/datring_ctrl.sv rtl/datring_ctrl_table.svh rtl/datring_ctrl_cosim.sv
 
-.PHONY: all setup netlists model cosim test lock slice characterise crossings tables tuning-plot signoff pending compare-netlists clean
+.PHONY: all setup netlists model cosim test lock slice characterise crossings size tables tuning-plot signoff pending compare-netlists clean
 
 all: setup netlists model cosim
 
@@ -72,6 +72,11 @@ characterise: all
 # Every block's shortest bench once at the crossings, not run in CI. It writes doc/crossings.md.
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# ring sizing by modified conjugate gradient at the slowest corner, about 80 CPU minutes on
+# 2 cores, not run in CI. It writes doc/sizing.csv and leaves the schematic alone.
+size: all
+	$(PYTHON) benches/size.py
 
 # trim table for the controller and loop values for the logic bench
 tables:
