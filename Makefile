@@ -73,8 +73,8 @@ characterise: all
 crossings: all
 	$(PYTHON) benches/crossings.py
 
-# ring sizing by modified conjugate gradient at the slowest corner, about 80 CPU minutes on
-# 2 cores, not run in CI. It writes doc/sizing.csv and leaves the schematic alone.
+# ring sizing by modified conjugate gradient at the slowest corner, not run in CI. Its first
+# run took 22 CPU minutes on 2 workers. It writes doc/sizing.csv and leaves the schematic alone.
 size: all
 	$(PYTHON) benches/size.py
 

@@ -351,13 +351,49 @@ class Search:
         return best, reason
 
 
+# bands run at mid-window by the units check
+CHECK_BANDS = range(4, 11)
+
+
+def units_check(corner, sizes, run_dir):
+    """Band nearest 4 GHz at mid-window and its units, by direct ring runs on a netlist copy.
+
+    A cheap stand-in for the vco bench's units_4g on a sizing that is not drawn. Bands 4 to 10
+    cover 4 GHz at every CI corner on the ring as drawn.
+    """
+    mid = corner.vdd / 2
+    runs = loop.ring_runs(SizedCorner(corner, sizes), run_dir, "units",
+                          [(band, mid, loop.fit_run_length(SWEEP_SLOW * TARGET)) for band in CHECK_BANDS])
+    frequencies = {band: run[0] for band, run in zip(CHECK_BANDS, runs)}
+    band = min(frequencies, key=lambda code: abs(frequencies[code] - TARGET))
+    if band in (CHECK_BANDS[0], CHECK_BANDS[-1]):
+        raise SimulationError(f"4 GHz lies at the end of bands {CHECK_BANDS[0]} to {CHECK_BANDS[-1]}")
+    return band, frequencies
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run-dir", default=str(ROOT / "build" / "size"))
     parser.add_argument("--record", default=str(RECORD))
+    parser.add_argument("--units", nargs=2, type=int, metavar=("CORE", "STARVE"),
+                        help="only the units check of one sizing at --corner, no search")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="ff_cold")
     args = parser.parse_args()
     run_root = Path(args.run_dir)
     run_root.mkdir(parents=True, exist_ok=True)
+    if args.units:
+        sizes = dict(zip(sizing.NAMES, args.units))
+        folder = run_root / ("units_" + args.corner + "_" + "_".join(map(str, args.units)))
+        try:
+            band, frequencies = units_check(CORNERS[args.corner], sizes, folder)
+        except (SimulationError, sizing.SizingError, OSError) as error:
+            print(f"size units check failed: {error}", file=sys.stderr)
+            return 1
+        for code, value in frequencies.items():
+            print(f"f_mid_band{code}_ghz = {value / 1e9:.5g}")
+        print(f"band_4g = {band}\nunits_4g = {ALWAYS_ON + band}")
+        print(f"CPU s: {cpu_seconds():.1f}", file=sys.stderr)
+        return 0
     if not NETLIST.exists():
         print(f"size failed: no netlist {NETLIST}, run make netlists", file=sys.stderr)
         return 1

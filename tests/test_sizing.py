@@ -237,3 +237,22 @@ def test_search_step_on_a_known_quadratic():
     assert value == pytest.approx(1.04)
     # from the minimum's neighbour no line point descends the other way
     assert search.line_step(np.array([26, 2]), np.array([2.0, 0.0]), np.array([-2.0, 0.0]), 2) is None
+
+
+def test_units_check_picks_the_band_nearest_4_ghz(monkeypatch, tmp_path):
+    corner = size.CORNERS["ff_cold"]
+
+    def fake_runs(scale):
+        def runs(corner, run_dir, name, points, snapshot=None, temp=None):
+            return [(scale * (13 + band),) for band, _, _ in points]
+        return runs
+
+    # 0.2 GHz a unit: 4 GHz at 20 units, band 7
+    monkeypatch.setattr(size.loop, "ring_runs", fake_runs(0.2e9))
+    band, frequencies = size.units_check(corner, {"core_fins": 22, "starve_fins": 2}, tmp_path)
+    assert band == 7
+    assert frequencies[7] == pytest.approx(4e9)
+    # 4 GHz below band 4 leaves the check's range and fails
+    monkeypatch.setattr(size.loop, "ring_runs", fake_runs(0.3e9))
+    with pytest.raises(size.SimulationError):
+        size.units_check(corner, {"core_fins": 22, "starve_fins": 2}, tmp_path)
