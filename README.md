@@ -53,7 +53,23 @@ The band span must hold at the crossings of the specification's ranges with 10% 
 
 Every switched leg has a one-fin keeper that ties its inner node to the rail while the leg is open, and vi_stage's input tail is clamped in power-down. Without them these nodes sat between off devices, and the operating point failed at slow and cold.
 
-The loop model is described under Model below. The noise budget and the mismatch bench are not built yet. They are listed in `signoff/pending`.
+### Ring sizing
+
+`make size` sizes the ring stage by the modified conjugate-gradient method of Algorithms 1 and 2 of "Design of a P4VT-Optimal Nano-CMOS Voltage Controlled Oscillator", in Python against ngspice (`benches/size.py`, `python/datring/sizing.py`), outside CI. It first runs the loaded ring on band 11 at mid-window at the three corners and both crossings and takes the slowest. At that point it searches two whole-fin variables, the fins of each inverter core unit and the fins of each starving unit with its band switch, on netlist copies in `build/size`. Each evaluation runs the band nearest 4 GHz at the bottom, middle and top of the window and band 15 at the top. The objective is the ring's and vi_stage's power at 4 GHz over the start's, and each constraint adds its shortfall over 2%, squared.
+
+| Constraint or setting | Value |
+|---|---|
+| Reach | units for 4 GHz at mid-window at most 28 |
+| Fine range | at least the larger of 2/13 and 0.98 of the start's |
+| Coverage | band 15 at the top of the window at least 4.4 GHz |
+| Spacing | 0.40 ps times the square root of 19 over the units at 4 GHz at the fastest CI corner, at most 0.40 ps |
+| Bounds | core 12 to 32 fins, starving 1 to 4 fins |
+| Finite-difference steps | 2 and 1 fins |
+| Stop | every variable at a whole-fin minimum, or the constraints met with the objective moving less than 1%, or 5 iterations or 28 evaluations |
+
+Every evaluation, failed ones too, goes into `doc/sizing.csv`, which the target writes. Its run on 041fde5 (22 CPU minutes, schematic netlist copies) found FF, 0.665 V, 125 °C with R and C +20% the slowest point and stopped after 9 evaluations at 22 core fins with 2 starving fins, with the objective at 4.51 against 5.60 for the drawn 24 and 2. The schematic keeps 24 core fins. At that point even band 15 runs at 3.835 GHz at mid-window, so 4 GHz there at mid-window needs 29.2 units of the 28 the code has, and the ring reaches 4 GHz there only above mid-window, as the tuning plan intends (4.660 GHz at the top). The smaller core leaves only 19 units at ff_cold in the script's units check, at the vco_units row's limit, and the vco bench's static operating point at ff_cold failed on it, as the note "Ring sizing: 4 GHz at mid-window at fast and hot against 19 units at ff_cold" says.
+
+The loop model is described under Model below. The noise budget and the mismatch bench are described under Results.
 
 ## Controller
 
