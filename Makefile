@@ -9,7 +9,7 @@ OSDI := build/model/ring_osc.osdi
 COSIM := build/cosim/datring_ctrl_cosim.so
 RTL := rtl/datring_ctrl.sv rtl/datring_ctrl_table.svh rtl/datring_ctrl_cosim.sv
 
-.PHONY: all setup netlists model cosim test lock slice characterise crossings tables tuning-plot signoff pending compare-netlists clean
+.PHONY: all setup netlists model cosim test lock slice characterise crossings tables tuning-plot phase-noise-plot signoff pending compare-netlists clean
 
 all: setup netlists model cosim
 
@@ -81,6 +81,13 @@ tables:
 VCO_RUNS ?= build/signoff/datring/spec/vco
 tuning-plot:
 	$(PYTHON) benches/tuning_plot.py $(VCO_RUNS)
+
+# phase noise by source at N = 16 from a noise bench run folder, e.g.
+# NOISE_RUN=build/signoff/datring/spec/noise/tt NOISE_LABEL="noise bench at tt, schematic"
+NOISE_RUN ?= build/signoff/datring/spec/noise/tt
+NOISE_LABEL ?= noise bench at tt, schematic
+phase-noise-plot:
+	$(PYTHON) benches/phase_noise_plot.py $(NOISE_RUN) --label "$(NOISE_LABEL)"
 
 signoff: all
 	signoff run signoff/datring.toml

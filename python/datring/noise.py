@@ -1,0 +1,212 @@
+"""Noise budget equations: the ring's impulse sensitivity, phase noise through the loop, jitter.
+
+Every figure here is an estimate. ngspice has no periodic noise analysis, so the ring's
+noise comes from .noise at frozen points of its cycle weighted by the impulse sensitivity
+function (ISF) measured with charge kicks, and the loop's from .noise of each block at its
+bias point.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+from datring import measure
+from datring.tables import open_loop
+
+BOLTZMANN = 1.380649e-23
+THETA_GRID = 720
+
+
+# ISF
+
+def edge_cycles(edges_by_series, reference, preroll_end):
+    """Pool crossing times of several series into (time, cycle count) pairs.
+
+    `edges_by_series` maps a series name to its increasing crossing times, and `reference`
+    names the series that counts whole cycles (p0 rising). Each other series gets the fixed
+    offset in cycles that it holds against the reference before `preroll_end`, so duty-cycle
+    and spacing errors drop out. Returns times and cycle counts sorted by time, and the
+    reference's period before preroll_end.
+    """
+    if reference not in edges_by_series:
+        raise ValueError(f"no reference series {reference}")
+    ref = measure.increasing(reference, edges_by_series[reference], 3)
+    early = ref[ref < preroll_end]
+    if early.size < 3:
+        raise ValueError(f"the reference needs three edges before {preroll_end:g} s, has {early.size}")
+    index = np.arange(early.size)
+    period, start = np.polyfit(index, early, 1)
+    if period <= 0:
+        raise ValueError("the reference edges do not advance")
+    times, cycles = [], []
+    for name, edges in edges_by_series.items():
+        edges = measure.increasing(name, edges, 2)
+        count = (edges - start) / period
+        before = edges < preroll_end
+        if np.count_nonzero(before) < 1:
+            raise ValueError(f"series {name} has no edge before {preroll_end:g} s")
+        offset = float(np.mean(count[before] - np.arange(np.count_nonzero(before))))
+        times.append(edges)
+        cycles.append(np.arange(edges.size) + offset)
+    times = np.concatenate(times)
+    cycles = np.concatenate(cycles)
+    order = np.argsort(times)
+    return times[order], cycles[order], float(period)
+
+
+def kick_shifts(times, cycles, kicks, period, settle=1.0, end=None):
+    """Phase shift in radians and kick phase for each kick, from pooled (time, cycles) edges.
+
+    Between kicks the edges lie on a line. A kick's shift is the jump between the line of
+    the edges after it (from `settle` periods on, up to the next kick) and the line before,
+    both taken at the kick. Its phase is where the line before puts it in the cycle, 0 at
+    a reference rising edge. The first kick's line before starts settle periods after the
+    start of the edges.
+    """
+    times = measure.series("edge times", times, 4)
+    cycles = measure.series("edge cycles", cycles, 4)
+    kicks = measure.increasing("kick times", kicks, 1)
+    period = measure._number("period", period, positive=True)
+    end = float(times[-1]) + period if end is None else end
+    bounds = np.concatenate([[times[0] - settle * period], kicks, [end]])
+
+    def line(start, stop):
+        inside = (times >= start + settle * period) & (times < stop)
+        if np.count_nonzero(inside) < 4:
+            raise ValueError(f"fewer than four edges between {start:g} and {stop:g} s")
+        return np.polyfit(times[inside], cycles[inside], 1)
+
+    lines = [line(bounds[k], bounds[k + 1]) for k in range(bounds.size - 1)]
+    shift, theta = [], []
+    for k, kick in enumerate(kicks):
+        before, after = np.polyval(lines[k], kick), np.polyval(lines[k + 1], kick)
+        shift.append(2 * math.pi * (after - before))
+        theta.append(2 * math.pi * np.mod(before, 1.0))
+    return np.array(shift), np.array(theta)
+
+
+def isf_grid(theta, sensitivity, points=THETA_GRID):
+    """Sensitivity on an even grid over one cycle, periodic linear interpolation of the kicks."""
+    theta = measure.series("kick phases", theta, 3)
+    sensitivity = measure.series("sensitivity", sensitivity, 3)
+    if theta.size != sensitivity.size:
+        raise ValueError(f"{theta.size} phases for {sensitivity.size} sensitivities")
+    theta = np.mod(theta, 2 * math.pi)
+    grid = np.arange(points) * 2 * math.pi / points
+    return grid, np.interp(grid, theta, sensitivity, period=2 * math.pi)
+
+
+def rms_and_dc(values):
+    values = measure.series("ISF", values, 1)
+    return float(np.sqrt(np.mean(values ** 2))), float(np.mean(values))
+
+
+# spectra
+
+def read_noise(path):
+    """Frequency and spectral density of an ngspice wrdata file of one noise spectrum."""
+    path = Path(path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: can't read the noise spectrum ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise ValueError(f"{path}: expected frequency and one spectrum, found {data.shape[1]} columns")
+    f, density = data[:, 0], data[:, 1]
+    measure.increasing(f"{path} frequencies", f, 2)
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError(f"{path}: spectral density must be finite and not negative")
+    return f, density
+
+
+def white_and_flicker(f, density):
+    """Split a current noise density (A/√Hz) into its white floor and the excess above it, in A²/Hz.
+
+    The floor is the lowest power density of the sweep, which must reach past the flicker corner.
+    """
+    f = measure.increasing("noise frequencies", f, 2)
+    power = measure.series("noise density", density, 2) ** 2
+    white = float(np.min(power))
+    return white, np.maximum(power - white, 0.0)
+
+
+def ring_phase_noise(f, sensitivity, white, flicker, nodes):
+    """Free-running ring phase noise S_φ(f) in rad²/Hz, single-sided.
+
+    `sensitivity` is the ISF over qmax (rad/C) at the frozen points of the cycle, `white`
+    the white current density there (A²/Hz), `flicker` the excess density there at each
+    offset (points × frequencies). A kick of charge q moves the phase by s·q, so a current
+    i(t) gives dφ/dt = s(ω0 t)·i(t). White noise folds through the whole ISF and flicker
+    through its mean, so S_φ = nodes·(mean(s²·S_white) + mean(s·√S_flicker)²)/(2πf)². This
+    is Hajimiri's form with L = S_φ/2 and single-sided densities.
+    """
+    f = measure.increasing("offsets", f, 1)
+    sensitivity = measure.series("sensitivity", sensitivity, 1)
+    white = measure.series("white density", white, 1)
+    flicker = np.asarray(flicker, dtype=float)
+    if white.size != sensitivity.size or flicker.shape != (sensitivity.size, f.size):
+        raise ValueError("the ISF points, white densities and flicker densities do not match")
+    thermal = np.mean(sensitivity ** 2 * white)
+    upconverted = np.mean(sensitivity[:, None] * np.sqrt(flicker), axis=0) ** 2
+    return nodes * (thermal + upconverted) / (2 * math.pi * f) ** 2
+
+
+def resistor_density(r, temp_c):
+    """Thermal voltage noise of a resistor, V²/Hz."""
+    return 4 * BOLTZMANN * (temp_c + 273.15) * r
+
+
+# loop transfers
+
+def ring_transfer(f, icp, kvco, ratio, delay, loop_filter):
+    """|φ_out/φ_ring|², the ring's own phase high-passed by the loop: 1/(1+G)."""
+    g = open_loop(f, icp, kvco, ratio, delay, loop_filter)
+    return np.abs(1 / (1 + g)) ** 2
+
+
+def vctrl_transfer(f, icp, kvco, ratio, delay, loop_filter):
+    """|φ_out/v_ctrl|² in rad²/V², a voltage added at vctrl: 2π·Kvco/s through 1/(1+G)."""
+    g = open_loop(f, icp, kvco, ratio, delay, loop_filter)
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return np.abs(2 * math.pi * kvco / s / (1 + g)) ** 2
+
+
+def input_transfer(f, icp, kvco, ratio, delay, loop_filter):
+    """|φ_out/φ_in|², a phase at the PFD input low-passed by N·G/(1+G)."""
+    g = open_loop(f, icp, kvco, ratio, delay, loop_filter)
+    return np.abs(ratio * g / (1 + g)) ** 2
+
+
+# jitter
+
+def log_grid(low, high, points_per_decade=50):
+    low = measure._number("low", low, positive=True)
+    high = measure._number("high", high, positive=True)
+    if not high > low:
+        raise ValueError(f"empty band {low:g} to {high:g} Hz")
+    count = int(math.ceil(points_per_decade * math.log10(high / low))) + 1
+    return np.logspace(math.log10(low), math.log10(high), count)
+
+
+def rms_jitter(f, s_phi, f_out):
+    """rms time jitter in seconds of an output at f_out from single-sided S_φ (rad²/Hz) over f.
+
+    The phase variance is the integral of S_φ, trapezoidal in f over the points given.
+    """
+    f = measure.increasing("offsets", f, 2)
+    s_phi = measure.series("phase noise", s_phi, 2)
+    if s_phi.size != f.size:
+        raise ValueError(f"{s_phi.size} densities for {f.size} offsets")
+    if np.any(s_phi < 0):
+        raise ValueError("phase noise density must not be negative")
+    f_out = measure._number("output frequency", f_out, positive=True)
+    variance = float(np.trapezoid(s_phi, f))
+    return math.sqrt(variance) / (2 * math.pi * f_out)
+
+
+def shares(jitters):
+    """Each source's share of the total variance in percent, by name."""
+    total = sum(value ** 2 for value in jitters.values())
+    if not total > 0:
+        raise ValueError("no jitter to share")
+    return {name: 100 * value ** 2 / total for name, value in jitters.items()}

@@ -1,0 +1,231 @@
+"""Noise budget: ISF from kicked edges, ring phase noise, loop transfers, jitter and the spectra read."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from bench_module import load_bench
+
+from datring import model, noise
+from datring.tables import Filter
+
+CASES = Path(__file__).resolve().parent / "cases" / "noise"
+PERIOD = 250e-12
+
+
+# synthetic kicked oscillator
+
+def kicked_edges(sensitivity, kicks, charge, offsets, stop, period=PERIOD):
+    """Crossing times of series at fixed cycle offsets of an ideal oscillator kicked at `kicks`.
+
+    The phase in cycles runs at 1/period and jumps by sensitivity(θ)·charge/2π at each kick,
+    θ being the phase just before it.
+    """
+    starts, bases = [0.0], [0.0]
+    for kick in kicks:
+        before = bases[-1] + (kick - starts[-1]) / period
+        theta = 2 * math.pi * (before % 1.0)
+        starts.append(kick)
+        bases.append(before + sensitivity(theta) * charge / (2 * math.pi))
+    series = {}
+    for name, offset in offsets.items():
+        edges = []
+        for n in range(int(stop / period) + 2):
+            level = n + offset
+            for k in range(len(starts)):
+                end = starts[k + 1] if k + 1 < len(starts) else stop
+                t = starts[k] + (level - bases[k]) * period
+                if starts[k] <= t < end:
+                    edges.append(t)
+                    break
+        series[name] = np.array(edges)
+    return series
+
+
+def sine_isf(theta):
+    return 2e13 + 6e13 * np.sin(theta)
+
+
+def sine_kicks(count=24):
+    start = 4.1 * PERIOD
+    return start + PERIOD * noise_bench().KICK_SPACING * np.arange(count)
+
+
+def noise_bench():
+    return load_bench("noise")
+
+
+OFFSETS = {"p0_rise": 0.0, "p0_fall": 0.5, "p4_rise": 0.5, "p2_rise": 0.25, "p2_fall": 0.77}
+
+
+def test_kick_shifts_recover_a_sine_isf():
+    kicks = sine_kicks()
+    charge = 1e-15
+    series = kicked_edges(sine_isf, kicks, charge, OFFSETS, kicks[-1] + 3 * PERIOD)
+    times, cycles, period = noise.edge_cycles(series, "p0_rise", kicks[0] - 10e-12)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    shift, theta = noise.kick_shifts(times, cycles, kicks, period, settle=0.2)
+    assert shift / charge == pytest.approx(sine_isf(theta), rel=1e-6, abs=1e8)
+
+    # rms and dc of the interpolated ISF: sqrt(a² + b²/2) and a
+    rms, dc = noise.rms_and_dc(noise.isf_grid(theta, shift / charge)[1])
+    assert rms == pytest.approx(math.sqrt(2e13 ** 2 + 6e13 ** 2 / 2), rel=0.03)
+    assert dc == pytest.approx(2e13, rel=0.1)
+
+
+def test_kick_phase_counts_from_the_reference_rise():
+    # a kick a quarter period after a p0 rise sits at π/2, whatever the other series
+    kicks = np.array([4.25 * PERIOD, 6.0 * PERIOD + 0.6 * PERIOD])
+    series = kicked_edges(lambda theta: 0.0, kicks, 1e-15, OFFSETS, 10 * PERIOD)
+    times, cycles, period = noise.edge_cycles(series, "p0_rise", 4 * PERIOD)
+    shift, theta = noise.kick_shifts(times, cycles, kicks, period, settle=0.2)
+    assert theta == pytest.approx([math.pi / 2, 2 * math.pi * 0.6], abs=1e-6)
+    assert shift == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_an_advancing_kick_reads_positive():
+    kicks = np.array([4.3 * PERIOD])
+    series = kicked_edges(lambda theta: 1e14, kicks, 1e-15, OFFSETS, 8 * PERIOD)
+    times, cycles, period = noise.edge_cycles(series, "p0_rise", 4 * PERIOD)
+    shift, _ = noise.kick_shifts(times, cycles, kicks, period, settle=0.2)
+    assert shift[0] == pytest.approx(0.1, rel=1e-6)
+    # the edges after it come early
+    assert series["p0_rise"][5] < 5 * PERIOD
+
+
+def test_isf_needs_edges_between_kicks():
+    kicks = np.array([4.3 * PERIOD, 4.5 * PERIOD])
+    series = kicked_edges(lambda theta: 0.0, kicks, 1e-15, {"p0_rise": 0.0}, 8 * PERIOD)
+    times, cycles, period = noise.edge_cycles(series, "p0_rise", 4 * PERIOD)
+    with pytest.raises(ValueError, match="fewer than four edges"):
+        noise.kick_shifts(times, cycles, kicks, period, settle=0.2)
+
+
+def test_edge_cycles_needs_its_reference():
+    with pytest.raises(ValueError, match="no reference"):
+        noise.edge_cycles({"p4_rise": np.arange(5) * PERIOD}, "p0_rise", 3 * PERIOD)
+
+
+def test_isf_grid_rejects_mismatched_lengths():
+    with pytest.raises(ValueError, match="phases"):
+        noise.isf_grid([0.0, 1.0, 2.0], [1.0, 2.0, 3.0, 4.0])
+
+
+# ring phase noise
+
+def test_ring_phase_noise_white_known_answer():
+    f = np.array([1e5, 1e6])
+    sensitivity = np.full(4, 5e13)
+    white = np.full(4, 1e-23)
+    flicker = np.zeros((4, 2))
+    found = noise.ring_phase_noise(f, sensitivity, white, flicker, 8)
+    assert found == pytest.approx(8 * 5e13 ** 2 * 1e-23 / (2 * math.pi * f) ** 2, rel=1e-12)
+
+
+def test_flicker_goes_through_the_isf_mean_only():
+    # a zero-mean ISF upconverts no flicker, a constant one all of it
+    f = np.array([1e5])
+    theta = 2 * math.pi * np.arange(8) / 8
+    flicker = np.full((8, 1), 4e-22)
+    odd = noise.ring_phase_noise(f, 5e13 * np.sin(theta), np.zeros(8), flicker, 1)
+    even = noise.ring_phase_noise(f, np.full(8, 5e13), np.zeros(8), flicker, 1)
+    assert odd[0] == pytest.approx(0.0, abs=1e-30)
+    assert even[0] == pytest.approx(5e13 ** 2 * 4e-22 / (2 * math.pi * 1e5) ** 2, rel=1e-12)
+
+
+def test_white_and_flicker_split():
+    f = np.array([1e3, 1e4, 1e5, 1e6])
+    density = np.sqrt(1e-24 + 1e-19 / f)
+    white, excess = noise.white_and_flicker(f, density)
+    assert white == pytest.approx(1e-24 + 1e-25, rel=1e-9)
+    assert excess == pytest.approx(1e-19 / f - 1e-25, rel=1e-9)
+
+
+# loop transfers
+
+ICP, KVCO, RATIO, DELAY = 60e-6, 4e9, 16, 2.3e-9
+
+
+def test_ring_transfer_at_unity_gain():
+    # |1 + G| = 2 sin(PM/2) where |G| = 1
+    fc, margin = model.loop_figures(ICP, KVCO, RATIO, DELAY, Filter())
+    found = noise.ring_transfer(np.array([fc]), ICP, KVCO, RATIO, DELAY, Filter())[0]
+    assert found == pytest.approx(1 / (2 * math.sin(math.radians(margin) / 2)) ** 2, rel=1e-6)
+
+
+def test_transfers_far_from_the_bandwidth():
+    low, high = np.array([1e3]), np.array([1e10])
+    assert noise.input_transfer(low, ICP, KVCO, RATIO, DELAY, Filter())[0] == pytest.approx(RATIO ** 2, rel=1e-3)
+    assert noise.ring_transfer(high, ICP, KVCO, RATIO, 0.0, Filter())[0] == pytest.approx(1.0, rel=1e-3)
+    assert noise.ring_transfer(low, ICP, KVCO, RATIO, DELAY, Filter())[0] < 1e-6
+    # far above the loop, a vctrl voltage modulates the free ring: (Kvco/f)²
+    assert noise.vctrl_transfer(high, ICP, KVCO, RATIO, 0.0, Filter())[0] == pytest.approx((KVCO / 1e10) ** 2,
+                                                                                           rel=1e-3)
+
+
+# jitter
+
+def test_flat_spectrum_jitter():
+    f = noise.log_grid(1e4, 1e8)
+    s_phi = np.full(f.size, 1e-14)
+    expected = math.sqrt(1e-14 * (1e8 - 1e4)) / (2 * math.pi * 4e9)
+    assert noise.rms_jitter(f, s_phi, 4e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_one_over_f_squared_jitter():
+    f = noise.log_grid(1e4, 1e8)
+    s_phi = 1e-2 / f ** 2
+    expected = math.sqrt(1e-2 * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * 3e9)
+    assert noise.rms_jitter(f, s_phi, 3e9) == pytest.approx(expected, rel=2e-3)
+
+
+def test_jitter_rejects_bad_spectra():
+    f = noise.log_grid(1e4, 1e8)
+    with pytest.raises(ValueError, match="negative"):
+        noise.rms_jitter(f, -np.ones(f.size), 4e9)
+    with pytest.raises(ValueError, match="densities"):
+        noise.rms_jitter(f, np.ones(3), 4e9)
+
+
+def test_shares():
+    found = noise.shares({"a": 3e-12, "b": 4e-12})
+    assert found == pytest.approx({"a": 36.0, "b": 64.0})
+
+
+def test_worst_ratio_in_both_orders():
+    bench = noise_bench()
+    assert bench.worst({12: 1e-12, 14: 3e-12, 16: 2e-12}) == (14, 3e-12)
+    assert bench.worst({16: 3e-12, 14: 1e-12, 12: 2e-12}) == (16, 3e-12)
+
+
+# spectra read from ngspice
+
+def test_read_noise():
+    f, density = noise.read_noise(CASES / "flat_floor.txt")
+    assert f == pytest.approx([1e3, 1e4, 1e5, 1e6])
+    assert density[-1] == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("name, message", [("missing.txt", "can't read"), ("garbled.txt", "can't read"),
+                                           ("two_spectra.txt", "columns")])
+def test_read_noise_fails_on_bad_files(name, message):
+    with pytest.raises(ValueError, match=message):
+        noise.read_noise(CASES / name)
+
+
+# phase noise plot's table
+
+def test_plot_reads_its_table():
+    plot = load_bench("phase_noise_plot")
+    offsets, columns = plot.read_spectra(CASES / "phase_noise_16.csv")
+    assert offsets == [1e4, 1e5, 1e6]
+    assert columns["ring"] == [-90.0, -100.0, -110.0]
+
+
+@pytest.mark.parametrize("name, message", [("missing.csv", "no phase noise table"),
+                                           ("phase_noise_garbled.csv", "unreadable"),
+                                           ("phase_noise_short_row.csv", "fields")])
+def test_plot_fails_on_bad_tables(name, message):
+    plot = load_bench("phase_noise_plot")
+    with pytest.raises(ValueError, match=message):
+        plot.read_spectra(CASES / name)
