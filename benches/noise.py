@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Noise bench: random jitter estimated from .noise of each block and the ring's impulse sensitivity."""
 import argparse
+import csv
 import math
 import sys
 from pathlib import Path
@@ -50,7 +51,7 @@ VCTRL_SWEEP = "dec 10 1k 1g"
 # Reference floor that the jitter budget assumes, at the PFD input
 REFERENCE_FLOOR_DBC = -150.0
 
-SOURCES = ("ring", "vi_stage and bias", "pump, bias and cp_buffer", "loop filter resistor", "reference")
+SOURCES = ("ring", "vi_stage and bias", "pump with bias and cp_buffer", "loop filter resistor", "reference")
 
 
 # operating point
@@ -305,7 +306,7 @@ def budget(ratio, point, isf, stage, vi, pump, filter_spectrum, blocks, grid):
     spectra = {
         "ring": free * noise.ring_transfer(grid, *loop_args),
         "vi_stage and bias": on_grid(*vi, grid) ** 2 * to_vctrl,
-        "pump, bias and cp_buffer": pump_power * impedance * to_vctrl,
+        "pump with bias and cp_buffer": pump_power * impedance * to_vctrl,
         "loop filter resistor": on_grid(*filter_spectrum, grid) ** 2 * to_vctrl,
         "reference": reference * noise.input_transfer(grid, *loop_args),
     }
@@ -321,20 +322,23 @@ def worst(totals):
 
 
 def write_tables(run_dir, grid, results):
-    rows = ["ratio,source,jitter_ps,share_pct"]
-    for ratio, result in results.items():
-        share = noise.shares(result["jitter"])
-        rows += [f"{ratio},{name},{1e12 * result['jitter'][name]:.4f},{share[name]:.2f}" for name in SOURCES]
-        rows += [f"{ratio},total,{1e12 * result['total']:.4f},100.00"]
-    (run_dir / "noise_sources.csv").write_text("\n".join(rows) + "\n")
+    with open(run_dir / "noise_sources.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["ratio", "source", "jitter_ps", "share_pct"])
+        for ratio, result in results.items():
+            share = noise.shares(result["jitter"])
+            writer.writerows([ratio, name, f"{1e12 * result['jitter'][name]:.4f}", f"{share[name]:.2f}"]
+                             for name in SOURCES)
+            writer.writerow([ratio, "total", f"{1e12 * result['total']:.4f}", "100.00"])
     for ratio, result in results.items():
         names = ["free-running ring"] + list(SOURCES)
         columns = [result["free"]] + [result["spectra"][name] for name in SOURCES]
-        lines = ["offset_hz," + ",".join(f"{name} dBc/Hz" for name in names)]
-        for k, f in enumerate(grid):
-            lines.append(f"{f:.6g}," + ",".join(f"{10 * math.log10(max(column[k] / 2, 1e-30)):.3f}"
-                                                for column in columns))
-        (run_dir / f"phase_noise_{ratio}.csv").write_text("\n".join(lines) + "\n")
+        with open(run_dir / f"phase_noise_{ratio}.csv", "w", newline="") as table:
+            writer = csv.writer(table)
+            writer.writerow(["offset_hz"] + [f"{name} dBc/Hz" for name in names])
+            for k, f in enumerate(grid):
+                writer.writerow([f"{f:.6g}"] + [f"{10 * math.log10(max(column[k] / 2, 1e-30)):.3f}"
+                                                for column in columns])
 
 
 def run(corner, run_dir):
@@ -367,7 +371,7 @@ def run(corner, run_dir):
         figures.update({f"n{ratio}_rj_ps": 1e12 * total,
                         f"n{ratio}_ring_ps": 1e12 * jitter["ring"],
                         f"n{ratio}_vi_ps": 1e12 * jitter["vi_stage and bias"],
-                        f"n{ratio}_pump_ps": 1e12 * jitter["pump, bias and cp_buffer"],
+                        f"n{ratio}_pump_ps": 1e12 * jitter["pump with bias and cp_buffer"],
                         f"n{ratio}_filter_ps": 1e12 * jitter["loop filter resistor"],
                         f"n{ratio}_reference_ps": 1e12 * jitter["reference"],
                         f"n{ratio}_band": points[ratio]["band"], f"n{ratio}_trim": points[ratio]["trim"],
@@ -388,18 +392,21 @@ def run(corner, run_dir):
 def linearity(corner, run_dir):
     """The N = 16 ISF at the kick charge and at half of it, kicked at the same times.
 
-    The change is the largest difference of the sensitivities kick by kick, in percent of
-    the largest one. This is a check run by hand, outside signoff.
+    Each half-charge kick is compared with the full-charge ISF interpolated at its own
+    measured phase, since the earlier kicks leave the two runs a few hundredths of a radian
+    apart. This is a check run by hand, outside signoff.
     """
     run_dir = Path(run_dir)
     _, points = operating_points(corner, run_dir)
     full = isf_run(corner, run_dir, 16, points[16])
     half = isf_run(corner, run_dir, 16, points[16], KICK_CHARGE / 2, "isf_16_half")
+    grid, curve = noise.isf_grid(full["theta"], full["sensitivity"])
+    expected = np.interp(half["theta"], grid, curve, period=2 * math.pi)
     peak = float(np.max(np.abs(full["sensitivity"])))
-    rms_full = noise.rms_and_dc(noise.isf_grid(full["theta"], full["sensitivity"])[1])[0]
+    rms_full = noise.rms_and_dc(curve)[0]
     rms_half = noise.rms_and_dc(noise.isf_grid(half["theta"], half["sensitivity"])[1])[0]
-    return {"isf_linearity_pct": 100 * float(np.max(np.abs(half["sensitivity"] - full["sensitivity"]))) / peak,
-            "isf_rms_change_pct": 100 * (rms_half / rms_full - 1),
+    return {"isf_rms_change_pct": 100 * (rms_half / rms_full - 1),
+            "isf_largest_change_pct": 100 * float(np.max(np.abs(half["sensitivity"] - expected))) / peak,
             "largest_phase_shift_rad": peak * KICK_CHARGE}
 
 

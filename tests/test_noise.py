@@ -229,3 +229,20 @@ def test_plot_fails_on_bad_tables(name, message):
     plot = load_bench("phase_noise_plot")
     with pytest.raises(ValueError, match=message):
         plot.read_spectra(CASES / name)
+
+
+def test_written_tables_read_back(tmp_path):
+    # every source name, commas and all, must survive the tables
+    bench = noise_bench()
+    plot = load_bench("phase_noise_plot")
+    grid = np.array([1e4, 1e5])
+    spectra = {name: np.array([2e-10, 2e-12]) for name in bench.SOURCES}
+    jitter = {name: 1e-12 for name in bench.SOURCES}
+    bench.write_tables(tmp_path, grid, {16: {"spectra": spectra, "free": np.array([2e-8, 2e-10]),
+                                             "jitter": jitter, "total": 2e-12}})
+    offsets, columns = plot.read_spectra(tmp_path / "phase_noise_16.csv")
+    assert offsets == [1e4, 1e5]
+    assert set(columns) == {"free-running ring", *bench.SOURCES}
+    assert columns["ring"] == pytest.approx([-100.0, -120.0])
+    rows = (tmp_path / "noise_sources.csv").read_text().splitlines()
+    assert len(rows) == 1 + len(bench.SOURCES) + 1
