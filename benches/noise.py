@@ -39,6 +39,9 @@ KICK_SPACING = 1 + (math.sqrt(5) - 1) / 2
 PREROLL_PERIODS = 3
 SETTLE = 0.4
 ISF_STEP = 2e-12
+# At ss_hot a kick on p0's slow falling edge at N = 12 pushed it back over the level for
+# 0.03 periods, so crossing pairs closer than GLITCH periods are dropped.
+GLITCH = 0.2
 RING_NODES = 8
 
 # frozen ring stage: points of one cycle, from a p0 rising edge
@@ -153,9 +156,10 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     half = vdd / 2
     series = {}
     for k, node in enumerate(nodes):
-        for edge in ("rise", "fall"):
-            crossings = measure.crossings(time, values[:, k], half, edge)
-            series[f"{node}_{edge}"] = crossings[crossings > loop.RING_START]
+        crossings = [measure.crossings(time, values[:, k], half, edge) for edge in ("rise", "fall")]
+        rises, falls = noise.drop_glitches(*crossings, GLITCH * period)
+        series[f"{node}_rise"] = rises[rises > loop.RING_START]
+        series[f"{node}_fall"] = falls[falls > loop.RING_START]
     try:
         edge_time, cycles, measured = noise.edge_cycles(series, "p0_rise", first - 2 * KICK_WIDTH)
         shift, theta = noise.kick_shifts(edge_time, cycles, times, measured, SETTLE)

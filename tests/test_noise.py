@@ -246,3 +246,21 @@ def test_written_tables_read_back(tmp_path):
     assert columns["ring"] == pytest.approx([-100.0, -120.0])
     rows = (tmp_path / "noise_sources.csv").read_text().splitlines()
     assert len(rows) == 1 + len(bench.SOURCES) + 1
+
+
+def test_glitch_pairs_are_dropped():
+    # a kick on the falling edge at 1.5 periods: down, back up, down again
+    rises = np.array([0.0, 1.0, 1.515, 2.0]) * PERIOD
+    falls = np.array([0.5, 1.5, 1.53, 2.5]) * PERIOD
+    kept_rises, kept_falls = noise.drop_glitches(rises, falls, 0.2 * PERIOD)
+    assert kept_rises == pytest.approx(np.array([0.0, 1.0, 2.0]) * PERIOD)
+    assert kept_falls == pytest.approx(np.array([0.5, 1.53, 2.5]) * PERIOD)
+    clean_rises, clean_falls = noise.drop_glitches(kept_rises, kept_falls, 0.2 * PERIOD)
+    assert clean_rises == pytest.approx(kept_rises) and clean_falls == pytest.approx(kept_falls)
+
+
+def test_a_repeated_edge_fails():
+    edges = np.array([0.0, 1.0, 2.0, 2.04, 3.0, 4.0]) * PERIOD
+    with pytest.raises(ValueError, match="skips or repeats"):
+        noise.edge_cycles({"p0_rise": np.arange(6) * PERIOD, "p1_rise": edges + 0.1 * PERIOD}, "p0_rise",
+                          2.5 * PERIOD)

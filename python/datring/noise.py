@@ -19,6 +19,25 @@ THETA_GRID = 720
 
 # ISF
 
+def drop_glitches(rises, falls, shortest):
+    """Rising and falling crossings without the pairs that lie closer than `shortest`.
+
+    A kick on a slow edge can push the node back across the level for a moment, which
+    shows as an extra fall and rise close together. Both crossings of such a pair go.
+    """
+    rises = measure.series("rises", rises, 0)
+    falls = measure.series("falls", falls, 0)
+    shortest = measure._number("shortest", shortest, positive=True)
+    edges = sorted([(t, 1) for t in rises] + [(t, -1) for t in falls])
+    kept = []
+    for edge in edges:
+        if kept and kept[-1][1] != edge[1] and edge[0] - kept[-1][0] < shortest:
+            kept.pop()
+        else:
+            kept.append(edge)
+    return (np.array([t for t, kind in kept if kind == 1]), np.array([t for t, kind in kept if kind == -1]))
+
+
 def edge_cycles(edges_by_series, reference, preroll_end):
     """Pool crossing times of several series into (time, cycle count) pairs.
 
@@ -41,6 +60,9 @@ def edge_cycles(edges_by_series, reference, preroll_end):
     times, cycles = [], []
     for name, edges in edges_by_series.items():
         edges = measure.increasing(name, edges, 2)
+        steps = np.diff(edges) / period
+        if np.any(steps < 0.5) or np.any(steps > 1.5):
+            raise ValueError(f"series {name} skips or repeats an edge")
         count = (edges - start) / period
         before = edges < preroll_end
         if np.count_nonzero(before) < 1:
