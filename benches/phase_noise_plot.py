@@ -44,7 +44,7 @@ def plot(run, ratio, output, label):
         axis.semilogx(offsets, values, style, linewidth=1.0, label=name)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
-    axis.set_title(f"Output phase noise by source at N = {ratio}, estimate ({label})", fontsize=9)
+    axis.set_title(f"Output phase noise by source at N = {ratio}, an estimate\n{label}", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     figure.tight_layout()
