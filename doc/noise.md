@@ -53,4 +53,6 @@ The jitter is in ps, and each source's row is its worst over the three ratios. v
 
 At tt the half-charge check moved the N = 16 ISF's rms by 0.26%, so 1 fC kicks are linear in the rms. Kick by kick, a half-charge kick differed from the full-charge ISF at its own phase by up to 10% of the peak, on the steep parts of the ISF between the 24 kick phases.
 
-The bench takes 13 to 17 CPU minutes a corner against the 4 minutes budgeted. The three ISF transients take about 80% of it (about 15 CPU s a simulated ns of the loaded ring) and the ring fit's five short runs most of the rest.
+`doc/plots/phase_noise.png` shows each source's phase noise at the output at N = 16, from the tt run on 326c47c (`make phase-noise-plot`). The half-charge check ran by hand on 326c47c.
+
+The bench took 16.0, 13.1 and 17.3 CPU minutes of ngspice at tt, ss_hot and ff_cold, against the 4 minutes budgeted a corner, on a machine shared with other simulations. The three ISF transients take about 80% of it (about 15 CPU s a simulated ns of the loaded ring) and the ring fit's five short runs most of the rest.
