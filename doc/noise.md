@@ -49,7 +49,7 @@ The figures below come from `signoff sim signoff/datring.toml noise --corner COR
 | Free-running ring at 1 MHz, N = 16 (dBc/Hz) | -84.1 | -79.5 | -86.1 |
 | ISF rms, N = 16 (rad/fC) | 0.0344 | 0.0396 | 0.0278 |
 
-The jitter is in ps, and each source's row is its worst over the three ratios. vi_stage and its bias give 94 to 98% of the variance at every corner and ratio (see the failure note on vi_stage bias noise). The ring's own devices stay near the architecture's 2 ps budget except at ss_hot, where the free-running ring is 4.6 dB above its -84 dBc/Hz budget at 1 MHz. The filter resistor gives 1.3 to 1.6 ps against its 0.3 ps budget, as the architecture expects once the fine range is wider than ±17%.
+The jitter is in ps, and each source's row is its worst over the three ratios. vi_stage and its bias give 94 to 98% of the variance at every corner and ratio (see the failure note on vi_stage bias noise). The ring's own devices stay near the architecture's 2 ps budget except at ss_hot, where the free-running ring is 4.5 dB above its -84 dBc/Hz budget at 1 MHz. The filter resistor gives 1.3 to 1.6 ps against its 0.3 ps budget, as the architecture expects once the fine range is wider than ±17%.
 
 At tt the half-charge check moved the N = 16 ISF's rms by 0.26%, so 1 fC kicks are linear in the rms. Kick by kick, a half-charge kick differed from the full-charge ISF at its own phase by up to 10% of the peak, on the steep parts of the ISF between the 24 kick phases.
 
