@@ -1,0 +1,553 @@
+#!/usr/bin/env python3
+"""mismatch bench: phase spacing and duty cycle of the loaded ring at 4 GHz over fixed seeds.
+
+The ring, its eight phase buffers with their lane loads, the tap buffers with their loads
+and the divider run at the band and control voltage that the step bench's ring fit picks
+for N = 16 at the corner, started from the fit's node voltages at lock. A nominal run with
+no offsets gives the systematic spacing and duty, the latch breaker's detect margin and the
+conducting units. Then each fixed seed gives every transistor of those blocks its own
+threshold offset through the BSIM-CMG instance parameter delvtrand, drawn in Python with a
+sigma of 10 mV, since the kit has no sampling of its own.
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from datring import measure, units  # noqa: E402
+from datring.netlist import NetlistError  # noqa: E402
+from datring.spice import (CORNERS, SimulationError, bench_corner, level, measures,  # noqa: E402
+                           print_figures, progress, read_wrdata, run_deck)
+
+# blocks whose every transistor gets its own offset
+CELLS = ["cgm_bias", "vi_stage", "ring_stage", "phase_buffer", "tap_buffer", "tspc_div2", "div678"]
+# SPICE levels above them that the clock path instantiates
+LEVELS = ("vco", "divider", "lane_load", "tap_load")
+
+# Twenty fixed seeds. They are plain numbers so that every corner and every run draws the
+# same offsets on the same devices.
+SEEDS = (1101, 1102, 1103, 1104, 1105, 1106, 1107, 1108, 1109, 1110,
+         1111, 1112, 1113, 1114, 1115, 1116, 1117, 1118, 1119, 1120)
+SIGMA = 0.010
+PHASES = 8
+STAGES = 4
+TARGET = loop.F_TARGET
+
+# From the fit's running state the ring needs a few cycles to follow its new offsets. With
+# the bias nodes left to the operating point, the period at tt was steady within 0.5 ps from
+# the first cycle after 0.3 ns on. Three whole periods that all phases share follow.
+SETTLE = 0.3e-9
+MEASURE_PERIODS = 3.25
+# the first run of a seed only reads its frequency at the fit's band and voltage
+PROBE_PERIODS = 2.2
+STEP = 2e-12
+
+# A seed's offsets in cgm_bias and vi_stage scale the starving current, by about a quarter at
+# 10 mV sigma, which the band search and the loop take out. So each seed is brought back to
+# the target within TUNE_TOLERANCE percent: its first run at the fit's band and voltage
+# picks the band whose needed voltage lies nearest the fit's lock voltage, with f taken to
+# follow the conducting units and the fit's tuning slope, and then secant steps on that
+# band. TUNE_RUNS runs a seed at most. The spacing is judged against an eighth of the run's
+# own period, and within 2% of the target a seed's spacing error moves by about 2% of itself.
+TUNE_TOLERANCE = 2.0
+TUNE_RUNS = 5
+
+# nodes that the deck drives from its own sources
+DRIVEN = {"vdd", "pd", "vdiv", "vctrl_drive", "ndiv0", "ndiv1"} | \
+    {f"b{k}" for k in range(4)} | {f"bb{k}" for k in range(4)}
+
+# Nodes that the operating point solves from the snapshot's values as a guess, while it holds
+# the others. A seed's offsets in cgm_bias and vi_stage move the starving bias, which settled
+# over nanoseconds when it was held at the nominal snapshot. From 0 V the operating point
+# took two thirds of a run's time.
+BIAS_NODES = {"iref", "nbias", "pbias", "vctrl", "xvco.vbn", "xvco.vbp"}
+
+DEVICE = re.compile(r"^n\S*\s", re.IGNORECASE)
+INSTANCE = re.compile(r"^x\S*\s", re.IGNORECASE)
+
+
+# netlist copies
+
+def join_continuations(text):
+    """Netlist lines with '+' continuations joined and comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """name -> (port list, body lines) of every subcircuit in a netlist text."""
+    found = {}
+    name = None
+    for line in join_continuations(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise NetlistError(f"subcircuit {words[1]} opens inside {name}")
+            if len(words) < 2:
+                raise NetlistError("a .subckt line has no name")
+            name, ports, body = words[1].lower(), words[2:], []
+        elif keyword == ".ends":
+            if name is None:
+                raise NetlistError(".ends outside a subcircuit")
+            if name in found:
+                raise NetlistError(f"subcircuit {name} is defined twice")
+            found[name] = (ports, body)
+            name = None
+        elif name is not None:
+            body.append(line)
+    if name is not None:
+        raise NetlistError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def instance_cell(line):
+    """Subcircuit name of an X line: its last word that is not a parameter."""
+    words = [word for word in line.split()[1:] if "=" not in word]
+    if len(words) < 2:
+        raise NetlistError(f"instance line without nodes and subcircuit: {line}")
+    return words[-1].lower()
+
+
+def holds_devices(library, name, cells, seen=()):
+    """True when a subcircuit is one of the cells or holds one below it."""
+    if name in cells:
+        return True
+    if name in seen:
+        raise NetlistError(f"subcircuit {name} instantiates itself")
+    return any(holds_devices(library, instance_cell(line), cells, seen + (name,))
+               for line in library[name][1] if INSTANCE.match(line) and instance_cell(line) in library)
+
+
+class Copier:
+    """Copies of the subcircuits for one deck, each cell instance with its own offsets.
+
+    Every subcircuit on the path down to a cell is copied under a name that carries the
+    instance path, so that each instance holds its own devices. Devices are met in deck
+    order, and offsets[k] goes on the k-th device met. With offsets None the copies carry
+    no offset, for the nominal run.
+    """
+
+    def __init__(self, library, cells, offsets=None):
+        self.library = library
+        self.cells = {cell.lower() for cell in cells}
+        missing = self.cells - set(library)
+        if missing:
+            raise NetlistError("no subcircuit for " + ", ".join(sorted(missing)))
+        self.offsets = offsets
+        self.devices = []
+        self.definitions = []
+
+    def line(self, line, path):
+        """One line of the top level or a copied body, with its subcircuit renamed if need be."""
+        if not INSTANCE.match(line) or instance_cell(line) not in self.library:
+            return line
+        cell = instance_cell(line)
+        if not holds_devices(self.library, cell, self.cells):
+            return line
+        name = line.split()[0].lower()
+        inner = path + [name]
+        copy = self.copy(cell, inner)
+        words = line.split()
+        index = max(k for k, word in enumerate(words) if "=" not in word)
+        words[index] = copy
+        return " ".join(words)
+
+    def copy(self, cell, path):
+        ports, body = self.library[cell]
+        name = f"{cell}__{'_'.join(path)}"
+        lines = [f".subckt {name} {' '.join(ports)}"]
+        for line in body:
+            if cell in self.cells and DEVICE.match(line):
+                lines.append(self.device(line, path))
+            else:
+                lines.append(self.line(line, path))
+        lines.append(f".ends {name}")
+        self.definitions.append("\n".join(lines))
+        return name
+
+    def device(self, line, path):
+        if re.search(r"\bdelvtrand\s*=", line, re.IGNORECASE):
+            raise NetlistError(f"device already carries an offset: {line}")
+        self.devices.append(".".join(path + [line.split()[0].lower()]))
+        if self.offsets is None:
+            return line
+        index = len(self.devices) - 1
+        if index >= len(self.offsets):
+            raise NetlistError(f"only {len(self.offsets)} offsets for more devices")
+        return f"{line} delvtrand={self.offsets[index]:.6g}"
+
+    def top(self, lines):
+        """The top-level lines with renamed instances; the copies are in self.definitions."""
+        return [self.line(line, []) for line in lines]
+
+
+def device_count(library, top):
+    copier = Copier(library, CELLS)
+    copier.top(top)
+    return len(copier.devices)
+
+
+def draw(seed, count, sigma=SIGMA):
+    """Threshold offsets in volts, one a device, from numpy's generator at a fixed seed."""
+    if count < 1:
+        raise ValueError(f"need at least one device, got {count}")
+    if not np.isfinite(sigma) or sigma <= 0:
+        raise ValueError(f"sigma must be a positive number, got {sigma}")
+    return np.random.default_rng(seed).normal(0.0, sigma, count)
+
+
+def library_text(corner, run_dir):
+    """The cells' and the levels' netlist text, as the benches include them."""
+    texts = []
+    for line in corner.netlist_lines(CELLS, run_dir):
+        path = Path(line.split(None, 1)[1].strip())
+        try:
+            texts.append(path.read_text())
+        except OSError as error:
+            raise SimulationError(f"cell netlist: {error}") from error
+    for name in LEVELS:
+        path = level(name)
+        if not path.exists():
+            raise SimulationError(f"missing SPICE level {path}")
+        texts.append(path.read_text())
+    return "\n".join(texts)
+
+
+# deck
+
+def is_bias(node):
+    """Nodes of the bias and the V-to-I stage, which the operating point solves."""
+    head = node.split(".")[0]
+    return head == "xbias" or node in BIAS_NODES or node.startswith("xvco.xvi.")
+
+
+def snapshot_lines(text):
+    """.ic lines from the fit's wrnodev snapshot, less the nodes that this deck's sources drive."""
+    values = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line)
+        if not match:
+            raise SimulationError(f"snapshot line not understood: {line}")
+        node = match.group(1)
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise SimulationError(f"snapshot value of {node} is not a number") from error
+        if not np.isfinite(value):
+            raise SimulationError(f"snapshot value of {node} is {value}")
+        if node not in DRIVEN:
+            values.append((node, value))
+    nodes = {node for node, _ in values}
+    if not {f"p{k}" for k in range(PHASES)} <= nodes or "fb" not in nodes:
+        raise SimulationError("the snapshot holds no ring or fb node")
+    held = [(node, value) for node, value in values if not is_bias(node)]
+    guessed = [(node, value) for node, value in values if is_bias(node)]
+    return [f".ic " + " ".join(f"v({node})={value:.6g}" for node, value in held[start:start + 8])
+            for start in range(0, len(held), 8)] + \
+        [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guessed[start:start + 8])
+         for start in range(0, len(guessed), 8)]
+
+
+def run_name(seed, attempt):
+    return "mismatch_nominal" if seed is None else f"mismatch_seed_{seed}_{attempt}"
+
+
+def build_deck(corner, run_dir, library, snapshot, seed, count, band, vctrl, stop, name):
+    """One run: the clock path at a band and control voltage, with this seed's offsets."""
+    vdd = corner.vdd
+    offsets = None if seed is None else draw(seed, count)
+    copier = Copier(library, CELLS, offsets)
+    top = copier.top(loop.clock_path())
+    if len(copier.devices) != count:
+        raise SimulationError(f"{len(copier.devices)} devices in the deck against {count} counted")
+    title = "nominal, no offsets" if seed is None else f"seed {seed}, {SIGMA * 1e3:g} mV sigma a device"
+    body = loop.supply(vdd) + loop.control("pd", "pd", 0) + loop.band_lines(band, vdd)
+    body += loop.ndiv_lines(vdd)
+    body += [f"vvctrl vctrl_drive 0 dc {vctrl:.6g}", "rvctrl vctrl_drive vctrl 1k"]
+    body += [f"vdiv vdiv 0 {vdd:g}"]
+    body += ["", "* cell copies, one an instance"] + copier.definitions + [""]
+    body += top + snapshot
+    probes = " ".join(f"v(ph{k})" for k in range(PHASES))
+    probes += " " + " ".join(f"v(xvco.xs{k}.detect)" for k in range(STAGES))
+    # no uic: the operating point holds the snapshot's ring and divider nodes and solves the rest
+    controls = [f"tran {STEP:.3g} {stop:.6g} {SETTLE:.6g} {STEP:.3g}", f"wrdata {name}.txt {probes}"]
+    if seed is None:
+        controls += [f"print @n.xvco.xs{k}.nkick[vth]" for k in range(STAGES)]
+    # the levels are in the copies, so only lane_load, which holds no device, is included
+    return loop.deck(f"mismatch bench, {title}, band {band} at {vctrl * 1e3:.1f} mV, {corner.name}",
+                     corner, run_dir, body, controls, cells=[], levels=("lane_load",))
+
+
+def tuning_slope(fit):
+    """Relative tuning slope d(ln f)/d(vctrl) of the fit's band near lock, per volt."""
+    vctrl = np.asarray(fit["vctrl"], dtype=float)
+    frequency = np.asarray(fit["f"], dtype=float)
+    if vctrl.size < 2 or np.ptp(vctrl) <= 0 or np.any(frequency <= 0):
+        raise SimulationError("the fit's table has no slope")
+    slope = np.polyfit(vctrl, np.log(frequency), 1)[0]
+    if not np.isfinite(slope) or slope <= 0:
+        raise SimulationError(f"the fit's frequency does not rise with vctrl (slope {slope:.3g} /V)")
+    return float(slope)
+
+
+def next_point(points, units_of, slope, home, low, high, target=TARGET):
+    """Band and control voltage of a seed's next run, from its runs so far.
+
+    points holds (band, vctrl, f) of each run. f is taken to follow the conducting units
+    and to rise as exp(slope * vctrl). After the first run the band whose needed voltage
+    lies nearest home is picked. Later runs keep the band while its voltage stays in the
+    window, with the slope from the last two runs on it.
+    """
+    band, vctrl, frequency = points[-1]
+    same = [point for point in points[:-1] if point[0] == band and point[1] != vctrl]
+    if same:
+        _, other_v, other_f = same[-1]
+        measured = (np.log(frequency) - np.log(other_f)) / (vctrl - other_v)
+        if np.isfinite(measured) and measured > 0:
+            slope = measured
+    needed = {code: vctrl + (np.log(target / frequency) - np.log(units_of(code) / units_of(band))) / slope
+              for code in range(16)}
+    inside = {code: value for code, value in needed.items() if low <= value <= high}
+    if not inside:
+        raise SimulationError(f"no band reaches {target / 1e9:g} GHz inside the window "
+                              f"(last run: band {band} at {vctrl * 1e3:.1f} mV, {frequency / 1e9:.4f} GHz)")
+    if len(points) > 1 and band in inside:
+        return band, float(inside[band])
+    choice = min(sorted(inside), key=lambda code: abs(inside[code] - home))
+    return choice, float(inside[choice])
+
+
+# measurement
+
+# measurement
+
+def phase_figures(time, waves, vdd):
+    """Spacing errors (cycles x pairs, seconds), duty of each phase (%) and frequency (Hz).
+
+    waves holds the eight buffer outputs in phase order. The period is the mean period of
+    phase 0 over the window, so a seed's own frequency sets its ideal spacing.
+    """
+    waves = np.asarray(waves, dtype=float)
+    if waves.ndim != 2 or waves.shape[1] != PHASES:
+        raise ValueError(f"need {PHASES} phase columns, got shape {waves.shape}")
+    edges = [measure.crossings(time, waves[:, k], vdd / 2, "rise") for k in range(PHASES)]
+    period = measure.mean_period(edges[0])
+    errors = measure.spacing_errors(edges, period)
+    duty = np.array([measure.duty_cycle(time, waves[:, k], vdd / 2) for k in range(PHASES)])
+    return errors, duty, 1.0 / period
+
+
+def worst_spacing(errors):
+    """Largest spacing deviation in magnitude over every cycle and pair."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("no spacing errors to judge")
+    return float(np.max(np.abs(errors)))
+
+
+def systematic_spacing(errors):
+    """Mean deviation of each pair over the cycles, the nominal run's systematic error."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 2 or errors.shape[0] == 0:
+        raise ValueError("no spacing errors to judge")
+    return errors.mean(axis=0)
+
+
+def kick_thresholds(output):
+    """Threshold magnitude of each stage's kick device, as the nominal run prints them."""
+    values = []
+    for k in range(STAGES):
+        match = re.search(rf"^@n\.xvco\.xs{k}\.nkick\[vth\]\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"no threshold printed for the kick device of stage {k}")
+        try:
+            value = abs(float(match.group(1)))
+        except ValueError as error:
+            raise SimulationError(f"kick threshold of stage {k} is not a number") from error
+        if not np.isfinite(value) or value == 0:
+            raise SimulationError(f"kick threshold of stage {k} is {value}")
+        values.append(value)
+    return np.array(values)
+
+
+def detect_margin(detect, vdd, thresholds):
+    """How far the lowest detect level stays above the kick device's turn-on, in volts.
+
+    The kick device is a PMOS from vdd with detect on its gate, so it turns on once detect
+    falls below vdd less its threshold. detect holds one column a stage and thresholds one
+    value a stage, and the smallest margin over the stages is returned.
+    """
+    detect = np.asarray(detect, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if detect.ndim != 2 or detect.shape[0] == 0 or detect.shape[1] != thresholds.size:
+        raise ValueError("need one detect column and one threshold a stage")
+    if not np.all(np.isfinite(detect)):
+        raise ValueError("a detect level is not a number")
+    return float(np.min(detect.min(axis=0) - (vdd - thresholds)))
+
+
+def read_run(path, stop):
+    """Time, the eight phases and the four detect nodes of one run's wave file.
+
+    The file must reach the run's stop time, since an aborted run can leave a short file.
+    """
+    time, values = read_wrdata(path, PHASES + STAGES)
+    time, values = loop.distinct_times(time, values)
+    if time[-1] < stop - STEP:
+        raise SimulationError(f"{Path(path).name} ends at {time[-1] * 1e12:.0f} ps, before {stop * 1e12:.0f} ps")
+    return time, values[:, :PHASES], values[:, PHASES:]
+
+
+def seed_row(seed, errors, duty, frequency):
+    return {"seed": seed, "spacing_ps": 1e12 * worst_spacing(errors), "duty_min_pct": float(np.min(duty)),
+            "duty_max_pct": float(np.max(duty)), "frequency_ghz": frequency / 1e9}
+
+
+def write_seed_table(path, rows):
+    lines = ["seed,worst_spacing_ps,duty_min_pct,duty_max_pct,frequency_ghz,band,vctrl_mv,fit_point_ghz,runs"]
+    lines += [f"{row['seed']},{row['spacing_ps']:.4f},{row['duty_min_pct']:.4f},{row['duty_max_pct']:.4f},"
+              f"{row['frequency_ghz']:.5f},{row['band']},{row['vctrl_mv']:.2f},{row['first_ghz']:.4f},{row['runs']}"
+              for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def summary(rows, seeds=SEEDS):
+    """Figures over the seeds. Every seed must be there, since a missing one is a failed run."""
+    ran = [row["seed"] for row in rows]
+    missing = [seed for seed in seeds if seed not in ran]
+    if missing or len(ran) != len(seeds):
+        raise SimulationError(f"seeds without a result: {missing or 'duplicates'}")
+    return {"spacing_error_ps": max(row["spacing_ps"] for row in rows),
+            "samples": len(rows),
+            "duty_min_pct": min(row["duty_min_pct"] for row in rows),
+            "duty_max_pct": max(row["duty_max_pct"] for row in rows)}
+
+
+def run_one(corner, run_dir, job, seed, band, vctrl, stop, attempt=0, probe=False):
+    """One transient; returns its log, spacing errors, duties, frequency and detect levels.
+
+    A probe run gives only its frequency, from phase 0.
+    """
+    name = run_name(seed, attempt)
+    library, snapshot, count = job
+    output = run_deck(build_deck(corner, run_dir, library, snapshot, seed, count, band, vctrl, stop, name),
+                      run_dir, name, tolerate=loop.TOLERATED)
+    time, phases, detect = read_run(Path(run_dir) / f"{name}.txt", stop)
+    try:
+        if probe:
+            rises = measure.crossings(time, phases[:, 0], corner.vdd / 2, "rise")
+            return output, None, None, 1.0 / measure.mean_period(rises), detect
+        errors, duty, frequency = phase_figures(time, phases, corner.vdd)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from error
+    return output, errors, duty, frequency, detect
+
+
+def within(frequency, target=TARGET, tolerance=TUNE_TOLERANCE):
+    return abs(100 * (frequency / target - 1)) <= tolerance
+
+
+def run_seed(corner, run_dir, job, fit, seed, unit_count, slope):
+    """A seed brought to the target: its runs and the figures of the last, a row of the table."""
+    low, high = loop.WINDOW_EDGE, corner.vdd - loop.WINDOW_EDGE
+    home = fit["long_vctrl"]
+    band, vctrl = fit["band"], home
+    probe_stop = SETTLE + PROBE_PERIODS / TARGET
+    stop = SETTLE + MEASURE_PERIODS / TARGET
+    _, _, _, first, _ = run_one(corner, run_dir, job, seed, band, vctrl, probe_stop, probe=True)
+    points = [(band, vctrl, first)]
+    for attempt in range(1, TUNE_RUNS):
+        band, vctrl = next_point(points, unit_count.units, slope, home, low, high)
+        _, errors, duty, frequency, _ = run_one(corner, run_dir, job, seed, band, vctrl, stop, attempt)
+        points.append((band, vctrl, frequency))
+        if within(frequency):
+            row = seed_row(seed, errors, duty, frequency)
+            row.update({"band": band, "vctrl_mv": 1e3 * vctrl, "first_ghz": first / 1e9, "runs": len(points)})
+            return row
+    raise SimulationError(f"seed {seed} is not within {TUNE_TOLERANCE:g}% of {TARGET / 1e9:g} GHz after "
+                          f"{TUNE_RUNS} runs: " + ", ".join(f"band {b} at {v * 1e3:.1f} mV {f / 1e9:.4f} GHz"
+                                                            for b, v, f in points))
+
+
+def run(corner, run_dir, seeds=SEEDS):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        unit_count = units.read(units.netlist_path(corner))
+        library = subcircuits(library_text(corner, run_dir))
+        count = device_count(library, loop.clock_path())
+    except NetlistError as error:
+        raise SimulationError(f"netlist: {error}") from error
+
+    fit = loop.fit_ring(corner, run_dir, at_lock=True)
+    slope = tuning_slope(fit)
+    try:
+        snapshot = snapshot_lines(Path(fit["snapshot"]).read_text())
+    except OSError as error:
+        raise SimulationError(f"no snapshot from the ring fit: {error}") from error
+    job = (library, snapshot, count)
+    progress(f"mismatch: band {fit['band']} at {fit['long_vctrl'] * 1e3:.1f} mV, {count} devices, "
+             f"nominal run and {len(seeds)} seeds")
+
+    stop = SETTLE + MEASURE_PERIODS / TARGET
+    output, errors, duty, frequency, detect = run_one(corner, run_dir, job, None, fit["band"],
+                                                      fit["long_vctrl"], stop)
+    pairs = systematic_spacing(errors)
+    margin = detect_margin(detect, corner.vdd, kick_thresholds(output))
+    nominal = ["pair,spacing_error_ps,phase,duty_pct"]
+    nominal += [f"{k}-{(k + 1) % PHASES},{1e12 * pairs[k]:.4f},{k},{duty[k]:.4f}" for k in range(PHASES)]
+    (run_dir / "mismatch_nominal.csv").write_text("\n".join(nominal) + "\n")
+    figures = {"systematic_spacing_ps": 1e12 * float(np.max(np.abs(pairs))),
+               "detect_margin_mv": 1e3 * margin,
+               "units": unit_count.units(fit["band"]),
+               "nominal_frequency_ghz": frequency / 1e9,
+               "nominal_duty_min_pct": float(np.min(duty)),
+               "nominal_duty_max_pct": float(np.max(duty))}
+    for k in range(PHASES):
+        figures[f"nominal_spacing_{k}_ps"] = 1e12 * float(pairs[k])
+    for k in range(PHASES):
+        figures[f"nominal_duty_{k}_pct"] = float(duty[k])
+
+    rows = []
+    for seed in seeds:
+        row = run_seed(corner, run_dir, job, fit, seed, unit_count, slope)
+        rows.append(row)
+        progress(f"seed {seed}: {row['first_ghz']:.3f} GHz at the fit's point, band {row['band']} at "
+                 f"{row['vctrl_mv']:.1f} mV after {row['runs']} runs, worst spacing {row['spacing_ps']:.3f} ps, "
+                 f"duty {row['duty_min_pct']:.2f} to {row['duty_max_pct']:.2f}%")
+        write_seed_table(run_dir / "mismatch_seeds.csv", rows)
+    return {**summary(rows, seeds), **figures, "band": fit["band"], "lock_vctrl_mv": 1e3 * fit["long_vctrl"]}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--run-dir")
+    args = parser.parse_args()
+    corner, run_dir = bench_corner(args.corner, "mismatch", args.run_dir)
+    return print_figures("mismatch", corner, lambda: run(corner, run_dir))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,312 @@
+"""Known-answer tests for the mismatch bench's draws, netlist copies and measurements."""
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+from bench_module import load_bench
+
+from datring import units
+
+CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
+PS = 1e-12
+VDD = 0.7
+STOP = 1.2e-9
+
+mismatch = load_bench("mismatch")
+SimulationError = mismatch.SimulationError
+
+
+def good_run():
+    return mismatch.read_run(CASES / "good.txt", STOP)
+
+
+# spacing and duty on made-up eight-phase edges
+
+def test_late_phase_reads_its_skew_on_both_pairs():
+    time, phases, _ = good_run()
+    errors, duty, frequency = mismatch.phase_figures(time, phases, VDD)
+    pairs = mismatch.systematic_spacing(errors)
+    # phase 3 is 2 ps late: pair 2-3 is 2 ps long and pair 3-4 2 ps short
+    assert pairs[2] == pytest.approx(2 * PS, abs=0.01 * PS)
+    assert pairs[3] == pytest.approx(-2 * PS, abs=0.01 * PS)
+    others = np.delete(pairs, [2, 3])
+    assert np.all(np.abs(others) < 0.01 * PS)
+    assert mismatch.worst_spacing(errors) == pytest.approx(2 * PS, abs=0.01 * PS)
+    assert frequency == pytest.approx(4e9, rel=1e-6)
+
+
+def test_duty_of_each_phase():
+    time, phases, _ = good_run()
+    _, duty, _ = mismatch.phase_figures(time, phases, VDD)
+    assert duty[5] == pytest.approx(47.0, abs=0.01)
+    assert np.delete(duty, 5) == pytest.approx(np.full(7, 50.0), abs=0.01)
+
+
+def test_swapped_phases_read_as_a_large_error():
+    time, phases, _ = good_run()
+    swapped = phases[:, [0, 1, 2, 4, 3, 5, 6, 7]]
+    errors, _, _ = mismatch.phase_figures(time, swapped, VDD)
+    assert mismatch.worst_spacing(errors) > 20 * PS
+
+
+def test_phase_figures_need_eight_phases():
+    time, phases, _ = good_run()
+    with pytest.raises(ValueError):
+        mismatch.phase_figures(time, phases[:, :7], VDD)
+
+
+# worst over pairs and seeds, in both orders
+
+@pytest.mark.parametrize("errors", [[[1 * PS, -3 * PS]], [[-3 * PS, 1 * PS]], [[-3 * PS], [1 * PS]]])
+def test_worst_spacing_is_the_largest_magnitude(errors):
+    assert mismatch.worst_spacing(errors) == pytest.approx(3 * PS)
+
+
+def test_worst_spacing_refuses_nothing_or_nan():
+    with pytest.raises(ValueError):
+        mismatch.worst_spacing([])
+    with pytest.raises(ValueError):
+        mismatch.worst_spacing([[1 * PS, np.nan]])
+
+
+def rows(seeds):
+    table = {1: (1.2, 48.5, 51.0), 2: (2.1, 47.5, 50.2), 3: (0.7, 49.0, 52.5)}
+    return [{"seed": seed, "spacing_ps": table[seed][0], "duty_min_pct": table[seed][1],
+             "duty_max_pct": table[seed][2], "frequency_ghz": 4.0} for seed in seeds]
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1), (2, 3, 1)])
+def test_summary_takes_the_worst_seed_in_any_order(order):
+    figures = mismatch.summary(rows(order), seeds=(1, 2, 3))
+    assert figures == {"spacing_error_ps": 2.1, "samples": 3, "duty_min_pct": 47.5, "duty_max_pct": 52.5}
+
+
+def test_summary_fails_on_a_missing_seed():
+    with pytest.raises(SimulationError):
+        mismatch.summary(rows((1, 3)), seeds=(1, 2, 3))
+    with pytest.raises(SimulationError):
+        mismatch.summary(rows((1, 2, 3, 3)), seeds=(1, 2, 3))
+
+
+def test_the_bench_runs_twenty_fixed_seeds():
+    assert len(set(mismatch.SEEDS)) == 20
+    assert mismatch.SIGMA == pytest.approx(0.010)
+
+
+# offset draws
+
+def test_draw_repeats_for_a_seed_and_differs_between_seeds():
+    first = mismatch.draw(1101, 50)
+    assert np.array_equal(first, mismatch.draw(1101, 50))
+    assert not np.allclose(first, mismatch.draw(1102, 50))
+
+
+def test_draw_has_the_stated_sigma():
+    values = mismatch.draw(7, 20000)
+    assert np.std(values) == pytest.approx(0.010, rel=0.03)
+    assert abs(np.mean(values)) < 0.0005
+
+
+def test_draw_refuses_no_device_or_a_bad_sigma():
+    with pytest.raises(ValueError):
+        mismatch.draw(1, 0)
+    with pytest.raises(ValueError):
+        mismatch.draw(1, 5, sigma=-0.01)
+
+
+# netlist copies
+
+LIBRARY = """
+.subckt cell vdd vss a y
+Nup y a vdd vdd pmos_rvt l=20n nfin=2
+Ndown y a vss vss nmos_rvt l=20n nfin=2
+Cw y vss {0.15f*wire_scale}
+.ends
+.subckt pair vdd vss a y
+x1 vdd vss a m cell
+x2 vdd vss m
++ y cell
+.ends
+.subckt load a vss
+C1 a vss {1f*cap_scale}
+.ends
+"""
+
+
+def test_every_device_of_every_instance_gets_its_own_offset():
+    library = mismatch.subcircuits(LIBRARY)
+    offsets = [0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.007, 0.008]
+    copier = mismatch.Copier(library, ["cell"], offsets)
+    top = copier.top(["xa vdd 0 in mid pair", "xb vdd 0 mid out pair", "xl out 0 load"])
+    assert top == ["xa vdd 0 in mid pair__xa", "xb vdd 0 mid out pair__xb", "xl out 0 load"]
+    assert copier.devices == ["xa.x1.nup", "xa.x1.ndown", "xa.x2.nup", "xa.x2.ndown",
+                              "xb.x1.nup", "xb.x1.ndown", "xb.x2.nup", "xb.x2.ndown"]
+    text = "\n".join(copier.definitions)
+    for device, offset in zip(copier.devices, offsets):
+        cell = "cell__" + "_".join(device.split(".")[:2])
+        block = text.split(f".subckt {cell} ")[1].split(".ends")[0]
+        name = "Nup" if device.endswith("nup") else "Ndown"
+        assert f"{name} " in block and f"delvtrand={offset:g}" in block
+    # wire loads and device-free levels are left alone
+    assert "Cw y vss {0.15f*wire_scale}" in text
+    assert "load__" not in text
+
+
+def test_nominal_copies_carry_no_offset():
+    copier = mismatch.Copier(mismatch.subcircuits(LIBRARY), ["cell"])
+    copier.top(["xa vdd 0 in mid pair"])
+    assert len(copier.devices) == 4
+    assert "delvtrand" not in "\n".join(copier.definitions)
+
+
+def test_copies_fail_on_too_few_offsets_or_an_offset_already_there():
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.Copier(mismatch.subcircuits(LIBRARY), ["cell"], [0.001] * 3).top(["xa vdd 0 in mid pair"])
+    marked = LIBRARY.replace("nfin=2\nNdown", "nfin=2 delvtrand=0.01\nNdown")
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.Copier(mismatch.subcircuits(marked), ["cell"], [0.001] * 4).top(["xa vdd 0 in mid pair"])
+
+
+@pytest.mark.parametrize("text", [".subckt cell a\nN1 a a a a nmos_rvt\n",
+                                  ".ends\n",
+                                  ".subckt cell a\n.ends\n.subckt cell a\n.ends\n"])
+def test_garbled_library_fails(text):
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.subcircuits(text)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.Copier(mismatch.subcircuits(LIBRARY), ["nocell"])
+
+
+# wave files
+
+def test_wave_file_reads_every_probe():
+    time, phases, detect = good_run()
+    assert phases.shape[1] == 8 and detect.shape[1] == 4
+    assert time[-1] == pytest.approx(STOP)
+
+
+def test_missing_wave_file_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        mismatch.read_run(tmp_path / "mismatch_seed_1101_1.txt", STOP)
+
+
+def test_truncated_wave_file_fails():
+    with pytest.raises(SimulationError):
+        mismatch.read_run(CASES / "truncated.txt", STOP)
+
+
+def test_garbled_wave_file_fails():
+    with pytest.raises(SimulationError):
+        mismatch.read_run(CASES / "garbled.txt", STOP)
+
+
+def test_wave_file_with_text_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    shutil.copy(CASES / "good.txt", path)
+    with path.open("a") as handle:
+        handle.write("1.2e-09 nan\n")
+    with pytest.raises((SimulationError, ValueError)):
+        mismatch.read_run(path, STOP)
+
+
+# latch breaker margin
+
+def test_detect_margin_known_answer():
+    _, _, detect = good_run()
+    # stage 2 dips to 0.50 V; with a 0.26 V threshold the kick turns on below 0.44 V
+    margin = mismatch.detect_margin(detect, VDD, [0.26] * 4)
+    assert margin == pytest.approx(0.06, abs=1e-9)
+
+
+@pytest.mark.parametrize("thresholds, expected", [([0.26, 0.30, 0.26, 0.26], 0.06), ([0.30, 0.26, 0.26, 0.22], 0.02)])
+def test_detect_margin_takes_the_worst_stage(thresholds, expected):
+    detect = np.array([[0.55, 0.55, 0.50, 0.55], [0.55, 0.55, 0.55, 0.50]])
+    assert mismatch.detect_margin(detect, VDD, thresholds) == pytest.approx(expected, abs=1e-9)
+
+
+def test_detect_margin_needs_a_threshold_a_stage():
+    with pytest.raises(ValueError):
+        mismatch.detect_margin(np.full((3, 4), 0.55), VDD, [0.26] * 3)
+
+
+def test_kick_thresholds_read_and_missing():
+    output = "\n".join(f"@n.xvco.xs{k}.nkick[vth] = -2.{60 + k}000e-01" for k in range(4))
+    assert mismatch.kick_thresholds(output) == pytest.approx([0.260, 0.261, 0.262, 0.263])
+    with pytest.raises(SimulationError):
+        mismatch.kick_thresholds(output.rsplit("\n", 1)[0])
+
+
+# snapshot
+
+def test_snapshot_holds_the_ring_and_guesses_the_bias():
+    text = "* snapshot\n.ic v(vdd) = 0.7\n.ic v(fb) = 0\n.ic v(xvco.vbn) = 0.445\n.ic v(iref) = 0.36\n"
+    text += "".join(f".ic v(p{k}) = {0.1 * k:g}\n" for k in range(8))
+    lines = mismatch.snapshot_lines(text)
+    held = " ".join(line for line in lines if line.startswith(".ic"))
+    guessed = " ".join(line for line in lines if line.startswith(".nodeset"))
+    assert "v(p3)=0.3" in held and "v(fb)=0" in held and "vdd" not in held
+    assert "v(xvco.vbn)=0.445" in guessed and "v(iref)=0.36" in guessed and "vbn" not in held
+
+
+@pytest.mark.parametrize("line", [".ic v(p0) 0.3", ".ic v(p0) = nan", "v(p0) = 0.3"])
+def test_garbled_snapshot_fails(line):
+    text = "".join(f".ic v(p{k}) = 0.1\n" for k in range(1, 8)) + ".ic v(fb) = 0\n" + line + "\n"
+    with pytest.raises(SimulationError):
+        mismatch.snapshot_lines(text)
+
+
+def test_snapshot_without_the_ring_fails():
+    with pytest.raises(SimulationError):
+        mismatch.snapshot_lines(".ic v(fb) = 0\n")
+
+
+# bringing a seed to the target
+
+def binary_count(always_on=13):
+    weights = {(bit, True): 2 ** bit for bit in range(4)}
+    return units.UnitCount({"rn": units.Rail("rn", always_on, weights)})
+
+
+def model_ring(band, vctrl, scale):
+    """f that follows the units and rises as exp(1.3 V^-1 x vctrl), scaled by a seed's bias."""
+    return scale * 4e9 / 22 * binary_count().units(band) * np.exp(1.3 * (vctrl - 0.357))
+
+
+@pytest.mark.parametrize("scale", [1.25, 0.8])
+def test_first_step_picks_the_band_nearest_home(scale):
+    count = binary_count()
+    first = model_ring(9, 0.357, scale)
+    band, vctrl = mismatch.next_point([(9, 0.357, first)], count.units, 1.3, 0.357, 0.2, 0.5)
+    # a fast seed moves down in band and a slow one up, and lands on the target
+    assert (band < 9) if scale > 1 else (band > 9)
+    assert model_ring(band, vctrl, scale) == pytest.approx(4e9, rel=1e-9)
+    assert 0.2 <= vctrl <= 0.5
+
+
+def test_secant_on_the_same_band_uses_the_measured_slope():
+    count = binary_count()
+
+    def ring(band, vctrl):
+        return 4e9 / 22 * count.units(band) * np.exp(2.0 * (vctrl - 0.357))
+
+    points = [(9, 0.30, ring(9, 0.30)), (9, 0.33, ring(9, 0.33))]
+    band, vctrl = mismatch.next_point(points, count.units, 1.3, 0.357, 0.2, 0.5)
+    assert band == 9
+    assert vctrl == pytest.approx(0.357, abs=1e-9)
+
+
+def test_no_band_in_the_window_fails():
+    count = binary_count()
+    with pytest.raises(SimulationError):
+        mismatch.next_point([(15, 0.45, 1e9)], count.units, 1.3, 0.357, 0.2, 0.5)
+
+
+def test_tuning_slope_from_the_fit():
+    fit = {"vctrl": [0.30, 0.35, 0.40], "f": [4e9 * np.exp(1.3 * (v - 0.35)) for v in (0.30, 0.35, 0.40)]}
+    assert mismatch.tuning_slope(fit) == pytest.approx(1.3)
+    with pytest.raises(SimulationError):
+        mismatch.tuning_slope({"vctrl": [0.30, 0.40], "f": [4.1e9, 4.0e9]})
