@@ -45,28 +45,31 @@ TARGET = loop.F_TARGET
 # the first cycle after 0.3 ns on. Three whole periods that all phases share follow.
 SETTLE = 0.3e-9
 MEASURE_PERIODS = 3.25
-# the first run of a seed only reads its frequency at the fit's band and voltage
-PROBE_PERIODS = 2.2
 STEP = 2e-12
 
 # A seed's offsets in cgm_bias and vi_stage scale the starving current, by about a quarter at
 # 10 mV sigma, which the band search and the loop take out. So each seed is brought back to
-# the target within TUNE_TOLERANCE percent: its first run at the fit's band and voltage
+# the target within TUNE_TOLERANCE percent. Its first run, at the fit's band and voltage,
 # picks the band whose needed voltage lies nearest the fit's lock voltage, with f taken to
 # follow the conducting units and the fit's tuning slope, and then secant steps on that
-# band. TUNE_RUNS runs a seed at most. The spacing is judged against an eighth of the run's
+# band follow. The run that lands within the tolerance gives the seed's figures, so a seed
+# near the fit's frequency needs one run. TUNE_RUNS runs a seed at most. The spacing is judged against an eighth of the run's
 # own period, and within 2% of the target a seed's spacing error moves by about 2% of itself.
 TUNE_TOLERANCE = 2.0
-TUNE_RUNS = 5
+TUNE_RUNS = 8
+# Some seeds tune far more steeply than the fit: seed 1108 at tt ran at 2.78 GHz on band 9 at
+# 357 mV and at 9.43 GHz on band 15 at 454 mV. So after the band pick a step in vctrl is at
+# most TUNE_STEP, and the band moves by one only from a window edge.
+TUNE_STEP = 0.04
 
 # nodes that the deck drives from its own sources
 DRIVEN = {"vdd", "pd", "vdiv", "vctrl_drive", "ndiv0", "ndiv1"} | \
     {f"b{k}" for k in range(4)} | {f"bb{k}" for k in range(4)}
 
 # Nodes that the operating point solves from the snapshot's values as a guess, while it holds
-# the others. A seed's offsets in cgm_bias and vi_stage move the starving bias, which settled
-# over nanoseconds when it was held at the nominal snapshot. From 0 V the operating point
-# took two thirds of a run's time.
+# the others, among them the ring's outputs. A seed's offsets in cgm_bias and vi_stage move
+# the starving bias, which settled over nanoseconds when it was held at the nominal snapshot.
+# From 0 V the operating point took two thirds of a run's time.
 BIAS_NODES = {"iref", "nbias", "pbias", "vctrl", "xvco.vbn", "xvco.vbp"}
 
 DEVICE = re.compile(r"^n\S*\s", re.IGNORECASE)
@@ -311,31 +314,40 @@ def tuning_slope(fit):
     return float(slope)
 
 
-def next_point(points, units_of, slope, home, low, high, target=TARGET):
+def next_point(points, units_of, slope, home, low, high, target=TARGET, step=TUNE_STEP):
     """Band and control voltage of a seed's next run, from its runs so far.
 
-    points holds (band, vctrl, f) of each run. f is taken to follow the conducting units
-    and to rise as exp(slope * vctrl). After the first run the band whose needed voltage
-    lies nearest home is picked. Later runs keep the band while its voltage stays in the
-    window, with the slope from the last two runs on it.
+    points holds (band, vctrl, f) of each run. After the first run, f is taken to follow the
+    conducting units and to rise as exp(slope * vctrl), and the band whose needed voltage
+    lies nearest home is picked. Later runs keep the band and take a secant step in vctrl,
+    with the slope from the last two runs on the band, of at most `step`. A step that would
+    leave the window stops at its edge, and from the edge the band moves by one.
     """
     band, vctrl, frequency = points[-1]
+    wanted = np.log(target / frequency)
+    if len(points) == 1:
+        needed = {code: vctrl + (wanted - np.log(units_of(code) / units_of(band))) / slope for code in range(16)}
+        inside = {code: value for code, value in needed.items() if low <= value <= high}
+        if not inside:
+            raise SimulationError(f"no band reaches {target / 1e9:g} GHz inside the window "
+                                  f"(band {band} at {vctrl * 1e3:.1f} mV ran at {frequency / 1e9:.4f} GHz)")
+        choice = min(sorted(inside), key=lambda code: abs(inside[code] - home))
+        return choice, float(inside[choice])
     same = [point for point in points[:-1] if point[0] == band and point[1] != vctrl]
     if same:
         _, other_v, other_f = same[-1]
         measured = (np.log(frequency) - np.log(other_f)) / (vctrl - other_v)
         if np.isfinite(measured) and measured > 0:
             slope = measured
-    needed = {code: vctrl + (np.log(target / frequency) - np.log(units_of(code) / units_of(band))) / slope
-              for code in range(16)}
-    inside = {code: value for code, value in needed.items() if low <= value <= high}
-    if not inside:
+    move = float(np.clip(wanted / slope, -step, step))
+    new = float(np.clip(vctrl + move, low, high))
+    if new != vctrl:
+        return band, new
+    shifted = band + (1 if wanted > 0 else -1)
+    if not 0 <= shifted <= 15:
         raise SimulationError(f"no band reaches {target / 1e9:g} GHz inside the window "
-                              f"(last run: band {band} at {vctrl * 1e3:.1f} mV, {frequency / 1e9:.4f} GHz)")
-    if len(points) > 1 and band in inside:
-        return band, float(inside[band])
-    choice = min(sorted(inside), key=lambda code: abs(inside[code] - home))
-    return choice, float(inside[choice])
+                              f"(band {band} at {vctrl * 1e3:.1f} mV ran at {frequency / 1e9:.4f} GHz)")
+    return shifted, vctrl
 
 
 # measurement
@@ -444,24 +456,45 @@ def summary(rows, seeds=SEEDS):
             "duty_max_pct": max(row["duty_max_pct"] for row in rows)}
 
 
-def run_one(corner, run_dir, job, seed, band, vctrl, stop, attempt=0, probe=False):
-    """One transient; returns its log, spacing errors, duties, frequency and detect levels.
+def ring_frequency(time, phases, vdd):
+    """Frequency from the rising edges of all eight phases, an eighth of a period apart.
 
-    A probe run gives only its frequency, from phase 0.
+    It needs only three edges in all, so it reads a seed far below the target whose phase
+    0 rises only once in the run. The order of the phases does not matter.
     """
+    edges = []
+    for k in range(phases.shape[1]):
+        try:
+            edges.append(measure.crossings(time, phases[:, k], vdd / 2, "rise"))
+        except ValueError:
+            continue
+    edges = np.sort(np.concatenate(edges)) if edges else np.array([])
+    if edges.size < 3:
+        raise ValueError(f"only {edges.size} phase edges in the run")
+    return 1.0 / (PHASES * measure.mean_period(edges))
+
+
+def run_one(corner, run_dir, job, seed, band, vctrl, attempt=0):
+    """One transient: its log, the frequency from every phase and the wave (time, phases, detect)."""
     name = run_name(seed, attempt)
     library, snapshot, count = job
+    stop = SETTLE + MEASURE_PERIODS / TARGET
     output = run_deck(build_deck(corner, run_dir, library, snapshot, seed, count, band, vctrl, stop, name),
                       run_dir, name, tolerate=loop.TOLERATED)
-    time, phases, detect = read_run(Path(run_dir) / f"{name}.txt", stop)
+    wave = read_run(Path(run_dir) / f"{name}.txt", stop)
     try:
-        if probe:
-            rises = measure.crossings(time, phases[:, 0], corner.vdd / 2, "rise")
-            return output, None, None, 1.0 / measure.mean_period(rises), detect
-        errors, duty, frequency = phase_figures(time, phases, corner.vdd)
+        frequency = ring_frequency(*wave[:2], corner.vdd)
     except ValueError as error:
         raise SimulationError(f"{name}: {error}") from error
-    return output, errors, duty, frequency, detect
+    return output, frequency, wave
+
+
+def figures_of(name, wave, vdd):
+    time, phases, detect = wave
+    try:
+        return phase_figures(time, phases, vdd)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from error
 
 
 def within(frequency, target=TARGET, tolerance=TUNE_TOLERANCE):
@@ -473,17 +506,17 @@ def run_seed(corner, run_dir, job, fit, seed, unit_count, slope):
     low, high = loop.WINDOW_EDGE, corner.vdd - loop.WINDOW_EDGE
     home = fit["long_vctrl"]
     band, vctrl = fit["band"], home
-    probe_stop = SETTLE + PROBE_PERIODS / TARGET
-    stop = SETTLE + MEASURE_PERIODS / TARGET
-    _, _, _, first, _ = run_one(corner, run_dir, job, seed, band, vctrl, probe_stop, probe=True)
-    points = [(band, vctrl, first)]
-    for attempt in range(1, TUNE_RUNS):
-        band, vctrl = next_point(points, unit_count.units, slope, home, low, high)
-        _, errors, duty, frequency, _ = run_one(corner, run_dir, job, seed, band, vctrl, stop, attempt)
+    points = []
+    for attempt in range(TUNE_RUNS):
+        if points:
+            band, vctrl = next_point(points, unit_count.units, slope, home, low, high)
+        _, frequency, wave = run_one(corner, run_dir, job, seed, band, vctrl, attempt)
         points.append((band, vctrl, frequency))
         if within(frequency):
+            errors, duty, frequency = figures_of(run_name(seed, attempt), wave, corner.vdd)
             row = seed_row(seed, errors, duty, frequency)
-            row.update({"band": band, "vctrl_mv": 1e3 * vctrl, "first_ghz": first / 1e9, "runs": len(points)})
+            row.update({"band": band, "vctrl_mv": 1e3 * vctrl, "first_ghz": points[0][2] / 1e9,
+                        "runs": len(points)})
             return row
     raise SimulationError(f"seed {seed} is not within {TUNE_TOLERANCE:g}% of {TARGET / 1e9:g} GHz after "
                           f"{TUNE_RUNS} runs: " + ", ".join(f"band {b} at {v * 1e3:.1f} mV {f / 1e9:.4f} GHz"
@@ -510,9 +543,9 @@ def run(corner, run_dir, seeds=SEEDS):
     progress(f"mismatch: band {fit['band']} at {fit['long_vctrl'] * 1e3:.1f} mV, {count} devices, "
              f"nominal run and {len(seeds)} seeds")
 
-    stop = SETTLE + MEASURE_PERIODS / TARGET
-    output, errors, duty, frequency, detect = run_one(corner, run_dir, job, None, fit["band"],
-                                                      fit["long_vctrl"], stop)
+    output, _, wave = run_one(corner, run_dir, job, None, fit["band"], fit["long_vctrl"])
+    errors, duty, frequency = figures_of(run_name(None, 0), wave, corner.vdd)
+    detect = wave[2]
     pairs = systematic_spacing(errors)
     margin = detect_margin(detect, corner.vdd, kick_thresholds(output))
     nominal = ["pair,spacing_error_ps,phase,duty_pct"]

@@ -303,6 +303,26 @@ def test_no_band_in_the_window_fails():
     count = binary_count()
     with pytest.raises(SimulationError):
         mismatch.next_point([(15, 0.45, 1e9)], count.units, 1.3, 0.357, 0.2, 0.5)
+    # a second run on band 15 at the top of the window still too slow
+    with pytest.raises(SimulationError):
+        mismatch.next_point([(9, 0.357, 2e9), (15, 0.5, 3e9)], count.units, 1.3, 0.357, 0.2, 0.5)
+
+
+@pytest.mark.parametrize("frequency, expected", [(9.43e9, 0.414), (1.0e9, 0.494)])
+def test_later_steps_are_limited(frequency, expected):
+    count = binary_count()
+    band, vctrl = mismatch.next_point([(9, 0.357, 2.78e9), (15, 0.454, frequency)], count.units, 1.3,
+                                      0.357, 0.2, 0.5)
+    assert band == 15
+    assert vctrl == pytest.approx(expected)
+
+
+def test_band_moves_by_one_from_the_window_edge():
+    count = binary_count()
+    assert mismatch.next_point([(9, 0.357, 5e9), (5, 0.2, 4.5e9)], count.units, 1.3,
+                               0.357, 0.2, 0.5) == (4, 0.2)
+    assert mismatch.next_point([(9, 0.357, 3e9), (12, 0.5, 3.5e9)], count.units, 1.3,
+                               0.357, 0.2, 0.5) == (13, 0.5)
 
 
 def test_tuning_slope_from_the_fit():
@@ -310,3 +330,25 @@ def test_tuning_slope_from_the_fit():
     assert mismatch.tuning_slope(fit) == pytest.approx(1.3)
     with pytest.raises(SimulationError):
         mismatch.tuning_slope({"vctrl": [0.30, 0.40], "f": [4.1e9, 4.0e9]})
+
+
+# frequency from all phases, for a seed's tuning runs
+
+def test_ring_frequency_from_every_phase_in_any_order():
+    time, phases, _ = good_run()
+    assert mismatch.ring_frequency(time, phases, VDD) == pytest.approx(4e9, rel=0.01)
+    shuffled = phases[:, [5, 2, 7, 0, 3, 6, 1, 4]]
+    assert mismatch.ring_frequency(time, shuffled, VDD) == pytest.approx(4e9, rel=0.01)
+
+
+def test_ring_frequency_reads_a_ring_at_half_the_rate():
+    time, phases, _ = good_run()
+    # every other sample at doubled times: the same waves at 2 GHz
+    assert mismatch.ring_frequency(2 * time, phases, VDD) == pytest.approx(2e9, rel=0.01)
+
+
+def test_ring_frequency_needs_three_edges():
+    time, phases, _ = good_run()
+    short = time < 40e-12
+    with pytest.raises(ValueError):
+        mismatch.ring_frequency(time[short], phases[short], VDD)
