@@ -812,13 +812,8 @@ SNAPSHOT_INSIDE = {"iref", "nbias", "pbias", "xbias", "xvco", "xdiv"} | {f"p{k}"
 SNAPSHOT_OUTSIDE = {f"xlane{k}" for k in range(8)}
 
 
-def snapshot_state(text):
-    """.ic lines for the macro from the ring fit's node voltages, as wrnodev writes them.
-
-    Ring, buffers, divider and bias nodes move under xmacro, ports keep their names, and
-    the fit's own sources are left out. Any other node fails, since the two decks must
-    hold the same clock path.
-    """
+def snapshot_values(text):
+    """Node and voltage of every .ic line of a wrnodev snapshot, failing on any other line."""
     values = []
     for line in text.splitlines():
         line = line.strip()
@@ -827,9 +822,26 @@ def snapshot_state(text):
         match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line)
         if not match:
             raise SimulationError(f"snapshot line not understood: {line}")
-        node, value = match.group(1), float(match.group(2))
+        node = match.group(1)
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise SimulationError(f"snapshot value of {node} is not a number") from error
         if not np.isfinite(value):
             raise SimulationError(f"snapshot value of {node} is {value}")
+        values.append((node, value))
+    return values
+
+
+def snapshot_state(text):
+    """.ic lines for the macro from the ring fit's node voltages, as wrnodev writes them.
+
+    Ring, buffers, divider and bias nodes move under xmacro, ports keep their names, and
+    the fit's own sources are left out. Any other node fails, since the two decks must
+    hold the same clock path.
+    """
+    values = []
+    for node, value in snapshot_values(text):
         head = node.split(".")[0]
         if node in SNAPSHOT_SKIPPED:
             continue

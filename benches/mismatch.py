@@ -245,20 +245,7 @@ def is_bias(node):
 def snapshot_lines(text):
     """.ic lines from the fit's wrnodev snapshot, less the nodes that this deck's sources drive."""
     values = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line)
-        if not match:
-            raise SimulationError(f"snapshot line not understood: {line}")
-        node = match.group(1)
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise SimulationError(f"snapshot value of {node} is not a number") from error
-        if not np.isfinite(value):
-            raise SimulationError(f"snapshot value of {node} is {value}")
+    for node, value in loop.snapshot_values(text):
         if node not in DRIVEN:
             values.append((node, value))
     nodes = {node for node, _ in values}

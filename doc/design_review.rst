@@ -45,7 +45,9 @@ built yet is named with the pending key that holds it.
      - high
      - A tap_buffer on p0 feeds the divider, and seven loaded dummies sit on p1 to p7. The vco
        bench includes the divider, the tap buffers and every phase buffer with its lane load.
-     - vco bench as built. The spacing row waits for the mismatch bench (pending ``mismatch``).
+     - vco bench as built. The mismatch bench runs the same clock path, and its nominal run gives
+       the systematic spacing (own row systematic_spacing) and its 20 seeds the row
+       phase_spacing, with the figures of the whole run in the README.
    * - DR-4
      - A single always-on starving device leaves its offset unaveraged, rvt diodes driving lvt
        starving devices move the mirror gain over temperature, and the top band falls short at
@@ -54,7 +56,9 @@ built yet is named with the pending key that holds it.
      - Starving devices are rvt like their diodes, inverter cores lvt. The always-on part is B
        repeated unit instances, so at least 19 units conduct at the 4 GHz band. Band span set
        from the corners with margin.
-     - vco bench rows tuning_low, tuning_high and band_overlap at every corner.
+     - vco bench rows tuning_low, tuning_high and band_overlap at every corner, and the units at
+       the 4 GHz band (vco_units, and mismatch_units in the mismatch bench). The mismatch bench's
+       row phase_spacing shows what the averaging gives.
    * - DR-5
      - An NMOS-input cp_buffer bottoms out at 0.29 to 0.35 V, so the lowest third of the window is
        untracked and the parked branch disturbs vctrl.
@@ -205,9 +209,12 @@ built yet is named with the pending key that holds it.
        so a dip of the detect node near a crossing leaves a systematic duty and spacing error that
        no nominal row measures.
      - medium
-     - None yet, measure it first.
-     - Pending ``mismatch_bench`` (its nominal run reports the systematic spacing and duty of every
-       pair and the detect node's lowest level).
+     - Measured first. In the mismatch bench's nominal run the kicked phases (p0 to p3) and the
+       others have the same duty, and the systematic spacing stays within 0.2 ps, so the breaker
+       needs no change.
+     - The mismatch bench's nominal run, own rows systematic_spacing and detect_margin (the
+       detect node's lowest level less vdd minus the kick device's threshold), with the
+       figures of the whole run in the README.
    * - R3-7
      - The own row ring_start counts cycles in 2 ns, and band 0 at the top of the window holds only
        4 cycles there even from a differential start, so the row fails while the ring starts well.

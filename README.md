@@ -255,6 +255,9 @@ The make targets below do all the set-up on a fresh machine:
 | `make characterise` | Runs the vco bench at tt for the logic bench's loop values, and `benches/characterise.py` at the three corners and both crossings for the trim table, writing both into `rtl/characterisation/`, about 98 CPU minutes |
 | `make tables` | Writes the controller's trim table and the logic bench's loop values from those tables |
 | `make compare-netlists BASE=REVISION` | Compares every leaf netlist with those drawn at REVISION, for a redraw that must keep the circuit |
+| `make size` | Sizes the ring's core and starving fins by the modified conjugate-gradient search at the slowest corner or crossing and writes every evaluation into `doc/sizing.csv`, about 22 CPU minutes on 2 workers |
+| `make phase-noise-plot NOISE_RUN=FOLDER NOISE_LABEL=TEXT` | Draws `doc/plots/phase_noise.png` from a noise bench's run folder |
+| `make tuning-plot VCO_RUNS=...` | Draws `doc/plots/tuning.png` from the vco bench's run folders at the three corners |
 
 `signoff run signoff/datring.toml` runs every bench at the three corners and judges every row. `signoff sim signoff/datring.toml BENCH --corner tt` runs one bench. CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run` whole and prints `signoff/pending`.
 
