@@ -170,7 +170,7 @@ The step bench runs the model's response to the same 100 ps step. Its model hold
 
 ## Results
 
-The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model bench's, which come from the loop model fitted to the schematics at its corner. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of 0b44e3a, with nothing else on this machine. That run ended in SIGNOFF OPEN: every row with a figure is met except settle_hold, and settle_hold and the rows still without a figure stand in `signoff/pending`.
+The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model bench's, which come from the loop model fitted to the schematics at its corner, and the noise bench's, which are estimates. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of 7fa70bf, with nothing else on this machine. That run ended in SIGNOFF FAIL, because the mismatch bench at ff_cold passed its 45-minute limit on the last of its 20 seeds, so none of its rows has an ff_cold figure; the limit is now 90 minutes, and no whole run was made after that change. The rows missed there and the rows still without a figure stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -211,6 +211,7 @@ The figures come from the schematics (xschem leaf netlists with estimated wire l
 | Highest unity-gain frequency at the far end (temperature_bandwidth_high, own row) | at most 10 MHz | 9.41 | 9.29 | 9.23 | model bench, model |
 | Phase margin at the far end (temperature_phase_margin, own row) | at least 55° | 62.2 | 59.8 | 61.7 | model bench, model |
 | Worst case run at the far end, locked inside the window (temperature_far_lock, own row) | 1 | 1 | 1 | 1 | model bench, model |
+| Random jitter, 10 kHz to 100 MHz, worst of N = 12, 14, 16 (random_jitter; stretch 3 ps) | at most 4 ps | 17.69 | 17.44 | 16.09 | noise bench, estimate |
 
 The settling run stops once the lock rows' condition holds and then holds 32 more reference cycles, so the lock rows take the wander over the last 16 of them, and the own row settle_hold compares the means of the hold's two 16-cycle windows, so a loop that still drifts fails. At ff_cold the hold moves by 0.05 ps. At tt and ss_hot it moves by 1.83 and 2.08 ps, because the loop still works off its start on the slow term of the filter zero, and settle_hold stands in `signoff/pending`. Lock itself holds at every corner.
 
@@ -236,7 +237,11 @@ The crossing bench builds the decks of both crossings itself and runs once, at t
 
 Every block's shortest bench also ran once at both crossings with R and C at both ends (`make crossings`, outside CI, 40.1 CPU minutes on this tuning plan). `doc/crossings.md` holds every figure, and what misses a row there stands in `signoff/pending` under crossings. vi_stage's slope spread reaches 60.9% over the window at FF, 125 °C with R +20% and 17.6% over its centre at SS, -40 °C with R -20%, the phase buffer's spacing sigma is 0.409 ps at SS, -40 °C with R +20%, and bias_start at SS, -40 °C and the pump's switching deck at SS, -40 °C with R +20% found no operating point there. The pump's preset island has had a keeper since, and the pump bench then ran by hand at SS, -40 °C with R +20% and met its rows (dummy tracking 1.96 mV). doc/crossings.md was not made again.
 
-The rows of the noise budget, the mismatch bench and the controller's flow have no figure yet. They stand in `signoff/pending` with the unmet rows above.
+The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 24 charge kicks of 1 fC in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, each through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks, integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run it gives 17.69, 17.44 and 16.09 ps at tt, ss_hot and ff_cold, against 4 ps, so random_jitter stands in `signoff/pending`. vi_stage and its bias give 94 to 98% of the variance there: the base units' current carries the noise of vi_stage's diodes and of cgm_bias, which the ring sees through a Kvco of 3.5 to 5.8 GHz/V. The ring's own devices give 1.5 to 3.6 ps. The divider, the PFD and the phase buffers are not estimated yet. `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on 326c47c (an estimate from the schematics).
+
+The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so each seed is brought back within 2% of 4 GHz by band and vctrl before it is measured. In the whole run the worst adjacent spacing lies 2.66, 3.29 and no figure ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.50 to 50.59%, 46.79 to 49.92% and no figure to no figure%, against 47 to 53%. Its nominal run with no offsets gives a systematic spacing of 0.038, 0.179 and no figure ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 103.5, 49.8 and no figure mV over the kick device's turn-on. At ss_hot every phase already sits at 48.1 to 48.5% with no offsets, about 1.6% low, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` says what is known of them.
+
+The controller's flow has no figure yet, and its rows stand in `signoff/pending`.
 
 Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state. Its bias and vi_stage still drift for a few hundred picoseconds, so a short run waits 0.6 ns, then holds three periods whose last two must agree. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band. On that curve the bench finds every band that the controller's count rule can reach at N = 16 (`python/datring/calibration.py`) and runs the one whose lock point lies nearer the window's edge, with the trim that the controller's table gives it. The lock points come from each band's frequency at preset scaled by band 8's own tuning, measured at both window edges in the same ring deck. Both loop benches make the same choice and print the reachable bands (reachable_low, reachable_high), the band and the trim. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
 
@@ -263,24 +268,26 @@ The make targets below do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on 0b44e3a, made with nothing else on this 8-core machine. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The budget a corner is the architecture's (Benches and run time).
+signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on 7fa70bf, made with nothing else on this 8-core machine. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The budget a corner is the architecture's (Benches and run time).
 
 | Bench | tt | ss_hot | ff_cold | Three corners | Budget a corner | What it runs |
 |---|---|---|---|---|---|---|
-| vco | 11.7 min | 11.2 min | 12.4 min | 35.3 min | 8 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
-| settle | 10.8 min | 11.5 min | 12.8 min | 35.1 min | 11 min | Block fits with band 8 at both window edges for the band choice, then the settling run at N = 16 and a 32-cycle hold |
-| step | 18.3 min | 16.6 min | 20.9 min | 55.7 min | 17 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors (KLU) for 5 locked cycles, the step and 5 more, then the pump and PFD runs and the model's step response |
-| model | 20.8 min | 19.2 min | 22.1 min | 62.1 min | 20 min | Preset, start-up, pump, PFD and filter runs, short runs of the loaded ring (fit, check, the drift rule's points at both temperature ends, Kvco at each locked point), three model runs from reset and the far-end run |
-| crossing | 10.2 min, once | | | 10.2 min | | The loaded ring at 8 points at each of the two crossings, built by the bench itself |
-| pump | 2.0 min | 1.7 min | 2.1 min | 5.8 min | 7 min with the divider and block benches | Pump, dummy buffer, bias and filter over the window at trim codes 0, 16 and 19 |
-| divider | 3.3 min | 3.3 min | 3.2 min | 9.8 min | | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
-| ring_start | 1.6 min | 1.7 min | 1.8 min | 5.1 min | | Bands 0 and 15 released from the latch for 4 and 2.5 ns |
-| bias_start, pfd, phase_buffer | 0.4 to 0.8 min each | 0.4 to 0.8 min each | 0.4 to 0.8 min each | 5.4 min | | Block benches |
-| vi_stage, cgm_bias | under 6 s each | under 5 s each | under 5 s each | 0.3 min | | Block benches |
-| logic, reset | 0.7 min, once | | | 0.7 min | 5 min with the flow | Verilator bench (build 17 s, run 27 s) and Icarus reset test |
-| Total | | | | 225 min | | |
+| vco | 15.7 min | 14.7 min | 16.4 min | 46.7 min | 8 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
+| settle | 15.0 min | 16.2 min | 18.4 min | 49.6 min | 11 min | Block fits with band 8 at both window edges for the band choice, then the settling run at N = 16 and a 32-cycle hold |
+| step | 26.6 min | 24.8 min | 30.4 min | 81.8 min | 17 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors (KLU) for 5 locked cycles, the step and 5 more, then the pump and PFD runs and the model's step response |
+| model | 27.7 min | 25.8 min | 29.8 min | 83.3 min | 20 min | Preset, start-up, pump, PFD and filter runs, short runs of the loaded ring (fit, check, the drift rule's points at both temperature ends, Kvco at each locked point), three model runs from reset and the far-end run |
+| noise | 18.9 min | 16.9 min | 23.0 min | 58.8 min | 4 min | The settle bench's ring fit, the loaded ring kicked 24 times on each mode's band for its ISF, and .noise of the ring stage at 8 points, vi_stage with the bias, the pump and the filter |
+| mismatch | 28.9 min | 22.6 min | 44.7 min | 96.2 min | 6 min | The step bench's ring fit, a nominal run and 20 seeds, each brought back to 4 GHz in 1 to 5 short runs of the loaded ring |
+| pump | 2.4 min | 2.2 min | 2.8 min | 7.5 min | 7 min with the divider and block benches | Pump, dummy buffer, bias and filter over the window at trim codes 0, 16 and 19 |
+| divider | 4.1 min | 4.0 min | 4.0 min | 12.1 min |  | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
+| ring_start | 2.7 min | 2.4 min | 2.4 min | 7.4 min |  | Bands 0 and 15 released from the latch for 4 and 2.5 ns |
+| crossing | 15.5 min, once | | | 15.5 min | | The loaded ring at 8 points at each of the two crossings, built by the bench itself |
+| bias_start, pfd, phase_buffer | 0.5 to 1.4 min each | | | 7.6 min | | Block benches |
+| vi_stage, cgm_bias | under 12 s each | | | 0.4 min | | Block benches |
+| logic, reset | about 0.7 min, once | | | 0.7 min | 5 min with the flow | Verilator bench and Icarus reset test |
+| Total | | | | 468 min | | |
 
-That `.ci/run` ran on a clean clone of 0b44e3a with an empty HOME beside a copy of the shared folder. It exited 0 with SIGNOFF OPEN, after 34.4 minutes of wall time and 226.5 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), over the 200 CPU minutes that a 2-core CI machine can run in 120 minutes. The wide fine range lengthens every short ring run at the window's bottom, and the crossing bench, which the architecture's table does not budget, adds 10.2 minutes. This stands in `signoff/pending` as run_budget.
+That `.ci/run` ran on a clean clone of 7fa70bf with an empty HOME beside a copy of the shared folder. It ended in SIGNOFF FAIL, because the mismatch bench at ff_cold passed its 45-minute limit on the last of its 20 seeds, so none of its rows has an ff_cold figure; the limit is now 90 minutes, and no whole run was made after that change, after 71.1 minutes of wall time and 469.4 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), over the 200 CPU minutes that a 2-core CI machine can run in 120 minutes. The wide fine range lengthens every short ring run at the window's bottom, the crossing bench is not in the architecture's table, and the noise and mismatch benches take several times their budget. The benches that ran in both this run and the run of 0b44e3a took about 1.35 times the CPU minutes here, since the long noise and mismatch benches kept all eight cores busy to the end, so the run of 0b44e3a (226.5 CPU minutes in all, vco 11.2 to 12.4, settle 10.8 to 12.8, step 16.6 to 20.9 and model 19.2 to 22.1 a corner) is the better guide to those benches' own cost. This stands in `signoff/pending` as run_budget.
 
 The cuts left every row and its limit as it was. Before the run of 623481e, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In the run of 63b7d68 the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations. In the run of e2a55fb the step run starts from a short pause after the macro's second feedback rise and holds 5 + 5 cycles instead of 6 + 10 after an 18 to 26 ns pre-roll, its transient runs on KLU, the drift bench's runs moved into the model bench, the model bench reuses the table's band 8 runs at its own temperature, and the pump bench runs its switching deck from the operating point at a 20 ps step.
 
