@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from datring import measure, model  # noqa: E402
-from datring.spice import SimulationError, bench_main, measures, read_wrdata, run_deck  # noqa: E402
+from datring.spice import START_UP_METHOD, SimulationError, bench_main, measures, read_wrdata, run_deck  # noqa: E402
 from datring.tables import (F_REF, INDEX_STRIDE, RATIOS, TRIM_CODES, TableError,  # noqa: E402
                             controller_parameter, read_trim_table)
 
@@ -207,9 +207,7 @@ def start_up(corner, run_dir, preset):
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
              "xlf vctrl 0 loop_filter",
              f".ic v(vctrl)={START_VCTRL:g} v(xlf.zero)={START_VCTRL:g} v(vdum)={START_VCTRL:g}",
-             # The bias's start-up snaps in a few picoseconds, and the trapezoidal rule stalled
-             # on it ("timestep too small" at su) at tt, so this start-up run uses Gear's method.
-             ".option method=gear"]
+             START_UP_METHOD]
     controls = [f"tran 5p {START_RUN:g} 0 {START_STEP:g} uic",
                 "wrdata start.txt v(iref) v(vctrl)"]
     text = loop.deck("bias start and preset", corner, run_dir, body, controls)

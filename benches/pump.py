@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from datring.spice import SimulationError, bench_main, read_wrdata, run_deck  # noqa: E402
+from datring.spice import START_UP_METHOD, SimulationError, bench_main, read_wrdata, run_deck  # noqa: E402
 from datring.tables import read_trim_table  # noqa: E402
 
 CELLS = ["cgm_bias", "charge_pump", "cp_buffer", "loop_filter"]
@@ -154,10 +154,8 @@ def common_lines(corner, run_dir, title, release=True):
     # from power-down, and the deck starts with uic. Without it, pd stays low and the run starts
     # from the operating point, which takes gmin stepping.
     pdn = [(0, 0), (PD_RELEASE, 0), (PD_RELEASE + PD_EDGE, vdd)] if release else [(0, vdd)]
-    # The bias's start-up snaps in a few picoseconds, and the trapezoidal rule stalled on it
-    # at ff_cold even with the slow pd edge, so a run from power-down uses Gear's method.
     if release:
-        lines.append(".option method=gear")
+        lines.append(START_UP_METHOD)
     return lines + [pwl("vpdn", "pdn", pdn),
                     "Npdp pd pdn vdd vdd pmos_lvt l=20n nfin=4",
                     "Npdn pd pdn 0 0 nmos_lvt l=20n nfin=4"]

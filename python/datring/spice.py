@@ -16,6 +16,9 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 BSIMCMG = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
 END_MARK = "datring_run_complete"
+# Runs through the bias's start-up snap integrate with Gear's method, since the trapezoidal
+# rule stalled on it ("timestep too small" at su) at tt and at ff_cold.
+START_UP_METHOD = ".option method=gear"
 
 
 class SimulationError(RuntimeError):
