@@ -465,7 +465,7 @@ def ring_runs(corner, run_dir, name, points, snapshot=None, temp=None):
     return results
 
 
-def fit_ring(corner, run_dir, at_lock=False):
+def fit_ring(corner, run_dir, at_lock=False, divider=True):
     """Preset voltage, the controller's band and trim, the f(vctrl) table and the divider delay.
 
     The band curve at preset gives every band that the controller's counts can reach at
@@ -475,7 +475,8 @@ def fit_ring(corner, run_dir, at_lock=False):
     runs at the preset voltage after the table, or with at_lock at the voltage that one
     secant step from preset gives for the target. There it also leaves a snapshot of the
     ring, buffers, divider and bias for the whole-macro run, and the table holds only the
-    secant's points.
+    secant's points. With divider False the lock run is a short ring run that gives the
+    snapshot and the lock check only, and the divider's figures are None.
     """
     progress(f"preset voltage at {corner.name}: pump, dummy buffer, bias and filter")
     preset = preset_voltage(corner, run_dir)
@@ -520,7 +521,8 @@ def fit_ring(corner, run_dir, at_lock=False):
         except ValueError as error:
             raise SimulationError(f"lock voltage: {error}") from error
         snapshot = Path(run_dir) / SNAPSHOT
-        runs += ring_runs(corner, run_dir, "lock", [(band, long_vctrl, DIVIDER_RUN)], SNAPSHOT)
+        lock_length = DIVIDER_RUN if divider else fit_run_length(F_TARGET)
+        runs += ring_runs(corner, run_dir, "lock", [(band, long_vctrl, lock_length)], SNAPSHOT)
         table = [(preset, curve[band]), (second, runs[0][0]), (long_vctrl, runs[1][0])]
         fit_error = 100 * (runs[1][0] / F_TARGET - 1)
         if abs(fit_error) > LOCK_FIT_LIMIT:
@@ -542,6 +544,13 @@ def fit_ring(corner, run_dir, at_lock=False):
     table_v = np.array([v for v, _ in table])
     table_f = np.array([f for _, f in table])
 
+    fit = {"preset": preset, "band": band, "trim": trim, "reachable": reachable,
+           "lock_estimate": estimates[band], "vctrl": table_v, "f": table_f, "curve": curve,
+           "delay": None, "fit_error_pct": fit_error, "long_vctrl": long_vctrl, "fb": None,
+           "fb_period": None, "snapshot": snapshot}
+    if not divider:
+        return fit
+
     # divider, from its first rise after the start and the fall after it
     f_ring, ring, fb, fb_fall = runs[-1]
     fb = fb[fb > DIVIDER_START]
@@ -551,10 +560,8 @@ def fit_ring(corner, run_dir, at_lock=False):
     f_fb = 1 / (2 * (fall[0] - fb[0]))
     if measure.divider_error_pct(f_ring, f_fb, DIVIDE) > 1:
         raise SimulationError(f"the divider does not divide by {DIVIDE}: ring {f_ring:.4g} Hz, fb {f_fb:.4g} Hz")
-    return {"preset": preset, "band": band, "trim": trim, "reachable": reachable,
-            "lock_estimate": estimates[band], "vctrl": table_v, "f": table_f,
-            "delay": divider_delay(ring, fb), "fit_error_pct": fit_error,
-            "long_vctrl": long_vctrl, "fb": fb, "fb_period": DIVIDE / f_ring, "snapshot": snapshot}
+    fit.update({"delay": divider_delay(ring, fb), "fb": fb, "fb_period": DIVIDE / f_ring})
+    return fit
 
 
 # settle

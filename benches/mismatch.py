@@ -8,6 +8,15 @@ no offsets gives the systematic spacing and duty, the latch breaker's detect mar
 conducting units. Then each fixed seed gives every transistor of those blocks its own
 threshold offset through the BSIM-CMG instance parameter delvtrand, drawn in Python with a
 sigma of 10 mV, since the kit has no sampling of its own.
+
+A seed's offsets in the bias move the ring's frequency by up to a quarter, which the band
+search and the loop take out. So one DC sweep of every seed's bias and V-to-I stage gives
+each seed the band and control voltage where its starving drive matches the nominal one,
+and the seed's run there counts once it lies within 2% of 4 GHz. A spacing error scales
+with the stage delay, so that tolerance moves a seed's worst spacing by at most 2% of
+itself, 0.05 ps at the 2.5 ps limit. A run that misses is followed by secant steps on the
+same band. With --group the offsets stay on one block group only, for the split runs that
+show where the spread comes from; sign-off runs all of them.
 """
 import argparse
 import re
@@ -42,21 +51,34 @@ TARGET = loop.F_TARGET
 
 # From the fit's running state the ring needs a few cycles to follow its new offsets. With
 # the bias nodes left to the operating point, the period at tt was steady within 0.5 ps from
-# the first cycle after 0.3 ns on. Three whole periods that all phases share follow.
+# the first cycle after 0.3 ns on. Two whole periods that all phases share follow. Over the
+# twenty seeds at tt the worst spacing of the first two cycles was within 0.02 ps of that
+# of three, and every run's time is nearly all in the transient's device loads.
 SETTLE = 0.3e-9
-MEASURE_PERIODS = 3.25
+MEASURE_PERIODS = 2.25
 STEP = 2e-12
+
+# Block groups for the split runs, which the bench makes outside sign-off with --group. Each
+# keeps the same draws on its own devices and zero on the others.
+GROUPS = {"ring": ("ring_stage",), "phase": ("phase_buffer",),
+          "tap": ("tap_buffer", "tspc_div2", "div678"), "bias": ("cgm_bias", "vi_stage")}
 
 # A seed's offsets in cgm_bias and vi_stage scale the starving current, by about a quarter at
 # 10 mV sigma, which the band search and the loop take out. So each seed is brought back to
-# the target within TUNE_TOLERANCE percent. Its first run, at the fit's band and voltage,
-# picks the band whose needed voltage lies nearest the fit's lock voltage, with f taken to
-# follow the conducting units and the fit's tuning slope, and then secant steps on that
-# band follow. The run that lands within the tolerance gives the seed's figures, so a seed
-# near the fit's frequency needs one run. TUNE_RUNS runs a seed at most. The spacing is judged against an eighth of the run's
-# own period, and within 2% of the target a seed's spacing error moves by about 2% of itself.
+# the target within TUNE_TOLERANCE percent before its figures count. Its first run is at the
+# band and voltage where its starving drive, from a DC sweep of every seed's bias and
+# V-to-I stage, matches the nominal drive at the fit's lock point (predicted_point). Secant
+# steps on that band follow a miss. TUNE_RUNS runs a seed at most.
+#
+# The spacing is judged against an eighth of the run's own period. A spacing error scales
+# with the stage delay, so within 2% of the target a seed's error moves by at most about 2%
+# of itself, 0.05 ps at the 2.5 ps limit.
 TUNE_TOLERANCE = 2.0
 TUNE_RUNS = 8
+
+# The drive sweep's control voltage step. A starving unit of the ring's own size and model,
+# with no offset, reads each copy's vbn and vbp with its drain at half the supply.
+DRIVE_STEP = 0.02
 # Some seeds tune far more steeply than the fit: seed 1108 at tt ran at 2.78 GHz on band 9 at
 # 357 mV and at 9.43 GHz on band 15 at 454 mV. So after the band pick a step in vctrl is at
 # most TUNE_STEP, and the band moves by one only from a window edge.
@@ -144,8 +166,8 @@ class Copier:
 
     Every subcircuit on the path down to a cell is copied under a name that carries the
     instance path, so that each instance holds its own devices. Devices are met in deck
-    order, and offsets[k] goes on the k-th device met. With offsets None the copies carry
-    no offset, for the nominal run.
+    order, and offsets[k] goes on the k-th device met. offsets may also map each device's
+    path to its offset. With offsets None the copies carry no offset, for the nominal run.
     """
 
     def __init__(self, library, cells, offsets=None):
@@ -156,6 +178,7 @@ class Copier:
             raise NetlistError("no subcircuit for " + ", ".join(sorted(missing)))
         self.offsets = offsets
         self.devices = []
+        self.device_cells = []
         self.definitions = []
 
     def line(self, line, path):
@@ -179,19 +202,25 @@ class Copier:
         lines = [f".subckt {name} {' '.join(ports)}"]
         for line in body:
             if cell in self.cells and DEVICE.match(line):
-                lines.append(self.device(line, path))
+                lines.append(self.device(line, path, cell))
             else:
                 lines.append(self.line(line, path))
         lines.append(f".ends {name}")
         self.definitions.append("\n".join(lines))
         return name
 
-    def device(self, line, path):
+    def device(self, line, path, cell):
         if re.search(r"\bdelvtrand\s*=", line, re.IGNORECASE):
             raise NetlistError(f"device already carries an offset: {line}")
-        self.devices.append(".".join(path + [line.split()[0].lower()]))
+        name = ".".join(path + [line.split()[0].lower()])
+        self.devices.append(name)
+        self.device_cells.append(cell)
         if self.offsets is None:
             return line
+        if isinstance(self.offsets, dict):
+            if name not in self.offsets:
+                raise NetlistError(f"no offset for device {name}")
+            return f"{line} delvtrand={self.offsets[name]:.6g}"
         index = len(self.devices) - 1
         if index >= len(self.offsets):
             raise NetlistError(f"only {len(self.offsets)} offsets for more devices")
@@ -200,12 +229,6 @@ class Copier:
     def top(self, lines):
         """The top-level lines with renamed instances; the copies are in self.definitions."""
         return [self.line(line, []) for line in lines]
-
-
-def device_count(library, top):
-    copier = Copier(library, CELLS)
-    copier.top(top)
-    return len(copier.devices)
 
 
 def draw(seed, count, sigma=SIGMA):
@@ -263,14 +286,34 @@ def run_name(seed, attempt):
     return "mismatch_nominal" if seed is None else f"mismatch_seed_{seed}_{attempt}"
 
 
-def build_deck(corner, run_dir, library, snapshot, seed, count, band, vctrl, stop, name):
-    """One run: the clock path at a band and control voltage, with this seed's offsets."""
+def seed_offsets(seed, cells, group=None):
+    """The seed's offsets in deck order, one a device, whose cells are listed in deck order.
+
+    With a group only the devices of its blocks keep their draws, and the others get zero.
+    """
+    offsets = draw(seed, len(cells))
+    if group is None:
+        return offsets
+    if group not in GROUPS:
+        raise ValueError(f"no block group {group}")
+    keep = np.array([cell in GROUPS[group] for cell in cells])
+    return np.where(keep, offsets, 0.0)
+
+
+def layout(library):
+    """Device paths and their cells in the clock path's deck order."""
+    copier = Copier(library, CELLS)
+    copier.top(loop.clock_path())
+    return copier.devices, copier.device_cells
+
+
+def build_deck(corner, run_dir, library, snapshot, seed, offsets, band, vctrl, stop, name):
+    """One run: the clock path at a band and control voltage, with a seed's offsets or none."""
     vdd = corner.vdd
-    offsets = None if seed is None else draw(seed, count)
     copier = Copier(library, CELLS, offsets)
     top = copier.top(loop.clock_path())
-    if len(copier.devices) != count:
-        raise SimulationError(f"{len(copier.devices)} devices in the deck against {count} counted")
+    if offsets is not None and len(copier.devices) != len(offsets):
+        raise SimulationError(f"{len(copier.devices)} devices in the deck against {len(offsets)} offsets")
     title = "nominal, no offsets" if seed is None else f"seed {seed}, {SIGMA * 1e3:g} mV sigma a device"
     body = loop.supply(vdd) + loop.control("pd", "pd", 0) + loop.band_lines(band, vdd)
     body += loop.ndiv_lines(vdd)
@@ -280,6 +323,7 @@ def build_deck(corner, run_dir, library, snapshot, seed, count, band, vctrl, sto
     body += top + snapshot
     probes = " ".join(f"v(ph{k})" for k in range(PHASES))
     probes += " " + " ".join(f"v(xvco.xs{k}.detect)" for k in range(STAGES))
+    probes += " " + " ".join(f"v(p{k})" for k in range(PHASES))
     # no uic: the operating point holds the snapshot's ring and divider nodes and solves the rest
     controls = [f"tran {STEP:.3g} {stop:.6g} {SETTLE:.6g} {STEP:.3g}", f"wrdata {name}.txt {probes}"]
     if seed is None:
@@ -287,6 +331,112 @@ def build_deck(corner, run_dir, library, snapshot, seed, count, band, vctrl, sto
     # the levels are in the copies, so only lane_load, which holds no device, is included
     return loop.deck(f"mismatch bench, {title}, band {band} at {vctrl * 1e3:.1f} mV, {corner.name}",
                      corner, run_dir, body, controls, cells=[], levels=("lane_load",))
+
+
+def starving_unit(library, gate):
+    """Model and size words of the ring stage's always-on starving unit on a bias port."""
+    rail = "vss" if gate == "vbn" else "vdd"
+    for line in library["ring_stage"][1]:
+        words = line.split()
+        if DEVICE.match(line) and len(words) > 6 and words[2].lower() == gate and \
+                words[3].lower() == rail and words[1].lower() != rail:
+            return " ".join(words[5:])
+    raise NetlistError(f"the ring stage has no starving unit on {gate}")
+
+
+def drive_offsets(devices, offsets, copy):
+    """One seed's offsets on its bias and V-to-I stage, by device path in drive copy `copy`."""
+    found = {}
+    for path, value in zip(devices, offsets):
+        if path.startswith("xbias."):
+            found[f"xbias{copy}." + path[len("xbias."):]] = value
+        elif path.startswith("xvco.xvi."):
+            found[f"xvi{copy}." + path[len("xvco.xvi."):]] = value
+    return found
+
+
+def drive_grid(low, high, step=DRIVE_STEP):
+    """Control voltages of the drive sweep: whole steps from low to the first at or past high."""
+    count = int(np.ceil((high - low) / step - 1e-9)) + 1
+    return low + step * np.arange(count)
+
+
+def drive_deck(corner, run_dir, library, offset_sets, low, high, name):
+    """Every seed's cgm_bias and vi_stage, a copy each, swept over the control window."""
+    vdd = corner.vdd
+    offsets = {}
+    top = []
+    units_n, units_p = starving_unit(library, "vbn"), starving_unit(library, "vbp")
+    for copy, found in enumerate(offset_sets):
+        offsets.update(found)
+        top += [f"xbias{copy} vdd 0 pd iref{copy} nbias{copy} pbias{copy} cgm_bias",
+                f"xvi{copy} vdd 0 pd vctrl iref{copy} vbn{copy} vbp{copy} vi_stage",
+                f"vsn{copy} sn{copy} 0 dc {vdd / 2:g}", f"nunitn{copy} sn{copy} vbn{copy} 0 0 {units_n}",
+                f"vsp{copy} sp{copy} 0 dc {vdd / 2:g}", f"nunitp{copy} sp{copy} vbp{copy} vdd vdd {units_p}"]
+    copier = Copier(library, ["cgm_bias", "vi_stage"], offsets)
+    top = copier.top(top)
+    body = loop.supply(vdd) + loop.control("pd", "pd", 0) + ["vvctrl vctrl 0 dc 0"]
+    body += ["", "* cell copies, one an instance"] + copier.definitions + [""] + top
+    probes = " ".join(f"i(vsn{copy}) i(vsp{copy})" for copy in range(len(offset_sets)))
+    grid = drive_grid(low, high)
+    controls = [f"dc vvctrl {grid[0]:.6g} {grid[-1]:.6g} {DRIVE_STEP:g}", f"wrdata {name}.txt {probes}"]
+    return loop.deck(f"mismatch bench, starving drive of {len(offset_sets)} bias copies, {corner.name}",
+                     corner, run_dir, body, controls, cells=[], levels=())
+
+
+def starving_drive(n_current, p_current):
+    """Drive of a starved stage, which charges through one side and discharges through the other."""
+    n_current, p_current = np.abs(n_current), np.abs(p_current)
+    if np.any(n_current <= 0) or np.any(p_current <= 0) or not np.all(np.isfinite(n_current + p_current)):
+        raise ValueError("a starving unit carries no current")
+    return 2.0 / (1.0 / n_current + 1.0 / p_current)
+
+
+def read_drive(path, copies, low, high):
+    """Control voltages and the drive of each copy, one column a copy."""
+    sweep, values = read_wrdata(path, 2 * copies)
+    grid = drive_grid(low, high)
+    if sweep.size != grid.size or np.max(np.abs(sweep - grid)) > 1e-6:
+        raise SimulationError(f"{Path(path).name} does not sweep {grid[0]:g} to {grid[-1]:g} V in {grid.size} points")
+    try:
+        drive = starving_drive(values[:, 0::2], values[:, 1::2])
+    except ValueError as error:
+        raise SimulationError(f"{Path(path).name}: {error}") from error
+    return sweep, drive
+
+
+def predicted_point(grid, drive, nominal, curve, band, home, slope, low, high):
+    """Band and vctrl where a seed's ring should run at the fit's frequency.
+
+    f is taken to be the fit's band curve times the starving drive to the power beta, the
+    fit's tuning slope over the slope of the nominal drive's log at home. So each band needs
+    the drive that makes up its curve's ratio to the fit's band, and of the bands that
+    reach it inside the window the one nearest home is picked. Over the twenty seeds at tt
+    this landed within 2% of the target on about two seeds in three, and within 5% on all.
+    """
+    grid, drive, nominal = (np.asarray(values, dtype=float) for values in (grid, drive, nominal))
+    if drive.shape != grid.shape or nominal.shape != grid.shape or grid.size < 2:
+        raise ValueError("the drive sweeps and the grid differ in length")
+    if np.any(drive <= 0) or np.any(nominal <= 0) or np.any(np.diff(drive) <= 0) or np.any(np.diff(nominal) <= 0):
+        raise ValueError("the starving drive does not rise with vctrl")
+    if not grid[0] <= home <= grid[-1]:
+        raise ValueError(f"home {home:g} V lies outside the sweep")
+    log_drive, log_nominal = np.log(drive), np.log(nominal)
+    gain = np.interp(home, grid, np.gradient(log_nominal, grid))
+    beta = slope / gain
+    if not np.isfinite(beta) or beta <= 0:
+        raise ValueError(f"the drive's exponent {beta:.3g} is not positive")
+    needed = {}
+    for code in sorted(curve):
+        level = np.interp(home, grid, log_nominal) + np.log(curve[band] / curve[code]) / beta
+        if log_drive[0] <= level <= log_drive[-1]:
+            vctrl = float(np.interp(level, log_drive, grid))
+            if low <= vctrl <= high:
+                needed[code] = vctrl
+    if not needed:
+        raise ValueError("no band matches the nominal drive inside the window")
+    choice = min(sorted(needed), key=lambda code: abs(needed[code] - home))
+    return choice, needed[choice]
 
 
 def tuning_slope(fit):
@@ -301,18 +451,19 @@ def tuning_slope(fit):
     return float(slope)
 
 
-def next_point(points, units_of, slope, home, low, high, target=TARGET, step=TUNE_STEP):
+def next_point(points, units_of, slope, home, low, high, target=TARGET, step=TUNE_STEP, pick_band=True):
     """Band and control voltage of a seed's next run, from its runs so far.
 
-    points holds (band, vctrl, f) of each run. After the first run, f is taken to follow the
-    conducting units and to rise as exp(slope * vctrl), and the band whose needed voltage
-    lies nearest home is picked. Later runs keep the band and take a secant step in vctrl,
-    with the slope from the last two runs on the band, of at most `step`. A step that would
-    leave the window stops at its edge, and from the edge the band moves by one.
+    points holds (band, vctrl, f) of each run. After the first run, with pick_band, f is taken
+    to follow the conducting units and to rise as exp(slope * vctrl), and the band whose
+    needed voltage lies nearest home is picked. Otherwise, and on later runs, the band stays
+    and a secant step in vctrl follows, with the slope from the last two runs on the band,
+    of at most `step`. A step that would leave the window stops at its edge, and from the
+    edge the band moves by one.
     """
     band, vctrl, frequency = points[-1]
     wanted = np.log(target / frequency)
-    if len(points) == 1:
+    if len(points) == 1 and pick_band:
         needed = {code: vctrl + (wanted - np.log(units_of(code) / units_of(band))) / slope for code in range(16)}
         inside = {code: value for code, value in needed.items() if low <= value <= high}
         if not inside:
@@ -406,16 +557,27 @@ def detect_margin(detect, vdd, thresholds):
     return float(np.min(detect.min(axis=0) - (vdd - thresholds)))
 
 
-def read_run(path, stop):
+def read_run(path, stop, ring=False):
     """Time, the eight phases and the four detect nodes of one run's wave file.
 
-    The file must reach the run's stop time, since an aborted run can leave a short file.
+    With ring the file also holds the eight ring nodes after the detect nodes, and they
+    come back as a fourth item. The file must reach the run's stop time, since an aborted
+    run can leave a short file.
     """
-    time, values = read_wrdata(path, PHASES + STAGES)
+    time, values = read_wrdata(path, PHASES + STAGES + (PHASES if ring else 0))
     time, values = loop.distinct_times(time, values)
     if time[-1] < stop - STEP:
         raise SimulationError(f"{Path(path).name} ends at {time[-1] * 1e12:.0f} ps, before {stop * 1e12:.0f} ps")
-    return time, values[:, :PHASES], values[:, PHASES:]
+    found = (time, values[:, :PHASES], values[:, PHASES:PHASES + STAGES])
+    return found + (values[:, PHASES + STAGES:],) if ring else found
+
+
+def ring_duty(time, nodes, vdd):
+    """Duty cycle of each ring node at half the supply, in percent."""
+    nodes = np.asarray(nodes, dtype=float)
+    if nodes.ndim != 2 or nodes.shape[1] != PHASES:
+        raise ValueError(f"need {PHASES} ring node columns, got shape {nodes.shape}")
+    return np.array([measure.duty_cycle(time, nodes[:, k], vdd / 2) for k in range(PHASES)])
 
 
 def seed_row(seed, errors, duty, frequency):
@@ -424,11 +586,17 @@ def seed_row(seed, errors, duty, frequency):
 
 
 def write_seed_table(path, rows):
-    lines = ["seed,worst_spacing_ps,duty_min_pct,duty_max_pct,frequency_ghz,band,vctrl_mv,fit_point_ghz,runs"]
+    lines = ["seed,worst_spacing_ps,duty_min_pct,duty_max_pct,frequency_ghz,band,vctrl_mv,first_run_ghz,runs"]
     lines += [f"{row['seed']},{row['spacing_ps']:.4f},{row['duty_min_pct']:.4f},{row['duty_max_pct']:.4f},"
               f"{row['frequency_ghz']:.5f},{row['band']},{row['vctrl_mv']:.2f},{row['first_ghz']:.4f},{row['runs']}"
               for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def phase_lines(seed, errors, duty, ring):
+    """Rows of the phase table: each pair's mean spacing error over the cycles and each phase's duty."""
+    pairs = systematic_spacing(errors)
+    return [f"{seed},{k},{1e12 * pairs[k]:.4f},{duty[k]:.4f},{ring[k]:.4f}" for k in range(PHASES)]
 
 
 def summary(rows, seeds=SEEDS):
@@ -461,14 +629,14 @@ def ring_frequency(time, phases, vdd):
     return 1.0 / (PHASES * measure.mean_period(edges))
 
 
-def run_one(corner, run_dir, job, seed, band, vctrl, attempt=0):
-    """One transient: its log, the frequency from every phase and the wave (time, phases, detect)."""
+def run_one(corner, run_dir, job, seed, offsets, band, vctrl, attempt=0):
+    """One transient: its log, the frequency from every phase and the wave (time, phases, detect, ring)."""
     name = run_name(seed, attempt)
-    library, snapshot, count = job
+    library, snapshot = job
     stop = SETTLE + MEASURE_PERIODS / TARGET
-    output = run_deck(build_deck(corner, run_dir, library, snapshot, seed, count, band, vctrl, stop, name),
+    output = run_deck(build_deck(corner, run_dir, library, snapshot, seed, offsets, band, vctrl, stop, name),
                       run_dir, name, tolerate=loop.TOLERATED)
-    wave = read_run(Path(run_dir) / f"{name}.txt", stop)
+    wave = read_run(Path(run_dir) / f"{name}.txt", stop, ring=True)
     try:
         frequency = ring_frequency(*wave[:2], corner.vdd)
     except ValueError as error:
@@ -477,9 +645,10 @@ def run_one(corner, run_dir, job, seed, band, vctrl, attempt=0):
 
 
 def figures_of(name, wave, vdd):
-    time, phases, detect = wave
+    """Spacing errors, buffer duty, frequency and ring node duty of one run."""
+    time, phases, detect, ring = wave
     try:
-        return phase_figures(time, phases, vdd)
+        return (*phase_figures(time, phases, vdd), ring_duty(time, ring, vdd))
     except ValueError as error:
         raise SimulationError(f"{name}: {error}") from error
 
@@ -488,85 +657,121 @@ def within(frequency, target=TARGET, tolerance=TUNE_TOLERANCE):
     return abs(100 * (frequency / target - 1)) <= tolerance
 
 
-def run_seed(corner, run_dir, job, fit, seed, unit_count, slope):
-    """A seed brought to the target: its runs and the figures of the last, a row of the table."""
+def run_seed(corner, run_dir, job, seed, offsets, start, home, unit_count, slope):
+    """A seed brought to the target from its predicted point: its row and its phase rows."""
     low, high = loop.WINDOW_EDGE, corner.vdd - loop.WINDOW_EDGE
-    home = fit["long_vctrl"]
-    band, vctrl = fit["band"], home
+    band, vctrl = start
     points = []
     for attempt in range(TUNE_RUNS):
         if points:
-            band, vctrl = next_point(points, unit_count.units, slope, home, low, high)
-        _, frequency, wave = run_one(corner, run_dir, job, seed, band, vctrl, attempt)
+            band, vctrl = next_point(points, unit_count.units, slope, home, low, high, pick_band=False)
+        _, frequency, wave = run_one(corner, run_dir, job, seed, offsets, band, vctrl, attempt)
         points.append((band, vctrl, frequency))
         if within(frequency):
-            errors, duty, frequency = figures_of(run_name(seed, attempt), wave, corner.vdd)
+            errors, duty, frequency, ring = figures_of(run_name(seed, attempt), wave, corner.vdd)
             row = seed_row(seed, errors, duty, frequency)
             row.update({"band": band, "vctrl_mv": 1e3 * vctrl, "first_ghz": points[0][2] / 1e9,
-                        "runs": len(points)})
-            return row
+                        "runs": len(points), "ring_duty_min_pct": float(np.min(ring)),
+                        "ring_duty_max_pct": float(np.max(ring))})
+            return row, phase_lines(seed, errors, duty, ring)
     raise SimulationError(f"seed {seed} is not within {TUNE_TOLERANCE:g}% of {TARGET / 1e9:g} GHz after "
                           f"{TUNE_RUNS} runs: " + ", ".join(f"band {b} at {v * 1e3:.1f} mV {f / 1e9:.4f} GHz"
                                                             for b, v, f in points))
 
 
-def run(corner, run_dir, seeds=SEEDS):
+def predicted_points(corner, run_dir, library, devices, offsets, fit, slope):
+    """Each seed's first band and vctrl, from one DC sweep of every seed's bias copies."""
+    low, high = loop.WINDOW_EDGE, corner.vdd - loop.WINDOW_EDGE
+    name = "mismatch_drive"
+    sets = [drive_offsets(devices, np.zeros(len(devices)), 0)]
+    sets += [drive_offsets(devices, values, copy + 1) for copy, values in enumerate(offsets)]
+    try:
+        text = drive_deck(corner, run_dir, library, sets, low, high, name)
+    except NetlistError as error:
+        raise SimulationError(f"drive sweep: {error}") from error
+    run_deck(text, run_dir, name, tolerate=loop.TOLERATED)
+    grid, drive = read_drive(Path(run_dir) / f"{name}.txt", len(sets), low, high)
+    points = []
+    for copy in range(1, len(sets)):
+        try:
+            points.append(predicted_point(grid, drive[:, copy], drive[:, 0], fit["curve"], fit["band"],
+                                          fit["long_vctrl"], slope, low, high))
+        except ValueError as error:
+            raise SimulationError(f"drive sweep, copy {copy}: {error}") from error
+    return points
+
+
+def run(corner, run_dir, seeds=SEEDS, group=None):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
         unit_count = units.read(units.netlist_path(corner))
         library = subcircuits(library_text(corner, run_dir))
-        count = device_count(library, loop.clock_path())
+        devices, cells = layout(library)
     except NetlistError as error:
         raise SimulationError(f"netlist: {error}") from error
 
-    fit = loop.fit_ring(corner, run_dir, at_lock=True)
+    # the fit's lock run only leaves the snapshot here, since this bench does not judge the divider
+    fit = loop.fit_ring(corner, run_dir, at_lock=True, divider=False)
     slope = tuning_slope(fit)
     try:
         snapshot = snapshot_lines(Path(fit["snapshot"]).read_text())
     except OSError as error:
         raise SimulationError(f"no snapshot from the ring fit: {error}") from error
-    job = (library, snapshot, count)
-    progress(f"mismatch: band {fit['band']} at {fit['long_vctrl'] * 1e3:.1f} mV, {count} devices, "
-             f"nominal run and {len(seeds)} seeds")
+    job = (library, snapshot)
+    offsets = [seed_offsets(seed, cells, group) for seed in seeds]
+    starts = predicted_points(corner, run_dir, library, devices, offsets, fit, slope)
+    progress(f"mismatch: band {fit['band']} at {fit['long_vctrl'] * 1e3:.1f} mV, {len(devices)} devices, "
+             f"nominal run and {len(seeds)} seeds" + (f", offsets in {group} only" if group else ""))
 
-    output, _, wave = run_one(corner, run_dir, job, None, fit["band"], fit["long_vctrl"])
-    errors, duty, frequency = figures_of(run_name(None, 0), wave, corner.vdd)
+    output, _, wave = run_one(corner, run_dir, job, None, None, fit["band"], fit["long_vctrl"])
+    errors, duty, frequency, ring = figures_of(run_name(None, 0), wave, corner.vdd)
     detect = wave[2]
     pairs = systematic_spacing(errors)
     margin = detect_margin(detect, corner.vdd, kick_thresholds(output))
-    nominal = ["pair,spacing_error_ps,phase,duty_pct"]
-    nominal += [f"{k}-{(k + 1) % PHASES},{1e12 * pairs[k]:.4f},{k},{duty[k]:.4f}" for k in range(PHASES)]
+    nominal = ["pair,spacing_error_ps,phase,duty_pct,ring_duty_pct"]
+    nominal += [f"{k}-{(k + 1) % PHASES},{1e12 * pairs[k]:.4f},{k},{duty[k]:.4f},{ring[k]:.4f}"
+                for k in range(PHASES)]
     (run_dir / "mismatch_nominal.csv").write_text("\n".join(nominal) + "\n")
     figures = {"systematic_spacing_ps": 1e12 * float(np.max(np.abs(pairs))),
                "detect_margin_mv": 1e3 * margin,
                "units": unit_count.units(fit["band"]),
                "nominal_frequency_ghz": frequency / 1e9,
                "nominal_duty_min_pct": float(np.min(duty)),
-               "nominal_duty_max_pct": float(np.max(duty))}
+               "nominal_duty_max_pct": float(np.max(duty)),
+               "nominal_ring_duty_min_pct": float(np.min(ring)),
+               "nominal_ring_duty_max_pct": float(np.max(ring))}
     for k in range(PHASES):
         figures[f"nominal_spacing_{k}_ps"] = 1e12 * float(pairs[k])
     for k in range(PHASES):
         figures[f"nominal_duty_{k}_pct"] = float(duty[k])
 
     rows = []
-    for seed in seeds:
-        row = run_seed(corner, run_dir, job, fit, seed, unit_count, slope)
+    phases = ["seed,pair,spacing_error_ps,duty_pct,ring_duty_pct"]
+    for seed, values, start in zip(seeds, offsets, starts):
+        row, lines = run_seed(corner, run_dir, job, seed, values, start, fit["long_vctrl"], unit_count, slope)
         rows.append(row)
-        progress(f"seed {seed}: {row['first_ghz']:.3f} GHz at the fit's point, band {row['band']} at "
-                 f"{row['vctrl_mv']:.1f} mV after {row['runs']} runs, worst spacing {row['spacing_ps']:.3f} ps, "
-                 f"duty {row['duty_min_pct']:.2f} to {row['duty_max_pct']:.2f}%")
+        phases += lines
+        progress(f"seed {seed}: {row['first_ghz']:.3f} GHz at band {start[0]} and {1e3 * start[1]:.1f} mV, "
+                 f"band {row['band']} at {row['vctrl_mv']:.1f} mV after {row['runs']} runs, worst spacing "
+                 f"{row['spacing_ps']:.3f} ps, duty {row['duty_min_pct']:.2f} to {row['duty_max_pct']:.2f}%")
         write_seed_table(run_dir / "mismatch_seeds.csv", rows)
-    return {**summary(rows, seeds), **figures, "band": fit["band"], "lock_vctrl_mv": 1e3 * fit["long_vctrl"]}
+        (run_dir / "mismatch_phases.csv").write_text("\n".join(phases) + "\n")
+    return {**summary(rows, seeds), **figures, "band": fit["band"], "lock_vctrl_mv": 1e3 * fit["long_vctrl"],
+            "seed_runs": sum(row["runs"] for row in rows),
+            "ring_duty_min_pct": min(row["ring_duty_min_pct"] for row in rows),
+            "ring_duty_max_pct": max(row["ring_duty_max_pct"] for row in rows)}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(CORNERS))
     parser.add_argument("--run-dir")
+    parser.add_argument("--group", choices=sorted(GROUPS),
+                        help="offsets in one block group only, for the split runs outside sign-off")
     args = parser.parse_args()
     corner, run_dir = bench_corner(args.corner, "mismatch", args.run_dir)
-    return print_figures("mismatch", corner, lambda: run(corner, run_dir))
+    return print_figures("mismatch", corner, lambda: run(corner, run_dir, group=args.group))
 
 
 if __name__ == "__main__":

@@ -352,3 +352,140 @@ def test_ring_frequency_needs_three_edges():
     short = time < 40e-12
     with pytest.raises(ValueError):
         mismatch.ring_frequency(time[short], phases[short], VDD)
+
+
+# block groups for the split runs
+
+def test_a_group_keeps_its_own_draws_and_zeroes_the_rest():
+    cells = ["cgm_bias", "ring_stage", "phase_buffer", "ring_stage", "div678"]
+    full = mismatch.seed_offsets(1104, cells)
+    assert np.array_equal(full, mismatch.draw(1104, 5))
+    ring = mismatch.seed_offsets(1104, cells, "ring")
+    assert ring[1] == full[1] and ring[3] == full[3]
+    assert ring[0] == 0 and ring[2] == 0 and ring[4] == 0
+    tap = mismatch.seed_offsets(1104, cells, "tap")
+    assert tap[4] == full[4] and np.count_nonzero(tap) == 1
+    with pytest.raises(ValueError):
+        mismatch.seed_offsets(1104, cells, "nogroup")
+
+
+def test_copies_take_offsets_by_path_and_fail_on_a_missing_one():
+    library = mismatch.subcircuits(LIBRARY)
+    copier = mismatch.Copier(library, ["cell"], {"xa.x1.nup": 0.001, "xa.x1.ndown": -0.002,
+                                                 "xa.x2.nup": 0.003, "xa.x2.ndown": 0.004})
+    copier.top(["xa vdd 0 in mid pair"])
+    text = "\n".join(copier.definitions)
+    assert "Ndown y a vss vss nmos_rvt l=20n nfin=2 delvtrand=-0.002" in text
+    assert copier.device_cells == ["cell"] * 4
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.Copier(library, ["cell"], {"xa.x1.nup": 0.001}).top(["xa vdd 0 in mid pair"])
+
+
+# starving drive sweep
+
+RING_LIBRARY = """
+.subckt ring_stage vdd vss inp outn vbn vbp b0
+Ncna outn inp rna vss nmos_lvt l=20n nfin=24
+Nsna rna vbn vss vss nmos_rvt l=40n nfin=2
+Nspa rpa vbp vdd vdd pmos_rvt l=40n nfin=2
+Nkna kna vbn vss vss nmos_rvt l=40n nfin=2
+.ends
+"""
+
+
+def test_starving_unit_is_the_always_on_device_of_each_rail():
+    library = mismatch.subcircuits(RING_LIBRARY)
+    assert mismatch.starving_unit(library, "vbn") == "nmos_rvt l=40n nfin=2"
+    assert mismatch.starving_unit(library, "vbp") == "pmos_rvt l=40n nfin=2"
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.starving_unit(mismatch.subcircuits(RING_LIBRARY.replace("Nspa rpa vbp", "Nspa rpa vbx")), "vbp")
+
+
+def test_drive_offsets_follow_the_bias_and_vi_stage_into_a_copy():
+    devices = ["xbias.nms1", "xvco.xvi.nb0", "xvco.xs0.nsna", "xph0.nmn1"]
+    found = mismatch.drive_offsets(devices, [0.001, 0.002, 0.003, 0.004], 3)
+    assert found == {"xbias3.nms1": 0.001, "xvi3.nb0": 0.002}
+
+
+def test_starving_drive_is_the_harmonic_mean_of_both_sides():
+    assert mismatch.starving_drive(-2e-6, 6e-6) == pytest.approx(3e-6)
+    assert mismatch.starving_drive(6e-6, -2e-6) == pytest.approx(3e-6)
+    with pytest.raises(ValueError):
+        mismatch.starving_drive(0.0, 2e-6)
+
+
+def write_drive(path, columns, grid):
+    data = np.column_stack([np.column_stack([grid, column]) for column in columns])
+    np.savetxt(path, data)
+
+
+def test_drive_file_reads_every_copy_and_fails_when_short_or_garbled(tmp_path):
+    grid = np.arange(0.2, 0.5001, mismatch.DRIVE_STEP)
+    n_current, p_current = 1e-6 * np.exp(1.3 * grid), -2e-6 * np.exp(1.3 * grid)
+    path = tmp_path / "drive.txt"
+    write_drive(path, [n_current, p_current, 2 * n_current, 2 * p_current], grid)
+    sweep, drive = mismatch.read_drive(path, 2, 0.2, 0.5)
+    assert sweep == pytest.approx(grid)
+    assert drive[:, 1] == pytest.approx(2 * drive[:, 0])
+    assert drive[0, 0] == pytest.approx(4 / 3 * 1e-6 * np.exp(1.3 * 0.2))
+    write_drive(path, [n_current[:-3], p_current[:-3]], grid[:-3])
+    with pytest.raises(SimulationError):
+        mismatch.read_drive(path, 1, 0.2, 0.5)
+    path.write_text("0.2 1e-6 0.2\n")
+    with pytest.raises(SimulationError):
+        mismatch.read_drive(path, 1, 0.2, 0.5)
+    with pytest.raises(SimulationError):
+        mismatch.read_drive(tmp_path / "gone.txt", 1, 0.2, 0.5)
+
+
+GRID = np.arange(0.2, 0.5001, 0.01)
+CURVE = {code: 4e9 / 22 * (13 + code) for code in range(16)}
+
+
+def nominal_drive():
+    return 1e-6 * np.exp(1.0 * GRID)
+
+
+@pytest.mark.parametrize("scale", [1.25, 0.8])
+def test_predicted_point_matches_the_nominal_drive(scale):
+    # f = curve x drive^1.3 with a drive slope of 1 /V: the fit's slope is 1.3 /V
+    band, vctrl = mismatch.predicted_point(GRID, scale * nominal_drive(), nominal_drive(), CURVE, 9, 0.357,
+                                           1.3, 0.2, 0.5)
+    assert (band < 9) if scale > 1 else (band > 9)
+    frequency = CURVE[band] * (scale * np.exp(vctrl) / np.exp(0.357)) ** 1.3
+    assert frequency == pytest.approx(4e9 / 22 * 22, rel=1e-3)
+
+
+def test_predicted_point_of_the_nominal_is_the_fit_point():
+    assert mismatch.predicted_point(GRID, nominal_drive(), nominal_drive(), CURVE, 9, 0.357, 1.3, 0.2, 0.5) == \
+        (9, pytest.approx(0.357, abs=1e-6))
+
+
+def test_predicted_point_fails_without_a_band_or_on_a_falling_drive():
+    with pytest.raises(ValueError):
+        mismatch.predicted_point(GRID, 1e-3 * nominal_drive(), nominal_drive(), CURVE, 9, 0.357, 1.3, 0.2, 0.5)
+    with pytest.raises(ValueError):
+        mismatch.predicted_point(GRID, nominal_drive()[::-1], nominal_drive(), CURVE, 9, 0.357, 1.3, 0.2, 0.5)
+
+
+def test_a_predicted_first_run_keeps_its_band():
+    count = binary_count()
+    band, vctrl = mismatch.next_point([(9, 0.357, 4.2e9)], count.units, 1.3, 0.357, 0.2, 0.5, pick_band=False)
+    assert band == 9
+    assert vctrl == pytest.approx(0.357 + np.log(4.0 / 4.2) / 1.3)
+
+
+# ring node duty
+
+def test_ring_duty_reads_each_node_and_needs_eight():
+    time, phases, _ = good_run()
+    duty = mismatch.ring_duty(time, phases, VDD)
+    assert duty[5] == pytest.approx(47.0, abs=0.01)
+    with pytest.raises(ValueError):
+        mismatch.ring_duty(time, phases[:, :6], VDD)
+
+
+def test_drive_grid_covers_the_window_in_whole_steps():
+    grid = mismatch.drive_grid(0.2, 0.465, 0.02)
+    assert grid[0] == pytest.approx(0.2) and grid[-1] == pytest.approx(0.48) and grid.size == 15
+    assert mismatch.drive_grid(0.2, 0.5, 0.02).size == 16
