@@ -59,9 +59,11 @@ MEASURE_PERIODS = 2.25
 STEP = 2e-12
 
 # Block groups for the split runs, which the bench makes outside sign-off with --group. Each
-# keeps the same draws on its own devices and zero on the others.
-GROUPS = {"ring": ("ring_stage",), "phase": ("phase_buffer",),
-          "tap": ("tap_buffer", "tspc_div2", "div678"), "bias": ("cgm_bias", "vi_stage")}
+# keeps the same draws on its own devices and zero on the others. A group is its cells and,
+# where it takes only some of their devices, the gate nodes of those.
+GROUPS = {"ring": (("ring_stage",), None), "starving": (("ring_stage",), ("vbn", "vbp")),
+          "phase": (("phase_buffer",), None), "tap": (("tap_buffer", "tspc_div2", "div678"), None),
+          "bias": (("cgm_bias", "vi_stage"), None)}
 
 # A seed's offsets in cgm_bias and vi_stage scale the starving current, by about a quarter at
 # 10 mV sigma, which the band search and the loop take out. So each seed is brought back to
@@ -179,6 +181,7 @@ class Copier:
         self.offsets = offsets
         self.devices = []
         self.device_cells = []
+        self.device_gates = []
         self.definitions = []
 
     def line(self, line, path):
@@ -215,6 +218,7 @@ class Copier:
         name = ".".join(path + [line.split()[0].lower()])
         self.devices.append(name)
         self.device_cells.append(cell)
+        self.device_gates.append(line.split()[2].lower() if len(line.split()) > 2 else "")
         if self.offsets is None:
             return line
         if isinstance(self.offsets, dict):
@@ -286,8 +290,8 @@ def run_name(seed, attempt):
     return "mismatch_nominal" if seed is None else f"mismatch_seed_{seed}_{attempt}"
 
 
-def seed_offsets(seed, cells, group=None):
-    """The seed's offsets in deck order, one a device, whose cells are listed in deck order.
+def seed_offsets(seed, cells, group=None, gates=None):
+    """The seed's offsets in deck order, one a device, whose cells and gates are listed in deck order.
 
     With a group only the devices of its blocks keep their draws, and the others get zero.
     """
@@ -296,15 +300,19 @@ def seed_offsets(seed, cells, group=None):
         return offsets
     if group not in GROUPS:
         raise ValueError(f"no block group {group}")
-    keep = np.array([cell in GROUPS[group] for cell in cells])
+    group_cells, group_gates = GROUPS[group]
+    if group_gates is not None and (gates is None or len(gates) != len(cells)):
+        raise ValueError(f"group {group} needs the gate of every device")
+    keep = np.array([cell in group_cells and (group_gates is None or gates[k] in group_gates)
+                     for k, cell in enumerate(cells)])
     return np.where(keep, offsets, 0.0)
 
 
 def layout(library):
-    """Device paths and their cells in the clock path's deck order."""
+    """Device paths, their cells and their gate nodes in the clock path's deck order."""
     copier = Copier(library, CELLS)
     copier.top(loop.clock_path())
-    return copier.devices, copier.device_cells
+    return copier.devices, copier.device_cells, copier.device_gates
 
 
 def build_deck(corner, run_dir, library, snapshot, seed, offsets, band, vctrl, stop, name):
@@ -593,6 +601,22 @@ def write_seed_table(path, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def spread(pairs, duty, nominal_pairs, nominal_duty):
+    """RMS deviation from the nominal run of each seed's pair spacing (s) and phase duty (%).
+
+    pairs and duty hold one row a seed and one column a pair or phase, pairs as the mean
+    over the cycles. These are the figures that the architecture's sigma budgets speak of.
+    """
+    pairs, duty = np.asarray(pairs, dtype=float), np.asarray(duty, dtype=float)
+    if pairs.ndim != 2 or pairs.shape[1] != PHASES or duty.shape != pairs.shape or pairs.shape[0] == 0:
+        raise ValueError(f"need one row of {PHASES} pairs and phases a seed")
+    if not (np.all(np.isfinite(pairs)) and np.all(np.isfinite(duty))):
+        raise ValueError("a pair or duty figure is not a number")
+    spacing = np.sqrt(np.mean(np.square(pairs - np.asarray(nominal_pairs, dtype=float))))
+    cycle = np.sqrt(np.mean(np.square(duty - np.asarray(nominal_duty, dtype=float))))
+    return float(spacing), float(cycle)
+
+
 def phase_lines(seed, errors, duty, ring):
     """Rows of the phase table: each pair's mean spacing error over the cycles and each phase's duty."""
     pairs = systematic_spacing(errors)
@@ -673,6 +697,7 @@ def run_seed(corner, run_dir, job, seed, offsets, start, home, unit_count, slope
             row.update({"band": band, "vctrl_mv": 1e3 * vctrl, "first_ghz": points[0][2] / 1e9,
                         "runs": len(points), "ring_duty_min_pct": float(np.min(ring)),
                         "ring_duty_max_pct": float(np.max(ring))})
+            row.update({"pairs": systematic_spacing(errors), "duty": duty})
             return row, phase_lines(seed, errors, duty, ring)
     raise SimulationError(f"seed {seed} is not within {TUNE_TOLERANCE:g}% of {TARGET / 1e9:g} GHz after "
                           f"{TUNE_RUNS} runs: " + ", ".join(f"band {b} at {v * 1e3:.1f} mV {f / 1e9:.4f} GHz"
@@ -707,7 +732,7 @@ def run(corner, run_dir, seeds=SEEDS, group=None):
     try:
         unit_count = units.read(units.netlist_path(corner))
         library = subcircuits(library_text(corner, run_dir))
-        devices, cells = layout(library)
+        devices, cells, gates = layout(library)
     except NetlistError as error:
         raise SimulationError(f"netlist: {error}") from error
 
@@ -719,7 +744,7 @@ def run(corner, run_dir, seeds=SEEDS, group=None):
     except OSError as error:
         raise SimulationError(f"no snapshot from the ring fit: {error}") from error
     job = (library, snapshot)
-    offsets = [seed_offsets(seed, cells, group) for seed in seeds]
+    offsets = [seed_offsets(seed, cells, group, gates) for seed in seeds]
     starts = predicted_points(corner, run_dir, library, devices, offsets, fit, slope)
     progress(f"mismatch: band {fit['band']} at {fit['long_vctrl'] * 1e3:.1f} mV, {len(devices)} devices, "
              f"nominal run and {len(seeds)} seeds" + (f", offsets in {group} only" if group else ""))
@@ -757,6 +782,8 @@ def run(corner, run_dir, seeds=SEEDS, group=None):
                  f"{row['spacing_ps']:.3f} ps, duty {row['duty_min_pct']:.2f} to {row['duty_max_pct']:.2f}%")
         write_seed_table(run_dir / "mismatch_seeds.csv", rows)
         (run_dir / "mismatch_phases.csv").write_text("\n".join(phases) + "\n")
+    spacing_sigma, duty_sigma = spread([row["pairs"] for row in rows], [row["duty"] for row in rows], pairs, duty)
+    figures.update({"spacing_sigma_ps": 1e12 * spacing_sigma, "duty_sigma_pct": duty_sigma})
     return {**summary(rows, seeds), **figures, "band": fit["band"], "lock_vctrl_mv": 1e3 * fit["long_vctrl"],
             "seed_runs": sum(row["runs"] for row in rows),
             "ring_duty_min_pct": min(row["ring_duty_min_pct"] for row in rows),

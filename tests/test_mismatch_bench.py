@@ -369,6 +369,17 @@ def test_a_group_keeps_its_own_draws_and_zeroes_the_rest():
         mismatch.seed_offsets(1104, cells, "nogroup")
 
 
+def test_the_starving_group_keeps_only_the_ring_devices_on_the_bias_ports():
+    cells = ["ring_stage", "ring_stage", "ring_stage", "vi_stage"]
+    gates = ["inp", "vbn", "vbp", "vbn"]
+    full = mismatch.draw(1106, 4)
+    starving = mismatch.seed_offsets(1106, cells, "starving", gates)
+    assert starving[1] == full[1] and starving[2] == full[2]
+    assert starving[0] == 0 and starving[3] == 0
+    with pytest.raises(ValueError):
+        mismatch.seed_offsets(1106, cells, "starving")
+
+
 def test_copies_take_offsets_by_path_and_fail_on_a_missing_one():
     library = mismatch.subcircuits(LIBRARY)
     copier = mismatch.Copier(library, ["cell"], {"xa.x1.nup": 0.001, "xa.x1.ndown": -0.002,
@@ -377,6 +388,7 @@ def test_copies_take_offsets_by_path_and_fail_on_a_missing_one():
     text = "\n".join(copier.definitions)
     assert "Ndown y a vss vss nmos_rvt l=20n nfin=2 delvtrand=-0.002" in text
     assert copier.device_cells == ["cell"] * 4
+    assert copier.device_gates == ["a"] * 4
     with pytest.raises(mismatch.NetlistError):
         mismatch.Copier(library, ["cell"], {"xa.x1.nup": 0.001}).top(["xa vdd 0 in mid pair"])
 
@@ -489,3 +501,19 @@ def test_drive_grid_covers_the_window_in_whole_steps():
     grid = mismatch.drive_grid(0.2, 0.465, 0.02)
     assert grid[0] == pytest.approx(0.2) and grid[-1] == pytest.approx(0.48) and grid.size == 15
     assert mismatch.drive_grid(0.2, 0.5, 0.02).size == 16
+
+
+def test_spread_is_the_rms_deviation_from_the_nominal_run():
+    nominal_pairs, nominal_duty = np.full(8, 0.1 * PS), np.full(8, 49.0)
+    pairs = np.array([[1.1 * PS, -0.9 * PS] * 4, [0.1 * PS] * 8])
+    duty = np.array([[50.0] * 8, [47.0] * 8])
+    spacing, cycle = mismatch.spread(pairs, duty, nominal_pairs, nominal_duty)
+    # half the entries 1 ps off and half on the nominal; duty 1% and 2% off
+    assert spacing == pytest.approx(np.sqrt(0.5) * PS)
+    assert cycle == pytest.approx(np.sqrt(2.5))
+    swapped = mismatch.spread(pairs[::-1], duty[::-1], nominal_pairs, nominal_duty)
+    assert swapped == pytest.approx((spacing, cycle))
+    with pytest.raises(ValueError):
+        mismatch.spread(pairs[:, :7], duty[:, :7], nominal_pairs[:7], nominal_duty[:7])
+    with pytest.raises(ValueError):
+        mismatch.spread(np.full((2, 8), np.nan), duty, nominal_pairs, nominal_duty)
