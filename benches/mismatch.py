@@ -62,6 +62,7 @@ STEP = 2e-12
 # keeps the same draws on its own devices and zero on the others. A group is its cells and,
 # where it takes only some of their devices, the gate nodes of those.
 GROUPS = {"ring": (("ring_stage",), None), "starving": (("ring_stage",), ("vbn", "vbp")),
+          "switching": (("ring_stage",), ("inp", "inn")),
           "phase": (("phase_buffer",), None), "tap": (("tap_buffer", "tspc_div2", "div678"), None),
           "bias": (("cgm_bias", "vi_stage"), None)}
 

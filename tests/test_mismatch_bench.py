@@ -369,13 +369,15 @@ def test_a_group_keeps_its_own_draws_and_zeroes_the_rest():
         mismatch.seed_offsets(1104, cells, "nogroup")
 
 
-def test_the_starving_group_keeps_only_the_ring_devices_on_the_bias_ports():
+def test_the_starving_and_switching_groups_keep_the_ring_devices_on_their_gates():
     cells = ["ring_stage", "ring_stage", "ring_stage", "vi_stage"]
     gates = ["inp", "vbn", "vbp", "vbn"]
     full = mismatch.draw(1106, 4)
     starving = mismatch.seed_offsets(1106, cells, "starving", gates)
     assert starving[1] == full[1] and starving[2] == full[2]
     assert starving[0] == 0 and starving[3] == 0
+    switching = mismatch.seed_offsets(1106, cells, "switching", gates)
+    assert switching[0] == full[0] and np.count_nonzero(switching) == 1
     with pytest.raises(ValueError):
         mismatch.seed_offsets(1106, cells, "starving")
 
