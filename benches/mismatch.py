@@ -51,9 +51,11 @@ TARGET = loop.F_TARGET
 
 # From the fit's running state the ring needs a few cycles to follow its new offsets. With
 # the bias nodes left to the operating point, the period at tt was steady within 0.5 ps from
-# the first cycle after 0.3 ns on. Two whole periods that all phases share follow. Over the
-# twenty seeds at tt the worst spacing of the first two cycles was within 0.02 ps of that
-# of three, and every run's time is nearly all in the transient's device loads.
+# the first cycle after 0.3 ns on. A window of 2.25 periods follows, which holds at least
+# one whole cycle of all eight phases. Over the twenty seeds at tt that window's worst
+# spacing was within 0.02 ps of that of 3.25 periods, while starting it at 0.2 ns moved seed
+# 1104 by 0.04 ps at ss_hot. Nearly all of a run's time is in the transient's device loads,
+# and a larger step limit only raised the rejected steps.
 SETTLE = 0.3e-9
 MEASURE_PERIODS = 2.25
 STEP = 2e-12
