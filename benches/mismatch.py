@@ -422,8 +422,9 @@ def predicted_point(grid, drive, nominal, curve, band, home, slope, low, high):
     f is taken to be the fit's band curve times the starving drive to the power beta, the
     fit's tuning slope over the slope of the nominal drive's log at home. So each band needs
     the drive that makes up its curve's ratio to the fit's band, and of the bands that
-    reach it inside the window the one nearest home is picked. Over the twenty seeds at tt
-    this landed within 2% of the target on about two seeds in three, and within 5% on all.
+    reach it inside the window the one nearest home is picked. In the runs of 83f8f08 the
+    first run landed within 2% of the target on every seed at tt and ss_hot and on 17 of
+    20 at ff_cold, where one secant step brought the other three in.
     """
     grid, drive, nominal = (np.asarray(values, dtype=float) for values in (grid, drive, nominal))
     if drive.shape != grid.shape or nominal.shape != grid.shape or grid.size < 2:
