@@ -465,6 +465,48 @@ def ring_runs(corner, run_dir, name, points, snapshot=None, temp=None):
     return results
 
 
+def band_fit(corner, run_dir):
+    """Preset voltage, the controller's trim table, the band curve and the tuning curve.
+
+    The first part of every ring fit. Bands KNOT_BANDS at the preset voltage give the band
+    curve, and band TUNING_BAND at both window edges gives the tuning curve.
+    """
+    progress(f"preset voltage at {corner.name}: pump, dummy buffer, bias and filter")
+    preset = preset_voltage(corner, run_dir)
+    low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
+    if not low < preset < high:
+        raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")
+    try:
+        trims = read_trim_table()
+    except TableError as error:
+        raise SimulationError(str(error)) from error
+
+    progress(f"ring fit: bands {', '.join(map(str, KNOT_BANDS))} at the preset {preset * 1e3:.1f} mV, "
+             f"band {TUNING_BAND} at {low * 1e3:.0f} and {high * 1e3:.0f} mV")
+    edge_length = fit_run_length(TABLE_SLOW * slow_guess(TUNING_BAND))
+    knots = ring_runs(corner, run_dir, "knots",
+                      [(band, preset, fit_run_length(slow_guess(band))) for band in KNOT_BANDS] +
+                      [(TUNING_BAND, low, edge_length), (TUNING_BAND, high, edge_length)])
+    edges = {low: knots[-2], high: knots[-1]}
+    try:
+        curve = band_curve({band: run[0] for band, run in zip(KNOT_BANDS, knots)})
+        tuning = tuning_curve([(low, edges[low][0]), (preset, curve[TUNING_BAND]), (high, edges[high][0])])
+    except ValueError as error:
+        raise SimulationError(f"band choice: {error}") from error
+    return {"preset": preset, "low": low, "high": high, "trims": trims, "curve": curve, "tuning": tuning,
+            "edges": edges}
+
+
+def controller_pick(fit, ratio):
+    """Reachable bands at the ratio, each one's lock estimate, and the band run.
+
+    Raises ValueError where no band can be chosen.
+    """
+    reachable = reachable_bands([fit["curve"][code] for code in range(16)], ratio, F_REF)
+    estimates = {code: lock_estimate(fit["tuning"], fit["curve"][code], ratio * F_REF) for code in reachable}
+    return reachable, estimates, edge_band(estimates, fit["low"], fit["high"])
+
+
 def fit_ring(corner, run_dir, at_lock=False):
     """Preset voltage, the controller's band and trim, the f(vctrl) table and the divider delay.
 
@@ -477,33 +519,13 @@ def fit_ring(corner, run_dir, at_lock=False):
     ring, buffers, divider and bias for the whole-macro run, and the table holds only the
     secant's points.
     """
-    progress(f"preset voltage at {corner.name}: pump, dummy buffer, bias and filter")
-    preset = preset_voltage(corner, run_dir)
-    low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
-    if not low < preset < high:
-        raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")
+    fit = band_fit(corner, run_dir)
+    preset, low, high, curve, edges = (fit[key] for key in ("preset", "low", "high", "curve", "edges"))
     try:
-        trims = read_trim_table()
-    except TableError as error:
-        raise SimulationError(str(error)) from error
-
-    # band curve at preset and the tuning band at both edges
-    progress(f"ring fit: bands {', '.join(map(str, KNOT_BANDS))} at the preset {preset * 1e3:.1f} mV, "
-             f"band {TUNING_BAND} at {low * 1e3:.0f} and {high * 1e3:.0f} mV")
-    edge_length = fit_run_length(TABLE_SLOW * slow_guess(TUNING_BAND))
-    knots = ring_runs(corner, run_dir, "knots",
-                      [(band, preset, fit_run_length(slow_guess(band))) for band in KNOT_BANDS] +
-                      [(TUNING_BAND, low, edge_length), (TUNING_BAND, high, edge_length)])
-    edges = {low: knots[-2], high: knots[-1]}
-    try:
-        curve = band_curve({band: run[0] for band, run in zip(KNOT_BANDS, knots)})
-        reachable = reachable_bands([curve[code] for code in range(16)], DIVIDE, F_REF)
-        tuning = tuning_curve([(low, edges[low][0]), (preset, curve[TUNING_BAND]), (high, edges[high][0])])
-        estimates = {code: lock_estimate(tuning, curve[code], F_TARGET) for code in reachable}
-        band = edge_band(estimates, low, high)
+        reachable, estimates, band = controller_pick(fit, DIVIDE)
     except ValueError as error:
         raise SimulationError(f"band choice: {error}") from error
-    trim = trims[NDIV_CODE * INDEX_STRIDE + band]
+    trim = fit["trims"][NDIV_CODE * INDEX_STRIDE + band]
     progress("band choice: reachable " + ", ".join(f"{code} (lock near {1e3 * estimates[code]:.0f} mV)"
                                                     for code in reachable) + f", band {band} run with trim {trim}")
 

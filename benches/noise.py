@@ -1,5 +1,13 @@
 #!/usr/bin/env python3
-"""Noise bench: random jitter estimated from .noise of each block and the ring's impulse sensitivity."""
+"""Noise bench: random jitter estimated from .noise of each block and the ring's impulse sensitivity.
+
+Simplifications, against a run time of about 4 CPU minutes a corner. The fit runs only the
+controller's band choice (loop.band_fit), no f(vctrl) table. Each mode's ISF comes from 20
+kicks, the specification's lower end, spaced 1.382 periods. The divider, the PFD and phase
+buffer 0 are taken node by node along the edge that matters, each node frozen at its
+switching point with the rest of its cell held, and the whole bandwidth of its noise folds
+into the edge rate. The tap buffer ahead of the divider is not counted.
+"""
 import argparse
 import csv
 import math
@@ -15,10 +23,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import model as model_bench  # noqa: E402
 from datring import measure, model, noise  # noqa: E402
-from datring.calibration import reachable_bands  # noqa: E402
-from datring.spice import (CORNERS, SimulationError, bench_corner, print_figures, progress,  # noqa: E402
-                           read_wrdata, run_deck)
-from datring.tables import F_REF, INDEX_STRIDE, RATIOS, TableError, read_trim_table  # noqa: E402
+from datring.spice import (CORNERS, SimulationError, bench_corner, level, measures, print_figures,  # noqa: E402
+                           progress, read_wrdata, run_deck)
+from datring.tables import F_REF, INDEX_STRIDE, RATIOS  # noqa: E402
 
 T_REF = 1 / F_REF
 NDIV_CODES = {12: 0, 14: 1, 16: 2}
@@ -29,15 +36,20 @@ F_LOW = 1e4
 F_HIGH = 1e8
 
 # ISF run. Kicks of KICK_CHARGE, KICK_WIDTH wide with 1 ps edges, go into p0 every
-# KICK_SPACING periods. The spacing's golden fraction spreads the kick phases over the cycle
-# even when the ring runs a little off its target. Edges SETTLE periods after a kick are
-# taken as settled. At tt the shifts moved by under 3e-4 rad/fC from 0.3 to 1.4 periods.
-KICKS = 24
+# KICK_SPACING periods. Its fraction, one less the golden one, spreads the kick phases over
+# the cycle even when the ring runs a little off its target. Edges SETTLE periods after a
+# kick are taken as settled, and the run ends TAIL periods after the last kick. At tt and
+# N = 16, kicks 0.618 periods apart with SETTLE 0.3 moved single kicks by up to 20% of the
+# ISF's peak against kicks 1.618 periods apart, since the ring had not settled, while at 1.118
+# periods kicks at the same phase agreed within 3% of the peak. A 4 ps maximum step moved
+# the rms by 2% and saved no time, since the ring's edges set the step.
+KICKS = 20
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 4e-12
-KICK_SPACING = 1 + (math.sqrt(5) - 1) / 2
+KICK_SPACING = 1 + (3 - math.sqrt(5)) / 2
 PREROLL_PERIODS = 3
 SETTLE = 0.4
+TAIL = 1.0
 ISF_STEP = 2e-12
 # At ss_hot a kick on p0's slow falling edge at N = 12 pushed it back over the level for
 # 0.03 periods, so crossing pairs closer than GLITCH periods are dropped.
@@ -54,7 +66,17 @@ VCTRL_SWEEP = "dec 10 1k 1g"
 # Reference floor that the jitter budget assumes, at the PFD input
 REFERENCE_FLOOR_DBC = -150.0
 
-SOURCES = ("ring", "vi_stage and bias", "pump with bias and cp_buffer", "loop filter resistor", "reference")
+# Edges of the divider, the PFD and the phase buffers. Each node an edge passes is frozen at
+# its switching point with every other node of its cell held. The sweep runs far past the
+# node's pole so that the noise folded by the edges' sampling is complete.
+EDGE_SWEEP = "dec 5 1k 10t"
+EDGE_WINDOW = 100e-12
+EDGE_HELD = 5e-3
+PFD_EDGE = 2e-9
+PFD_STOP = 3e-9
+
+SOURCES = ("ring", "vi_stage and bias", "pump with bias and cp_buffer", "loop filter resistor", "reference",
+           "divider", "pfd", "phase buffer")
 
 
 # operating point
@@ -66,49 +88,31 @@ def ndiv_lines(ratio, vdd):
 
 
 def operating_points(corner, run_dir):
-    """Band, trim, lock voltage and Kvco that the controller picks at each ratio, on this bench's fit.
+    """Band, trim, lock voltage and Kvco that the controller picks at each ratio.
 
-    The fit is the settle bench's: bands 0, 8 and 15 at preset give the band curve, band 8
-    at both window edges the tuning curve. The count rule gives the reachable bands, and the
-    one whose lock point lies nearer the window's edge is taken, with the trim from the
-    controller's table. Kvco comes from the tuning curve's slope at the lock point.
+    The fit is the first part of the settle bench's (loop.band_fit): bands 0, 8 and 15 at
+    preset give the band curve, band 8 at both window edges the tuning curve. At each ratio
+    the count rule gives the reachable bands, and the one whose lock point lies nearer the
+    window's edge is taken, with the trim from the controller's table. Kvco comes from the
+    tuning curve's slope at the lock point.
     """
-    preset = loop.preset_voltage(corner, run_dir)
-    low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
-    if not low < preset < high:
-        raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")
-    try:
-        trims = read_trim_table()
-    except TableError as error:
-        raise SimulationError(str(error)) from error
-    progress(f"noise: ring fit at {corner.name}, bands {loop.KNOT_BANDS} at preset and band {loop.TUNING_BAND} "
-             "at the window edges")
-    edge_length = loop.fit_run_length(loop.TABLE_SLOW * loop.slow_guess(loop.TUNING_BAND))
-    knots = loop.ring_runs(corner, run_dir, "knots",
-                           [(band, preset, loop.fit_run_length(loop.slow_guess(band))) for band in loop.KNOT_BANDS] +
-                           [(loop.TUNING_BAND, low, edge_length), (loop.TUNING_BAND, high, edge_length)])
-    try:
-        curve = loop.band_curve({band: run[0] for band, run in zip(loop.KNOT_BANDS, knots)})
-        tuning = loop.tuning_curve([(low, knots[-2][0]), (preset, curve[loop.TUNING_BAND]), (high, knots[-1][0])])
-    except ValueError as error:
-        raise SimulationError(f"ring fit: {error}") from error
-    slope = np.polyder(tuning[0])
+    fit = loop.band_fit(corner, run_dir)
+    low, high = fit["low"], fit["high"]
+    slope = np.polyder(fit["tuning"][0])
     points = {}
     for ratio in RATIOS:
         target = ratio * F_REF
         try:
-            reachable = reachable_bands([curve[code] for code in range(16)], ratio, F_REF)
-            estimates = {code: loop.lock_estimate(tuning, curve[code], target) for code in reachable}
-            band = loop.edge_band(estimates, low, high)
+            _, estimates, band = loop.controller_pick(fit, ratio)
         except ValueError as error:
             raise SimulationError(f"band choice at N = {ratio}: {error}") from error
         vlock = estimates[band]
         if not low <= vlock <= high:
             raise SimulationError(f"N = {ratio}: band {band} locks at {vlock:.3f} V, outside the window")
-        points[ratio] = {"band": band, "trim": trims[NDIV_CODES[ratio] * INDEX_STRIDE + band], "vctrl": vlock,
+        points[ratio] = {"band": band, "trim": fit["trims"][NDIV_CODES[ratio] * INDEX_STRIDE + band], "vctrl": vlock,
                          "kvco": target * float(np.polyval(slope, vlock)), "target": target}
         progress(f"noise: N = {ratio} on band {band}, trim {points[ratio]['trim']}, lock near {1e3 * vlock:.1f} mV")
-    return preset, points
+    return fit["preset"], points
 
 
 # ISF
@@ -138,9 +142,11 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     first = loop.RING_START + PREROLL_PERIODS * period
     times = kick_times(first, period, KICKS)
     charges = [charge] * KICKS
-    stop = times[-1] + (KICK_SPACING + 0.5) * period
+    stop = times[-1] + TAIL * period
     nodes = [f"p{k}" for k in range(8)]
-    saved = " ".join(f"v({node})" for node in nodes) + " v(fb) v(xvco.vbn) v(xvco.vbp)"
+    cells = {name: cell_nodes(corner, run_dir, name) for name in ("divider", "phase_buffer")}
+    extra = sorted(set(cells["divider"][1]) | set(cells["phase_buffer"][1]))
+    saved = " ".join(f"v({node})" for node in nodes + ["fb", "xvco.vbn", "xvco.vbp"] + extra)
     body = loop.supply(vdd) + loop.control("pd", "pd", 0) + loop.band_lines(point["band"], vdd)
     body += ndiv_lines(ratio, vdd)
     body += [f"vvctrl vctrl_drive 0 dc {point['vctrl']:.6g}", "rvctrl vctrl_drive vctrl 1k",
@@ -151,7 +157,8 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     text = loop.deck(f"ring ISF at N = {ratio}", corner, run_dir, body, controls,
                      levels=loop.levels_present(loop.LEVELS[:-1]))
     run_deck(text, run_dir, name, tolerate=loop.TOLERATED)
-    time, values = loop.distinct_times(*read_wrdata(Path(run_dir) / f"{name}.txt", 11))
+    time, values = loop.distinct_times(*read_wrdata(Path(run_dir) / f"{name}.txt", 11 + len(extra)))
+    waves = {node: values[:, 11 + k] for k, node in enumerate(extra)}
 
     half = vdd / 2
     series = {}
@@ -181,7 +188,8 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
         raise SimulationError(f"ISF at N = {ratio}: the divider gave no fb edge")
     return {"theta": theta, "sensitivity": sensitivity, "frequency": 1 / measured,
             "fb_delay": loop.divider_delay(rises, fb), "frozen": frozen,
-            "frozen_theta": 2 * math.pi * np.arange(CYCLE_POINTS) / CYCLE_POINTS}
+            "frozen_theta": 2 * math.pi * np.arange(CYCLE_POINTS) / CYCLE_POINTS,
+            "time": time, "waves": waves, "fb_edges": fb, "cells": cells, "first_kick": first}
 
 
 # device noise
@@ -270,6 +278,220 @@ def filter_noise(corner, run_dir, vctrl):
     return noise.read_noise(Path(run_dir) / "filter.txt")
 
 
+# edges of the divider, the PFD and the phase buffers
+
+# Each cell as the clock path and the PFD run place it: instance line, supply and the loads
+# that a frozen copy carries with it
+EDGE_CELLS = {
+    "divider": ("xdiv vdiv 0 tap0 ndiv0 ndiv1 fb slip divider", "vdiv",
+                ["cfb fb 0 {1f*cap_scale}", "cslip slip 0 {1f*cap_scale}"]),
+    "phase_buffer": ("xph0 vdd 0 pd p0 ph0 phase_buffer", "vdd", ["xlane0 ph0 0 lane_load"]),
+    "pfd": ("xpfd vdd 0 cp_en ref fb up upb dn dnb pfd", "vdd",
+            ["xbias vdd 0 pd iref nbias pbias cgm_bias",
+             "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
+             "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer"]),
+}
+EDGE_LEVELS = {"divider": ["divider"], "phase_buffer": [], "pfd": []}
+# control nodes that the copies share, driven once
+EDGE_SHARED = {"divider": set(), "phase_buffer": set(), "pfd": {"pd", "preset", "vctrl", "t0", "t1", "t2", "t3", "t4"}}
+
+
+def cell_nodes(corner, run_dir, name):
+    """Flattened elements of one edge cell as placed, and its nodes other than the rails."""
+    line, supply, _ = EDGE_CELLS[name]
+    text = ""
+    for include in corner.netlist_lines(loop.CELLS, run_dir) + [f".include {level(item)}" for item in EDGE_LEVELS[name]]:
+        text += Path(include.split(None, 1)[1]).read_text() + "\n"
+    words = line.split()
+    try:
+        elements = noise.flatten(noise.parse_subckts(text), words[-1], words[0], words[1:-1])
+    except ValueError as error:
+        raise SimulationError(f"{name} netlist: {error}") from error
+    rails = {"0", supply}
+    nodes = sorted({node for _, _, pins in elements for node in pins} - rails)
+    return elements, nodes, rails
+
+
+def edge_paths(elements, rails, time, waves, edges, stops, vdd):
+    """Nodes and switching times of each traced edge, from its output edge back to the cell's input.
+
+    `edges` lists (output node, crossing time). A node switches where it crosses vdd/2.
+    """
+    crossings = {}
+    for node, wave in waves.items():
+        found = []
+        for direction in ("rise", "fall"):
+            try:
+                found.append(measure.crossings(time, wave, vdd / 2, direction))
+            except ValueError:
+                pass
+        crossings[node] = np.sort(np.concatenate(found)) if found else np.array([])
+    inputs = {node: noise.stage_inputs(elements, node, rails) for node in waves}
+    try:
+        return [noise.trace_edge(crossings, inputs, output, at, stops, EDGE_WINDOW) for output, at in edges]
+    except ValueError as error:
+        raise SimulationError(f"edge trace: {error}") from error
+
+
+def frozen_edge_noise(corner, run_dir, name, tag, time, waves, path_nodes, vdd, extra_body=()):
+    """Noise voltage of each node of an edge path at its switching point, the cell's other nodes held.
+
+    One copy of the cell with its loads, every node held through 1 mΩ by a noiseless source.
+    For each path node the sources take the run's voltages at that node's switching time,
+    and an operating point gives the current the node's own source takes, which is the
+    current that charges the node in the run. Its resistor then opens to 1 TΩ and a
+    noiseless current source feeds that current instead, so the node sits at its switching
+    voltage on its own impedance, and .noise gives its noise voltage. Returns (f, density)
+    for each of path_nodes, in order. `tag` names the deck and its files.
+    """
+    line, supply, loads = EDGE_CELLS[name]
+    shared = {"0", "vdd", supply} | EDGE_SHARED[name]
+    held = [node for node in waves if node not in shared]
+    index = {node: j for j, node in enumerate(held)}
+    body = loop.supply(vdd) + ([f"v{supply} {supply} 0 {vdd:g}"] if supply != "vdd" else [])
+    body += list(extra_body) + [line] + loads
+    for j, node in enumerate(held):
+        body += [f"vh{j} h{j} 0 dc 0" + (" ac 1" if j == 0 else ""), f"rh{j} h{j} {node} 1m noisy=0",
+                 f"if{j} {node} 0 dc 0"]
+    controls = []
+    for k, (node, at) in enumerate(path_nodes):
+        if node not in index:
+            raise SimulationError(f"{name}: {node} is not a node of the cell")
+        j = index[node]
+        controls += [f"alter vh{m} dc={float(np.interp(at, time, waves[other])):.6g}" for m, other in enumerate(held)]
+        controls += ["op", f"let charge_{k} = i(vh{j})", f"print charge_{k}",
+                     f"alter rh{j} = 1e12", f"alter if{j} dc = $&charge_{k}", "op",
+                     f"let node_{k} = v({node})", f"print node_{k}",
+                     f"noise v({node}) vh0 {EDGE_SWEEP}", "setplot previous",
+                     f"wrdata {tag}_{k}.txt onoise_spectrum", "destroy all",
+                     f"alter rh{j} = 1m", f"alter if{j} dc = 0"]
+    text = loop.deck(f"{name} edge noise", corner, run_dir, body, controls,
+                     levels=EDGE_LEVELS[name] + ["lane_load"])
+    found = measures(run_deck(text, run_dir, tag, tolerate=loop.TOLERATED))
+    spectra = []
+    for k, (node, at) in enumerate(path_nodes):
+        target = float(np.interp(at, time, waves[node]))
+        settled = found.get(f"node_{k}")
+        if settled is None or abs(settled - target) > EDGE_HELD:
+            raise SimulationError(f"{name}: {node} sat at {settled} V, not at its switching {target:.4f} V")
+        try:
+            spectra.append(noise.read_noise(Path(run_dir) / f"{tag}_{k}.txt"))
+        except ValueError as error:
+            raise SimulationError(str(error)) from error
+    return spectra
+
+
+def control_lines(vdd, preset):
+    """The PFD's loads' controls: pump enabled, preset off, nominal trim, vctrl held."""
+    return (loop.control("pd", "pd", 0) + loop.control("preset", "preset", 0) +
+            loop.trim_lines(model_bench.TRIM_NOMINAL, vdd) + [f"vprobe vctrl 0 {preset:.6g}"])
+
+
+def pfd_run(corner, run_dir, preset):
+    """The PFD driving the pump, bias and buffer, ref and fb rising together at PFD_EDGE.
+
+    Both come through 100 Ω with 20 ps edges, as in the model bench's PFD run. Returns the
+    time, the waves of every PFD node and the cell's elements and rails.
+    """
+    vdd = corner.vdd
+    elements, nodes, rails = cell_nodes(corner, run_dir, "pfd")
+    clock = loop.clock_pwl([PFD_EDGE], vdd)
+    body = loop.supply(vdd) + control_lines(vdd, preset) + loop.control("cpen", "cp_en", f"{vdd:g}")
+    body += [f"vref ref_drive 0 {clock}", "rref ref_drive ref {100*res_scale}",
+             f"vfb fb_drive 0 {clock}", "rfb fb_drive fb {100*res_scale}"]
+    body += [EDGE_CELLS["pfd"][0]] + EDGE_CELLS["pfd"][2]
+    controls = [f"tran 1p {PFD_STOP:g} 0 2p uic", "wrdata pfd_edges.txt " + " ".join(f"v({node})" for node in nodes)]
+    text = loop.deck("pfd edges", corner, run_dir, body, controls)
+    run_deck(text, run_dir, "pfd_edges", tolerate=loop.TOLERATED)
+    time, values = loop.distinct_times(*read_wrdata(Path(run_dir) / "pfd_edges.txt", len(nodes)))
+    return time, {node: values[:, k] for k, node in enumerate(nodes)}, elements, rails
+
+
+def first_edge(time, wave, level, direction, after):
+    try:
+        found = measure.crossings(time, wave, level, direction)
+    except ValueError:
+        found = np.array([])
+    found = found[found > after]
+    if found.size == 0:
+        raise SimulationError(f"no {direction} after {after:g} s")
+    return float(found[0])
+
+
+def path_density(name, paths, spectra, time, waves, grid, f_sample):
+    """Timing error density (s²/Hz) on the grid, summed over the nodes of the paths."""
+    total = np.zeros(grid.size)
+    for (node, at), (f, density) in zip(paths, spectra):
+        try:
+            total += noise.timing_density(grid, f, density, noise.slew_at(time, waves[node], at), f_sample)
+        except ValueError as error:
+            raise SimulationError(f"{name}, node {node}: {error}") from error
+    return total
+
+
+def pfd_paths(up_rise, dn_rise, up_fall, dn_fall):
+    """The (node, time) switchings that set the pump's charge: both rising paths whole, and each
+    falling path without the switchings it shares with the other, which move both falls alike."""
+    shared = set(up_fall) & set(dn_fall)
+    return (list(up_rise) + list(dn_rise) + [item for item in up_fall if item not in shared] +
+            [item for item in dn_fall if item not in shared])
+
+
+def pfd_noise(corner, run_dir, preset, grid):
+    """Timing error density of the PFD at the reference, up and dn from their edges to the pump.
+
+    The rising edges of up (from ref) and dn (from fb) count whole. The falling edges come
+    from the common reset, whose nodes move both falls alike and so leave the pump's charge
+    unchanged, so only the nodes on one fall's path and not on the other's count.
+    """
+    vdd = corner.vdd
+    time, waves, elements, rails = pfd_run(corner, run_dir, preset)
+    start = PFD_EDGE - EDGE_WINDOW
+    edges = [(node, first_edge(time, waves[node], vdd / 2, direction, start))
+             for direction in ("rise", "fall") for node in ("up", "dn")]
+    up_rise, dn_rise, up_fall, dn_fall = edge_paths(elements, rails, time, waves, edges, {"ref", "fb"}, vdd)
+    paths = pfd_paths(up_rise, dn_rise, up_fall, dn_fall)
+    progress(f"noise: PFD edge paths through {len(paths)} nodes")
+    spectra = frozen_edge_noise(corner, run_dir, "pfd", "pfd_edge", time, waves, paths, vdd, control_lines(vdd, preset))
+    return path_density("pfd", paths, spectra, time, waves, grid, F_REF), len(paths)
+
+
+def divider_noise(corner, run_dir, ratio, isf, grid):
+    """Timing error density of the divider's fb rising edge, from tap0, at the reference."""
+    elements, nodes, rails = isf["cells"]["divider"]
+    waves = {node: isf["waves"][node] for node in nodes}
+    at = float(isf["fb_edges"][0])
+    (path,) = edge_paths(elements, rails, isf["time"], waves, [("fb", at)], {"tap0"}, corner.vdd)
+    spectra = frozen_edge_noise(corner, run_dir, "divider", f"divider_edge_{ratio}", isf["time"], waves, path, corner.vdd)
+    return path_density(f"divider at N = {ratio}", path, spectra, isf["time"], waves, grid, F_REF), len(path)
+
+
+def buffer_noise(corner, run_dir, ratio, isf, grid, before):
+    """Timing error density of phase buffer 0's output, on its worse edge, at the ring's frequency.
+
+    The edges are the last rise and fall of ph0 before `before`, the first kick.
+    """
+    elements, nodes, rails = isf["cells"]["phase_buffer"]
+    time = isf["time"]
+    waves = {node: isf["waves"][node] for node in nodes}
+    edges = []
+    for direction in ("rise", "fall"):
+        found = measure.crossings(time, waves["ph0"], corner.vdd / 2, direction)
+        found = found[found < before]
+        if found.size == 0:
+            raise SimulationError(f"ISF at N = {ratio}: ph0 has no {direction} before the first kick")
+        edges.append(("ph0", float(found[-1])))
+    paths = edge_paths(elements, rails, time, waves, edges, {"p0"}, corner.vdd)
+    spectra = frozen_edge_noise(corner, run_dir, "phase_buffer", f"buffer_edge_{ratio}", time, waves,
+                                [item for path in paths for item in path], corner.vdd)
+    rise, fall = paths
+    densities = [path_density(f"phase buffer at N = {ratio}", rise, spectra[:len(rise)], time, waves, grid,
+                              isf["frequency"]),
+                 path_density(f"phase buffer at N = {ratio}", fall, spectra[len(rise):], time, waves, grid,
+                              isf["frequency"])]
+    return max(densities, key=lambda density: float(np.trapezoid(density, grid)))
+
+
 def on_grid(f, spectrum, grid):
     """A density sampled at f, on the offset grid, interpolated in log-log."""
     if grid[0] < f[0] or grid[-1] > f[-1]:
@@ -279,8 +501,12 @@ def on_grid(f, spectrum, grid):
 
 # budget
 
-def budget(ratio, point, isf, stage, vi, pump, filter_spectrum, blocks, grid):
-    """Output phase noise by source (rad²/Hz on grid) and the loop's figures at one ratio."""
+def budget(ratio, point, isf, stage, vi, pump, filter_spectrum, blocks, grid, edges):
+    """Output phase noise by source (rad²/Hz on grid) and the loop's figures at one ratio.
+
+    `edges` holds the timing error densities (s²/Hz on grid) of the divider and the PFD at
+    the reference and of the phase buffer at the output.
+    """
     delay = T_REF / 2 + blocks["fb_delay"] + blocks["pfd_delay"]
     icp = model_bench.pump_average(blocks, point["trim"])
     kvco = point["kvco"]
@@ -313,6 +539,9 @@ def budget(ratio, point, isf, stage, vi, pump, filter_spectrum, blocks, grid):
         "pump with bias and cp_buffer": pump_power * impedance * to_vctrl,
         "loop filter resistor": on_grid(*filter_spectrum, grid) ** 2 * to_vctrl,
         "reference": reference * noise.input_transfer(grid, *loop_args),
+        "divider": (2 * math.pi * F_REF) ** 2 * edges["divider"] * noise.input_transfer(grid, *loop_args),
+        "pfd": (2 * math.pi * F_REF) ** 2 * edges["pfd"] * noise.input_transfer(grid, *loop_args),
+        "phase buffer": (2 * math.pi * isf["frequency"]) ** 2 * edges["phase buffer"],
     }
     return spectra, free, {"bandwidth_mhz": 1e-6 * fc, "phase_margin_deg": margin, "icp_ua": 1e6 * icp}
 
@@ -362,10 +591,18 @@ def run(corner, run_dir):
     filter_spectrum = filter_noise(corner, run_dir, preset)
 
     grid = noise.log_grid(F_LOW, F_HIGH)
+    progress("noise: .noise of the divider, the PFD and phase buffer 0 at the switching points of their edges")
+    pfd_density, pfd_nodes = pfd_noise(corner, run_dir, preset, grid)
+    edges, edge_counts = {}, {}
+    for ratio in RATIOS:
+        divider_density, divider_nodes = divider_noise(corner, run_dir, ratio, isf[ratio], grid)
+        edges[ratio] = {"divider": divider_density, "pfd": pfd_density,
+                        "phase buffer": buffer_noise(corner, run_dir, ratio, isf[ratio], grid, isf[ratio]["first_kick"])}
+        edge_counts[ratio] = divider_nodes
     results, figures = {}, {}
     for ratio in RATIOS:
         spectra, free, loop_figures = budget(ratio, points[ratio], isf[ratio], stages[ratio], vi[ratio],
-                                             pump[ratio], filter_spectrum, blocks, grid)
+                                             pump[ratio], filter_spectrum, blocks, grid, edges[ratio])
         f_out = isf[ratio]["frequency"]
         jitter = {name: noise.rms_jitter(grid, spectra[name], f_out) for name in SOURCES}
         total = math.sqrt(sum(value ** 2 for value in jitter.values()))
@@ -378,6 +615,12 @@ def run(corner, run_dir):
                         f"n{ratio}_pump_ps": 1e12 * jitter["pump with bias and cp_buffer"],
                         f"n{ratio}_filter_ps": 1e12 * jitter["loop filter resistor"],
                         f"n{ratio}_reference_ps": 1e12 * jitter["reference"],
+                        f"n{ratio}_divider_ps": 1e12 * jitter["divider"],
+                        f"n{ratio}_pfd_ps": 1e12 * jitter["pfd"],
+                        f"n{ratio}_buffer_ps": 1e12 * jitter["phase buffer"],
+                        f"n{ratio}_divider_pfd_buffer_ps": 1e12 * math.sqrt(sum(jitter[name] ** 2 for name in
+                                                                                 ("divider", "pfd", "phase buffer"))),
+                        f"n{ratio}_divider_path_nodes": edge_counts[ratio],
                         f"n{ratio}_band": points[ratio]["band"], f"n{ratio}_trim": points[ratio]["trim"],
                         f"n{ratio}_vctrl_mv": 1e3 * points[ratio]["vctrl"],
                         f"n{ratio}_kvco_ghz_per_v": 1e-9 * points[ratio]["kvco"],
@@ -388,7 +631,7 @@ def run(corner, run_dir):
                         **{f"n{ratio}_{name}": value for name, value in loop_figures.items()}})
     write_tables(run_dir, grid, results)
     ratio, total = worst({ratio: result["total"] for ratio, result in results.items()})
-    return {"rj_ps": 1e12 * total, "worst_ratio": ratio,
+    return {"rj_ps": 1e12 * total, "worst_ratio": ratio, "pfd_path_nodes": pfd_nodes,
             "divider_delay_ps": 1e12 * blocks["fb_delay"],
             "pfd_reset_ps": 1e12 * blocks["pfd_width"], **figures}
 

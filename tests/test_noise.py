@@ -38,6 +38,10 @@ def kicked_edges(sensitivity, kicks, charge, offsets, stop, period=PERIOD):
                 if starts[k] <= t < end:
                     edges.append(t)
                     break
+                if t < starts[k]:
+                    # a forward jump carried the phase past the level: the edge comes at the kick
+                    edges.append(starts[k])
+                    break
         series[name] = np.array(edges)
     return series
 
@@ -58,13 +62,18 @@ def noise_bench():
 OFFSETS = {"p0_rise": 0.0, "p0_fall": 0.5, "p4_rise": 0.5, "p2_rise": 0.25, "p2_fall": 0.77}
 
 
+# eight nodes, each rising and falling, as the bench pools them
+RING_OFFSETS = {f"p{k}_{edge}": (k / 8 + 0.5 * (edge == "fall")) % 1.0 for k in range(8) for edge in ("rise", "fall")}
+
+
 def test_kick_shifts_recover_a_sine_isf():
-    kicks = sine_kicks()
+    bench = noise_bench()
+    kicks = sine_kicks(bench.KICKS)
     charge = 1e-15
-    series = kicked_edges(sine_isf, kicks, charge, OFFSETS, kicks[-1] + 3 * PERIOD)
+    series = kicked_edges(sine_isf, kicks, charge, RING_OFFSETS, kicks[-1] + 3 * PERIOD)
     times, cycles, period = noise.edge_cycles(series, "p0_rise", kicks[0] - 10e-12)
     assert period == pytest.approx(PERIOD, rel=1e-9)
-    shift, theta = noise.kick_shifts(times, cycles, kicks, period, settle=0.2)
+    shift, theta = noise.kick_shifts(times, cycles, kicks, period, settle=bench.SETTLE)
     assert shift / charge == pytest.approx(sine_isf(theta), rel=1e-6, abs=1e8)
 
     # rms and dc of the interpolated ISF: sqrt(a² + b²/2) and a
@@ -264,3 +273,177 @@ def test_a_repeated_edge_fails():
     with pytest.raises(ValueError, match="skips or repeats"):
         noise.edge_cycles({"p0_rise": np.arange(6) * PERIOD, "p1_rise": edges + 0.1 * PERIOD}, "p0_rise",
                           2.5 * PERIOD)
+
+
+# edges of driven cells
+
+def edge_elements():
+    subckts = noise.parse_subckts((CASES / "edge_cells.sp").read_text())
+    return noise.flatten(subckts, "chain", "xc", ["vdd", "0", "a", "en", "z"])
+
+
+def test_flatten_names_nodes_as_ngspice_does():
+    elements = edge_elements()
+    names = {name for _, name, _ in elements}
+    assert "xc.xg.nmna" in names and "xc.x1.nmp" in names and "xc.rd" in names
+    nodes = {node for _, _, pins in elements for node in pins}
+    assert {"a", "en", "z", "xc.g", "xc.gd", "xc.m", "xc.xg.mid"} <= nodes
+    # the continuation line of X1 joins its ports
+    assert ("m", "xc.x1.nmn", ["xc.m", "xc.gd", "0", "0"]) in elements
+
+
+def test_flatten_fails_on_bad_netlists():
+    subckts = noise.parse_subckts((CASES / "edge_cells.sp").read_text())
+    with pytest.raises(ValueError, match="ports"):
+        noise.flatten(subckts, "inv", "xi", ["vdd", "0", "a"])
+    with pytest.raises(ValueError, match="no subcircuit"):
+        noise.flatten(subckts, "nor2", "xi", ["vdd", "0", "a", "b", "y"])
+    with pytest.raises(ValueError, match="no .ends"):
+        noise.parse_subckts((CASES / "edge_unclosed.sp").read_text())
+
+
+def test_stage_inputs_follow_the_stack():
+    elements = edge_elements()
+    rails = {"vdd", "0"}
+    # the NAND's output moves with both gates, through the stack node. A resistor works both
+    # ways, so its far end counts too, and the tracer's time order decides.
+    assert noise.stage_inputs(elements, "xc.g", rails) == {"a", "en", "xc.gd"}
+    # a node behind a resistor moves with the resistor's far end
+    assert noise.stage_inputs(elements, "xc.gd", rails) == {"xc.g"}
+    assert noise.stage_inputs(elements, "z", rails) == {"xc.m"}
+
+
+def test_trace_takes_the_last_input_to_switch():
+    inputs = {"z": {"m"}, "m": {"g"}, "g": {"a", "en"}}
+    crossings = {"a": [1.00e-9], "en": [0.50e-9, 0.99e-9], "g": [1.02e-9], "m": [1.04e-9], "z": [1.06e-9]}
+    path = noise.trace_edge(crossings, inputs, "z", 1.06e-9, {"a", "en"}, 100e-12)
+    assert [node for node, _ in path] == ["z", "m", "g"]
+    assert path[-1][1] == pytest.approx(1.02e-9)
+    # swapped, en switching last makes it the cause, and a stop node ends the path either way
+    crossings["en"], crossings["a"] = [1.00e-9], [0.99e-9]
+    assert len(noise.trace_edge(crossings, inputs, "z", 1.06e-9, {"a", "en"}, 100e-12)) == 3
+
+
+def test_trace_fails_without_a_cause():
+    inputs = {"z": {"m"}, "m": {"a"}}
+    crossings = {"m": [1.04e-9], "a": [0.5e-9]}
+    with pytest.raises(ValueError, match="no input of m"):
+        noise.trace_edge(crossings, inputs, "z", 1.06e-9, {"a"}, 100e-12)
+
+
+def test_slew_of_a_ramp():
+    time = np.linspace(0, 100e-12, 101)
+    assert noise.slew_at(time, 0.7 * time / 20e-12, 50.5e-12) == pytest.approx(0.7 / 20e-12, rel=1e-9)
+    assert noise.slew_at(time, 0.7 - 0.7 * time / 40e-12, 10.5e-12) == pytest.approx(0.7 / 40e-12, rel=1e-9)
+    with pytest.raises(ValueError, match="outside"):
+        noise.slew_at(time, time, 200e-12)
+
+
+def lorentzian(f, floor, pole):
+    return np.sqrt(floor / (1 + (f / pole) ** 2))
+
+
+def test_timing_density_folds_a_lorentzian():
+    # sampled at fs, the single-sided density near 0 is S0·(π·fp/fs)·coth(π·fp/fs)
+    f = np.logspace(3, 13, 1001)
+    floor, pole, fs, slew = 1e-16, 10e9, 4e9, 3e10
+    found = noise.timing_density(np.array([1e4, 1e6]), f, lorentzian(f, floor, pole), slew, fs)
+    x = math.pi * pole / fs
+    assert found == pytest.approx(floor * x / math.tanh(x) / slew ** 2, rel=0.01)
+    # twice the slew, a quarter of the density
+    assert noise.timing_density(np.array([1e4]), f, lorentzian(f, floor, pole), 2 * slew, fs)[0] == \
+        pytest.approx(found[0] / 4, rel=1e-9)
+
+
+def test_timing_density_keeps_flicker_below_the_sample_rate():
+    f = np.logspace(3, 13, 1001)
+    density = np.sqrt(1e-12 / f + 1e-20 / (1 + (f / 1e10) ** 2))
+    found = noise.timing_density(np.array([1e4]), f, density, 1.0, 4e9)
+    assert found[0] > 1e-12 / 1e4
+
+
+def test_timing_density_needs_a_long_sweep():
+    f = np.logspace(3, 10, 71)
+    with pytest.raises(ValueError, match="before the node's noise has fallen"):
+        noise.timing_density(np.array([1e4]), f, lorentzian(f, 1e-16, 10e9), 3e10, 4e9)
+    with pytest.raises(ValueError, match="below the sample rate"):
+        noise.timing_density(np.array([1e4]), f[:50], lorentzian(f[:50], 1e-16, 10e9), 3e10, 4e9)
+    with pytest.raises(ValueError, match="half the sample rate"):
+        noise.timing_density(np.array([3e9]), f, lorentzian(f, 1e-16, 10e9), 3e10, 4e9)
+
+
+# the ring fit, shared with the settle bench
+
+def ring_frequency(band, vctrl):
+    return 4e9 * ((13 + band) / 22) ** 0.9 * (1 + 1.4 * (vctrl - 0.35))
+
+
+def fake_ngspice(decks):
+    """A stand-in for run_deck: records each deck and writes a sine ring at ring_frequency."""
+    import re
+
+    def run(text, run_dir, name, **_):
+        decks.append((name, text.replace(str(run_dir), "RUN")))
+        if name == "preset":
+            return "preset_mv = 350.0\n"
+        levels, vctrl, stop = {}, None, None
+        for line in text.splitlines():
+            if match := re.match(r"(?:alter )?v(b\d) (?:b\d 0 |dc=)(\S+)", line):
+                levels[match.group(1)] = float(match.group(2))
+            elif match := re.match(r"alter vvctrl dc=(\S+)", line):
+                vctrl = float(match.group(1))
+            elif match := re.match(r"tran \S+ (\S+)", line):
+                stop = float(match.group(1))
+            elif match := re.match(r"wrdata (\S+)", line):
+                band = sum((levels[f"b{k}"] > 0.35) << k for k in range(4))
+                f = ring_frequency(band, vctrl)
+                t = np.arange(0, stop, 1e-12)
+                ring = 0.35 + 0.35 * np.sin(2 * math.pi * f * t)
+                fb = 0.35 + 0.35 * np.sin(2 * math.pi * f / 16 * t - 2.356)
+                np.savetxt(Path(run_dir) / match.group(1), np.column_stack([t, ring, t, fb]))
+        return ""
+    return run
+
+
+def test_noise_fit_runs_the_settle_benchs_fit(tmp_path, monkeypatch):
+    bench = noise_bench()
+    decks = []
+    monkeypatch.setattr(bench.loop, "run_deck", fake_ngspice(decks))
+    from datring.spice import CORNERS
+    fit = bench.loop.fit_ring(CORNERS["tt"], tmp_path / "settle")
+    settle_decks = list(decks)
+    decks.clear()
+    preset, points = bench.operating_points(CORNERS["tt"], tmp_path / "noise")
+    # the same preset and ring fit decks, and the same pick at N = 16
+    assert [name for name, _ in decks] == ["preset", "knots"]
+    assert decks == settle_decks[:2]
+    assert preset == pytest.approx(0.35)
+    assert (points[16]["band"], points[16]["trim"]) == (fit["band"], fit["trim"])
+    assert points[16]["vctrl"] == pytest.approx(fit["lock_estimate"])
+    # Kvco is f·dlog f/dV at the lock point: 4 GHz·1.4/V on the synthetic ring
+    assert points[16]["kvco"] == pytest.approx(4e9 * 1.4, rel=0.02)
+    assert points[12]["band"] < points[14]["band"] < points[16]["band"]
+
+
+def test_the_drawn_cells_flatten_and_trace(tmp_path):
+    # the bench's own cells, as the bench reads them by hand
+    bench = noise_bench()
+    from datring.spice import CORNERS
+    for name in ("divider", "pfd", "phase_buffer"):
+        elements, nodes, rails = bench.cell_nodes(CORNERS["tt"], tmp_path, name)
+        assert elements and all(kind in "mrc" for kind, _, _ in elements)
+    elements, nodes, rails = bench.cell_nodes(CORNERS["tt"], tmp_path, "phase_buffer")
+    assert noise.stage_inputs(elements, "ph0", rails) == {"xph0.x", "pd"}
+    assert noise.stage_inputs(elements, "xph0.x", rails) == {"p0"}
+    elements, nodes, rails = bench.cell_nodes(CORNERS["tt"], tmp_path, "divider")
+    assert {"fb", "tap0", "xdiv.half"} <= set(nodes) and "vdiv" not in nodes
+
+
+def test_pfd_paths_drop_the_common_reset():
+    bench = noise_bench()
+    up_rise, dn_rise = [("up", 2.0), ("u", 1.9)], [("dn", 2.1), ("d", 2.0)]
+    up_fall = [("up", 2.3), ("u", 2.25), ("rd", 2.2), ("u", 1.9)]
+    dn_fall = [("dn", 2.31), ("d", 2.26), ("rd", 2.2), ("u", 1.9)]
+    found = bench.pfd_paths(up_rise, dn_rise, up_fall, dn_fall)
+    # u falls on up's path only, while rd and u's rise move both falls alike
+    assert sorted(found) == sorted(up_rise + dn_rise + [("up", 2.3), ("u", 2.25), ("dn", 2.31), ("d", 2.26)])

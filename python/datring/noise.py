@@ -232,3 +232,160 @@ def shares(jitters):
     if not total > 0:
         raise ValueError("no jitter to share")
     return {name: 100 * value ** 2 / total for name, value in jitters.items()}
+
+
+# edges of driven cells: the divider, the PFD and the phase buffers
+
+RAILS = {"0", "vdd", "vss"}
+
+
+def parse_subckts(text):
+    """Subcircuits of a SPICE text by lower-case name: (ports, element lines), continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    subckts, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise ValueError(f"subcircuit {words[1]} opens inside {current}")
+            current = words[1]
+            subckts[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise ValueError("an .ends without its .subckt")
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            subckts[current][1].append(words)
+    if current is not None:
+        raise ValueError(f"subcircuit {current} has no .ends")
+    return subckts
+
+
+def flatten(subckts, name, prefix, connections):
+    """Elements of one instance as (kind, name, nodes), node names as ngspice flattens them.
+
+    `prefix` is the instance name (xdiv), `connections` the nodes on its ports. Transistors
+    (first letter n or m) keep drain, gate, source and bulk, resistors and capacitors their
+    two nodes, and subcircuit instances are expanded.
+    """
+    if name not in subckts:
+        raise ValueError(f"no subcircuit {name}")
+    ports, elements = subckts[name]
+    if len(ports) != len(connections):
+        raise ValueError(f"{prefix}: {name} has {len(ports)} ports, given {len(connections)} nodes")
+    mapping = dict(zip(ports, connections))
+
+    def node(word):
+        return word if word == "0" else mapping.get(word, f"{prefix}.{word}")
+
+    flat = []
+    for words in elements:
+        kind = words[0][0]
+        if kind in "nm":
+            flat.append(("m", f"{prefix}.{words[0]}", [node(word) for word in words[1:5]]))
+        elif kind in "rc":
+            flat.append((kind, f"{prefix}.{words[0]}", [node(word) for word in words[1:3]]))
+        elif kind == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            flat += flatten(subckts, nodes[-1], f"{prefix}.{words[0]}", [node(word) for word in nodes[:-1]])
+        else:
+            raise ValueError(f"{prefix}: unexpected element {words[0]}")
+    return flat
+
+
+def stage_inputs(elements, output, rails=RAILS):
+    """Nodes that can move `output`: the gates of its channel-connected transistors and the far ends of its resistors."""
+    group, todo = {output}, [output]
+    while todo:
+        here = todo.pop()
+        for kind, _, nodes in elements:
+            if kind == "m" and here in (nodes[0], nodes[2]):
+                other = nodes[2] if nodes[0] == here else nodes[0]
+                if other not in rails and other not in group:
+                    group.add(other)
+                    todo.append(other)
+    inputs = set()
+    for kind, _, nodes in elements:
+        if kind == "m" and (nodes[0] in group or nodes[2] in group):
+            inputs.add(nodes[1])
+        elif kind == "r" and (nodes[0] in group) != (nodes[1] in group):
+            inputs.add(nodes[1] if nodes[0] in group else nodes[0])
+    return inputs - rails - group
+
+
+def trace_edge(crossings, inputs, output, at, stops, window, longest=40):
+    """Nodes and crossing times that carried an edge, from `output` at `at` back to a stop node.
+
+    At each node the cause is the input (from `inputs`, a node to set map) whose crossing
+    came last before the node's own, within `window`. The stop node is not in the list.
+    """
+    path, node, time = [], output, at
+    while node not in stops:
+        path.append((node, time))
+        if len(path) > longest:
+            raise ValueError(f"the edge at {output} passes more than {longest} nodes")
+        candidates = []
+        for source in inputs.get(node, ()):
+            earlier = np.asarray(crossings.get(source, ()), dtype=float)
+            earlier = earlier[(earlier < time) & (earlier > time - window)]
+            if earlier.size:
+                candidates.append((float(earlier.max()), source))
+        if not candidates:
+            raise ValueError(f"no input of {node} switches in the {window:g} s before its edge at {time:g} s")
+        time, node = max(candidates)
+    return path
+
+
+def slew_at(time, values, at):
+    """|dv/dt| at one time, from the two samples either side of it."""
+    time = measure.increasing("time", time, 2)
+    values = measure.series("values", values, 2)
+    k = int(np.searchsorted(time, at))
+    if not 0 < k < time.size:
+        raise ValueError(f"{at:g} s lies outside the run")
+    slope = abs(values[k] - values[k - 1]) / (time[k] - time[k - 1])
+    if not slope > 0:
+        raise ValueError(f"no slope at {at:g} s")
+    return float(slope)
+
+
+def timing_density(offsets, f, density, slew, f_sample, tail=0.01):
+    """Timing error density (s²/Hz) at the offsets of edges that sample a node's noise voltage.
+
+    `density` is the node's noise voltage (V/√Hz, single-sided) over f, held at its switching
+    point. The edges sample it f_sample times a second, so the noise above f_sample/2 folds
+    down: S_t(f) = [S_v(f) + Σ_k≥1 (S_v(k·fs - f) + S_v(k·fs + f))] / slew². The sum runs to
+    the sweep's end, and the part past it, S_v(f_end)·f_end/fs for a falling 1/f² tail, must
+    be under `tail` of it.
+    """
+    offsets = measure.increasing("offsets", offsets, 1)
+    f = measure.increasing("noise frequencies", f, 2)
+    power = measure.series("noise density", density, 2) ** 2
+    if power.size != f.size:
+        raise ValueError(f"{power.size} densities for {f.size} frequencies")
+    slew = measure._number("slew", slew, positive=True)
+    f_sample = measure._number("sample rate", f_sample, positive=True)
+    if offsets[0] < f[0] or offsets[-1] >= f_sample / 2:
+        raise ValueError("the offsets must lie inside the sweep and below half the sample rate")
+    log_f, log_power = np.log(f), np.log(np.maximum(power, 1e-60))
+
+    def at(points):
+        return np.exp(np.interp(np.log(points), log_f, log_power))
+
+    images = f_sample * np.arange(1, int((f[-1] - offsets[-1]) // f_sample) + 1)
+    if images.size == 0:
+        raise ValueError("the noise sweep ends below the sample rate")
+    folded = at(offsets) + np.array([np.sum(at(images - x)) + np.sum(at(images[images + x <= f[-1]] + x))
+                                     for x in offsets])
+    beyond = 2 * power[-1] * f[-1] / f_sample
+    if beyond > tail * float(np.min(folded)):
+        raise ValueError(f"the noise sweep ends at {f[-1]:g} Hz before the node's noise has fallen")
+    return folded / slew ** 2
