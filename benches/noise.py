@@ -300,7 +300,8 @@ def cell_nodes(corner, run_dir, name):
     """Flattened elements of one edge cell as placed, and its nodes other than the rails."""
     line, supply, _ = EDGE_CELLS[name]
     text = ""
-    for include in corner.netlist_lines(loop.CELLS, run_dir) + [f".include {level(item)}" for item in EDGE_LEVELS[name]]:
+    includes = corner.netlist_lines(loop.CELLS, run_dir) + [f".include {level(item)}" for item in EDGE_LEVELS[name]]
+    for include in includes:
         text += Path(include.split(None, 1)[1]).read_text() + "\n"
     words = line.split()
     try:
@@ -462,7 +463,8 @@ def divider_noise(corner, run_dir, ratio, isf, grid):
     waves = {node: isf["waves"][node] for node in nodes}
     at = float(isf["fb_edges"][0])
     (path,) = edge_paths(elements, rails, isf["time"], waves, [("fb", at)], {"tap0"}, corner.vdd)
-    spectra = frozen_edge_noise(corner, run_dir, "divider", f"divider_edge_{ratio}", isf["time"], waves, path, corner.vdd)
+    spectra = frozen_edge_noise(corner, run_dir, "divider", f"divider_edge_{ratio}", isf["time"], waves, path,
+                                corner.vdd)
     return path_density(f"divider at N = {ratio}", path, spectra, isf["time"], waves, grid, F_REF), len(path)
 
 
@@ -596,8 +598,8 @@ def run(corner, run_dir):
     edges, edge_counts = {}, {}
     for ratio in RATIOS:
         divider_density, divider_nodes = divider_noise(corner, run_dir, ratio, isf[ratio], grid)
-        edges[ratio] = {"divider": divider_density, "pfd": pfd_density,
-                        "phase buffer": buffer_noise(corner, run_dir, ratio, isf[ratio], grid, isf[ratio]["first_kick"])}
+        buffer_density = buffer_noise(corner, run_dir, ratio, isf[ratio], grid, isf[ratio]["first_kick"])
+        edges[ratio] = {"divider": divider_density, "pfd": pfd_density, "phase buffer": buffer_density}
         edge_counts[ratio] = divider_nodes
     results, figures = {}, {}
     for ratio in RATIOS:

@@ -302,7 +302,7 @@ def flatten(subckts, name, prefix, connections):
 
 
 def stage_inputs(elements, output, rails=RAILS):
-    """Nodes that can move `output`: the gates of its channel-connected transistors and the far ends of its resistors."""
+    """Nodes that can move `output`: gates of its channel-connected transistors, far ends of its resistors."""
     group, todo = {output}, [output]
     while todo:
         here = todo.pop()
