@@ -39,10 +39,11 @@ F_HIGH = 1e8
 # KICK_SPACING periods. Its fraction, one less the golden one, spreads the kick phases over
 # the cycle even when the ring runs a little off its target. Edges SETTLE periods after a
 # kick are taken as settled, and the run ends TAIL periods after the last kick. At tt and
-# N = 16, kicks 0.618 periods apart with SETTLE 0.3 moved single kicks by up to 20% of the
-# ISF's peak against kicks 1.618 periods apart, since the ring had not settled, while at 1.118
-# periods kicks at the same phase agreed within 3% of the peak. A 4 ps maximum step moved
-# the rms by 2% and saved no time, since the ring's edges set the step.
+# N = 16, kicks 0.618 periods apart with SETTLE 0.3 moved single kicks by up to 18% of the
+# ISF's peak against kicks 1.618 periods apart, since the ring had not settled, while kicks
+# 1.118 periods apart agreed within 2% of the peak where the phases matched within 0.005 of a
+# cycle. A 4 ps maximum step moved the rms by 2% and saved no time, since the ring's edges
+# set the step.
 KICKS = 20
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 4e-12
