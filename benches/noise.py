@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Noise bench: random jitter estimated from .noise of each block and the ring's impulse sensitivity.
 
-Simplifications, against a run time of about 4 CPU minutes a corner. The fit runs only the
+Simplifications, made to cut the run time toward 4 CPU minutes a corner. The fit runs only the
 controller's band choice (loop.band_fit), no f(vctrl) table. Each mode's ISF comes from 20
 kicks, the specification's lower end, spaced 1.382 periods. The divider, the PFD and phase
 buffer 0 are taken node by node along the edge that matters, each node frozen at its
@@ -135,8 +135,8 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     """The loaded ring on the mode's band at its lock voltage, kicked into p0.
 
     Returns the kick phases and sensitivities (rad/C), the ring's frequency, the divider
-    delay, and the stage's node voltages at CYCLE_POINTS points of a cycle before the first
-    kick.
+    delay, the stage's node voltages at CYCLE_POINTS points of a cycle before the first
+    kick, and the waves of every node of the divider and phase buffer 0 for their edges.
     """
     vdd = corner.vdd
     period = 1 / point["target"]
@@ -282,7 +282,7 @@ def filter_noise(corner, run_dir, vctrl):
 # edges of the divider, the PFD and the phase buffers
 
 # Each cell as the clock path and the PFD run place it: instance line, supply and the loads
-# that a frozen copy carries with it
+# it keeps when frozen
 EDGE_CELLS = {
     "divider": ("xdiv vdiv 0 tap0 ndiv0 ndiv1 fb slip divider", "vdiv",
                 ["cfb fb 0 {1f*cap_scale}", "cslip slip 0 {1f*cap_scale}"]),
@@ -293,7 +293,7 @@ EDGE_CELLS = {
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer"]),
 }
 EDGE_LEVELS = {"divider": ["divider"], "phase_buffer": [], "pfd": []}
-# control nodes that the copies share, driven once
+# the loads' control nodes, driven by their own sources and not held
 EDGE_SHARED = {"divider": set(), "phase_buffer": set(), "pfd": {"pd", "preset", "vctrl", "t0", "t1", "t2", "t3", "t4"}}
 
 
