@@ -55,7 +55,7 @@ Each source's output phase noise is integrated from 10 kHz to 100 MHz into rms j
 
 ## Checks by hand
 
-`python3 benches/noise.py --corner tt --linearity` runs the N = 16 ISF again at half the charge, kicked at the same times, and compares each half-charge kick with the full-charge ISF at its own phase. It was last run with 24 kicks, before the present spacing, and not run again.
+`python3 benches/noise.py --corner tt --linearity` runs the N = 16 ISF again at half the charge, kicked at the same times, and compares each half-charge kick with the full-charge ISF at its own phase. Run by hand at tt on e50780f, it moved the ISF's rms by -0.61%, so 1 fC kicks are linear in the rms. Kick by kick, a half-charge kick differed from the full-charge ISF at its own phase by up to 10.2% of the peak, on the steep parts of the ISF between the 20 kick phases. The largest phase shift of a 1 fC kick was 0.077 rad.
 
 ## Results
 
