@@ -58,7 +58,10 @@ built yet is named with the pending key that holds it.
        from the corners with margin.
      - vco bench rows tuning_low, tuning_high and band_overlap at every corner, and the units at
        the 4 GHz band (vco_units, and mismatch_units in the mismatch bench). The mismatch bench's
-       row phase_spacing shows what the averaging gives.
+       row phase_spacing shows what the averaging gives, and it is missed (pending
+       ``phase_spacing``). Its runs with the offsets on one block group at a time, outside CI,
+       put the ring stages at 0.90 ps of spacing sigma at ss_hot against the 0.4 ps budgeted,
+       in about equal shares from the starving units and the input devices.
    * - DR-5
      - An NMOS-input cp_buffer bottoms out at 0.29 to 0.35 V, so the lowest third of the window is
        untracked and the parked branch disturbs vctrl.
@@ -192,9 +195,10 @@ built yet is named with the pending key that holds it.
        benches stops every later landing on a 2-core machine.
      - high
      - Budget of 200 CPU minutes for the whole run (see R3-12).
-     - README run-time table from the whole run of e2a55fb, 189.1 CPU minutes in all with
-       nothing else on this machine. The noise, mismatch, flow and fault runs are not in it yet,
-       and four benches pass their budget a corner, so pending ``run_budget`` stays open.
+     - README run-time table from the whole run of 7db3f66, 326.8 CPU minutes in all with
+       nothing else on this machine, the noise and mismatch benches in it. The flow and fault
+       runs are not in it yet, and six benches pass their budget a corner, so pending
+       ``run_budget`` stays open.
    * - R3-5
      - The leaf schematics were grids of devices joined only by net labels, every wire load a
        separate capacitor symbol, written by drafting scripts that are not in the project.
@@ -249,9 +253,9 @@ built yet is named with the pending key that holds it.
      - high
      - The 19-unit rule holds at the CI corners, where the mismatch bench runs. About 16 units
        serve at the slow-and-cold crossing. The units are counted from the ring_stage netlist.
-     - Own rows vco_units (vco bench, at least 19 at every corner) and crossing_cold_units
-       (crossing bench, at least 16). Pending ``mismatch_bench`` (which reports the conducting
-       units).
+     - Own rows vco_units (vco bench, at least 19 at every corner), mismatch_units (mismatch
+       bench, at least 19 at every corner) and crossing_cold_units (crossing bench, at least 16),
+       with their figures in the README from the whole run.
    * - R3-11
      - After the drift the loop locks near a window edge, where the V-to-I slope may be 25% off,
        giving fc from 5.2 to 15.0 MHz. The temperature check looked only at the vctrl margin.
@@ -400,9 +404,10 @@ on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-
        to 26 ns pre-roll and holds 5 + 5 cycles, the drift bench's runs go into the model bench,
        the pump bench runs from its operating point, and the step deck runs on KLU, chosen by one
        timed comparison with SPARSE at tt (same figures, 880 against 936 CPU seconds).
-     - README run-time table from the whole run of e2a55fb: 189.1 CPU minutes, with the step
-       bench at 14.5 to 18.5 minutes a corner. Pending ``run_budget`` for the benches still over
-       their budget and the runs not built yet.
+     - README run-time table from the whole run of 7db3f66: 326.8 CPU minutes, with the step
+       bench at 19.3 to 23.9 minutes a corner, the noise bench at 10.6 to 16.0 against 4 and the
+       mismatch bench at 10.1 to 15.5 against 6. Pending ``run_budget`` for the benches still
+       over their budget and the runs not built yet.
    * - R4-10
      - With 2 or 3 cycles after the step, a model with half the loop gain reads 11.7 to 19.7%
        against the 20% limit and passes.

@@ -170,7 +170,7 @@ The step bench runs the model's response to the same 100 ps step. Its model hold
 
 ## Results
 
-The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model bench's, which come from the loop model fitted to the schematics at its corner, and the noise bench's, which are estimates. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of 7fa70bf, with nothing else on this machine. That run ended in SIGNOFF FAIL, because the mismatch bench at ff_cold passed its 45-minute limit on the last of its 20 seeds, so none of its rows has an ff_cold figure; the limit is now 90 minutes, and no whole run was made after that change. The rows missed there and the rows still without a figure stand in `signoff/pending`.
+The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model bench's, which come from the loop model fitted to the schematics at its corner, and the noise bench's, which are estimates. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of 7db3f66, with nothing else on this machine. That run ended in SIGNOFF OPEN. The rows missed there and the rows still without a figure stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -211,7 +211,14 @@ The figures come from the schematics (xschem leaf netlists with estimated wire l
 | Highest unity-gain frequency at the far end (temperature_bandwidth_high, own row) | at most 10 MHz | 9.41 | 9.29 | 9.23 | model bench, model |
 | Phase margin at the far end (temperature_phase_margin, own row) | at least 55° | 62.2 | 59.8 | 61.7 | model bench, model |
 | Worst case run at the far end, locked inside the window (temperature_far_lock, own row) | 1 | 1 | 1 | 1 | model bench, model |
-| Random jitter, 10 kHz to 100 MHz, worst of N = 12, 14, 16 (random_jitter; stretch 3 ps) | at most 4 ps | 17.69 | 17.44 | 16.09 | noise bench, estimate |
+| Random jitter, 10 kHz to 100 MHz, worst of N = 12, 14, 16 (random_jitter; stretch 3 ps) | at most 4 ps | 17.69 | 17.51 | 16.09 | noise bench, estimate |
+| Worst adjacent-phase spacing error at 4 GHz over 20 seeds (phase_spacing) | at most 2.5 ps | 2.64 | 3.29 | 2.76 | mismatch bench |
+| Seeds run (mismatch_samples) | at least 20 | 20 | 20 | 20 | mismatch bench |
+| Lowest duty cycle at the buffer outputs (duty_low) | at least 47% | 47.50 | 46.76 | 48.09 | mismatch bench |
+| Highest duty cycle at the buffer outputs (duty_high) | at most 53% | 50.58 | 49.92 | 51.46 | mismatch bench |
+| Systematic spacing error, no offsets (systematic_spacing, own row) | at most 0.2 ps | 0.045 | 0.182 | 0.030 | mismatch bench |
+| Latch breaker's detect node margin, no offsets (detect_margin, own row) | at least 0 mV | 111.8 | 56.6 | 146.2 | mismatch bench |
+| Conducting units at the mismatch bench's band (mismatch_units, own row) | at least 19 | 22 | 25 | 20 | mismatch bench |
 
 The settling run stops once the lock rows' condition holds and then holds 32 more reference cycles, so the lock rows take the wander over the last 16 of them, and the own row settle_hold compares the means of the hold's two 16-cycle windows, so a loop that still drifts fails. At ff_cold the hold moves by 0.05 ps. At tt and ss_hot it moves by 1.83 and 2.08 ps, because the loop still works off its start on the slow term of the filter zero, and settle_hold stands in `signoff/pending`. Lock itself holds at every corner.
 
@@ -237,9 +244,9 @@ The crossing bench builds the decks of both crossings itself and runs once, at t
 
 Every block's shortest bench also ran once at both crossings with R and C at both ends (`make crossings`, outside CI, 40.1 CPU minutes on this tuning plan). `doc/crossings.md` holds every figure, and what misses a row there stands in `signoff/pending` under crossings. vi_stage's slope spread reaches 60.9% over the window at FF, 125 °C with R +20% and 17.6% over its centre at SS, -40 °C with R -20%, the phase buffer's spacing sigma is 0.409 ps at SS, -40 °C with R +20%, and bias_start at SS, -40 °C and the pump's switching deck at SS, -40 °C with R +20% found no operating point there. The pump's preset island has had a keeper since, and the pump bench then ran by hand at SS, -40 °C with R +20% and met its rows (dummy tracking 1.96 mV). doc/crossings.md was not made again.
 
-The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 24 charge kicks of 1 fC in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, each through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks, integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run it gives 17.69, 17.44 and 16.09 ps at tt, ss_hot and ff_cold, against 4 ps, so random_jitter stands in `signoff/pending`. vi_stage and its bias give 94 to 98% of the variance there: the base units' current carries the noise of vi_stage's diodes and of cgm_bias, which the ring sees through a Kvco of 3.5 to 5.8 GHz/V. The ring's own devices give 1.5 to 3.6 ps. The divider, the PFD and the phase buffers are not estimated yet. `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on 326c47c (an estimate from the schematics).
+The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 20 charge kicks of 1 fC, 1.382 periods apart, in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, and of the divider, the PFD and a phase buffer at the switching points of their edges. Each source goes through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks and is integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run it gives 17.69, 17.51 and 16.09 ps at tt, ss_hot and ff_cold, against 4 ps, so random_jitter stands in `signoff/pending`. vi_stage and its bias give 15.7 to 17.5 ps of it: the base units' current carries the noise of vi_stage's diodes and of cgm_bias, which the ring sees through a Kvco of 3.5 to 5.8 GHz/V. The ring's own devices give 1.6 to 3.9 ps, the pump 0.9 to 1.1 ps, the filter resistor 1.3 to 1.6 ps, and the divider, the PFD and the phase buffer 0.04 to 0.10, 0.10 to 0.25 and 0.02 to 0.04 ps. A filter on the base units' gates, kept on the branch bias-filter, brought the estimate to 7.07, 8.59 and 6.44 ps there, but is not on the main line (note "vi_stage: bias noise sets the random jitter" in `doc/failures/`). `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on e50780f (an estimate from the schematics).
 
-The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so each seed is brought back within 2% of 4 GHz by band and vctrl before it is measured. In the whole run the worst adjacent spacing lies 2.66, 3.29 and no figure ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.50 to 50.59%, 46.79 to 49.92% and no figure to no figure%, against 47 to 53%. Its nominal run with no offsets gives a systematic spacing of 0.038, 0.179 and no figure ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 103.5, 49.8 and no figure mV over the kick device's turn-on. At ss_hot every phase already sits at 48.1 to 48.5% with no offsets, about 1.6% low, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` says what is known of them.
+The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so one DC sweep of every seed's bias and vi_stage places each seed's run at the band and vctrl where its starving drive matches the nominal one, and a run counts within 2% of 4 GHz, which moves a spacing error by at most 2% of itself. In the whole run the worst adjacent spacing lies 2.64, 3.29 and 2.76 ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.50 to 50.58%, 46.76 to 49.92% and 48.09 to 51.46%, against 47 to 53%. Its nominal run with no offsets gives a systematic spacing of 0.045, 0.182 and 0.030 ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 111.8, 56.6 and 146.2 mV over the kick device's turn-on. Runs outside CI with the offsets on one block group at a time put the ring stages at 0.90 ps of spacing sigma at ss_hot, against the architecture's 0.4 ps, and the phase buffers at 0.49 ps, against 0.4. At ss_hot the nominal run's ring nodes sit about 0.8% low and the buffers take about 0.9% more, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` gives the split and the attempts.
 
 The controller's flow has no figure yet, and its rows stand in `signoff/pending`.
 
@@ -268,27 +275,27 @@ The make targets below do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on 7fa70bf, made with nothing else on this 8-core machine. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The budget a corner is the architecture's (Benches and run time).
+signoff runs the benches in parallel, each ngspice run on one thread. The CPU time of each bench at each corner comes from the whole run on 7db3f66, made with nothing else on this 8-core machine. The command benches print their ngspice CPU time into their logs. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The budget a corner is the architecture's (Benches and run time).
 
 | Bench | tt | ss_hot | ff_cold | Three corners | Budget a corner | What it runs |
 |---|---|---|---|---|---|---|
-| vco | 15.7 min | 14.7 min | 16.4 min | 46.7 min | 8 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
-| settle | 15.0 min | 16.2 min | 18.4 min | 49.6 min | 11 min | Block fits with band 8 at both window edges for the band choice, then the settling run at N = 16 and a 32-cycle hold |
-| step | 26.6 min | 24.8 min | 30.4 min | 81.8 min | 17 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors (KLU) for 5 locked cycles, the step and 5 more, then the pump and PFD runs and the model's step response |
-| model | 27.7 min | 25.8 min | 29.8 min | 83.3 min | 20 min | Preset, start-up, pump, PFD and filter runs, short runs of the loaded ring (fit, check, the drift rule's points at both temperature ends, Kvco at each locked point), three model runs from reset and the far-end run |
-| noise | 18.9 min | 16.9 min | 23.0 min | 58.8 min | 4 min | The settle bench's ring fit, the loaded ring kicked 24 times on each mode's band for its ISF, and .noise of the ring stage at 8 points, vi_stage with the bias, the pump and the filter |
-| mismatch | 28.9 min | 22.6 min | 44.7 min | 96.2 min | 6 min | The step bench's ring fit, a nominal run and 20 seeds, each brought back to 4 GHz in 1 to 5 short runs of the loaded ring |
-| pump | 2.4 min | 2.2 min | 2.8 min | 7.5 min | 7 min with the divider and block benches | Pump, dummy buffer, bias and filter over the window at trim codes 0, 16 and 19 |
-| divider | 4.1 min | 4.0 min | 4.0 min | 12.1 min |  | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
-| ring_start | 2.7 min | 2.4 min | 2.4 min | 7.4 min |  | Bands 0 and 15 released from the latch for 4 and 2.5 ns |
-| crossing | 15.5 min, once | | | 15.5 min | | The loaded ring at 8 points at each of the two crossings, built by the bench itself |
-| bias_start, pfd, phase_buffer | 0.5 to 1.4 min each | | | 7.6 min | | Block benches |
-| vi_stage, cgm_bias | under 12 s each | | | 0.4 min | | Block benches |
+| vco | 11.4 min | 11.3 min | 12.6 min | 35.3 min | 8 min | Ring with phase buffers, tap buffers, divider and bias, every band over the window in 6 ring cycles |
+| settle | 11.5 min | 12.6 min | 14.2 min | 38.3 min | 11 min | Block fits with band 8 at both window edges for the band choice, then the settling run at N = 16 and a 32-cycle hold |
+| step | 21.5 min | 19.3 min | 23.9 min | 64.7 min | 17 min | Block fits ending in a snapshot at the lock voltage, the whole macro on transistors (KLU) for 5 locked cycles, the step and 5 more, then the pump and PFD runs and the model's step response |
+| model | 23.0 min | 20.6 min | 23.8 min | 67.5 min | 20 min | Preset, start-up, pump, PFD and filter runs, short runs of the loaded ring (fit, check, the drift rule's points at both temperature ends, Kvco at each locked point), three model runs from reset and the far-end run |
+| noise | 12.3 min | 10.6 min | 16.0 min | 38.9 min | 4 min | The settle bench's band-choice fit, the loaded ring kicked 20 times on each mode's band for its ISF, .noise of the ring stage at 8 points, vi_stage with the bias, the pump and the filter, and of the divider, PFD and a phase buffer at the switching points of their edges |
+| mismatch | 11.3 min | 10.1 min | 15.5 min | 36.9 min | 6 min | The step bench's ring fit with a short lock run, a DC sweep of every seed's bias, a nominal run and 20 seeds of 2.25 periods each, nearly all in one run |
+| pump | 2.3 min | 2.1 min | 2.6 min | 6.9 min | 7 min with the divider and block benches | Pump, dummy buffer, bias and filter over the window at trim codes 0, 16 and 19 |
+| divider | 3.6 min | 3.7 min | 3.6 min | 11.0 min |  | Tap buffer and divider at N = 12, 14 and 16, nominal and top rates |
+| ring_start | 1.9 min | 1.6 min | 2.1 min | 5.5 min |  | Bands 0 and 15 released from the latch for 4 and 2.5 ns |
+| crossing | 12.3 min, once | | | 12.3 min | | The loaded ring at 8 points at each of the two crossings, built by the bench itself |
+| bias_start, pfd, phase_buffer | 0.5 to 1.2 min each | | | 6.7 min | | Block benches |
+| vi_stage, cgm_bias | under 8 s each | | | 0.3 min | | Block benches |
 | logic, reset | about 0.7 min, once | | | 0.7 min | 5 min with the flow | Verilator bench and Icarus reset test |
-| Total | | | | 468 min | | |
+| Total | | | | 325 min | | |
 
-That `.ci/run` ran on a clean clone of 7fa70bf with an empty HOME beside a copy of the shared folder. It ended in SIGNOFF FAIL, because the mismatch bench at ff_cold passed its 45-minute limit on the last of its 20 seeds, so none of its rows has an ff_cold figure; the limit is now 90 minutes, and no whole run was made after that change, after 71.1 minutes of wall time and 469.4 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), over the 200 CPU minutes that a 2-core CI machine can run in 120 minutes. The wide fine range lengthens every short ring run at the window's bottom, the crossing bench is not in the architecture's table, and the noise and mismatch benches take several times their budget. The benches that ran in both this run and the run of 0b44e3a took about 1.35 times the CPU minutes here, since the long noise and mismatch benches kept all eight cores busy to the end, so the run of 0b44e3a (226.5 CPU minutes in all, vco 11.2 to 12.4, settle 10.8 to 12.8, step 16.6 to 20.9 and model 19.2 to 22.1 a corner) is the better guide to those benches' own cost. This stands in `signoff/pending` as run_budget.
+That `.ci/run` ran on a clean clone of 7db3f66 with an empty HOME beside a copy of the shared folder. It ended in SIGNOFF OPEN, after 48.5 minutes of wall time and 326.8 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), over the 200 CPU minutes that a 2-core CI machine can run in 120 minutes. The wide fine range lengthens every short ring run at the window's bottom, the crossing bench is not in the architecture's table, and the noise and mismatch benches take several times their budget. This stands in `signoff/pending` as run_budget.
 
-The cuts left every row and its limit as it was. Before the run of 623481e, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In the run of 63b7d68 the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations. In the run of e2a55fb the step run starts from a short pause after the macro's second feedback rise and holds 5 + 5 cycles instead of 6 + 10 after an 18 to 26 ns pre-roll, its transient runs on KLU, the drift bench's runs moved into the model bench, the model bench reuses the table's band 8 runs at its own temperature, and the pump bench runs its switching deck from the operating point at a 20 ps step.
+The cuts left every row and its limit as it was. Before the run of 623481e, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In the run of 63b7d68 the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations. In the run of e2a55fb the step run starts from a short pause after the macro's second feedback rise and holds 5 + 5 cycles instead of 6 + 10 after an 18 to 26 ns pre-roll, its transient runs on KLU, the drift bench's runs moved into the model bench, the model bench reuses the table's band 8 runs at its own temperature, and the pump bench runs its switching deck from the operating point at a 20 ps step. In the run of 7db3f66 the mismatch bench places each seed by one DC sweep of every seed's bias and vi_stage instead of 1 to 5 secant runs and holds 2.25 periods a run, and the noise bench runs only the settle bench's band-choice fit and 20 kicks instead of 24, which brought them from 22.6 to 44.7 and 16.9 to 23.0 CPU minutes a corner in the run of 7fa70bf to the figures above.
 
 The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 5 locked reference cycles, the 100 ps step and 5 more. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run. The run pauses after the macro's second feedback rise and places the first reference edge on the next one, with cp_en half a period before it. Placing it on the edge that the fit's snapshot predicts put it 428 ps early at tt, as the note "Step run: the macro's feedback ran behind the fit's prediction" in `doc/failures/` describes, so the pause costs one feedback period. The whole-macro transient runs on KLU. A timed comparison at tt with the default SPARSE solver on the same deck gave the same figures to every printed digit, with 880 against 936 CPU seconds for the whole bench on a loaded machine, so the step deck keeps KLU and no deck with .noise uses it. The spur and the power come from the 4 whole reference periods before the step, the static phase error from the 5 locked cycles, and the model's agreement from the 5 cycles after the step. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 200 cycles, the acquisition budget of the architecture, and then holds 32 more cycles. It prints the stop's count as settle.settled_cycles and the whole run's as settle.run_cycles. It also counts the cycle slips from release to the stop as settle.slips (`measure.cycle_slips`): the span is cut at the midpoints between reference edges into one window around each, and a window holding n feedback edges counts |n - 1|, so a period with no feedback edge or with two counts one. At each check it prints the simulated time, which `make lock` and the bench's log show as the run goes.
