@@ -31,7 +31,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from datring import measure, units  # noqa: E402
-from datring.netlist import NetlistError  # noqa: E402
+from datring.netlist import NetlistError, join_continuations  # noqa: E402
 from datring.spice import (CORNERS, SimulationError, bench_corner, level, measures,  # noqa: E402
                            print_figures, progress, read_wrdata, run_deck)
 
@@ -104,22 +104,6 @@ INSTANCE = re.compile(r"^x\S*\s", re.IGNORECASE)
 
 
 # netlist copies
-
-def join_continuations(text):
-    """Netlist lines with '+' continuations joined and comments and blank lines dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("a continuation line opens the netlist")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def subcircuits(text):
     """name -> (port list, body lines) of every subcircuit in a netlist text."""

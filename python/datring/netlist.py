@@ -45,6 +45,22 @@ class Cell:
         return [net for net in self.nets() if net not in fixed]
 
 
+def join_continuations(text):
+    """Netlist lines with '+' continuations joined and comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def _logical_lines(text):
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from datring import measure
+from datring.netlist import join_continuations
 from datring.tables import open_loop
 
 BOLTZMANN = 1.380649e-23
@@ -241,17 +242,8 @@ RAILS = {"0", "vdd", "vss"}
 
 def parse_subckts(text):
     """Subcircuits of a SPICE text by lower-case name: (ports, element lines), continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
     subckts, current = {}, None
-    for line in lines:
+    for line in join_continuations(text):
         words = line.lower().split()
         if words[0] == ".subckt":
             if current is not None:
