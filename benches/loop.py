@@ -520,13 +520,13 @@ def fit_ring(corner, run_dir, at_lock=False, divider=True):
     secant's points. With divider False the lock run is a short ring run that gives the
     snapshot and the lock check only, and the divider's figures are None.
     """
-    fit = band_fit(corner, run_dir)
-    preset, low, high, curve, edges = (fit[key] for key in ("preset", "low", "high", "curve", "edges"))
+    bands = band_fit(corner, run_dir)
+    preset, low, high, curve, edges = (bands[key] for key in ("preset", "low", "high", "curve", "edges"))
     try:
-        reachable, estimates, band = controller_pick(fit, DIVIDE)
+        reachable, estimates, band = controller_pick(bands, DIVIDE)
     except ValueError as error:
         raise SimulationError(f"band choice: {error}") from error
-    trim = fit["trims"][NDIV_CODE * INDEX_STRIDE + band]
+    trim = bands["trims"][NDIV_CODE * INDEX_STRIDE + band]
     progress("band choice: reachable " + ", ".join(f"{code} (lock near {1e3 * estimates[code]:.0f} mV)"
                                                     for code in reachable) + f", band {band} run with trim {trim}")
 
