@@ -9,7 +9,7 @@ OSDI := build/model/ring_osc.osdi
 COSIM := build/cosim/datring_ctrl_cosim.so
 RTL := rtl/datring_ctrl.sv rtl/datring_ctrl_table.svh rtl/datring_ctrl_cosim.sv
 
-.PHONY: all setup netlists model cosim test lock slice characterise crossings size tables tuning-plot phase-noise-plot signoff pending compare-netlists clean
+.PHONY: all setup netlists model cosim test yardstick lock slice characterise crossings size tables tuning-plot phase-noise-plot signoff pending compare-netlists clean
 
 all: setup netlists model cosim
 
@@ -48,12 +48,16 @@ $(COSIM): $(RTL)
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# fixed work whose CPU time scales the benches' times between machines
+yardstick:
+	$(PYTHON) scripts/yardstick.py
+
 lock: all
 	$(PYTHON) benches/loop.py settle --corner $(CORNER) --plot doc/plots/lock_transient.png
 
 # timed 2 ns slice of the whole macro, not run in CI
 slice: all
-	$(PYTHON) benches/slice.py --corner $(CORNER)
+	$(PYTHON) scripts/slice.py --corner $(CORNER)
 
 # The controller's tables, not run in CI. The vco bench at tt gives the logic bench's f(vctrl),
 # and each corner and crossing its preset, pump and loaded-ring runs, about 100 CPU minutes.
@@ -67,16 +71,16 @@ characterise: all
 	@mkdir -p $(CHARACTERISATION)
 	{ echo "# Written by the vco bench at tt"; cat $(VCO_RUN)/kvco.csv; } > $(CHARACTERISATION)/vco_tt.csv.new
 	mv $(CHARACTERISATION)/vco_tt.csv.new $(CHARACTERISATION)/vco_tt.csv
-	for point in $(POINTS); do $(PYTHON) benches/characterise.py $$point || exit 1; done
+	for point in $(POINTS); do $(PYTHON) scripts/characterise.py $$point || exit 1; done
 
 # Every block's shortest bench once at the crossings, not run in CI. It writes doc/crossings.md.
 crossings: all
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) scripts/crossing_sweep.py
 
 # ring sizing by modified conjugate gradient at the slowest corner, not run in CI. Its first
 # run took 22 CPU minutes on 2 workers. It writes doc/sizing.csv and leaves the schematic alone.
 size: all
-	$(PYTHON) benches/size.py
+	$(PYTHON) scripts/size.py
 
 # trim table for the controller and loop values for the logic bench
 tables:
@@ -85,14 +89,14 @@ tables:
 # tuning curves from the vco bench's runs at the three corners, e.g. VCO_RUNS=build/signoff/datring/spec/vco
 VCO_RUNS ?= build/signoff/datring/spec/vco
 tuning-plot:
-	$(PYTHON) benches/tuning_plot.py $(VCO_RUNS)
+	$(PYTHON) scripts/tuning_plot.py $(VCO_RUNS)
 
 # phase noise by source at N = 16 from a noise bench run folder, e.g.
 # NOISE_RUN=build/signoff/datring/spec/noise/tt NOISE_LABEL="noise bench at tt, schematic"
 NOISE_RUN ?= build/signoff/datring/spec/noise/tt
 NOISE_LABEL ?= noise bench at tt, schematic
 phase-noise-plot:
-	$(PYTHON) benches/phase_noise_plot.py $(NOISE_RUN) --label "$(NOISE_LABEL)"
+	$(PYTHON) scripts/phase_noise_plot.py $(NOISE_RUN) --label "$(NOISE_LABEL)"
 
 signoff: all
 	signoff run signoff/datring.toml

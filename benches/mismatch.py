@@ -27,9 +27,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
+from datring import ring_fit  # noqa: E402
 from datring import measure, units  # noqa: E402
 from datring.netlist import NetlistError, join_continuations  # noqa: E402
 from datring.spice import (CORNERS, SimulationError, bench_corner, level, measures,  # noqa: E402
@@ -47,7 +46,7 @@ SEEDS = (1101, 1102, 1103, 1104, 1105, 1106, 1107, 1108, 1109, 1110,
 SIGMA = 0.010
 PHASES = 8
 STAGES = 4
-TARGET = loop.F_TARGET
+TARGET = ring_fit.F_TARGET
 
 # From the fit's running state the ring needs a few cycles to follow its new offsets. With
 # the bias nodes left to the operating point, the period at tt was steady within 0.5 ps from
@@ -259,7 +258,7 @@ def is_bias(node):
 def snapshot_lines(text):
     """.ic lines from the fit's wrnodev snapshot, less the nodes that this deck's sources drive."""
     values = []
-    for node, value in loop.snapshot_values(text):
+    for node, value in ring_fit.snapshot_values(text):
         if node not in DRIVEN:
             values.append((node, value))
     nodes = {node for node, _ in values}
@@ -298,7 +297,7 @@ def seed_offsets(seed, cells, group=None, gates=None):
 def layout(library):
     """Device paths, their cells and their gate nodes in the clock path's deck order."""
     copier = Copier(library, CELLS)
-    copier.top(loop.clock_path())
+    copier.top(ring_fit.clock_path())
     return copier.devices, copier.device_cells, copier.device_gates
 
 
@@ -306,12 +305,12 @@ def build_deck(corner, run_dir, library, snapshot, seed, offsets, band, vctrl, s
     """One run: the clock path at a band and control voltage, with a seed's offsets or none."""
     vdd = corner.vdd
     copier = Copier(library, CELLS, offsets)
-    top = copier.top(loop.clock_path())
+    top = copier.top(ring_fit.clock_path())
     if offsets is not None and len(copier.devices) != len(offsets):
         raise SimulationError(f"{len(copier.devices)} devices in the deck against {len(offsets)} offsets")
     title = "nominal, no offsets" if seed is None else f"seed {seed}, {SIGMA * 1e3:g} mV sigma a device"
-    body = loop.supply(vdd) + loop.control("pd", "pd", 0) + loop.band_lines(band, vdd)
-    body += loop.ndiv_lines(vdd)
+    body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0) + ring_fit.band_lines(band, vdd)
+    body += ring_fit.ndiv_lines(vdd)
     body += [f"vvctrl vctrl_drive 0 dc {vctrl:.6g}", "rvctrl vctrl_drive vctrl 1k"]
     body += [f"vdiv vdiv 0 {vdd:g}"]
     body += ["", "* cell copies, one an instance"] + copier.definitions + [""]
@@ -324,7 +323,7 @@ def build_deck(corner, run_dir, library, snapshot, seed, offsets, band, vctrl, s
     if seed is None:
         controls += [f"print @n.xvco.xs{k}.nkick[vth]" for k in range(STAGES)]
     # the levels are in the copies, so only lane_load, which holds no device, is included
-    return loop.deck(f"mismatch bench, {title}, band {band} at {vctrl * 1e3:.1f} mV, {corner.name}",
+    return ring_fit.deck(f"mismatch bench, {title}, band {band} at {vctrl * 1e3:.1f} mV, {corner.name}",
                      corner, run_dir, body, controls, cells=[], levels=("lane_load",))
 
 
@@ -370,12 +369,12 @@ def drive_deck(corner, run_dir, library, offset_sets, low, high, name):
                 f"vsp{copy} sp{copy} 0 dc {vdd / 2:g}", f"nunitp{copy} sp{copy} vbp{copy} vdd vdd {units_p}"]
     copier = Copier(library, ["cgm_bias", "vi_stage"], offsets)
     top = copier.top(top)
-    body = loop.supply(vdd) + loop.control("pd", "pd", 0) + ["vvctrl vctrl 0 dc 0"]
+    body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0) + ["vvctrl vctrl 0 dc 0"]
     body += ["", "* cell copies, one an instance"] + copier.definitions + [""] + top
     probes = " ".join(f"i(vsn{copy}) i(vsp{copy})" for copy in range(len(offset_sets)))
     grid = drive_grid(low, high)
     controls = [f"dc vvctrl {grid[0]:.6g} {grid[-1]:.6g} {DRIVE_STEP:g}", f"wrdata {name}.txt {probes}"]
-    return loop.deck(f"mismatch bench, starving drive of {len(offset_sets)} bias copies, {corner.name}",
+    return ring_fit.deck(f"mismatch bench, starving drive of {len(offset_sets)} bias copies, {corner.name}",
                      corner, run_dir, body, controls, cells=[], levels=())
 
 
@@ -561,7 +560,7 @@ def read_run(path, stop, ring=False):
     run can leave a short file.
     """
     time, values = read_wrdata(path, PHASES + STAGES + (PHASES if ring else 0))
-    time, values = loop.distinct_times(time, values)
+    time, values = ring_fit.distinct_times(time, values)
     if time[-1] < stop - STEP:
         raise SimulationError(f"{Path(path).name} ends at {time[-1] * 1e12:.0f} ps, before {stop * 1e12:.0f} ps")
     found = (time, values[:, :PHASES], values[:, PHASES:PHASES + STAGES])
@@ -647,7 +646,7 @@ def run_one(corner, run_dir, job, seed, offsets, band, vctrl, attempt=0):
     library, snapshot = job
     stop = SETTLE + MEASURE_PERIODS / TARGET
     output = run_deck(build_deck(corner, run_dir, library, snapshot, seed, offsets, band, vctrl, stop, name),
-                      run_dir, name, tolerate=loop.TOLERATED)
+                      run_dir, name, tolerate=ring_fit.TOLERATED)
     wave = read_run(Path(run_dir) / f"{name}.txt", stop, ring=True)
     try:
         frequency = ring_frequency(*wave[:2], corner.vdd)
@@ -671,7 +670,7 @@ def within(frequency, target=TARGET, tolerance=TUNE_TOLERANCE):
 
 def run_seed(corner, run_dir, job, seed, offsets, start, home, unit_count, slope):
     """A seed brought to the target from its predicted point: its row and its phase rows."""
-    low, high = loop.WINDOW_EDGE, corner.vdd - loop.WINDOW_EDGE
+    low, high = ring_fit.WINDOW_EDGE, corner.vdd - ring_fit.WINDOW_EDGE
     band, vctrl = start
     points = []
     for attempt in range(TUNE_RUNS):
@@ -694,7 +693,7 @@ def run_seed(corner, run_dir, job, seed, offsets, start, home, unit_count, slope
 
 def predicted_points(corner, run_dir, library, devices, offsets, fit, slope):
     """Each seed's first band and vctrl, from one DC sweep of every seed's bias copies."""
-    low, high = loop.WINDOW_EDGE, corner.vdd - loop.WINDOW_EDGE
+    low, high = ring_fit.WINDOW_EDGE, corner.vdd - ring_fit.WINDOW_EDGE
     name = "mismatch_drive"
     sets = [drive_offsets(devices, np.zeros(len(devices)), 0)]
     sets += [drive_offsets(devices, values, copy + 1) for copy, values in enumerate(offsets)]
@@ -702,7 +701,7 @@ def predicted_points(corner, run_dir, library, devices, offsets, fit, slope):
         text = drive_deck(corner, run_dir, library, sets, low, high, name)
     except NetlistError as error:
         raise SimulationError(f"drive sweep: {error}") from error
-    run_deck(text, run_dir, name, tolerate=loop.TOLERATED)
+    run_deck(text, run_dir, name, tolerate=ring_fit.TOLERATED)
     grid, drive = read_drive(Path(run_dir) / f"{name}.txt", len(sets), low, high)
     points = []
     for copy in range(1, len(sets)):
@@ -725,7 +724,7 @@ def run(corner, run_dir, seeds=SEEDS, group=None):
         raise SimulationError(f"netlist: {error}") from error
 
     # the fit's lock run only leaves the snapshot here, since this bench does not judge the divider
-    fit = loop.fit_ring(corner, run_dir, at_lock=True, divider=False)
+    fit = ring_fit.fit_ring(corner, run_dir, at_lock=True, divider=False)
     slope = tuning_slope(fit)
     try:
         snapshot = snapshot_lines(Path(fit["snapshot"]).read_text())

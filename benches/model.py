@@ -9,18 +9,18 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
+from datring import ring_fit  # noqa: E402
+from datring.blocks import filter_values, pfd_timing, pump_average, pump_currents  # noqa: E402
 from datring import measure, model  # noqa: E402
-from datring.spice import START_UP_METHOD, SimulationError, bench_main, measures, read_wrdata, run_deck  # noqa: E402
-from datring.tables import (F_REF, INDEX_STRIDE, RATIOS, TRIM_CODES, TableError,  # noqa: E402
+from datring.spice import START_UP_METHOD, SimulationError, bench_main, read_wrdata, run_deck  # noqa: E402
+from datring.tables import (F_REF, INDEX_STRIDE, RATIOS, TableError,  # noqa: E402
                             controller_parameter, read_trim_table)
 
 T_REF = 1 / F_REF
 NDIV_CODES = {12: 0, 14: 1, 16: 2}
-TRIM_NOMINAL = loop.TRIM_MID
-WINDOW_EDGE = loop.WINDOW_EDGE
+TRIM_NOMINAL = ring_fit.TRIM_MID
+WINDOW_EDGE = ring_fit.WINDOW_EDGE
 
 # ring grid: the band curve's bands at the window edges and at preset, and the check
 # points between them
@@ -43,19 +43,9 @@ PD_RELEASE = 5e-9
 START_RUN = 800e-9
 START_STEP = 50e-12
 
-PRESET_PULL = 20e-3
-
 # The pump's preset switch is gated off while pd is high, so vctrl floats in power-down
 # and may have fallen to ground by the time pd falls. The start checks begin there.
 START_VCTRL = 0.0
-
-# PFD timing, from aligned edges and from ref leading
-PFD_LEAD = 100e-12
-PFD_RUN = 8e-9
-
-# filter admittance far below and far above its zero
-FILTER_LOW = 1.0
-FILTER_HIGH = 1e11
 
 # Temperature ends. Band 8 is where the band search starts, and the 4 GHz band at tt. It
 # runs at each window edge, KEPT inside each (the vctrl_window row's margin) and at
@@ -86,7 +76,7 @@ PIN_EDGE = 10e-12
 COMPLIANCE = 0.05
 FINAL_CYCLES = 16
 
-CELLS = loop.CELLS
+CELLS = ring_fit.CELLS
 LIBRARY = ROOT / "build" / "cosim" / "datring_ctrl_cosim.so"
 OSDI = "ring_osc.osdi"
 
@@ -102,16 +92,16 @@ def ring_grid(corner, run_dir, preset):
     points = []
     for band in GRID_BANDS:
         for vctrl in (low, high):
-            points.append((band, vctrl, loop.fit_run_length(loop.TABLE_SLOW * loop.slow_guess(band))))
-    points += [(band, preset, loop.fit_run_length(loop.slow_guess(band))) for band in GRID_BANDS if band != 8]
-    points.append((8, preset, loop.DIVIDER_RUN))
-    runs = loop.ring_runs(corner, run_dir, "grid", points)
+            points.append((band, vctrl, ring_fit.fit_run_length(ring_fit.TABLE_SLOW * ring_fit.slow_guess(band))))
+    points += [(band, preset, ring_fit.fit_run_length(ring_fit.slow_guess(band))) for band in GRID_BANDS if band != 8]
+    points.append((8, preset, ring_fit.DIVIDER_RUN))
+    runs = ring_fit.ring_runs(corner, run_dir, "grid", points)
     grid = [(band, vctrl, run[0]) for (band, vctrl, _), run in zip(points, runs)]
     _, ring, fb, _ = runs[-1]
-    fb = fb[fb > loop.DIVIDER_START]
+    fb = fb[fb > ring_fit.DIVIDER_START]
     if fb.size == 0:
         raise SimulationError("the divider gave no fb edge in the grid's long run")
-    return grid, loop.divider_delay(ring, fb)
+    return grid, ring_fit.divider_delay(ring, fb)
 
 
 def check_points(corner, preset):
@@ -121,13 +111,13 @@ def check_points(corner, preset):
 
 def timed(points, ring, share=FIT_SLOW):
     """(band, vctrl, stop) for (band, vctrl) points, each run timed for `share` of the fit's f."""
-    return [(band, vctrl, loop.fit_run_length(share * float(ring.frequency(band, vctrl)))) for band, vctrl in points]
+    return [(band, vctrl, ring_fit.fit_run_length(share * float(ring.frequency(band, vctrl)))) for band, vctrl in points]
 
 
 def ring_check(corner, run_dir, preset, ring):
     """Direct transistor runs at bands and voltages between the grid's."""
     points = timed(check_points(corner, preset), ring)
-    runs = loop.ring_runs(corner, run_dir, "check", points)
+    runs = ring_fit.ring_runs(corner, run_dir, "check", points)
     return [(band, vctrl, run[0]) for (band, vctrl, _), run in zip(points, runs)]
 
 
@@ -140,53 +130,9 @@ def kvco_check(corner, run_dir, ring, runs):
     for ratio in RATIOS:
         vlock = runs[ratio]["vctrl_mv"] / 1e3
         points += [(runs[ratio]["band"], vlock + side * KVCO_STEP) for side in (-1, 1)]
-    found = loop.ring_runs(corner, run_dir, "kvco", timed(points, ring))
+    found = ring_fit.ring_runs(corner, run_dir, "kvco", timed(points, ring))
     pairs = [(vctrl, run[0]) for (_, vctrl), run in zip(points, found)]
     return {ratio: model.circuit_kvco(pairs[2 * k], pairs[2 * k + 1]) for k, ratio in enumerate(RATIOS)}
-
-
-def pump_currents(corner, run_dir, vctrl, preset=None):
-    """Up current at every trim code and dn current at the nominal code, with vctrl held.
-
-    Given the preset voltage, also the preset switch's resistance, from vctrl held
-    PRESET_PULL above it.
-    """
-    vdd = corner.vdd
-    body = loop.supply(vdd) + loop.control("pd", "pd", 0) + loop.control("cpen", "cp_en", f"{vdd:g}")
-    body += loop.control("preset", "preset", 0) + loop.trim_lines(0, vdd)
-    body += loop.control("up", "up", f"{vdd:g}") + loop.control("upb", "upb", 0)
-    body += loop.control("dn", "dn", 0) + loop.control("dnb", "dnb", f"{vdd:g}")
-    body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
-             "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
-             "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
-             f"vprobe vctrl 0 {vctrl:.6g}"]
-    controls = []
-    for code in range(TRIM_CODES):
-        controls += [f"alter vt{k} dc={loop.level_value((code >> k) & 1, vdd)}" for k in range(5)]
-        controls += ["op", f"let up{code} = i(vprobe)", f"print up{code}"]
-    controls += [f"alter vt{k} dc={loop.level_value((TRIM_NOMINAL >> k) & 1, vdd)}" for k in range(5)]
-    controls += ["alter vup dc=0", f"alter vupb dc={vdd:g}", f"alter vdn dc={vdd:g}", "alter vdnb dc=0",
-                 "op", "let down = -i(vprobe)", "print down"]
-
-    # preset switch, pump off
-    if preset is not None:
-        controls += ["alter vdn dc=0", f"alter vdnb dc={vdd:g}", "alter vcpen dc=0", f"alter vpreset dc={vdd:g}",
-                     f"alter vprobe dc={preset + PRESET_PULL:.6g}", "op", "let pull = -i(vprobe)", "print pull"]
-    text = loop.deck("pump currents", corner, run_dir, body, controls)
-    found = measures(run_deck(text, run_dir, "pump", tolerate=loop.TOLERATED))
-    missing = [f"up{code}" for code in range(TRIM_CODES) if f"up{code}" not in found]
-    missing += [name for name in ("down", "pull") if name not in found and (name == "down" or preset is not None)]
-    if missing:
-        raise SimulationError("the pump run printed no " + ", ".join(missing))
-    up = np.array([found[f"up{code}"] for code in range(TRIM_CODES)])
-    if np.any(up <= 0) or found["down"] <= 0:
-        raise SimulationError("the pump's up or dn current is not positive")
-    blocks = {"icp_up": up, "icp_dn": found["down"]}
-    if preset is not None:
-        if found["pull"] <= 0:
-            raise SimulationError("the preset switch pulls vctrl away from the preset")
-        blocks["preset_ron"] = PRESET_PULL / found["pull"]
-    return blocks
 
 
 def start_up(corner, run_dir, preset):
@@ -197,11 +143,11 @@ def start_up(corner, run_dir, preset):
     end value.
     """
     vdd = corner.vdd
-    body = loop.supply(vdd) + loop.control("cpen", "cp_en", 0) + loop.control("preset", "preset", f"{vdd:g}")
-    body += loop.control("pd", "pd", loop.pwl([(0, vdd), (PD_RELEASE, vdd), (PD_RELEASE + 20e-12, 0)]))
-    body += loop.trim_lines(TRIM_NOMINAL, vdd)
-    body += loop.control("up", "up", 0) + loop.control("upb", "upb", f"{vdd:g}")
-    body += loop.control("dn", "dn", 0) + loop.control("dnb", "dnb", f"{vdd:g}")
+    body = ring_fit.supply(vdd) + ring_fit.control("cpen", "cp_en", 0) + ring_fit.control("preset", "preset", f"{vdd:g}")
+    body += ring_fit.control("pd", "pd", ring_fit.pwl([(0, vdd), (PD_RELEASE, vdd), (PD_RELEASE + 20e-12, 0)]))
+    body += ring_fit.trim_lines(TRIM_NOMINAL, vdd)
+    body += ring_fit.control("up", "up", 0) + ring_fit.control("upb", "upb", f"{vdd:g}")
+    body += ring_fit.control("dn", "dn", 0) + ring_fit.control("dnb", "dnb", f"{vdd:g}")
     body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
@@ -210,8 +156,8 @@ def start_up(corner, run_dir, preset):
              START_UP_METHOD]
     controls = [f"tran 5p {START_RUN:g} 0 {START_STEP:g} uic",
                 "wrdata start.txt v(iref) v(vctrl)"]
-    text = loop.deck("bias start and preset", corner, run_dir, body, controls)
-    run_deck(text, run_dir, "start", tolerate=loop.TOLERATED)
+    text = ring_fit.deck("bias start and preset", corner, run_dir, body, controls)
+    run_deck(text, run_dir, "start", tolerate=ring_fit.TOLERATED)
     time, values = read_wrdata(Path(run_dir) / "start.txt", 2)
     bias = _settled(time, values[:, 0], BIAS_BAND * values[-1, 0], "iref")
     settle = _settled(time, values[:, 1], PRESET_BAND, "vctrl", preset)
@@ -225,62 +171,6 @@ def _settled(time, signal, band, name, final=None):
     if outside.size and outside[-1] >= time.size - 2:
         raise SimulationError(f"{name} has not settled by the end of the start-up run")
     return float(time[outside[-1] + 1]) if outside.size else float(time[0])
-
-
-def pfd_timing(corner, run_dir, preset):
-    """Ref edge to up, and the reset pulse of up and dn at aligned edges, on the transistor pfd.
-
-    The pfd drives the pump, bias and buffer as in the macro, vctrl held at preset. Edges
-    come through 100 Ω with 20 ps edges: aligned at 2 ns, ref leading by PFD_LEAD at 6 ns.
-    """
-    vdd = corner.vdd
-    ref = loop.clock_pwl([2e-9, 6e-9], vdd)
-    fb = loop.clock_pwl([2e-9, 6e-9 + PFD_LEAD], vdd)
-    body = loop.supply(vdd) + loop.control("pd", "pd", 0) + loop.control("cpen", "cp_en", f"{vdd:g}")
-    body += loop.control("preset", "preset", 0) + loop.trim_lines(TRIM_NOMINAL, vdd)
-    body += [f"vref ref_drive 0 {ref}", "rref ref_drive ref 100",
-             f"vfb fb_drive 0 {fb}", "rfb fb_drive fb 100",
-             "xpfd vdd 0 cp_en ref fb up upb dn dnb pfd",
-             "xbias vdd 0 pd iref nbias pbias cgm_bias",
-             "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
-             "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
-             f"vprobe vctrl 0 {preset:.6g}"]
-    half = f"{vdd / 2:g}"
-    controls = [f"tran 1p {PFD_RUN:g} 0 2p uic",
-                f"meas tran aligned_up_rise when v(up)={half} rise=1 from=1.5n",
-                f"meas tran aligned_up_fall when v(up)={half} fall=1 from=1.5n",
-                f"meas tran aligned_dn_rise when v(dn)={half} rise=1 from=1.5n",
-                f"meas tran aligned_dn_fall when v(dn)={half} fall=1 from=1.5n",
-                f"meas tran lead_ref when v(ref)={half} rise=1 from=5.5n",
-                f"meas tran lead_up when v(up)={half} rise=1 from=5.5n"]
-    text = loop.deck("pfd timing", corner, run_dir, body, controls)
-    found = measures(run_deck(text, run_dir, "pfd", tolerate=loop.TOLERATED))
-    try:
-        width = ((found["aligned_up_fall"] - found["aligned_up_rise"])
-                 + (found["aligned_dn_fall"] - found["aligned_dn_rise"])) / 2
-        delay = found["lead_up"] - found["lead_ref"]
-    except KeyError as error:
-        raise SimulationError(f"the pfd run printed no {error}") from error
-    if not 0 < width < T_REF / 4 or not 0 < delay < T_REF / 4:
-        raise SimulationError(f"pfd reset pulse {width:g} s or delay {delay:g} s out of range")
-    return delay, width
-
-
-def filter_values(corner, run_dir):
-    """R, C1 and C2 of the loop_filter cell at the corner, from two AC points."""
-    body = ["vprobe vctrl 0 dc 0 ac 1", "xlf vctrl 0 loop_filter"]
-    controls = []
-    for name, f in (("low", FILTER_LOW), ("high", FILTER_HIGH)):
-        controls += [f"ac lin 1 {f:g} {f:g}", f"let yr_{name} = -real(i(vprobe))",
-                     f"let yi_{name} = -imag(i(vprobe))", f"print yr_{name} yi_{name}"]
-    text = loop.deck("loop filter", corner, run_dir, body, controls, cells=["loop_filter"])
-    found = measures(run_deck(text, run_dir, "filter"))
-    try:
-        low = complex(found["yr_low"], found["yi_low"])
-        high = complex(found["yr_high"], found["yi_high"])
-    except KeyError as error:
-        raise SimulationError(f"the filter run printed no {error}") from error
-    return model.filter_from_admittance(FILTER_LOW, low, FILTER_HIGH, high)
 
 
 def tuning_points(vdd):
@@ -323,7 +213,7 @@ def temperature_end(corner, run_dir, ring, grid, temp):
         check_temperature((Path(run_dir) / "grid.log").read_text(), temp, len(grid))
         found = {(band, round(vctrl, 6)): f for band, vctrl, f in grid}
     missing = [point for point in points if (point[0], round(point[1], 6)) not in found]
-    runs = loop.ring_runs(corner, run_dir, f"temperature_{name}", timed(missing, ring, TEMPERATURE_SLOW),
+    runs = ring_fit.ring_runs(corner, run_dir, f"temperature_{name}", timed(missing, ring, TEMPERATURE_SLOW),
                           temp=temp)
     check_temperature((Path(run_dir) / f"temperature_{name}.log").read_text(), temp, len(missing))
     found.update({(band, round(vctrl, 6)): run[0] for (band, vctrl), run in zip(missing, runs)})
@@ -367,12 +257,6 @@ def temperature_check(corner, blocks):
                               "window_margin_mv": 1e3 * model.window_margin(vctrl, low, high),
                               "bandwidth_mhz": 1e-6 * fc, "phase_margin_deg": margin, "ring": far})
     return cases
-
-
-def pump_average(blocks, code):
-    """Mean of up and dn at a trim code, dn scaled from the nominal code."""
-    up = blocks["icp_up"][code]
-    return (up + up * blocks["icp_dn"] / blocks["icp_up"][TRIM_NOMINAL]) / 2
 
 
 # model deck
@@ -431,7 +315,7 @@ def register_writes(vdd, writes, edge):
     if count == 0:
         raise ValueError("no register writes")
     start, end = edge - T_REF / 2, edge + (count - 1) * T_REF + T_REF / 4
-    lines = [f"vwe we_a 0 {loop.pwl([(0, 0), (start, 0), (start + PIN_EDGE, vdd), (end, vdd), (end + PIN_EDGE, 0)])}"]
+    lines = [f"vwe we_a 0 {ring_fit.pwl([(0, 0), (start, 0), (start + PIN_EDGE, vdd), (end, vdd), (end + PIN_EDGE, 0)])}"]
     for name, width, field in (("a", 4, 0), ("d", 8, 1)):
         for k in range(width):
             points = [(0, 0.0)]
@@ -439,7 +323,7 @@ def register_writes(vdd, writes, edge):
                 level = vdd * ((write[field] >> k) & 1)
                 at = start + n * T_REF
                 points += [(at, points[-1][1]), (at + PIN_EDGE, level)]
-            lines.append(f"v{name}{k} {name}{k}_a 0 {loop.pwl(points)}")
+            lines.append(f"v{name}{k} {name}{k}_a 0 {ring_fit.pwl(points)}")
     return lines
 
 
@@ -462,10 +346,10 @@ def model_deck(corner, run_dir, blocks, ratio, osdi, name, ring=None, writes=(),
                "r7 r6 r5 r4 r3 r2 r1 r0")
     shown = "b3 b2 b1 b0 t4 t3 t2 t1 t0 n1 n0 cp_en preset locked cal_fail"
     lines = [f"* datring model at N = {ratio}"] + corner.header_lines() + corner.netlist_lines(["loop_filter"], run_dir)
-    lines += loop.supply(vdd)
+    lines += ring_fit.supply(vdd)
     lines += [f"vref ref 0 pulse(0 {vdd:g} {REF_START - REF_EDGE / 2:.6g} {REF_EDGE:g} {REF_EDGE:g} "
               f"{high_time:.6g} {T_REF:g})",
-              f"vrst rst_a 0 {loop.pwl([(0, 0), (RELEASE, 0), (RELEASE + PIN_EDGE, vdd)])}"]
+              f"vrst rst_a 0 {ring_fit.pwl([(0, 0), (RELEASE, 0), (RELEASE + PIN_EDGE, vdd)])}"]
     lines += register_writes(vdd, [(1, NDIV_CODES[ratio])] + list(writes), first_after + T_REF)
     lines += bridge_models(vdd)
     lines += [f'.model controller d_cosim(simulation="./{LIBRARY.name}" delay=1p)',
@@ -542,7 +426,7 @@ def run_model(corner, run_dir, blocks, ratio, osdi, name=None, ring=None, writes
 # bench
 
 def compile_ring(run_dir):
-    osdi = loop.compile_model(run_dir)
+    osdi = ring_fit.compile_model(run_dir)
     if not LIBRARY.is_file():
         raise SimulationError(f"no controller library {LIBRARY}, run make cosim")
     link = Path(run_dir) / LIBRARY.name
@@ -554,7 +438,7 @@ def compile_ring(run_dir):
 
 def fit_blocks(corner, run_dir):
     """Every block measurement the model takes, at the corner."""
-    preset = loop.preset_voltage(corner, run_dir)
+    preset = ring_fit.preset_voltage(corner, run_dir)
     low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
     if not low < preset < high:
         raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")

@@ -2,7 +2,7 @@
 """Noise bench: random jitter estimated from .noise of each block and the ring's impulse sensitivity.
 
 Simplifications, made to cut the run time toward 4 CPU minutes a corner. The fit runs only the
-controller's band choice (loop.band_fit), no f(vctrl) table. Each mode's ISF comes from 20
+controller's band choice (ring_fit.band_fit), no f(vctrl) table. Each mode's ISF comes from 20
 kicks, the specification's lower end, spaced 1.382 periods. The divider, the PFD and phase
 buffer 0 are taken node by node along the edge that matters, each node frozen at its
 switching point with the rest of its cell held, and the whole bandwidth of its noise folds
@@ -18,10 +18,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
-import model as model_bench  # noqa: E402
+from datring import ring_fit  # noqa: E402
+from datring.blocks import TRIM_NOMINAL, filter_values, pfd_timing, pump_average, pump_currents  # noqa: E402
 from datring import measure, model, noise  # noqa: E402
 from datring.spice import (CORNERS, SimulationError, bench_corner, level, measures, print_figures,  # noqa: E402
                            progress, read_wrdata, run_deck)
@@ -29,7 +28,7 @@ from datring.tables import F_REF, INDEX_STRIDE, RATIOS  # noqa: E402
 
 T_REF = 1 / F_REF
 NDIV_CODES = {12: 0, 14: 1, 16: 2}
-WINDOW_EDGE = loop.WINDOW_EDGE
+WINDOW_EDGE = ring_fit.WINDOW_EDGE
 
 # integration band of the specification's jitter row
 F_LOW = 1e4
@@ -84,27 +83,27 @@ SOURCES = ("ring", "vi_stage and bias", "pump with bias and cp_buffer", "loop fi
 
 def ndiv_lines(ratio, vdd):
     code = NDIV_CODES[ratio]
-    return loop.control("ndiv0", "ndiv0", loop.level_value(code & 1, vdd)) + \
-        loop.control("ndiv1", "ndiv1", loop.level_value((code >> 1) & 1, vdd))
+    return ring_fit.control("ndiv0", "ndiv0", ring_fit.level_value(code & 1, vdd)) + \
+        ring_fit.control("ndiv1", "ndiv1", ring_fit.level_value((code >> 1) & 1, vdd))
 
 
 def operating_points(corner, run_dir):
     """Band, trim, lock voltage and Kvco that the controller picks at each ratio.
 
-    The fit is the first part of the settle bench's (loop.band_fit): bands 0, 8 and 15 at
+    The fit is the first part of the settle bench's (ring_fit.band_fit): bands 0, 8 and 15 at
     preset give the band curve, band 8 at both window edges the tuning curve. At each ratio
     the count rule gives the reachable bands, and the one whose lock point lies nearer the
     window's edge is taken, with the trim from the controller's table. Kvco comes from the
     tuning curve's slope at the lock point.
     """
-    fit = loop.band_fit(corner, run_dir)
+    fit = ring_fit.band_fit(corner, run_dir)
     low, high = fit["low"], fit["high"]
     slope = np.polyder(fit["tuning"][0])
     points = {}
     for ratio in RATIOS:
         target = ratio * F_REF
         try:
-            _, estimates, band = loop.controller_pick(fit, ratio)
+            _, estimates, band = ring_fit.controller_pick(fit, ratio)
         except ValueError as error:
             raise SimulationError(f"band choice at N = {ratio}: {error}") from error
         vlock = estimates[band]
@@ -128,7 +127,7 @@ def kick_source(times, charges, width=KICK_WIDTH, edge=1e-12):
     for at, charge in zip(times, charges):
         level = charge / (width - edge)
         points += [(at - edge, 0.0), (at, level), (at + width - 2 * edge, level), (at + width - edge, 0.0)]
-    return "ikick 0 p0 " + loop.pwl(points)
+    return "ikick 0 p0 " + ring_fit.pwl(points)
 
 
 def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
@@ -140,7 +139,7 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     """
     vdd = corner.vdd
     period = 1 / point["target"]
-    first = loop.RING_START + PREROLL_PERIODS * period
+    first = ring_fit.RING_START + PREROLL_PERIODS * period
     times = kick_times(first, period, KICKS)
     charges = [charge] * KICKS
     stop = times[-1] + TAIL * period
@@ -148,17 +147,17 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     cells = {name: cell_nodes(corner, run_dir, name) for name in ("divider", "phase_buffer")}
     extra = sorted(set(cells["divider"][1]) | set(cells["phase_buffer"][1]))
     saved = " ".join(f"v({node})" for node in nodes + ["fb", "xvco.vbn", "xvco.vbp"] + extra)
-    body = loop.supply(vdd) + loop.control("pd", "pd", 0) + loop.band_lines(point["band"], vdd)
+    body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0) + ring_fit.band_lines(point["band"], vdd)
     body += ndiv_lines(ratio, vdd)
     body += [f"vvctrl vctrl_drive 0 dc {point['vctrl']:.6g}", "rvctrl vctrl_drive vctrl 1k",
              f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
-    body += loop.clock_path() + [loop.ring_kick("", vdd), kick_source(times, charges)]
+    body += ring_fit.clock_path() + [ring_fit.ring_kick("", vdd), kick_source(times, charges)]
     name = name or f"isf_{ratio}"
     controls = [f"tran {ISF_STEP:.3g} {stop:.6g} 0 {ISF_STEP:.3g}", f"wrdata {name}.txt {saved}"]
-    text = loop.deck(f"ring ISF at N = {ratio}", corner, run_dir, body, controls,
-                     levels=loop.levels_present(loop.LEVELS[:-1]))
-    run_deck(text, run_dir, name, tolerate=loop.TOLERATED)
-    time, values = loop.distinct_times(*read_wrdata(Path(run_dir) / f"{name}.txt", 11 + len(extra)))
+    text = ring_fit.deck(f"ring ISF at N = {ratio}", corner, run_dir, body, controls,
+                     levels=ring_fit.levels_present(ring_fit.LEVELS[:-1]))
+    run_deck(text, run_dir, name, tolerate=ring_fit.TOLERATED)
+    time, values = ring_fit.distinct_times(*read_wrdata(Path(run_dir) / f"{name}.txt", 11 + len(extra)))
     waves = {node: values[:, 11 + k] for k, node in enumerate(extra)}
 
     half = vdd / 2
@@ -166,8 +165,8 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     for k, node in enumerate(nodes):
         crossings = [measure.crossings(time, values[:, k], half, edge) for edge in ("rise", "fall")]
         rises, falls = noise.drop_glitches(*crossings, GLITCH * period)
-        series[f"{node}_rise"] = rises[rises > loop.RING_START]
-        series[f"{node}_fall"] = falls[falls > loop.RING_START]
+        series[f"{node}_rise"] = rises[rises > ring_fit.RING_START]
+        series[f"{node}_fall"] = falls[falls > ring_fit.RING_START]
     try:
         edge_time, cycles, measured = noise.edge_cycles(series, "p0_rise", first - 2 * KICK_WIDTH)
         shift, theta = noise.kick_shifts(edge_time, cycles, times, measured, SETTLE)
@@ -184,11 +183,11 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     frozen["vbp"] = np.interp(at, time, values[:, 10])
 
     fb = measure.crossings(time, values[:, 8], half)
-    fb = fb[fb > loop.DIVIDER_START]
+    fb = fb[fb > ring_fit.DIVIDER_START]
     if fb.size == 0:
         raise SimulationError(f"ISF at N = {ratio}: the divider gave no fb edge")
     return {"theta": theta, "sensitivity": sensitivity, "frequency": 1 / measured,
-            "fb_delay": loop.divider_delay(rises, fb), "frozen": frozen,
+            "fb_delay": ring_fit.divider_delay(rises, fb), "frozen": frozen,
             "frozen_theta": 2 * math.pi * np.arange(CYCLE_POINTS) / CYCLE_POINTS,
             "time": time, "waves": waves, "fb_edges": fb, "cells": cells, "first_kick": first}
 
@@ -210,7 +209,7 @@ def stage_noise(corner, run_dir, ratio, point, frozen):
     density (A/√Hz) at each point.
     """
     vdd = corner.vdd
-    body = loop.supply(vdd) + loop.band_lines(point["band"], vdd)
+    body = ring_fit.supply(vdd) + ring_fit.band_lines(point["band"], vdd)
     held = (("inp", "p7"), ("inn", "p3"), ("outp", "p0"), ("outn", "p4"), ("vbn", "vbn"), ("vbp", "vbp"))
     body += [f"vhold_{pin} {pin} 0 dc {frozen[node][0]:.6g} ac {int(pin == 'inp')}" for pin, node in held]
     body += ["xs vdd 0 inp inn outp outn vbn vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 ring_stage",
@@ -219,7 +218,7 @@ def stage_noise(corner, run_dir, ratio, point, frozen):
     for k in range(CYCLE_POINTS):
         controls += [f"alter vhold_{pin} dc={frozen[node][k]:.6g}" for pin, node in held]
         controls += noise_lines("output", "vhold_inp", NOISE_SWEEP, f"stage_{ratio}_{k}")
-    text = loop.deck(f"ring stage noise at N = {ratio}", corner, run_dir, body, controls, cells=["ring_stage"])
+    text = ring_fit.deck(f"ring stage noise at N = {ratio}", corner, run_dir, body, controls, cells=["ring_stage"])
     run_deck(text, run_dir, f"stage_{ratio}")
     spectra = [noise.read_noise(Path(run_dir) / f"stage_{ratio}_{k}.txt") for k in range(CYCLE_POINTS)]
     return spectra[0][0], np.array([density for _, density in spectra])
@@ -232,7 +231,7 @@ def vi_noise(corner, run_dir, points):
     inversion and a rise of vctrl raises vbn and lowers vbp. ngspice refers it to vctrl.
     """
     vdd = corner.vdd
-    body = loop.supply(vdd) + loop.control("pd", "pd", 0)
+    body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0)
     body += [f"vvctrl vctrl 0 dc {points[RATIOS[0]]['vctrl']:.6g} ac 1",
              "xbias vdd 0 pd iref nbias pbias cgm_bias",
              "xvi vdd 0 pd vctrl iref vbn vbp vi_stage",
@@ -241,18 +240,18 @@ def vi_noise(corner, run_dir, points):
     for ratio in RATIOS:
         controls += [f"alter vvctrl dc={points[ratio]['vctrl']:.6g}"]
         controls += noise_lines("input", "vvctrl", VCTRL_SWEEP, f"vi_{ratio}")
-    text = loop.deck("vi_stage noise", corner, run_dir, body, controls, cells=["cgm_bias", "vi_stage"])
-    run_deck(text, run_dir, "vi", tolerate=loop.TOLERATED)
+    text = ring_fit.deck("vi_stage noise", corner, run_dir, body, controls, cells=["cgm_bias", "vi_stage"])
+    run_deck(text, run_dir, "vi", tolerate=ring_fit.TOLERATED)
     return {ratio: noise.read_noise(Path(run_dir) / f"vi_{ratio}.txt") for ratio in RATIOS}
 
 
 def pump_noise(corner, run_dir, points):
     """Current noise into vctrl of the pump with up and dn both on, with bias and cp_buffer, by ratio."""
     vdd = corner.vdd
-    body = loop.supply(vdd) + loop.control("pd", "pd", 0) + loop.control("cpen", "cp_en", f"{vdd:g}")
-    body += loop.control("preset", "preset", 0) + loop.trim_lines(points[RATIOS[0]]["trim"], vdd)
-    body += loop.control("up", "up", f"{vdd:g}") + loop.control("upb", "upb", 0)
-    body += loop.control("dn", "dn", f"{vdd:g}") + loop.control("dnb", "dnb", 0)
+    body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0) + ring_fit.control("cpen", "cp_en", f"{vdd:g}")
+    body += ring_fit.control("preset", "preset", 0) + ring_fit.trim_lines(points[RATIOS[0]]["trim"], vdd)
+    body += ring_fit.control("up", "up", f"{vdd:g}") + ring_fit.control("upb", "upb", 0)
+    body += ring_fit.control("dn", "dn", f"{vdd:g}") + ring_fit.control("dnb", "dnb", 0)
     body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
@@ -261,11 +260,11 @@ def pump_noise(corner, run_dir, points):
     controls = []
     for ratio in RATIOS:
         code = points[ratio]["trim"]
-        controls += [f"alter vt{k} dc={loop.level_value((code >> k) & 1, vdd)}" for k in range(5)]
+        controls += [f"alter vt{k} dc={ring_fit.level_value((code >> k) & 1, vdd)}" for k in range(5)]
         controls += [f"alter vprobe dc={points[ratio]['vctrl']:.6g}"]
         controls += noise_lines("output", "vprobe", NOISE_SWEEP, f"pump_{ratio}")
-    text = loop.deck("pump noise", corner, run_dir, body, controls)
-    run_deck(text, run_dir, "pump_noise", tolerate=loop.TOLERATED)
+    text = ring_fit.deck("pump noise", corner, run_dir, body, controls)
+    run_deck(text, run_dir, "pump_noise", tolerate=ring_fit.TOLERATED)
     return {ratio: noise.read_noise(Path(run_dir) / f"pump_{ratio}.txt") for ratio in RATIOS}
 
 
@@ -273,7 +272,7 @@ def filter_noise(corner, run_dir, vctrl):
     """Open-circuit noise voltage at vctrl of the loop filter, held at DC through a noiseless 1 GΩ."""
     body = [f"vhold hold 0 dc {vctrl:.6g} ac 1", "rhold hold vctrl 1g noisy=0", "xlf vctrl 0 loop_filter",
             "esense sense 0 vctrl 0 1"]
-    text = loop.deck("loop filter noise", corner, run_dir, body,
+    text = ring_fit.deck("loop filter noise", corner, run_dir, body,
                      noise_lines("output", "vhold", VCTRL_SWEEP, "filter"), cells=["loop_filter"])
     run_deck(text, run_dir, "filter_noise")
     return noise.read_noise(Path(run_dir) / "filter.txt")
@@ -301,7 +300,7 @@ def cell_nodes(corner, run_dir, name):
     """Flattened elements of one edge cell as placed, and its nodes other than the rails."""
     line, supply, _ = EDGE_CELLS[name]
     text = ""
-    includes = corner.netlist_lines(loop.CELLS, run_dir) + [f".include {level(item)}" for item in EDGE_LEVELS[name]]
+    includes = corner.netlist_lines(ring_fit.CELLS, run_dir) + [f".include {level(item)}" for item in EDGE_LEVELS[name]]
     for include in includes:
         text += Path(include.split(None, 1)[1]).read_text() + "\n"
     words = line.split()
@@ -350,7 +349,7 @@ def frozen_edge_noise(corner, run_dir, name, tag, time, waves, path_nodes, vdd, 
     shared = {"0", "vdd", supply} | EDGE_SHARED[name]
     held = [node for node in waves if node not in shared]
     index = {node: j for j, node in enumerate(held)}
-    body = loop.supply(vdd) + ([f"v{supply} {supply} 0 {vdd:g}"] if supply != "vdd" else [])
+    body = ring_fit.supply(vdd) + ([f"v{supply} {supply} 0 {vdd:g}"] if supply != "vdd" else [])
     body += list(extra_body) + [line] + loads
     for j, node in enumerate(held):
         body += [f"vh{j} h{j} 0 dc 0" + (" ac 1" if j == 0 else ""), f"rh{j} h{j} {node} 1m noisy=0",
@@ -367,9 +366,9 @@ def frozen_edge_noise(corner, run_dir, name, tag, time, waves, path_nodes, vdd, 
                      f"noise v({node}) vh0 {EDGE_SWEEP}", "setplot previous",
                      f"wrdata {tag}_{k}.txt onoise_spectrum", "destroy all",
                      f"alter rh{j} = 1m", f"alter if{j} dc = 0"]
-    text = loop.deck(f"{name} edge noise", corner, run_dir, body, controls,
+    text = ring_fit.deck(f"{name} edge noise", corner, run_dir, body, controls,
                      levels=EDGE_LEVELS[name] + ["lane_load"])
-    found = measures(run_deck(text, run_dir, tag, tolerate=loop.TOLERATED))
+    found = measures(run_deck(text, run_dir, tag, tolerate=ring_fit.TOLERATED))
     spectra = []
     for k, (node, at) in enumerate(path_nodes):
         target = float(np.interp(at, time, waves[node]))
@@ -385,8 +384,8 @@ def frozen_edge_noise(corner, run_dir, name, tag, time, waves, path_nodes, vdd, 
 
 def control_lines(vdd, preset):
     """The PFD's loads' controls: pump enabled, preset off, nominal trim, vctrl held."""
-    return (loop.control("pd", "pd", 0) + loop.control("preset", "preset", 0) +
-            loop.trim_lines(model_bench.TRIM_NOMINAL, vdd) + [f"vprobe vctrl 0 {preset:.6g}"])
+    return (ring_fit.control("pd", "pd", 0) + ring_fit.control("preset", "preset", 0) +
+            ring_fit.trim_lines(TRIM_NOMINAL, vdd) + [f"vprobe vctrl 0 {preset:.6g}"])
 
 
 def pfd_run(corner, run_dir, preset):
@@ -397,15 +396,15 @@ def pfd_run(corner, run_dir, preset):
     """
     vdd = corner.vdd
     elements, nodes, rails = cell_nodes(corner, run_dir, "pfd")
-    clock = loop.clock_pwl([PFD_EDGE], vdd)
-    body = loop.supply(vdd) + control_lines(vdd, preset) + loop.control("cpen", "cp_en", f"{vdd:g}")
+    clock = ring_fit.clock_pwl([PFD_EDGE], vdd)
+    body = ring_fit.supply(vdd) + control_lines(vdd, preset) + ring_fit.control("cpen", "cp_en", f"{vdd:g}")
     body += [f"vref ref_drive 0 {clock}", "rref ref_drive ref {100*res_scale}",
              f"vfb fb_drive 0 {clock}", "rfb fb_drive fb {100*res_scale}"]
     body += [EDGE_CELLS["pfd"][0]] + EDGE_CELLS["pfd"][2]
     controls = [f"tran 1p {PFD_STOP:g} 0 2p uic", "wrdata pfd_edges.txt " + " ".join(f"v({node})" for node in nodes)]
-    text = loop.deck("pfd edges", corner, run_dir, body, controls)
-    run_deck(text, run_dir, "pfd_edges", tolerate=loop.TOLERATED)
-    time, values = loop.distinct_times(*read_wrdata(Path(run_dir) / "pfd_edges.txt", len(nodes)))
+    text = ring_fit.deck("pfd edges", corner, run_dir, body, controls)
+    run_deck(text, run_dir, "pfd_edges", tolerate=ring_fit.TOLERATED)
+    time, values = ring_fit.distinct_times(*read_wrdata(Path(run_dir) / "pfd_edges.txt", len(nodes)))
     return time, {node: values[:, k] for k, node in enumerate(nodes)}, elements, rails
 
 
@@ -511,7 +510,7 @@ def budget(ratio, point, isf, stage, vi, pump, filter_spectrum, blocks, grid, ed
     the reference and of the phase buffer at the output.
     """
     delay = T_REF / 2 + blocks["fb_delay"] + blocks["pfd_delay"]
-    icp = model_bench.pump_average(blocks, point["trim"])
+    icp = pump_average(blocks, point["trim"])
     kvco = point["kvco"]
     loop_args = (icp, kvco, ratio, delay, blocks["filter"])
     fc, margin = model.loop_figures(*loop_args)
@@ -580,9 +579,9 @@ def write_tables(run_dir, grid, results):
 def run(corner, run_dir):
     run_dir = Path(run_dir)
     preset, points = operating_points(corner, run_dir)
-    blocks = model_bench.pump_currents(corner, run_dir, preset)
-    blocks["pfd_delay"], blocks["pfd_width"] = model_bench.pfd_timing(corner, run_dir, preset)
-    blocks["filter"] = model_bench.filter_values(corner, run_dir)
+    blocks = pump_currents(corner, run_dir, preset)
+    blocks["pfd_delay"], blocks["pfd_width"] = pfd_timing(corner, run_dir, preset)
+    blocks["filter"] = filter_values(corner, run_dir)
 
     progress("noise: ISF runs of the loaded ring, one a mode")
     isf = {ratio: isf_run(corner, run_dir, ratio, points[ratio]) for ratio in RATIOS}

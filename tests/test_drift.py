@@ -144,7 +144,7 @@ def test_end_points():
     assert [band for band, _ in points] == [8, 8, 8, 8, 8, 0, 1]
     assert [vctrl for _, vctrl in points] == pytest.approx([0.2, 0.22, 0.35, 0.48, 0.5, 0.35, 0.35])
     timed = bench.timed(points, fitted_ring(), bench.TEMPERATURE_SLOW)
-    assert all(stop > bench.loop.RING_START for _, _, stop in timed)
+    assert all(stop > bench.ring_fit.RING_START for _, _, stop in timed)
 
     # band 0 runs slowest, so its run is the longest
     assert max(timed, key=lambda point: point[2])[0] == 0
@@ -170,7 +170,7 @@ def stopped(decks):
 
 def test_ring_runs_overrides_the_corner_temperature(tmp_path, monkeypatch):
     decks = []
-    monkeypatch.setattr(bench.loop, "run_deck", stopped(decks))
+    monkeypatch.setattr(bench.ring_fit, "run_deck", stopped(decks))
     corner = Corner("tt", "tt", 0.7, 25, netlist=str(tmp_path / "cells.spice"))
     with pytest.raises(SimulationError):
         bench.temperature_end(corner, tmp_path, fitted_ring(), [], -40)
@@ -181,7 +181,7 @@ def test_ring_runs_overrides_the_corner_temperature(tmp_path, monkeypatch):
 
 def test_end_at_the_corner_temperature_takes_the_grid_edges(tmp_path, monkeypatch):
     decks = []
-    monkeypatch.setattr(bench.loop, "run_deck", stopped(decks))
+    monkeypatch.setattr(bench.ring_fit, "run_deck", stopped(decks))
     corner = Corner("ss_hot", "ss", 0.7, 125, netlist=str(tmp_path / "cells.spice"))
     grid = [(8, 0.2, 3.6e9), (8, 0.5, 4.4e9), (8, 0.351, 4.0e9)]
     (tmp_path / "grid.log").write_text("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n" * 3)

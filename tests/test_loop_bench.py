@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 from bench_module import load_bench
 
+from datring import ring_fit
+
 loop = load_bench("loop")
 
 T = 4e-9
@@ -86,7 +88,7 @@ def linear_tuning(slope=1.2, low=0.2, preset=0.35, high=0.5):
 
 def test_tuning_curve_through_its_points():
     points = [(0.2, 3.1e9), (0.35, 4.0e9), (0.5, 4.6e9)]
-    coefficients, low, high = loop.tuning_curve(points[::-1])
+    coefficients, low, high = ring_fit.tuning_curve(points[::-1])
     assert (low, high) == (0.2, 0.5)
     for vctrl, frequency in points:
         assert np.polyval(coefficients, vctrl) == pytest.approx(np.log(frequency / 4.0e9), abs=1e-12)
@@ -94,87 +96,87 @@ def test_tuning_curve_through_its_points():
 
 def test_tuning_curve_garbled():
     with pytest.raises(ValueError):
-        loop.tuning_curve([(0.2, 3e9), (0.5, 4e9)])
+        ring_fit.tuning_curve([(0.2, 3e9), (0.5, 4e9)])
     with pytest.raises(ValueError):
-        loop.tuning_curve([(0.2, 3e9), (0.2, 3.5e9), (0.5, 4e9)])
+        ring_fit.tuning_curve([(0.2, 3e9), (0.2, 3.5e9), (0.5, 4e9)])
     with pytest.raises(ValueError):
-        loop.tuning_curve([(0.2, 3e9), (0.35, np.nan), (0.5, 4e9)])
+        ring_fit.tuning_curve([(0.2, 3e9), (0.35, np.nan), (0.5, 4e9)])
     with pytest.raises(ValueError):
-        loop.tuning_curve([(0.2, 3e9), (0.35, -1.0), (0.5, 4e9)])
+        ring_fit.tuning_curve([(0.2, 3e9), (0.35, -1.0), (0.5, 4e9)])
     # falling with vctrl
     with pytest.raises(ValueError):
-        loop.tuning_curve([(0.2, 4.6e9), (0.35, 4.0e9), (0.5, 3.1e9)])
+        ring_fit.tuning_curve([(0.2, 4.6e9), (0.35, 4.0e9), (0.5, 3.1e9)])
 
 
 def test_lock_estimate_known():
-    tuning = loop.tuning_curve(linear_tuning())
+    tuning = ring_fit.tuning_curve(linear_tuning())
     # a band 6 % fast at preset locks where exp(1.2 dv) = 1/1.06, 48.6 mV below preset
-    assert loop.lock_estimate(tuning, 4.24e9, 4e9) == pytest.approx(0.35 - np.log(1.06) / 1.2, abs=1e-4)
-    assert loop.lock_estimate(tuning, 4e9 / 1.06, 4e9) == pytest.approx(0.35 + np.log(1.06) / 1.2, abs=1e-4)
+    assert ring_fit.lock_estimate(tuning, 4.24e9, 4e9) == pytest.approx(0.35 - np.log(1.06) / 1.2, abs=1e-4)
+    assert ring_fit.lock_estimate(tuning, 4e9 / 1.06, 4e9) == pytest.approx(0.35 + np.log(1.06) / 1.2, abs=1e-4)
 
 
 def test_lock_estimate_bends_with_the_curve():
     # the top half tunes half as fast as the bottom half
     points = [(0.2, 4e9 * np.exp(-0.15 * 1.6)), (0.35, 4e9), (0.5, 4e9 * np.exp(0.15 * 0.8))]
-    tuning = loop.tuning_curve(points)
-    faster = loop.lock_estimate(tuning, 4e9 * np.exp(-0.1), 4e9)
-    slower = loop.lock_estimate(tuning, 4e9 * np.exp(0.1), 4e9)
+    tuning = ring_fit.tuning_curve(points)
+    faster = ring_fit.lock_estimate(tuning, 4e9 * np.exp(-0.1), 4e9)
+    slower = ring_fit.lock_estimate(tuning, 4e9 * np.exp(0.1), 4e9)
     assert faster - 0.35 > 0.35 - slower
 
 
 def test_lock_estimate_outside_the_window():
-    tuning = loop.tuning_curve(linear_tuning())
+    tuning = ring_fit.tuning_curve(linear_tuning())
     # 0.3 V of tuning spans exp(0.36): a band 50 % fast locks below the window
-    assert loop.lock_estimate(tuning, 6e9, 4e9) == pytest.approx(0.35 - np.log(1.5) / 1.2, abs=1e-4)
-    assert loop.lock_estimate(tuning, 2.5e9, 4e9) == pytest.approx(0.35 + np.log(1.6) / 1.2, abs=1e-4)
+    assert ring_fit.lock_estimate(tuning, 6e9, 4e9) == pytest.approx(0.35 - np.log(1.5) / 1.2, abs=1e-4)
+    assert ring_fit.lock_estimate(tuning, 2.5e9, 4e9) == pytest.approx(0.35 + np.log(1.6) / 1.2, abs=1e-4)
 
 
 def test_lock_estimate_garbled():
-    tuning = loop.tuning_curve(linear_tuning())
+    tuning = ring_fit.tuning_curve(linear_tuning())
     with pytest.raises(ValueError):
-        loop.lock_estimate(tuning, np.nan, 4e9)
+        ring_fit.lock_estimate(tuning, np.nan, 4e9)
     with pytest.raises(ValueError):
-        loop.lock_estimate(tuning, 4e9, 0.0)
+        ring_fit.lock_estimate(tuning, 4e9, 0.0)
 
 
 def test_edge_band_nearer_the_edge():
     # band 7 locks 72 mV below the top, band 8 78 mV above the bottom
-    assert loop.edge_band({7: 0.428, 8: 0.278}, 0.2, 0.5) == 7
-    assert loop.edge_band({8: 0.278, 7: 0.428}, 0.2, 0.5) == 7
+    assert ring_fit.edge_band({7: 0.428, 8: 0.278}, 0.2, 0.5) == 7
+    assert ring_fit.edge_band({8: 0.278, 7: 0.428}, 0.2, 0.5) == 7
     # and the other way round
-    assert loop.edge_band({7: 0.422, 8: 0.272}, 0.2, 0.5) == 8
-    assert loop.edge_band({8: 0.272, 7: 0.422}, 0.2, 0.5) == 8
+    assert ring_fit.edge_band({7: 0.422, 8: 0.272}, 0.2, 0.5) == 8
+    assert ring_fit.edge_band({8: 0.272, 7: 0.422}, 0.2, 0.5) == 8
 
 
 def test_edge_band_single_tie_and_outside():
-    assert loop.edge_band({10: 0.40}, 0.2, 0.5) == 10
-    assert loop.edge_band({8: 0.3, 7: 0.4}, 0.2, 0.5) == 7
+    assert ring_fit.edge_band({10: 0.40}, 0.2, 0.5) == 10
+    assert ring_fit.edge_band({8: 0.3, 7: 0.4}, 0.2, 0.5) == 7
     # a band that can't lock inside the window is the one to run
-    assert loop.edge_band({4: 0.21, 5: 0.52}, 0.2, 0.5) == 5
-    assert loop.edge_band({4: 0.18, 5: 0.49}, 0.2, 0.5) == 4
+    assert ring_fit.edge_band({4: 0.21, 5: 0.52}, 0.2, 0.5) == 5
+    assert ring_fit.edge_band({4: 0.18, 5: 0.49}, 0.2, 0.5) == 4
 
 
 def test_edge_band_garbled():
     with pytest.raises(ValueError):
-        loop.edge_band({}, 0.2, 0.5)
+        ring_fit.edge_band({}, 0.2, 0.5)
     with pytest.raises(ValueError):
-        loop.edge_band({7: np.nan, 8: 0.3}, 0.2, 0.5)
+        ring_fit.edge_band({7: np.nan, 8: 0.3}, 0.2, 0.5)
 
 
 def test_choice_figures():
     fit = {"reachable": [7, 8], "band": 7, "trim": 8, "lock_estimate": 0.428}
-    assert loop.choice_figures(fit) == {"reachable_low": 7, "reachable_high": 8, "reachable_count": 2,
+    assert ring_fit.choice_figures(fit) == {"reachable_low": 7, "reachable_high": 8, "reachable_count": 2,
                                         "band": 7, "trim": 8, "lock_estimate_mv": pytest.approx(428)}
 
 
 # band curve and short runs
 
 def power_law(code):
-    return 1e8 * (loop.ALWAYS_ON + code) ** 1.1
+    return 1e8 * (ring_fit.ALWAYS_ON + code) ** 1.1
 
 
 def test_band_curve_follows_a_power_law_in_units():
-    curve = loop.band_curve({band: power_law(band) for band in (0, 8, 15)})
+    curve = ring_fit.band_curve({band: power_law(band) for band in (0, 8, 15)})
     for band in (3, 7, 12):
         assert curve[band] == pytest.approx(power_law(band), rel=1e-9)
     assert sorted(curve) == list(range(16))
@@ -183,80 +185,80 @@ def test_band_curve_follows_a_power_law_in_units():
 def test_band_curve_bends_with_the_knots():
     # a faster top band bends the curve up between the knots, and a slower one down
     knots = {0: 2.4e9, 8: 4.1e9, 15: 5.7e9}
-    straight = loop.band_curve(knots)
-    faster = loop.band_curve({**knots, 15: 5.9e9})
-    slower = loop.band_curve({**knots, 15: 5.5e9})
+    straight = ring_fit.band_curve(knots)
+    faster = ring_fit.band_curve({**knots, 15: 5.9e9})
+    slower = ring_fit.band_curve({**knots, 15: 5.5e9})
     assert faster[12] > straight[12] > slower[12]
     assert straight[8] == pytest.approx(4.1e9)
 
 
 def test_band_curve_garbled():
     with pytest.raises(ValueError):
-        loop.band_curve({0: 2.4e9, 15: 5.7e9})
+        ring_fit.band_curve({0: 2.4e9, 15: 5.7e9})
     with pytest.raises(ValueError):
-        loop.band_curve({0: 2.4e9, 8: 4.1e9, 16: 5.7e9})
+        ring_fit.band_curve({0: 2.4e9, 8: 4.1e9, 16: 5.7e9})
     with pytest.raises(ValueError):
-        loop.band_curve({0: 5.7e9, 8: 4.1e9, 15: 2.4e9})
+        ring_fit.band_curve({0: 5.7e9, 8: 4.1e9, 15: 2.4e9})
     with pytest.raises(ValueError):
-        loop.band_curve({0: 2.4e9, 8: float("nan"), 15: 5.7e9})
+        ring_fit.band_curve({0: 2.4e9, 8: float("nan"), 15: 5.7e9})
 
 
 def test_settled_frequency_last_two_periods():
     edges = np.array([0.1, 0.35, 0.60, 0.85]) * 1e-9
-    assert loop.settled_frequency(edges) == pytest.approx(4e9)
+    assert ring_fit.settled_frequency(edges) == pytest.approx(4e9)
     # a slower first period is left out
     edges = np.array([0.0, 0.30, 0.55, 0.80]) * 1e-9
-    assert loop.settled_frequency(edges) == pytest.approx(4e9)
+    assert ring_fit.settled_frequency(edges) == pytest.approx(4e9)
 
 
 def test_settled_frequency_not_settled():
     edges = np.array([0.0, 0.25, 0.50, 0.76]) * 1e-9
     with pytest.raises(ValueError):
-        loop.settled_frequency(edges)
+        ring_fit.settled_frequency(edges)
     with pytest.raises(ValueError):
-        loop.settled_frequency(edges[::-1])
+        ring_fit.settled_frequency(edges[::-1])
 
 
 def test_settled_frequency_too_few_edges():
     with pytest.raises(ValueError):
-        loop.settled_frequency(np.array([0.1, 0.35]) * 1e-9)
+        ring_fit.settled_frequency(np.array([0.1, 0.35]) * 1e-9)
 
 
 def test_fit_run_length_holds_the_periods():
-    assert loop.fit_run_length(2e9) == pytest.approx(loop.RING_START + loop.FIT_PERIODS * 0.5e-9)
-    assert loop.fit_run_length(2e9) > loop.fit_run_length(4e9)
+    assert ring_fit.fit_run_length(2e9) == pytest.approx(ring_fit.RING_START + ring_fit.FIT_PERIODS * 0.5e-9)
+    assert ring_fit.fit_run_length(2e9) > ring_fit.fit_run_length(4e9)
     with pytest.raises(ValueError):
-        loop.fit_run_length(0)
+        ring_fit.fit_run_length(0)
     with pytest.raises(ValueError):
-        loop.fit_run_length(float("nan"))
+        ring_fit.fit_run_length(float("nan"))
 
 
 # lock voltage by one secant step
 
 def test_secant_start_towards_the_target():
     # 7.5% slow at preset and 1.3 per volt: about 62 mV up
-    assert loop.secant_start(0.35, 3.72e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35 + 0.07527 / 1.3, rel=1e-3)
-    assert loop.secant_start(0.35, 4.08e9, 4.0e9, 0.2, 0.5) < 0.35
+    assert ring_fit.secant_start(0.35, 3.72e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35 + 0.07527 / 1.3, rel=1e-3)
+    assert ring_fit.secant_start(0.35, 4.08e9, 4.0e9, 0.2, 0.5) < 0.35
     # close to the target it still steps SECANT_MIN, and never out of the window
-    assert loop.secant_start(0.35, 4.0e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35 + loop.SECANT_MIN)
-    assert loop.secant_start(0.35, 3.0e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.5)
+    assert ring_fit.secant_start(0.35, 4.0e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35 + ring_fit.SECANT_MIN)
+    assert ring_fit.secant_start(0.35, 3.0e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.5)
 
 
 def test_secant_vctrl_known():
-    assert loop.secant_vctrl(0.3, 3.9e9, 0.4, 4.1e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35)
-    assert loop.secant_vctrl(0.4, 4.1e9, 0.3, 3.9e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35)
-    assert loop.secant_vctrl(0.3, 3.9e9, 0.4, 4.1e9, 4.15e9, 0.2, 0.5) == pytest.approx(0.425)
+    assert ring_fit.secant_vctrl(0.3, 3.9e9, 0.4, 4.1e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35)
+    assert ring_fit.secant_vctrl(0.4, 4.1e9, 0.3, 3.9e9, 4.0e9, 0.2, 0.5) == pytest.approx(0.35)
+    assert ring_fit.secant_vctrl(0.3, 3.9e9, 0.4, 4.1e9, 4.15e9, 0.2, 0.5) == pytest.approx(0.425)
 
 
 def test_secant_vctrl_garbled():
     with pytest.raises(ValueError):
-        loop.secant_vctrl(0.3, 4.1e9, 0.4, 3.9e9, 4.0e9, 0.2, 0.5)
+        ring_fit.secant_vctrl(0.3, 4.1e9, 0.4, 3.9e9, 4.0e9, 0.2, 0.5)
     with pytest.raises(ValueError):
-        loop.secant_vctrl(0.3, 3.9e9, 0.3, 4.1e9, 4.0e9, 0.2, 0.5)
+        ring_fit.secant_vctrl(0.3, 3.9e9, 0.3, 4.1e9, 4.0e9, 0.2, 0.5)
     with pytest.raises(ValueError):
-        loop.secant_vctrl(0.3, 3.9e9, 0.4, 4.0e9, 4.5e9, 0.2, 0.5)
+        ring_fit.secant_vctrl(0.3, 3.9e9, 0.4, 4.0e9, 4.5e9, 0.2, 0.5)
     with pytest.raises(ValueError):
-        loop.secant_vctrl(0.3, float("nan"), 0.4, 4.1e9, 4.0e9, 0.2, 0.5)
+        ring_fit.secant_vctrl(0.3, float("nan"), 0.4, 4.1e9, 4.0e9, 0.2, 0.5)
 
 
 # divider delay
@@ -264,26 +266,26 @@ def test_secant_vctrl_garbled():
 def test_divider_delay_known():
     ring = np.arange(64) * 250e-12
     fb = ring[16::16] + 120e-12
-    assert loop.divider_delay(ring, fb) == pytest.approx(120e-12)
+    assert ring_fit.divider_delay(ring, fb) == pytest.approx(120e-12)
 
 
 def test_divider_delay_not_a_period_late():
     ring = np.arange(64) * 250e-12
     fb = ring[16::16] + 260e-12
-    assert loop.divider_delay(ring, fb) == pytest.approx(10e-12)
+    assert ring_fit.divider_delay(ring, fb) == pytest.approx(10e-12)
 
 
 def test_divider_delay_garbled():
     with pytest.raises(ValueError):
-        loop.divider_delay([1e-9, 2e-9], [0.5e-9])
+        ring_fit.divider_delay([1e-9, 2e-9], [0.5e-9])
     with pytest.raises(ValueError):
-        loop.divider_delay([], [1e-9])
+        ring_fit.divider_delay([], [1e-9])
 
 
 # reference edges
 
 def test_clock_pwl_edges():
-    text = loop.clock_pwl([1e-9, 5e-9], 0.7)
+    text = ring_fit.clock_pwl([1e-9, 5e-9], 0.7)
     values = [float(item) for item in text[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     assert np.all(np.diff(times) > 0)
@@ -294,7 +296,7 @@ def test_clock_pwl_edges():
 
 
 def test_clock_pwl_keeps_late_edges_exact():
-    text = loop.clock_pwl([40.00003e-9], 0.7)
+    text = ring_fit.clock_pwl([40.00003e-9], 0.7)
     values = [float(item) for item in text[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     assert np.interp(0.35, levels[1:3], times[1:3]) == pytest.approx(40.00003e-9, abs=1e-16)
@@ -320,8 +322,8 @@ def toy_run(tmp_path, edges_ns, pause=PAUSE, interval=T):
              ".control"] + loop.locked_step_controls(VDD, pause, interval) + \
         ["wrdata enable.txt v(cp_en)", "echo datring_run_complete", ".endc", ".end", ""]
     output = loop.run_deck("\n".join(lines), tmp_path, "toy")
-    time, values = loop.distinct_times(*loop.read_wrdata(tmp_path / "step.txt", 5))
-    enable_time, enable = loop.distinct_times(*loop.read_wrdata(tmp_path / "enable.txt", 1))
+    time, values = ring_fit.distinct_times(*loop.read_wrdata(tmp_path / "step.txt", 5))
+    enable_time, enable = ring_fit.distinct_times(*loop.read_wrdata(tmp_path / "enable.txt", 1))
     ref = loop.measure.crossings(time, values[:, 0], VDD / 2)
     return (loop.measures(output)["locked_first_edge"], ref,
             loop.measure.crossings(enable_time, enable[:, 0], VDD / 2), time[-1])
@@ -503,7 +505,7 @@ def settle_toy(tmp_path, offsets_ps, cycles, first=20e-9, step=loop.SETTLE_STEP,
              "rvctrl ref vctrl 1k", ".control"] + loop.settle_controls(VDD, first, cycles, step) + \
         ["wrdata settle.txt v(ref) v(fb) v(vctrl)", "echo datring_run_complete", ".endc", ".end", ""]
     output = loop.run_deck("\n".join(lines), tmp_path, "toy", stream=stream)
-    time, values = loop.distinct_times(*loop.read_wrdata(tmp_path / "settle.txt", 3))
+    time, values = ring_fit.distinct_times(*loop.read_wrdata(tmp_path / "settle.txt", 3))
     found = loop.measures(output)
     ref = loop.measure.crossings(time, values[:, 0], VDD / 2)
     fb = loop.measure.crossings(time, values[:, 1], VDD / 2)
@@ -614,7 +616,7 @@ def run_model(tmp_path, vctrl, band=8, ndiv=(0, 1)):
     """The Verilog-A ring at one control voltage, band and ndiv code, with pins at the rails."""
     from datring.spice import read_wrdata, run_deck
 
-    osdi = loop.compile_model(tmp_path)
+    osdi = ring_fit.compile_model(tmp_path)
     pins = [f"vb{k} b{k} 0 {0.7 * ((band >> k) & 1):g}" for k in range(4)]
     pins += [f"vn{k} n{k} 0 {0.7 * ndiv[k]:g}" for k in range(2)]
     deck = "\n".join([
@@ -649,7 +651,7 @@ def test_model_divider(tmp_path, ndiv, ratio):
     fb = loop.measure.crossings(time, values[:, 3], 0.35)
     f = float(model_ring().frequency(8, 0.35))
     assert 1 / loop.measure.mean_period(fb) == pytest.approx(f / ratio, rel=1e-4)
-    assert loop.divider_delay(p0, fb) == pytest.approx(100e-12, abs=0.5e-12)
+    assert ring_fit.divider_delay(p0, fb) == pytest.approx(100e-12, abs=0.5e-12)
 
 
 def test_model_slip_around_fb_rise(tmp_path):
@@ -669,13 +671,13 @@ def test_model_slip_around_fb_rise(tmp_path):
 def test_distinct_times_drops_repeats():
     time = np.array([0.0, 1.0, 1.0, 2.0, 3.0, 3.0])
     values = np.arange(12.0).reshape(6, 2)
-    kept_time, kept = loop.distinct_times(time, values)
+    kept_time, kept = ring_fit.distinct_times(time, values)
     assert np.array_equal(kept_time, [0.0, 1.0, 2.0, 3.0])
     assert np.array_equal(kept[:, 0], [0.0, 2.0, 6.0, 8.0])
 
 
 def test_distinct_times_garbled():
     with pytest.raises(ValueError):
-        loop.distinct_times([0.0, 2.0, 1.0], np.zeros(3))
+        ring_fit.distinct_times([0.0, 2.0, 1.0], np.zeros(3))
     with pytest.raises(ValueError):
-        loop.distinct_times([0.0, np.nan, 1.0], np.zeros(3))
+        ring_fit.distinct_times([0.0, np.nan, 1.0], np.zeros(3))

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from bench_module import load_bench
+from bench_module import load_bench, load_script
 
 from datring import model, noise
 from datring.tables import Filter
@@ -225,7 +225,7 @@ def test_read_noise_fails_on_bad_files(name, message):
 # phase noise plot's table
 
 def test_plot_reads_its_table():
-    plot = load_bench("phase_noise_plot")
+    plot = load_script("phase_noise_plot")
     offsets, columns = plot.read_spectra(CASES / "phase_noise_16.csv")
     assert offsets == [1e4, 1e5, 1e6]
     assert columns["ring"] == [-90.0, -100.0, -110.0]
@@ -235,7 +235,7 @@ def test_plot_reads_its_table():
                                            ("phase_noise_garbled.csv", "unreadable"),
                                            ("phase_noise_short_row.csv", "fields")])
 def test_plot_fails_on_bad_tables(name, message):
-    plot = load_bench("phase_noise_plot")
+    plot = load_script("phase_noise_plot")
     with pytest.raises(ValueError, match=message):
         plot.read_spectra(CASES / name)
 
@@ -243,7 +243,7 @@ def test_plot_fails_on_bad_tables(name, message):
 def test_written_tables_read_back(tmp_path):
     # every source name, commas and all, must survive the tables
     bench = noise_bench()
-    plot = load_bench("phase_noise_plot")
+    plot = load_script("phase_noise_plot")
     grid = np.array([1e4, 1e5])
     spectra = {name: np.array([2e-10, 2e-12]) for name in bench.SOURCES}
     jitter = {name: 1e-12 for name in bench.SOURCES}
@@ -408,9 +408,9 @@ def fake_ngspice(decks):
 def test_noise_fit_runs_the_settle_benchs_fit(tmp_path, monkeypatch):
     bench = noise_bench()
     decks = []
-    monkeypatch.setattr(bench.loop, "run_deck", fake_ngspice(decks))
+    monkeypatch.setattr(bench.ring_fit, "run_deck", fake_ngspice(decks))
     from datring.spice import CORNERS
-    fit = bench.loop.fit_ring(CORNERS["tt"], tmp_path / "settle")
+    fit = bench.ring_fit.fit_ring(CORNERS["tt"], tmp_path / "settle")
     settle_decks = list(decks)
     decks.clear()
     preset, points = bench.operating_points(CORNERS["tt"], tmp_path / "noise")

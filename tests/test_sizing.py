@@ -3,12 +3,12 @@ import math
 
 import numpy as np
 import pytest
-from bench_module import ROOT, load_bench
+from bench_module import ROOT, load_script
 
 from datring import sizing
 from datring.netlist import NetlistError
 
-size = load_bench("size")
+size = load_script("size")
 
 # known quadratic q = c + b'x + x'Bx/2
 B = np.array([[4.0, 1.0], [1.0, 3.0]])
@@ -248,11 +248,11 @@ def test_units_check_picks_the_band_nearest_4_ghz(monkeypatch, tmp_path):
         return runs
 
     # 0.2 GHz a unit: 4 GHz at 20 units, band 7
-    monkeypatch.setattr(size.loop, "ring_runs", fake_runs(0.2e9))
+    monkeypatch.setattr(size.ring_fit, "ring_runs", fake_runs(0.2e9))
     band, frequencies = size.units_check(corner, {"core_fins": 22, "starve_fins": 2}, tmp_path)
     assert band == 7
     assert frequencies[7] == pytest.approx(4e9)
     # 4 GHz below band 4 leaves the check's range and fails
-    monkeypatch.setattr(size.loop, "ring_runs", fake_runs(0.3e9))
+    monkeypatch.setattr(size.ring_fit, "ring_runs", fake_runs(0.3e9))
     with pytest.raises(size.SimulationError):
         size.units_check(corner, {"core_fins": 22, "starve_fins": 2}, tmp_path)

@@ -1,8 +1,8 @@
 """The tuning plot's table reader."""
 import pytest
-from bench_module import load_bench
+from bench_module import load_script
 
-plot = load_bench("tuning_plot")
+plot = load_script("tuning_plot")
 
 
 def write_table(path, bands=range(16), extra=""):

@@ -154,6 +154,15 @@ def _run_streamed(command, run_dir, timeout, prefix):
     return subprocess.CompletedProcess(command, process.returncode, "".join(lines), "".join(errors))
 
 
+def child_cpu():
+    """User and system CPU seconds of every finished child process so far.
+
+    Benches run their decks one at a time, so the difference across one run is its own.
+    """
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def run_deck(text, run_dir, name, timeout=3600, tolerate=(), stream=None, behaviour="hsa"):
     """Run one deck in batch mode and return its log.
 
@@ -171,6 +180,7 @@ def run_deck(text, run_dir, name, timeout=3600, tolerate=(), stream=None, behavi
     deck.write_text(text)
     log = run_dir / f"{name}.log"
     command = ["ngspice", "-b", deck.name]
+    before = child_cpu()
     try:
         if stream:
             result = _run_streamed(command, run_dir, timeout, stream)
@@ -180,6 +190,7 @@ def run_deck(text, run_dir, name, timeout=3600, tolerate=(), stream=None, behavi
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
     output = result.stdout + result.stderr
     log.write_text(output)
+    progress(f"run {name}: ngspice CPU {child_cpu() - before:.1f} s")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
     if END_MARK not in output:
@@ -240,8 +251,7 @@ def print_figures(name, corner, work):
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{name} at {corner.name}: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
+    print(f"{name} at {corner.name}: ngspice CPU {child_cpu():.1f} s", file=sys.stderr)
     return 0
 
 

@@ -15,10 +15,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
-import model as model_bench  # noqa: E402
+from datring import ring_fit  # noqa: E402
+from datring import blocks  # noqa: E402
 from datring.calibration import reachable_bands  # noqa: E402
 from datring.spice import CORNERS, CROSSINGS, SimulationError, progress  # noqa: E402
 from datring.tables import BANDS, F_REF, RATIOS, TRIM_CODES, WINDOW_MARGIN, characterisation_line  # noqa: E402
@@ -61,7 +60,7 @@ def earlier_runs(output, name, preset):
 
 
 def run_length(band):
-    return loop.fit_run_length(loop.TABLE_SLOW * loop.slow_guess(band))
+    return ring_fit.fit_run_length(ring_fit.TABLE_SLOW * ring_fit.slow_guess(band))
 
 
 def candidates(frequencies, share=BOUNDARY_SHARE):
@@ -81,22 +80,22 @@ def characterise(name, run_dir, output=OUTPUT, resume=False):
     vdd = corner.vdd
 
     progress(f"{name}: preset voltage")
-    preset = loop.preset_voltage(corner, run_dir)
+    preset = ring_fit.preset_voltage(corner, run_dir)
     if not WINDOW_MARGIN < preset < vdd - WINDOW_MARGIN:
         raise SimulationError(f"preset vctrl {preset:.4f} V lies outside the control window")
     preset = round(preset, 4)
 
     progress(f"{name}: pump currents at preset")
-    pump = model_bench.pump_currents(corner, run_dir, preset)
-    ratio_dn = pump["icp_dn"] / pump["icp_up"][model_bench.TRIM_NOMINAL]
+    pump = blocks.pump_currents(corner, run_dir, preset)
+    ratio_dn = pump["icp_dn"] / pump["icp_up"][blocks.TRIM_NOMINAL]
 
     direct, earlier_cpu = earlier_runs(output, name, preset) if resume else ({}, 0.0)
-    points = [(band, preset, run_length(band)) for band in loop.KNOT_BANDS if (band, preset) not in direct]
+    points = [(band, preset, run_length(band)) for band in ring_fit.KNOT_BANDS if (band, preset) not in direct]
     if points:
-        progress(f"{name}: band curve knots {loop.KNOT_BANDS}")
-        runs = loop.ring_runs(corner, run_dir, "knots", points)
+        progress(f"{name}: band curve knots {ring_fit.KNOT_BANDS}")
+        runs = ring_fit.ring_runs(corner, run_dir, "knots", points)
         direct.update({(band, preset): run[0] for (band, _, _), run in zip(points, runs)})
-    curve = loop.band_curve({band: direct[(band, preset)] for band in loop.KNOT_BANDS})
+    curve = ring_fit.band_curve({band: direct[(band, preset)] for band in ring_fit.KNOT_BANDS})
 
     def at_preset():
         return [direct.get((band, preset), curve[band]) for band in range(BANDS)]
@@ -113,7 +112,7 @@ def characterise(name, run_dir, output=OUTPUT, resume=False):
                 progress(f"{name}: band {band}, {len(grid)} points over the window")
             for k, vctrl in enumerate(grid):
                 try:
-                    run = loop.ring_runs(corner, run_dir, f"band{band}_{k}", [(band, vctrl, run_length(band))])
+                    run = ring_fit.ring_runs(corner, run_dir, f"band{band}_{k}", [(band, vctrl, run_length(band))])
                 except SimulationError as error:
                     failed.append(f"band {band} at {vctrl:.4f} V")
                     progress(f"{name}: band {band} at {vctrl:.4f} V failed, left out of the fit: {error}")

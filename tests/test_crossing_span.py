@@ -5,7 +5,7 @@ from bench_module import load_bench
 
 from datring import units
 
-crossing = load_bench("crossing")
+crossing = load_bench("crossing_span")
 
 SHARE = {"bottom": 0.9, "middle": 1.0, "top": 1.1}
 
@@ -147,9 +147,9 @@ def test_crossing_corners_are_written_by_hand():
 def test_runs_hold_three_periods_at_the_expected_speed():
     for name in crossing.NAMES:
         for band in (0, 15):
-            lowest = crossing.SPEED[name] * crossing.loop.slow_guess(band)
+            lowest = crossing.SPEED[name] * crossing.ring_fit.slow_guess(band)
             length = crossing.run_length(name, band)
-            assert (length - crossing.loop.RING_START) * lowest == pytest.approx(crossing.loop.FIT_PERIODS)
+            assert (length - crossing.ring_fit.RING_START) * lowest == pytest.approx(crossing.ring_fit.FIT_PERIODS)
     assert crossing.run_length("ff_hot", 0) > crossing.run_length("ss_cold", 0)
 
 

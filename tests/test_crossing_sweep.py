@@ -1,10 +1,10 @@
 """Crossings script: deck building, figure parsing and the report."""
 import pytest
 
-from bench_module import ROOT, load_bench
+from bench_module import ROOT, load_script
 from datring.spice import CROSSING_CASES, SimulationError
 
-crossings = load_bench("crossings")
+crossings = load_script("crossing_sweep")
 CASES = ROOT / "tests" / "cases" / "crossings"
 
 

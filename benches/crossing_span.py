@@ -7,9 +7,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
+from datring import ring_fit  # noqa: E402
 from datring import units  # noqa: E402
 from datring.netlist import NetlistError  # noqa: E402
 from datring.spice import (CORNERS, CROSSINGS, Corner, SimulationError, bench_corner,  # noqa: E402
@@ -60,7 +59,7 @@ def control_voltage(place, vdd):
 
 def run_length(name, band):
     """Short run holding three periods at the lowest frequency expected in the band."""
-    return loop.fit_run_length(SPEED[name] * loop.slow_guess(band))
+    return ring_fit.fit_run_length(SPEED[name] * ring_fit.slow_guess(band))
 
 
 # figures
@@ -142,7 +141,7 @@ def run_crossing(name, netlist, run_dir):
     corner = crossing_corner(name, netlist)
     points = [(band, control_voltage(place, corner.vdd), run_length(name, band)) for band, place in POINTS]
     progress(f"crossing {name}: {len(points)} ring runs")
-    runs = loop.ring_runs(corner, run_dir, "crossing", points)
+    runs = ring_fit.ring_runs(corner, run_dir, "crossing", points)
     table = {key: run[0] for key, run in zip(POINTS, runs)}
     for (band, place), value in table.items():
         progress(f"crossing {name}: band {band} at the {place} {value / 1e9:.4f} GHz")

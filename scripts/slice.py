@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+from datring import ring_fit  # noqa: E402
 from datring.spice import CORNERS, SimulationError, run_deck  # noqa: E402
 
 SLICE = 2e-9
@@ -60,7 +61,7 @@ def main():
     # The macro starts from uic, and only the slice after bias, ring and divider have started
     # is timed, with a breakpoint and ngspice's own CPU clock.
     fit = {"band": BAND}
-    edges = [loop.FIRST_REF + k * loop.T_REF for k in range(int((START + SLICE) / loop.T_REF) + 1)]
+    edges = [loop.FIRST_REF + k * ring_fit.T_REF for k in range(int((START + SLICE) / ring_fit.T_REF) + 1)]
     text = loop.step_deck(corner, run_dir, fit, corner.vdd / 2, edges, loop.FIRST_REF / 2, START + SLICE, "slice")
     text = text.replace("\ntran ", f"\nstop when time > {START:g}\ntran ", 1)
     text = re.sub(r"\nwrdata [^\n]*", "\nrusage cputime\ndelete all\nresume\nrusage cputime", text, count=1)

@@ -73,7 +73,7 @@ The loop model is described under Model below. The noise budget and the mismatch
 
 ## Controller
 
-datring_ctrl (`rtl/datring_ctrl.sv`) is the synthesisable SystemVerilog controller that brings the loop up and watches it. It runs on the 250 MHz reference with an active-low asynchronous reset. After reset it starts the bias with vctrl preset to mid-window, searches the band, loads the pump trim for that band and divide ratio, closes the loop and declares lock. The trim table's reset values come from `python/datring/tables.py`, which `make tables` runs on the characterisation in `rtl/characterisation/`. `make characterise` (`benches/characterise.py`, outside CI) measures it at the three corners and at both crossings of the specification's ranges (SS, 0.665 V, -40 °C with R and C -20%, and FF, 0.665 V, 125 °C with R and C +20%): the preset voltage, the pump at all 32 codes and the loaded ring by direct transient runs, the band curve at preset and eight points over the window for every band that a count can reach there. The band the search keeps stands for the process's speed, so at each point the generator takes every band that the controller's count rule can reach (`python/datring/calibration.py`, where a fractional count reads either side), and centres each (ratio, band) entry on the loop gains that can land on it. These are the lock point at each point where the band is reachable and the lock points half a step plus one count either side of it, each with that point's Kvco, pump current and filter spread. The entry's code is the one whose worst exact open-loop unity-gain frequency over those landings lies nearest 7.75 MHz. A band that nothing lands on takes its neighbours' relative slope. The generator's record, `rtl/characterisation/trim_record.txt`, lists every entry with its landings, and over every reachable band and point it predicts 6.84 to 9.64 MHz with at least 59.1° of phase margin. CAL_FAIL_COUNTS is 7, from the largest band step at preset over the five points (9.62%, ff_cold's band 0 to 1).
+datring_ctrl (`rtl/datring_ctrl.sv`) is the synthesisable SystemVerilog controller that brings the loop up and watches it. It runs on the 250 MHz reference with an active-low asynchronous reset. After reset it starts the bias with vctrl preset to mid-window, searches the band, loads the pump trim for that band and divide ratio, closes the loop and declares lock. The trim table's reset values come from `python/datring/tables.py`, which `make tables` runs on the characterisation in `rtl/characterisation/`. `make characterise` (`scripts/characterise.py`, outside CI) measures it at the three corners and at both crossings of the specification's ranges (SS, 0.665 V, -40 °C with R and C -20%, and FF, 0.665 V, 125 °C with R and C +20%): the preset voltage, the pump at all 32 codes and the loaded ring by direct transient runs, the band curve at preset and eight points over the window for every band that a count can reach there. The band the search keeps stands for the process's speed, so at each point the generator takes every band that the controller's count rule can reach (`python/datring/calibration.py`, where a fractional count reads either side), and centres each (ratio, band) entry on the loop gains that can land on it. These are the lock point at each point where the band is reachable and the lock points half a step plus one count either side of it, each with that point's Kvco, pump current and filter spread. The entry's code is the one whose worst exact open-loop unity-gain frequency over those landings lies nearest 7.75 MHz. A band that nothing lands on takes its neighbours' relative slope. The generator's record, `rtl/characterisation/trim_record.txt`, lists every entry with its landings, and over every reachable band and point it predicts 6.84 to 9.64 MHz with at least 59.1° of phase margin. CAL_FAIL_COUNTS is 7, from the largest band step at preset over the five points (9.62%, ff_cold's band 0 to 1).
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -264,7 +264,7 @@ The make targets below do all the set-up on a fresh machine:
 |---|---|
 | `make lock` | Builds the netlists and the Verilog-A ring, runs the settling run at tt and writes `doc/plots/lock_transient.png`. It prints each step as it starts (preset voltage, ring fits, settling run) and the settling run's simulated time at each of its checks, every 8 reference cycles. About 23 minutes on one thread (22.3 CPU minutes, 22:43 of wall time on 55aa70c, beside other runs on this 8-core machine) |
 | `make test` | Builds everything and runs the tests of the measurements and bench logic |
-| `make characterise` | Runs the vco bench at tt for the logic bench's loop values, and `benches/characterise.py` at the three corners and both crossings for the trim table, writing both into `rtl/characterisation/`, about 98 CPU minutes |
+| `make characterise` | Runs the vco bench at tt for the logic bench's loop values, and `scripts/characterise.py` at the three corners and both crossings for the trim table, writing both into `rtl/characterisation/`, about 98 CPU minutes |
 | `make tables` | Writes the controller's trim table and the logic bench's loop values from those tables |
 | `make compare-netlists BASE=REVISION` | Compares every leaf netlist with those drawn at REVISION, for a redraw that must keep the circuit |
 | `make size` | Sizes the ring's core and starving fins by the modified conjugate-gradient search at the slowest corner or crossing and writes every evaluation into `doc/sizing.csv`, about 22 CPU minutes on 2 workers |
