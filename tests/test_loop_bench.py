@@ -542,7 +542,7 @@ def test_settle_hold_shows_a_ramp(tmp_path):
 def test_settle_prints_its_progress_at_each_check(tmp_path, capsys):
     offsets = [400 * 0.8 ** k for k in range(120)]
     assert settle_cycles(tmp_path, offsets, 80, stream=loop.PROGRESS) == 40
-    lines = capsys.readouterr().err.splitlines()
+    lines = [line for line in capsys.readouterr().err.splitlines() if line.startswith(loop.PROGRESS)]
     assert [line.split(",")[1].strip() for line in lines] == \
         [f"{cycles} reference cycles from release" for cycles in (16, 24, 32, 40)]
     # the check at 16 cycles comes 15.5 periods after the first edge at 20 ns

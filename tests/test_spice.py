@@ -1,4 +1,5 @@
 """ngspice runner."""
+import re
 import pytest
 
 from datring.spice import END_MARK, SimulationError, measures, read_wrdata, run_deck
@@ -56,7 +57,9 @@ def test_streamed_lines_pass_at_once(tmp_path, capsys):
     output = run_deck(DIVIDER.format(extra=extra, end=END_MARK), tmp_path, "divider", stream="progress:")
     assert measures(output)["vout"] == pytest.approx(0.25, rel=1e-6)
     assert "not progress" in output
-    assert capsys.readouterr().err.splitlines() == ["progress: halfway"]
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0] == "progress: halfway"
+    assert re.fullmatch(r"run divider: ngspice CPU \d+\.\d s", lines[1]) and len(lines) == 2
 
 
 def test_streamed_run_keeps_its_checks(tmp_path):
