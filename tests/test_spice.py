@@ -1,5 +1,6 @@
 """ngspice runner."""
 import re
+
 import pytest
 
 from datring.spice import END_MARK, SimulationError, measures, read_wrdata, run_deck
