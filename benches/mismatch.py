@@ -30,6 +30,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from datring import ring_fit  # noqa: E402
 from datring import measure, units  # noqa: E402
+from datring.calibration import reachable_bands  # noqa: E402
 from datring.netlist import NetlistError, join_continuations  # noqa: E402
 from datring.spice import (CORNERS, SimulationError, bench_corner, level, measures,  # noqa: E402
                            print_figures, progress, read_wrdata, run_deck)
@@ -50,14 +51,18 @@ TARGET = ring_fit.F_TARGET
 
 # From the fit's running state the ring needs a few cycles to follow its new offsets. With
 # the bias nodes left to the operating point, the period at tt was steady within 0.5 ps from
-# the first cycle after 0.3 ns on. A window of 2.25 periods follows, which holds at least
-# one whole cycle of all eight phases. Over the twenty seeds at tt that window's worst
-# spacing was within 0.02 ps of that of 3.25 periods, while starting it at 0.2 ns moved seed
-# 1104 by 0.04 ps at ss_hot. Nearly all of a run's time is in the transient's device loads,
-# and a larger step limit only raised the rejected steps.
+# the first cycle after 0.3 ns on. Starting the window at 0.2 ns moved seed 1104 by 0.04 ps
+# at ss_hot. The window holds 1.3 periods, one ring cycle from the first rising edge of any
+# phase and one whole pulse of every phase, even 2% below the target. Nearly all of a run's
+# time is in the transient's device loads, and a larger step limit, a looser chgtol or a
+# looser reltol saved no CPU time.
 SETTLE = 0.3e-9
-MEASURE_PERIODS = 2.25
+MEASURE_PERIODS = 1.3
 STEP = 2e-12
+
+# The nominal run keeps 2.25 periods, since the kick device's threshold is printed at the
+# run's last point and moves with where the cycle stands there, by 3 mV at tt at 1.3 periods.
+NOMINAL_PERIODS = 2.25
 
 # Block groups for the split runs, which the bench makes outside sign-off with --group. Each
 # keeps the same draws on its own devices and zero on the others. A group is its cells and,
@@ -487,20 +492,65 @@ def next_point(points, units_of, slope, home, low, high, target=TARGET, step=TUN
 
 # measurement
 
-def phase_figures(time, waves, vdd):
-    """Spacing errors (cycles x pairs, seconds), duty of each phase (%) and frequency (Hz).
+def cycle_figures(time, waves, vdd):
+    """Spacing errors (one cycle x pairs, seconds), duty of each phase (%) and frequency (Hz).
 
-    waves holds the eight buffer outputs in phase order. The period is the mean period of
-    phase 0 over the window, so a seed's own frequency sets its ideal spacing.
+    waves holds the eight buffer outputs in phase order. The cycle starts at the first rising
+    edge of any phase and ends at that phase's next rising edge, which gives the period, so a
+    seed's own frequency sets its ideal spacing. Every other phase takes the edge nearest its
+    ideal time, which must lie within half a period of it. Column k is the spacing from phase
+    k to phase k+1, as in measure.spacing_errors.
     """
     waves = np.asarray(waves, dtype=float)
     if waves.ndim != 2 or waves.shape[1] != PHASES:
         raise ValueError(f"need {PHASES} phase columns, got shape {waves.shape}")
-    edges = [measure.crossings(time, waves[:, k], vdd / 2, "rise") for k in range(PHASES)]
-    period = measure.mean_period(edges[0])
-    errors = measure.spacing_errors(edges, period)
-    duty = np.array([measure.duty_cycle(time, waves[:, k], vdd / 2) for k in range(PHASES)])
-    return errors, duty, 1.0 / period
+    rises = [measure.crossings(time, waves[:, k], vdd / 2, "rise") for k in range(PHASES)]
+    first = min(range(PHASES), key=lambda k: rises[k][0])
+    if rises[first].size < 2:
+        raise ValueError(f"phase {first} rises only once, so the run holds no whole cycle")
+    start = rises[first][0]
+    period = rises[first][1] - start
+
+    cycle = [start]
+    for step in range(1, PHASES):
+        ideal = start + step * period / PHASES
+        edges = rises[(first + step) % PHASES]
+        nearest = edges[np.argmin(np.abs(edges - ideal))]
+        if abs(nearest - ideal) >= period / 2:
+            raise ValueError(f"phase {(first + step) % PHASES} has no rising edge within half a period of its place")
+        cycle.append(nearest)
+    cycle.append(start + period)
+
+    # back into pair order, pair k from phase k to phase k + 1
+    errors = np.roll(np.diff(cycle) - period / PHASES, first)[np.newaxis, :]
+    return errors, pulse_duty(time, waves, vdd, period), 1.0 / period
+
+
+def pulse_duty(time, waves, vdd, period):
+    """Duty of each column (%) from its first whole pulse at half the supply, high or low.
+
+    A column that starts high gives its first low pulse, whose width is the period less the
+    high time.
+    """
+    waves = np.asarray(waves, dtype=float)
+    if waves.ndim != 2 or waves.shape[1] != PHASES:
+        raise ValueError(f"need {PHASES} columns, got shape {waves.shape}")
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError(f"period {period} is not a positive number")
+    duty = []
+    for k in range(PHASES):
+        edges = {}
+        for edge in ("rise", "fall"):
+            try:
+                edges[edge] = measure.crossings(time, waves[:, k], vdd / 2, edge)
+            except ValueError:
+                edges[edge] = np.array([])
+        if edges["rise"].size == 0 or edges["fall"].size == 0:
+            raise ValueError(f"column {k} holds no whole pulse")
+        rise, fall = edges["rise"][0], edges["fall"][0]
+        width = abs(fall - rise)
+        duty.append(100 * (width if rise < fall else period - width) / period)
+    return np.array(duty)
 
 
 def worst_spacing(errors):
@@ -565,14 +615,6 @@ def read_run(path, stop, ring=False):
         raise SimulationError(f"{Path(path).name} ends at {time[-1] * 1e12:.0f} ps, before {stop * 1e12:.0f} ps")
     found = (time, values[:, :PHASES], values[:, PHASES:PHASES + STAGES])
     return found + (values[:, PHASES + STAGES:],) if ring else found
-
-
-def ring_duty(time, nodes, vdd):
-    """Duty cycle of each ring node at half the supply, in percent."""
-    nodes = np.asarray(nodes, dtype=float)
-    if nodes.ndim != 2 or nodes.shape[1] != PHASES:
-        raise ValueError(f"need {PHASES} ring node columns, got shape {nodes.shape}")
-    return np.array([measure.duty_cycle(time, nodes[:, k], vdd / 2) for k in range(PHASES)])
 
 
 def seed_row(seed, errors, duty, frequency):
@@ -644,7 +686,7 @@ def run_one(corner, run_dir, job, seed, offsets, band, vctrl, attempt=0):
     """One transient: its log, the frequency from every phase and the wave (time, phases, detect, ring)."""
     name = run_name(seed, attempt)
     library, snapshot = job
-    stop = SETTLE + MEASURE_PERIODS / TARGET
+    stop = SETTLE + (NOMINAL_PERIODS if seed is None else MEASURE_PERIODS) / TARGET
     output = run_deck(build_deck(corner, run_dir, library, snapshot, seed, offsets, band, vctrl, stop, name),
                       run_dir, name, tolerate=ring_fit.TOLERATED)
     wave = read_run(Path(run_dir) / f"{name}.txt", stop, ring=True)
@@ -659,7 +701,8 @@ def figures_of(name, wave, vdd):
     """Spacing errors, buffer duty, frequency and ring node duty of one run."""
     time, phases, detect, ring = wave
     try:
-        return (*phase_figures(time, phases, vdd), ring_duty(time, ring, vdd))
+        errors, duty, frequency = cycle_figures(time, phases, vdd)
+        return errors, duty, frequency, pulse_duty(time, ring, vdd, 1 / frequency)
     except ValueError as error:
         raise SimulationError(f"{name}: {error}") from error
 
@@ -713,6 +756,65 @@ def predicted_points(corner, run_dir, library, devices, offsets, fit, slope):
     return points
 
 
+def lock_fit(corner, run_dir):
+    """The step bench's ring fit at lock, with band 8 at the window edges run only where it ranks.
+
+    As ring_fit.fit_ring with at_lock and no divider, bands 0, 8 and 15 at the preset voltage
+    give the band curve and the controller's count rule its reachable bands. One secant step
+    from preset on the band gives the lock voltage, and a short lock run there the snapshot.
+    Band 8 at both window edges only ranks two reachable bands by their lock estimates, so it
+    runs only where the count reaches more than one. Returns the fit's band, lock voltage,
+    table, band curve and snapshot.
+    """
+    progress(f"preset voltage at {corner.name}: pump, dummy buffer, bias and filter")
+    preset = ring_fit.preset_voltage(corner, run_dir)
+    low, high = ring_fit.WINDOW_EDGE, corner.vdd - ring_fit.WINDOW_EDGE
+    if not low < preset < high:
+        raise SimulationError(f"preset vctrl {preset:.3f} V lies outside the control window")
+
+    progress(f"ring fit: bands {', '.join(map(str, ring_fit.KNOT_BANDS))} at the preset {preset * 1e3:.1f} mV")
+    knots = ring_fit.ring_runs(corner, run_dir, "knots", [(band, preset, ring_fit.fit_run_length(ring_fit.slow_guess(band)))
+                                                          for band in ring_fit.KNOT_BANDS])
+    try:
+        curve = ring_fit.band_curve({band: run[0] for band, run in zip(ring_fit.KNOT_BANDS, knots)})
+        reachable = reachable_bands([curve[code] for code in range(16)], ring_fit.DIVIDE, ring_fit.F_REF)
+    except ValueError as error:
+        raise SimulationError(f"band choice: {error}") from error
+    if len(reachable) == 1:
+        band = reachable[0]
+    else:
+        progress(f"ring fit: band {ring_fit.TUNING_BAND} at {low * 1e3:.0f} and {high * 1e3:.0f} mV "
+                 f"to rank bands {', '.join(map(str, reachable))}")
+        length = ring_fit.fit_run_length(ring_fit.TABLE_SLOW * ring_fit.slow_guess(ring_fit.TUNING_BAND))
+        edges = ring_fit.ring_runs(corner, run_dir, "edges", [(ring_fit.TUNING_BAND, low, length),
+                                                              (ring_fit.TUNING_BAND, high, length)])
+        try:
+            tuning = ring_fit.tuning_curve([(low, edges[0][0]), (preset, curve[ring_fit.TUNING_BAND]),
+                                            (high, edges[1][0])])
+            reachable, _, band = ring_fit.controller_pick({"curve": curve, "tuning": tuning, "low": low,
+                                                           "high": high}, ring_fit.DIVIDE)
+        except ValueError as error:
+            raise SimulationError(f"band choice: {error}") from error
+    progress(f"band choice: reachable {', '.join(map(str, reachable))}, band {band} run")
+
+    # one secant step from preset, then the short lock run that leaves the snapshot
+    length = ring_fit.fit_run_length(ring_fit.TABLE_SLOW * curve[band])
+    second = ring_fit.secant_start(preset, curve[band], ring_fit.F_TARGET, low, high)
+    runs = ring_fit.ring_runs(corner, run_dir, "secant", [(band, second, length)])
+    try:
+        lock = ring_fit.secant_vctrl(preset, curve[band], second, runs[0][0], ring_fit.F_TARGET, low, high)
+    except ValueError as error:
+        raise SimulationError(f"lock voltage: {error}") from error
+    runs += ring_fit.ring_runs(corner, run_dir, "lock", [(band, lock, ring_fit.fit_run_length(ring_fit.F_TARGET))],
+                               ring_fit.SNAPSHOT)
+    error = 100 * (runs[1][0] / ring_fit.F_TARGET - 1)
+    if abs(error) > ring_fit.LOCK_FIT_LIMIT:
+        raise SimulationError(f"the lock run misses {ring_fit.F_TARGET:.4g} Hz by {error:.3f}%")
+    table = sorted([(preset, curve[band]), (second, runs[0][0]), (lock, runs[1][0])])
+    return {"band": band, "long_vctrl": lock, "curve": curve, "vctrl": np.array([v for v, _ in table]),
+            "f": np.array([f for _, f in table]), "snapshot": Path(run_dir) / ring_fit.SNAPSHOT}
+
+
 def run(corner, run_dir, seeds=SEEDS, group=None):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -723,8 +825,7 @@ def run(corner, run_dir, seeds=SEEDS, group=None):
     except NetlistError as error:
         raise SimulationError(f"netlist: {error}") from error
 
-    # the fit's lock run only leaves the snapshot here, since this bench does not judge the divider
-    fit = ring_fit.fit_ring(corner, run_dir, at_lock=True, divider=False)
+    fit = lock_fit(corner, run_dir)
     slope = tuning_slope(fit)
     try:
         snapshot = snapshot_lines(Path(fit["snapshot"]).read_text())

@@ -25,7 +25,7 @@ def good_run():
 
 def test_late_phase_reads_its_skew_on_both_pairs():
     time, phases, _ = good_run()
-    errors, duty, frequency = mismatch.phase_figures(time, phases, VDD)
+    errors, duty, frequency = mismatch.cycle_figures(time, phases, VDD)
     pairs = mismatch.systematic_spacing(errors)
     # phase 3 is 2 ps late: pair 2-3 is 2 ps long and pair 3-4 2 ps short
     assert pairs[2] == pytest.approx(2 * PS, abs=0.01 * PS)
@@ -38,7 +38,7 @@ def test_late_phase_reads_its_skew_on_both_pairs():
 
 def test_duty_of_each_phase():
     time, phases, _ = good_run()
-    _, duty, _ = mismatch.phase_figures(time, phases, VDD)
+    _, duty, _ = mismatch.cycle_figures(time, phases, VDD)
     assert duty[5] == pytest.approx(47.0, abs=0.01)
     assert np.delete(duty, 5) == pytest.approx(np.full(7, 50.0), abs=0.01)
 
@@ -46,14 +46,79 @@ def test_duty_of_each_phase():
 def test_swapped_phases_read_as_a_large_error():
     time, phases, _ = good_run()
     swapped = phases[:, [0, 1, 2, 4, 3, 5, 6, 7]]
-    errors, _, _ = mismatch.phase_figures(time, swapped, VDD)
+    errors, _, _ = mismatch.cycle_figures(time, swapped, VDD)
     assert mismatch.worst_spacing(errors) > 20 * PS
 
 
-def test_phase_figures_need_eight_phases():
+def test_cycle_figures_need_eight_phases():
     time, phases, _ = good_run()
     with pytest.raises(ValueError):
-        mismatch.phase_figures(time, phases[:, :7], VDD)
+        mismatch.cycle_figures(time, phases[:, :7], VDD)
+
+
+def window(start):
+    """The good run from `start` on, as a run that starts mid-cycle."""
+    time, phases, _ = good_run()
+    keep = time >= start
+    return time[keep], phases[keep]
+
+
+@pytest.mark.parametrize("start", [100e-12, 120e-12, 200e-12])
+def test_a_cycle_from_a_later_phase_reads_the_same_pairs(start):
+    # from 100 ps the cycle starts at the late phase 3, from 120 and 200 ps after it
+    time, phases = window(start)
+    errors, duty, frequency = mismatch.cycle_figures(time, phases, VDD)
+    assert errors.shape == (1, 8)
+    assert errors[0, 2] == pytest.approx(2 * PS, abs=0.01 * PS)
+    assert errors[0, 3] == pytest.approx(-2 * PS, abs=0.01 * PS)
+    assert np.all(np.abs(np.delete(errors[0], [2, 3])) < 0.01 * PS)
+    assert duty[5] == pytest.approx(47.0, abs=0.01)
+    assert frequency == pytest.approx(4e9, rel=1e-6)
+
+
+def test_a_phase_high_at_the_start_reads_its_duty_from_the_low_pulse():
+    # phase 5 is high from 166 to 284 ps, so from 200 ps its first pulse is low
+    time, phases = window(200e-12)
+    assert phases[0, 5] == pytest.approx(VDD)
+    duty = mismatch.pulse_duty(time, phases, VDD, 250e-12)
+    assert duty[5] == pytest.approx(47.0, abs=0.01)
+    assert np.delete(duty, 5) == pytest.approx(np.full(7, 50.0), abs=0.01)
+
+
+def test_duty_scales_with_the_period_given():
+    time, phases, _ = good_run()
+    duty = mismatch.pulse_duty(time, phases, VDD, 125e-12)
+    assert duty[0] == pytest.approx(100.0, abs=0.01)
+
+
+def test_a_run_shorter_than_a_cycle_fails():
+    time, phases = window(0.0)
+    keep = time < 200e-12
+    with pytest.raises(ValueError):
+        mismatch.cycle_figures(time[keep], phases[keep], VDD)
+
+
+def test_a_phase_without_its_edge_fails():
+    time, phases = window(0.0)
+    stuck = phases.copy()
+    # phase 4 first rises at 885 ps, far from its place in the cycle from 10 ps
+    stuck[time < 700e-12, 4] = 0.0
+    with pytest.raises(ValueError, match="phase 4"):
+        mismatch.cycle_figures(time, stuck, VDD)
+    stuck[:, 4] = 0.0
+    with pytest.raises(ValueError):
+        mismatch.cycle_figures(time, stuck, VDD)
+
+
+def test_pulse_duty_needs_a_whole_pulse_and_a_period():
+    time, phases = window(0.0)
+    flat = phases.copy()
+    flat[:, 2] = 0.0
+    with pytest.raises(ValueError):
+        mismatch.pulse_duty(time, flat, VDD, 250e-12)
+    for period in (0.0, -250e-12, float("nan")):
+        with pytest.raises(ValueError):
+            mismatch.pulse_duty(time, phases, VDD, period)
 
 
 # worst over pairs and seeds, in both orders
@@ -493,10 +558,10 @@ def test_a_predicted_first_run_keeps_its_band():
 
 def test_ring_duty_reads_each_node_and_needs_eight():
     time, phases, _ = good_run()
-    duty = mismatch.ring_duty(time, phases, VDD)
+    duty = mismatch.pulse_duty(time, phases, VDD, 250e-12)
     assert duty[5] == pytest.approx(47.0, abs=0.01)
     with pytest.raises(ValueError):
-        mismatch.ring_duty(time, phases[:, :6], VDD)
+        mismatch.pulse_duty(time, phases[:, :6], VDD, 250e-12)
 
 
 def test_drive_grid_covers_the_window_in_whole_steps():
@@ -519,3 +584,51 @@ def test_spread_is_the_rms_deviation_from_the_nominal_run():
         mismatch.spread(pairs[:, :7], duty[:, :7], nominal_pairs[:7], nominal_duty[:7])
     with pytest.raises(ValueError):
         mismatch.spread(np.full((2, 8), np.nan), duty, nominal_pairs, nominal_duty)
+
+
+# the bench's ring fit at lock
+
+# knot frequencies of bands 0, 8 and 15 at the preset voltage and band 8 at both window edges,
+# from the bench's fit at tt, where the count reaches band 9 only
+TT_KNOTS = (2.1269e9, 3.7584e9, 5.2747e9)
+TT_EDGES = (2.9606e9, 4.5029e9)
+
+
+def fake_fit(monkeypatch, lock_frequency=4.0e9, reachable=None):
+    """lock_fit on made-up ring runs, which returns the names of the runs it made."""
+    made = []
+
+    def ring_runs(corner, run_dir, name, points, snapshot=None):
+        made.append(name)
+        values = {"knots": TT_KNOTS, "edges": TT_EDGES, "secant": (4.1272e9,), "lock": (lock_frequency,)}[name]
+        return [(value, None, None, None) for value in values]
+
+    monkeypatch.setattr(mismatch.ring_fit, "preset_voltage", lambda corner, run_dir: 0.3513)
+    monkeypatch.setattr(mismatch.ring_fit, "ring_runs", ring_runs)
+    if reachable is not None:
+        monkeypatch.setattr(mismatch, "reachable_bands", lambda *args: reachable)
+    return made
+
+
+def test_lock_fit_runs_no_edges_where_one_band_is_reachable(monkeypatch, tmp_path):
+    made = fake_fit(monkeypatch)
+    fit = mismatch.lock_fit(mismatch.CORNERS["tt"], tmp_path)
+    assert made == ["knots", "secant", "lock"]
+    assert fit["band"] == 9
+    # the secant from preset at 3.97 GHz to 4.127 GHz at 381.3 mV
+    assert fit["long_vctrl"] == pytest.approx(0.3569, abs=0.0005)
+    assert list(fit["vctrl"]) == sorted(fit["vctrl"])
+    assert mismatch.tuning_slope(fit) == pytest.approx(1.29, abs=0.02)
+
+
+def test_lock_fit_ranks_two_bands_on_the_edge_runs(monkeypatch, tmp_path):
+    made = fake_fit(monkeypatch, reachable=[8, 9])
+    fit = mismatch.lock_fit(mismatch.CORNERS["tt"], tmp_path)
+    assert made == ["knots", "edges", "secant", "lock"]
+    assert fit["band"] == 9
+
+
+def test_lock_fit_fails_where_the_lock_run_misses(monkeypatch, tmp_path):
+    fake_fit(monkeypatch, lock_frequency=4.02e9)
+    with pytest.raises(SimulationError, match="lock run misses"):
+        mismatch.lock_fit(mismatch.CORNERS["tt"], tmp_path)
