@@ -12,7 +12,7 @@ The bench's ring fit ran band 8 at both window edges for the tuning curve, which
 
 At 4be1150 the bench at tt gave a worst spacing of 2.667 ps against 2.635 ps before, with seed 1104 the worst in both. The duty lay within 47.50 to 50.58% as before (47.4996 and 50.5812% against 47.5018 and 50.5756%). The systematic spacing read 0.040 ps against 0.045 ps, the detect margin 111.8 mV, the band 9 with 22 units and the lock voltage 356.9 mV, all as before. Seed 1120 moved most, by 0.046 ps. Every seed landed within 2% of 4 GHz on its first run. The misses of phase_spacing stay misses.
 
-That run took 591.3 s of ngspice CPU beside a yardstick of 23.9 and 23.6 s, which is 9.1 minutes on the slower machine. The knot runs took 141.7 s, the secant and lock runs 42.7 and 34.3 s, the drive sweep 17.9 s, the nominal run 17.7 s and the seeds 336.2 s. The machine was more loaded than in the run before, and the same secant deck took 1.20 times its earlier CPU against 1.59 times for the yardstick. Scaled by the secant run instead, the cut bench takes about 12 minutes. We ran neither ss_hot nor ff_cold with the cut.
+That run took 591.3 s of ngspice CPU beside a yardstick of 23.9 and 23.6 s, which is 9.1 minutes on the slower machine. The knot runs took 141.7 s, the secant and lock runs 42.7 and 34.3 s, the drive sweep 17.9 s, the nominal run 17.7 s and the seeds 336.2 s. The machine was more loaded than in the run before, and the same secant deck took 1.20 times its earlier CPU against 1.59 times for the yardstick. Scaled by the secant run instead, the cut bench takes about 12 minutes. We also ran the bench at 4be1150 at ss_hot, without a run before the cut beside it, and compared it with the README's figures there. It gave a worst spacing of 3.253 ps against 3.29 ps, duty 46.76 to 49.91% against 46.76 to 49.92%, a systematic spacing of 0.179 ps against 0.182 ps, a detect margin of 56.6 mV and band 12 with 25 units, every seed on its first run. That run took 548.7 s beside a yardstick of 18.6 and 16.9 s, which is 11.3 minutes on the slower machine. We did not run ff_cold with the cut.
 
 ## What did not work
 
