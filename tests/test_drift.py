@@ -1,4 +1,4 @@
-"""The drift rule and the model bench's runs at the temperature ends."""
+"""The drift rule and the temperature bench's runs at the temperature ends."""
 import copy
 import csv
 from pathlib import Path
@@ -10,7 +10,7 @@ from bench_module import load_bench
 from datring import measure, model
 from datring.spice import Corner, SimulationError
 
-bench = load_bench("model")
+bench = load_bench("temperature")
 
 CASES = Path(__file__).resolve().parent / "cases" / "drift"
 

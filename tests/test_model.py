@@ -444,3 +444,53 @@ def test_preset_settles_against_the_preset_voltage():
     # a run that ends before the preset is reached fails
     with pytest.raises(bench.SimulationError):
         bench._settled(time[:3001], vctrl[:3001], 5e-3, "vctrl", preset)
+
+
+# ring grid
+
+def grid_runs(frequencies, decks, fb=True):
+    """ring_runs stand-in: each point's f from `frequencies`, fb edges after the divider's start."""
+    def runs(corner, run_dir, name, points, snapshot=None, temp=None):
+        decks.append((name, points))
+        ring = np.arange(1, 40) * 0.25e-9
+        edges = np.array([1.5e-9, 3.5e-9]) if fb else np.array([])
+        return [(frequencies(band, vctrl), ring, edges, edges + 1e-9) for band, vctrl, _ in points]
+    return runs
+
+
+def test_ring_grid_times_the_edges_from_the_preset_runs(monkeypatch):
+    from datring import model_run, ring_fit
+    from datring.spice import Corner
+
+    ring = known_ring()
+    decks = []
+    monkeypatch.setattr(ring_fit, "ring_runs", grid_runs(lambda b, v: float(ring.frequency(b, v)), decks))
+    corner = Corner("tt", "tt", 0.7, 25)
+    points, delay, edge_runs = model_run.ring_grid(corner, "unused", 0.33)
+
+    # preset runs first, band 8 long for the divider, then both edges of each band
+    assert [name for name, _ in decks] == ["knots", "grid"]
+    assert [(b, v) for b, v, _ in decks[0][1]] == [(0, 0.33), (8, 0.33), (15, 0.33)]
+    assert decks[0][1][1][2] == ring_fit.DIVIDER_RUN
+    assert [b for b, _, _ in decks[1][1]] == [0, 0, 8, 8, 15, 15]
+    assert [v for _, v, _ in decks[1][1]] == pytest.approx([LOW, HIGH] * 3)
+    assert edge_runs == 6 and len(points) == 9
+    assert delay == pytest.approx(0.25e-9)
+
+    # the bottom runs hold the periods at TABLE_SLOW of preset, the top ones at FIT_SLOW
+    f0 = float(ring.frequency(0, 0.33))
+    stops = [stop for _, _, stop in decks[1][1]]
+    assert stops[0] == pytest.approx(ring_fit.RING_START + ring_fit.FIT_PERIODS / (0.7 * f0))
+    assert stops[1] == pytest.approx(ring_fit.RING_START + ring_fit.FIT_PERIODS / (0.95 * f0))
+    assert stops[5] < stops[1] < stops[0]
+
+
+def test_ring_grid_without_fb_edges_fails(monkeypatch):
+    from datring import model_run, ring_fit
+    from datring.spice import Corner, SimulationError
+
+    decks = []
+    monkeypatch.setattr(ring_fit, "ring_runs", grid_runs(lambda b, v: 3e9, decks, fb=False))
+    with pytest.raises(SimulationError, match="no fb edge"):
+        model_run.ring_grid(Corner("tt", "tt", 0.7, 25), "unused", 0.33)
+    assert [name for name, _ in decks] == ["knots"]
