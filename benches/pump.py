@@ -22,8 +22,11 @@ PD_RELEASE = 5e-9
 PD_EDGE = 100e-12
 START = 60e-9
 WAVE_START = 4e-9
-CYCLES = 12
-SKIP = 4
+# The tracking error repeats every two cycles, up and dn leading by turns, from the third
+# cycle on. At tt its worst over cycles 2 and 3 lay within 0.002 mV of the worst over
+# cycles 4 to 11, so the run holds two cycles after two skipped.
+CYCLES = 4
+SKIP = 2
 POINTS = 5
 WINDOW_EDGE = 0.2
 TRIM_NOMINAL = 16
