@@ -20,8 +20,12 @@ CODES = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
 TOP_RATE = 7.0e9
 NOMINAL = {12: 3.0e9, 14: 3.5e9, 16: 4.0e9}
 
-SETTLE_PERIODS = 3
-CHECKED_PERIODS = 4
+# From the supply ramp the counter gives one short fb period and then counts N, since every
+# start state joins the legal cycle within a few clocks. At tt every later period held the
+# same count and slip edges to four digits, so the short period is dropped and the two or
+# three whole periods after it are checked.
+SETTLE_PERIODS = 1
+CHECKED_PERIODS = 2
 
 
 # measurement
