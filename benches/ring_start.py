@@ -23,7 +23,7 @@ from datring.spice import SimulationError, read_wrdata  # noqa: E402
 BANDS = (0, 15)
 
 # stop time of each band's transient, as the deck's tran lines give it
-STOP = {0: 4e-9, 15: 2.5e-9}
+STOP = {0: 3e-9, 15: 1.5e-9}
 STEP = 2e-12
 
 # The steady differential swing is about +-0.75 V at tt, so 0.1 V clears the 10 mV
@@ -74,7 +74,7 @@ def deck_stops(deck=ROOT / "benches" / "ring_start.sp"):
     """Band and stop time of each tran line in the deck, in order."""
     text = Path(deck).read_text()
     bands = [int(b) for b in re.findall(r"^alterparam band=(\d+)", text, re.MULTILINE)]
-    stops = [float(s) * 1e-9 for s in re.findall(r"^tran \S+ ([\d.]+)n", text, re.MULTILINE)]
+    stops = [float(f"{s}e-9") for s in re.findall(r"^tran \S+ ([\d.]+)n", text, re.MULTILINE)]
     return list(zip(bands, stops))
 
 

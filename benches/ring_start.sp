@@ -72,15 +72,17 @@ Xtapload7 vtap 0 tap7 tap_load
 
 * Each band runs long enough for several steady cycles after the start, and writes
 * stage 0's outputs for benches/ring_start.py, which measures the cycles lost. Band 15 runs
-* more than twice as fast as band 0, so a shorter run holds as many cycles.
+* more than twice as fast as band 0, so a shorter run holds as many cycles. At tt the
+* cycles lost from runs cut to 2.25 and 1.1 ns agreed with those of 4 and 2.5 ns within
+* 0.0002, so 3 and 1.5 ns leave room for a slower corner.
 .control
 alterparam band=0
 reset
-tran 2p 4n 0 2p
+tran 2p 3n 0 2p
 wrdata ring_start_b0.dat v(p0) v(p4)
 alterparam band=15
 reset
-tran 2p 2.5n 0 2p
+tran 2p 1.5n 0 2p
 wrdata ring_start_b15.dat v(p0) v(p4)
 echo datring_run_complete
 .endc
