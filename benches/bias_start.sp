@@ -25,8 +25,10 @@ let iref_dc = -1e6 * i(vout)
 set running = $&iref_dc
 echo "iref_running_ua = $running"
 
-* start-up transient from all nodes at zero, pd high until 20 ns
-tran 10p 300n uic
+* Start-up transient from all nodes at zero, pd high until 20 ns. The run ends 220 ns after
+* the release, so a current that never settles reads above the 200 ns limit. At a 100 ps
+* step the release stopped with "timestep too small".
+tran 20p 240n uic
 let unit = -1e6 * i(vout)
 let final = unit[length(unit) - 1]
 let outside = abs(unit - $running) gt (0.02 * $running)
