@@ -80,7 +80,7 @@ set level = "$&half"
 set sum_rise = 0
 set sum_fall = 0
 set sum_width = 0
-tran 0.5p 1000p 0 1p
+tran 0.5p 750p 0 1p
 meas tran base_rise trig v(in) val=$level rise=3 targ v(out) val=$level rise=3
 meas tran base_fall trig v(in) val=$level fall=3 targ v(out) val=$level fall=3
 set rise0 = "$&base_rise"
