@@ -45,6 +45,11 @@ PLACES = ("bottom", "middle", "top")
 # the middle, and at 1.3 the ss_cold run of band 1 at the bottom held too few periods.
 SPEED = {"ss_cold": 1.0, "ff_hot": 0.55}
 
+# The same at the window's middle and top against its bottom. This bench's run on cd2aaf9 gave
+# 1.23 to 1.27 times band 0's bottom frequency at the middle and 1.42 to 1.59 at the top, and
+# with these shares every run held at least 12% more than three periods.
+PLACE_SPEED = {"bottom": 1.0, "middle": 1.2, "top": 1.4}
+
 def crossing_corner(name, netlist=None):
     """The crossing's corner with signoff's cells and a header written by hand."""
     base = CROSSINGS[name]
@@ -57,9 +62,9 @@ def control_voltage(place, vdd):
     return {"bottom": low, "middle": (low + high) / 2, "top": high}[place]
 
 
-def run_length(name, band):
-    """Short run holding three periods at the lowest frequency expected in the band."""
-    return ring_fit.fit_run_length(SPEED[name] * ring_fit.slow_guess(band))
+def run_length(name, band, place):
+    """Short run holding three periods at the lowest frequency expected at the point."""
+    return ring_fit.fit_run_length(SPEED[name] * PLACE_SPEED[place] * ring_fit.slow_guess(band))
 
 
 # figures
@@ -139,7 +144,7 @@ def crossing_figures(table, unit_count, target=TARGET):
 def run_crossing(name, netlist, run_dir):
     """One deck of short ring runs at the crossing, each from its own operating point."""
     corner = crossing_corner(name, netlist)
-    points = [(band, control_voltage(place, corner.vdd), run_length(name, band)) for band, place in POINTS]
+    points = [(band, control_voltage(place, corner.vdd), run_length(name, band, place)) for band, place in POINTS]
     progress(f"crossing {name}: {len(points)} ring runs")
     runs = ring_fit.ring_runs(corner, run_dir, "crossing", points)
     table = {key: run[0] for key, run in zip(POINTS, runs)}
