@@ -38,7 +38,7 @@ Xbuf vdd 0 low nbias pbias vctrl vdum cp_buffer
 Xlf vctrl 0 loop_filter
 .ic v(vctrl)={vdd/2} v(xlf.zero)={vdd/2} v(vdum)={vdd/2}
 
-.tran 1p 54000p 0 5p
+.tran 1p 54000p 0 2p
 
 .control
 run
