@@ -82,4 +82,4 @@ Against the run with 24 kicks 1.618 periods apart (326c47c), the jitter of the p
 
 `doc/plots/phase_noise.png` shows each source's phase noise at the output at N = 16, from the tt run on e50780f (`make phase-noise-plot`).
 
-The bench took 11.4, 10.0 and 14.1 CPU minutes at tt, ss_hot and ff_cold (user and system time of `signoff sim`, from `/usr/bin/time`), 11.2, 9.9 and 13.9 of them in ngspice, on a machine shared with other simulations. It is still over the 4 minutes budgeted a corner. At tt the five ring-fit runs took 2.6 minutes, the three ISF transients 7.8 (about 17 CPU s a simulated ns of the loaded ring), the block runs and the ring, vi_stage, pump and filter `.noise` 0.4, and the divider, PFD and phase buffer 0.7. The fit's runs are the settle bench's and the 20 kicks are the specification's fewest, so the ISF's spacing is the one lever left, and closer kicks did not settle.
+The bench took 11.4, 10.0 and 14.1 CPU minutes at tt, ss_hot and ff_cold (user and system time of `signoff sim`, from `/usr/bin/time`), 11.2, 9.9 and 13.9 of them in ngspice, on a machine shared with other simulations. It is still over the 4 minutes budgeted a corner. At tt the five ring-fit runs took 2.6 minutes, the three ISF transients 7.8 (about 17 CPU s a simulated ns of the loaded ring), the block runs and the ring, vi_stage, pump and filter `.noise` 0.4, and the divider, PFD and phase buffer 0.7. The fit's runs are the settle bench's and the 20 kicks are the specification's fewest, so the ISF's spacing is the one lever left, and closer kicks did not settle. Run by hand at tt on cd2aaf9, the bench took 968.5 ngspice CPU seconds, 14.6 to 20.6 minutes on the slower machine by the yardstick before and after it, with the fit at 206 s and the three ISF transients at 683 s. A larger trtol and leaving out the tap loads moved the divider's, the phase buffer's or the ring's jitter by more than a few percent and were not kept (note "Noise bench: run time of the ISF transients" in `doc/failures/`).
