@@ -6,6 +6,7 @@ import pytest
 from bench_module import load_bench
 
 from datring import ring_fit
+from datring.spice import Corner, SimulationError
 
 loop = load_bench("loop")
 
@@ -234,6 +235,84 @@ def test_fit_run_length_holds_the_periods():
 
 
 # lock voltage by one secant step
+
+
+# ring runs
+
+def clock_wave(stop, period, vdd=0.7, step=1e-12):
+    """Rising through vdd/2 a quarter period after each start of a period, falling at three quarters."""
+    time = np.arange(0, stop, step)
+    return time, vdd / 2 * (1 - np.cos(2 * np.pi * time / period))
+
+
+def simulated(decks, period=250e-12, fb_period=4e-9, skip=()):
+    """A run_deck that writes each wrdata file of the deck as ngspice would, and keeps the deck."""
+    def run(text, run_dir, name, tolerate=()):
+        decks[name] = text
+        stop = None
+        for line in text.splitlines():
+            if line.startswith("tran "):
+                stop = float(line.split()[2])
+            if line.startswith("wrdata ") and line.split()[1] not in skip:
+                time, ring = clock_wave(stop, period)
+                fb = clock_wave(stop, fb_period)[1] if "v(fb)" in line else ring
+                data = np.column_stack([time, ring, time, fb])
+                np.savetxt(Path(run_dir) / line.split()[1], data)
+        return f"log of {name}\n"
+    return run
+
+
+def ring_corner(tmp_path):
+    return Corner("tt", "tt", 0.7, 25, netlist=str(tmp_path / "cells.spice"))
+
+
+def test_ring_runs_divider_only_where_fb_is_read(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(ring_fit, "run_deck", simulated(decks))
+    points = [(0, 0.2, 1.5e-9), (8, 0.35, ring_fit.DIVIDER_RUN), (15, 0.5, 1.5e-9)]
+    runs = ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "table", points)
+    assert sorted(decks) == ["table", "table_short"]
+    assert "xdiv " not in decks["table_short"] and "xdummy0 vdiv 0 tap0 tap_load" in decks["table_short"]
+    assert "xdiv " in decks["table"] and "xdummy0 " not in decks["table"]
+    assert decks["table_short"].count("tran ") == 2 and decks["table"].count("tran ") == 1
+    assert (tmp_path / "table.log").read_text() == "log of table_short\nlog of table\n"
+
+    # results in the order of the points, fb edges only from the divider's run
+    assert [run[0] for run in runs] == pytest.approx([4e9] * 3)
+    assert runs[0][2].size == 0 and runs[2][3].size == 0
+    assert runs[1][2] == pytest.approx([1e-9], abs=1e-12)
+    assert runs[1][3] == pytest.approx([3e-9], abs=1e-12)
+    assert runs[2][1][0] > ring_fit.RING_START
+
+
+def test_ring_runs_snapshot_run_keeps_the_divider(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(ring_fit, "run_deck", simulated(decks))
+    points = [(8, 0.3, 1.5e-9), (8, 0.35, 1.5e-9)]
+    ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "lock", points, snapshot="lock.ic")
+    assert "wrnodev lock.ic" in decks["lock"] and "xdiv " in decks["lock"]
+    assert "wrnodev" not in decks["lock_short"] and decks["lock_short"].count("tran ") == 1
+
+    # one kind of run only: one deck under the call's own name
+    decks.clear()
+    ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "knots", points)
+    assert list(decks) == ["knots"] and "xdiv " not in decks["knots"]
+
+
+def test_ring_runs_reads_edges_after_the_start_only(tmp_path, monkeypatch):
+    # two periods after RING_START give too few edges, and so does a slower ring
+    monkeypatch.setattr(ring_fit, "run_deck", simulated({}, period=0.6e-9))
+    with pytest.raises(SimulationError, match="point 0"):
+        ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "short", [(8, 0.35, ring_fit.RING_START + 1.3e-9)])
+    monkeypatch.setattr(ring_fit, "run_deck", simulated({}, period=0.4e-9))
+    runs = ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "short", [(8, 0.35, ring_fit.RING_START + 1.3e-9)])
+    assert runs[0][0] == pytest.approx(2.5e9, rel=1e-3)
+
+
+def test_ring_runs_missing_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring_fit, "run_deck", simulated({}, skip=("fit_1.txt",)))
+    with pytest.raises(SimulationError, match="no data file"):
+        ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "fit", [(8, 0.3, 1.5e-9), (8, 0.4, 1.5e-9)])
 
 def test_secant_start_towards_the_target():
     # 7.5% slow at preset and 1.3 per volt: about 62 mV up

@@ -21,11 +21,12 @@ WINDOW_EDGE = 0.2
 TABLE_POINTS = 4
 
 # ring fits. A run starts the ring from a running snapshot (ring_kick), but its bias and
-# vi_stage start from the operating point of the stopped ring. At ff_cold and 0.4 V the
-# period still grew 0.08% from the one ending 0.7 ns after the start to the next, so a short
-# run lets RING_START pass, then holds three periods at the slowest frequency expected, and
-# its last two must agree.
-RING_START = 0.6e-9
+# vi_stage start from the operating point of the stopped ring. At tt and ff_cold the first
+# period after the start was up to 0.3% short at band 15, the one after it 0.04%, and every
+# period ending after 0.4 ns agreed with the last within 0.02%. So a short run lets
+# RING_START pass, then holds three periods at the slowest frequency expected, and its last
+# two must agree.
+RING_START = 0.3e-9
 FIT_PERIODS = 3.25
 SETTLED = 5e-4
 DIVIDER_START = 1.0e-9
@@ -282,18 +283,22 @@ def ring_kick(prefix, vdd):
     return ".ic " + " ".join(f"v({prefix}p{k})={vdd if k in high else 0:g}" for k in range(8))
 
 
-def clock_path():
+def clock_path(divider=True):
     """Ring, phase buffers with their lane loads, tap buffers, divider and bias, as the vco bench has them.
 
     The divider and the tap loads run from vdiv, which ramps up from zero, because their
-    dynamic nodes leave the operating point open.
+    dynamic nodes leave the operating point open. With divider False a tap_load stands in
+    for the divider on tap0 as on the other taps, for runs whose fb nobody reads.
     """
     lines = ["xbias vdd 0 pd iref nbias pbias cgm_bias",
              "xvco vdd 0 pd vctrl iref b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco"]
     for k in range(8):
         lines += [f"xph{k} vdd 0 pd p{k} ph{k} phase_buffer", f"xlane{k} ph{k} 0 lane_load"]
-    lines += ["xtap0 vdd 0 p0 tap0 tap_buffer", "xdiv vdiv 0 tap0 ndiv0 ndiv1 fb slip divider",
-              "cfb fb 0 {1f*cap_scale}", "cslip slip 0 {1f*cap_scale}"]
+    lines += ["xtap0 vdd 0 p0 tap0 tap_buffer"]
+    if divider:
+        lines += ["xdiv vdiv 0 tap0 ndiv0 ndiv1 fb slip divider", "cfb fb 0 {1f*cap_scale}", "cslip slip 0 {1f*cap_scale}"]
+    else:
+        lines += ["xdummy0 vdiv 0 tap0 tap_load"]
     for k in range(1, 8):
         lines += [f"xtap{k} vdd 0 p{k} tap{k} tap_buffer", f"xdummy{k} vdiv 0 tap{k} tap_load"]
     return lines
@@ -348,23 +353,23 @@ def ring_runs(corner, run_dir, name, points, snapshot=None, temp=None):
     file name, the node voltages at the end of the last transient are written there as
     .ic lines. With temp, a .temp line after the corner's header overrides its temperature,
     since ngspice keeps the last one.
+
+    Only the runs that last DIVIDER_RUN and the snapshot's run carry the divider. The others
+    run in a deck of their own with a tap_load on tap0, and give no fb edges. Where a call
+    needs both decks, NAME.log holds both logs, so that it names one analysis a point.
     """
+    last = len(points) - 1
+    divided = [k for k, (_, _, stop) in enumerate(points) if stop >= DIVIDER_RUN or (snapshot and k == last)]
+    short = [k for k in range(len(points)) if k not in divided]
+    if short and divided:
+        logs = [_ring_deck(corner, run_dir, f"{name}_short", name, points, short, False, None, temp),
+                _ring_deck(corner, run_dir, name, name, points, divided, True, snapshot, temp)]
+        (Path(run_dir) / f"{name}.log").write_text("".join(logs))
+    elif short:
+        _ring_deck(corner, run_dir, name, name, points, short, False, None, temp)
+    else:
+        _ring_deck(corner, run_dir, name, name, points, divided, True, snapshot, temp)
     vdd = corner.vdd
-    body = [f".temp {temp:g}"] if temp is not None else []
-    body += supply(vdd) + control("pd", "pd", 0) + band_lines(points[0][0], vdd) + ndiv_lines(vdd)
-    body += ["vvctrl vctrl_drive 0 dc 0", "rvctrl vctrl_drive vctrl 1k"]
-    body += [f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
-    body += clock_path() + [ring_kick("", vdd)]
-    controls = []
-    for k, (band, vctrl, stop) in enumerate(points):
-        controls += [f"alter v{pin} dc={value}" for pin, value in band_levels(band, vdd)]
-        controls += [f"alter vvctrl dc={vctrl:.6g}", f"tran {FIT_STEP:.3g} {stop:.6g} 0 {FIT_STEP:.3g}",
-                     f"wrdata {name}_{k}.txt v(p0) v(fb)"]
-        if snapshot and k == len(points) - 1:
-            controls += [f"wrnodev {snapshot}"]
-        controls += ["destroy all"]
-    text = deck(f"ring fit {name}", corner, run_dir, body, controls, levels=levels_present(LEVELS[:-1]))
-    run_deck(text, run_dir, name, tolerate=TOLERATED)
     results = []
     for k, (band, vctrl, _) in enumerate(points):
         time, values = distinct_times(*read_wrdata(Path(run_dir) / f"{name}_{k}.txt", 2))
@@ -377,11 +382,35 @@ def ring_runs(corner, run_dir, name, points, snapshot=None, temp=None):
         fb = []
         for edge in ("rise", "fall"):
             try:
-                fb.append(measure.crossings(time, values[:, 1], vdd / 2, edge))
+                fb.append(measure.crossings(time, values[:, 1], vdd / 2, edge) if k in divided else np.array([]))
             except ValueError:
                 fb.append(np.array([]))
         results.append((frequency, ring, *fb))
     return results
+
+
+def _ring_deck(corner, run_dir, deck_name, name, points, keys, divider, snapshot, temp):
+    """One deck of ring runs at the points whose index is in keys, returning its log."""
+    vdd = corner.vdd
+    body = [f".temp {temp:g}"] if temp is not None else []
+    body += supply(vdd) + control("pd", "pd", 0) + band_lines(points[keys[0]][0], vdd) + ndiv_lines(vdd)
+    body += ["vvctrl vctrl_drive 0 dc 0", "rvctrl vctrl_drive vctrl 1k"]
+    body += [f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
+    body += clock_path(divider) + [ring_kick("", vdd)]
+
+    # p0 twice where there is no fb, so that every data file has two columns
+    fb = "v(fb)" if divider else "v(p0)"
+    controls = []
+    for k in keys:
+        band, vctrl, stop = points[k]
+        controls += [f"alter v{pin} dc={value}" for pin, value in band_levels(band, vdd)]
+        controls += [f"alter vvctrl dc={vctrl:.6g}", f"tran {FIT_STEP:.3g} {stop:.6g} 0 {FIT_STEP:.3g}",
+                     f"wrdata {name}_{k}.txt v(p0) {fb}"]
+        if snapshot and k == keys[-1]:
+            controls += [f"wrnodev {snapshot}"]
+        controls += ["destroy all"]
+    text = deck(f"ring fit {deck_name}", corner, run_dir, body, controls, levels=levels_present(LEVELS[:-1]))
+    return run_deck(text, run_dir, deck_name, tolerate=TOLERATED)
 
 
 def band_fit(corner, run_dir):
