@@ -274,6 +274,7 @@ def test_ring_runs_divider_only_where_fb_is_read(tmp_path, monkeypatch):
     assert sorted(decks) == ["table", "table_short"]
     assert "xdiv " not in decks["table_short"] and "xdummy0 vdiv 0 tap0 tap_load" in decks["table_short"]
     assert "xdiv " in decks["table"] and "xdummy0 " not in decks["table"]
+    assert ".option noopiter" in decks["table_short"] and "noopiter" not in decks["table"]
     assert decks["table_short"].count("tran ") == 2 and decks["table"].count("tran ") == 1
     assert (tmp_path / "table.log").read_text() == "log of table_short\nlog of table\n"
 

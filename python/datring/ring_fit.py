@@ -398,6 +398,11 @@ def _ring_deck(corner, run_dir, deck_name, name, points, keys, divider, snapshot
     body += [f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
     body += clock_path(divider) + [ring_kick("", vdd)]
 
+    # The plain Newton start of the operating point never converged here, and gave up after
+    # 100 iterations before gmin stepping. The runs without the divider skip it.
+    if not divider:
+        body += [".option noopiter"]
+
     # p0 twice where there is no fb, so that every data file has two columns
     fb = "v(fb)" if divider else "v(p0)"
     controls = []
