@@ -4,9 +4,9 @@ Every ring fit of the model, temperature, settle, step, noise and mismatch bench
 
 The ngspice statistics of one run (band 15 at 0.5 V, 1.66 ns) show where that goes. The operating point takes about 480 Newton iterations, 5 s, through dynamic gmin stepping. The transient takes 857 time points at about 4.1 iterations each, so the cost follows the simulated time. The ring had settled early. At tt the first period of band 8 at preset, ending at 0.46 ns, was 0.05% short and every later one agreed with the last within 0.003%. At ff_cold the first period after the start of band 15 at 0.535 V was 0.3% short, the next 0.04%, and all later ones within 0.02% (the 2 ps step's own scatter at 7.2 GHz). Band 8 at preset ran within 0.05% from its first period at ff_cold too.
 
-We cut two things. RING_START went from 0.6 to 0.3 ns, which takes 0.3 ns off every short run. The runs whose fb edges nobody reads, all but the 4.6 ns divider runs and the run that writes the snapshot, now run in a deck of their own with a tap_load on tap0 in place of the divider, as on the other seven taps, so the ring's load is the same and div678's 81 devices drop out. Both decks' logs go into the call's own log, which the model bench counts analyses in. The same 15 runs then took 699 CPU s, 724 s scaled (yardstick 20.8 and 21.7 s), 48 s a run, about 10% less, on 13% less simulated time, since the 4.6 ns divider run keeps its form. The CPU times of these runs move by 10% with the other load on the machine, so we also ran band 8 at preset at tt alone in both forms, one after the other: 3,989 Newton iterations and 44.0 CPU s in the old form, 3,249 and 35.2 s in the new, with the frequency 0.0002% apart. Every frequency agreed with the old form within 0.007%, band 8's fb edges of the divider run to 0.1 ps, and the 20 mV differences within 0.013% except band 15's at preset, 0.19%, from the step's scatter at 5.3 GHz. At ss_hot and ff_cold we ran bands 0, 8 and 15 at 0.2 V, preset and vdd - 0.2 V respectively, and band 8's divider run, in both forms. There the frequencies moved at most 0.002% at ss_hot and 0.010% at ff_cold (band 15 at 0.535 V, 7.2 GHz), and the divider runs' fb edges not at all.
+We cut two things first. RING_START went from 0.6 to 0.3 ns, which takes 0.3 ns off every short run. The runs whose fb edges nobody reads, all but the 4.6 ns divider runs and the run that writes the snapshot, now run in a deck of their own with a tap_load on tap0 in place of the divider, as on the other seven taps, so the ring's load is the same and div678's 81 devices drop out. Both decks' logs go into the call's own log, which the model bench counts analyses in. The same 15 runs then took 699 CPU s, 724 s scaled (yardstick 20.8 and 21.7 s), 48 s a run, about 10% less, on 13% less simulated time, since the 4.6 ns divider run keeps its form. The CPU times of these runs move by 10% with the other load on the machine, so we also ran band 8 at preset at tt alone in both forms, one after the other: 3,989 Newton iterations and 44.0 CPU s in the old form, 3,249 and 35.2 s in the new, with the frequency 0.0002% apart. Every frequency agreed with the old form within 0.007%, band 8's fb edges of the divider run to 0.1 ps, and the 20 mV differences within 0.013% except band 15's at preset, 0.19%, from the step's scatter at 5.3 GHz. At ss_hot and ff_cold we ran bands 0, 8 and 15 at 0.2 V, preset and vdd - 0.2 V respectively, and band 8's divider run, in both forms. There the frequencies moved at most 0.002% at ss_hot and 0.010% at ff_cold (band 15 at 0.535 V, 7.2 GHz), and the divider runs' fb edges not at all.
 
-The operating point of every run first tried 100 plain Newton iterations, which never converged here, and then went through gmin stepping. The runs without the divider now skip the plain start (.option noopiter), which saves about 100 of their 3,200 to 4,000 iterations. On the nine short points at tt the frequencies came out the same to seven digits. At ff_cold, on bands 0, 8 and 15 at 0.2 V, preset and 0.535 V, they moved at most 0.002%. The divider runs keep the plain start, so the snapshot that the step bench starts from comes from the same operating point as before.
+Then the operating point. Every run first tried 100 plain Newton iterations, which never converged here, and then went through gmin stepping. The runs without the divider now skip the plain start (.option noopiter), which saves about 100 of their 3,200 to 4,000 iterations. On the nine short points at tt the frequencies came out the same to seven digits. At ff_cold, on bands 0, 8 and 15 at 0.2 V, preset and 0.535 V, they moved at most 0.002%. The divider runs keep the plain start, so the snapshot that the step bench starts from comes from the same operating point as before.
 
 What did not help. A larger maximum step gave no fewer time points, since the truncation error control already holds the step near 2 to 3 ps: at 3 and 4 ps band 15 at 0.5 V took 864 and 922 time points against 857, and its frequency moved 0.05%. A reltol of 3e-3 saved 3.6% of the iterations, and abstol 1e-10 with vntol 1e-5 under 1%, too little to change what the frequencies rest on. A tap_load on tap0 with fb and slip left on their capacitors alone failed its operating point (no pivot on the floating nodes), so the deck without the divider drops those capacitors too. We did not run the benches themselves with this form.
 
