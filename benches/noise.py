@@ -47,6 +47,10 @@ KICKS = 20
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 4e-12
 KICK_SPACING = 1 + (3 - math.sqrt(5)) / 2
+# The ISF run keeps its own 0.6 ns start, which the ring fits left for 0.3 ns, so that its kicks
+# land where they did. The kicks sample the ISF's narrow peak, and a small change of the waves
+# (the tap loads left out) moved the ring's share by 16% at tt, N = 16.
+ISF_START = 0.6e-9
 PREROLL_PERIODS = 3
 SETTLE = 0.4
 TAIL = 1.0
@@ -139,7 +143,7 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     """
     vdd = corner.vdd
     period = 1 / point["target"]
-    first = ring_fit.RING_START + PREROLL_PERIODS * period
+    first = ISF_START + PREROLL_PERIODS * period
     times = kick_times(first, period, KICKS)
     charges = [charge] * KICKS
     stop = times[-1] + TAIL * period
@@ -165,8 +169,8 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     for k, node in enumerate(nodes):
         crossings = [measure.crossings(time, values[:, k], half, edge) for edge in ("rise", "fall")]
         rises, falls = noise.drop_glitches(*crossings, GLITCH * period)
-        series[f"{node}_rise"] = rises[rises > ring_fit.RING_START]
-        series[f"{node}_fall"] = falls[falls > ring_fit.RING_START]
+        series[f"{node}_rise"] = rises[rises > ISF_START]
+        series[f"{node}_fall"] = falls[falls > ISF_START]
     try:
         edge_time, cycles, measured = noise.edge_cycles(series, "p0_rise", first - 2 * KICK_WIDTH)
         shift, theta = noise.kick_shifts(edge_time, cycles, times, measured, SETTLE)
