@@ -233,6 +233,29 @@ def test_fit_run_length_holds_the_periods():
         ring_fit.fit_run_length(float("nan"))
 
 
+def test_estimate_run_length_follows_the_tuning():
+    bands = {"curve": {9: 4e9, 10: 8e9}, "tuning": ring_fit.tuning_curve(linear_tuning(slope=1.2))}
+    margin = ring_fit.TABLE_MARGIN
+    assert ring_fit.estimate_run_length(bands, 9, 0.35) == pytest.approx(ring_fit.fit_run_length(margin * 4e9))
+    # 0.15 V down is exp(-0.18) slower, and a band twice as fast holds its periods in half the time
+    assert ring_fit.estimate_run_length(bands, 9, 0.2) == pytest.approx(
+        ring_fit.fit_run_length(margin * 4e9 * np.exp(-0.18)))
+    assert ring_fit.estimate_run_length(bands, 10, 0.35) - ring_fit.RING_START == pytest.approx(
+        (ring_fit.estimate_run_length(bands, 9, 0.35) - ring_fit.RING_START) / 2)
+    assert ring_fit.estimate_run_length(bands, 9, 0.2) > ring_fit.estimate_run_length(bands, 9, 0.5)
+
+
+def test_estimate_run_length_garbled():
+    bands = {"curve": {9: 4e9}, "tuning": ring_fit.tuning_curve(linear_tuning())}
+    for vctrl in (0.19, 0.51, float("nan")):
+        with pytest.raises(ValueError):
+            ring_fit.estimate_run_length(bands, 9, vctrl)
+    with pytest.raises(KeyError):
+        ring_fit.estimate_run_length(bands, 8, 0.35)
+    with pytest.raises(ValueError):
+        ring_fit.estimate_run_length({"curve": {9: -4e9}, "tuning": bands["tuning"]}, 9, 0.35)
+
+
 # lock voltage by one secant step
 
 def test_secant_start_towards_the_target():
@@ -385,6 +408,59 @@ def test_snapshot_garbled():
                 text + ".ic v(p1) = nan\n", text.replace("v(p0)", "v(q0)"), "* empty\n"):
         with pytest.raises(loop.SimulationError):
             loop.snapshot_state(bad)
+
+
+START = """* Intermediate Transient Solution
+.ic v(vdd) = 0.7
+.ic v(pd) = 0
+.ic v(cp_en) = 0
+.ic v(preset) = 0.7
+.ic v(t0) = 0.7
+.ic v(t4) = 0
+.ic v(up) = 0
+.ic v(upb) = 0.7
+.ic v(xbias.su) = 0.00729228
+.ic v(iref) = 0.358066
+.ic v(vctrl) = 0.351307
+.ic v(xlf.zero) = 0.351306
+.ic v(xcp.xsw.a) = 0.125
+"""
+
+
+def test_start_state_leaves_out_the_sources():
+    lines = loop.start_state(START)
+    values = dict(item.split("=") for line in lines for item in line.split()[1:])
+    assert values == {"v(up)": "0", "v(upb)": "0.7", "v(xbias.su)": "0.00729228", "v(iref)": "0.358066",
+                      "v(vctrl)": "0.351307", "v(xlf.zero)": "0.351306", "v(xcp.xsw.a)": "0.125"}
+    assert all(line.startswith(".ic ") and len(line.split()) <= 9 for line in lines)
+
+
+def test_start_state_garbled():
+    for bad in (START + ".ic v(xcp.b) 0.1\n", START + ".ic v(xcp.b) = inf\n",
+                START.replace("v(vctrl)", "v(vtune)"), START.replace("xbias.su", "su"), "* empty\n"):
+        with pytest.raises(loop.SimulationError):
+            loop.start_state(bad)
+
+
+def test_preset_voltage_writes_the_start_state(tmp_path, monkeypatch):
+    from datring.spice import CORNERS
+    decks = []
+
+    def fake_run(text, run_dir, name, **options):
+        decks.append((name, text))
+        return "preset_mv = 351.3\n" if "print preset_mv" in text else "\n"
+
+    monkeypatch.setattr(ring_fit, "run_deck", fake_run)
+    assert ring_fit.preset_voltage(CORNERS["tt"], tmp_path) == pytest.approx(0.3513)
+    assert ring_fit.preset_voltage(CORNERS["tt"], tmp_path, 5, "settle_start.ic") == pytest.approx(0.3513)
+    (_, plain), (name, state) = decks
+    assert "wrnodev" not in plain and "vt0 t0 0 0\n" in plain and "vt4 t4 0 0.7\n" in plain
+    assert name == "settle_start" and "wrnodev settle_start.ic" in state
+    # trim 5 is 00101 from t0 up
+    assert "vt0 t0 0 0.7\n" in state and "vt1 t1 0 0\n" in state and "vt2 t2 0 0.7\n" in state
+    monkeypatch.setattr(ring_fit, "run_deck", lambda *args, **options: "no figure\n")
+    with pytest.raises(loop.SimulationError):
+        ring_fit.preset_voltage(CORNERS["tt"], tmp_path, 5, "settle_start.ic")
 
 
 def test_first_pause_after_two_edges():

@@ -56,6 +56,11 @@ SLOW_BAND_0 = 1.8e9
 SLOW_BAND_15 = 4.4e9
 TABLE_SLOW = 0.7
 
+# Once the band curve and band TUNING_BAND's tuning are known, a run on the picked band lasts
+# for the frequency they give at its vctrl, less TABLE_MARGIN. At tt they met band 9's table
+# within 0.4%.
+TABLE_MARGIN = 0.9
+
 # The step bench finds the lock voltage by one secant step from preset, whose second point
 # comes from a first guess of the relative tuning slope, about the ring's at tt and ss_hot
 # (1.44 /V at band 8 and mid-window at tt since the fine range was widened, 0.33 before).
@@ -174,6 +179,14 @@ def fit_run_length(frequency):
     if not np.isfinite(frequency) or frequency <= 0:
         raise ValueError(f"frequency {frequency} is not a positive number")
     return RING_START + FIT_PERIODS / frequency
+
+
+def estimate_run_length(bands, band, vctrl):
+    """Length of a short run of band at vctrl, from the band curve and the tuning curve of a band_fit."""
+    coefficients, low, high = bands["tuning"]
+    if not low <= vctrl <= high:
+        raise ValueError(f"{vctrl:.3f} V lies outside the tuning curve's {low:.3f} to {high:.3f} V")
+    return fit_run_length(TABLE_MARGIN * bands["curve"][band] * float(np.exp(np.polyval(coefficients, vctrl))))
 
 
 def slow_guess(band):
@@ -323,20 +336,29 @@ def levels_present(names):
 
 # block fits
 
-def preset_voltage(corner, run_dir):
-    """vctrl that the pump's preset switch sets, with the filter, cp_buffer and bias."""
+def preset_voltage(corner, run_dir, trim=TRIM_MID, state=None):
+    """vctrl that the pump's preset switch sets, with the filter, cp_buffer and bias.
+
+    With a state file name, the operating point's node voltages are written there as .ic
+    lines, and the deck is named after it.
+    """
     vdd = corner.vdd
     body = supply(vdd) + control("pd", "pd", 0) + control("cpen", "cp_en", 0)
-    body += control("preset", "preset", f"{vdd:g}") + trim_lines(TRIM_MID, vdd)
+    body += control("preset", "preset", f"{vdd:g}") + trim_lines(trim, vdd)
     body += control("up", "up", 0) + control("upb", "upb", f"{vdd:g}")
     body += control("dn", "dn", 0) + control("dnb", "dnb", f"{vdd:g}")
     body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
              "xlf vctrl 0 loop_filter"]
-    text = deck("preset voltage", corner, run_dir, body,
-                ["op", "let preset_mv = 1000*v(vctrl)", "print preset_mv"])
-    found = measures(run_deck(text, run_dir, "preset", tolerate=TOLERATED))
+    controls = ["op", "let preset_mv = 1000*v(vctrl)", "print preset_mv"]
+    if state:
+        controls += [f"wrnodev {state}"]
+    text = deck("preset voltage", corner, run_dir, body, controls)
+    name = Path(state).stem if state else "preset"
+    found = measures(run_deck(text, run_dir, name, tolerate=TOLERATED))
+    if "preset_mv" not in found:
+        raise SimulationError(f"{name}: the operating point printed no preset voltage")
     return found["preset_mv"] / 1000
 
 
@@ -449,14 +471,13 @@ def fit_ring(corner, run_dir, at_lock=False, divider=True):
     progress("band choice: reachable " + ", ".join(f"{code} (lock near {1e3 * estimates[code]:.0f} mV)"
                                                     for code in reachable) + f", band {band} run with trim {trim}")
 
-    length = fit_run_length(TABLE_SLOW * curve[band])
     snapshot = None
     progress(f"ring fit: band {band}, " + ("secant step and lock run" if at_lock else
                                             f"{TABLE_POINTS} points over the window and the divider run"))
     if at_lock:
         # one secant step from preset, then the long run at the lock voltage
         second = secant_start(preset, curve[band], F_TARGET, low, high)
-        runs = ring_runs(corner, run_dir, "secant", [(band, second, length)])
+        runs = ring_runs(corner, run_dir, "secant", [(band, second, fit_run_length(TABLE_SLOW * curve[band]))])
         try:
             long_vctrl = secant_vctrl(preset, curve[band], second, runs[0][0], F_TARGET, low, high)
         except ValueError as error:
@@ -474,7 +495,7 @@ def fit_ring(corner, run_dir, at_lock=False, divider=True):
         long_vctrl = preset
         grid = [low, *np.linspace(low, high, TABLE_POINTS)[1:-1], high]
         reused = edges if band == TUNING_BAND else {}
-        points = [(band, vctrl, length) for vctrl in grid if vctrl not in reused]
+        points = [(band, vctrl, estimate_run_length(bands, band, vctrl)) for vctrl in grid if vctrl not in reused]
         runs = ring_runs(corner, run_dir, "table", points + [(band, preset, DIVIDER_RUN)])
         table = [(vctrl, run[0]) for (_, vctrl, _), run in zip(points, runs)] + \
             [(vctrl, run[0]) for vctrl, run in reused.items()] + [(preset, runs[-1][0])]
