@@ -13,8 +13,8 @@ from datring import measure, model  # noqa: E402
 from datring.ring_fit import (  # noqa: E402
     F_REF, T_REF, DIVIDE, F_TARGET, WINDOW_EDGE, DIVIDER_RUN, LEVELS, distinct_times,
     choice_figures, supply, control, band_lines, trim_lines, ndiv_lines, pwl, clock_pwl, deck,
-    levels_present, fit_ring, preset_voltage, compile_model, SNAPSHOT_SKIPPED, SNAPSHOT_PORTS,
-    SNAPSHOT_INSIDE, SNAPSHOT_OUTSIDE, snapshot_values)
+    levels_present, fit_ring, compile_model, SNAPSHOT_SKIPPED, SNAPSHOT_PORTS, SNAPSHOT_INSIDE,
+    SNAPSHOT_OUTSIDE, snapshot_values)
 from datring.spice import (CORNERS, SimulationError, bench_corner, measures,  # noqa: E402
                            print_figures, progress, read_wrdata, run_deck)
 
@@ -31,13 +31,8 @@ STEP_CYCLES = 5
 SPUR_CYCLES = 4
 PHASE_STEP = 100e-12
 
-# settling run. The bias, pump, dummy buffer and filter start from their operating point at
-# preset, so preset holds vctrl for a few reference cycles only, where the bias took 23 to 37
-# ns to start from zero current.
-PRE_RUN = 12e-9
-START_STATE = "settle_start.ic"
-# sources of the operating point deck, which the settling run drives itself
-START_SKIPPED = {"vdd", "pd", "cp_en", "preset"} | {f"t{k}" for k in range(5)}
+# settling run
+PRE_RUN = 60e-9
 PROGRESS = "settling run:"
 FIRST_REF = 2e-9
 # The settling run integrates with Gear's method in steps of up to 5 ps, which at tt took
@@ -110,23 +105,12 @@ def ring_model(corner, fit):
     return ring, ring.model_line("ringmodel", fit["delay"])
 
 
-def start_state(text):
-    """.ic lines of the settling run from the operating point's node voltages, its sources left out."""
-    values = [(node, value) for node, value in snapshot_values(text) if node not in START_SKIPPED]
-    if not any(node == "vctrl" for node, _ in values) or not any(node.startswith("xbias.") for node, _ in values):
-        raise SimulationError("the start state holds no vctrl or bias node")
-    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values[start:start + 8])
-            for start in range(0, len(values), 8)]
-
-
-def settle_deck(corner, run_dir, fit, osdi, state, cycles=SETTLE_CYCLES):
+def settle_deck(corner, run_dir, fit, osdi, cycles=SETTLE_CYCLES):
     """Fitted ring model with the transistor pfd, pump, cp_buffer, bias and filter.
 
     The run starts with uic, because the PFD's latches leave the operating point to gmin
-    stepping. The bias, pump, buffer and filter start from the .ic lines of `state`, their
-    operating point at preset with the run's trim. The reference already runs while preset
-    holds vctrl, so that the PFD is in its normal cycle when cp_en rises between two
-    reference edges.
+    stepping. The bias starts up while preset holds vctrl, and the reference already runs,
+    so that the PFD is in its normal cycle when cp_en rises between two reference edges.
     """
     vdd = corner.vdd
     first = FIRST_REF + np.ceil((PRE_RUN - FIRST_REF) / T_REF) * T_REF
@@ -137,6 +121,7 @@ def settle_deck(corner, run_dir, fit, osdi, state, cycles=SETTLE_CYCLES):
     ring, model_line = ring_model(corner, fit)
     f_start = float(ring.frequency(fit["band"], fit["preset"]))
     phase = DIVIDE + f_start * fit["delay"] - f_start * (first + START_ERROR)
+    preset = fit["preset"]
 
     body = supply(vdd) + control("pd", "pd", 0) + trim_lines(fit["trim"], vdd)
     body += band_lines(fit["band"], vdd) + ndiv_lines(vdd)
@@ -150,7 +135,7 @@ def settle_deck(corner, run_dir, fit, osdi, state, cycles=SETTLE_CYCLES):
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
              "xlf vctrl 0 loop_filter",
-             f".ic v(phase)={phase:.9g}", *state,
+             f".ic v(phase)={phase:.9g} v(vctrl)={preset:.6g} v(xlf.zero)={preset:.6g} v(vdum)={preset:.6g}",
              ".option method=gear"]
     controls = settle_controls(vdd, first, cycles) + ["wrdata settle.txt v(ref) v(fb) v(vctrl)"]
     return deck("settling run", corner, run_dir, body, controls, osdi=osdi), first
@@ -257,13 +242,7 @@ def settle_controls(vdd, first, cycles=SETTLE_CYCLES, step=SETTLE_STEP):
 def settle(corner, run_dir, plot=None):
     fit = fit_ring(corner, run_dir)
     osdi = compile_model(run_dir)
-    progress(f"start state: pump, dummy buffer, bias and filter at preset with trim {fit['trim']}")
-    preset_voltage(corner, run_dir, fit["trim"], START_STATE)
-    try:
-        state = start_state((Path(run_dir) / START_STATE).read_text())
-    except OSError as error:
-        raise SimulationError(f"no start state from the operating point: {error}") from error
-    text, first = settle_deck(corner, run_dir, fit, osdi, state)
+    text, first = settle_deck(corner, run_dir, fit, osdi)
     progress(f"settling run: preset holds vctrl for {PRE_RUN * 1e9:g} ns, then the loop runs from release "
              f"until it has settled, at most {SETTLE_CYCLES} reference cycles, and holds {HOLD_CYCLES} more")
     found = measures(run_deck(text, run_dir, "settle", stream=PROGRESS))
@@ -276,7 +255,7 @@ def settle(corner, run_dir, plot=None):
         raise SimulationError(f"the settling run ended at {time[-1] * 1e9:.2f} ns, not at {end * 1e9:.2f} ns "
                               f"after {found['run_cycles']:g} cycles")
 
-    # preset must have held vctrl up to the release
+    # preset must have held vctrl through the bias start-up
     start_vctrl = float(np.interp(PRE_RUN, time, values[:, 2]))
     if abs(start_vctrl - fit["preset"]) > PRESET_HOLD:
         raise SimulationError(f"vctrl at release is {start_vctrl * 1e3:.1f} mV, preset is {fit['preset'] * 1e3:.1f} mV")

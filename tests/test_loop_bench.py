@@ -410,59 +410,6 @@ def test_snapshot_garbled():
             loop.snapshot_state(bad)
 
 
-START = """* Intermediate Transient Solution
-.ic v(vdd) = 0.7
-.ic v(pd) = 0
-.ic v(cp_en) = 0
-.ic v(preset) = 0.7
-.ic v(t0) = 0.7
-.ic v(t4) = 0
-.ic v(up) = 0
-.ic v(upb) = 0.7
-.ic v(xbias.su) = 0.00729228
-.ic v(iref) = 0.358066
-.ic v(vctrl) = 0.351307
-.ic v(xlf.zero) = 0.351306
-.ic v(xcp.xsw.a) = 0.125
-"""
-
-
-def test_start_state_leaves_out_the_sources():
-    lines = loop.start_state(START)
-    values = dict(item.split("=") for line in lines for item in line.split()[1:])
-    assert values == {"v(up)": "0", "v(upb)": "0.7", "v(xbias.su)": "0.00729228", "v(iref)": "0.358066",
-                      "v(vctrl)": "0.351307", "v(xlf.zero)": "0.351306", "v(xcp.xsw.a)": "0.125"}
-    assert all(line.startswith(".ic ") and len(line.split()) <= 9 for line in lines)
-
-
-def test_start_state_garbled():
-    for bad in (START + ".ic v(xcp.b) 0.1\n", START + ".ic v(xcp.b) = inf\n",
-                START.replace("v(vctrl)", "v(vtune)"), START.replace("xbias.su", "su"), "* empty\n"):
-        with pytest.raises(loop.SimulationError):
-            loop.start_state(bad)
-
-
-def test_preset_voltage_writes_the_start_state(tmp_path, monkeypatch):
-    from datring.spice import CORNERS
-    decks = []
-
-    def fake_run(text, run_dir, name, **options):
-        decks.append((name, text))
-        return "preset_mv = 351.3\n" if "print preset_mv" in text else "\n"
-
-    monkeypatch.setattr(ring_fit, "run_deck", fake_run)
-    assert ring_fit.preset_voltage(CORNERS["tt"], tmp_path) == pytest.approx(0.3513)
-    assert ring_fit.preset_voltage(CORNERS["tt"], tmp_path, 5, "settle_start.ic") == pytest.approx(0.3513)
-    (_, plain), (name, state) = decks
-    assert "wrnodev" not in plain and "vt0 t0 0 0\n" in plain and "vt4 t4 0 0.7\n" in plain
-    assert name == "settle_start" and "wrnodev settle_start.ic" in state
-    # trim 5 is 00101 from t0 up
-    assert "vt0 t0 0 0.7\n" in state and "vt1 t1 0 0\n" in state and "vt2 t2 0 0.7\n" in state
-    monkeypatch.setattr(ring_fit, "run_deck", lambda *args, **options: "no figure\n")
-    with pytest.raises(loop.SimulationError):
-        ring_fit.preset_voltage(CORNERS["tt"], tmp_path, 5, "settle_start.ic")
-
-
 def test_first_pause_after_two_edges():
     # last fit edge 1.1 ns before the snapshot: macro edges at 2.9 and 6.9 ns
     assert loop.first_pause(5.5e-9, 6.6e-9, T) == pytest.approx(7.9e-9)

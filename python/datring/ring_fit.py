@@ -336,29 +336,20 @@ def levels_present(names):
 
 # block fits
 
-def preset_voltage(corner, run_dir, trim=TRIM_MID, state=None):
-    """vctrl that the pump's preset switch sets, with the filter, cp_buffer and bias.
-
-    With a state file name, the operating point's node voltages are written there as .ic
-    lines, and the deck is named after it.
-    """
+def preset_voltage(corner, run_dir):
+    """vctrl that the pump's preset switch sets, with the filter, cp_buffer and bias."""
     vdd = corner.vdd
     body = supply(vdd) + control("pd", "pd", 0) + control("cpen", "cp_en", 0)
-    body += control("preset", "preset", f"{vdd:g}") + trim_lines(trim, vdd)
+    body += control("preset", "preset", f"{vdd:g}") + trim_lines(TRIM_MID, vdd)
     body += control("up", "up", 0) + control("upb", "upb", f"{vdd:g}")
     body += control("dn", "dn", 0) + control("dnb", "dnb", f"{vdd:g}")
     body += ["xbias vdd 0 pd iref nbias pbias cgm_bias",
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
              "xlf vctrl 0 loop_filter"]
-    controls = ["op", "let preset_mv = 1000*v(vctrl)", "print preset_mv"]
-    if state:
-        controls += [f"wrnodev {state}"]
-    text = deck("preset voltage", corner, run_dir, body, controls)
-    name = Path(state).stem if state else "preset"
-    found = measures(run_deck(text, run_dir, name, tolerate=TOLERATED))
-    if "preset_mv" not in found:
-        raise SimulationError(f"{name}: the operating point printed no preset voltage")
+    text = deck("preset voltage", corner, run_dir, body,
+                ["op", "let preset_mv = 1000*v(vctrl)", "print preset_mv"])
+    found = measures(run_deck(text, run_dir, "preset", tolerate=TOLERATED))
     return found["preset_mv"] / 1000
 
 
