@@ -234,6 +234,29 @@ def test_fit_run_length_holds_the_periods():
         ring_fit.fit_run_length(float("nan"))
 
 
+def test_estimate_run_length_follows_the_tuning():
+    bands = {"curve": {9: 4e9, 10: 8e9}, "tuning": ring_fit.tuning_curve(linear_tuning(slope=1.2))}
+    margin = ring_fit.TABLE_MARGIN
+    assert ring_fit.estimate_run_length(bands, 9, 0.35) == pytest.approx(ring_fit.fit_run_length(margin * 4e9))
+    # 0.15 V down is exp(-0.18) slower, and a band twice as fast holds its periods in half the time
+    assert ring_fit.estimate_run_length(bands, 9, 0.2) == pytest.approx(
+        ring_fit.fit_run_length(margin * 4e9 * np.exp(-0.18)))
+    assert ring_fit.estimate_run_length(bands, 10, 0.35) - ring_fit.RING_START == pytest.approx(
+        (ring_fit.estimate_run_length(bands, 9, 0.35) - ring_fit.RING_START) / 2)
+    assert ring_fit.estimate_run_length(bands, 9, 0.2) > ring_fit.estimate_run_length(bands, 9, 0.5)
+
+
+def test_estimate_run_length_garbled():
+    bands = {"curve": {9: 4e9}, "tuning": ring_fit.tuning_curve(linear_tuning())}
+    for vctrl in (0.19, 0.51, float("nan")):
+        with pytest.raises(ValueError):
+            ring_fit.estimate_run_length(bands, 9, vctrl)
+    with pytest.raises(KeyError):
+        ring_fit.estimate_run_length(bands, 8, 0.35)
+    with pytest.raises(ValueError):
+        ring_fit.estimate_run_length({"curve": {9: -4e9}, "tuning": bands["tuning"]}, 9, 0.35)
+
+
 # lock voltage by one secant step
 
 

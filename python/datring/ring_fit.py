@@ -57,6 +57,11 @@ SLOW_BAND_0 = 1.8e9
 SLOW_BAND_15 = 4.4e9
 TABLE_SLOW = 0.7
 
+# Once the band curve and band TUNING_BAND's tuning are known, a run on the picked band lasts
+# for the frequency they give at its vctrl, less TABLE_MARGIN. At tt they met band 9's table
+# within 0.4%.
+TABLE_MARGIN = 0.9
+
 # The step bench finds the lock voltage by one secant step from preset, whose second point
 # comes from a first guess of the relative tuning slope, about the ring's at tt and ss_hot
 # (1.44 /V at band 8 and mid-window at tt since the fine range was widened, 0.33 before).
@@ -175,6 +180,14 @@ def fit_run_length(frequency):
     if not np.isfinite(frequency) or frequency <= 0:
         raise ValueError(f"frequency {frequency} is not a positive number")
     return RING_START + FIT_PERIODS / frequency
+
+
+def estimate_run_length(bands, band, vctrl):
+    """Length of a short run of band at vctrl, from the band curve and the tuning curve of a band_fit."""
+    coefficients, low, high = bands["tuning"]
+    if not low <= vctrl <= high:
+        raise ValueError(f"{vctrl:.3f} V lies outside the tuning curve's {low:.3f} to {high:.3f} V")
+    return fit_run_length(TABLE_MARGIN * bands["curve"][band] * float(np.exp(np.polyval(coefficients, vctrl))))
 
 
 def slow_guess(band):
@@ -483,14 +496,13 @@ def fit_ring(corner, run_dir, at_lock=False, divider=True):
     progress("band choice: reachable " + ", ".join(f"{code} (lock near {1e3 * estimates[code]:.0f} mV)"
                                                     for code in reachable) + f", band {band} run with trim {trim}")
 
-    length = fit_run_length(TABLE_SLOW * curve[band])
     snapshot = None
     progress(f"ring fit: band {band}, " + ("secant step and lock run" if at_lock else
                                             f"{TABLE_POINTS} points over the window and the divider run"))
     if at_lock:
         # one secant step from preset, then the long run at the lock voltage
         second = secant_start(preset, curve[band], F_TARGET, low, high)
-        runs = ring_runs(corner, run_dir, "secant", [(band, second, length)])
+        runs = ring_runs(corner, run_dir, "secant", [(band, second, fit_run_length(TABLE_SLOW * curve[band]))])
         try:
             long_vctrl = secant_vctrl(preset, curve[band], second, runs[0][0], F_TARGET, low, high)
         except ValueError as error:
@@ -508,7 +520,7 @@ def fit_ring(corner, run_dir, at_lock=False, divider=True):
         long_vctrl = preset
         grid = [low, *np.linspace(low, high, TABLE_POINTS)[1:-1], high]
         reused = edges if band == TUNING_BAND else {}
-        points = [(band, vctrl, length) for vctrl in grid if vctrl not in reused]
+        points = [(band, vctrl, estimate_run_length(bands, band, vctrl)) for vctrl in grid if vctrl not in reused]
         runs = ring_runs(corner, run_dir, "table", points + [(band, preset, DIVIDER_RUN)])
         table = [(vctrl, run[0]) for (_, vctrl, _), run in zip(points, runs)] + \
             [(vctrl, run[0]) for vctrl, run in reused.items()] + [(preset, runs[-1][0])]
