@@ -46,10 +46,11 @@ SLOW = 1.3
 PREROLL_CYCLES = SETTLE_CYCLES + SLOW * RATIO + 1
 LAST_TAIL_CYCLES = SLOW * RATIO + 2
 
-# Nearly every time point sits at the step limit. At tt 3 ps moved no band's frequency by
-# more than 0.5% from 2 ps. At 4 ps the run stopped with "timestep too small" on the bias's
-# start-up node, with the trapezoidal rule, with xmu = 0.45 and with Gear's method alike.
-STEP = 3e-12
+# Nearly every time point sits at the step limit, so the step sets the cost. At tt 3 ps
+# moved no band's frequency by more than 0.5% from 2 ps, but at ff_cold the 3 ps run
+# stopped with "timestep too small" on the bias's start-up node after 0.33 ns. At 4 ps tt
+# stopped there too, with the trapezoidal rule, with xmu = 0.45 and with Gear's method.
+STEP = 2e-12
 
 # The operating point of the whole bench passes through singular gmin steps on nearly
 # floating device nodes before it converges, and ngspice warns at each. An operating point
