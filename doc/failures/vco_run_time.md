@@ -8,4 +8,4 @@ The checks ran by hand at tt, each against the run before it. With pd and the ba
 
 The step could not grow. At 4 ps at tt the run stopped with "timestep too small", first on pd through its 1k, and with pd and the band pins straight on the bias's start-up node xbias.su within 0.8 ns, with the trapezoidal rule, with xmu = 0.45 and with Gear's method. At 3 ps the same stop came at ff_cold after 0.33 ns, though tt ran through. So the step stays at 2 ps, and the pins driven straight were checked only with the 3 ps step.
 
-The final form, at 2 ps with the shorter holds and tail and the pins straight, ran once by hand at ff_cold, where the bench costs most. It gave tuning_low 1.5994 GHz, tuning_high 7.1788 GHz, band_overlap 1102.5 MHz, divider_top 0%, vco_units 21 and power_4g_mw 0.6464, against 1.603, 7.181, 1101.6, 0 and 21 in the README's results, in 949 CPU seconds over 20,571 time points, 18.3 minutes scaled (yardstick 19.6 and 18.5 s). We did not run the final form at tt. From its time points it should take about 11% less than cd2aaf9 there, near 15 minutes scaled, against a line of 5. Reaching the line needs a larger step, which the bias's start-up node stops, or fewer cycles a band, which the Kvco table's shape needs. A run started from a snapshot of the running ring and settled bias, as the ring fits start, might pass the start-up node at 3 to 4 ps, but we did not try it.
+The final form, at 2 ps with the shorter holds and tail and the pins straight, ran once by hand at ff_cold, where the bench costs most. It gave tuning_low 1.5994 GHz, tuning_high 7.1788 GHz, band_overlap 1102.5 MHz, divider_top 0%, vco_units 21 and power_4g_mw 0.6464, against 1.603, 7.181, 1101.6, 0 and 21 in the README's results, in 949 CPU seconds over 20,571 time points, 18.3 minutes scaled (yardstick 19.6 and 18.5 s). At tt the final form gave 1.6172 GHz, 6.1826 GHz, 850.2 MHz, 0%, 22 and 0.4983 mW in 1012 CPU seconds over 20,571 time points, 17.4 minutes scaled (yardstick 20.4 and 22.3 s). That is 10.5% fewer time points than cd2aaf9 but no less scaled time, since the shared machine slowed the bench more than the yardstick. The bench stays far over its line of 5 minutes. Reaching the line needs a larger step, which the bias's start-up node stops, or fewer cycles a band, which the Kvco table's shape needs. A run started from a snapshot of the running ring and settled bias, as the ring fits start, might pass the start-up node at 3 to 4 ps, but we did not try it.
