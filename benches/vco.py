@@ -30,26 +30,18 @@ MIN_CYCLES = 4
 ORDER = (15,) + tuple(range(15))
 
 # Six ring cycles a ramp keep the Kvco table at tt within 0.6% rms (2.6% at worst) of the
-# table from seven, while five flattened its shape across the window. A hold of one cycle
-# at each band switch in place of 1.5 moved the Kvco table at tt by 1.0% rms.
+# table from seven, while five flattened its shape across the window.
 RAMP_CYCLES = 6
-HOLD_CYCLES = 1.0
+HOLD_CYCLES = 1.5
 TAIL_CYCLES = 0.5
+SKIP_FB = 1
 
-# The divider ramps up with its supply and then joins its legal cycle within a few clocks
-# from any state, so fb edges in the first SETTLE_CYCLES ring cycles are not used. Cycles
-# are counted at the tt guesses below, and the slowest corner runs about 30% slower, so the
-# first hold then covers one whole fb period there. The last band likewise stays on until
-# the fb period that holds its top of window has ended.
-SETTLE_CYCLES = 12
-SLOW = 1.3
-PREROLL_CYCLES = SETTLE_CYCLES + SLOW * RATIO + 1
-LAST_TAIL_CYCLES = SLOW * RATIO + 2
+# Cycles are counted at the tt guesses below, and the slowest corner runs about 30% slower,
+# so the first hold covers two fb periods from any starting state of the divider there.
+PREROLL_CYCLES = (SKIP_FB + 2) * RATIO
 
-# Nearly every time point sits at the step limit, so the step sets the cost. At tt 3 ps
-# moved no band's frequency by more than 0.5% from 2 ps, but at ff_cold the 3 ps run
-# stopped with "timestep too small" on the bias's start-up node after 0.33 ns. At 4 ps tt
-# stopped there too, with the trapezoidal rule, with xmu = 0.45 and with Gear's method.
+# A 3 to 3.5 ps step froze the ring in a static state at ff, while 2 ps and 1 ps gave the
+# same frequency, so the step is fixed at 2 ps.
 STEP = 2e-12
 
 # The operating point of the whole bench passes through singular gmin steps on nearly
@@ -100,18 +92,13 @@ def schedule(bands, vdd, start=0.0):
         hold = (PREROLL_CYCLES if index == 0 else HOLD_CYCLES) * period
         ramp_start = now + hold
         ramp_end = ramp_start + RAMP_CYCLES * period
-        tail = LAST_TAIL_CYCLES if index == len(bands) - 1 else TAIL_CYCLES
+        tail = 1.5 * RATIO + 2 if index == len(bands) - 1 else TAIL_CYCLES
         end = ramp_end + tail * period
         points += [(now, first), (ramp_start, first), (ramp_end, last)]
         segments.append(Segment(band, now, ramp_start, ramp_end, end, rising))
         now = end
     points.append((now, points[-1][1]))
     return segments, points
-
-
-def divider_settled(segments):
-    """Time from which the fb edges count, SETTLE_CYCLES ring cycles into the first band."""
-    return segments[0].start + SETTLE_CYCLES / guess(segments[0].band)
 
 
 def bit_points(segments, bit, vdd, complement, edge=20e-12):
@@ -157,7 +144,8 @@ def build_deck(corner, run_dir, segments, points, guesses=()):
         f"Vdd vdd 0 {vdd:g}",
         f"Vring vring 0 {vdd:g}",
         f"Vdiv vdiv 0 pwl(0 0 200p {vdd:g})",
-        "Vpd pd 0 0",
+        "Vpd pdin 0 0",
+        "Rpd pdin pd 1k",
         "",
         "* bias",
         "Xbias vdd 0 pd iref nbias pbias cgm_bias",
@@ -167,12 +155,13 @@ def build_deck(corner, run_dir, segments, points, guesses=()):
         "Rctrl vsrc vctrl 100",
         "Cctrl vctrl 0 {0.3p*cap_scale}",
         "",
-        "* Band code and its complement straight from their sources. Through 1k, as pd was too,",
-        "* a 4 ps step stopped on pd with the trapezoidal rule ringing there.",
+        "* band code and its complement",
     ]
     for bit in range(4):
-        lines.append(f"Vb{bit} b{bit} 0 {pwl(bit_points(segments, bit, vdd, 0))}")
-        lines.append(f"Vbb{bit} bb{bit} 0 {pwl(bit_points(segments, bit, vdd, 1))}")
+        lines.append(f"Vb{bit} b{bit}s 0 {pwl(bit_points(segments, bit, vdd, 0))}")
+        lines.append(f"Rb{bit} b{bit}s b{bit} 1k")
+        lines.append(f"Vbb{bit} bb{bit}s 0 {pwl(bit_points(segments, bit, vdd, 1))}")
+        lines.append(f"Rbb{bit} bb{bit}s bb{bit} 1k")
     phases = " ".join(f"p{k}" for k in range(8))
     lines += [
         "",
@@ -308,21 +297,20 @@ def resample(vctrl, f, grid):
     return np.array(values)
 
 
-def fb_periods(rises, fb_rises, settled):
-    """(start, end, error in percent) for each whole fb period that starts after `settled`.
+def fb_periods(rises, fb_rises, skip):
+    """(start, end, error in percent) for each whole fb period after the first `skip`.
 
     The ring frequency over a period is the count of ring rising edges in it over its length,
     as a counter would read it. Fractions of a cycle at each end are not used, since the
     divider's delay moves by tens of ps while the ring is swept.
     """
     rises = np.asarray(rises, dtype=float)
-    fb_rises = np.asarray(fb_rises, dtype=float)
-    fb_rises = fb_rises[fb_rises >= settled]
+    fb_rises = np.asarray(fb_rises, dtype=float)[skip:]
     # an fb edge after the last ring edge closes a period that the wave does not cover
     if rises.size:
         fb_rises = fb_rises[fb_rises <= rises[-1]]
     if fb_rises.size < 2:
-        raise SimulationError(f"fewer than two fb edges after {settled * 1e9:.3f} ns")
+        raise SimulationError(f"fewer than two fb edges after the first {skip}")
     if rises.size < 2 or rises[0] > fb_rises[0] or rises[-1] < fb_rises[-1]:
         raise ValueError("ring edges must span the fb edges")
     counts = np.searchsorted(rises, fb_rises[1:]) - np.searchsorted(rises, fb_rises[:-1])
@@ -370,7 +358,7 @@ def run(corner, run_dir, bands=ORDER):
 
     rises = measure.crossings(time, p0, half, "rise")
     tables = band_cycles(rises, time, vbn, vbp, (sweep, static[:, 0], static[:, 1]), segments)
-    periods = fb_periods(rises, measure.crossings(time, fb, half, "rise"), divider_settled(segments))
+    periods = fb_periods(rises, measure.crossings(time, fb, half, "rise"), SKIP_FB)
     divider = top_errors(periods, segments)
 
     # ring and vi_stage power over each ramp, against the mean frequency there

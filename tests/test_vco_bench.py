@@ -126,8 +126,7 @@ def test_resample_rejects_too_few_cycles():
 def test_fb_periods_count_sixteen_cycles():
     rises = np.arange(200) * 250 * PS
     fb = rises[[10, 26, 42, 58, 74]] + 40 * PS
-    # the edge at 2.54 ns comes before the divider has settled
-    periods = vco.fb_periods(rises, fb, 3 * NS)
+    periods = vco.fb_periods(rises, fb, 1)
     assert len(periods) == 3
     assert [error for _, _, error in periods] == pytest.approx([0, 0, 0], abs=1e-9)
 
@@ -135,38 +134,22 @@ def test_fb_periods_count_sixteen_cycles():
 def test_fb_periods_catch_a_miscount():
     rises = np.arange(200) * 250 * PS
     fb = rises[[10, 26, 43, 59]] + 40 * PS
-    errors = [error for _, _, error in vco.fb_periods(rises, fb, 0.0)]
+    errors = [error for _, _, error in vco.fb_periods(rises, fb, 0)]
     assert errors == pytest.approx([0, 100 / 17, 0])
 
 
 def test_fb_periods_drop_an_fb_edge_after_the_last_ring_edge():
     rises = np.arange(100) * 250 * PS
     fb = np.append(rises[[10, 26, 43]] + 40 * PS, rises[-1] + 40 * PS)
-    periods = vco.fb_periods(rises, fb, 0.0)
+    periods = vco.fb_periods(rises, fb, 0)
     assert len(periods) == 2
     assert [error for _, _, error in periods] == pytest.approx([0, 100 / 17])
 
 
-def test_fb_periods_need_two_edges_after_settling():
+def test_fb_periods_need_two_edges_after_skip():
     rises = np.arange(100) * 250 * PS
     with pytest.raises(SimulationError):
-        vco.fb_periods(rises, rises[[10, 26, 42]], 8 * NS)
-
-
-def test_fb_periods_skip_a_short_start_up_period():
-    rises = np.arange(200) * 250 * PS
-    fb = rises[[2, 8, 24, 40]] + 40 * PS
-    assert [error for _, _, error in vco.fb_periods(rises, fb, 1 * NS)] == pytest.approx([0, 0])
-    early = [error for _, _, error in vco.fb_periods(rises, fb, 0.0)]
-    assert early[0] == pytest.approx(100 * 10 / 6)
-
-
-def test_divider_settles_in_the_first_band():
-    segments, _ = vco.schedule([15, 0], 0.7, start=0.2 * NS)
-    settled = vco.divider_settled(segments)
-    assert settled == pytest.approx(0.2 * NS + vco.SETTLE_CYCLES / vco.guess(15))
-    # a whole fb period and the divider delay fit before the first top, 30% slow
-    assert segments[0].top - settled > 1.3 * vco.RATIO / vco.guess(15)
+        vco.fb_periods(rises, rises[[10, 26, 42]], 2)
 
 
 def test_top_errors_pick_the_period_at_each_top():

@@ -9,3 +9,5 @@ The checks ran by hand at tt, each against the run before it. With pd and the ba
 The step could not grow. At 4 ps at tt the run stopped with "timestep too small", first on pd through its 1k, and with pd and the band pins straight on the bias's start-up node xbias.su within 0.8 ns, with the trapezoidal rule, with xmu = 0.45 and with Gear's method. At 3 ps the same stop came at ff_cold after 0.33 ns, though tt ran through. So the step stays at 2 ps, and the pins driven straight were checked only with the 3 ps step.
 
 The final form, at 2 ps with the shorter holds and tail and the pins straight, ran once by hand at ff_cold, where the bench costs most. It gave tuning_low 1.5994 GHz, tuning_high 7.1788 GHz, band_overlap 1102.5 MHz, divider_top 0%, vco_units 21 and power_4g_mw 0.6464, against 1.603, 7.181, 1101.6, 0 and 21 in the README's results, in 949 CPU seconds over 20,571 time points, 18.3 minutes scaled (yardstick 19.6 and 18.5 s). At tt the final form gave 1.6172 GHz, 6.1826 GHz, 850.2 MHz, 0%, 22 and 0.4983 mW in 1012 CPU seconds over 20,571 time points, 17.4 minutes scaled (yardstick 20.4 and 22.3 s). That is 10.5% fewer time points than cd2aaf9 but no less scaled time, since the shared machine slowed the bench more than the yardstick. The bench stays far over its line of 5 minutes. Reaching the line needs a larger step, which the bias's start-up node stops, or fewer cycles a band, which the Kvco table's shape needs. A run started from a snapshot of the running ring and settled bias, as the ring fits start, might pass the start-up node at 3 to 4 ps, but we did not try it.
+
+The whole run of 21e505e then stopped the vco bench at ss_hot with "band 8: only 3 ring cycles on its ramp", where the bench asks for at least 4. The ring there runs well below the tt guesses that time each segment, so a band switch held for one cycle in place of 1.5 leaves band 8 too few whole cycles on its ramp. Neither ss_hot run had been made by hand. We took the bench back to its form of cd2aaf9, which met its rows at all three corners in the whole runs before, and the cuts above wait for a schedule timed from each corner's own slowest band. Such a schedule would also let the first hold and the last tail shrink safely, since they too are sized from the tt guesses with a 30% allowance.
