@@ -27,7 +27,7 @@ built yet is named with the pending key that holds it.
        whole window. The model takes f(vctrl) per band, not one gain.
      - vi_stage bench rows on the slope spread; vco bench writes Kvco(vctrl) per band. The model
        bench's runs at N = 12, 14 and 16 (rows bandwidth_low, bandwidth_high, phase_margin,
-       vctrl_window) and its temperature check, which forces the band half a step plus one count
+       vctrl_window) and the temperature bench's check, which forces the band half a step plus one count
        off the target on each side through bypass.
    * - DR-2
      - The first loop values put the exact crossover at 7.53 MHz and 6.33 MHz at ff_cold. A linear
@@ -88,8 +88,8 @@ built yet is named with the pending key that holds it.
        rises 1.7 to 2.2 times from -40 to 125 °C and lock is lost after a few kelvin.
      - high
      - iref is temperature-compensated in cgm_bias.
-     - cgm_bias bench row on the iref spread over temperature. The model bench's drift_rule row
-       and the model bench's temperature check, which holds lock at the far end after the
+     - cgm_bias bench row on the iref spread over temperature. The temperature bench's drift_rule
+       row and its temperature check, which holds lock at the far end after the
        measured drift as a step rather than a ramp.
    * - DR-9
      - A feedback counter sampled on the reference clock mid-change can read any value in lock.
@@ -116,8 +116,8 @@ built yet is named with the pending key that holds it.
      - high
      - No fix yet. At 4 GHz and tt half the fine range is 5.7%, while half a step, one count and
        the drift add up to about 12.9%. The loop gain caps the fine range near 13%.
-     - The model bench's temperature check, open in pending as temperature_window and
-       temperature_far_lock, and the model bench's drift_rule.
+     - The temperature bench's check (rows temperature_window and temperature_far_lock) and
+       its drift_rule.
    * - R2-2
      - With outp = outn in every stage, alternating from stage to stage, every main inverter is
        satisfied and only the cross-coupled pairs oppose the state, so the ring can stay latched
@@ -163,8 +163,8 @@ built yet is named with the pending key that holds it.
        slowing. vi_stage copies vctrl/33 kΩ four times over nine base units, which gives about
        ±16 to ±23% of fine range. The pump's nominal current fell from 50.4 to 13.6 µA to hold
        the loop gain, and the trim table was generated again from a new characterisation.
-     - Own row drift_rule of the model bench (the rule margin at every corner) and the model
-       bench's temperature check (own rows temperature_window, temperature_bandwidth_low and
+     - Own row drift_rule of the temperature bench (the rule margin at every corner) and its
+       temperature check (own rows temperature_window, temperature_bandwidth_low and
        _high, temperature_phase_margin, temperature_far_lock), with their figures in the README
        from the whole run.
    * - R3-2
@@ -242,10 +242,10 @@ built yet is named with the pending key that holds it.
      - The rule with band 0's step, one count, the drift and the 20 mV margin needs about ±14% of
        fine range at TT, ±17.5% at SS and ±13% at FF, more than the first revision asked for.
      - high
-     - The rule is computed per corner with the 20 mV margin by the model bench's temperature
+     - The rule is computed per corner with the 20 mV margin by the temperature bench's
        runs, and the temperature check forces the worst landing on each side. The PTAT slope in
        iref and the wider fine range of R3-1 are built.
-     - Own row drift_rule of the model bench and the temperature check's rows, with their
+     - Own row drift_rule of the temperature bench and the temperature check's rows, with their
        figures in the README from the whole run.
    * - R3-10
      - With a 4-bit binary code the two crossings differ by 1.89 times at fixed code, so the 10%
@@ -264,7 +264,7 @@ built yet is named with the pending key that holds it.
        bandwidth and phase-margin limits. The PTAT slope keeps the drift small, and the new
        vi_stage keeps its slope near the edges (R3-8).
      - Own rows temperature_bandwidth_low, temperature_bandwidth_high and
-       temperature_phase_margin of the model bench at every corner. ``tests/test_model.py``
+       temperature_phase_margin of the temperature bench at every corner. ``tests/test_model.py``
        checks the far-end point on a made-up table where the band just fails and just holds.
    * - R3-12
      - The first revision budgeted 180 CPU minutes with the step bench at 18, while the same
@@ -442,3 +442,88 @@ on a clean clone, added R4-1 to R4-9, and a review of the revised plan added R4-
      - ``rtl/characterisation/trim_record.txt`` from ``make tables``: every entry's fc over its
        landings lies within 6.84 to 9.64 MHz at the five points. The crossing runs of the model
        itself were not made.
+
+A reading of the noise and mismatch landing, with its whole run repeated on a clean clone of a
+slower machine, added R5-1 to R5-4, and a review of the revised budgets added R5-5 to R5-9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - Random jitter is 17.7, 17.5 and 16.1 ps against 4 ps. The first budget had no line for
+       the starving current's own noise, and vi_stage's base units with cgm_bias put about
+       157 nV/√Hz at vctrl at 1 MHz (tt, N = 16).
+     - high
+     - A budget line of 2.4 ps for the current path, with the bias lines upstream of the loop
+       filtered and the current path at half its gm/I and about eight times its current. Not
+       built yet.
+     - Noise bench at every corner, each source against its line. Pending ``random_jitter``.
+   * - R5-2
+     - The bias filter of the branch bias-filter lifts the base units' gate line through its
+       resistor's leakage at ss_hot, and the step bench at tt lost its lock run there.
+     - high
+     - Leakage shift of vbn at most 0.5 mV at 125 °C, and every snapshot or uic start charges the
+       filter capacitor from vdd. Not built yet, since the filter is not on the main line.
+     - Step bench at every corner and the model bench's start-up from 0 V. Pending
+       ``random_jitter``, which holds the filter's attempt.
+   * - R5-3
+     - settle_hold is missed at tt (1.83 ps) and ss_hot (2.08 ps), because after the stop the
+       offset still moves on the tail that decays at 1/(R·C1).
+     - medium
+     - The zero, the landing error or both chosen so that the tail dies within the acquisition
+       budget, with the phase margin kept at both RC corners. Not built yet.
+     - Settle bench at every corner. Pending ``settle_hold``.
+   * - R5-4
+     - With no offsets the buffer outputs sit at 48.14 to 48.51% at ss_hot, and a shift of one
+       buffer side centres one corner and breaks another.
+     - medium
+     - The systematic duty centred over the three corners by cross-coupled complementary phases,
+       a complementary first stage or a balanced ring. Not built yet.
+     - Mismatch bench's nominal run and the phase_buffer bench. Pending ``duty_low``.
+   * - R5-5
+     - The core input devices alone give 0.62 ps of spacing sigma at ss_hot, so the spacing
+       levers on the starving units and the buffers leave a worst pair near 2.64 ps.
+     - high
+     - A budget line of 0.45 ps for the core input devices, with twice the core units and twice
+       the buffer's first-stage units. Not built yet.
+     - Mismatch bench at every corner and its split by block group outside CI. Pending
+       ``phase_spacing``.
+   * - R5-6
+     - A 1.8 ps line for the current path leaves no headroom at 0.665 V, and a filter on every
+       bias line would catch vbn and vbp, which carry the loop.
+     - high
+     - The line is 2.4 ps with gm/I halved and about eight times the current. vbn and vbp are
+       never filtered. Not built yet.
+     - Noise bench at every corner. Pending ``random_jitter``.
+   * - R5-7
+     - The run-time budgets added up to 282 CPU minutes while the run was to fit in 200, and the
+       model-row fault alone would have rerun a 30-minute model bench at three corners.
+     - medium
+     - Budgets that add up within CI's time, each bench's fit made cheap first, and the
+       temperature check moved out of the model bench into a temperature bench of its own.
+     - README run-time table from the whole run of 16d4288, 298 CPU minutes scaled by its
+       yardstick (410 by the yardstick of the run of 21e505e), over 180. Pending ``run_budget``.
+   * - R5-8
+     - More ring current from starving devices at twice the length with each unit keeping its
+       fins would need four times the units, about 900 more devices.
+     - medium
+     - The extra current comes from more fins per unit, and only the core and buffer input
+       units double, within a 15% rise of the device count. Not built yet.
+     - The macro's device count in the README. Pending ``phase_spacing`` and
+       ``random_jitter``.
+   * - R5-9
+     - CPU minutes measured on one machine don't hold on another. The same benches took 327 CPU
+       minutes on one machine and 463 on a slower one, so a run within budget on the first would
+       pass CI's 120 minutes on 2 cores of the second.
+     - high
+     - Budgets in CPU minutes on the slower machine, with a yardstick deck of fixed work (a
+       31-stage inverter ring) run in every CI and printed beside the benches' times, so that a
+       figure from any machine scales to it. 180 CPU minutes before the faults, 210 with them.
+     - ``make yardstick`` in ``.ci/run`` and ``tests/test_yardstick.py``. README run-time table,
+       from the whole run of 16d4288. Pending ``run_budget``.
