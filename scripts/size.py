@@ -56,6 +56,9 @@ WORKERS = 2
 # Lowest frequency expected in each run, as a share of its goal. Only sets run lengths.
 SLOW = {"mid": 0.6, "low": 0.45, "high": 0.7, "top15": 0.6}
 
+# the evaluation reads the last two of three periods of p0 after the start
+P0_PERIODS = 3.25
+
 COLUMNS = ("row", "kind", "iteration", "corner", "band", "core_fins", "starve_fins", "f_mid_ghz",
            "f_low_ghz", "f_high_ghz", "fine_pct", "f15_top_ghz", "power_uw", "units_4g", "power_4g_uw", "units_fast",
            "sigma_ps", "objective", "status")
@@ -169,7 +172,7 @@ def evaluation_deck(corner, run_dir, band):
     body += [ring_fit.ring_kick("", vdd)]
     controls = []
     for k, (place, code, vctrl, goal) in enumerate(points):
-        stop = ring_fit.fit_run_length(SLOW[place] * goal)
+        stop = ring_fit.RING_START + P0_PERIODS / (SLOW[place] * goal)
         controls += [f"alter v{pin} dc={value}" for pin, value in ring_fit.band_levels(code, vdd)]
         controls += [f"alter vvctrl dc={vctrl:.6g}", f"tran {ring_fit.FIT_STEP:.3g} {stop:.6g} 0 {ring_fit.FIT_STEP:.3g}",
                      "let iring = i(vmeter)", f"wrdata eval_{k}.txt v(p0) iring", "destroy all"]

@@ -144,13 +144,13 @@ def test_crossing_corners_are_written_by_hand():
     assert ".temp 125" in hot and ".param res_scale=1.2" in hot and ".param cap_scale=1.2" in hot
 
 
-def test_runs_hold_three_periods_at_the_expected_speed():
+def test_runs_hold_their_periods_at_the_expected_speed():
     for name in crossing.NAMES:
         for band in (0, 15):
             for place in crossing.PLACES:
                 lowest = crossing.SPEED[name] * crossing.PLACE_SPEED[place] * crossing.ring_fit.slow_guess(band)
                 length = crossing.run_length(name, band, place)
-                assert (length - crossing.ring_fit.RING_START) * lowest == pytest.approx(crossing.ring_fit.FIT_PERIODS)
+                assert (length - crossing.ring_fit.RING_START) * lowest == pytest.approx(crossing.ring_fit.HELD_PERIODS)
     assert crossing.run_length("ff_hot", 0, "bottom") > crossing.run_length("ss_cold", 0, "bottom")
     assert crossing.run_length("ss_cold", 0, "bottom") > crossing.run_length("ss_cold", 0, "middle")
     assert crossing.run_length("ss_cold", 0, "middle") > crossing.run_length("ss_cold", 0, "top")
@@ -162,7 +162,7 @@ def test_run_lengths_fit_the_frequencies_seen():
             ("ff_hot", 0, "bottom"): 1.197e9, ("ff_hot", 15, "top"): 4.660e9}
     for (name, band, place), frequency in seen.items():
         held = (crossing.run_length(name, band, place) - crossing.ring_fit.RING_START) * frequency
-        assert crossing.ring_fit.FIT_PERIODS * 1.1 < held < crossing.ring_fit.FIT_PERIODS * 1.6
+        assert crossing.ring_fit.HELD_PERIODS * 1.1 < held < crossing.ring_fit.HELD_PERIODS * 1.6
 
 
 def test_run_points_sit_on_the_window():

@@ -226,7 +226,7 @@ def test_settled_frequency_too_few_edges():
 
 
 def test_fit_run_length_holds_the_periods():
-    assert ring_fit.fit_run_length(2e9) == pytest.approx(ring_fit.RING_START + ring_fit.FIT_PERIODS * 0.5e-9)
+    assert ring_fit.fit_run_length(2e9) == pytest.approx(ring_fit.RING_START + ring_fit.HELD_PERIODS * 0.5e-9)
     assert ring_fit.fit_run_length(2e9) > ring_fit.fit_run_length(4e9)
     with pytest.raises(ValueError):
         ring_fit.fit_run_length(0)
@@ -262,14 +262,17 @@ def test_estimate_run_length_garbled():
 
 # ring runs
 
-def clock_wave(stop, period, vdd=0.7, step=1e-12):
+def clock_wave(stop, period, vdd=0.7, step=1e-12, shift=0.0):
     """Rising through vdd/2 a quarter period after each start of a period, falling at three quarters."""
     time = np.arange(0, stop, step)
-    return time, vdd / 2 * (1 - np.cos(2 * np.pi * time / period))
+    return time, vdd / 2 * (1 - np.cos(2 * np.pi * (time - shift) / period))
 
 
 def simulated(decks, period=250e-12, fb_period=4e-9, skip=()):
-    """A run_deck that writes each wrdata file of the deck as ngspice would, and keeps the deck."""
+    """A run_deck that writes each wrdata file of the deck as ngspice would, and keeps the deck.
+
+    Phase pK lags p0 by K eighths of a period.
+    """
     def run(text, run_dir, name, tolerate=()):
         decks[name] = text
         stop = None
@@ -277,10 +280,14 @@ def simulated(decks, period=250e-12, fb_period=4e-9, skip=()):
             if line.startswith("tran "):
                 stop = float(line.split()[2])
             if line.startswith("wrdata ") and line.split()[1] not in skip:
-                time, ring = clock_wave(stop, period)
-                fb = clock_wave(stop, fb_period)[1] if "v(fb)" in line else ring
-                data = np.column_stack([time, ring, time, fb])
-                np.savetxt(Path(run_dir) / line.split()[1], data)
+                columns = []
+                for vector in line.split()[2:]:
+                    if vector == "v(fb)":
+                        time, wave = clock_wave(stop, fb_period)
+                    else:
+                        time, wave = clock_wave(stop, period, shift=int(vector[3]) * period / 8)
+                    columns += [time, wave]
+                np.savetxt(Path(run_dir) / line.split()[1], np.column_stack(columns))
         return f"log of {name}\n"
     return run
 
@@ -299,6 +306,7 @@ def test_ring_runs_divider_only_where_fb_is_read(tmp_path, monkeypatch):
     assert "xdiv " in decks["table"] and "xdummy0 " not in decks["table"]
     assert ".option noopiter" in decks["table_short"] and "noopiter" not in decks["table"]
     assert decks["table_short"].count("tran ") == 2 and decks["table"].count("tran ") == 1
+    assert decks["table_short"].count("wrdata ") == 2 and " v(p7) v(fb)" in decks["table"]
     assert (tmp_path / "table.log").read_text() == "log of table_short\nlog of table\n"
 
     # results in the order of the points, fb edges only from the divider's run
@@ -306,6 +314,7 @@ def test_ring_runs_divider_only_where_fb_is_read(tmp_path, monkeypatch):
     assert runs[0][2].size == 0 and runs[2][3].size == 0
     assert runs[1][2] == pytest.approx([1e-9], abs=1e-12)
     assert runs[1][3] == pytest.approx([3e-9], abs=1e-12)
+
     assert runs[2][1][0] > ring_fit.RING_START
 
 
@@ -323,13 +332,14 @@ def test_ring_runs_snapshot_run_keeps_the_divider(tmp_path, monkeypatch):
     assert list(decks) == ["knots"] and "xdiv " not in decks["knots"]
 
 
-def test_ring_runs_reads_edges_after_the_start_only(tmp_path, monkeypatch):
-    # two periods after RING_START give too few edges, and so does a slower ring
-    monkeypatch.setattr(ring_fit, "run_deck", simulated({}, period=0.6e-9))
+def test_ring_runs_reads_periods_after_the_wait_only(tmp_path, monkeypatch):
+    # a slow ring holds too few periods after the wait, a faster one enough
+    length = ring_fit.RING_START + 1.2e-9
+    monkeypatch.setattr(ring_fit, "run_deck", simulated({}, period=0.9e-9))
     with pytest.raises(SimulationError, match="point 0"):
-        ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "short", [(8, 0.35, ring_fit.RING_START + 1.3e-9)])
+        ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "short", [(8, 0.35, length)])
     monkeypatch.setattr(ring_fit, "run_deck", simulated({}, period=0.4e-9))
-    runs = ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "short", [(8, 0.35, ring_fit.RING_START + 1.3e-9)])
+    runs = ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "short", [(8, 0.35, length)])
     assert runs[0][0] == pytest.approx(2.5e9, rel=1e-3)
 
 
@@ -337,6 +347,46 @@ def test_ring_runs_missing_data_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ring_fit, "run_deck", simulated({}, skip=("fit_1.txt",)))
     with pytest.raises(SimulationError, match="no data file"):
         ring_fit.ring_runs(ring_corner(tmp_path), tmp_path, "fit", [(8, 0.3, 1.5e-9), (8, 0.4, 1.5e-9)])
+
+
+# held frequency
+
+def phase_edges(period, stop, start=0.0, phases=8):
+    return [np.arange(start + k * period / phases, stop, period) for k in range(phases)]
+
+
+def test_held_frequency_from_every_phase():
+    assert ring_fit.held_frequency(phase_edges(250e-12, 2e-9), 0.6e-9, 1.1e-9) == pytest.approx(4e9, rel=1e-9)
+    # a window of two periods holds one period of each phase
+    assert ring_fit.held_frequency(phase_edges(500e-12, 3e-9), 0.6e-9, 1.6e-9) == pytest.approx(2e9, rel=1e-9)
+    # edges outside the window do not count, a slower ring before it does not move f
+    early = [np.concatenate([np.arange(k * 1e-10, 0.6e-9, 8e-10), edges])
+             for k, edges in enumerate(phase_edges(250e-12, 2e-9, start=0.6e-9))]
+    assert ring_fit.held_frequency(early, 0.6e-9, 1.2e-9) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_held_frequency_unsettled_both_ways():
+    # the period grows by 0.1% a period, or shrinks, across the window
+    for growth in (1e-3, -1e-3):
+        periods = 250e-12 * (1 + growth) ** np.arange(12)
+        p0 = np.concatenate([[0.0], np.cumsum(periods)])
+        edges = [p0 + k * 250e-12 / 8 for k in range(8)]
+        with pytest.raises(ValueError, match="not settled"):
+            ring_fit.held_frequency(edges, 0.0, 2.5e-9)
+        assert ring_fit.held_frequency(edges, 0.0, 2.5e-9, tolerance=1e-2) == pytest.approx(
+            1 / np.mean(periods[:9]), rel=3e-3)
+
+
+def test_held_frequency_garbled():
+    with pytest.raises(ValueError, match="fewer than"):
+        ring_fit.held_frequency(phase_edges(250e-12, 2e-9), 0.6e-9, 0.7e-9)
+    with pytest.raises(ValueError, match="empty"):
+        ring_fit.held_frequency(phase_edges(250e-12, 2e-9), 1e-9, 1e-9)
+    with pytest.raises(ValueError, match="rise"):
+        ring_fit.held_frequency([np.array([1e-9, 0.9e-9, 1.2e-9])] * 8, 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        ring_fit.held_frequency([np.array([np.nan, 1e-9])] * 8, 0.0, 2e-9)
+
 
 def test_secant_start_towards_the_target():
     # 7.5% slow at preset and 1.3 per volt: about 62 mV up

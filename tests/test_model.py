@@ -480,8 +480,8 @@ def test_ring_grid_times_the_edges_from_the_preset_runs(monkeypatch):
     # the bottom runs hold the periods at TABLE_SLOW of preset, the top ones at FIT_SLOW
     f0 = float(ring.frequency(0, 0.33))
     stops = [stop for _, _, stop in decks[1][1]]
-    assert stops[0] == pytest.approx(ring_fit.RING_START + ring_fit.FIT_PERIODS / (0.7 * f0))
-    assert stops[1] == pytest.approx(ring_fit.RING_START + ring_fit.FIT_PERIODS / (0.95 * f0))
+    assert stops[0] == pytest.approx(ring_fit.RING_START + ring_fit.HELD_PERIODS / (0.7 * f0))
+    assert stops[1] == pytest.approx(ring_fit.RING_START + ring_fit.HELD_PERIODS / (0.95 * f0))
     assert stops[5] < stops[1] < stops[0]
 
 

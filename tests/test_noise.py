@@ -398,9 +398,9 @@ def fake_ngspice(decks):
                 band = sum((levels[f"b{k}"] > 0.35) << k for k in range(4))
                 f = ring_frequency(band, vctrl)
                 t = np.arange(0, stop, 1e-12)
-                ring = 0.35 + 0.35 * np.sin(2 * math.pi * f * t)
+                phases = [0.35 + 0.35 * np.sin(2 * math.pi * f * t - k * math.pi / 4) for k in range(8)]
                 fb = 0.35 + 0.35 * np.sin(2 * math.pi * f / 16 * t - 2.356)
-                np.savetxt(Path(run_dir) / match.group(1), np.column_stack([t, ring, t, fb]))
+                np.savetxt(Path(run_dir) / match.group(1), np.column_stack([c for wave in phases + [fb] for c in (t, wave)]))
         return ""
     return run
 

@@ -24,10 +24,12 @@ TABLE_POINTS = 4
 # vi_stage start from the operating point of the stopped ring. At tt and ff_cold the first
 # period after the start was up to 0.3% short at band 15, the one after it 0.04%, and every
 # period ending after 0.4 ns agreed with the last within 0.02%. So a short run lets
-# RING_START pass, then holds three periods at the slowest frequency expected, and its last
-# two must agree.
+# RING_START pass, then holds HELD_PERIODS periods at the slowest frequency expected, and
+# every period of the eight phases p0 to p7 in that time counts. The earlier and the later
+# half of those periods must agree.
 RING_START = 0.3e-9
-FIT_PERIODS = 3.25
+HELD_PERIODS = 2.0
+MIN_PERIODS = 8
 SETTLED = 5e-4
 DIVIDER_START = 1.0e-9
 FIT_STEP = 2e-12
@@ -94,6 +96,33 @@ def settled_frequency(edges, tolerance=SETTLED):
         raise ValueError(f"the ring has not settled: its last periods are {before * 1e12:.3f} "
                          f"and {last * 1e12:.3f} ps")
     return float(2 / (edges[-1] - edges[-3]))
+
+
+def held_frequency(phase_edges, start, stop, tolerance=SETTLED):
+    """Frequency from every period of every phase that lies within start to stop.
+
+    phase_edges holds the rising edges of each phase. The periods sorted by their end
+    form an earlier and a later half, whose means must agree within tolerance.
+    """
+    if not stop > start:
+        raise ValueError(f"the window {start:g} to {stop:g} s is empty")
+    periods = []
+    for edges in phase_edges:
+        edges = measure.series("phase edges", edges)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if np.any(np.diff(edges) <= 0):
+            raise ValueError("phase edges must rise")
+        periods += list(zip(edges[1:], np.diff(edges)))
+    if len(periods) < MIN_PERIODS:
+        raise ValueError(f"{len(periods)} ring periods from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
+                         f"fewer than {MIN_PERIODS}")
+    values = np.array([period for _, period in sorted(periods)])
+    half = values.size // 2
+    early, late = float(np.mean(values[:half])), float(np.mean(values[-half:]))
+    if abs(late - early) > tolerance * late:
+        raise ValueError(f"the ring has not settled: its mean period moves from {early * 1e12:.3f} "
+                         f"to {late * 1e12:.3f} ps")
+    return float(1 / np.mean(values))
 
 
 def band_curve(knots, bands=16):
@@ -176,10 +205,10 @@ def choice_figures(fit):
 
 
 def fit_run_length(frequency):
-    """Length of a short ring run that holds FIT_PERIODS periods at the given frequency."""
+    """Length of a ring run's point that holds HELD_PERIODS periods at the given frequency."""
     if not np.isfinite(frequency) or frequency <= 0:
         raise ValueError(f"frequency {frequency} is not a positive number")
-    return RING_START + FIT_PERIODS / frequency
+    return RING_START + HELD_PERIODS / frequency
 
 
 def estimate_run_length(bands, band, vctrl):
@@ -362,10 +391,10 @@ def ring_runs(corner, run_dir, name, points, snapshot=None, temp=None):
     """Transistor ring, buffers and divider, one transient per (band, vctrl, stop).
 
     Each transient starts from the operating point with the ring kicked, and gives the
-    ring's frequency, its rising edges and fb's rising and falling edges. With a snapshot
-    file name, the node voltages at the end of the last transient are written there as
-    .ic lines. With temp, a .temp line after the corner's header overrides its temperature,
-    since ngspice keeps the last one.
+    ring's frequency, the rising edges of p0 and fb's rising and falling edges. With a
+    snapshot file name, the node voltages at the end of the last transient are written
+    there as .ic lines. With temp, a .temp line after the corner's header overrides its
+    temperature, since ngspice keeps the last one.
 
     Only the runs that last DIVIDER_RUN and the snapshot's run carry the divider. The others
     run in a deck of their own with a tap_load on tap0, and give no fb edges. Where a call
@@ -384,21 +413,20 @@ def ring_runs(corner, run_dir, name, points, snapshot=None, temp=None):
         _ring_deck(corner, run_dir, name, name, points, divided, True, snapshot, temp)
     vdd = corner.vdd
     results = []
-    for k, (band, vctrl, _) in enumerate(points):
-        time, values = distinct_times(*read_wrdata(Path(run_dir) / f"{name}_{k}.txt", 2))
-        ring = measure.crossings(time, values[:, 0], vdd / 2)
-        ring = ring[ring > RING_START]
+    for k, (band, vctrl, stop) in enumerate(points):
+        time, values = distinct_times(*read_wrdata(Path(run_dir) / f"{name}_{k}.txt", 9))
+        phases = [measure.crossings(time, values[:, j], vdd / 2) for j in range(8)]
         try:
-            frequency = settled_frequency(ring)
+            frequency = held_frequency(phases, RING_START, stop)
         except ValueError as error:
             raise SimulationError(f"{name} point {k}, band {band} at {vctrl:.3f} V: {error}") from error
         fb = []
         for edge in ("rise", "fall"):
             try:
-                fb.append(measure.crossings(time, values[:, 1], vdd / 2, edge) if k in divided else np.array([]))
+                fb.append(measure.crossings(time, values[:, 8], vdd / 2, edge) if k in divided else np.array([]))
             except ValueError:
                 fb.append(np.array([]))
-        results.append((frequency, ring, *fb))
+        results.append((frequency, phases[0][phases[0] > RING_START], *fb))
     return results
 
 
@@ -416,14 +444,15 @@ def _ring_deck(corner, run_dir, deck_name, name, points, keys, divider, snapshot
     if not divider:
         body += [".option noopiter"]
 
-    # p0 twice where there is no fb, so that every data file has two columns
+    # p0 again where there is no fb, so that every data file has nine columns
     fb = "v(fb)" if divider else "v(p0)"
+    phases = " ".join(f"v(p{k})" for k in range(8))
     controls = []
     for k in keys:
         band, vctrl, stop = points[k]
         controls += [f"alter v{pin} dc={value}" for pin, value in band_levels(band, vdd)]
         controls += [f"alter vvctrl dc={vctrl:.6g}", f"tran {FIT_STEP:.3g} {stop:.6g} 0 {FIT_STEP:.3g}",
-                     f"wrdata {name}_{k}.txt v(p0) {fb}"]
+                     f"wrdata {name}_{k}.txt {phases} {fb}"]
         if snapshot and k == keys[-1]:
             controls += [f"wrnodev {snapshot}"]
         controls += ["destroy all"]

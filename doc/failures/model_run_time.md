@@ -9,3 +9,9 @@ The temperature ends, the drift rule, the temperature check and its far-end run 
 The check at tt on c40b312 against cd2aaf9 gave every grid frequency within 0.001% and the fit's error against the check runs 0.335171% against 0.335185%. The lock time moved from 2.232 to 2.228 µs, the Kvco error from 3.75474 to 3.75459%, and the bandwidths (7.809 and 8.115 MHz), the phase margin (63.50°), the window margin (131.9 mV) and the start margin (249.6 ns) stayed the same to the printed digits. The grid's two decks took 473.2 s against 477.2 s here, 9.4 minutes scaled against 10.4, while the unchanged check deck took 193.6 s scaled against 195.6. The bench took 1039.8 CPU s, 20.7 minutes scaled, against the 22.3 minutes that the same runs took inside the old bench.
 
 The bench is still over its 6-minute line. Its 19 short ring runs cost about 18 minutes of the 20.7, and each row needs its runs: 9 for the fit, 4 for model_ring_fit and 6 for model_kvco. The line needs a short ring run of about 10 CPU s on the slower machine, against 49 to 53 s for the check and Kvco runs here. We did not shorten the long band 8 run at preset, which lasts 4.6 ns for the loop benches' divider check, although this bench reads only its fb rise after 1 ns, at 2.11 ns at tt. Cutting it needs a check at ss_hot and ff_cold, where the divider's first rise from its starting state was not measured. We did not try a grid of fewer points either, since the fit's tensor form needs all 9 and the Kvco row already uses 3.75% of its 5%.
+
+## Eight phases a run, and what is left
+
+The short ring runs now read every period of the eight phases in two periods after the wait, instead of the last two of three periods of p0 (the note "Ring fit: the short run of the loaded ring"). At tt the bench took 615.0 CPU s against 894.3 s in the whole run of 16d4288, its 19 ring runs 492 s against 755 s, with the figures of that note. Scaled by the yardstick beside it (20.5 s) that is 11.0 minutes, and by the whole run's (26.5 s) 8.5.
+
+That is the third cut of this bench's run time, after the temperature bench took its runs and the grid's edge runs came to be timed from its preset runs. The 6-minute line is still out of reach with the rows as they stand. The bench needs 19 runs of the loaded ring: 9 for the fit's tensor form (three bands at three control voltages), 4 for model_ring_fit (bands 4 and 12 at two control voltages) and 6 for model_kvco (20 mV either side of each ratio's locked point). Each run costs its operating point (about 5 CPU s here) and at least RING_START and two periods, 0.6 to 1.4 ns at about 20 CPU s a simulated nanosecond, so the 19 runs take at least about 400 CPU s here, 7 minutes scaled, before the model runs (80 s), the block runs (about 50 s) and the divider run's 4.6 ns. A start from a running point instead of the operating point did not help (the same note). Meeting the line needs a fit form of fewer points or a cheaper loaded ring, and either changes what a row measures.
