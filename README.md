@@ -171,7 +171,7 @@ The step bench runs the model's response to the same 100 ps step. Its model hold
 
 ## Results
 
-The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model and temperature benches' loop figures, which come from the loop model fitted to the schematics at its corner, and the noise bench's, which are estimates. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of 16d4288, with nothing else on this machine. That run ended in SIGNOFF OPEN. The rows missed there and the rows still without a figure stand in `signoff/pending`.
+The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model and temperature benches' loop figures, which come from the loop model fitted to the schematics at its corner, and the noise bench's, which are estimates. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of a03ab5c, with nothing else on this machine. That run ended in SIGNOFF OPEN. The rows missed there and the rows still without a figure stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -181,53 +181,53 @@ The figures come from the schematics (xschem leaf netlists with estimated wire l
 | Divider error at the top of every band (divider_top) | at most 1% | 0 | 0 | 0 | vco bench |
 | Units conducting at the band nearest 4 GHz (vco_units, own row) | at least 19 | 22 | 25 | 21 | vco bench |
 | Dummy node against vctrl, worst of trim codes 0, 15 and 16 (dummy_tracking) | at most 10 mV | 2.59 | 3.43 | 2.97 | pump bench |
-| Lock, peak-to-peak offset over the last 16 held cycles (lock_typical, lock_corners) | at most 5 ps | 1.06 | 1.63 | 0.01 | settle bench |
-| Mean offset of the hold's second 16 cycles against its first (settle_hold, own row) | at most 1 ps | 1.81 | 2.10 | 0.02 | settle bench |
+| Lock, peak-to-peak offset over the last 16 held cycles (lock_typical, lock_corners) | at most 5 ps | 1.08 | 1.64 | 0.01 | settle bench |
+| Mean offset of the hold's second 16 cycles against its first (settle_hold, own row) | at most 1 ps | 1.78 | 2.08 | 0.02 | settle bench |
 | Offset at the first reference edge (lock_start) | at least 250 ps | 486.6 | 490.0 | 481.6 | settle bench |
 | Cycle slips from release to the stop of the settling run (settle_slips) | 0 | 0 | 0 | 0 | settle bench |
 | Count error, whole macro on transistors (step_count) | 0 | 0 | 0 | 0 | step bench |
-| Share of a 100 ps step removed after 5 cycles (step_sign) | at least 5% | 54.5 | 48.0 | 58.7 | step bench |
-| Model against transistors over the 5 cycles after the step (model_agreement) | at most 20% | 1.10 | 1.74 | 0.79 | step bench, model and schematic |
-| Reference spur over 4 locked periods (reference_spur) | at most -32 dBc | -71.5 | -76.6 | -70.6 | step bench |
+| Share of a 100 ps step removed after 5 cycles (step_sign) | at least 5% | 54.6 | 48.9 | 58.4 | step bench |
+| Model against transistors over the 5 cycles after the step (model_agreement) | at most 20% | 0.97 | 1.40 | 0.83 | step bench, model and schematic |
+| Reference spur over 4 locked periods (reference_spur) | at most -32 dBc | -73.0 | -78.1 | -72.0 | step bench |
 | Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | 1.07 |  |  | step bench |
-| Static phase error (stretch) | at most 10 ps | -1.53 | -3.29 | -0.09 | step bench |
+| Static phase error (stretch) | at most 10 ps | -1.44 | -2.68 | -0.27 | step bench |
 | Bias start from zero current (own row) | at most 200 ns | 23.5 | 36.9 | 12.0 | bias_start bench |
 | Half the spread of iref over -40 to 125 °C (bias_tempco, own row) | at most 5% | 3.87 | 3.08 | 4.61 | cgm_bias bench |
 | V-to-I slope spread over the window (vi_slope_window, own row) | at most 25% | 11.9 | 15.0 | 15.9 | vi_stage bench |
 | V-to-I slope spread over its central 60% (vi_slope_center, own row) | at most 10% | 5.4 | 8.5 | 5.3 | vi_stage bench |
 | Cycles lost to the start from the latch, worse of bands 0 and 15 (ring_start, own row) | at most 1 | 0.28 | 0.36 | 0.27 | ring_start bench |
 | Phase buffer delay into its lane load (own row) | at most 30 ps | 15.6 | 22.2 | 11.3 | phase_buffer bench |
-| Fine-range rule margin from -40 to 125 °C (drift_rule, own row) | at least 0% | 4.03 | 0.26 | 9.05 | temperature bench |
-| Lock time from reset release, worst of N = 12, 14, 16 (lock_time) | at most 3 µs | 2.22 | 2.44 | 1.97 | model bench, model |
+| Fine-range rule margin from -40 to 125 °C (drift_rule, own row) | at least 0% | 4.04 | 0.27 | 9.05 | temperature bench |
+| Lock time from reset release, worst of N = 12, 14, 16 (lock_time) | at most 3 µs | 2.23 | 2.44 | 1.97 | model bench, model |
 | Lowest unity-gain frequency (bandwidth_low) | at least 6 MHz | 7.81 | 7.82 | 7.72 | model bench, model |
 | Highest unity-gain frequency (bandwidth_high) | at most 10 MHz | 8.11 | 7.94 | 8.09 | model bench, model |
 | Lowest phase margin (phase_margin) | at least 55° | 63.5 | 62.2 | 61.9 | model bench, model |
 | Locked vctrl's distance from the window (vctrl_window) | at least 20 mV | 131.9 | 116.0 | 143.2 | model bench, model |
-| Model Kvco against the loaded ring 20 mV either side of each locked point (model_kvco, own row) | at most 5% | 3.75 | 4.37 | 3.83 | model bench |
-| Model ring against direct runs at bands 4 and 12 (model_ring_fit, own row) | at most 1% | 0.34 | 0.28 | 0.42 | model bench |
+| Model Kvco against the loaded ring 20 mV either side of each locked point (model_kvco, own row) | at most 5% | 3.75 | 4.33 | 3.82 | model bench |
+| Model ring against direct runs at bands 4 and 12 (model_ring_fit, own row) | at most 1% | 0.33 | 0.28 | 0.42 | model bench |
 | Start wait less bias start and preset settling from 0 V (model_start_wait, own row) | at least 0 ns | 249.6 | 129.7 | 345.0 | model bench |
 | Model runs ending in cal_fail (model_calibration, own row) | 0 | 0 | 0 | 0 | model bench, model |
 | Window margin at the far temperature end, worst landing (temperature_window, own row) | at least 20 mV | 74.7 | 38.6 | 102.6 | temperature bench, model |
 | Lowest unity-gain frequency at the far end (temperature_bandwidth_low, own row) | at least 6 MHz | 6.95 | 6.34 | 7.33 | temperature bench, model |
 | Highest unity-gain frequency at the far end (temperature_bandwidth_high, own row) | at most 10 MHz | 9.41 | 9.29 | 9.23 | temperature bench, model |
-| Phase margin at the far end (temperature_phase_margin, own row) | at least 55° | 62.2 | 59.8 | 61.7 | temperature bench, model |
+| Phase margin at the far end (temperature_phase_margin, own row) | at least 55° | 62.2 | 59.9 | 61.7 | temperature bench, model |
 | Worst case run at the far end, locked inside the window (temperature_far_lock, own row) | 1 | 1 | 1 | 1 | temperature bench, model |
-| Random jitter, 10 kHz to 100 MHz, worst of N = 12, 14, 16 (random_jitter; stretch 3 ps) | at most 4 ps | 17.69 | 17.51 | 16.10 | noise bench, estimate |
-| Worst adjacent-phase spacing error at 4 GHz over 20 seeds (phase_spacing) | at most 2.5 ps | 2.68 | 3.28 | 2.75 | mismatch bench |
+| Random jitter, 10 kHz to 100 MHz, worst of N = 12, 14, 16 (random_jitter; stretch 3 ps) | at most 4 ps | 17.69 | 17.52 | 16.10 | noise bench, estimate |
+| Worst adjacent-phase spacing error at 4 GHz over 20 seeds (phase_spacing) | at most 2.5 ps | 2.64 | 3.28 | 2.75 | mismatch bench |
 | Seeds run (mismatch_samples) | at least 20 | 20 | 20 | 20 | mismatch bench |
-| Lowest duty cycle at the buffer outputs (duty_low) | at least 47% | 47.50 | 46.76 | 48.07 | mismatch bench |
-| Highest duty cycle at the buffer outputs (duty_high) | at most 53% | 50.59 | 49.91 | 51.49 | mismatch bench |
-| Systematic spacing error, no offsets (systematic_spacing, own row) | at most 0.2 ps | 0.035 | 0.179 | 0.057 | mismatch bench |
-| Latch breaker's detect node margin, no offsets (detect_margin, own row) | at least 0 mV | 102.8 | 49.3 | 135.4 | mismatch bench |
+| Lowest duty cycle at the buffer outputs (duty_low) | at least 47% | 47.49 | 46.77 | 48.09 | mismatch bench |
+| Highest duty cycle at the buffer outputs (duty_high) | at most 53% | 50.59 | 49.92 | 51.47 | mismatch bench |
+| Systematic spacing error, no offsets (systematic_spacing, own row) | at most 0.2 ps | 0.040 | 0.155 | 0.058 | mismatch bench |
+| Latch breaker's detect node margin, no offsets (detect_margin, own row) | at least 0 mV | 102.8 | 49.2 | 135.3 | mismatch bench |
 | Conducting units at the mismatch bench's band (mismatch_units, own row) | at least 19 | 22 | 25 | 20 | mismatch bench |
 
-The settling run stops once the lock rows' condition holds and then holds 32 more reference cycles, so the lock rows take the wander over the last 16 of them, and the own row settle_hold compares the means of the hold's two 16-cycle windows, so a loop that still drifts fails. At ff_cold the hold moves by 0.05 ps. At tt and ss_hot it moves by 1.83 and 2.08 ps, because the loop still works off its start on the slow term of the filter zero, and settle_hold stands in `signoff/pending`. Lock itself holds at every corner.
+The settling run stops once the lock rows' condition holds and then holds 32 more reference cycles, so the lock rows take the wander over the last 16 of them, and the own row settle_hold compares the means of the hold's two 16-cycle windows, so a loop that still drifts fails. At ff_cold the hold moves by 0.02 ps. At tt and ss_hot it moves by 1.78 and 2.08 ps, because the loop still works off its start on the slow term of the filter zero, and settle_hold stands in `signoff/pending`. Lock itself holds at every corner.
 
 The ring starts from the common-mode latch at every corner and at both bands the ring_start bench runs. The deck releases bands 0 and 15 with vctrl at the top of the window from the latched state (outp = outn in every stage), and `benches/ring_start.py` reads p0 - p4, takes each band's free-running period from its last four cycles and counts how many cycles the start cost against a ring that had run freely from release. Band 0 loses 0.12, 0.12 and 0.12 cycles and band 15 loses 0.28, 0.36 and 0.27 at tt, ss_hot and ff_cold, against at most one (own row ring_start, from the ring_start bench in the whole run, schematic). The row replaces a count of whole cycles in 2 ns, which band 0 near 2.3 to 2.9 GHz could not pass even from a differential start.
 
 The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` on 9d88532 (`python3 benches/loop.py settle --corner tt --plot`): the ring model fitted to the transistor ring at tt, with the transistor PFD, pump, dummy buffer, bias and filter from the schematics. The run keeps band 9, the only band a count reaches there, with trim 5 from the table. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 487 ps late. The preset lies 5 mV below the lock point, so vctrl jumps with the first pump pulses and settles at 357 mV while the offset falls without crossing zero. The loop slips no cycle, the offset lies within 50 ps of its final value after 134 ns and within 5 ps after 254 ns, the stop check passes after 56 cycles at 286 ns and the hold ends at 412 ns.
 
-The temperature bench's runs at -40 and 125 °C check the fine-range rule of the architecture (Bias and loop gain) at each corner. They run the ring loaded as in the loop benches' ring fits, with phase buffers, tap buffers and the divider, at the corner's process, supply and passives, set to each temperature end by a `.temp` line that overrides the corner's, and the bench checks in each log that every analysis ran at the temperature asked for. At both ends they measure band 8, where the band search starts, at the bottom of the window, 20 mV above it, the middle, 20 mV below the top and the top, and bands 0 and 1 at mid-window. Each is a short run that waits 0.3 ns and holds three periods, as in the ring fits. These runs replace the drift bench of earlier landings, and give the same figures. The figures below come from the temperature bench in the whole run of 16d4288, on the schematics.
+The temperature bench's runs at -40 and 125 °C check the fine-range rule of the architecture (Bias and loop gain) at each corner. They run the ring loaded as in the loop benches' ring fits, with phase buffers, tap buffers and the divider, at the corner's process, supply and passives, set to each temperature end by a `.temp` line that overrides the corner's, and the bench checks in each log that every analysis ran at the temperature asked for. At both ends they measure band 8, where the band search starts, at the bottom of the window, 20 mV above it, the middle, 20 mV below the top and the top, and bands 0 and 1 at mid-window. Each is a short run that waits 0.3 ns and holds two periods, read on all eight phases, as in the ring fits. These runs replace the drift bench of earlier landings, and give the same figures. The figures below come from the temperature bench in the whole run of a03ab5c, on the schematics.
 
 | Figure | Meaning | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -235,23 +235,23 @@ The temperature bench's runs at -40 and 125 °C check the fine-range rule of the
 | fine_range_pct | Half of (f_top - f_bottom)/f_mid, the smaller end | 19.32 | 15.94 | 23.41 |
 | band_step_pct | Band 1 over band 0 at mid-window, minus 1, the larger end | 9.61 | 9.14 | 9.86 |
 | edge_share_pct | Rise of f over the 20 mV at a window edge as a share of f at that edge, the larger edge and end | 3.81 | 3.54 | 3.95 |
-| rule_need_pct | Half the step, plus 1.5625 for one 64-cycle count, plus the drift's magnitude, plus the edge share | 15.29 | 15.67 | 14.36 |
-| rule_margin_pct | fine_range_pct less rule_need_pct, at least 0 by the row drift_rule | 4.03 | 0.26 | 9.05 |
+| rule_need_pct | Half the step, plus 1.5625 for one 64-cycle count, plus the drift's magnitude, plus the edge share | 15.28 | 15.67 | 14.36 |
+| rule_margin_pct | fine_range_pct less rule_need_pct, at least 0 by the row drift_rule | 4.04 | 0.27 | 9.05 |
 | f_mid_cold_ghz, f_mid_hot_ghz | Band 8 at mid-window at -40 and 125 °C | 3.781, 3.597 | 3.473, 3.277 | 4.102, 3.948 |
 
-The rule holds at every corner on the tuning plan. ss_hot keeps the least margin, 0.26%, because there iref rises only 6.3% from -40 to 125 °C against 9.7% at ff_cold, and the bias_tempco row (half the spread at most 5%, 4.61% at ff_cold) leaves no room for a steeper PTAT slope. A smaller band step (more always-on units) or more fine range at SS would add margin there. These figures come from the temperature bench's ring runs in the whole run of 16d4288, on the schematics.
+The rule holds at every corner on the tuning plan. ss_hot keeps the least margin, 0.27%, because there iref rises only 6.3% from -40 to 125 °C against 9.7% at ff_cold, and the bias_tempco row (half the spread at most 5%, 4.61% at ff_cold) leaves no room for a steeper PTAT slope. A smaller band step (more always-on units) or more fine range at SS would add margin there. These figures come from the temperature bench's ring runs in the whole run of a03ab5c, on the schematics.
 
 The crossing bench builds the decks of both crossings itself and runs once, at tt in signoff's terms. At SS, 0.665 V, -40 °C with R and C -20% band 0 at the bottom of the window runs at 2.347 GHz (own row crossing_cold_low, at most 2.7) and band 15 at the top at 6.949 GHz. At FF, 0.665 V, 125 °C with R and C +20% band 0 runs at 1.197 GHz and band 15 reaches 4.660 GHz (crossing_hot_high, at least 4.4). Adjacent bands overlap by at least 26.7% and 45.2% of f at bands 0/1 and 7/8, and 18 units conduct at band 5, the band nearest 4 GHz at slow and cold (crossing_cold_units, at least 16). These figures come from the crossing bench in the whole run, on the schematics.
 
 Every block's shortest bench also ran once at both crossings with R and C at both ends (`make crossings`, outside CI, 40.1 CPU minutes on this tuning plan). `doc/crossings.md` holds every figure, and what misses a row there stands in `signoff/pending` under crossings. vi_stage's slope spread reaches 60.9% over the window at FF, 125 °C with R +20% and 17.6% over its centre at SS, -40 °C with R -20%, the phase buffer's spacing sigma is 0.409 ps at SS, -40 °C with R +20%, and bias_start at SS, -40 °C and the pump's switching deck at SS, -40 °C with R +20% found no operating point there. The pump's preset island has had a keeper since, and the pump bench then ran by hand at SS, -40 °C with R +20% and met its rows (dummy tracking 1.96 mV). doc/crossings.md was not made again.
 
-The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 20 charge kicks of 1 fC, 1.382 periods apart, in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, and of the divider, the PFD and a phase buffer at the switching points of their edges. Each source goes through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks and is integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run it gives 17.69, 17.51 and 16.09 ps at tt, ss_hot and ff_cold, against 4 ps, so random_jitter stands in `signoff/pending`. vi_stage and its bias give 15.7 to 17.5 ps of it: the base units' current carries the noise of vi_stage's diodes and of cgm_bias, which the ring sees through a Kvco of 3.5 to 5.8 GHz/V. The ring's own devices give 1.6 to 3.9 ps, the pump 0.9 to 1.1 ps, the filter resistor 1.3 to 1.6 ps, and the divider, the PFD and the phase buffer 0.04 to 0.10, 0.10 to 0.25 and 0.02 to 0.04 ps. A filter on the base units' gates, kept on the branch bias-filter, brought the estimate to 7.07, 8.59 and 6.44 ps there, but is not on the main line (note "vi_stage: bias noise sets the random jitter" in `doc/failures/`). `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on e50780f (an estimate from the schematics).
+The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 20 charge kicks of 1 fC, 1.382 periods apart, in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, and of the divider, the PFD and a phase buffer at the switching points of their edges. Each source goes through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks and is integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run it gives 17.69, 17.52 and 16.10 ps at tt, ss_hot and ff_cold, against 4 ps, so random_jitter stands in `signoff/pending`. vi_stage and its bias give 15.7 to 17.5 ps of it: the base units' current carries the noise of vi_stage's diodes and of cgm_bias, which the ring sees through a Kvco of 3.5 to 5.8 GHz/V. The ring's own devices give 1.6 to 3.9 ps, the pump 0.9 to 1.1 ps, the filter resistor 1.3 to 1.6 ps, and the divider, the PFD and the phase buffer 0.04 to 0.10, 0.10 to 0.25 and 0.02 to 0.04 ps. A filter on the base units' gates, kept on the branch bias-filter, brought the estimate to 7.07, 8.59 and 6.44 ps there, but is not on the main line (note "vi_stage: bias noise sets the random jitter" in `doc/failures/`). `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on e50780f (an estimate from the schematics).
 
-The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so one DC sweep of every seed's bias and vi_stage places each seed's run at the band and vctrl where its starving drive matches the nominal one, and a run counts within 2% of 4 GHz, which moves a spacing error by at most 2% of itself. In the whole run of 16d4288 the worst adjacent spacing lies 2.68, 3.28 and 2.75 ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.50 to 50.59%, 46.76 to 49.91% and 48.07 to 51.49%, against 47 to 53%. Its nominal run with no offsets gives a systematic spacing of 0.035, 0.179 and 0.057 ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 102.8, 49.3 and 135.4 mV over the kick device's turn-on. The margin was 111.8, 56.6 and 146.2 mV in the run of 7db3f66. It is read at the nominal run's last point, and that run now starts from a snapshot that the fit's shorter lock run takes at another point of the cycle, which most likely moved it (not checked by a separate run). Each seed run holds 1.3 periods and reads its spacing over one ring cycle from the first rising edge after a 0.3 ns settle. Runs outside CI with the offsets on one block group at a time put the ring stages at 0.90 ps of spacing sigma at ss_hot, against the architecture's 0.4 ps, and the phase buffers at 0.49 ps, against 0.4. At ss_hot the nominal run's ring nodes sit about 0.8% low and the buffers take about 0.9% more, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` gives the split and the attempts.
+The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so one DC sweep of every seed's bias and vi_stage places each seed's run at the band and vctrl where its starving drive matches the nominal one, and a run counts within 2% of 4 GHz, which moves a spacing error by at most 2% of itself. In the whole run of a03ab5c the worst adjacent spacing lies 2.64, 3.28 and 2.75 ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.49 to 50.59%, 46.77 to 49.92% and 48.09 to 51.47%, against 47 to 53%. Its nominal run with no offsets gives a systematic spacing of 0.040, 0.155 and 0.058 ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 102.8, 49.2 and 135.3 mV over the kick device's turn-on. The margin was 111.8, 56.6 and 146.2 mV in the run of 7db3f66. It is read at the nominal run's last point, and that run now starts from a snapshot that the fit's shorter lock run takes at another point of the cycle, which most likely moved it (not checked by a separate run). Each seed run holds 1.3 periods and reads its spacing over one ring cycle from the first rising edge after a 0.3 ns settle. Runs outside CI with the offsets on one block group at a time put the ring stages at 0.90 ps of spacing sigma at ss_hot, against the architecture's 0.4 ps, and the phase buffers at 0.49 ps, against 0.4. At ss_hot the nominal run's ring nodes sit about 0.8% low and the buffers take about 0.9% more, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` gives the split and the attempts.
 
 The controller's flow has no figure yet, and its rows stand in `signoff/pending`.
 
-Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state. Its bias and vi_stage still drift for a few hundred picoseconds, so a short run waits 0.3 ns, then holds three periods whose last two must agree. A short run that reads no fb edge has a tap_load in place of the divider on p0, the same load that p1 to p7 carry, and skips the plain Newton start of its operating point, which never converged there. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band. On that curve the bench finds every band that the controller's count rule can reach at N = 16 (`python/datring/calibration.py`) and runs the one whose lock point lies nearer the window's edge, with the trim that the controller's table gives it. The lock points come from each band's frequency at preset scaled by band 8's own tuning, measured at both window edges in the same ring deck. Both loop benches make the same choice and print the reachable bands (reachable_low, reachable_high), the band and the trim. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
+Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state. Its bias and vi_stage still drift for a few hundred picoseconds, so a short run waits 0.3 ns and then holds two periods. The bench reads the frequency from every period of the eight phases p0 to p7 in that span, at least 8 of them, and the periods of its earlier and later halves must agree within 0.05%. A short run that reads no fb edge has a tap_load in place of the divider on p0, the same load that p1 to p7 carry, and skips the plain Newton start of its operating point, which never converged there. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band. On that curve the bench finds every band that the controller's count rule can reach at N = 16 (`python/datring/calibration.py`) and runs the one whose lock point lies nearer the window's edge, with the trim that the controller's table gives it. The lock points come from each band's frequency at preset scaled by band 8's own tuning, measured at both window edges in the same ring deck. Both loop benches make the same choice and print the reachable bands (reachable_low, reachable_high), the band and the trim. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
 
 In the same one-off run we also tried carrying the control voltage through the units, scaling the curve by the unit current of a DC sweep of vi_stage, or by band 15's own tuning between the window edges. At tt either way missed band 8's measured table by 0.5 to 1.6% at the window edges, which moves Kvco by 10 to 25%. Band 15 tunes over 9.1% of its frequency and band 8 over 11.2%, further apart than the units account for. So the tuning at the picked band stays a direct measurement.
 
@@ -277,24 +277,24 @@ The make targets below do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. Every command bench prints its own ngspice CPU time and that of each of its runs into its log. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The architecture's lines (Benches and run time) are CPU minutes on the slower machine of its measurements, where the yardstick run (`make yardstick`, a 31-stage inverter ring of fixed work) takes 20 to 24 s. So every figure below is a CPU time from the whole run on 16d4288, made with nothing else on this 8-core machine, times 22 s over the 26.5 s that the yardstick took at the start of the same CI, in minutes a corner.
+signoff runs the benches in parallel, each ngspice run on one thread. Every command bench prints its own ngspice CPU time and that of each of its runs into its log. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The architecture's lines (Benches and run time) are CPU minutes on the slower machine of its measurements, where the yardstick run (`make yardstick`, a 31-stage inverter ring of fixed work) takes 20 to 24 s. So every figure below is a CPU time from the whole run on a03ab5c, made with nothing else on this 8-core machine, times 22 s over the 26.5 s that the yardstick took at the start of the same CI, in minutes a corner.
 
 | Bench | tt | ss_hot | ff_cold | Three corners | Line a corner | Where the time goes at its costliest corner (ngspice CPU s, unscaled) |
 |---|---|---|---|---|---|---|
-| vco | 14.4 | 14.0 | 15.3 | 43.7 | 5 | vco_static 20, vco 1085 (ff_cold) |
-| model | 12.4 | 11.9 | 14.2 | 38.4 | 6 | start 26, pump 16, pfd 13, knots_short 95, knots 154, grid 260, check 158, model 86, kvco 217 (ff_cold) |
-| temperature | 11.1 | 10.3 | 11.4 | 32.8 | 4 | start 22, pump 12, knots_short 74, knots 104, grid 200, temperature_cold 189, temperature_hot 198, far_end 11 (ff_cold) |
-| settle | 10.2 | 11.0 | 12.0 | 33.2 | 7 | knots 241, table_short 142, table 119, settle 361 (ff_cold) |
-| step | 18.8 | 16.5 | 20.9 | 56.3 | 20 | knots 222, secant 42, lock 117, step 1114 (ff_cold) |
-| noise | 14.1 | 12.3 | 14.6 | 41.0 | 6 | knots 221, pump 13, isf 760, pfd_edge 35 (ff_cold) |
-| mismatch | 7.1 | 6.6 | 11.1 | 24.8 | 4 | knots 119, edges 103, secant 43, lock 41, mismatch_drive 33, mismatch_nominal 23, seeds 442 (ff_cold) |
-| pump, divider, ring_start and block benches | 5.7 | 5.5 | 5.9 | 17.1 | 5 | pump 95, divider 124, ring_start 94, bias_start 15, pfd 63, phase_buffer 31, vi_stage 7, cgm_bias 0 (ff_cold) |
-| crossing, logic, reset (once) | 7.7 + 0.7 | | | 8.4 | 12 in all, with the flow | crossing 556, logic 49, reset 0.1 |
-| Benches in all | | | | 295.6 | 180 before the faults | |
+| vco | 19.8 | 19.4 | 21.6 | 60.7 | 5 | vco_static 17, vco 930 (ff_cold) |
+| model | 14.0 | 12.7 | 16.0 | 42.7 | 6 | start 26, pump 14, pfd 13, knots_short 62, knots 135, grid 155, check 96, model 72, kvco 130 (ff_cold) |
+| temperature | 15.7 | 14.2 | 16.0 | 45.9 | 4 | start 22, knots_short 52, knots 108, grid 176, temperature_cold 156, temperature_hot 154, far_end 17 (ff_cold) |
+| settle | 13.1 | 14.6 | 15.5 | 43.1 | 7 | knots 134, table_short 79, table 100, settle 365 (ff_cold) |
+| step | 29.0 | 26.7 | 33.0 | 88.7 | 20 | knots 119, secant 24, lock 107, step 1175, pump 11 (ff_cold) |
+| noise | 18.4 | 15.4 | 20.2 | 54.0 | 6 | knots 126, isf 684, stage 11, pfd_edge 36 (ff_cold) |
+| mismatch | 9.8 | 8.6 | 14.8 | 33.2 | 4 | knots 86, edges 64, secant 30, lock 23, mismatch_drive 32, mismatch_nominal 23, seeds 389 (ff_cold) |
+| pump, divider, ring_start and block benches | 9.2 | 9.1 | 9.4 | 27.7 | 5 | pump 87, divider 119, ring_start 89, bias_start 22, pfd 65, phase_buffer 25, vi_stage 7, cgm_bias 0 (ff_cold) |
+| crossing, logic, reset (once) | 9.2 + 1.3 | | | 10.6 | 12 in all, with the flow | crossing 406, logic 58, reset 0.2 |
+| Benches in all | | | | 406.6 | 180 before the faults | |
 
-That `.ci/run` ran on a clean clone of 16d4288 with an empty HOME beside a copy of the shared folder. It ended in SIGNOFF OPEN after 51 minutes of wall time and 358.9 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), 298.0 on the slower machine by the yardstick, against the 180 that the architecture gives the benches before the faults. The yardstick itself is noisy here. The whole run of 21e505e, nearly the same benches with 350.7 CPU minutes in all, had a yardstick of 18.8 s, which puts the same work at 410 minutes, and a lone yardstick run took 22.2 s on this machine. So a scaled figure here carries about 20% of doubt either way. By this run's yardstick the step bench keeps to its line at tt and ss_hot and the crossing bench with logic and reset keeps to its line, and every other bench is over. By the yardstick of 21e505e none keeps to its line. The benches of 73bfd0d took 463 CPU minutes on a machine of the slower kind, so the cuts below took between 11% and 36% off. run_budget stays in `signoff/pending` with these figures.
+That `.ci/run` ran on a clean clone of a03ab5c with an empty HOME beside a copy of the shared folder, with nothing else on this 8-core machine. It ended in SIGNOFF OPEN after 43 minutes of wall time and 299.9 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`). The benches took 297.6 CPU minutes, 406.6 on the slower machine by this run's yardstick of 16.1 s, against the 180 that the architecture gives the benches before the faults. The yardstick is noisy here. In earlier whole runs on this machine it took 18.8 and 26.5 s, and a lone run took 22.2 s. The vco bench has not changed since the run of 16d4288, and it took 16% less CPU here than there while the yardstick took 39% less, so the scaled figures of this run are most likely about a quarter high. Unscaled, the benches took 356 CPU minutes in the run of 16d4288 and 298 here. The model bench fell by 33%, settle, noise and mismatch by about 20%, temperature by 15%, and step and the block benches by 1 to 4%, against 16% for the unchanged vco bench. Only the crossing bench with logic and reset keeps to its line. run_budget stays in `signoff/pending` with these figures.
 
-Every cut was checked against the run it replaced at one corner, and each bench's note in `doc/failures/` (the notes whose names end in run_time) gives the figures before and after. The short run of the loaded ring, which every ring fit is made of, waits 0.3 ns instead of 0.6 ns, and a run that reads no fb edge carries a tap_load in place of the divider and skips the plain Newton start of its operating point, about 10 to 20% less CPU a run with every frequency within 0.01% of the old form at the three corners. The temperature check and the drift rule's runs left the model bench for the temperature bench, and the model bench times its window-edge runs from its runs at preset. The settle bench times its table's runs from the band curve. The mismatch bench holds 1.3 periods a seed instead of 2.25 and runs band 8 at the window edges only where a count reaches two bands. The divider, pump, ring_start, bias_start and phase_buffer benches and the crossing bench run shorter transients or larger steps where their figures allow. The vco bench's shorter holds at each band switch left band 8 at ss_hot too few cycles in the run of 21e505e, so it runs in its earlier form.
+Every cut was checked against the run it replaced at one corner, and each bench's note in `doc/failures/` (the notes whose names end in run_time) gives the figures before and after. The short run of the loaded ring, which every ring fit is made of, waits 0.3 ns instead of 0.6 ns, and a run that reads no fb edge carries a tap_load in place of the divider and skips the plain Newton start of its operating point, about 10 to 20% less CPU a run with every frequency within 0.01% of the old form at the three corners. Each short run now holds two periods after the wait and reads every period of the eight phases, instead of the last two of three periods of p0, which took 5 to 31% off every bench with a ring fit in its check at tt against the run of 16d4288 (the note "Ring fit: the short run of the loaded ring"). The model bench took three cuts and still misses its line of 6 minutes. Its rows need 19 runs of the loaded ring, which come to about 7 minutes a corner on the slower machine before its model and block runs (the note on the model bench's run time). The temperature check and the drift rule's runs left the model bench for the temperature bench, and the model bench times its window-edge runs from its runs at preset. The settle bench times its table's runs from the band curve. The mismatch bench holds 1.3 periods a seed instead of 2.25 and runs band 8 at the window edges only where a count reaches two bands. The divider, pump, ring_start, bias_start and phase_buffer benches and the crossing bench run shorter transients or larger steps where their figures allow. The vco bench's shorter holds at each band switch left band 8 at ss_hot too few cycles in the run of 21e505e, so it runs in its earlier form.
 
 What stands in the way is the cost of a simulated nanosecond. Nearly every transient runs at its 2 ps step limit, and a larger step stopped the vco, pfd and divider runs ("timestep too small" on the bias's start-up node or on ref) or moved the figures. The ring fits, the vco bench's one transient, the ISF transients and the whole-macro run all cost 17 to 27 CPU s a simulated nanosecond on this machine, and benches share no results, so every loop bench pays for its own fit. The lines would need the loaded ring's short runs at a few seconds each, for example runs of the ring and buffers with the bias held at its operating point, and a whole-macro run of half today's cost a nanosecond. The noise bench's ISF transients could not be cut, since its kicks sample the ISF's narrow peak and small changes of the waves moved the ring's share by up to 16%.
 
