@@ -507,8 +507,8 @@ slower machine, added R5-1 to R5-4, and a review of the revised budgets added R5
      - medium
      - Budgets that add up within CI's time, each bench's fit made cheap first, and the
        temperature check moved out of the model bench into a temperature bench of its own.
-     - README run-time table from the whole run of a03ab5c, 297.6 CPU minutes unscaled and
-       406.6 scaled by its yardstick of 16.1 s (about 295 by a lone yardstick run), over 180.
+     - README run-time table from the whole run of ccfd66a, 293.1 CPU minutes unscaled and
+       374.9 scaled by its yardstick of 17.2 s (about 290 by a lone yardstick run), over 180.
        Pending ``run_budget``.
    * - R5-8
      - More ring current from starving devices at twice the length with each unit keeping its
@@ -527,4 +527,4 @@ slower machine, added R5-1 to R5-4, and a review of the revised budgets added R5
        31-stage inverter ring) run in every CI and printed beside the benches' times, so that a
        figure from any machine scales to it. 180 CPU minutes before the faults, 210 with them.
      - ``make yardstick`` in ``.ci/run`` and ``tests/test_yardstick.py``. README run-time table,
-       from the whole run of a03ab5c. Pending ``run_budget``.
+       from the whole run of ccfd66a. Pending ``run_budget``.

@@ -171,7 +171,7 @@ The step bench runs the model's response to the same 100 ps step. Its model hold
 
 ## Results
 
-The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model and temperature benches' loop figures, which come from the loop model fitted to the schematics at its corner, and the noise bench's, which are estimates. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of a03ab5c, with nothing else on this machine. That run ended in SIGNOFF OPEN. The rows missed there and the rows still without a figure stand in `signoff/pending`.
+The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model and temperature benches' loop figures, which come from the loop model fitted to the schematics at its corner, and the noise bench's, which are estimates. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of a03ab5c, with nothing else on this machine. That run ended in SIGNOFF OPEN, and the same run on ccfd66a, whose benches and circuits are those of a03ab5c, gave every figure again. The rows missed there and the rows still without a figure stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -245,7 +245,7 @@ The crossing bench builds the decks of both crossings itself and runs once, at t
 
 Every block's shortest bench also ran once at both crossings with R and C at both ends (`make crossings`, outside CI, 40.1 CPU minutes on this tuning plan). `doc/crossings.md` holds every figure, and what misses a row there stands in `signoff/pending` under crossings. vi_stage's slope spread reaches 60.9% over the window at FF, 125 °C with R +20% and 17.6% over its centre at SS, -40 °C with R -20%, the phase buffer's spacing sigma is 0.409 ps at SS, -40 °C with R +20%, and bias_start at SS, -40 °C and the pump's switching deck at SS, -40 °C with R +20% found no operating point there. The pump's preset island has had a keeper since, and the pump bench then ran by hand at SS, -40 °C with R +20% and met its rows (dummy tracking 1.96 mV). doc/crossings.md was not made again.
 
-The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 20 charge kicks of 1 fC, 1.382 periods apart, in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, and of the divider, the PFD and a phase buffer at the switching points of their edges. Each source goes through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks and is integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run it gives 17.69, 17.52 and 16.10 ps at tt, ss_hot and ff_cold, against 4 ps, so random_jitter stands in `signoff/pending`. vi_stage and its bias give 15.7 to 17.5 ps of it: the base units' current carries the noise of vi_stage's diodes and of cgm_bias, which the ring sees through a Kvco of 3.5 to 5.8 GHz/V. The ring's own devices give 1.6 to 3.9 ps, the pump 0.9 to 1.1 ps, the filter resistor 1.3 to 1.6 ps, and the divider, the PFD and the phase buffer 0.04 to 0.10, 0.10 to 0.25 and 0.02 to 0.04 ps. A filter on the base units' gates, kept on the branch bias-filter, brought the estimate to 7.07, 8.59 and 6.44 ps there, but is not on the main line (note "vi_stage: bias noise sets the random jitter" in `doc/failures/`). `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on e50780f (an estimate from the schematics).
+The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 20 charge kicks of 1 fC, 1.382 periods apart, in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, and of the divider, the PFD and a phase buffer at the switching points of their edges. Each source goes through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks and is integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run it gives 17.69, 17.52 and 16.10 ps at tt, ss_hot and ff_cold, against 4 ps, so random_jitter stands in `signoff/pending`. vi_stage and its bias give 15.7 to 17.5 ps of it: the base units' current carries the noise of vi_stage's diodes and of cgm_bias, which the ring sees through a Kvco of 3.5 to 5.8 GHz/V. The ring's own devices give 1.6 to 3.9 ps, the pump 0.9 to 1.1 ps, the filter resistor 1.3 to 1.6 ps, and the divider, the PFD and the phase buffer 0.04 to 0.10, 0.10 to 0.25 and 0.02 to 0.04 ps. A filter on the base units' gates brings the estimate to 7.1, 8.6 and 6.4 ps, and on top of it the current path at eight times its current, the ring at 1.5 times its current with the latch breaker's detect stacks at 80 nm, and a loop filter of a quarter of the resistance each bring their own line within its budget on branches at the corners where they ran, but none of them is on the main line yet. The filter fails the step bench's model_agreement row (28.5% at tt), since the locked macro then holds a static offset of 15 ps. The notes in `doc/failures/` on vi_stage's bias noise, the starving current, the ring's noise and the loop filter give every attempt and how to draw it again. `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on e50780f (an estimate from the schematics).
 
 The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so one DC sweep of every seed's bias and vi_stage places each seed's run at the band and vctrl where its starving drive matches the nominal one, and a run counts within 2% of 4 GHz, which moves a spacing error by at most 2% of itself. In the whole run of a03ab5c the worst adjacent spacing lies 2.64, 3.28 and 2.75 ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.49 to 50.59%, 46.77 to 49.92% and 48.09 to 51.47%, against 47 to 53%. Its nominal run with no offsets gives a systematic spacing of 0.040, 0.155 and 0.058 ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 102.8, 49.2 and 135.3 mV over the kick device's turn-on. The margin was 111.8, 56.6 and 146.2 mV in the run of 7db3f66. It is read at the nominal run's last point, and that run now starts from a snapshot that the fit's shorter lock run takes at another point of the cycle, which most likely moved it (not checked by a separate run). Each seed run holds 1.3 periods and reads its spacing over one ring cycle from the first rising edge after a 0.3 ns settle. Runs outside CI with the offsets on one block group at a time put the ring stages at 0.90 ps of spacing sigma at ss_hot, against the architecture's 0.4 ps, and the phase buffers at 0.49 ps, against 0.4. At ss_hot the nominal run's ring nodes sit about 0.8% low and the buffers take about 0.9% more, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` gives the split and the attempts.
 
@@ -277,22 +277,22 @@ The make targets below do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. Every command bench prints its own ngspice CPU time and that of each of its runs into its log. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The architecture's lines (Benches and run time) are CPU minutes on the slower machine of its measurements, where the yardstick run (`make yardstick`, a 31-stage inverter ring of fixed work) takes 20 to 24 s. So every figure below is a CPU time from the whole run on a03ab5c, made with nothing else on this 8-core machine, times 22 s over the 26.5 s that the yardstick took at the start of the same CI, in minutes a corner.
+signoff runs the benches in parallel, each ngspice run on one thread. Every command bench prints its own ngspice CPU time and that of each of its runs into its log. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The architecture's lines (Benches and run time) are CPU minutes on the slower machine of its measurements, where the yardstick run (`make yardstick`, a 31-stage inverter ring of fixed work) takes 20 to 24 s. So every figure below is a CPU time from the whole run on ccfd66a, made with nothing else on this 8-core machine, times 22 s over the 17.2 s that the yardstick took at the start of the same CI, in minutes a corner.
 
 | Bench | tt | ss_hot | ff_cold | Three corners | Line a corner | Where the time goes at its costliest corner (ngspice CPU s, unscaled) |
 |---|---|---|---|---|---|---|
-| vco | 19.8 | 19.4 | 21.6 | 60.7 | 5 | vco_static 17, vco 930 (ff_cold) |
-| model | 14.0 | 12.7 | 16.0 | 42.7 | 6 | start 26, pump 14, pfd 13, knots_short 62, knots 135, grid 155, check 96, model 72, kvco 130 (ff_cold) |
-| temperature | 15.7 | 14.2 | 16.0 | 45.9 | 4 | start 22, knots_short 52, knots 108, grid 176, temperature_cold 156, temperature_hot 154, far_end 17 (ff_cold) |
-| settle | 13.1 | 14.6 | 15.5 | 43.1 | 7 | knots 134, table_short 79, table 100, settle 365 (ff_cold) |
-| step | 29.0 | 26.7 | 33.0 | 88.7 | 20 | knots 119, secant 24, lock 107, step 1175, pump 11 (ff_cold) |
-| noise | 18.4 | 15.4 | 20.2 | 54.0 | 6 | knots 126, isf 684, stage 11, pfd_edge 36 (ff_cold) |
-| mismatch | 9.8 | 8.6 | 14.8 | 33.2 | 4 | knots 86, edges 64, secant 30, lock 23, mismatch_drive 32, mismatch_nominal 23, seeds 389 (ff_cold) |
-| pump, divider, ring_start and block benches | 9.2 | 9.1 | 9.4 | 27.7 | 5 | pump 87, divider 119, ring_start 89, bias_start 22, pfd 65, phase_buffer 25, vi_stage 7, cgm_bias 0 (ff_cold) |
-| crossing, logic, reset (once) | 9.2 + 1.3 | | | 10.6 | 12 in all, with the flow | crossing 406, logic 58, reset 0.2 |
-| Benches in all | | | | 406.6 | 180 before the faults | |
+| vco | 17.9 | 17.7 | 19.1 | 54.8 | 5 | vco_static 15, vco 882 (ff_cold) |
+| model | 13.3 | 11.9 | 15.0 | 40.1 | 6 | start 19, knots_short 64, knots 123, grid 177, check 91, model 74, kvco 136 (ff_cold) |
+| temperature | 14.2 | 12.7 | 14.3 | 41.2 | 4 | start 22, pump 14, pfd 10, knots_short 55, knots 112, grid 142, temperature_cold 158, temperature_hot 144, far_end 12 (ff_cold) |
+| settle | 11.8 | 13.8 | 15.1 | 40.7 | 7 | knots 139, table_short 97, table 113, settle 357 (ff_cold) |
+| step | 26.4 | 24.1 | 30.9 | 81.5 | 20 | knots 157, secant 29, lock 109, step 1138 (ff_cold) |
+| noise | 17.0 | 14.5 | 18.8 | 50.3 | 6 | knots 137, isf 681, pfd_edge 32 (ff_cold) |
+| mismatch | 8.6 | 7.5 | 14.1 | 30.1 | 4 | knots 77, edges 63, secant 26, lock 25, mismatch_drive 26, mismatch_nominal 21, seeds 423 (ff_cold) |
+| pump, divider, ring_start and block benches | 8.7 | 8.7 | 9.1 | 26.6 | 5 | pump 77, divider 132, ring_start 103, bias_start 17, pfd 66, phase_buffer 28, vi_stage 5, cgm_bias 0 (ff_cold) |
+| crossing, logic, reset (once) | 8.5 + 1.0 | | | 9.6 | 12 in all, with the flow | crossing 399, logic 49, reset 0.2 |
+| Benches in all | | | | 374.9 | 180 before the faults | |
 
-That `.ci/run` ran on a clean clone of a03ab5c with an empty HOME beside a copy of the shared folder, with nothing else on this 8-core machine. It ended in SIGNOFF OPEN after 43 minutes of wall time and 299.9 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`). The benches took 297.6 CPU minutes, 406.6 on the slower machine by this run's yardstick of 16.1 s, against the 180 that the architecture gives the benches before the faults. The yardstick is noisy here. In earlier whole runs on this machine it took 18.8 and 26.5 s, and a lone run took 22.2 s. The vco bench has not changed since the run of 16d4288, and it took 16% less CPU here than there while the yardstick took 39% less, so the scaled figures of this run are most likely about a quarter high. Unscaled, the benches took 356 CPU minutes in the run of 16d4288 and 298 here. The model bench fell by 33%, settle, noise and mismatch by about 20%, temperature by 15%, and step and the block benches by 1 to 4%, against 16% for the unchanged vco bench. Only the crossing bench with logic and reset keeps to its line. run_budget stays in `signoff/pending` with these figures.
+That `.ci/run` ran on a clean clone of ccfd66a with an empty HOME beside a copy of the shared folder, with nothing else on this 8-core machine. Its benches are those of a03ab5c, whose whole run gave the same figures in every row. It ended in SIGNOFF OPEN after 43 minutes of wall time and 295.5 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`). The benches took 293.1 CPU minutes, 374.9 on the slower machine by this run's yardstick of 17.2 s, against the 180 that the architecture gives the benches before the faults. The yardstick is noisy here. In earlier whole runs on this machine it took 16.1, 18.8 and 26.5 s, and a lone run took 22.2 s. The vco bench has not changed since the run of 16d4288, and it took 19% less CPU here than there while the yardstick took 35% less, so the scaled figures of this run are most likely about a quarter high. Unscaled, the benches took 356 CPU minutes in the run of 16d4288 and 293 here. Only the crossing bench with logic and reset keeps to its line. run_budget stays in `signoff/pending` with these figures.
 
 Every cut was checked against the run it replaced at one corner, and each bench's note in `doc/failures/` (the notes whose names end in run_time) gives the figures before and after. The short run of the loaded ring, which every ring fit is made of, waits 0.3 ns instead of 0.6 ns, and a run that reads no fb edge carries a tap_load in place of the divider and skips the plain Newton start of its operating point, about 10 to 20% less CPU a run with every frequency within 0.01% of the old form at the three corners. Each short run now holds two periods after the wait and reads every period of the eight phases, instead of the last two of three periods of p0, which took 5 to 31% off every bench with a ring fit in its check at tt against the run of 16d4288 (the note "Ring fit: the short run of the loaded ring"). The model bench took three cuts and still misses its line of 6 minutes. Its rows need 19 runs of the loaded ring, which come to about 7 minutes a corner on the slower machine before its model and block runs (the note on the model bench's run time). The temperature check and the drift rule's runs left the model bench for the temperature bench, and the model bench times its window-edge runs from its runs at preset. The settle bench times its table's runs from the band curve. The mismatch bench holds 1.3 periods a seed instead of 2.25 and runs band 8 at the window edges only where a count reaches two bands. The divider, pump, ring_start, bias_start and phase_buffer benches and the crossing bench run shorter transients or larger steps where their figures allow. The vco bench's shorter holds at each band switch left band 8 at ss_hot too few cycles in the run of 21e505e, so it runs in its earlier form.
 
