@@ -245,7 +245,7 @@ The crossing bench builds the decks of both crossings itself and runs once, at t
 
 Every block's shortest bench also ran once at both crossings with R and C at both ends (`make crossings`, outside CI, 40.1 CPU minutes on this tuning plan). `doc/crossings.md` holds every figure, and what misses a row there stands in `signoff/pending` under crossings. vi_stage's slope spread reaches 60.9% over the window at FF, 125 °C with R +20% and 17.6% over its centre at SS, -40 °C with R -20%, the phase buffer's spacing sigma is 0.409 ps at SS, -40 °C with R +20%, and bias_start at SS, -40 °C and the pump's switching deck at SS, -40 °C with R +20% found no operating point there. The pump's preset island has had a keeper since, and the pump bench then ran by hand at SS, -40 °C with R +20% and met its rows (dummy tracking 1.96 mV). doc/crossings.md was not made again.
 
-The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 20 charge kicks of 1 fC, 1.382 periods apart, in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, and of the divider, the PFD and a phase buffer at the switching points of their edges. Each source goes through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks and is integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run it gives 17.69, 17.52 and 16.10 ps at tt, ss_hot and ff_cold, against 4 ps, so random_jitter stands in `signoff/pending`. vi_stage and its bias give 15.7 to 17.5 ps of it: the base units' current carries the noise of vi_stage's diodes and of cgm_bias, which the ring sees through a Kvco of 3.5 to 5.8 GHz/V. The ring's own devices give 1.6 to 3.9 ps, the pump 0.9 to 1.1 ps, the filter resistor 1.3 to 1.6 ps, and the divider, the PFD and the phase buffer 0.04 to 0.10, 0.10 to 0.25 and 0.02 to 0.04 ps. A filter on the base units' gates brings the estimate to 7.1, 8.6 and 6.4 ps, and on top of it the current path at eight times its current, the ring at 1.5 times its current with the latch breaker's detect stacks at 80 nm, and a loop filter of a quarter of the resistance each bring their own line within its budget on branches at the corners where they ran, but none of them is on the main line yet. The filter fails the step bench's model_agreement row (28.5% at tt), since the locked macro then holds a static offset of 15 ps. The notes in `doc/failures/` on vi_stage's bias noise, the starving current, the ring's noise and the loop filter give every attempt and how to draw it again. `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on e50780f (an estimate from the schematics).
+The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 20 charge kicks of 1 fC, 1.382 periods apart, in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, and of the divider, the PFD and a phase buffer at the switching points of their edges. Each source goes through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks and is integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run it gives 17.69, 17.52 and 16.10 ps at tt, ss_hot and ff_cold, against 4 ps, so random_jitter stands in `signoff/pending`. vi_stage and its bias give 15.7 to 17.5 ps of it: the base units' current carries the noise of vi_stage's diodes and of cgm_bias, which the ring sees through a Kvco of 3.5 to 5.8 GHz/V. The ring's own devices give 1.6 to 3.9 ps, the pump 0.9 to 1.1 ps, the filter resistor 1.3 to 1.6 ps, and the divider, the PFD and the phase buffer 0.04 to 0.10, 0.10 to 0.25 and 0.02 to 0.04 ps. A filter on the base units' gates brings the estimate to 7.1, 8.6 and 6.4 ps (noise bench on the lost branch bias-filter, schematic), and on top of it the current path at eight times its current, the ring at 1.5 times its current with the latch breaker's detect stacks at 80 nm, and a loop filter of a quarter of the resistance each bring their own line within its budget on branches at the corners where they ran, but none of them is on the main line yet. The filter fails the step bench's model_agreement row (28.5% at tt, step bench on a branch, schematic), and the locked macro holds a static offset of 15 ps, because the step run's uic start leaves the filtered line 0.23 mV off its level, which the filter then holds for its 5 µs. The notes in `doc/failures/` on vi_stage's bias noise, the starving current, the ring's noise and the loop filter give every attempt and how to draw it again. `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on e50780f (an estimate from the schematics).
 
 The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so one DC sweep of every seed's bias and vi_stage places each seed's run at the band and vctrl where its starving drive matches the nominal one, and a run counts within 2% of 4 GHz, which moves a spacing error by at most 2% of itself. In the whole run of a03ab5c the worst adjacent spacing lies 2.64, 3.28 and 2.75 ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.49 to 50.59%, 46.77 to 49.92% and 48.09 to 51.47%, against 47 to 53%. Its nominal run with no offsets gives a systematic spacing of 0.040, 0.155 and 0.058 ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 102.8, 49.2 and 135.3 mV over the kick device's turn-on. The margin was 111.8, 56.6 and 146.2 mV in the run of 7db3f66. It is read at the nominal run's last point, and that run now starts from a snapshot that the fit's shorter lock run takes at another point of the cycle, which most likely moved it (not checked by a separate run). Each seed run holds 1.3 periods and reads its spacing over one ring cycle from the first rising edge after a 0.3 ns settle. Runs outside CI with the offsets on one block group at a time put the ring stages at 0.90 ps of spacing sigma at ss_hot, against the architecture's 0.4 ps, and the phase buffers at 0.49 ps, against 0.4. At ss_hot the nominal run's ring nodes sit about 0.8% low and the buffers take about 0.9% more, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` gives the split and the attempts.
 

@@ -103,8 +103,8 @@ We then ran the step bench on attempt 3 alone, on the main line's loop filter an
 | step.correction_pct (step_sign, at least 5%) | 67.8 | 81.3 | 54.6 and 58.4 |
 | step.count_error (step_count) | 0 | 0 | 0 and 0 |
 
-So the lock run's start no longer loses the base current, but the locked macro pumps a net current every cycle. A static offset of 15 to 28 ps means the loop holds vctrl against something that drifts or leaks, and the larger correction says the loop also answers the step faster than the model of the same fit. The filter's pole at 32 kHz has a time constant of 5 µs, so any error in vptf at the snapshot decays over the whole run. The likeliest cause is vptf's start in the step run, which takes its value from the ring fit's snapshot while the fit's runs themselves start from an operating point. We have not checked which node drifts. The next attempt should first print vptf and vdd less vptf at the start and end of the step run and of the fit's long run, and start the macro with Cf at the operating point's charge. The tt run took 1118 CPU s and the ff_cold run 1287 CPU s.
+So the lock run's start no longer loses the base current, but the locked macro pumps a net current every cycle. A static offset of 15 to 28 ps means the loop holds vctrl against something that drifts or leaks, and the larger correction says the loop also answers the step faster than the model of the same fit. The filter's pole at 32 kHz has a time constant of 5 µs, so any error in vptf at the snapshot decays over the whole run. The step run takes vptf from the ring fit's snapshot, while the fit's runs themselves start from an operating point, so we looked at vptf's start first. The tt run took 1118 CPU s and the ff_cold run 1287 CPU s.
 
-A copy of the step bench's tt deck from that run, run by hand with vctrl, vptf, vpt, vbn, vbp, iref, the filter's zero node and vdum written out (1 CPU thread, outside CI), shows the cause. The snapshot gives vptf 330.739 mV, and vpt settles at 330.727 mV, but in the first picoseconds of the uic start the other bias nodes step to their levels (vpt from 343 mV, vbn from 433 mV in the first 2 ns) and couple vptf up to 330.954 mV through the base units' gate capacitance. Rf and Cf then hold that error of 0.23 mV for their 5 µs, so the ring runs slightly off the frequency the fit predicted, and the loop spends the whole run walking vctrl and C1 to the new lock point. The zero node rises 0.09 mV over the first 30 ns, about 28 nA into C1, which needs the net pump time that the static offset shows.
+A copy of the step bench's tt deck from that run, run by hand with vctrl, vptf, vpt, vbn, vbp, iref, the filter's zero node and vdum written out (1 CPU thread, outside CI), shows what goes wrong. The snapshot gives vptf 330.739 mV, and vpt settles at 330.727 mV, but vptf averages 330.954 mV over the first 2 ns of the uic start and stays there. Over those 2 ns vpt averages 343 mV and vbn 433 mV, against 330.7 and 445.2 mV later, so the other bias nodes are still moving to their levels, and most likely they couple vptf up through the base units' gate capacitance. We did not check that path by a separate run. Rf and Cf then hold that error of 0.23 mV for their 5 µs, so the ring runs slightly off the frequency the fit predicted, and the loop spends the whole run walking vctrl and C1 to the new lock point. The zero node rises 0.09 mV over the first 30 ns, about 28 nA into C1, which needs the net pump time that the static offset shows.
 
 The fix for the next attempt is in the bench and not in the circuit. The step run should hold preset high for the first nanosecond, as the controller holds it until release, so that the bypass ties vptf to vpt while the snapshot's nodes settle, and then drive it low before the lock window. Every other run that starts vi_stage from a snapshot with uic needs the same, and the mismatch bench's seed runs should be checked for it.
