@@ -321,7 +321,9 @@ def macro_lines(fit, vlock, vdd, ref, cp_en, state):
              "t0 t1 t2 t3 t4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl datring",
              "cfb fb 0 {1f*cap_scale}", "cslip slip 0 {1f*cap_scale}"]
     body += [f"xlane{k} ph{k} 0 lane_load" for k in range(8)]
-    body += state + [f".ic v(vctrl)={vlock:.6g} v(xmacro.xlf.zero)={vlock:.6g} v(xmacro.vdum)={vlock:.6g}"]
+    # vdd gets its level in the .ic too. Without it vdd starts at 0 V under uic, and its first
+    # step lifts every node that a capacitor ties to vdd, such as vi_stage's bias filter.
+    body += state + [f".ic v(vdd)={vdd:g} v(vctrl)={vlock:.6g} v(xmacro.xlf.zero)={vlock:.6g} v(xmacro.vdum)={vlock:.6g}"]
     return body
 
 

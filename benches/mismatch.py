@@ -94,7 +94,7 @@ DRIVE_STEP = 0.02
 TUNE_STEP = 0.04
 
 # nodes that the deck drives from its own sources
-DRIVEN = {"vdd", "pd", "vdiv", "vctrl_drive", "ndiv0", "ndiv1"} | \
+DRIVEN = {"vdd", "pd", "preset", "vdiv", "vctrl_drive", "ndiv0", "ndiv1"} | \
     {f"b{k}" for k in range(4)} | {f"bb{k}" for k in range(4)}
 
 # Nodes that the operating point solves from the snapshot's values as a guess, while it holds
@@ -314,8 +314,8 @@ def build_deck(corner, run_dir, library, snapshot, seed, offsets, band, vctrl, s
     if offsets is not None and len(copier.devices) != len(offsets):
         raise SimulationError(f"{len(copier.devices)} devices in the deck against {len(offsets)} offsets")
     title = "nominal, no offsets" if seed is None else f"seed {seed}, {SIGMA * 1e3:g} mV sigma a device"
-    body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0) + ring_fit.band_lines(band, vdd)
-    body += ring_fit.ndiv_lines(vdd)
+    body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0) + ring_fit.control("preset", "preset", 0)
+    body += ring_fit.band_lines(band, vdd) + ring_fit.ndiv_lines(vdd)
     body += [f"vvctrl vctrl_drive 0 dc {vctrl:.6g}", "rvctrl vctrl_drive vctrl 1k"]
     body += [f"vdiv vdiv 0 {vdd:g}"]
     body += ["", "* cell copies, one an instance"] + copier.definitions + [""]
@@ -369,12 +369,13 @@ def drive_deck(corner, run_dir, library, offset_sets, low, high, name):
     for copy, found in enumerate(offset_sets):
         offsets.update(found)
         top += [f"xbias{copy} vdd 0 pd iref{copy} nbias{copy} pbias{copy} cgm_bias",
-                f"xvi{copy} vdd 0 pd vctrl iref{copy} vbn{copy} vbp{copy} vi_stage",
+                f"xvi{copy} vdd 0 pd vctrl iref{copy} preset vbn{copy} vbp{copy} vi_stage",
                 f"vsn{copy} sn{copy} 0 dc {vdd / 2:g}", f"nunitn{copy} sn{copy} vbn{copy} 0 0 {units_n}",
                 f"vsp{copy} sp{copy} 0 dc {vdd / 2:g}", f"nunitp{copy} sp{copy} vbp{copy} vdd vdd {units_p}"]
     copier = Copier(library, ["cgm_bias", "vi_stage"], offsets)
     top = copier.top(top)
-    body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0) + ["vvctrl vctrl 0 dc 0"]
+    body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0) + ring_fit.control("preset", "preset", 0)
+    body += ["vvctrl vctrl 0 dc 0"]
     body += ["", "* cell copies, one an instance"] + copier.definitions + [""] + top
     probes = " ".join(f"i(vsn{copy}) i(vsp{copy})" for copy in range(len(offset_sets)))
     grid = drive_grid(low, high)

@@ -155,6 +155,7 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     body += ndiv_lines(ratio, vdd)
     body += [f"vvctrl vctrl_drive 0 dc {point['vctrl']:.6g}", "rvctrl vctrl_drive vctrl 1k",
              f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
+    body += ring_fit.control("preset", "preset", 0)
     body += ring_fit.clock_path() + [ring_fit.ring_kick("", vdd), kick_source(times, charges)]
     name = name or f"isf_{ratio}"
     controls = [f"tran {ISF_STEP:.3g} {stop:.6g} 0 {ISF_STEP:.3g}", f"wrdata {name}.txt {saved}"]
@@ -238,7 +239,8 @@ def vi_noise(corner, run_dir, points):
     body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0)
     body += [f"vvctrl vctrl 0 dc {points[RATIOS[0]]['vctrl']:.6g} ac 1",
              "xbias vdd 0 pd iref nbias pbias cgm_bias",
-             "xvi vdd 0 pd vctrl iref vbn vbp vi_stage",
+             "vpreset preset 0 0",
+             "xvi vdd 0 pd vctrl iref preset vbn vbp vi_stage",
              "esense sense 0 vbn vbp 1"]
     controls = []
     for ratio in RATIOS:

@@ -29,7 +29,8 @@ Rbb1 bb0s bb1 {1k*res_scale}
 Rbb2 bb0s bb2 {1k*res_scale}
 Rbb3 bb0s bb3 {1k*res_scale}
 
-Xvco vdd 0 pd vctrl iref b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco
+Vpreset preset 0 0
+Xvco vdd 0 pd vctrl iref preset b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco
 
 * phase buffers into their lanes, tap buffers into divider-like loads
 Xbuf0 vdd 0 pd p0 out0 phase_buffer

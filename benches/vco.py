@@ -165,7 +165,8 @@ def build_deck(corner, run_dir, segments, points, guesses=()):
     phases = " ".join(f"p{k}" for k in range(8))
     lines += [
         "",
-        f"Xvco vring 0 pd vctrl iref b0 b1 b2 b3 bb0 bb1 bb2 bb3 {phases} vco",
+        "Vpreset preset 0 0",
+        f"Xvco vring 0 pd vctrl iref preset b0 b1 b2 b3 bb0 bb1 bb2 bb3 {phases} vco",
         "",
         "* eight phase buffers, each into a lane",
     ]
@@ -225,7 +226,7 @@ def build_static_deck(corner, run_dir):
         "Rctrl vsrc vctrl 100",
         "Vlow low 0 0",
         f"Vhigh high 0 {vdd:g}",
-        "Xvco vdd 0 pd vctrl iref high high high high low low low low p0 p1 p2 p3 p4 p5 p6 p7 vco",
+        "Xvco vdd 0 pd vctrl iref low high high high high low low low low p0 p1 p2 p3 p4 p5 p6 p7 vco",
         ".control",
         # swept downward: the operating point at the bottom failed to converge at ff_cold
         f"dc Vctrl {vdd - WINDOW_MARGIN + 0.05:g} {WINDOW_MARGIN - 0.05:g} -0.005",

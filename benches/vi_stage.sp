@@ -9,7 +9,8 @@ Xbias vdd 0 pd iref nbias pbias cgm_bias
 * vctrl from a low-impedance driver
 Vctrl vsrc 0 0.35
 Rctrl vsrc vctrl 100
-Xdut vdd 0 pd vctrl iref vbn vbp vi_stage
+Vpreset preset 0 0
+Xdut vdd 0 pd vctrl iref preset vbn vbp vi_stage
 
 * the four ring stages on vbn and vbp, band 8
 Vb0 bl 0 0

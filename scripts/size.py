@@ -165,6 +165,7 @@ def evaluation_deck(corner, run_dir, band):
     points = [("mid", band, (low + high) / 2, TARGET), ("low", band, low, TARGET),
               ("high", band, high, TARGET), ("top15", BANDS - 1, high, COVERAGE)]
     body = ring_fit.supply(vdd) + ["vmeter vdd vring 0"] + ring_fit.control("pd", "pd", 0)
+    body += ring_fit.control("preset", "preset", 0)
     body += ring_fit.band_lines(band, vdd) + ring_fit.ndiv_lines(vdd)
     body += ["vvctrl vctrl_drive 0 dc 0", "rvctrl vctrl_drive vctrl 1k", f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
     # the ring and vi_stage on their own meter

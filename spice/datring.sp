@@ -6,7 +6,7 @@
 xbias vdd vss pd iref nbias pbias cgm_bias
 
 * ring
-xvco vdd vss pd vctrl iref b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco
+xvco vdd vss pd vctrl iref preset b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco
 
 * phase outputs
 xph0 vdd vss pd p0 ph0 phase_buffer

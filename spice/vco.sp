@@ -1,8 +1,8 @@
 * eight-phase ring oscillator with its V-to-I stage
-.subckt vco vdd vss pd vctrl iref b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7
+.subckt vco vdd vss pd vctrl iref preset b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7
 
 * starving bias
-xvi vdd vss pd vctrl iref vbn vbp vi_stage
+xvi vdd vss pd vctrl iref preset vbn vbp vi_stage
 
 * four stages, p(k+1) lags p(k) by 45 degrees
 * stage k drives p(k) and p(k+4); the last pair enters stage 0 crossed

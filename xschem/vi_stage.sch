@@ -7,7 +7,8 @@ E {}
 T {vi_stage: ring starving gates vbn and vbp from iref and vctrl} -860 -760 0 0 0.4 0.4 {}
 T {p-side bias from iref} -800 -580 0 0 0.25 0.25 {}
 T {p reference diode} -800 -360 0 0 0.2 0.2 {}
-T {iref unit, 5u} -810 -40 0 0 0.2 0.2 {}
+T {four iref units, 20u:
+slews the filter at start} -810 -40 0 0 0.2 0.2 {}
 T {input stage, tracks x to vctrl} -400 -680 0 0 0.25 0.25 {}
 T {Both input pairs fold into one mirror, so x follows vctrl
 over the whole window. An rvt gate alone stops conducting
@@ -25,10 +26,18 @@ T {fold sources >= n tail} 210 -380 0 0 0.2 0.2 {}
 T {fold mirror diode} 50 50 0 0 0.2 0.2 {}
 T {fold mirror out} 410 50 0 0 0.2 0.2 {}
 T {i = x / r, copied into vbn} 600 -580 0 0 0.25 0.25 {}
-T {300n: holds the copy ratio at vsd 0.2} 560 -470 0 0 0.2 0.2 {}
-T {33k, copied 4x: fine range near 16%} 720 -280 0 0 0.2 0.2 {}
+T {four units, 300n: holds the copy ratio at vsd 0.2} 560 -470 0 0 0.2 0.2 {}
+T {8.25k, a quarter of 33k: four po units
+copied one to one, Kvco as before} 720 -280 0 0 0.2 0.2 {}
 T {four copies of po} 990 -470 0 0 0.2 0.2 {}
-T {9 x 5u base part} 1210 -470 0 0 0.2 0.2 {}
+T {9 x 5u base part, gates on vptf} 1210 -470 0 0 0.2 0.2 {}
+T {bias filter on the base gates} 1000 -800 0 0 0.25 0.25 {}
+T {Rf and Cf: pole 32 kHz, under 50 kHz at both RC ends.
+Rf carries only the base gates' leakage, about 13 pA at
+125 C. No clamp on vptf: an off clamp leaks nA there.} 1000 -770 0 0 0.2 0.2 {}
+T {slvt, conducts at vgs 0.3.
+Bypasses Rf while preset holds,
+also in power-down} 1140 -690 0 0 0.2 0.2 {}
 T {8 ring starving units per bank} 1230 -150 0 0 0.25 0.25 {}
 T {8 ring units, about 12u each} 1040 50 0 0 0.2 0.2 {}
 T {copy to p bank} 1430 50 0 0 0.2 0.2 {}
@@ -41,7 +50,7 @@ T {p sources off} -30 200 0 0 0.2 0.2 {}
 T {vbn to vss} -430 530 0 0 0.2 0.2 {}
 N -600 -500 -240 -500 {lab=vpt}
 N -240 -500 280 -500 {lab=vpt}
-N 280 -500 1160 -500 {lab=vpt}
+N 280 -500 1060 -500 {lab=vpt}
 N -600 -500 -600 -400 {lab=vpt}
 N -600 -400 -600 -340 {lab=vpt}
 N -600 -340 -640 -340 {lab=vpt}
@@ -51,7 +60,14 @@ N -240 -500 -240 -400 {lab=vpt}
 N 280 -500 280 -400 {lab=vpt}
 N 200 -400 280 -400 {lab=vpt}
 N 280 -400 360 -400 {lab=vpt}
-N 1160 -500 1160 -400 {lab=vpt}
+N 1120 -500 1140 -500 {lab=vptf}
+N 1140 -500 1160 -500 {lab=vptf}
+N 1160 -500 1160 -400 {lab=vptf}
+N 1140 -530 1140 -500 {lab=vptf}
+N 1120 -610 1120 -500 {lab=vptf}
+N 1060 -670 1120 -670 {lab=vpt}
+N 1060 -670 1060 -500 {lab=vpt}
+N 940 -640 1080 -640 {lab=preset}
 N -860 80 -680 80 {lab=iref}
 N -680 80 -680 0 {lab=iref}
 N -680 80 -240 80 {lab=iref}
@@ -127,10 +143,11 @@ C {devices/iopin.sym} -860 -650 0 0 {name=p_vss lab=vss}
 C {devices/ipin.sym} -860 350 0 0 {name=p_pd lab=pd}
 C {devices/ipin.sym} -500 -200 0 0 {name=p_vctrl lab=vctrl}
 C {devices/ipin.sym} -860 80 0 0 {name=p_iref lab=iref}
+C {devices/ipin.sym} 940 -640 0 0 {name=p_preset lab=preset}
 C {devices/opin.sym} 1560 100 0 0 {name=p_vbn lab=vbn}
 C {devices/opin.sym} 1560 -200 0 0 {name=p_vbp lab=vbp}
-C {pfet.sym} -620 -400 2 0 {name=b1 model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} -660 0 0 0 {name=b0 model=nmos_rvt l=40n nfin=4}
+C {pfet.sym} -620 -400 2 0 {name=Nb1[3:0] model=pmos_rvt l=40n nfin=4}
+C {nfet.sym} -660 0 0 0 {name=Nb0[3:0] model=nmos_rvt l=40n nfin=4}
 C {pfet.sym} -220 -400 2 1 {name=tp model=pmos_rvt l=40n nfin=12}
 C {pfet.sym} -380 -300 2 1 {name=ip1 model=pmos_rvt l=20n nfin=2}
 C {pfet.sym} -20 -300 2 0 {name=ip2 model=pmos_rvt l=20n nfin=2}
@@ -141,9 +158,15 @@ C {pfet.sym} 180 -400 2 0 {name=top2 model=pmos_rvt l=40n nfin=4}
 C {pfet.sym} 380 -400 2 1 {name=top1 model=pmos_rvt l=40n nfin=4}
 C {nfet.sym} 180 0 0 1 {name=md model=nmos_rvt l=40n nfin=4}
 C {nfet.sym} 380 0 0 0 {name=mo model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 720 -400 2 0 {name=po model=pmos_rvt l=300n nfin=32}
-C {res.sym} 700 -300 0 0 {name=Rvi value=\{33k*res_scale\}}
+C {pfet.sym} 720 -400 2 0 {name=Npo[3:0] model=pmos_rvt l=300n nfin=32}
+C {res.sym} 700 -300 0 0 {name=Rvi value=\{8.25k*res_scale\}}
 C {pfet.sym} 960 -400 2 1 {name=Npm[3:0] model=pmos_rvt l=300n nfin=32}
+C {res.sym} 1090 -500 1 0 {name=Rf value=\{2meg*res_scale\}}
+C {cap.sym} 1140 -560 0 0 {name=Cf value=\{2.5p*cap_scale\}}
+C {devices/lab_pin.sym} 1140 -590 0 0 {name=l_cf lab=vdd}
+C {nfet.sym} 1100 -640 0 0 {name=sw model=nmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 1120 -640 2 0 {name=l_sw lab=vss}
+C {devices/lab_wire.sym} 1150 -500 0 0 {name=l_vptf lab=vptf}
 C {pfet.sym} 1180 -400 2 1 {name=Nbase[8:0] model=pmos_rvt l=40n nfin=4}
 C {nfet.sym} 1220 0 0 1 {name=Ndn[7:0] model=nmos_rvt l=40n nfin=2}
 C {nfet.sym} 1400 0 0 0 {name=Nmir[7:0] model=nmos_rvt l=40n nfin=2}
@@ -222,6 +245,8 @@ Cw_iref iref vss \{0.15f*wire_scale\}
 Cw_vbn vbn vss \{0.15f*wire_scale\}
 Cw_vbp vbp vss \{0.15f*wire_scale\}
 Cw_vpt vpt vss \{0.15f*wire_scale\}
+Cw_vptf vptf vss \{0.15f*wire_scale\}
+Cw_preset preset vss \{0.15f*wire_scale\}
 Cw_tn tn vss \{0.15f*wire_scale\}
 Cw_o o vss \{0.15f*wire_scale\}
 Cw_m m vss \{0.15f*wire_scale\}

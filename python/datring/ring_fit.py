@@ -333,7 +333,7 @@ def clock_path(divider=True):
     for the divider on tap0 as on the other taps, for runs whose fb nobody reads.
     """
     lines = ["xbias vdd 0 pd iref nbias pbias cgm_bias",
-             "xvco vdd 0 pd vctrl iref b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco"]
+             "xvco vdd 0 pd vctrl iref preset b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco"]
     for k in range(8):
         lines += [f"xph{k} vdd 0 pd p{k} ph{k} phase_buffer", f"xlane{k} ph{k} 0 lane_load"]
     lines += ["xtap0 vdd 0 p0 tap0 tap_buffer"]
@@ -434,7 +434,8 @@ def _ring_deck(corner, run_dir, deck_name, name, points, keys, divider, snapshot
     """One deck of ring runs at the points whose index is in keys, returning its log."""
     vdd = corner.vdd
     body = [f".temp {temp:g}"] if temp is not None else []
-    body += supply(vdd) + control("pd", "pd", 0) + band_lines(points[keys[0]][0], vdd) + ndiv_lines(vdd)
+    body += supply(vdd) + control("pd", "pd", 0) + control("preset", "preset", 0)
+    body += band_lines(points[keys[0]][0], vdd) + ndiv_lines(vdd)
     body += ["vvctrl vctrl_drive 0 dc 0", "rvctrl vctrl_drive vctrl 1k"]
     body += [f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
     body += clock_path(divider) + [ring_kick("", vdd)]
@@ -594,7 +595,7 @@ def compile_model(run_dir):
 
 
 # sources and drives of the ring fit, which the macro has as its own sources
-SNAPSHOT_SKIPPED = {"vdd", "pd", "vdiv", "vctrl", "vctrl_drive", "ndiv0", "ndiv1"} | \
+SNAPSHOT_SKIPPED = {"vdd", "pd", "preset", "vdiv", "vctrl", "vctrl_drive", "ndiv0", "ndiv1"} | \
     {f"b{k}" for k in range(4)} | {f"bb{k}" for k in range(4)}
 # ring fit nodes that are macro ports, with the same names outside it
 SNAPSHOT_PORTS = {"fb", "slip"} | {f"ph{k}" for k in range(8)}
