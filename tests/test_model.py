@@ -446,6 +446,37 @@ def test_preset_settles_against_the_preset_voltage():
         bench._settled(time[:3001], vctrl[:3001], 5e-3, "vctrl", preset)
 
 
+
+def test_bias_start_is_the_later_line():
+    from datring.model_run import bias_settled
+    time = np.linspace(0, 800e-9, 8001)
+    fast, slow = 20e-9, 90e-9
+    iref = 0.30 * (1 - np.exp(-time / fast))
+    base = 0.37 * (1 - np.exp(-time / slow))
+    # within 1% of the end from tau * ln(100)
+    expected = slow * math.log(100)
+    assert bias_settled(time, iref, base) == pytest.approx(expected, abs=2e-9)
+    assert bias_settled(time, base, iref) == pytest.approx(expected, abs=2e-9)
+    assert bias_settled(time, iref, iref) == pytest.approx(fast * math.log(100), abs=2e-9)
+
+
+def bench_errors():
+    from datring.spice import SimulationError
+    return SimulationError
+
+
+def test_bias_start_fails_on_a_line_still_moving_at_the_end():
+    from datring.model_run import bias_settled
+    time = np.linspace(0, 800e-9, 8001)
+    iref = np.full(time.size, 0.30)
+    moving = np.full(time.size, 0.37)
+    moving[-1] = 0.40
+    with pytest.raises(bench_errors()):
+        bias_settled(time, iref, moving)
+    with pytest.raises(bench_errors()):
+        bias_settled(time, moving, iref)
+
+
 # ring grid
 
 def grid_runs(frequencies, decks, fb=True):

@@ -90,9 +90,9 @@ def timed(points, ring, share=FIT_SLOW):
 def start_up(corner, run_dir, preset):
     """Bias start from zero current and preset settling from START_VCTRL, pd released at once.
 
-    Returns the times from the release until iref's gate line stays within BIAS_BAND of its
-    end value and until vctrl stays within PRESET_BAND of the preset voltage, and vctrl's
-    end value.
+    Returns the times from the release until the bias has started (bias_settled) and until
+    vctrl stays within PRESET_BAND of the preset voltage, and vctrl's end value. vi_stage
+    runs with preset high, as the controller holds it, so its filter starts as in the macro.
     """
     vdd = corner.vdd
     body = ring_fit.supply(vdd) + ring_fit.control("cpen", "cp_en", 0) + ring_fit.control("preset", "preset", f"{vdd:g}")
@@ -104,16 +104,27 @@ def start_up(corner, run_dir, preset):
              "xcp vdd 0 pd cp_en preset up upb dn dnb iref vctrl vdum t0 t1 t2 t3 t4 charge_pump",
              "xbuf vdd 0 pd nbias pbias vctrl vdum cp_buffer",
              "xlf vctrl 0 loop_filter",
+             "xvi vdd 0 pd vctrl iref preset vbn vbp vi_stage",
              f".ic v(vctrl)={START_VCTRL:g} v(xlf.zero)={START_VCTRL:g} v(vdum)={START_VCTRL:g}",
              START_UP_METHOD]
     controls = [f"tran 5p {START_RUN:g} 0 {START_STEP:g} uic",
-                "wrdata start.txt v(iref) v(vctrl)"]
+                "wrdata start.txt v(iref) v(vctrl) v(xvi.vptf)"]
     text = ring_fit.deck("bias start and preset", corner, run_dir, body, controls)
     run_deck(text, run_dir, "start", tolerate=ring_fit.TOLERATED)
-    time, values = read_wrdata(Path(run_dir) / "start.txt", 2)
-    bias = _settled(time, values[:, 0], BIAS_BAND * values[-1, 0], "iref")
+    time, values = read_wrdata(Path(run_dir) / "start.txt", 3)
+    bias = bias_settled(time, values[:, 0], vdd - values[:, 2])
     settle = _settled(time, values[:, 1], PRESET_BAND, "vctrl", preset)
     return bias - PD_RELEASE, settle - PD_RELEASE, float(values[-1, 1])
+
+
+def bias_settled(time, iref, base_drive):
+    """Time from which both bias lines stay within BIAS_BAND of their end values.
+
+    iref is cgm_bias's n gate line and base_drive vdd less the filtered p gate line of
+    vi_stage's base units.
+    """
+    return max(_settled(time, iref, BIAS_BAND * iref[-1], "iref"),
+               _settled(time, base_drive, BIAS_BAND * base_drive[-1], "base gate line"))
 
 
 def _settled(time, signal, band, name, final=None):
