@@ -117,11 +117,18 @@ def pwl(points):
 
 # deck
 
+# The filtered base gate line takes no guess. With one, the transient's operating point
+# failed on KLU at tt ("timestep too small" on pd), and it solves the line from vpt anyway.
+UNGUESSED = {"xvco.xvi.vptf"}
+
+
 def nodesets(output):
     """.nodeset lines from the static run's operating point at the top of the window."""
     values = []
     for match in re.finditer(r"^(xbias\.\S+|xvco\.\S+|p[0-7]|iref|nbias|pbias)\s*=\s*([-+0-9.eE]+)\s*$",
                              output, re.MULTILINE):
+        if match.group(1) in UNGUESSED:
+            continue
         values.append(f"v({match.group(1)})={float(match.group(2)):.5g}")
     if len(values) < 20:
         raise SimulationError(f"only {len(values)} node voltages in the static operating point")

@@ -244,6 +244,13 @@ def test_nodesets_take_bias_and_ring_nodes_only():
     assert all(line.startswith(".nodeset ") for line in sets)
 
 
+def test_nodesets_leave_out_the_filtered_base_line():
+    lines = [f"xvco.xvi.node{k} = {0.01 * k:.3f}" for k in range(24)] + ["xvco.xvi.vptf = 0.33", "xvco.xvi.vpt = 0.33"]
+    text = " ".join(vco.nodesets("\n".join(lines)))
+    assert "v(xvco.xvi.vpt)=0.33" in text
+    assert "vptf" not in text
+
+
 def test_nodesets_fail_on_a_short_operating_point():
     with pytest.raises(SimulationError):
         vco.nodesets("xbias.n1 = 0.3\np0 = 0.1")
