@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {charge_pump: current-steering pump, 5-bit trim, vctrl preset} -180 -910 0 0 0.4 0.4 {}
-T {Icp = (34 + fine) x 20 uA / (t4 ? 50 : 74), fine = t3..t0, 13.6 uA at code 16, steps under 3%} -180 -860 0 0 0.2 0.2 {}
+T {Icp = (34 + fine) x 80 uA / (t4 ? 50 : 74), fine = t3..t0, 54.4 uA at code 16, steps under 3%} -180 -860 0 0 0.2 0.2 {}
 T {iref mirror, t4 coarse leg} -260 -790 0 0 0.3 0.3 {}
 T {trim DAC, PMOS source bank} 460 -790 0 0 0.3 0.3 {}
 T {up mirror} 1640 -790 0 0 0.3 0.3 {}
@@ -28,8 +28,8 @@ T {pd cut, low drop} -200 -240 0 0 0.2 0.2 {}
 T {reference unit, 5 uA} -20 -20 0 0 0.2 0.2 {}
 T {pd clamp, minimum} 240 -20 0 0 0.2 0.2 {}
 T {DAC sum diode, long} 460 -20 0 0 0.2 0.2 {}
-T {copy of MNB for up} 1660 -20 0 0 0.2 0.2 {}
-T {dn sink, 4x MNB} 2140 -20 0 0 0.2 0.2 {}
+T {4x MNB for up, Icp 4x for a smaller R} 1660 -20 0 0 0.2 0.2 {}
+T {dn sink, 16x MNB} 2140 -20 0 0 0.2 0.2 {}
 T {up to vdum, as MUO} 2190 -500 0 0 0.2 0.2 {}
 T {up into vctrl, low drop} 2490 -500 0 0 0.2 0.2 {}
 T {dn to vdum, as MDO} 2190 -190 0 0 0.2 0.2 {}
@@ -258,36 +258,36 @@ C {nfet.sym} 480 -100 0 0 {name=MNB model=nmos_rvt l=80n nfin=16}
 C {devices/lab_pin.sym} 500 -70 2 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 500 -100 2 0 {name=l43 lab=vss}
 C {devices/lab_wire.sym} 1000 -40 0 0 {name=l44 lab=nb}
-C {nfet.sym} 1680 -100 0 0 {name=MNU model=nmos_rvt l=80n nfin=16}
+C {nfet.sym} 1680 -100 0 0 {name=MNU model=nmos_rvt l=80n nfin=64}
 C {devices/lab_pin.sym} 1700 -70 2 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1700 -100 2 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1700 -300 2 0 {name=l47 lab=pc}
-C {pfet.sym} 1680 -600 2 1 {name=MPCD model=pmos_rvt l=80n nfin=32}
+C {pfet.sym} 1680 -600 2 1 {name=MPCD model=pmos_rvt l=80n nfin=128}
 C {devices/lab_pin.sym} 1700 -630 2 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1700 -600 2 0 {name=l49 lab=vdd}
 C {pfet.sym} 1920 -600 2 1 {name=MPC2 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1940 -630 2 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 1940 -600 2 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1900 -600 0 0 {name=l52 lab=pdb}
-C {pfet.sym} 2160 -600 2 1 {name=MUP model=pmos_rvt l=80n nfin=128}
+C {pfet.sym} 2160 -600 2 1 {name=MUP model=pmos_rvt l=80n nfin=512}
 C {devices/lab_pin.sym} 2180 -630 2 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 2180 -600 2 0 {name=l54 lab=vdd}
 C {devices/lab_wire.sym} 2330 -520 0 0 {name=l55 lab=xu}
-C {pfet.sym} 2160 -420 2 1 {name=MUD model=pmos_slvt l=20n nfin=16}
+C {pfet.sym} 2160 -420 2 1 {name=MUD model=pmos_slvt l=20n nfin=32}
 C {devices/lab_pin.sym} 2180 -420 2 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 2140 -420 0 0 {name=l57 lab=gu_dum}
-C {pfet.sym} 2460 -420 2 1 {name=MUO model=pmos_slvt l=20n nfin=16}
+C {pfet.sym} 2460 -420 2 1 {name=MUO model=pmos_slvt l=20n nfin=32}
 C {devices/lab_pin.sym} 2480 -420 2 0 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 2440 -420 0 0 {name=l59 lab=gu_out}
 C {devices/lab_pin.sym} 2180 -340 2 0 {name=l60 lab=vdum}
-C {nfet.sym} 2160 -260 0 0 {name=MDD model=nmos_slvt l=20n nfin=16}
+C {nfet.sym} 2160 -260 0 0 {name=MDD model=nmos_slvt l=20n nfin=32}
 C {devices/lab_pin.sym} 2180 -260 2 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 2140 -260 0 0 {name=l62 lab=gd_dum}
-C {nfet.sym} 2460 -260 0 0 {name=MDO model=nmos_slvt l=20n nfin=16}
+C {nfet.sym} 2460 -260 0 0 {name=MDO model=nmos_slvt l=20n nfin=32}
 C {devices/lab_pin.sym} 2480 -260 2 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 2440 -260 0 0 {name=l64 lab=gd_out}
 C {devices/lab_wire.sym} 2330 -200 0 0 {name=l65 lab=xd}
-C {nfet.sym} 2160 -100 0 0 {name=MDN model=nmos_rvt l=80n nfin=64}
+C {nfet.sym} 2160 -100 0 0 {name=MDN model=nmos_rvt l=80n nfin=256}
 C {devices/lab_pin.sym} 2180 -70 2 0 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 2180 -100 2 0 {name=l67 lab=vss}
 N -240 400 -140 400 {lab=pd}
