@@ -44,8 +44,8 @@ T {preset inverter, 2 fins} 1440 150 0 0 0.2 0.2 {}
 T {pre = preset and not pd, minimum} 1800 150 0 0 0.2 0.2 {}
 T {preset complement, 2 fins} 2340 150 0 0 0.2 0.2 {}
 T {vctrl preset switch} 2680 -460 0 0 0.3 0.3 {}
-T {divider halves, 1k source} 3340 -130 0 0 0.2 0.2 {}
-T {footer, 175 uA in preset} 3340 20 0 0 0.2 0.2 {}
+T {divider halves, 0.5k source against the 2.95k filter} 3340 -130 0 0 0.2 0.2 {}
+T {footer, 350 uA in preset} 3340 20 0 0 0.2 0.2 {}
 T {header, drop as MFT} 3340 -290 0 0 0.2 0.2 {}
 T {preset switch pair, small against R} 2680 -420 0 0 0.2 0.2 {}
 T {island keeper to vdum, 1 fin, long for weak} 2680 110 0 0 0.2 0.2 {}
@@ -171,10 +171,10 @@ N 3200 -150 3200 -130 {lab=vmid}
 N 3200 -130 3200 -100 {lab=vmid}
 N 3200 -40 3200 -20 {lab=mbot}
 N 3200 -20 3200 0 {lab=mbot}
-C {nfet.sym} 2700 -200 0 0 {name=MGN model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 2700 -200 0 0 {name=MGN model=nmos_lvt l=20n nfin=32}
 C {devices/lab_pin.sym} 2720 -200 2 0 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 2680 -200 0 0 {name=l125 lab=pre}
-C {pfet.sym} 2940 -200 0 0 {name=MGP model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 2940 -200 0 0 {name=MGP model=pmos_lvt l=20n nfin=32}
 C {devices/lab_pin.sym} 2960 -200 2 0 {name=l126 lab=vdd}
 C {devices/lab_pin.sym} 2920 -200 0 0 {name=l127 lab=preb}
 C {devices/lab_wire.sym} 3080 -130 0 0 {name=l123 lab=vmid}
@@ -185,15 +185,15 @@ C {pfet.sym} 2940 40 0 0 {name=MKP model=pmos_lvt l=40n nfin=1}
 C {devices/lab_pin.sym} 2960 40 2 0 {name=l202 lab=vdd}
 C {devices/lab_pin.sym} 2920 40 0 0 {name=l203 lab=pre}
 C {devices/lab_pin.sym} 2840 70 3 0 {name=l204 lab=vdum}
-C {pfet.sym} 3180 -280 2 1 {name=MHT model=pmos_lvt l=20n nfin=48}
+C {pfet.sym} 3180 -280 2 1 {name=MHT model=pmos_lvt l=20n nfin=96}
 C {devices/lab_pin.sym} 3200 -310 2 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 3200 -280 2 0 {name=l116 lab=vdd}
 C {devices/lab_pin.sym} 3160 -280 0 0 {name=l117 lab=preb}
 C {devices/lab_pin.sym} 3200 -230 2 0 {name=l118 lab=mtop}
-C {res.sym} 3200 -180 0 0 {name=RT value=\{2k*res_scale\}}
-C {res.sym} 3200 -70 0 0 {name=RB value=\{2k*res_scale\}}
+C {res.sym} 3200 -180 0 0 {name=RT value=\{1k*res_scale\}}
+C {res.sym} 3200 -70 0 0 {name=RB value=\{1k*res_scale\}}
 C {devices/lab_pin.sym} 3200 -20 2 0 {name=l119 lab=mbot}
-C {nfet.sym} 3180 30 0 0 {name=MFT model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 3180 30 0 0 {name=MFT model=nmos_lvt l=20n nfin=64}
 C {devices/lab_pin.sym} 3200 60 2 0 {name=l120 lab=vss}
 C {devices/lab_pin.sym} 3200 30 2 0 {name=l121 lab=vss}
 C {devices/lab_pin.sym} 3160 30 0 0 {name=l122 lab=pre}
