@@ -29,3 +29,5 @@ Over every landing of the trim record (the corners and both crossings, half a st
 The pump bench at tt on 88340f5 (schematic) met its row. The dummy node stays within 6.71 mV of vctrl, against 10 mV and 2.59 mV before, since cp_buffer now holds four times the steered current. The pump gives 61.15 µA up and 59.60 µA down at code 16, 3.99 times the characterisation's 15.32 µA up, with the trim from 0.694 to 1.418 times nominal in steps of 1.65 to 2.80%. The preset settles in 230.7 ns.
 
 The model bench at tt on 88340f5 met every row, with the crossover at 7.80 to 8.10 MHz, 66.1° of phase margin and lock in 1.98 µs (7.81 to 8.11 MHz, 63.5° and 2.22 µs in the whole run of 16d4288). The preset, though, took 346.6 ns from pd release to come within 5 mV, against 262 ns before, which leaves 165.4 ns of the start wait at tt and would leave next to nothing at ss_hot, where it took 382 ns before. C1 at 24 pF behind 2.95 kΩ takes more charge, and the preset's 1.4 kΩ or so of source resistance is now a third of the filter's R, so more of C1's charging error shows on vctrl. On a649c3b the divider is 1k over 1k with its header (96 fins), footer (64 fins) and transmission gate (32 fins each side) doubled, so the divider's drops and its midpoint stay as they were. It draws 350 µA while preset is set, against 175 µA. The pump bench at tt on a649c3b gives the same currents and a dummy error of 6.71 mV, and its own preset settling from 230.7 to 145.6 ns.
+
+The model bench at tt on a649c3b met every row. The preset voltage is 351.3 mV as before, and the preset now settles in 241.7 ns, which leaves 270.3 ns of the start wait (249.6 ns in the whole run of 16d4288). The controller picks bands 4, 7 and 9 with trims 2, 4 and 5 as before, and the loop locks at 368.1, 341.8 and 356.7 mV in 1.96 to 1.97 µs, with the crossover at 7.80, 8.10 and 7.83 MHz and 66.1 to 66.3° of phase margin (the model's figures).
