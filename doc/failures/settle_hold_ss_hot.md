@@ -13,3 +13,5 @@ With the tuning plan's wide fine range and the pump at 13.6 µA, the hold moved 
 Released from preset, the loop leaves a slow term of about T_ref times the landing error at C1 over Icp times R, and the first edge's 487 ps leaves one of about 487 ps over ωc·R·C1 (the lock_start row keeps that offset above 250 ps). Once that term sets the wander, the stop condition passes with up to 5 ps of wander over the last 16 cycles, and the hold's two windows then differ by about that wander times exp(-94 ns / τ), where τ is the slow pole's time constant. With R·C1 at 163 ns at ss_hot, that is 2 to 2.5 ps, whatever the landing. A behavioural loop in Python (the architecture's exact filter, a PFD and pump of ideal currents, the ring linear in vctrl, the bench's stop rule and hold, a 4 ps step, outside CI) gives 1.3 to 1.8 ps at tt, 2.3 to 2.7 ps at ss_hot and 0.03 to 0.37 ps at ff_cold over landings from -40 to 40 mV, with the crossover and Kvco of the README's model table at N = 16. The settle bench gave 1.81, 2.10 and 0.02 ps.
 
 R·C1 moves by 1.44 times at ss_hot and 0.64 times at ff_cold, so the zero that ss_hot needs costs the phase margin at ff_cold and at tt with R and C at 0.8. In the same behavioural loop, with the pump at four times and R at 2.95 kΩ (note "Loop filter: the resistor and the pump give too much jitter through Kvco"), C1 at 24 pF gives 1.05 to 1.50 ps at ss_hot and 58.6° at ff_cold and 56.3° at tt with R and C at 0.8. C1 at 20 pF gives at most 0.95 ps at ss_hot but 55.1° at ff_cold and 52.7° at tt with R and C at 0.8. Lowering the crossover at ss_hot helps little. With C1 at 24 pF the pump at 0.8 and 0.7 times gives 6.43 MHz with 1.18 ps and 5.67 MHz with 0.76 ps. So within 55° at both RC corners the zero alone does not bring ss_hot within 1 ps, and the landing error does not help once the tail sets the stop. We take C1 at 24 pF (R·C1 at 71 ns at tt and 102 ns at ss_hot), which the behavioural loop puts at 0.02 to 0.35 ps at tt and 0.18 to 0.61 ps at ff_cold.
+
+The settle bench at tt on 3429b25 (the circuits of a649c3b, schematic, fitted ring) met every row. The loop picks band 9 with trim 5, as before, meets the stop condition after 72 cycles and holds to 104. The hold moves by 0.31 ps, against 1.81 ps in the whole run of 16d4288, the wander over the last 16 cycles is 0.08 ps (1.06 ps), the first edge lies 466.2 ps late (486.6 ps) and no cycle slips. The bench took 748 ngspice CPU seconds beside a whole CI run on the same machine.
