@@ -15,3 +15,5 @@ Released from preset, the loop leaves a slow term of about T_ref times the landi
 R·C1 moves by 1.44 times at ss_hot and 0.64 times at ff_cold, so the zero that ss_hot needs costs the phase margin at ff_cold and at tt with R and C at 0.8. In the same behavioural loop, with the pump at four times and R at 2.95 kΩ (note "Loop filter: the resistor and the pump give too much jitter through Kvco"), C1 at 24 pF gives 1.05 to 1.50 ps at ss_hot and 58.6° at ff_cold and 56.3° at tt with R and C at 0.8. C1 at 20 pF gives at most 0.95 ps at ss_hot but 55.1° at ff_cold and 52.7° at tt with R and C at 0.8. Lowering the crossover at ss_hot helps little. With C1 at 24 pF the pump at 0.8 and 0.7 times gives 6.43 MHz with 1.18 ps and 5.67 MHz with 0.76 ps. So within 55° at both RC corners the zero alone does not bring ss_hot within 1 ps, and the landing error does not help once the tail sets the stop. We take C1 at 24 pF (R·C1 at 71 ns at tt and 102 ns at ss_hot), which the behavioural loop puts at 0.02 to 0.35 ps at tt and 0.18 to 0.61 ps at ff_cold.
 
 The settle bench at tt on 3429b25 (the circuits of a649c3b, schematic, fitted ring) met every row. The loop picks band 9 with trim 5, as before, meets the stop condition after 72 cycles and holds to 104. The hold moves by 0.31 ps, against 1.81 ps in the whole run of 16d4288, the wander over the last 16 cycles is 0.08 ps (1.06 ps), the first edge lies 466.2 ps late (486.6 ps) and no cycle slips. The bench took 748 ngspice CPU seconds beside a whole CI run on the same machine.
+
+The settle bench at ss_hot on 3429b25 still misses settle_hold, with 1.36 ps against 1.0 ps (2.10 ps in the whole run of 16d4288), inside the 1.05 to 1.50 ps that the behavioural loop gave. The loop picks band 12 with trim 12, 9 mV above the preset of 332.5 mV, meets the stop condition after 72 cycles (the run of 16d4288 needed more) and holds to 104. The wander over the last 16 cycles is 0.85 ps (1.63 ps), the first edge lies 471.8 ps late (490.0 ps) and no cycle slips. What is left is the slow term of R·C1, 102 ns there. Meeting the row at ss_hot by the zero alone needs C1 near 20 pF, and that leaves 55.1° at ff_cold in the behavioural check above, with no margin for the temperature check's landings, so we did not run it. The row stays open at ss_hot.
