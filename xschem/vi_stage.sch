@@ -9,11 +9,12 @@ T {p-side bias from iref} -800 -580 0 0 0.25 0.25 {}
 T {p reference diode} -800 -360 0 0 0.2 0.2 {}
 T {four iref units, 20u:
 slews the filter at start} -810 -40 0 0 0.2 0.2 {}
-T {input stage, tracks x to vctrl} -400 -680 0 0 0.25 0.25 {}
+T {input stage, tracks x to vctrl, 16 times its first fins} -400 -680 0 0 0.25 0.25 {}
 T {Both input pairs fold into one mirror, so x follows vctrl
 over the whole window. An rvt gate alone stops conducting
-near 0.25 V.} -400 -650 0 0 0.2 0.2 {}
-T {p tail, three units:
+near 0.25 V. Its noise reaches vctrl undivided, so every
+device has 16 times its first fins and current.} -400 -650 0 0 0.2 0.2 {}
+T {p tail, 48 units of four fins:
 gain at the bottom} -360 -450 0 0 0.2 0.2 {}
 T {narrow, so tp sits
 above the fold} -560 -320 0 0 0.2 0.2 {}
@@ -21,27 +22,29 @@ T {matches ip1} 50 -310 0 0 0.2 0.2 {}
 T {wide for low vgs
 at 2.5u} -560 -120 0 0 0.2 0.2 {}
 T {matches in1} 50 -110 0 0 0.2 0.2 {}
-T {n tail, one unit} -350 -20 0 0 0.2 0.2 {}
+T {n tail, 16 units} -350 -20 0 0 0.2 0.2 {}
 T {fold sources >= n tail} 210 -380 0 0 0.2 0.2 {}
 T {fold mirror diode} 50 50 0 0 0.2 0.2 {}
 T {fold mirror out} 410 50 0 0 0.2 0.2 {}
 T {i = x / r, copied into vbn} 600 -580 0 0 0.25 0.25 {}
-T {four units, 300n: holds the copy ratio at vsd 0.2} 560 -470 0 0 0.2 0.2 {}
-T {8.25k, a quarter of 33k: four po units
-copied one to one, Kvco as before} 720 -280 0 0 0.2 0.2 {}
+T {four units of 256 fins, 300n: holds the copy
+ratio at vsd 0.2 at 8 times the current} 560 -470 0 0 0.2 0.2 {}
+T {8.25k / 8: 8 times the current
+for noise, unit current as before} 720 -280 0 0 0.2 0.2 {}
 T {four copies of po} 990 -470 0 0 0.2 0.2 {}
-T {9 x 5u base part, gates on vptf} 1210 -470 0 0 0.2 0.2 {}
+T {9 x 40u base part, gates on vptf} 1210 -470 0 0 0.2 0.2 {}
 T {bias filter on the base gates} 1000 -800 0 0 0.25 0.25 {}
 T {Rf and Cf: pole 32 kHz, under 50 kHz at both RC ends.
-Rf carries only the base gates' leakage, about 13 pA at
+Rf carries only the base gates' leakage, about 104 pA at
 125 C. No clamp on vptf: an off clamp leaks nA there.} 1000 -770 0 0 0.2 0.2 {}
 T {slvt, conducts at vgs 0.3.
 Bypasses Rf while preset holds,
 also in power-down} 1140 -690 0 0 0.2 0.2 {}
 T {8 ring starving units per bank} 1230 -150 0 0 0.25 0.25 {}
-T {8 ring units, about 12u each} 1040 50 0 0 0.2 0.2 {}
-T {copy to p bank} 1430 50 0 0 0.2 0.2 {}
-T {ring unit diode} 1430 -470 0 0 0.2 0.2 {}
+T {8 units of 8 ring units each: the ring's
+current density, 8 times the current} 1040 50 0 0 0.2 0.2 {}
+T {copy to p bank, as the diodes} 1430 50 0 0 0.2 0.2 {}
+T {8 ring units a diode} 1430 -470 0 0 0.2 0.2 {}
 T {power-down clamps} -860 180 0 0 0.25 0.25 {}
 T {pd inverter} -860 420 0 0 0.2 0.2 {}
 T {vbp to vdd} -430 200 0 0 0.2 0.2 {}
@@ -148,29 +151,29 @@ C {devices/opin.sym} 1560 100 0 0 {name=p_vbn lab=vbn}
 C {devices/opin.sym} 1560 -200 0 0 {name=p_vbp lab=vbp}
 C {pfet.sym} -620 -400 2 0 {name=Nb1[3:0] model=pmos_rvt l=40n nfin=4}
 C {nfet.sym} -660 0 0 0 {name=Nb0[3:0] model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} -220 -400 2 1 {name=tp model=pmos_rvt l=40n nfin=12}
-C {pfet.sym} -380 -300 2 1 {name=ip1 model=pmos_rvt l=20n nfin=2}
-C {pfet.sym} -20 -300 2 0 {name=ip2 model=pmos_rvt l=20n nfin=2}
-C {nfet.sym} -380 -100 0 0 {name=in1 model=nmos_rvt l=20n nfin=8}
-C {nfet.sym} -20 -100 0 1 {name=in2 model=nmos_rvt l=20n nfin=8}
-C {nfet.sym} -220 0 0 0 {name=tn model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 180 -400 2 0 {name=top2 model=pmos_rvt l=40n nfin=4}
-C {pfet.sym} 380 -400 2 1 {name=top1 model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 180 0 0 1 {name=md model=nmos_rvt l=40n nfin=4}
-C {nfet.sym} 380 0 0 0 {name=mo model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 720 -400 2 0 {name=Npo[3:0] model=pmos_rvt l=300n nfin=32}
-C {res.sym} 700 -300 0 0 {name=Rvi value=\{8.25k*res_scale\}}
-C {pfet.sym} 960 -400 2 1 {name=Npm[3:0] model=pmos_rvt l=300n nfin=32}
+C {pfet.sym} -220 -400 2 1 {name=tp model=pmos_rvt l=40n nfin=192}
+C {pfet.sym} -380 -300 2 1 {name=ip1 model=pmos_rvt l=20n nfin=32}
+C {pfet.sym} -20 -300 2 0 {name=ip2 model=pmos_rvt l=20n nfin=32}
+C {nfet.sym} -380 -100 0 0 {name=in1 model=nmos_rvt l=20n nfin=128}
+C {nfet.sym} -20 -100 0 1 {name=in2 model=nmos_rvt l=20n nfin=128}
+C {nfet.sym} -220 0 0 0 {name=tn model=nmos_rvt l=40n nfin=64}
+C {pfet.sym} 180 -400 2 0 {name=top2 model=pmos_rvt l=40n nfin=64}
+C {pfet.sym} 380 -400 2 1 {name=top1 model=pmos_rvt l=40n nfin=64}
+C {nfet.sym} 180 0 0 1 {name=md model=nmos_rvt l=40n nfin=64}
+C {nfet.sym} 380 0 0 0 {name=mo model=nmos_rvt l=40n nfin=64}
+C {pfet.sym} 720 -400 2 0 {name=Npo[3:0] model=pmos_rvt l=300n nfin=256}
+C {res.sym} 700 -300 0 0 {name=Rvi value=\{1.03125k*res_scale\}}
+C {pfet.sym} 960 -400 2 1 {name=Npm[3:0] model=pmos_rvt l=300n nfin=256}
 C {res.sym} 1090 -500 1 0 {name=Rf value=\{2meg*res_scale\}}
 C {cap.sym} 1140 -560 0 0 {name=Cf value=\{2.5p*cap_scale\}}
 C {devices/lab_pin.sym} 1140 -590 0 0 {name=l_cf lab=vdd}
 C {nfet.sym} 1100 -640 0 0 {name=sw model=nmos_slvt l=20n nfin=8}
 C {devices/lab_pin.sym} 1120 -640 2 0 {name=l_sw lab=vss}
 C {devices/lab_wire.sym} 1150 -500 0 0 {name=l_vptf lab=vptf}
-C {pfet.sym} 1180 -400 2 1 {name=Nbase[8:0] model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 1220 0 0 1 {name=Ndn[7:0] model=nmos_rvt l=40n nfin=2}
-C {nfet.sym} 1400 0 0 0 {name=Nmir[7:0] model=nmos_rvt l=40n nfin=2}
-C {pfet.sym} 1400 -400 2 1 {name=Ndp[7:0] model=pmos_rvt l=40n nfin=2}
+C {pfet.sym} 1180 -400 2 1 {name=Nbase[8:0] model=pmos_rvt l=40n nfin=32}
+C {nfet.sym} 1220 0 0 1 {name=Ndn[7:0] model=nmos_rvt l=40n nfin=16}
+C {nfet.sym} 1400 0 0 0 {name=Nmir[7:0] model=nmos_rvt l=40n nfin=16}
+C {pfet.sym} 1400 -400 2 1 {name=Ndp[7:0] model=pmos_rvt l=40n nfin=16}
 C {pfet.sym} -700 300 2 1 {name=pdi_p model=pmos_rvt l=20n nfin=2}
 C {nfet.sym} -700 400 0 0 {name=pdi_n model=nmos_rvt l=20n nfin=2}
 C {pfet.sym} -460 260 2 1 {name=pdp model=pmos_rvt l=20n nfin=4}
