@@ -1,0 +1,67 @@
+# vi_stage: the starving current's own noise sets the random jitter
+
+With the bias filter on the base gates, the noise bench at tt gave 6.53 ps for vi_stage and its bias against the 2.4 ps of the architecture's budget (Spacing, duty cycle, jitter and power budgets), and 7.44 and 5.99 ps at ss_hot and ff_cold. The ring is a current-controlled oscillator, so the relative noise of the starving current sets this line whatever Kvco is. We now run the current path at eight to ten times its first current.
+
+## Design
+
+vi_stage keeps its circuit. Every device that carries the starving current gets k times its first fins, and the V-to-I resistor is 8.25 kΩ / k, so the current per ring unit against vctrl stays as it was. The input stage gets 16 times its first fins.
+
+| Devices | First drawing | k = 8 (58acc16) | k = 10 (752a4e1) | Why |
+|---|---|---|---|---|
+| Ndn, Nmir, Ndp, 8 each | 2 fins, 40n | 16 fins | 20 fins | the ring unit's density, so vbn and vbp copy as before |
+| Nbase, 9 | 4 fins, 40n | 32 fins | 40 fins | same density as Nb1 |
+| Npo, Npm, 4 each | 32 fins, 300n | 256 fins | 320 fins | same density, o stays near 0.30 V |
+| Rvi | 8.25 kΩ | 1.03125 kΩ | 825 Ω | k times the current for the same x |
+| tp, ip1, ip2, in1, in2, tn, top1, top2, md, mo | 12, 2, 2, 8, 8, 4, 4, 4, 4, 4 fins | 16 times | 16 times | the input stage's noise reaches vctrl undivided |
+
+## Cause
+
+The ring copies vbn and vbp, so a relative current noise ε in any device of the path moves the ring by the same ε. For one device ε² grows as (gm/I)·I_device/I², where I is the diodes' current. Scaling every device of the path by k at its current density therefore cuts its share by k. Halving gm/I would cut it by two more, but three things in this circuit stop that.
+
+1. Ndn, Nmir and Ndp must sit at the ring unit's current density, or the unit current against vctrl moves with the corner. Their gm/I is the ring's.
+2. po and pm set their gm/I through o. At 128 fins a unit (four times the density) o fell from 0.300 to 0.246 V at tt and the input stage lost gain, so the unit current fell 2.8% at tt and 5.6% at ss_hot below today's.
+3. Nbase at a longer channel, with Nb1 and the other vpt devices at the same length to keep the copy, runs out of drain voltage against vbn. At 80n the unit current fell 2.3% at tt and 4.6% at ss_hot, and at 120n 4.7% and 9.4%.
+
+So the gain comes from current alone. The architecture's plan of half the gm/I at about eight times the current becomes eight to ten times the current at the gm/I we have, with the input stage at 16 times.
+
+In a `.noise` deck of cgm_bias and vi_stage at tt on the drawing before this change (16cab2f), output vbn - vbp referred to vctrl at N = 16's lock voltage (356.7 mV), the shares at 8 MHz, near the loop's crossover, were these. At 1 MHz the filter resistor Rf gave 23% as well, but the loop takes most of that out.
+
+| Source at 8 MHz | Share |
+|---|---|
+| vbn diodes Ndn | 24.2% |
+| base units Nbase | 15.7% |
+| pm, po | 13.3%, 12.2% |
+| p-bank copy Nmir, p diodes Ndp | 9.1%, 6.4% |
+| V-to-I resistor | 3.6% |
+| input stage (mo, md, top1, top2, in1, in2, ip1) | 13.8% |
+
+## Quick estimate
+
+The quick estimate is the same deck at the model bench's lock voltages at tt (368.1, 341.8 and 356.7 mV for N = 12, 14 and 16), its vctrl-referred spectrum taken through `noise.vctrl_transfer` with the filter of 2.95 kΩ, 24 pF and 0.24 pF, Kvco at 5.5 GHz/V, 2.25 ns of loop delay and the pump current that gives a 7.8 MHz crossover. It reads 8.04, 9.64 and 6.88 ps at N = 12 for the drawing before this change at tt, ss_hot and ff_cold. The noise bench gave 6.53, 7.44 and 5.99 ps (worst of the three ratios) on 57a957a, whose filter had 2 pF against 2.5 pF here, so we scale each corner's quick figure by the bench's over the quick one of the first drawing. The quick figures keep the tt lock voltages and Kvco at every corner, so the scaled figures are rough. The unit current is the vi_stage bench's probe unit with the four ring stages as load, compared with the drawing before this change over the window. The supply current is that of the same DC deck at mid-window, with the bias and the four static ring stages.
+
+| Attempt | What changed | Quick jitter, N = 12, tt / ss_hot / ff_cold | Scaled to the bench | Unit current against today, worst over the window | Supply at mid-window, tt |
+|---|---|---|---|---|---|
+| 0 | before this change (16cab2f) | 8.04 / 9.64 / 6.88 ps | 6.53 / 7.44 / 5.99 ps | | 1435.7 µA |
+| a | k = 8, input stage at four times, po and pm at 128 fins | 3.17 / - / - ps | 2.57 ps at tt | -2.8% tt, -5.6% ss_hot | 2913.0 µA |
+| b | k = 8, input stage at four times, po and pm at 256 fins | 3.22 / 3.80 / 3.01 ps | 2.62 / 2.93 / 2.62 ps | -0.23% | 2924.9 µA |
+| c | as b with Nb1, Nbase, tp, top1, top2, md and mo at 80n | 3.07 / 3.66 / 2.78 ps | 2.49 / 2.83 / 2.42 ps | -2.3% tt, -4.6% ss_hot | 2904.7 µA |
+| 1 | k = 8, input stage at 16 times (58acc16) | 2.93 / 3.32 / 2.85 ps | 2.38 / 2.56 / 2.48 ps | -0.23% | 3102.3 µA |
+| 2 | k = 10, input stage at 16 times (752a4e1) | 2.69 / 3.02 / 2.67 ps | 2.19 / 2.33 / 2.32 ps | -0.29% | 3514.7 µA |
+| d | k = 12, input stage at 16 times | 2.52 / 2.81 / 2.54 ps | 2.05 / 2.17 / 2.21 ps | -0.36% | 3927.0 µA |
+
+Attempts a to d were netlist edits of the quick deck and were not drawn. Attempts 1 and 2 are drawn.
+
+## Runs
+
+Each figure is the "vi_stage and bias" line of the noise bench on the schematics, worst of N = 12, 14 and 16 (N = 12 in each run here), with the bench's random jitter in all beside it.
+
+| Attempt | Bench, corner, commit | vi_stage and bias | Random jitter | CPU |
+|---|---|---|---|---|
+| 1, k = 8 | noise, tt, 58acc16 | 2.24 ps (2.22 and 2.17 at N = 14 and 16) | 3.14 ps | 13.5 min |
+| 2, k = 10 | noise, tt, 752a4e1 | 2.06 ps (2.04 and 1.99 at N = 14 and 16) | 3.01 ps | 13.4 min |
+
+The bench read lower than the scaled quick estimate, by 6% at k = 8 and 6% at k = 10.
+
+## What is left
+
+LEFT
