@@ -27,24 +27,24 @@ T {fold sources >= n tail} 210 -380 0 0 0.2 0.2 {}
 T {fold mirror diode} 50 50 0 0 0.2 0.2 {}
 T {fold mirror out} 410 50 0 0 0.2 0.2 {}
 T {i = x / r, copied into vbn} 600 -580 0 0 0.25 0.25 {}
-T {four units of 320 fins, 300n: holds the copy
-ratio at vsd 0.2 at 10 times the current} 560 -470 0 0 0.2 0.2 {}
-T {8.25k / 10: 10 times the current
+T {four units of 256 fins, 300n: holds the copy
+ratio at vsd 0.2 at 8 times the current} 560 -470 0 0 0.2 0.2 {}
+T {8.25k / 8: 8 times the current
 for noise, unit current as before} 720 -280 0 0 0.2 0.2 {}
 T {four copies of po} 990 -470 0 0 0.2 0.2 {}
-T {9 x 50u base part, gates on vptf} 1210 -470 0 0 0.2 0.2 {}
+T {9 x 40u base part, gates on vptf} 1210 -470 0 0 0.2 0.2 {}
 T {bias filter on the base gates} 1000 -800 0 0 0.25 0.25 {}
 T {Rf and Cf: pole 32 kHz, under 50 kHz at both RC ends.
-Rf carries only the base gates' leakage, about 130 pA at
+Rf carries only the base gates' leakage, about 104 pA at
 125 C. No clamp on vptf: an off clamp leaks nA there.} 1000 -770 0 0 0.2 0.2 {}
 T {slvt, conducts at vgs 0.3.
 Bypasses Rf while preset holds,
 also in power-down} 1140 -690 0 0 0.2 0.2 {}
 T {8 ring starving units per bank} 1230 -150 0 0 0.25 0.25 {}
-T {8 units of 10 ring units each: the ring's
-current density, 10 times the current} 1040 50 0 0 0.2 0.2 {}
+T {8 units of 8 ring units each: the ring's
+current density, 8 times the current} 1040 50 0 0 0.2 0.2 {}
 T {copy to p bank, as the diodes} 1430 50 0 0 0.2 0.2 {}
-T {10 ring units a diode} 1430 -470 0 0 0.2 0.2 {}
+T {8 ring units a diode} 1430 -470 0 0 0.2 0.2 {}
 T {power-down clamps} -860 180 0 0 0.25 0.25 {}
 T {pd inverter} -860 420 0 0 0.2 0.2 {}
 T {vbp to vdd} -430 200 0 0 0.2 0.2 {}
@@ -161,19 +161,19 @@ C {pfet.sym} 180 -400 2 0 {name=top2 model=pmos_rvt l=40n nfin=64}
 C {pfet.sym} 380 -400 2 1 {name=top1 model=pmos_rvt l=40n nfin=64}
 C {nfet.sym} 180 0 0 1 {name=md model=nmos_rvt l=40n nfin=64}
 C {nfet.sym} 380 0 0 0 {name=mo model=nmos_rvt l=40n nfin=64}
-C {pfet.sym} 720 -400 2 0 {name=Npo[3:0] model=pmos_rvt l=300n nfin=320}
-C {res.sym} 700 -300 0 0 {name=Rvi value=\{825*res_scale\}}
-C {pfet.sym} 960 -400 2 1 {name=Npm[3:0] model=pmos_rvt l=300n nfin=320}
+C {pfet.sym} 720 -400 2 0 {name=Npo[3:0] model=pmos_rvt l=300n nfin=256}
+C {res.sym} 700 -300 0 0 {name=Rvi value=\{1.03125k*res_scale\}}
+C {pfet.sym} 960 -400 2 1 {name=Npm[3:0] model=pmos_rvt l=300n nfin=256}
 C {res.sym} 1090 -500 1 0 {name=Rf value=\{2meg*res_scale\}}
 C {cap.sym} 1140 -560 0 0 {name=Cf value=\{2.5p*cap_scale\}}
 C {devices/lab_pin.sym} 1140 -590 0 0 {name=l_cf lab=vdd}
 C {nfet.sym} 1100 -640 0 0 {name=sw model=nmos_slvt l=20n nfin=8}
 C {devices/lab_pin.sym} 1120 -640 2 0 {name=l_sw lab=vss}
 C {devices/lab_wire.sym} 1150 -500 0 0 {name=l_vptf lab=vptf}
-C {pfet.sym} 1180 -400 2 1 {name=Nbase[8:0] model=pmos_rvt l=40n nfin=40}
-C {nfet.sym} 1220 0 0 1 {name=Ndn[7:0] model=nmos_rvt l=40n nfin=20}
-C {nfet.sym} 1400 0 0 0 {name=Nmir[7:0] model=nmos_rvt l=40n nfin=20}
-C {pfet.sym} 1400 -400 2 1 {name=Ndp[7:0] model=pmos_rvt l=40n nfin=20}
+C {pfet.sym} 1180 -400 2 1 {name=Nbase[8:0] model=pmos_rvt l=40n nfin=32}
+C {nfet.sym} 1220 0 0 1 {name=Ndn[7:0] model=nmos_rvt l=40n nfin=16}
+C {nfet.sym} 1400 0 0 0 {name=Nmir[7:0] model=nmos_rvt l=40n nfin=16}
+C {pfet.sym} 1400 -400 2 1 {name=Ndp[7:0] model=pmos_rvt l=40n nfin=16}
 C {pfet.sym} -700 300 2 1 {name=pdi_p model=pmos_rvt l=20n nfin=2}
 C {nfet.sym} -700 400 0 0 {name=pdi_n model=nmos_rvt l=20n nfin=2}
 C {pfet.sym} -460 260 2 1 {name=pdp model=pmos_rvt l=20n nfin=4}
