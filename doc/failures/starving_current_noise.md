@@ -1,10 +1,10 @@
 # vi_stage: the starving current's own noise sets the random jitter
 
-With the bias filter on the base gates, the noise bench at tt gave 6.53 ps for vi_stage and its bias against the 2.4 ps of the architecture's budget (Spacing, duty cycle, jitter and power budgets), and 7.44 and 5.99 ps at ss_hot and ff_cold. The ring is a current-controlled oscillator, so the relative noise of the starving current sets this line whatever Kvco is. We now run the current path at eight to ten times its first current.
+With the bias filter on the base gates, the noise bench at tt gave 6.53 ps for vi_stage and its bias against the 2.4 ps of the architecture's budget (Spacing, duty cycle, jitter and power budgets), and 7.44 and 5.99 ps at ss_hot and ff_cold. The ring is a current-controlled oscillator, so the relative noise of the starving current sets this line whatever Kvco is. We now run the current path at eight times its first current, with the input stage at 16 times, and the line reads 2.24 ps at tt and 2.18 ps at ss_hot.
 
 ## Design
 
-vi_stage keeps its circuit. Every device that carries the starving current gets k times its first fins, and the V-to-I resistor is 8.25 kΩ / k, so the current per ring unit against vctrl stays as it was. The input stage gets 16 times its first fins.
+vi_stage keeps its circuit. The drawing is k = 8 (58acc16, drawn again in 7ceb156). Every device that carries the starving current gets k times its first fins, and the V-to-I resistor is 8.25 kΩ / k, so the current per ring unit against vctrl stays as it was. The input stage gets 16 times its first fins.
 
 | Devices | First drawing | k = 8 (58acc16) | k = 10 (752a4e1) | Why |
 |---|---|---|---|---|
@@ -59,8 +59,13 @@ Each figure is the "vi_stage and bias" line of the noise bench on the schematics
 |---|---|---|---|---|
 | 1, k = 8 | noise, tt, 58acc16 | 2.24 ps (2.22 and 2.17 at N = 14 and 16) | 3.14 ps | 13.5 min |
 | 2, k = 10 | noise, tt, 752a4e1 | 2.06 ps (2.04 and 1.99 at N = 14 and 16) | 3.01 ps | 13.4 min |
+| 1, k = 8 | noise, ss_hot, 58acc16 | 2.18 ps (2.14 and 2.09) | 4.31 ps | 11.8 min |
+| 2, k = 10 | noise, ss_hot, 752a4e1 | 1.99 ps (1.96 and 1.90) | 4.22 ps | 11.5 min |
+FFCOLD
 
-The bench read lower than the scaled quick estimate, by 6% at k = 8 and 6% at k = 10.
+The bench read lower than the scaled quick estimate, by 6% at tt and 15% at ss_hot, at both k. Since eight times meets the line at tt and ss_hot, we keep it and took ten times back (7ceb156), which saves 412 µA at tt (0.29 mW). The random jitter in all still misses 4 ps at ss_hot, where the ring's own devices give 3.58 ps (N = 12) against their 2 ps line. That is the ring's lever in the architecture's plan and not this change.
+
+The extra current at mid-window in the DC deck is 1667 µA at tt (1.17 mW at 0.7 V), 1358 µA at ss_hot (0.90 mW at 0.665 V) and 2124 µA at ff_cold (1.56 mW at 0.735 V), of which the input stage's 16 times takes 177 µA at tt. That is over the 0.5 to 0.75 mW that the architecture's plan expected, since the plan counted on half the gm/I to give part of the gain.
 
 ## What is left
 
