@@ -35,7 +35,7 @@ T {four copies of po} 990 -470 0 0 0.2 0.2 {}
 T {9 x 40u base part, gates on vptf} 1210 -470 0 0 0.2 0.2 {}
 T {bias filter on the base gates} 1000 -800 0 0 0.25 0.25 {}
 T {Rf and Cf: pole 32 kHz, under 50 kHz at both RC ends.
-Rf carries only the base gates' leakage, about 104 pA at
+Rf carries only the base gates' leakage, about 150 pA at
 125 C. No clamp on vptf: an off clamp leaks nA there.} 1000 -770 0 0 0.2 0.2 {}
 T {slvt, conducts at vgs 0.3.
 Bypasses Rf while preset holds,
