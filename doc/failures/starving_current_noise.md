@@ -61,12 +61,30 @@ Each figure is the "vi_stage and bias" line of the noise bench on the schematics
 | 2, k = 10 | noise, tt, 752a4e1 | 2.06 ps (2.04 and 1.99 at N = 14 and 16) | 3.01 ps | 13.4 min |
 | 1, k = 8 | noise, ss_hot, 58acc16 | 2.18 ps (2.14 and 2.09) | 4.31 ps | 11.8 min |
 | 2, k = 10 | noise, ss_hot, 752a4e1 | 1.99 ps (1.96 and 1.90) | 4.22 ps | 11.5 min |
-FFCOLD
+| 1, k = 8 | noise, ff_cold, 58acc16 | 2.24 ps (2.24 and 2.20) | 2.96 ps | 15.9 min |
 
 The bench read lower than the scaled quick estimate, by 6% at tt and 15% at ss_hot, at both k. Since eight times meets the line at tt and ss_hot, we keep it and took ten times back (7ceb156), which saves 412 µA at tt (0.29 mW). The random jitter in all still misses 4 ps at ss_hot, where the ring's own devices give 3.58 ps (N = 12) against their 2 ps line. That is the ring's lever in the architecture's plan and not this change.
 
 The extra current at mid-window in the DC deck is 1667 µA at tt (1.17 mW at 0.7 V), 1358 µA at ss_hot (0.90 mW at 0.665 V) and 2124 µA at ff_cold (1.56 mW at 0.735 V), of which the input stage's 16 times takes 177 µA at tt. That is over the 0.5 to 0.75 mW that the architecture's plan expected, since the plan counted on half the gm/I to give part of the gain.
 
+The vco bench at tt on 58acc16 met its rows (1.614 to 6.176 GHz, overlap 848 MHz, 22 units at 4 GHz, 1.687 mW at 4 GHz) in 14.7 CPU minutes. Its 112 points of f against vctrl lie within -0.49 to +0.28% of the committed table of the vco bench at tt (mean -0.13%, 104 within 0.3%), so the bands, the tuning plan and the trim table hold at tt. The worst points are at the window's bottom, band 13 at 0.2 V the lowest.
+
+The vi_stage bench on 58acc16 met its rows at the three corners, and its deck ran by hand at both crossings, on 16cab2f as well for comparison. Each run took 11 to 14 CPU seconds.
+
+| Corner | Slope spread over the window | Over its centre | Mid-window slope | Same on 16cab2f |
+|---|---|---|---|---|
+| tt | 11.95% | 5.37% | 14.87 µA/V | 11.91%, 5.37% |
+| ss_hot | 14.91% | 8.44% | 11.48 µA/V | 15.03%, 8.59% |
+| ff_cold | 15.90% | 5.34% | 19.14 µA/V | 15.86%, 5.34% |
+| SS, 0.665 V, -40 °C, R and C -20%, by hand | 23.38% | 17.56% | 18.33 µA/V | 23.37%, 17.58% |
+| FF, 0.665 V, 125 °C, R and C +20%, by hand | 61.00% | 12.93% | 12.55 µA/V | 60.73%, 12.90% |
+
+At both crossings the slope misses its rows as it did before this change, within 0.3 points. That is the open headroom of po at the top of the window (note "vi_stage: slope rises at the top of the window at ss_hot"), not a new one.
+
+In DC runs of the same deck the probe unit's current stays within 0.23% of the drawing before this change over the window at every corner and crossing (n unit -0.12 to -0.08% at tt, -0.23 to -0.14% at ss_hot, -0.06 to -0.04% at ff_cold, -0.08 to -0.05% at SS and -40 °C, -0.19 to -0.11% at FF and 125 °C, the p unit closer). At mid-window o sits at 0.300 V at tt and ss_hot and 0.224 V at SS and -40 °C, as before, so every device keeps its headroom. Eight times the base fins leak eight times as much through Rf. With preset low vptf sits 0.35 mV above vpt at ss_hot and 0.23 mV at FF and 125 °C, against 0.04 and 0.02 mV before, which stays under the 0.5 mV that the architecture allows vbn.
+
 ## What is left
 
-LEFT
+The line is met at the three corners on the schematic. The random jitter in all still misses 4 ps at ss_hot (4.31 ps), where the ring's own devices give 3.58 ps. The current path costs 0.90 to 1.56 mW more than before over the corners, against the 0.5 to 0.75 mW the plan expected. A lower gm/I would need a vbn diode and base units that no longer match the ring's units or Nb1, or a cascode or a degeneration for which the 0.665 V supply leaves no room at the crossings.
+
+Not run on this change: the noise bench at the crossings, the vco bench at ss_hot and ff_cold, the start-up of the bias from power-down (with 16 times the input stage and 256-fin po and pm on o), the step, settle, mismatch and model benches, and `make characterise`. The mismatch bench matters here, since the diodes, the p-bank copies and Nbase are each one device of more fins, so their offsets average over fewer units than the fins suggest, and the specification gives each device the same sigma.
