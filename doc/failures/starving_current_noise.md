@@ -1,6 +1,6 @@
 # vi_stage: the starving current's own noise sets the random jitter
 
-With the bias filter on the base gates, the noise bench at tt gave 6.53 ps for vi_stage and its bias against the 2.4 ps of the architecture's budget (Spacing, duty cycle, jitter and power budgets), and 7.44 and 5.99 ps at ss_hot and ff_cold. The ring is a current-controlled oscillator, so the relative noise of the starving current sets this line whatever Kvco is. We now run the current path at eight times its first current, with the input stage at 16 times, and the line reads 2.24 ps at tt and 2.18 ps at ss_hot.
+With the bias filter on the base gates, the noise bench at tt gave 6.53 ps for vi_stage and its bias against the 2.4 ps of the architecture's budget (Spacing, duty cycle, jitter and power budgets), and 7.44 and 5.99 ps at ss_hot and ff_cold. The ring is a current-controlled oscillator, so the relative noise of the starving current sets this line whatever Kvco is. We now run the current path at eight times its first current, with the input stage at 16 times, and the noise bench's line reads 2.24, 2.18 and 2.24 ps at tt, ss_hot and ff_cold on the schematics.
 
 ## Design
 
@@ -19,7 +19,7 @@ vi_stage keeps its circuit. The drawing is k = 8 (58acc16, drawn again in 7ceb15
 The ring copies vbn and vbp, so a relative current noise ε in any device of the path moves the ring by the same ε. For one device ε² grows as (gm/I)·I_device/I², where I is the diodes' current. Scaling every device of the path by k at its current density therefore cuts its share by k. Halving gm/I would cut it by two more, but three things in this circuit stop that.
 
 1. Ndn, Nmir and Ndp must sit at the ring unit's current density, or the unit current against vctrl moves with the corner. Their gm/I is the ring's.
-2. po and pm set their gm/I through o. At 128 fins a unit (four times the density) o fell from 0.300 to 0.246 V at tt and the input stage lost gain, so the unit current fell 2.8% at tt and 5.6% at ss_hot below today's.
+2. po and pm set their gm/I through o. At 128 fins a unit (four times the density) o fell from 0.300 to 0.246 V at tt and the input stage lost gain, so the unit current fell 2.8% at tt and 5.6% at ss_hot below that of the drawing before this change.
 3. Nbase at a longer channel, with Nb1 and the other vpt devices at the same length to keep the copy, runs out of drain voltage against vbn. At 80n the unit current fell 2.3% at tt and 4.6% at ss_hot, and at 120n 4.7% and 9.4%.
 
 So the gain comes from current alone. The architecture's plan of half the gm/I at about eight times the current becomes eight to ten times the current at the gm/I we have, with the input stage at 16 times.
@@ -37,9 +37,9 @@ In a `.noise` deck of cgm_bias and vi_stage at tt on the drawing before this cha
 
 ## Quick estimate
 
-The quick estimate is the same deck at the model bench's lock voltages at tt (368.1, 341.8 and 356.7 mV for N = 12, 14 and 16), its vctrl-referred spectrum taken through `noise.vctrl_transfer` with the filter of 2.95 kΩ, 24 pF and 0.24 pF, Kvco at 5.5 GHz/V, 2.25 ns of loop delay and the pump current that gives a 7.8 MHz crossover. It reads 8.04, 9.64 and 6.88 ps at N = 12 for the drawing before this change at tt, ss_hot and ff_cold. The noise bench gave 6.53, 7.44 and 5.99 ps (worst of the three ratios) on 57a957a, whose filter had 2 pF against 2.5 pF here, so we scale each corner's quick figure by the bench's over the quick one of the first drawing. The quick figures keep the tt lock voltages and Kvco at every corner, so the scaled figures are rough. The unit current is the vi_stage bench's probe unit with the four ring stages as load, compared with the drawing before this change over the window. The supply current is that of the same DC deck at mid-window, with the bias and the four static ring stages.
+The quick estimate, run by hand outside CI on the schematic netlists, is the same deck at the model bench's lock voltages at tt (368.1, 341.8 and 356.7 mV for N = 12, 14 and 16), its vctrl-referred spectrum taken through `noise.vctrl_transfer` with the filter of 2.95 kΩ, 24 pF and 0.24 pF, Kvco at 5.5 GHz/V, 2.25 ns of loop delay and the pump current that gives a 7.8 MHz crossover. It reads 8.04, 9.64 and 6.88 ps at N = 12 for the drawing before this change at tt, ss_hot and ff_cold. The noise bench gave 6.53, 7.44 and 5.99 ps (worst of the three ratios) on 57a957a, whose filter had 2 pF against 2.5 pF here, so we scale each corner's quick figure by the bench's over the quick one of the first drawing. The quick figures keep the tt lock voltages and Kvco at every corner, so the scaled figures are rough. The unit current is the vi_stage bench's probe unit with the four ring stages as load, compared with the drawing before this change over the window. The supply current is that of the same DC deck at mid-window, with the bias and the four static ring stages.
 
-| Attempt | What changed | Quick jitter, N = 12, tt / ss_hot / ff_cold | Scaled to the bench | Unit current against today, worst over the window | Supply at mid-window, tt |
+| Attempt | What changed | Quick jitter, N = 12, tt / ss_hot / ff_cold | Scaled to the bench | Unit current against 16cab2f, worst over the window | Supply at mid-window, tt |
 |---|---|---|---|---|---|
 | 0 | before this change (16cab2f) | 8.04 / 9.64 / 6.88 ps | 6.53 / 7.44 / 5.99 ps | | 1435.7 µA |
 | a | k = 8, input stage at four times, po and pm at 128 fins | 3.17 / - / - ps | 2.57 ps at tt | -2.8% tt, -5.6% ss_hot | 2913.0 µA |
@@ -83,10 +83,14 @@ At both crossings the slope misses its rows as it did before this change, within
 
 In DC runs of the same deck the probe unit's current stays within 0.23% of the drawing before this change over the window at every corner and crossing (n unit -0.12 to -0.08% at tt, -0.23 to -0.14% at ss_hot, -0.06 to -0.04% at ff_cold, -0.08 to -0.05% at SS and -40 °C, -0.19 to -0.11% at FF and 125 °C, the p unit closer). At mid-window o sits at 0.300 V at tt and ss_hot and 0.224 V at SS and -40 °C, as before, so every device keeps its headroom. Eight times the base fins leak eight times as much through Rf. With preset low vptf sits 0.35 mV above vpt at ss_hot and 0.23 mV at FF and 125 °C, against 0.04 and 0.02 mV before, which stays under the 0.5 mV that the architecture allows vbn.
 
-## What is left
-
-The line is met at the three corners on the schematic. The random jitter in all still misses 4 ps at ss_hot (4.31 ps), where the ring's own devices give 3.58 ps. The current path costs 0.90 to 1.56 mW more than before over the corners, against the 0.5 to 0.75 mW the plan expected. A lower gm/I would need a vbn diode and base units that no longer match the ring's units or Nb1, or a cascode or a degeneration for which the 0.665 V supply leaves no room at the crossings.
-
 The ring_start bench on d1ced39 met its row, 0.29 cycles at tt and 0.34 at ss_hot (1.5 and 1.6 CPU minutes).
 
-Not run on this change: the noise bench at the crossings, the vco bench at ss_hot and ff_cold, the step, settle and model benches, and `make characterise`. The settling of the bias from power-down with preset high matters here, since o now carries eight times the gate of po and pm and the input stage 16 times its fins. A hand deck of cgm_bias, vi_stage and four ring stages, released from power-down at tt, stopped on "timestep too small" at pd on both this drawing and the one before, so it gave no figure. The diodes, the p-bank copies and the base units keep their number of units and their gm/I, so their share of the spacing and of the unit current's offset should not move, since the specification gives each device the same sigma. MISMATCH
+The diodes, the p-bank copies and the base units keep their number of units and their gm/I, so their share of the spacing should not move, since the specification gives each device the same sigma. The mismatch bench at tt bears this out. On 58acc16 it read a worst spacing of 3.06 ps (spacing sigma 0.896 ps), duty 47.21 to 50.89% and systematic spacing 0.041 ps, against 3.12 ps (0.916 ps), 47.17 to 50.95% and 0.040 ps on 16cab2f, 7.5 and 7.3 CPU minutes. The worst spacing misses its 2.5 ps row on both, which is the ring's and the buffers' open spacing budget.
+
+VCOSS
+
+## What is left
+
+The line is met at the three corners on the schematic. The random jitter in all still misses 4 ps at ss_hot (4.31 ps), where the ring's own devices give 3.58 ps. The current path costs 0.90 to 1.56 mW more than before over the corners, against the 0.5 to 0.75 mW the plan expected. A lower gm/I would need a vbn diode and base units that no longer match the ring's units or Nb1. We did not try degeneration or a separate long-channel diode for the base units in this change.
+
+Not run on this change: the noise bench at the crossings, the vco bench at ss_hot and ff_cold, the step, settle and model benches, and `make characterise`. The settling of the bias from power-down with preset high matters here, since o now carries eight times the gate of po and pm and the input stage 16 times its fins. A hand deck of cgm_bias, vi_stage and four ring stages, released from power-down at tt, stopped on "timestep too small" at pd on both this drawing and the one before, so it gave no figure.
