@@ -87,10 +87,10 @@ The ring_start bench on d1ced39 met its row, 0.29 cycles at tt and 0.34 at ss_ho
 
 The diodes, the p-bank copies and the base units keep their number of units and their gm/I, so their share of the spacing should not move, since the specification gives each device the same sigma. The mismatch bench at tt bears this out. On 58acc16 it read a worst spacing of 3.06 ps (spacing sigma 0.896 ps), duty 47.21 to 50.89% and systematic spacing 0.041 ps, against 3.12 ps (0.916 ps), 47.17 to 50.95% and 0.040 ps on 16cab2f, 7.5 and 7.3 CPU minutes. The worst spacing misses its 2.5 ps row on both, which is the ring's and the buffers' open spacing budget.
 
-VCOSS
+The vco bench at ss_hot on d1ced39 met its rows as well (1.576 to 5.057 GHz, overlap 572 MHz, 25 units at 4 GHz, 1.343 mW at 4 GHz) in 14.2 CPU minutes. There is no committed table of the vco bench at ss_hot to hold its points against.
 
 ## What is left
 
 The line is met at the three corners on the schematic. The random jitter in all still misses 4 ps at ss_hot (4.31 ps), where the ring's own devices give 3.58 ps. The current path costs 0.90 to 1.56 mW more than before over the corners, against the 0.5 to 0.75 mW the plan expected. A lower gm/I would need a vbn diode and base units that no longer match the ring's units or Nb1. We did not try degeneration or a separate long-channel diode for the base units in this change.
 
-Not run on this change: the noise bench at the crossings, the vco bench at ss_hot and ff_cold, the step, settle and model benches, and `make characterise`. The settling of the bias from power-down with preset high matters here, since o now carries eight times the gate of po and pm and the input stage 16 times its fins. A hand deck of cgm_bias, vi_stage and four ring stages, released from power-down at tt, stopped on "timestep too small" at pd on both this drawing and the one before, so it gave no figure.
+Not run on this change: the noise bench at the crossings, the vco bench at ff_cold, the step, settle and model benches, and `make characterise`. The settling of the bias from power-down with preset high matters here, since o now carries eight times the gate of po and pm and the input stage 16 times its fins. A hand deck of cgm_bias, vi_stage and four ring stages, released from power-down at tt, stopped on "timestep too small" at pd on both this drawing and the one before, so it gave no figure.
