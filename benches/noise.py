@@ -67,6 +67,9 @@ CYCLE_POINTS = 8
 NOISE_SWEEP = "dec 10 1k 1g"
 VCTRL_SWEEP = "dec 10 1k 1g"
 
+# Offset of the free-running ring's phase noise and figure of merit
+FOM_OFFSET = 1e6
+
 # Reference floor that the jitter budget assumes, at the PFD input
 REFERENCE_FLOOR_DBC = -150.0
 
@@ -139,7 +142,8 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
 
     Returns the kick phases and sensitivities (rad/C), the ring's frequency, the divider
     delay, the stage's node voltages at CYCLE_POINTS points of a cycle before the first
-    kick, and the waves of every node of the divider and phase buffer 0 for their edges.
+    kick, the waves of every node of the divider and phase buffer 0 for their edges, and
+    the power of the ring with its vi_stage over the whole periods before the first kick.
     """
     vdd = corner.vdd
     period = 1 / point["target"]
@@ -150,20 +154,23 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     nodes = [f"p{k}" for k in range(8)]
     cells = {name: cell_nodes(corner, run_dir, name) for name in ("divider", "phase_buffer")}
     extra = sorted(set(cells["divider"][1]) | set(cells["phase_buffer"][1]))
-    saved = " ".join(f"v({node})" for node in nodes + ["fb", "xvco.vbn", "xvco.vbp"] + extra)
-    body = ring_fit.supply(vdd) + ring_fit.control("pd", "pd", 0) + ring_fit.band_lines(point["band"], vdd)
+    saved = " ".join([f"v({node})" for node in nodes + ["fb", "xvco.vbn", "xvco.vbp"]] + ["i(vring)"] +
+                     [f"v({node})" for node in extra])
+    # ring and vi_stage on their own supply, for their power
+    body = ring_fit.supply(vdd) + [f"vring vring 0 {vdd:g}"]
+    body += ring_fit.control("pd", "pd", 0) + ring_fit.band_lines(point["band"], vdd)
     body += ndiv_lines(ratio, vdd)
     body += [f"vvctrl vctrl_drive 0 dc {point['vctrl']:.6g}", "rvctrl vctrl_drive vctrl 1k",
              f"vdiv vdiv 0 pwl(0 0 200p {vdd:g})"]
     body += ring_fit.control("preset", "preset", 0)
-    body += ring_fit.clock_path() + [ring_fit.ring_kick("", vdd), kick_source(times, charges)]
+    body += ring_fit.clock_path(ring_supply="vring") + [ring_fit.ring_kick("", vdd), kick_source(times, charges)]
     name = name or f"isf_{ratio}"
     controls = [f"tran {ISF_STEP:.3g} {stop:.6g} 0 {ISF_STEP:.3g}", f"wrdata {name}.txt {saved}"]
     text = ring_fit.deck(f"ring ISF at N = {ratio}", corner, run_dir, body, controls,
                      levels=ring_fit.levels_present(ring_fit.LEVELS[:-1]))
     run_deck(text, run_dir, name, tolerate=ring_fit.TOLERATED)
-    time, values = ring_fit.distinct_times(*read_wrdata(Path(run_dir) / f"{name}.txt", 11 + len(extra)))
-    waves = {node: values[:, 11 + k] for k, node in enumerate(extra)}
+    time, values = ring_fit.distinct_times(*read_wrdata(Path(run_dir) / f"{name}.txt", 12 + len(extra)))
+    waves = {node: values[:, 12 + k] for k, node in enumerate(extra)}
 
     half = vdd / 2
     series = {}
@@ -187,12 +194,21 @@ def isf_run(corner, run_dir, ratio, point, charge=KICK_CHARGE, name=None):
     frozen["vbn"] = np.interp(at, time, values[:, 9])
     frozen["vbp"] = np.interp(at, time, values[:, 10])
 
+    # ngspice's source current is negative while the source delivers
+    whole = rises[(rises > ISF_START) & (rises < first)]
+    if whole.size < 2:
+        raise SimulationError(f"ISF at N = {ratio}: no whole period of p0 before the first kick")
+    try:
+        power = noise.mean_power(time, -values[:, 11], vdd, whole[0], whole[-1])
+    except ValueError as error:
+        raise SimulationError(f"ISF at N = {ratio}: ring power: {error}") from error
+
     fb = measure.crossings(time, values[:, 8], half)
     fb = fb[fb > ring_fit.DIVIDER_START]
     if fb.size == 0:
         raise SimulationError(f"ISF at N = {ratio}: the divider gave no fb edge")
     return {"theta": theta, "sensitivity": sensitivity, "frequency": 1 / measured,
-            "fb_delay": ring_fit.divider_delay(rises, fb), "frozen": frozen,
+            "fb_delay": ring_fit.divider_delay(rises, fb), "frozen": frozen, "ring_power": power,
             "frozen_theta": 2 * math.pi * np.arange(CYCLE_POINTS) / CYCLE_POINTS,
             "time": time, "waves": waves, "fb_edges": fb, "cells": cells, "first_kick": first}
 
@@ -616,7 +632,8 @@ def run(corner, run_dir):
         total = math.sqrt(sum(value ** 2 for value in jitter.values()))
         results[ratio] = {"spectra": spectra, "free": free, "jitter": jitter, "total": total}
         rms, dc = noise.rms_and_dc(noise.isf_grid(isf[ratio]["theta"], isf[ratio]["sensitivity"])[1])
-        one_mhz = float(np.interp(6.0, np.log10(grid), free))
+        free_dbc = noise.phase_noise_dbc(grid, free, FOM_OFFSET)
+        fom = noise.figure_of_merit(free_dbc, f_out, FOM_OFFSET, isf[ratio]["ring_power"])
         figures.update({f"n{ratio}_rj_ps": 1e12 * total,
                         f"n{ratio}_ring_ps": 1e12 * jitter["ring"],
                         f"n{ratio}_vi_ps": 1e12 * jitter["vi_stage and bias"],
@@ -635,7 +652,9 @@ def run(corner, run_dir):
                         f"n{ratio}_f_isf_ghz": 1e-9 * f_out,
                         f"n{ratio}_isf_rms_rad_per_fc": 1e-15 * rms,
                         f"n{ratio}_isf_dc_rad_per_fc": 1e-15 * dc,
-                        f"n{ratio}_ring_free_1mhz_dbc": 10 * math.log10(one_mhz / 2),
+                        f"n{ratio}_ring_free_1mhz_dbc": free_dbc,
+                        f"n{ratio}_ring_power_mw": 1e3 * isf[ratio]["ring_power"],
+                        f"n{ratio}_ring_fom_db": fom,
                         **{f"n{ratio}_{name}": value for name, value in loop_figures.items()}})
     write_tables(run_dir, grid, results)
     ratio, total = worst({ratio: result["total"] for ratio, result in results.items()})

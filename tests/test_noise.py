@@ -150,6 +150,79 @@ def test_white_and_flicker_split():
     assert excess == pytest.approx(1e-19 / f - 1e-25, rel=1e-9)
 
 
+# free-running ring at 1 MHz: L, power and figure of merit
+
+def test_phase_noise_at_an_offset_between_points():
+    # 1/f² from -90 dBc/Hz at 1 MHz, read between two grid points a decade either side
+    f = np.array([1e5, 1e7])
+    s_phi = 2e-9 * (1e6 / f) ** 2
+    assert noise.phase_noise_dbc(f, s_phi, 1e6) == pytest.approx(-90.0, abs=1e-9)
+    assert noise.phase_noise_dbc(f, s_phi, 1e5) == pytest.approx(-70.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("f, s_phi, offset, message", [
+    ([1e5, 1e7], [2e-7, 2e-11], 2e7, "outside"),
+    ([1e5, 1e7], [2e-7, 0.0], 1e6, "positive"),
+    ([1e5, 1e7], [2e-7, float("nan")], 1e6, "NaN"),
+    ([1e5, 1e7], [2e-7], 1e6, "at least 2"),
+    ([1e7, 1e5], [2e-7, 2e-11], 1e6, "increasing"),
+])
+def test_phase_noise_at_an_offset_fails_on_bad_input(f, s_phi, offset, message):
+    with pytest.raises(ValueError, match=message):
+        noise.phase_noise_dbc(f, s_phi, offset)
+
+
+def test_figure_of_merit_known_answer():
+    # -(-90) + 20 log10(4 GHz / 1 MHz) - 10 log10(1 mW / 1 mW)
+    assert noise.figure_of_merit(-90.0, 4e9, 1e6, 1e-3) == pytest.approx(162.0412, abs=1e-4)
+    # twice the power costs 3.01 dB, twice the frequency gains 6.02
+    assert noise.figure_of_merit(-90.0, 4e9, 1e6, 2e-3) == pytest.approx(159.0309, abs=1e-4)
+    assert noise.figure_of_merit(-90.0, 8e9, 1e6, 1e-3) == pytest.approx(168.0618, abs=1e-4)
+    # 6 dB more phase noise, 6 dB less merit
+    assert noise.figure_of_merit(-84.0, 4e9, 1e6, 1e-3) == pytest.approx(156.0412, abs=1e-4)
+
+
+@pytest.mark.parametrize("args, message", [
+    ((-90.0, 4e9, 1e6, 0.0), "power must be positive"),
+    ((-90.0, 4e9, 1e6, -1e-3), "power must be positive"),
+    ((float("nan"), 4e9, 1e6, 1e-3), "phase noise must be finite"),
+    ((-90.0, 4e9, 0.0, 1e-3), "offset must be positive"),
+    ((-90.0, "4 GHz", 1e6, 1e-3), "must be a number"),
+])
+def test_figure_of_merit_fails_on_bad_input(args, message):
+    with pytest.raises(ValueError, match=message):
+        noise.figure_of_merit(*args)
+
+
+def pulse_current(peak=200e-6, period=250e-12, periods=4, step=1e-12):
+    """A supply current of peak for the first quarter of each period, else zero."""
+    time = np.arange(0, periods * period + step / 2, step)
+    return time, np.where(np.mod(time, period) < period / 4, peak, 0.0)
+
+
+def test_mean_power_over_whole_periods():
+    # 200 µA a quarter of the time at 0.7 V: 35 µW
+    time, current = pulse_current()
+    found = noise.mean_power(time, current, 0.7, 0.0, 500e-12)
+    assert found == pytest.approx(35e-6, rel=0.02)
+    # the window's ends between samples count
+    assert noise.mean_power(time, current, 0.7, 250.5e-12, 750.5e-12) == pytest.approx(35e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, i: (t, -i, 0.7, 0.0, 500e-12), "not a positive power"),
+    (lambda t, i: (t, i, 0.7, 0.0, 2e-9), "outside the run"),
+    (lambda t, i: (t, i, 0.7, 500e-12, 0.0), "outside the run"),
+    (lambda t, i: (t, i[:-1], 0.7, 0.0, 500e-12), "currents for"),
+    (lambda t, i: (t, np.where(t > 1e-10, np.nan, i), 0.7, 0.0, 500e-12), "NaN"),
+    (lambda t, i: (t, i, 0.0, 0.0, 500e-12), "supply voltage must be positive"),
+])
+def test_mean_power_fails_on_bad_input(change, message):
+    # ngspice's own sign (current into the source's + terminal) must fail, not read as power
+    with pytest.raises(ValueError, match=message):
+        noise.mean_power(*change(*pulse_current()))
+
+
 # loop transfers
 
 ICP, KVCO, RATIO, DELAY = 60e-6, 4e9, 16, 2.3e-9

@@ -179,6 +179,59 @@ def resistor_density(r, temp_c):
     return 4 * BOLTZMANN * (temp_c + 273.15) * r
 
 
+def phase_noise_dbc(f, s_phi, offset):
+    """L at one offset in dBc/Hz from a single-sided S_φ (rad²/Hz) over f, log-log between points.
+
+    L = S_φ/2. The offset must lie inside f, and S_φ must be positive there.
+    """
+    f = measure.increasing("offsets", f, 2)
+    s_phi = measure.series("phase noise", s_phi, 2)
+    if s_phi.size != f.size:
+        raise ValueError(f"{s_phi.size} densities for {f.size} offsets")
+    if np.any(s_phi <= 0):
+        raise ValueError("phase noise density must be positive")
+    offset = measure._number("offset", offset, positive=True)
+    if not f[0] <= offset <= f[-1]:
+        raise ValueError(f"offset {offset:g} Hz lies outside {f[0]:g} to {f[-1]:g} Hz")
+    density = math.exp(float(np.interp(math.log(offset), np.log(f), np.log(s_phi))))
+    return 10 * math.log10(density / 2)
+
+
+def figure_of_merit(l_dbc, f0, offset, power):
+    """Oscillator figure of merit in dB: -L(Δf) + 20 log10(f0/Δf) - 10 log10(P/1 mW).
+
+    `l_dbc` is L at the offset in dBc/Hz, f0 and the offset in Hz, the power in W.
+    """
+    l_dbc = measure._number("phase noise", l_dbc)
+    f0 = measure._number("oscillation frequency", f0, positive=True)
+    offset = measure._number("offset", offset, positive=True)
+    power = measure._number("power", power, positive=True)
+    return -l_dbc + 20 * math.log10(f0 / offset) - 10 * math.log10(power / 1e-3)
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean power from a supply between start and stop, trapezoidal in time.
+
+    `current` is the current drawn from the supply, positive when the circuit draws it (the
+    negative of ngspice's current through the source). The window should hold whole periods.
+    """
+    time = measure.increasing("time", time, 2)
+    current = measure.series("supply current", current, 2)
+    if current.size != time.size:
+        raise ValueError(f"{current.size} currents for {time.size} times")
+    vdd = measure._number("supply voltage", vdd, positive=True)
+    start, stop = measure._number("start", start), measure._number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    at = np.concatenate([[start], time[inside], [stop]])
+    drawn = np.interp(at, time, current)
+    power = vdd * float(np.trapezoid(drawn, at)) / (stop - start)
+    if not power > 0:
+        raise ValueError(f"the supply delivers {power:g} W, not a positive power")
+    return power
+
+
 # loop transfers
 
 def ring_transfer(f, icp, kvco, ratio, delay, loop_filter):

@@ -325,15 +325,16 @@ def ring_kick(prefix, vdd):
     return ".ic " + " ".join(f"v({prefix}p{k})={vdd if k in high else 0:g}" for k in range(8))
 
 
-def clock_path(divider=True):
+def clock_path(divider=True, ring_supply="vdd"):
     """Ring, phase buffers with their lane loads, tap buffers, divider and bias, as the vco bench has them.
 
     The divider and the tap loads run from vdiv, which ramps up from zero, because their
     dynamic nodes leave the operating point open. With divider False a tap_load stands in
-    for the divider on tap0 as on the other taps, for runs whose fb nobody reads.
+    for the divider on tap0 as on the other taps, for runs whose fb nobody reads. The ring
+    with its vi_stage runs from ring_supply, a node of its own where a run measures its power.
     """
     lines = ["xbias vdd 0 pd iref nbias pbias cgm_bias",
-             "xvco vdd 0 pd vctrl iref preset b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco"]
+             f"xvco {ring_supply} 0 pd vctrl iref preset b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco"]
     for k in range(8):
         lines += [f"xph{k} vdd 0 pd p{k} ph{k} phase_buffer", f"xlane{k} ph{k} 0 lane_load"]
     lines += ["xtap0 vdd 0 p0 tap0 tap_buffer"]
