@@ -41,7 +41,10 @@ T {latch breaker: kick outp high when both inputs stay high} -200 1300 0 0 0.3 0
 T {In the common-mode latch a stage whose inputs are both high holds both outputs low. The detector pulls} -200 1340 0 0 0.2 0.2 {}
 T {detect low only then, and the kick device pulls outp up, which leaves the stage differential. Near a crossing} -200 1360 0 0 0.2 0.2 {}
 T {in normal running the rvt stacks barely conduct, so detect stays near vdd and the kick stays off.} -200 1380 0 0 0.2 0.2 {}
-T {rvt, off near crossings} -200 1620 0 0 0.2 0.2 {}
+T {At 20n the stacks pulled detect to 0.44 V at each input crossing at ss_hot, and the kick's gm carried} -200 1400 0 0 0.2 0.2 {}
+T {their noise and the pull-up's into outp, most of the ring's phase noise there. At 80n detect stays} -200 1420 0 0 0.2 0.2 {}
+T {above 0.59 V there, and still falls to 0.14 V or less when latched.} -200 1440 0 0 0.2 0.2 {}
+T {rvt, 80n: off near crossings} -200 1620 0 0 0.2 0.2 {}
 T {same as top} -200 1740 0 0 0.2 0.2 {}
 T {mirror stack, equal input load} 400 1620 0 0 0.2 0.2 {}
 T {same as top} 400 1740 0 0 0.2 0.2 {}
@@ -342,10 +345,10 @@ C {devices/lab_pin.sym} 1960 350 2 0 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1960 380 2 0 {name=l108 lab=vdd}
 C {devices/lab_pin.sym} 1960 520 2 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1960 550 2 0 {name=l110 lab=vss}
-C {nfet.sym} 0 1660 0 0 {name=detect_a_top model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 0 1780 0 0 {name=detect_a_bottom model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 600 1660 0 0 {name=detect_b_top model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 600 1780 0 0 {name=detect_b_bottom model=nmos_rvt l=20n nfin=4}
+C {nfet.sym} 0 1660 0 0 {name=detect_a_top model=nmos_rvt l=80n nfin=4}
+C {nfet.sym} 0 1780 0 0 {name=detect_a_bottom model=nmos_rvt l=80n nfin=4}
+C {nfet.sym} 600 1660 0 0 {name=detect_b_top model=nmos_rvt l=80n nfin=4}
+C {nfet.sym} 600 1780 0 0 {name=detect_b_bottom model=nmos_rvt l=80n nfin=4}
 C {res.sym} 1100 1550 0 0 {name=Rdetect_pullup value=\{40k*res_scale\}}
 C {res.sym} 220 1750 0 0 {name=Rleak_a value=\{1meg*res_scale\}}
 C {res.sym} 820 1750 0 0 {name=Rleak_b value=\{1meg*res_scale\}}
