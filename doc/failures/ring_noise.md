@@ -1,0 +1,40 @@
+# Ring: its own phase noise at ss_hot
+
+The ring's own devices have a 2 ps line in the jitter budget (architecture, Spacing, duty cycle, jitter and power budgets). The noise bench gave them 1.6 to 2.1 ps at tt and ff_cold but 3.5 to 3.9 ps at ss_hot, where the free-running ring at 1 MHz was -77.6 dBc/Hz at N = 16 against about -84 for the budget. Every figure in this note is an estimate of the noise bench on the schematics.
+
+## Cause
+
+The latch breaker made most of it. Its detect stacks, two rvt devices of 4 fins at 20 nm in series on each side, conducted at every crossing of the stage's inputs at ss_hot, where inp and inn both sit near 0.3 V. They pulled detect from 0.65 V down to 0.44 V there, and the lvt kick device of 16 fins, whose gate is detect, then had a gm of 53 and 307 µS at those two points of the cycle against 2 to 4 µS elsewhere. Through that gm the stacks' noise and the 40 kΩ pull-up's thermal noise went into outp, at the points of the cycle where the ISF is largest.
+
+We found it by hand, outside CI, from the noise bench's own ss_hot run in the timing run of a03ab5c, whose ring stage is the one drawn before this note. A script replayed the bench's fit and ISF runs from that run's files, so no ring run was repeated, and reran the bench's stage decks with a summary point for each frequency (`noise v(sense) vhold_inp dec 10 1k 1g 1`), which makes ngspice keep each device's part of the output noise. Each device's part of the free-running ring's S_φ at 1 MHz was then formed as the bench forms the whole: its white floor at each of the 8 frozen points weighted by the ISF there squared, and its flicker excess through the ISF's mean. The parts add up to the bench's own figure within 0.4 dB.
+
+| Share of the ring's S_φ at 1 MHz | ss_hot, N = 16 | ss_hot, N = 12 | tt, N = 16 |
+|---|---|---|---|
+| Detect stacks | 51% | 36% | about 1% |
+| Detect pull-up, 40 kΩ | 20% | 15% | under 1% |
+| Kick device | 1.3% | under 1% | under 1% |
+| Starving units and their band legs | about 20% | about 35% | about 75% |
+| Cross-coupled pair | 2.7% | 4.9% | 9.7% |
+
+Almost all of it is white noise. At tt the stacks stay off at the crossings and the starving units give most of the noise, as a starved ring should. With the kick's gate tied to vdd in the same stage decks, the ring at ss_hot, N = 16 came to -83.5 dBc/Hz, and with the stacks at 80 nm to the same figure, since detect then stays above 0.59 V at the crossings. These are stage decks on the old ISF, not bench runs.
+
+## Attempts
+
+Each row is `signoff sim signoff/datring.toml noise --corner ss_hot` on the commit named, from a clone of its own, with the bias filter on vi_stage and the new loop filter in place. The ring's jitter is given at N = 12, 14 and 16, and L, the power of the ring with its vi_stage and the figure of merit (FoM = -L + 20 log10(f0/1 MHz) - 10 log10(P/1 mW)) at N = 16. CPU is the user time of `signoff sim`.
+
+| Attempt | Change | Commit | Ring jitter, ps | L at 1 MHz, dBc/Hz | Power, mW | FoM, dB | Bands | CPU |
+|---|---|---|---|---|---|---|---|---|
+| 0 | as drawn before | 263a7ca | 3.61, 3.51, 3.46 | -77.6 | 0.449 | 153.1 | 6, 9, 12 | 695 s |
+| 1 | detect stacks at 80 nm | c4f7ebd | 2.27, 1.94, 1.89 | -83.1 | 0.448 | 158.7 | 6, 9, 13 | 685 s |
+
+Attempt 0 gives 7.28 ps of random jitter in all at ss_hot (N = 12), of which vi_stage and its bias give 6.25. Its free-running ring reads -80.2, -78.9 and -77.6 dBc/Hz at N = 12, 14 and 16, and the figure of merit 153.9, 153.6 and 153.1 dB. The ring with its vi_stage draws only 0.38 to 0.45 mW at ss_hot.
+
+Attempt 1 keeps the stacks' rvt flavour and fins and draws them at 80 nm. Detect then stays near vdd at the crossings, and still falls to 0.14 V or less when a stage latches (operating points of one stack under its 40 kΩ with both inputs at vdd, at SS 0.665 V 125 and -40 °C, TT 0.7 V 25 °C, FF 0.735 V -40 °C and FF 0.665 V 125 °C, against 0.07 V or less at 20 nm), so the kick still turns fully on. The ring_start bench at ff_cold on c4f7ebd lost 0.30 cycles (at most 1), with band 15 the worse. The ring's own jitter fell by 4 to 5 dB at every ratio, the figure of merit rose by 4 to 5.5 dB, and the power did not move. N = 12 still misses the 2 ps line by 0.27 ps. Its free-running ring reads -84.3 dBc/Hz at 3 GHz, about as good as N = 16's at 4 GHz, but the same phase is more time at the longer period. Random jitter in all fell to 6.84 ps (N = 16).
+
+## What the attempts do to the bands
+
+Attempt 1 slows the ring by about 1% at ss_hot: N = 12 locks band 6 at 358.0 mV against 349.6 mV before. The longer stacks load each ring node a little more, and the kick no longer helps the rising node at the crossings. At N = 16 the pick moved from band 12 at 340.9 mV to band 13 at 314.8 mV, the neighbour whose lock point lies nearer the window's edge.
+
+## What would have to be redone
+
+A ring change moves every band, so the tuning plan's figures, the characterisation at every corner (`make characterise`, with `make tables`) and the trim table generated from it would all have to follow before the loop's rows mean anything. None of them was redone here. Nor were the vco, crossing, mismatch, model, temperature, settle or step benches run on these commits, nor the noise bench at tt or ff_cold unless a row below says so.
