@@ -18,6 +18,16 @@ S_φ(f) = 8 · [mean(s² S_white) + mean(s √S_flicker(f))²] / (2πf)²
 
 with s = Γ/qmax at each frozen point, single-sided densities, and L(f) = S_φ/2. This is Hajimiri's form, counted once for each of the eight ring nodes as uncorrelated sources.
 
+For each mode the bench also prints three figures of the free-running ring, which no row judges.
+
+| Figure | What it is |
+|---|---|
+| noise.nN_ring_free_1mhz_dbc | L at 1 MHz, read from S_φ in log-log between the offsets of the grid |
+| noise.nN_ring_power_mw | Power of the ring with its vi_stage at the mode's band and lock voltage, from their own supply in the ISF run, averaged over the whole periods of p0 before the first kick |
+| noise.nN_ring_fom_db | FoM = -L(1 MHz) + 20 log10(f0/1 MHz) - 10 log10(P/1 mW), with f0 the ISF run's frequency |
+
+The ring and vi_stage sit on a supply of their own in the ISF run only so that their current can be read. The kicks go into p0 from ground and not through that supply.
+
 ## Divider, PFD and phase buffers
 
 These blocks pass edges, so their noise counts only while a node switches. The bench follows the edge that matters back through the cell, from the output's crossing of vdd/2 to the cell's input. At each node the cause is the input that crossed last before it, among the gates of the node's channel-connected transistors and the far ends of its resistors. Each node on the path is then frozen at its switching point. Every other node of the cell is held at the transient's voltage at that moment, through 1 mΩ from a noiseless source. The node itself is fed by a noiseless current source with the current that charged it in the transient (the current its own holding source took), so it sits at its switching voltage on its own impedance, and `.noise` from 1 kHz to 10 THz gives its noise voltage S_v.
