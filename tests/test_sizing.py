@@ -181,9 +181,9 @@ def netlist():
 
 def test_resize_changes_only_the_sized_devices():
     text = netlist()
-    assert list(size.start_sizes(text)) == [48, 4]
-    copy = sizing.resize(text, {"core_fins": 20, "starve_fins": 3})
-    assert list(size.start_sizes(copy)) == [20, 3]
+    assert list(size.start_sizes(text)) == [36, 3]
+    copy = sizing.resize(text, {"core_fins": 20, "starve_fins": 2})
+    assert list(size.start_sizes(copy)) == [20, 2]
     changed = [(old, new) for old, new in zip(text.splitlines(), copy.splitlines()) if old != new]
     assert len(changed) == 16 + 4 * (13 + 2 * 15)
     for line in copy.splitlines():
@@ -191,7 +191,7 @@ def test_resize_changes_only_the_sized_devices():
         if "keep" in name.lower():
             assert "nfin=1" in line
         if name in ("Nxp1", "Nxn2"):
-            assert "nfin=4" in line
+            assert "nfin=3" in line
 
 
 def test_resize_rejects_a_garbled_netlist():
@@ -205,8 +205,8 @@ def test_resize_rejects_a_garbled_netlist():
     with pytest.raises(sizing.SizingError):
         sizing.resize(text, {"length": 2})
     with pytest.raises(sizing.SizingError):
-        size.start_sizes(text.replace("Ncpa[2] outn inp rpa vdd pmos_lvt l=20n nfin=48",
-                                      "Ncpa[2] outn inp rpa vdd pmos_lvt l=20n nfin=47"))
+        size.start_sizes(text.replace("Ncpa[2] outn inp rpa vdd pmos_lvt l=20n nfin=36",
+                                      "Ncpa[2] outn inp rpa vdd pmos_lvt l=20n nfin=35"))
 
 
 # one step of the search on whole fins

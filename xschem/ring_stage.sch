@@ -13,12 +13,12 @@ T {bit 0, 1 unit} 240 -380 0 0 0.2 0.2 {}
 T {bit 1, 2 units} 500 -380 0 0 0.2 0.2 {}
 T {bit 2, 4 units} 760 -380 0 0 0.2 0.2 {}
 T {bit 3, 8 units} 1020 -380 0 0 0.2 0.2 {}
-T {ring units, 2x L for flicker, 4 fins for current} 1200 -300 0 0 0.2 0.2 {}
+T {ring units, 2x L for flicker, 3 fins for current} 1200 -300 0 0 0.2 0.2 {}
 T {switch on rail side, like always-on} 1200 -180 0 0 0.2 0.2 {}
-T {4 x 48 fins, node C for 4 GHz at twice the current} 200 -60 0 0 0.2 0.2 {}
-T {4 x 48 fins, node C for 4 GHz at twice the current} 200 40 0 0 0.2 0.2 {}
+T {4 x 36 fins, node C for 4 GHz at 1.5 times the current} 200 -60 0 0 0.2 0.2 {}
+T {4 x 36 fins, node C for 4 GHz at 1.5 times the current} 200 40 0 0 0.2 0.2 {}
 T {band switch} 1200 160 0 0 0.2 0.2 {}
-T {ring units, 2x L for flicker, 4 fins for current} 1200 280 0 0 0.2 0.2 {}
+T {ring units, 2x L for flicker, 3 fins for current} 1200 280 0 0 0.2 0.2 {}
 T {inverter b: inn to outp} -200 420 0 0 0.3 0.3 {}
 T {13 always-on units a side, 20 conduct at 4 GHz at tt} -100 480 0 0 0.2 0.2 {}
 T {switched units 1+2+4+8} 240 480 0 0 0.2 0.2 {}
@@ -26,17 +26,17 @@ T {bit 0, 1 unit} 240 520 0 0 0.2 0.2 {}
 T {bit 1, 2 units} 500 520 0 0 0.2 0.2 {}
 T {bit 2, 4 units} 760 520 0 0 0.2 0.2 {}
 T {bit 3, 8 units} 1020 520 0 0 0.2 0.2 {}
-T {ring units, 2x L for flicker, 4 fins for current} 1200 600 0 0 0.2 0.2 {}
+T {ring units, 2x L for flicker, 3 fins for current} 1200 600 0 0 0.2 0.2 {}
 T {switch on rail side, like always-on} 1200 720 0 0 0.2 0.2 {}
-T {4 x 48 fins, node C for 4 GHz at twice the current} 200 840 0 0 0.2 0.2 {}
-T {4 x 48 fins, node C for 4 GHz at twice the current} 200 940 0 0 0.2 0.2 {}
+T {4 x 36 fins, node C for 4 GHz at 1.5 times the current} 200 840 0 0 0.2 0.2 {}
+T {4 x 36 fins, node C for 4 GHz at 1.5 times the current} 200 940 0 0 0.2 0.2 {}
 T {band switch} 1200 1060 0 0 0.2 0.2 {}
-T {ring units, 2x L for flicker, 4 fins for current} 1200 1180 0 0 0.2 0.2 {}
+T {ring units, 2x L for flicker, 3 fins for current} 1200 1180 0 0 0.2 0.2 {}
 T {cross-coupled pair, unstarved} 1520 600 0 0 0.3 0.3 {}
 T {With one fin at 2x L the running ring fell into the common-mode} 1520 640 0 0 0.2 0.2 {}
 T {latch at ss_hot, band 15. Unstarved, the pair holds each stage} 1520 660 0 0 0.2 0.2 {}
 T {differential while pd is high.} 1520 680 0 0 0.2 0.2 {}
-T {4 fins: 2 held band 15 at the first current} 1520 720 0 0 0.2 0.2 {}
+T {3 fins: 2 held band 15 at two thirds of the current} 1520 720 0 0 0.2 0.2 {}
 T {latch breaker: kick outp high when both inputs stay high} -200 1300 0 0 0.3 0.3 {}
 T {In the common-mode latch a stage whose inputs are both high holds both outputs low. The detector pulls} -200 1340 0 0 0.2 0.2 {}
 T {detect low only then, and the kick device pulls outp up, which leaves the stage differential. Near a crossing} -200 1360 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ T {1M, under 1 uA} 200 1800 0 0 0.2 0.2 {}
 T {1M, under 1 uA} 800 1800 0 0 0.2 0.2 {}
 T {Stack node leaks. With both stack devices off these nodes floated, and the operating points} -200 1860 0 0 0.2 0.2 {}
 T {of the start and vco benches failed to converge.} -200 1880 0 0 0.2 0.2 {}
-T {32 fins: 8 started ff_cold band 15 at half the current, 4 did not} 1260 1700 0 0 0.2 0.2 {}
+T {24 fins: 8 started ff_cold band 15 at two thirds of the current, 4 did not} 1260 1700 0 0 0.2 0.2 {}
 T {off, matches outp load} 1560 1740 0 0 0.2 0.2 {}
 N -60 -320 20 -320 {lab=vdd}
 N 20 -320 280 -320 {lab=vdd}
@@ -191,26 +191,26 @@ C {devices/ipin.sym} -400 -430 0 0 {name=p_bb0 lab=bb0}
 C {devices/ipin.sym} -400 -400 0 0 {name=p_bb1 lab=bb1}
 C {devices/ipin.sym} -400 -370 0 0 {name=p_bb2 lab=bb2}
 C {devices/ipin.sym} -400 -340 0 0 {name=p_bb3 lab=bb3}
-C {pfet.sym} 0 -50 2 1 {name=Ncpa[3:0] model=pmos_lvt l=20n nfin=48}
-C {nfet.sym} 0 50 0 0 {name=Ncna[3:0] model=nmos_lvt l=20n nfin=48}
-C {pfet.sym} 0 -290 2 1 {name=Nspa[12:0] model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 0 290 0 0 {name=Nsna[12:0] model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 260 -170 2 1 {name=wpa0_0 model=pmos_rvt l=20n nfin=4}
-C {pfet.sym} 260 -290 2 1 {name=kpa0_0 model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 260 170 0 0 {name=wna0_0 model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 260 290 0 0 {name=kna0_0 model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 520 -170 2 1 {name=Nwpa1[1:0] model=pmos_rvt l=20n nfin=4}
-C {pfet.sym} 520 -290 2 1 {name=Nkpa1[1:0] model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 520 170 0 0 {name=Nwna1[1:0] model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 520 290 0 0 {name=Nkna1[1:0] model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 780 -170 2 1 {name=Nwpa2[3:0] model=pmos_rvt l=20n nfin=4}
-C {pfet.sym} 780 -290 2 1 {name=Nkpa2[3:0] model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 780 170 0 0 {name=Nwna2[3:0] model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 780 290 0 0 {name=Nkna2[3:0] model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 1040 -170 2 1 {name=Nwpa3[7:0] model=pmos_rvt l=20n nfin=4}
-C {pfet.sym} 1040 -290 2 1 {name=Nkpa3[7:0] model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 1040 170 0 0 {name=Nwna3[7:0] model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 1040 290 0 0 {name=Nkna3[7:0] model=nmos_rvt l=40n nfin=4}
+C {pfet.sym} 0 -50 2 1 {name=Ncpa[3:0] model=pmos_lvt l=20n nfin=36}
+C {nfet.sym} 0 50 0 0 {name=Ncna[3:0] model=nmos_lvt l=20n nfin=36}
+C {pfet.sym} 0 -290 2 1 {name=Nspa[12:0] model=pmos_rvt l=40n nfin=3}
+C {nfet.sym} 0 290 0 0 {name=Nsna[12:0] model=nmos_rvt l=40n nfin=3}
+C {pfet.sym} 260 -170 2 1 {name=wpa0_0 model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 260 -290 2 1 {name=kpa0_0 model=pmos_rvt l=40n nfin=3}
+C {nfet.sym} 260 170 0 0 {name=wna0_0 model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 260 290 0 0 {name=kna0_0 model=nmos_rvt l=40n nfin=3}
+C {pfet.sym} 520 -170 2 1 {name=Nwpa1[1:0] model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 520 -290 2 1 {name=Nkpa1[1:0] model=pmos_rvt l=40n nfin=3}
+C {nfet.sym} 520 170 0 0 {name=Nwna1[1:0] model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 520 290 0 0 {name=Nkna1[1:0] model=nmos_rvt l=40n nfin=3}
+C {pfet.sym} 780 -170 2 1 {name=Nwpa2[3:0] model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 780 -290 2 1 {name=Nkpa2[3:0] model=pmos_rvt l=40n nfin=3}
+C {nfet.sym} 780 170 0 0 {name=Nwna2[3:0] model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 780 290 0 0 {name=Nkna2[3:0] model=nmos_rvt l=40n nfin=3}
+C {pfet.sym} 1040 -170 2 1 {name=Nwpa3[7:0] model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 1040 -290 2 1 {name=Nkpa3[7:0] model=pmos_rvt l=40n nfin=3}
+C {nfet.sym} 1040 170 0 0 {name=Nwna3[7:0] model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 1040 290 0 0 {name=Nkna3[7:0] model=nmos_rvt l=40n nfin=3}
 C {devices/lab_pin.sym} -60 -320 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -290 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -290 2 0 {name=l3 lab=vdd}
@@ -262,26 +262,26 @@ C {devices/lab_wire.sym} 1060 230 0 0 {name=l48 lab=kna3[7:0]}
 C {devices/lab_wire.sym} 160 -110 0 0 {name=l49 lab=rpa}
 C {devices/lab_wire.sym} 160 110 0 0 {name=l50 lab=rna}
 C {devices/lab_wire.sym} 400 0 0 0 {name=l51 lab=outn}
-C {pfet.sym} 0 850 2 1 {name=Ncpb[3:0] model=pmos_lvt l=20n nfin=48}
-C {nfet.sym} 0 950 0 0 {name=Ncnb[3:0] model=nmos_lvt l=20n nfin=48}
-C {pfet.sym} 0 610 2 1 {name=Nspb[12:0] model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 0 1190 0 0 {name=Nsnb[12:0] model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 260 730 2 1 {name=wpb0_0 model=pmos_rvt l=20n nfin=4}
-C {pfet.sym} 260 610 2 1 {name=kpb0_0 model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 260 1070 0 0 {name=wnb0_0 model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 260 1190 0 0 {name=knb0_0 model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 520 730 2 1 {name=Nwpb1[1:0] model=pmos_rvt l=20n nfin=4}
-C {pfet.sym} 520 610 2 1 {name=Nkpb1[1:0] model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 520 1070 0 0 {name=Nwnb1[1:0] model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 520 1190 0 0 {name=Nknb1[1:0] model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 780 730 2 1 {name=Nwpb2[3:0] model=pmos_rvt l=20n nfin=4}
-C {pfet.sym} 780 610 2 1 {name=Nkpb2[3:0] model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 780 1070 0 0 {name=Nwnb2[3:0] model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 780 1190 0 0 {name=Nknb2[3:0] model=nmos_rvt l=40n nfin=4}
-C {pfet.sym} 1040 730 2 1 {name=Nwpb3[7:0] model=pmos_rvt l=20n nfin=4}
-C {pfet.sym} 1040 610 2 1 {name=Nkpb3[7:0] model=pmos_rvt l=40n nfin=4}
-C {nfet.sym} 1040 1070 0 0 {name=Nwnb3[7:0] model=nmos_rvt l=20n nfin=4}
-C {nfet.sym} 1040 1190 0 0 {name=Nknb3[7:0] model=nmos_rvt l=40n nfin=4}
+C {pfet.sym} 0 850 2 1 {name=Ncpb[3:0] model=pmos_lvt l=20n nfin=36}
+C {nfet.sym} 0 950 0 0 {name=Ncnb[3:0] model=nmos_lvt l=20n nfin=36}
+C {pfet.sym} 0 610 2 1 {name=Nspb[12:0] model=pmos_rvt l=40n nfin=3}
+C {nfet.sym} 0 1190 0 0 {name=Nsnb[12:0] model=nmos_rvt l=40n nfin=3}
+C {pfet.sym} 260 730 2 1 {name=wpb0_0 model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 260 610 2 1 {name=kpb0_0 model=pmos_rvt l=40n nfin=3}
+C {nfet.sym} 260 1070 0 0 {name=wnb0_0 model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 260 1190 0 0 {name=knb0_0 model=nmos_rvt l=40n nfin=3}
+C {pfet.sym} 520 730 2 1 {name=Nwpb1[1:0] model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 520 610 2 1 {name=Nkpb1[1:0] model=pmos_rvt l=40n nfin=3}
+C {nfet.sym} 520 1070 0 0 {name=Nwnb1[1:0] model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 520 1190 0 0 {name=Nknb1[1:0] model=nmos_rvt l=40n nfin=3}
+C {pfet.sym} 780 730 2 1 {name=Nwpb2[3:0] model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 780 610 2 1 {name=Nkpb2[3:0] model=pmos_rvt l=40n nfin=3}
+C {nfet.sym} 780 1070 0 0 {name=Nwnb2[3:0] model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 780 1190 0 0 {name=Nknb2[3:0] model=nmos_rvt l=40n nfin=3}
+C {pfet.sym} 1040 730 2 1 {name=Nwpb3[7:0] model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 1040 610 2 1 {name=Nkpb3[7:0] model=pmos_rvt l=40n nfin=3}
+C {nfet.sym} 1040 1070 0 0 {name=Nwnb3[7:0] model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 1040 1190 0 0 {name=Nknb3[7:0] model=nmos_rvt l=40n nfin=3}
 C {devices/lab_pin.sym} -60 580 0 0 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} -20 610 0 0 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} 20 610 2 0 {name=l54 lab=vdd}
@@ -333,10 +333,10 @@ C {devices/lab_wire.sym} 1060 1130 0 0 {name=l99 lab=knb3[7:0]}
 C {devices/lab_wire.sym} 160 790 0 0 {name=l100 lab=rpb}
 C {devices/lab_wire.sym} 160 1010 0 0 {name=l101 lab=rnb}
 C {devices/lab_wire.sym} 400 900 0 0 {name=l102 lab=outp}
-C {pfet.sym} 1560 380 2 1 {name=xp1 model=pmos_lvt l=20n nfin=4}
-C {nfet.sym} 1560 520 0 0 {name=xn1 model=nmos_lvt l=20n nfin=4}
-C {pfet.sym} 1940 380 2 1 {name=xp2 model=pmos_lvt l=20n nfin=4}
-C {nfet.sym} 1940 520 0 0 {name=xn2 model=nmos_lvt l=20n nfin=4}
+C {pfet.sym} 1560 380 2 1 {name=xp1 model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 1560 520 0 0 {name=xn1 model=nmos_lvt l=20n nfin=3}
+C {pfet.sym} 1940 380 2 1 {name=xp2 model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 1940 520 0 0 {name=xn2 model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 1580 350 2 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 1580 380 2 0 {name=l104 lab=vdd}
 C {devices/lab_pin.sym} 1580 520 2 0 {name=l105 lab=vss}
@@ -352,8 +352,8 @@ C {nfet.sym} 600 1780 0 0 {name=detect_b_bottom model=nmos_rvt l=80n nfin=4}
 C {res.sym} 1100 1550 0 0 {name=Rdetect_pullup value=\{40k*res_scale\}}
 C {res.sym} 220 1750 0 0 {name=Rleak_a value=\{1meg*res_scale\}}
 C {res.sym} 820 1750 0 0 {name=Rleak_b value=\{1meg*res_scale\}}
-C {pfet.sym} 1300 1600 2 1 {name=kick model=pmos_lvt l=20n nfin=32}
-C {pfet.sym} 1600 1600 2 1 {name=kick_dummy model=pmos_lvt l=20n nfin=32}
+C {pfet.sym} 1300 1600 2 1 {name=kick model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 1600 1600 2 1 {name=kick_dummy model=pmos_lvt l=20n nfin=24}
 C {devices/lab_pin.sym} -20 1660 0 0 {name=l111 lab=inp}
 C {devices/lab_pin.sym} 20 1660 2 0 {name=l112 lab=vss}
 C {devices/lab_pin.sym} -20 1780 0 0 {name=l113 lab=inn}
