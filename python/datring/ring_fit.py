@@ -26,8 +26,10 @@ TABLE_POINTS = 4
 # period ending after 0.4 ns agreed with the last within 0.02%. So a short run lets
 # RING_START pass, then holds HELD_PERIODS periods at the slowest frequency expected, and
 # every period of the eight phases p0 to p7 in that time counts. The earlier and the later
-# half of those periods must agree.
-RING_START = 0.3e-9
+# half of those periods must agree. With the ring stage at 1.5 times its first current the
+# start lasted longer: at 0.3 ns band 15 at preset at ss_hot still moved 0.06% between the
+# halves, so the wait is 0.45 ns.
+RING_START = 0.45e-9
 HELD_PERIODS = 2.0
 MIN_PERIODS = 8
 SETTLED = 5e-4
