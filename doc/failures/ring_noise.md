@@ -31,7 +31,7 @@ Each row is `signoff sim signoff/datring.toml noise --corner ss_hot` on the comm
 
 Attempt 0 gives 7.28 ps of random jitter in all at ss_hot (N = 12), of which vi_stage and its bias give 6.25. Its free-running ring reads -80.2, -78.9 and -77.6 dBc/Hz at N = 12, 14 and 16, and the figure of merit 153.9, 153.6 and 153.1 dB. The ring with its vi_stage draws only 0.38 to 0.45 mW at ss_hot.
 
-Attempt 1 keeps the stacks' rvt flavour and fins and draws them at 80 nm. Detect then stays near vdd at the crossings, and still falls to 0.14 V or less when a stage latches (operating points of one stack under its 40 kΩ with both inputs at vdd, at SS 0.665 V 125 and -40 °C, TT 0.7 V 25 °C, FF 0.735 V -40 °C and FF 0.665 V 125 °C, against 0.07 V or less at 20 nm), so the kick still turns fully on. The ring_start bench at ff_cold on c4f7ebd lost 0.30 cycles (at most 1), with band 15 the worse. The ring's own jitter fell by 4 to 5 dB at every ratio, the figure of merit rose by 4 to 5.5 dB, and the power did not move. N = 12 still misses the 2 ps line by 0.27 ps. Its free-running ring reads -84.3 dBc/Hz at 3 GHz, about as good as N = 16's at 4 GHz, but the same phase is more time at the longer period. Random jitter in all fell to 6.84 ps (N = 16).
+Attempt 1 keeps the stacks' rvt flavour and fins and draws them at 80 nm. Detect then stays near vdd at the crossings, and still falls to 0.14 V or less when a stage latches (operating points of one stack under its 40 kΩ with both inputs at vdd, at SS 0.665 V 125 and -40 °C, TT 0.7 V 25 °C, FF 0.735 V -40 °C and FF 0.665 V 125 °C, against 0.07 V or less at 20 nm), so the kick still turns fully on. The ring_start bench at ff_cold on c4f7ebd lost 0.30 cycles (at most 1), with band 15 the worse. The ring's own jitter fell by 4 to 5 dB at every ratio, the figure of merit rose by 4 to 5.5 dB, and the power did not move. N = 12 still misses the 2 ps line by 0.27 ps. Its free-running ring reads -84.3 dBc/Hz at 3 GHz, about as good as N = 16's at 4 GHz, but the same phase is more time at the longer period. Random jitter in all fell to 6.84 ps (N = 16). The noise bench at tt on c4f7ebd (790 s) gave the ring 1.92, 1.72 and 1.67 ps at N = 12, 14 and 16, within the 2 ps line, with -86.0, -85.2 and -84.3 dBc/Hz at 1 MHz, 0.46 to 0.54 mW and a figure of merit of 158.9 to 159.1 dB, and 6.44 ps of random jitter in all.
 
 Attempt 2 doubles the ring's current at the same vbn and vbp by doubling the fins of every unit that carries it, and the node capacitance with it, so that the frequency stays near its bands. The inverter cores went from 4 x 24 to 4 x 48 fins, every starving unit and band switch from 2 to 4 fins at its length, the cross-coupled pair from 2 to 4 fins, and the kick device and its dummy from 16 to 32, so that the pair and the kick keep their strength against the starved inverters. The keepers stay at one fin and the device count does not change. The noise bench failed in its ring fit at ss_hot: band 8's short run at the preset voltage had not settled, its mean period moving from 280.524 to 280.811 ps between the two halves of its held periods, 0.10% against the fit's 0.05%. The same bench at tt failed the same way on band 15 (176.862 to 177.041 ps). In the tt run's data the periods of p0 on band 15 were 175.12, 176.72 and 177.03 ps, each step about a fifth of the one before, so the ring's start from its snapshot lasts a period or two longer at twice the current rather than drifting slowly. A longer wait in the ring fits, 0.3 ns before, should let it pass at some run time in every bench with a ring fit (attempt 4). We did not ease the fit's check. The ring_start bench at ff_cold on 60b697e met its row with 0.46 cycles lost, and there the free-running ring at the top of the window ran at 3.13 GHz on band 0 and 7.68 GHz on band 15, against 2.84 and 7.04 GHz on c4f7ebd, so the node capacitance did not quite follow the current.
 
