@@ -28,6 +28,7 @@ Each row is `signoff sim signoff/datring.toml noise --corner ss_hot` on the comm
 | 1 | detect stacks at 80 nm | c4f7ebd | 2.27, 1.94, 1.89 | -83.1 | 0.448 | 158.7 | 6, 9, 13 | 685 s |
 | 2 | attempt 1 with twice the fins in every unit that carries the ring's current | 60b697e | no figure, the fit failed | | | | | 108 s |
 | 3 | attempt 1 with 1.5 times the fins in those units | 6e22e25 | no figure, the fit failed | | | | | 98 s |
+| 4 | attempt 3 with the ring fits waiting 0.45 ns | c86500c | 1.99, 1.67, 1.40 | -85.6 | 0.584 | 160.0 | 5, 8, 11 | 739 s |
 
 Attempt 0 gives 7.28 ps of random jitter in all at ss_hot (N = 12), of which vi_stage and its bias give 6.25. Its free-running ring reads -80.2, -78.9 and -77.6 dBc/Hz at N = 12, 14 and 16, and the figure of merit 153.9, 153.6 and 153.1 dB. The ring with its vi_stage draws only 0.38 to 0.45 mW at ss_hot.
 
@@ -37,10 +38,16 @@ Attempt 2 doubles the ring's current at the same vbn and vbp by doubling the fin
 
 Attempt 3 takes the same units to 1.5 times their first fins: cores 4 x 36, starving units and band switches 3 fins, the pair 3 and the kick and its dummy 24. Its fit at ss_hot failed the same way, on band 15 at preset (213.104 to 213.234 ps, 0.06%).
 
+Attempt 4 is attempt 3's drawing, with the ring fits' short runs waiting 0.45 ns instead of 0.3 ns before their held periods (`ring_fit.RING_START`). The fit's check itself is unchanged. The ring's own jitter then meets the 2 ps line at ss_hot at every ratio, with N = 12 only just under it. The free-running ring reads -85.6, -85.5 and -85.6 dBc/Hz at 1 MHz, 1.4 to 2.5 dB below attempt 1, and the ISF's rms fell from 0.036 to 0.025 to 0.027 rad/fC, since each node now swings more charge. The ring with its vi_stage draws 0.49, 0.54 and 0.58 mW, 27 to 30% more than before, because vi_stage's own part does not grow. The figure of merit is 158.3, 159.1 and 160.0 dB. Random jitter in all is 6.81 ps (N = 12), still set by vi_stage and its bias (6.3 ps). The branch keeps attempt 4.
+
 ## What the attempts do to the bands
+
+Attempt 4 makes the ring faster, since the fixed loads on each node (the phase and tap buffers, the detect stacks and the wires) do not grow with the cores. At ss_hot the picks moved from bands 6, 9 and 13 on attempt 1 to 5, 8 and 11, so the ring gained about one band step. Fewer units then conduct at 4 GHz at every corner, which the vco_units row (at least 19 at every CI corner) watches, and band 0 sits higher at the bottom of the window, which the crossing rows watch at slow and cold. Neither was run on this drawing.
 
 Attempt 1 slows the ring by about 1% at ss_hot: N = 12 locks band 6 at 358.0 mV against 349.6 mV before. The longer stacks load each ring node a little more, and the kick no longer helps the rising node at the crossings. At N = 16 the pick moved from band 12 at 340.9 mV to band 13 at 314.8 mV, the neighbour whose lock point lies nearer the window's edge.
 
 ## What would have to be redone
 
-A ring change moves every band, so the tuning plan's figures, the characterisation at every corner (`make characterise`, with `make tables`) and the trim table generated from it would all have to follow before the loop's rows mean anything. None of them was redone here. Nor were the vco, crossing, mismatch, model, temperature, settle or step benches run on these commits, nor the noise bench at tt or ff_cold unless a row below says so.
+A ring change moves every band, so the tuning plan's figures, the characterisation at every corner (`make characterise`, with `make tables`) and the trim table generated from it would all have to follow before the loop's rows mean anything. None of them was redone here. Nor were the vco, crossing, mismatch, model, temperature, settle or step benches run on these commits, nor the noise bench at tt or ff_cold except where this note says so. On attempt 4 these have to be run again, the vco and crossing benches first for the band span and vco_units, and the ring_start bench at every corner for the kick at 24 fins.
+
+The README's ring sizing table and the sizing script still describe 24 core fins and 2 starving fins, and the script's bounds (core 12 to 32 fins) now exclude the drawn 36. The device count is unchanged at 1,535 transistors. Every bench with a ring fit spends 0.15 ns more in each short ring run.
