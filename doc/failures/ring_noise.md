@@ -32,19 +32,19 @@ Each row is `signoff sim signoff/datring.toml noise --corner ss_hot` on the comm
 
 Attempt 0 gives 7.28 ps of random jitter in all at ss_hot (N = 12), of which vi_stage and its bias give 6.25. Its free-running ring reads -80.2, -78.9 and -77.6 dBc/Hz at N = 12, 14 and 16, and the figure of merit 153.9, 153.6 and 153.1 dB. The ring with its vi_stage draws only 0.38 to 0.45 mW at ss_hot.
 
-Attempt 1 keeps the stacks' rvt flavour and fins and draws them at 80 nm. Detect then stays near vdd at the crossings, and still falls to 0.14 V or less when a stage latches (operating points of one stack under its 40 kΩ with both inputs at vdd, at SS 0.665 V 125 and -40 °C, TT 0.7 V 25 °C, FF 0.735 V -40 °C and FF 0.665 V 125 °C, against 0.07 V or less at 20 nm), so the kick still turns fully on. The ring_start bench at ff_cold on c4f7ebd lost 0.30 cycles (at most 1), with band 15 the worse. The ring's own jitter fell by 4 to 5 dB at every ratio, the figure of merit rose by 4 to 5.5 dB, and the power did not move. N = 12 still misses the 2 ps line by 0.27 ps. Its free-running ring reads -84.3 dBc/Hz at 3 GHz, about as good as N = 16's at 4 GHz, but the same phase is more time at the longer period. Random jitter in all fell to 6.84 ps (N = 16). The noise bench at tt on c4f7ebd (790 s) gave the ring 1.92, 1.72 and 1.67 ps at N = 12, 14 and 16, within the 2 ps line, with -86.0, -85.2 and -84.3 dBc/Hz at 1 MHz, 0.46 to 0.54 mW and a figure of merit of 158.9 to 159.1 dB, and 6.44 ps of random jitter in all.
+Attempt 1 keeps the stacks' rvt flavour and fins and draws them at 80 nm. Detect then stays near vdd at the crossings, and still falls to 0.14 V or less when a stage latches (operating points of one stack under its 40 kΩ with both inputs at vdd, at SS 0.665 V 125 and -40 °C, TT 0.7 V 25 °C, FF 0.735 V -40 °C and FF 0.665 V 125 °C, against 0.07 V or less at 20 nm), so the kick still turns fully on. The ring_start bench at ff_cold on c4f7ebd lost 0.30 cycles (at most 1), with band 15 the worse. The ring's own jitter fell by 4.0 to 5.3 dB at every ratio, the figure of merit rose by 4 to 5.5 dB, and the power did not move. N = 12 still misses the 2 ps line by 0.27 ps. Its free-running ring reads -84.3 dBc/Hz at 3 GHz, about as good as N = 16's at 4 GHz, but the same phase is more time at the longer period. Random jitter in all fell to 6.84 ps (N = 16). The noise bench at tt on c4f7ebd (790 s) gave the ring 1.92, 1.72 and 1.67 ps at N = 12, 14 and 16, within the 2 ps line, with -86.0, -85.2 and -84.3 dBc/Hz at 1 MHz, 0.46 to 0.54 mW and a figure of merit of 158.9 to 159.1 dB, and 6.44 ps of random jitter in all.
 
 Attempt 2 doubles the ring's current at the same vbn and vbp by doubling the fins of every unit that carries it, and the node capacitance with it, so that the frequency stays near its bands. The inverter cores went from 4 x 24 to 4 x 48 fins, every starving unit and band switch from 2 to 4 fins at its length, the cross-coupled pair from 2 to 4 fins, and the kick device and its dummy from 16 to 32, so that the pair and the kick keep their strength against the starved inverters. The keepers stay at one fin and the device count does not change. The noise bench failed in its ring fit at ss_hot: band 8's short run at the preset voltage had not settled, its mean period moving from 280.524 to 280.811 ps between the two halves of its held periods, 0.10% against the fit's 0.05%. The same bench at tt failed the same way on band 15 (176.862 to 177.041 ps). In the tt run's data the periods of p0 on band 15 were 175.12, 176.72 and 177.03 ps, each step about a fifth of the one before, so the ring's start from its snapshot lasts a period or two longer at twice the current rather than drifting slowly. A longer wait in the ring fits, 0.3 ns before, should let it pass at some run time in every bench with a ring fit (attempt 4). We did not ease the fit's check. The ring_start bench at ff_cold on 60b697e met its row with 0.46 cycles lost, and there the free-running ring at the top of the window ran at 3.13 GHz on band 0 and 7.68 GHz on band 15, against 2.84 and 7.04 GHz on c4f7ebd, so the node capacitance did not quite follow the current.
 
 Attempt 3 takes the same units to 1.5 times their first fins: cores 4 x 36, starving units and band switches 3 fins, the pair 3 and the kick and its dummy 24. Its fit at ss_hot failed the same way, on band 15 at preset (213.104 to 213.234 ps, 0.06%).
 
-Attempt 4 is attempt 3's drawing, with the ring fits' short runs waiting 0.45 ns instead of 0.3 ns before their held periods (`ring_fit.RING_START`). The fit's check itself is unchanged. The ring's own jitter then meets the 2 ps line at ss_hot at every ratio, with N = 12 only just under it. The free-running ring reads -85.6, -85.5 and -85.6 dBc/Hz at 1 MHz, 1.4 to 2.5 dB below attempt 1, and the ISF's rms fell from 0.036 to 0.025 to 0.027 rad/fC, since each node now swings more charge. The ring with its vi_stage draws 0.49, 0.54 and 0.58 mW, 27 to 30% more than before, because vi_stage's own part does not grow. The figure of merit is 158.3, 159.1 and 160.0 dB. Random jitter in all is 6.81 ps (N = 12), still set by vi_stage and its bias (6.3 ps). The branch keeps attempt 4.
+Attempt 4 is attempt 3's drawing, with the ring fits' short runs waiting 0.45 ns instead of 0.3 ns before their held periods (`ring_fit.RING_START`). The fit's check itself is unchanged. The ring's own jitter then meets the 2 ps line at ss_hot at every ratio, with N = 12 only just under it. The free-running ring reads -85.6, -85.5 and -85.6 dBc/Hz at 1 MHz, 1.4 to 2.5 dB below attempt 1, and the ISF's rms fell from 0.036 or 0.037 to between 0.025 and 0.027 rad/fC, since each node now holds more charge. The ring with its vi_stage draws 0.49, 0.54 and 0.58 mW, 27 to 30% more than before, because vi_stage's own part does not grow. The figure of merit is 158.3, 159.1 and 160.0 dB. Random jitter in all is 6.81 ps (N = 12), still set by vi_stage and its bias (6.3 ps). The branch keeps attempt 4.
 
 ## What the attempts do to the bands
 
-Attempt 4 makes the ring faster, since the fixed loads on each node (the phase and tap buffers, the detect stacks and the wires) do not grow with the cores. At ss_hot the picks moved from bands 6, 9 and 13 on attempt 1 to 5, 8 and 11, so the ring gained about one band step. Fewer units then conduct at 4 GHz at every corner, which the vco_units row (at least 19 at every CI corner) watches, and band 0 sits higher at the bottom of the window, which the crossing rows watch at slow and cold. Neither was run on this drawing.
-
 Attempt 1 slows the ring by about 1% at ss_hot: N = 12 locks band 6 at 358.0 mV against 349.6 mV before. The longer stacks load each ring node a little more, and the kick no longer helps the rising node at the crossings. At N = 16 the pick moved from band 12 at 340.9 mV to band 13 at 314.8 mV, the neighbour whose lock point lies nearer the window's edge.
+
+Attempt 4 makes the ring faster, since the fixed loads on each node (the phase and tap buffers, the detect stacks and the wires) do not grow with the cores. At ss_hot the picks moved from bands 6, 9 and 13 on attempt 1 to 5, 8 and 11, so the ring gained about one band step. Fewer units then conduct at 4 GHz at every corner, which the vco_units row (at least 19 at every CI corner) watches, and band 0 sits higher at the bottom of the window, which the crossing rows watch at slow and cold. Neither was run on this drawing.
 
 ## What would have to be redone
 
