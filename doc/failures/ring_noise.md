@@ -38,7 +38,7 @@ Attempt 2 doubles the ring's current at the same vbn and vbp by doubling the fin
 
 Attempt 3 takes the same units to 1.5 times their first fins: cores 4 x 36, starving units and band switches 3 fins, the pair 3 and the kick and its dummy 24. Its fit at ss_hot failed the same way, on band 15 at preset (213.104 to 213.234 ps, 0.06%).
 
-Attempt 4 is attempt 3's drawing, with the ring fits' short runs waiting 0.45 ns instead of 0.3 ns before their held periods (`ring_fit.RING_START`). The fit's check itself is unchanged. The ring's own jitter then meets the 2 ps line at ss_hot at every ratio, with N = 12 only just under it. The free-running ring reads -85.6, -85.5 and -85.6 dBc/Hz at 1 MHz, 1.4 to 2.5 dB below attempt 1, and the ISF's rms fell from 0.036 or 0.037 to between 0.025 and 0.027 rad/fC, since each node now holds more charge. The ring with its vi_stage draws 0.49, 0.54 and 0.58 mW, 27 to 30% more than before, because vi_stage's own part does not grow. The figure of merit is 158.3, 159.1 and 160.0 dB. Random jitter in all is 6.81 ps (N = 12), still set by vi_stage and its bias (6.3 ps). The noise bench at tt on c86500c (854 s) gave the ring 1.57, 1.48 and 1.38 ps at N = 12, 14 and 16 on bands 3, 6 and 8, with -87.9, -86.9 and -86.2 dBc/Hz at 1 MHz, 0.58 to 0.69 mW, a figure of merit of 159.8 to 159.9 dB and 6.62 ps of random jitter in all. The branch keeps attempt 4.
+Attempt 4 is attempt 3's drawing, with the ring fits' short runs waiting 0.45 ns instead of 0.3 ns before their held periods (`ring_fit.RING_START`). The fit's check itself is unchanged. The ring's own jitter then meets the 2 ps line at ss_hot at every ratio, with N = 12 only just under it. The free-running ring reads -85.6, -85.5 and -85.6 dBc/Hz at 1 MHz, 1.4 to 2.5 dB below attempt 1, and the ISF's rms fell from 0.036 or 0.037 to between 0.025 and 0.027 rad/fC, since each node now holds more charge. The ring with its vi_stage draws 0.49, 0.54 and 0.58 mW, 27 to 30% more than before, because vi_stage's own part does not grow. The figure of merit is 158.3, 159.1 and 160.0 dB. Random jitter in all is 6.81 ps (N = 12), still set by vi_stage and its bias (6.3 ps). The noise bench at tt on c86500c (854 s) gave the ring 1.57, 1.48 and 1.38 ps at N = 12, 14 and 16 on bands 3, 6 and 8, with -87.9, -86.9 and -86.2 dBc/Hz at 1 MHz, 0.58 to 0.69 mW, a figure of merit of 159.8 to 159.9 dB and 6.62 ps of random jitter in all. At ff_cold on c86500c (971 s) it gave 1.30, 1.28 and 1.17 ps on bands 3, 5 and 7, the same bands as the whole run of a03ab5c, with -89.1, -87.9 and -87.5 dBc/Hz, 0.75 to 0.89 mW, 159.7 to 160.0 dB and 5.99 ps in all. So on attempt 4 the ring's own devices are within 2 ps at all three corners, at most 1.57, 1.99 and 1.30 ps at tt, ss_hot and ff_cold. The branch keeps attempt 4.
 
 ## What the attempts do to the bands
 
