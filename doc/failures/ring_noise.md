@@ -44,10 +44,10 @@ Attempt 4 is attempt 3's drawing, with the ring fits' short runs waiting 0.45 ns
 
 Attempt 1 slows the ring by about 1% at ss_hot: N = 12 locks band 6 at 358.0 mV against 349.6 mV before. The longer stacks load each ring node a little more, and the kick no longer helps the rising node at the crossings. At N = 16 the pick moved from band 12 at 340.9 mV to band 13 at 314.8 mV, the neighbour whose lock point lies nearer the window's edge.
 
-Attempt 4 makes the ring faster, since the fixed loads on each node (the phase and tap buffers, the detect stacks and the wires) do not grow with the cores. At ss_hot the picks moved from bands 6, 9 and 13 on attempt 1 to 5, 8 and 11, so the ring gained about one band step. Fewer units then conduct at 4 GHz at every corner, which the vco_units row (at least 19 at every CI corner) watches, and band 0 sits higher at the bottom of the window, which the crossing rows watch at slow and cold. The vco bench at ff_cold on c86500c (949 s of ngspice CPU) met every row there: 20 units at 4 GHz against at least 19 (21 in the whole run of a03ab5c), 1.68 to 7.45 GHz over all bands, 1.16 GHz of band overlap, no divider error at the top, and 0.886 mW for the ring and vi_stage at 4 GHz against 0.645. The crossing bench on c86500c (530 s) met every crossing row: band 0 at the bottom of the window at slow and cold runs at 2.474 GHz against at most 2.7 (2.347 in the whole run of a03ab5c), band 15 at the top at fast and hot at 4.882 GHz against at least 4.4 (4.660), and 17 units conduct at 4 GHz at slow and cold against at least 16 (18). The ring_start bench on c86500c met its row at every corner, with 0.43, 0.33 and 0.28 cycles lost at ss_hot, tt and ff_cold.
+Attempt 4 makes the ring faster, since the fixed loads on each node (the phase and tap buffers, the detect stacks and the wires) do not grow with the cores. At ss_hot the picks moved from bands 6, 9 and 13 on attempt 1 to 5, 8 and 11, so the ring gained about one band step. Fewer units then conduct at 4 GHz at every corner, which the vco_units row (at least 19 at every CI corner) watches, and band 0 sits higher at the bottom of the window, which the crossing rows watch at slow and cold. The vco bench at ff_cold on c86500c (949 s of ngspice CPU) met every row there: 20 units at 4 GHz against at least 19 (21 in the whole run of a03ab5c), 1.68 to 7.45 GHz over all bands, 1.16 GHz of band overlap, no divider error at the top, and 0.886 mW for the ring and vi_stage at 4 GHz against 0.645. At ss_hot (859 s) it met every row too, with 24 units at 4 GHz, 1.66 to 5.31 GHz over all bands, 0.61 GHz of overlap and 0.582 mW at 4 GHz. The crossing bench on c86500c (530 s) met every crossing row: band 0 at the bottom of the window at slow and cold runs at 2.474 GHz against at most 2.7 (2.347 in the whole run of a03ab5c), band 15 at the top at fast and hot at 4.882 GHz against at least 4.4 (4.660), and 17 units conduct at 4 GHz at slow and cold against at least 16 (18). The ring_start bench on c86500c met its row at every corner, with 0.43, 0.33 and 0.28 cycles lost at ss_hot, tt and ff_cold.
 
 ## What would have to be redone
 
-A ring change moves every band, so the tuning plan's figures, the characterisation at every corner (`make characterise`, with `make tables`) and the trim table generated from it would all have to follow before the loop's rows mean anything. None of them was redone here. Nor were the vco, crossing, mismatch, model, temperature, settle or step benches run on these commits, nor the noise bench at tt or ff_cold except where this note says so. On attempt 4 these have to be run again, the vco bench at tt and ss_hot first, for the band span and vco_units.
+A ring change moves every band, so the tuning plan's figures, the characterisation at every corner (`make characterise`, with `make tables`) and the trim table generated from it would all have to follow before the loop's rows mean anything. None of them was redone here. Nor were the vco, crossing, mismatch, model, temperature, settle or step benches run on these commits, nor the noise bench at tt or ff_cold except where this note says so. On attempt 4 these have to be run again, the vco bench at tt first, for the band span and vco_units.
 
 The README's ring sizing table and the sizing script still describe 24 core fins and 2 starving fins, and the script's bounds (core 12 to 32 fins) now exclude the drawn 36. The device count is unchanged at 1,535 transistors. Every bench with a ring fit spends 0.15 ns more in each short ring run. In the noise bench at ss_hot the fit's five ring runs took 126 s of ngspice CPU on c86500c against 97 to 107 s before, on a machine loaded with other simulations.
