@@ -48,6 +48,6 @@ Attempt 4 makes the ring faster, since the fixed loads on each node (the phase a
 
 ## What would have to be redone
 
-A ring change moves every band, so the tuning plan's figures, the characterisation at every corner (`make characterise`, with `make tables`) and the trim table generated from it would all have to follow before the loop's rows mean anything. None of them was redone here. Nor were the vco, crossing, mismatch, model, temperature, settle or step benches run on these commits, nor the noise bench at tt or ff_cold except where this note says so. On attempt 4 these have to be run again, the vco bench at tt first, for the band span and vco_units.
+A ring change moves every band, so the tuning plan's figures, the characterisation at every corner (`make characterise`, with `make tables`) and the trim table generated from it would all have to follow before the loop's rows mean anything. None of them was redone here. Nor were the mismatch, model, temperature, settle or step benches run on these commits, and the vco, crossing, ring_start and noise benches only where this note says so. On attempt 4 these have to be run again, with the vco bench at tt, which was not run, for the band span and vco_units there.
 
 The README's ring sizing table and the sizing script still describe 24 core fins and 2 starving fins, and the script's bounds (core 12 to 32 fins) now exclude the drawn 36. The device count is unchanged at 1,535 transistors. Every bench with a ring fit spends 0.15 ns more in each short ring run. In the noise bench at ss_hot the fit's five ring runs took 126 s of ngspice CPU on c86500c against 97 to 107 s before, on a machine loaded with other simulations.
