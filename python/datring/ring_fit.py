@@ -26,8 +26,10 @@ TABLE_POINTS = 4
 # period ending after 0.4 ns agreed with the last within 0.02%. So a short run lets
 # RING_START pass, then holds HELD_PERIODS periods at the slowest frequency expected, and
 # every period of the eight phases p0 to p7 in that time counts. The earlier and the later
-# half of those periods must agree.
-RING_START = 0.3e-9
+# half of those periods must agree. With the ring stage at 1.5 times its first current the
+# start lasted longer: at 0.3 ns band 15 at preset at ss_hot still moved 0.06% between the
+# halves, so the wait is 0.45 ns.
+RING_START = 0.45e-9
 HELD_PERIODS = 2.0
 MIN_PERIODS = 8
 SETTLED = 5e-4
@@ -325,15 +327,16 @@ def ring_kick(prefix, vdd):
     return ".ic " + " ".join(f"v({prefix}p{k})={vdd if k in high else 0:g}" for k in range(8))
 
 
-def clock_path(divider=True):
+def clock_path(divider=True, ring_supply="vdd"):
     """Ring, phase buffers with their lane loads, tap buffers, divider and bias, as the vco bench has them.
 
     The divider and the tap loads run from vdiv, which ramps up from zero, because their
     dynamic nodes leave the operating point open. With divider False a tap_load stands in
-    for the divider on tap0 as on the other taps, for runs whose fb nobody reads.
+    for the divider on tap0 as on the other taps, for runs whose fb nobody reads. The ring
+    with its vi_stage runs from ring_supply, a node of its own where a run measures its power.
     """
     lines = ["xbias vdd 0 pd iref nbias pbias cgm_bias",
-             "xvco vdd 0 pd vctrl iref preset b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco"]
+             f"xvco {ring_supply} 0 pd vctrl iref preset b0 b1 b2 b3 bb0 bb1 bb2 bb3 p0 p1 p2 p3 p4 p5 p6 p7 vco"]
     for k in range(8):
         lines += [f"xph{k} vdd 0 pd p{k} ph{k} phase_buffer", f"xlane{k} ph{k} 0 lane_load"]
     lines += ["xtap0 vdd 0 p0 tap0 tap_buffer"]
