@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop benches: settle and step."""
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -311,6 +312,30 @@ def plot_settle(path, time, vctrl, near, offsets, corner):
 
 # step
 
+# Under uic the nodes that only device charge holds jump at the first step, and the jump
+# couples into vi_stage's bias filter, which Rf and Cf then keep for 5 us. So the step run
+# holds the filtered line at the snapshot's value through a bench switch until they settle.
+FILTER_NODE = "xmacro.xvco.xvi.vptf"
+FILTER_HOLD = 2e-9
+
+
+def filter_hold(state, vdd):
+    """Lines that hold FILTER_NODE at its value in the .ic lines state for FILTER_HOLD."""
+    found = re.findall(r"v\(" + re.escape(FILTER_NODE) + r"\)=(\S+)", " ".join(state))
+    if len(found) != 1:
+        raise SimulationError(f"the state gives {FILTER_NODE} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SimulationError(f"the state gives {FILTER_NODE} as {found[0]}") from None
+    if not 0 < value < vdd:
+        raise SimulationError(f"the state gives {FILTER_NODE} at {value:g} V, outside the supply")
+    gate = f"pwl(0 {vdd:g} {FILTER_HOLD:g} {vdd:g} {FILTER_HOLD + 50e-12:g} 0)"
+    return [f"vfilterhold filter_hold 0 {value:.6g}", f"vfiltergate filter_gate 0 {gate}",
+            f"sfilterhold {FILTER_NODE} filter_hold filter_gate 0 filter_switch",
+            f".model filter_switch sw vt={vdd / 2:g} ron=100 roff=1e15"]
+
+
 def macro_lines(fit, vlock, vdd, ref, cp_en, state):
     """The whole macro on transistors with its lane loads, started with uic from a given state."""
     body = supply(vdd) + control("pd", "pd", 0) + control("preset", "preset", 0)
@@ -324,7 +349,7 @@ def macro_lines(fit, vlock, vdd, ref, cp_en, state):
     # vdd gets its level in the .ic too. Without it vdd starts at 0 V under uic, and its first
     # step lifts every node that a capacitor ties to vdd, such as vi_stage's bias filter.
     body += state + [f".ic v(vdd)={vdd:g} v(vctrl)={vlock:.6g} v(xmacro.xlf.zero)={vlock:.6g} v(xmacro.vdum)={vlock:.6g}"]
-    return body
+    return body + filter_hold(state, vdd)
 
 
 def snapshot_state(text):
@@ -455,6 +480,8 @@ def locked_step_deck(corner, run_dir, fit, vlock):
         raise SimulationError(f"no snapshot from the ring fit: {error}") from error
     body = macro_lines(fit, vlock, vdd, idle_pulse(vdd, REF_EDGE), idle_pulse(vdd, ENABLE_EDGE), state)
     pause = first_pause(fit["fb"][-1], DIVIDER_RUN, fit["fb_period"])
+    if pause <= FILTER_HOLD:
+        raise SimulationError(f"the step run's pause at {pause * 1e9:.2f} ns comes inside the filter's hold")
     return deck("whole macro locked step", corner, run_dir, body + STEP_SOLVER,
                 locked_step_controls(vdd, pause, fit["fb_period"]), levels=levels_present(LEVELS))
 

@@ -540,6 +540,25 @@ def test_snapshot_garbled():
             loop.snapshot_state(bad)
 
 
+def test_filter_hold_takes_the_snapshot_value():
+    text = (CASES / "snapshot.ic").read_text() + ".ic v(xvco.xvi.vptf) = 0.330739\n"
+    lines = loop.filter_hold(loop.snapshot_state(text), 0.7)
+    assert "vfilterhold filter_hold 0 0.330739" in lines
+    assert "sfilterhold xmacro.xvco.xvi.vptf filter_hold filter_gate 0 filter_switch" in lines
+    # held at the supply until 2 ns, open 50 ps later
+    assert "vfiltergate filter_gate 0 pwl(0 0.7 2e-09 0.7 2.05e-09 0)" in lines
+    assert ".model filter_switch sw vt=0.35 ron=100 roff=1e15" in lines
+
+
+def test_filter_hold_missing_or_garbled():
+    state = loop.snapshot_state((CASES / "snapshot.ic").read_text())
+    node = "v(xmacro.xvco.xvi.vptf)"
+    for bad in (state, state + [f".ic {node}=0.33 {node}=0.34"], state + [f".ic {node}=high"],
+                state + [f".ic {node}=0.9"], state + [f".ic {node}=-0.1"]):
+        with pytest.raises(loop.SimulationError):
+            loop.filter_hold(bad, 0.7)
+
+
 def test_first_pause_after_two_edges():
     # last fit edge 1.1 ns before the snapshot: macro edges at 2.9 and 6.9 ns
     assert loop.first_pause(5.5e-9, 6.6e-9, T) == pytest.approx(7.9e-9)

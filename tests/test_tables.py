@@ -18,6 +18,14 @@ DELAY = 2.15e-9
 R, C1, C2 = 12.55e3, 9.0e-12, 0.30e-12
 
 
+@pytest.fixture(autouse=True)
+def case_filter(monkeypatch):
+    """The filter that the cases' pump currents and known answers were worked out for."""
+    monkeypatch.setattr(tables, "FILTER_R", R)
+    monkeypatch.setattr(tables, "FILTER_C1", C1)
+    monkeypatch.setattr(tables, "FILTER_C2", C2)
+
+
 def generated(vco="vco.csv", folder=POINTS, names=NAMES):
     return tables.generate(folder, CASES / vco, names)
 
@@ -267,7 +275,8 @@ def test_command_line_writes_all_three(tmp_path, capsys):
 
 # committed files
 
-def test_committed_files_are_current():
+def test_committed_files_are_current(monkeypatch):
+    monkeypatch.undo()  # the product's own filter
     rtl, header, record, _ = tables.generate()
     assert (ROOT / "rtl" / "datring_ctrl_table.svh").read_text() == rtl
     assert (ROOT / "benches" / "logic" / "loop_params.h").read_text() == header

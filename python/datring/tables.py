@@ -3,7 +3,7 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -44,10 +44,10 @@ F_REF = 250e6
 WINDOW_MARGIN = 0.2
 COUNT_CYCLES = 64
 
-# loop values, as in the architecture's section Loop values
-FILTER_R = 12.55e3
-FILTER_C1 = 9.0e-12
-FILTER_C2 = 0.30e-12
+# loop values of the loop_filter cell
+FILTER_R = 2.95e3
+FILTER_C1 = 24.0e-12
+FILTER_C2 = 0.24e-12
 PATH_DELAY = 150e-12
 TARGET_FC = 7.75e6
 
@@ -68,9 +68,10 @@ class TableError(ValueError):
 
 @dataclass(frozen=True)
 class Filter:
-    r: float = FILTER_R
-    c1: float = FILTER_C1
-    c2: float = FILTER_C2
+    # read when a Filter is made, so that a test can set the module's values
+    r: float = field(default_factory=lambda: FILTER_R)
+    c1: float = field(default_factory=lambda: FILTER_C1)
+    c2: float = field(default_factory=lambda: FILTER_C2)
 
     def impedance(self, s):
         series = self.c1 * self.c2 / (self.c1 + self.c2)
@@ -170,17 +171,19 @@ def loop_delay(f_ref=F_REF):
     return 0.5 / f_ref + PATH_DELAY
 
 
-def open_loop(f, icp, kvco, ratio, delay, loop_filter=Filter()):
+def open_loop(f, icp, kvco, ratio, delay, loop_filter=None):
     """G(j2πf) = Icp/(2π) · Z · 2π·Kvco/(N·s) · exp(-s·Td)."""
+    loop_filter = Filter() if loop_filter is None else loop_filter
     s = 2j * np.pi * np.asarray(f, dtype=float)
     return icp / (2 * np.pi) * loop_filter.impedance(s) * 2 * np.pi * kvco / (ratio * s) * np.exp(-s * delay)
 
 
-def unity_gain(icp, kvco, ratio, delay, loop_filter=Filter()):
+def unity_gain(icp, kvco, ratio, delay, loop_filter=None):
     """Frequency where |G| = 1, by bisection in log frequency.
 
     |G| falls monotonically with frequency for a zero below the pole, so the crossing is unique.
     """
+    loop_filter = Filter() if loop_filter is None else loop_filter
     icp = np.asarray(icp, dtype=float)
     low = np.full(icp.shape, math.log(F_LOWEST))
     high = np.full(icp.shape, math.log(F_HIGHEST))
@@ -198,8 +201,9 @@ def unity_gain(icp, kvco, ratio, delay, loop_filter=Filter()):
     return np.exp((low + high) / 2)
 
 
-def phase_margin(f, delay, loop_filter=Filter()):
+def phase_margin(f, delay, loop_filter=None):
     """180° plus the phase of G at f, in degrees, counted without wrapping."""
+    loop_filter = Filter() if loop_filter is None else loop_filter
     omega = 2 * np.pi * np.asarray(f, dtype=float)
     series = loop_filter.c1 * loop_filter.c2 / (loop_filter.c1 + loop_filter.c2)
     radians = (np.arctan(omega * loop_filter.r * loop_filter.c1)
@@ -546,7 +550,8 @@ def _array(values):
     return "{" + ", ".join(_number(value) for value in values) + "}"
 
 
-def render_header(table, current, entries, counts, vdd, first_line, f_ref=F_REF, loop_filter=Filter()):
+def render_header(table, current, entries, counts, vdd, first_line, f_ref=F_REF, loop_filter=None):
+    loop_filter = Filter() if loop_filter is None else loop_filter
     codes = trim_table(entries)
     frequency = ",\n    ".join(_array(row) for row in table.frequency)
     trim = ",\n    ".join("{" + ", ".join(str(codes[mode * INDEX_STRIDE + band]) for band in range(BANDS)) + "}"
