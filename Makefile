@@ -9,7 +9,7 @@ OSDI := build/model/ring_osc.osdi
 COSIM := build/cosim/datring_ctrl_cosim.so
 RTL := rtl/datring_ctrl.sv rtl/datring_ctrl_table.svh rtl/datring_ctrl_cosim.sv
 
-.PHONY: all setup netlists model cosim test yardstick lock slice characterise crossings size tables tuning-plot phase-noise-plot signoff pending compare-netlists clean
+.PHONY: all setup netlists model cosim test yardstick lock slice power characterise crossings size tables tuning-plot phase-noise-plot signoff pending compare-netlists clean
 
 all: setup netlists model cosim
 
@@ -58,6 +58,10 @@ lock: all
 # timed 2 ns slice of the whole macro, not run in CI
 slice: all
 	$(PYTHON) scripts/slice.py --corner $(CORNER)
+
+# macro power by block, open loop at 4 GHz with each group on its own supply, not run in CI
+power: netlists
+	$(PYTHON) scripts/power.py --corner $(CORNER)
 
 # The controller's tables, not run in CI. The vco bench at tt gives the logic bench's f(vctrl),
 # and each corner and crossing its preset, pump and loaded-ring runs, about 100 CPU minutes.
