@@ -329,7 +329,8 @@ def main(argv=None):
                         help="take band and vctrl from the characterisation's tables instead of a ring fit")
     args = parser.parse_args(argv)
     corner = CORNERS[args.corner]
-    run_dir = Path(args.run_dir or ROOT / "build" / "power" / corner.name)
+    # ngspice runs in the run folder, so the deck's includes must not be relative to here
+    run_dir = Path(args.run_dir or ROOT / "build" / "power" / corner.name).resolve()
     started = time.time()
     try:
         pick, found, window, cpu = run(corner, run_dir, args.tables)
