@@ -245,3 +245,16 @@ def test_table_sums_the_rows_and_leaves_the_controller_out():
     assert "| Ring and vi_stage | 3.000 | 3.5 |" in text
     assert "| Total of the measured rows | 5.000 |" in text
     assert "| Controller | not measured" in text
+
+
+def test_relative_run_folder_is_resolved_and_a_failed_run_exits_1(monkeypatch, tmp_path):
+    seen = {}
+
+    def stopped(corner, run_dir, from_tables):
+        seen["folder"] = run_dir
+        raise SimulationError("stopped here")
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(power, "run", stopped)
+    assert power.main(["--run-dir", "here"]) == 1
+    assert seen["folder"] == tmp_path.resolve() / "here"
