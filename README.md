@@ -249,6 +249,20 @@ The noise bench estimates the random jitter from the ring's impulse sensitivity 
 
 The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so one DC sweep of every seed's bias and vi_stage places each seed's run at the band and vctrl where its starving drive matches the nominal one, and a run counts within 2% of 4 GHz, which moves a spacing error by at most 2% of itself. In the whole run of a03ab5c the worst adjacent spacing lies 2.64, 3.28 and 2.75 ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.49 to 50.59%, 46.77 to 49.92% and 48.09 to 51.47%, against 47 to 53%. Its nominal run with no offsets gives a systematic spacing of 0.040, 0.155 and 0.058 ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 102.8, 49.2 and 135.3 mV over the kick device's turn-on. The margin was 111.8, 56.6 and 146.2 mV in the run of 7db3f66. It is read at the nominal run's last point, and that run now starts from a snapshot that the fit's shorter lock run takes at another point of the cycle, which most likely moved it (not checked by a separate run). Each seed run holds 1.3 periods and reads its spacing over one ring cycle from the first rising edge after a 0.3 ns settle. Runs outside CI with the offsets on one block group at a time put the ring stages at 0.90 ps of spacing sigma at ss_hot, against the architecture's 0.4 ps, and the phase buffers at 0.49 ps, against 0.4. At ss_hot the nominal run's ring nodes sit about 0.8% low and the buffers take about 0.9% more, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` gives the split and the attempts.
 
+The macro's power by block at tt comes from `make power` on 9b8f4cd, on the schematics, in 383 s of ngspice CPU (`doc/power.md`). A copy of the macro with each group of blocks on its own supply runs open loop at N = 16, with vctrl held at 364.99 mV, where the step bench's ring fit puts band 8 at 4 GHz, and with cp_en low, so the pump idles with its bias on and its pulses in lock are left out. Each supply's current is averaged over 32 whole ring periods after a 2 ns start. The budget is the architecture's power table (Spacing, duty cycle, jitter and power budgets).
+
+| Block at tt, 4 GHz | Power, mW | Budget, mW |
+|---|---|---|
+| Ring and vi_stage | 1.874 | 3.5 |
+| Eight phase buffers and eight tap buffers | 0.342 | 2.0 |
+| Divider | 0.010 | 0.6 |
+| Dummy tap loads on tap1 to tap7 | 0.022 | no row |
+| PFD, pump, cp_buffer, bias | 0.219 | 0.4 |
+| Controller | not measured, digital and not in the transistor netlist | 0.5 |
+| Total of the measured rows | 2.466 | 7.0, against 20 |
+
+Every measured row is within its budget. The power row above (1.07 mW) comes from the whole run of a03ab5c, before the eight-times current path and the ring at 1.5 times its current, and was not run again.
+
 The controller's flow has no figure yet, and its rows stand in `signoff/pending`.
 
 Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state. Its bias and vi_stage still drift for a few hundred picoseconds, so a short run waits 0.3 ns and then holds two periods. The bench reads the frequency from every period of the eight phases p0 to p7 in that span, at least 8 of them, and the periods of its earlier and later halves must agree within 0.05%. A short run that reads no fb edge has a tap_load in place of the divider on p0, the same load that p1 to p7 carry, and skips the plain Newton start of its operating point, which never converged there. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band. On that curve the bench finds every band that the controller's count rule can reach at N = 16 (`python/datring/calibration.py`) and runs the one whose lock point lies nearer the window's edge, with the trim that the controller's table gives it. The lock points come from each band's frequency at preset scaled by band 8's own tuning, measured at both window edges in the same ring deck. Both loop benches make the same choice and print the reachable bands (reachable_low, reachable_high), the band and the trim. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
@@ -266,6 +280,7 @@ The make targets below do all the set-up on a fresh machine:
 | `make lock` | Builds the netlists and the Verilog-A ring, runs the settling run at tt and writes `doc/plots/lock_transient.png`. It prints each step as it starts (preset voltage, ring fits, settling run) and the settling run's simulated time at each of its checks, every 8 reference cycles. About 23 minutes on one thread (22.3 CPU minutes, 22:43 of wall time on 55aa70c, beside other runs on this 8-core machine) |
 | `make test` | Builds everything and runs the tests of the measurements and bench logic |
 | `make characterise` | Runs the vco bench at tt for the logic bench's loop values, and `scripts/characterise.py` at the three corners and both crossings for the trim table, writing both into `rtl/characterisation/`, about 98 CPU minutes |
+| `make power` | Builds the netlists, fits the ring at tt and runs a copy of the macro with each block group on its own supply open loop at 4 GHz, printing the power of each group (`doc/power.md`), about 6.5 CPU minutes |
 | `make yardstick` | Runs the yardstick deck (`scripts/yardstick.sp`, a 31-stage inverter ring of fixed work) and prints its ngspice CPU time, by which the run-time table scales every bench's time to the slower machine of the architecture's budgets |
 | `make tables` | Writes the controller's trim table and the logic bench's loop values from those tables |
 | `make compare-netlists BASE=REVISION` | Compares every leaf netlist with those drawn at REVISION, for a redraw that must keep the circuit |
@@ -273,7 +288,7 @@ The make targets below do all the set-up on a fresh machine:
 | `make phase-noise-plot NOISE_RUN=FOLDER NOISE_LABEL=TEXT` | Draws `doc/plots/phase_noise.png` from a noise bench's run folder |
 | `make tuning-plot VCO_RUNS=...` | Draws `doc/plots/tuning.png` from the vco bench's run folders at the three corners |
 
-`signoff run signoff/datring.toml` runs every bench at the three corners and judges every row. `signoff sim signoff/datring.toml BENCH --corner tt` runs one bench. CI (`.ci/run`) installs what it uses, runs `make test` and `make yardstick`, runs `signoff run` whole and prints `signoff/pending`. The benches are in `benches/`, and the make targets' scripts that are not benches (characterisation, sizing, the crossing sweep, the slice, the plots and the yardstick) are in `scripts/`.
+`signoff run signoff/datring.toml` runs every bench at the three corners and judges every row. `signoff sim signoff/datring.toml BENCH --corner tt` runs one bench. CI (`.ci/run`) installs what it uses, runs `make test` and `make yardstick`, runs `signoff run` whole and prints `signoff/pending`. The benches are in `benches/`, and the make targets' scripts that are not benches (characterisation, sizing, the crossing sweep, the slice, the power by block, the plots and the yardstick) are in `scripts/`.
 
 ## Run time
 
