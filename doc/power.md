@@ -38,4 +38,4 @@ Every measured row is within its budget, and the measured rows draw 2.47 mW agai
 
 The controller is synthesised logic and has no transistor netlist, so it is not measured and keeps its synthesis estimate of 0.5 mW. The pump's pulses in lock, the reference driver and the lane interpolators beyond their input capacitance are left out too. Only tt was run.
 
-With `--tables` the script takes band and vctrl from the characterisation's tables instead of the ring fit. Those tables were made before the ring went to 1.5 times its current. At tt they give band 9 with trim 5 at 356.87 mV, where the ring ran 4.177 GHz, and the script's check that the ring runs within 1% of 4 GHz failed the run (`power.py --tables` at tt on 252ea65, schematic, 233 s of ngspice CPU). The form stays for after the characterisation is run again. The trim table that gives band 8 trim 2 above was generated from the same tables, and the trim sets the pump's idle branches, so the pump's row may move a little once the table follows the ring.
+With `--tables` the script takes band and vctrl from the characterisation's tables instead of the ring fit. Those tables were made before the ring went to 1.5 times its current. At tt they give band 9 with trim 5 at 356.87 mV, where the ring ran 4.177 GHz, and the script's check that the ring runs within 1% of 4 GHz failed the run (`power.py --tables` at tt on 252ea65, schematic, 233 s of ngspice CPU). The form stays for after the characterisation is run again. The trim table that gives band 8 trim 2 above was generated from the same tables, and the trim switches legs of the pump's bias mirror, whose current flows while the pump idles, so the pump's row may move a little once the table follows the ring.
