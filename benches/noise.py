@@ -587,6 +587,12 @@ def write_tables(run_dir, grid, results):
             writer.writerows([ratio, name, f"{1e12 * result['jitter'][name]:.4f}", f"{share[name]:.2f}"]
                              for name in SOURCES)
             writer.writerow([ratio, "total", f"{1e12 * result['total']:.4f}", "100.00"])
+    with open(run_dir / "noise_budget.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["ratio", "line", "jitter_ps", "budget_ps", "over_ps"])
+        for ratio, result in results.items():
+            writer.writerows([ratio, line, f"{1e12 * value:.4f}", f"{1e12 * limit:.2f}", f"{1e12 * excess:.4f}"]
+                             for line, value, limit, excess in noise.budget_rows(result["jitter"]))
     for ratio, result in results.items():
         names = ["free-running ring"] + list(SOURCES)
         columns = [result["free"]] + [result["spectra"][name] for name in SOURCES]
@@ -631,6 +637,10 @@ def run(corner, run_dir):
         jitter = {name: noise.rms_jitter(grid, spectra[name], f_out) for name in SOURCES}
         total = math.sqrt(sum(value ** 2 for value in jitter.values()))
         results[ratio] = {"spectra": spectra, "free": free, "jitter": jitter, "total": total}
+        progress(f"noise: N = {ratio} against the jitter budget")
+        for line, value, limit, excess in noise.budget_rows(jitter):
+            verdict = f"over by {1e12 * excess:.2f} ps" if excess > 0 else "within"
+            progress(f"  {line:38s} {1e12 * value:6.2f} ps  budget {1e12 * limit:4.1f} ps  {verdict}")
         rms, dc = noise.rms_and_dc(noise.isf_grid(isf[ratio]["theta"], isf[ratio]["sensitivity"])[1])
         free_dbc = noise.phase_noise_dbc(grid, free, FOM_OFFSET)
         fom = noise.figure_of_merit(free_dbc, f_out, FOM_OFFSET, isf[ratio]["ring_power"])

@@ -520,3 +520,40 @@ def test_pfd_paths_drop_the_common_reset():
     found = bench.pfd_paths(up_rise, dn_rise, up_fall, dn_fall)
     # u falls on up's path only, while rd and u's rise move both falls alike
     assert sorted(found) == sorted(up_rise + dn_rise + [("up", 2.3), ("u", 2.25), ("dn", 2.31), ("d", 2.26)])
+
+
+# the architecture's jitter budget
+
+BUDGET_SOURCES = {"ring": 1.5e-12, "vi_stage and bias": 2.3e-12, "pump with bias and cp_buffer": 0.6e-12,
+                  "loop filter resistor": 0.8e-12, "reference": 0.12e-12, "divider": 0.06e-12,
+                  "pfd": 0.15e-12, "phase buffer": 0.03e-12}
+
+
+def test_budget_rows_group_and_sum():
+    rows = {line: (value, limit, excess) for line, value, limit, excess in noise.budget_rows(BUDGET_SOURCES)}
+    assert rows["starving current path"] == pytest.approx((2.3e-12, 2.4e-12, 0.0))
+    assert rows["ring devices"] == pytest.approx((1.5e-12, 2.0e-12, 0.0))
+    # sqrt(0.36 + 0.64) = 1.0 ps against 1.2
+    assert rows["pump, cp_buffer and filter resistor"] == pytest.approx((1.0e-12, 1.2e-12, 0.0))
+    assert rows["divider, PFD and phase buffers"][0] == pytest.approx(math.sqrt(0.06 ** 2 + 0.15 ** 2 + 0.03 ** 2) * 1e-12)
+    # the reference is over its 0.1 ps line by 0.02 ps
+    assert rows["reference"] == pytest.approx((0.12e-12, 0.1e-12, 0.02e-12))
+    total = math.sqrt(sum(value ** 2 for value in BUDGET_SOURCES.values()))
+    assert rows["sum of squares"] == pytest.approx((total, 3.4e-12, 0.0))
+
+
+def test_budget_rows_excess_on_either_line():
+    for source, line in (("ring", "ring devices"), ("vi_stage and bias", "starving current path")):
+        jitters = dict(BUDGET_SOURCES, **{source: 3.0e-12})
+        rows = {name: excess for name, _, _, excess in noise.budget_rows(jitters)}
+        assert rows[line] > 0.5e-12
+        other = "starving current path" if line == "ring devices" else "ring devices"
+        assert rows[other] == 0.0
+
+
+def test_budget_rows_bad_sources():
+    missing = {name: value for name, value in BUDGET_SOURCES.items() if name != "pfd"}
+    extra = dict(BUDGET_SOURCES, lanes=1e-13)
+    for bad in (missing, extra, dict(BUDGET_SOURCES, ring=float("nan")), dict(BUDGET_SOURCES, ring=-1e-12)):
+        with pytest.raises(ValueError):
+            noise.budget_rows(bad)

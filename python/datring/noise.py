@@ -288,6 +288,37 @@ def shares(jitters):
     return {name: 100 * value ** 2 / total for name, value in jitters.items()}
 
 
+# The architecture's jitter budget (Spacing, duty cycle, jitter and power budgets): each
+# line, the bench's sources it holds, and its budget in seconds
+BUDGET_LINES = (
+    ("starving current path", ("vi_stage and bias",), 2.4e-12),
+    ("ring devices", ("ring",), 2.0e-12),
+    ("pump, cp_buffer and filter resistor", ("pump with bias and cp_buffer", "loop filter resistor"), 1.2e-12),
+    ("divider, PFD and phase buffers", ("divider", "pfd", "phase buffer"), 0.4e-12),
+    ("reference", ("reference",), 0.1e-12),
+)
+BUDGET_TOTAL = 3.4e-12
+
+
+def budget_rows(jitters):
+    """(line, jitter, budget, excess) for each budget line and the sum, excess 0 within budget.
+
+    A line's jitter is the root sum of squares of its sources. Every source must fall in
+    exactly one line.
+    """
+    named = [source for _, sources, _ in BUDGET_LINES for source in sources]
+    if sorted(named) != sorted(jitters):
+        raise ValueError(f"sources {sorted(jitters)} don't match the budget's {sorted(named)}")
+    rows = []
+    for line, sources, limit in BUDGET_LINES + (("sum of squares", tuple(named), BUDGET_TOTAL),):
+        values = [jitters[source] for source in sources]
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise ValueError(f"jitter of {line} is not a number at least 0")
+        value = math.sqrt(sum(item ** 2 for item in values))
+        rows.append((line, value, limit, max(0.0, value - limit)))
+    return rows
+
+
 # edges of driven cells: the divider, the PFD and the phase buffers
 
 RAILS = {"0", "vdd", "vss"}
