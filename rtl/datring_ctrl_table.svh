@@ -2,9 +2,9 @@
 localparam int CAL_FAIL_COUNTS = 7;
 function automatic logic [4:0] trim_reset(input logic [5:0] index);
   case (index)
-    6'd0: trim_reset = 5'd6;
-    6'd1: trim_reset = 5'd2;
-    6'd2: trim_reset = 5'd2;
+    6'd0: trim_reset = 5'd7;
+    6'd1: trim_reset = 5'd3;
+    6'd2: trim_reset = 5'd3;
     6'd3: trim_reset = 5'd0;
     6'd4: trim_reset = 5'd2;
     6'd5: trim_reset = 5'd5;
@@ -21,11 +21,11 @@ function automatic logic [4:0] trim_reset(input logic [5:0] index);
     6'd16: trim_reset = 5'd9;
     6'd17: trim_reset = 5'd9;
     6'd18: trim_reset = 5'd9;
-    6'd19: trim_reset = 5'd4;
-    6'd20: trim_reset = 5'd4;
+    6'd19: trim_reset = 5'd5;
+    6'd20: trim_reset = 5'd5;
     6'd21: trim_reset = 5'd0;
     6'd22: trim_reset = 5'd3;
-    6'd23: trim_reset = 5'd5;
+    6'd23: trim_reset = 5'd6;
     6'd24: trim_reset = 5'd8;
     6'd25: trim_reset = 5'd3;
     6'd26: trim_reset = 5'd3;

@@ -35,13 +35,13 @@ constexpr double kPresetVoltage = 0.35;
 
 // loop filter in ohm and F, reference in Hz
 constexpr double kFilterR = 2950.0;
-constexpr double kFilterC1 = 2.3e-11;
+constexpr double kFilterC1 = 2.4e-11;
 constexpr double kFilterC2 = 2.4e-13;
 constexpr double kReferenceHz = 250000000.0;
 
 // controller reset values, trim indexed [ndiv][band]
 constexpr int kCalFailCounts = 7;
 constexpr int kTrim[3][kBands] = {
-    {6, 2, 2, 0, 2, 5, 6, 2, 2, 0, 0, 0, 0, 0, 0, 0},
-    {9, 9, 9, 4, 4, 0, 3, 5, 8, 3, 3, 3, 0, 0, 0, 0},
+    {7, 3, 3, 0, 2, 5, 6, 2, 2, 0, 0, 0, 0, 0, 0, 0},
+    {9, 9, 9, 5, 5, 0, 3, 6, 8, 3, 3, 3, 0, 0, 0, 0},
     {12, 12, 12, 12, 12, 6, 6, 0, 4, 7, 7, 10, 5, 5, 5, 0}};

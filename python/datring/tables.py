@@ -46,7 +46,7 @@ COUNT_CYCLES = 64
 
 # loop values of the loop_filter cell
 FILTER_R = 2.95e3
-FILTER_C1 = 23.0e-12
+FILTER_C1 = 24.0e-12
 FILTER_C2 = 0.24e-12
 PATH_DELAY = 150e-12
 TARGET_FC = 7.75e6
