@@ -460,25 +460,37 @@ slower machine, added R5-1 to R5-4, and a review of the revised budgets added R5
        the starving current's own noise, and vi_stage's base units with cgm_bias put about
        157 nV/√Hz at vctrl at 1 MHz (tt, N = 16).
      - high
-     - A budget line of 2.4 ps for the current path, with the bias lines upstream of the loop
-       filtered and the current path at half its gm/I and about eight times its current. Not
-       built yet.
-     - Noise bench at every corner, each source against its line. Pending ``random_jitter``.
+     - A budget line of 2.4 ps for the current path, with the base units' gate line filtered
+       (2 MΩ, 2.5 pF to vdd, bypassed while preset is high), the current path at eight times its
+       current, the ring at 1.5 times its current and the loop filter at a quarter of its
+       resistance with the pump at four times.
+     - Noise bench at every corner, which prints each source against its budget line. In the
+       whole run of 1840b95 random jitter is 2.91, 3.09 and 2.76 ps at tt, ss_hot and ff_cold
+       (row ``random_jitter`` met), with the current path at 2.30, 2.22 and 2.28 ps and the ring
+       at 1.50, 1.88 and 1.30 ps. The reference line is over its 0.1 ps by 0.01 to 0.02 ps.
    * - R5-2
      - The bias filter of the branch bias-filter lifts the base units' gate line through its
        resistor's leakage at ss_hot, and the step bench at tt lost its lock run there.
      - high
      - Leakage shift of vbn at most 0.5 mV at 125 °C, and every snapshot or uic start charges the
-       filter capacitor from vdd. Not built yet, since the filter is not on the main line.
-     - Step bench at every corner and the model bench's start-up from 0 V. Pending
-       ``random_jitter``, which holds the filter's attempt.
+       filter capacitor from vdd. The filter has no power-down clamp, so its leakage is the base
+       gates' alone, and the step run gives vdd its level in its .ic and holds the filtered line
+       at the snapshot's value for its first 2 ns.
+     - A DC run by hand of cgm_bias and vi_stage (vbn moves 0.023 mV at ss_hot, note "vi_stage:
+       bias noise sets the random jitter"). Step bench at every corner in the whole run of
+       1840b95 (model_agreement 6.11, 5.45 and 8.06%, count error 0) and ``loop.filter_hold``'s
+       tests. The model bench's start-up from 0 V counts the filtered line in bias_start_ns,
+       79.1, 125.0 and 47.5 ns in that run, with model_start_wait met.
    * - R5-3
      - settle_hold is missed at tt (1.83 ps) and ss_hot (2.08 ps), because after the stop the
        offset still moves on the tail that decays at 1/(R·C1).
      - medium
      - The zero, the landing error or both chosen so that the tail dies within the acquisition
-       budget, with the phase margin kept at both RC corners. Not built yet.
-     - Settle bench at every corner. Pending ``settle_hold``.
+       budget, with the phase margin kept at both RC corners. The loop filter is 2.95 kΩ, 24 pF
+       and 0.24 pF with the pump at four times. C1 at 23 to 28 pF was tried and left at 24 pF.
+     - Settle bench at every corner: 1.02, 0.39 and 0.24 ps in the whole run of 1840b95, so the
+       row is missed at tt by 0.02 ps. The model's bandwidth and phase-margin rows (worst 59.0°)
+       and the temperature check (worst 57.9°) are met there. Pending ``settle_hold``.
    * - R5-4
      - With no offsets the buffer outputs sit at 48.14 to 48.51% at ss_hot, and a shift of one
        buffer side centres one corner and breaks another.
@@ -498,9 +510,13 @@ slower machine, added R5-1 to R5-4, and a review of the revised budgets added R5
      - A 1.8 ps line for the current path leaves no headroom at 0.665 V, and a filter on every
        bias line would catch vbn and vbp, which carry the loop.
      - high
-     - The line is 2.4 ps with gm/I halved and about eight times the current. vbn and vbp are
-       never filtered. Not built yet.
-     - Noise bench at every corner. Pending ``random_jitter``.
+     - The line is 2.4 ps with about eight times the current. vbn and vbp are never filtered.
+       gm/I was not halved, for the headroom reasons in the note "vi_stage: the starving
+       current's own noise sets the random jitter".
+     - Noise bench at every corner: the current path gives 2.30, 2.22 and 2.28 ps in the whole
+       run of 1840b95. The vi_stage bench's slope rows at every corner in that run, and the
+       vi_stage deck at both crossings on the branch it was first drawn on, recorded in that
+       note.
    * - R5-7
      - The run-time budgets added up to 282 CPU minutes while the run was to fit in 200, and the
        model-row fault alone would have rerun a 30-minute model bench at three corners.
@@ -515,9 +531,13 @@ slower machine, added R5-1 to R5-4, and a review of the revised budgets added R5
        fins would need four times the units, about 900 more devices.
      - medium
      - The extra current comes from more fins per unit, and only the core and buffer input
-       units double, within a 15% rise of the device count. Not built yet.
-     - The macro's device count in the README. Pending ``phase_spacing`` and
-       ``random_jitter``.
+       units double, within a 15% rise of the device count. The ring's 1.5 times and the current
+       path's eight times come from fins alone. The doubled core and buffer units are not built
+       yet.
+     - The macro's device count in the README, 1,812 transistors, 10 more than before this
+       change but 18% over the 1,535 from which the cap was counted. The step bench's
+       whole-macro run at 16.2 CPU seconds a nanosecond at tt (whole run of 1840b95). Pending
+       ``phase_spacing``.
    * - R5-9
      - CPU minutes measured on one machine don't hold on another. The same benches took 327 CPU
        minutes on one machine and 463 on a slower one, so a run within budget on the first would

@@ -27,7 +27,7 @@ A vector instance on the FinFET symbols needs a name that starts with N (`name=N
 | Cell | Kind | Ports | What it does |
 |---|---|---|---|
 | cgm_bias | leaf | vdd vss pd iref nbias pbias | Constant-gm core with start-up plus a CTAT part, weighted so that iref rises a few percent with heat and cancels most of the ring's slowing |
-| vi_stage | leaf | vdd vss pd vctrl iref vbn vbp | Base current from iref plus a part linear in vctrl, set by a resistor of the filter's kind and copied four times |
+| vi_stage | leaf | vdd vss pd vctrl iref preset vbn vbp | Base current from iref through a filtered gate line (2 MΩ, 2.5 pF, bypassed while preset is high) plus a part linear in vctrl, set by a resistor of the filter's kind and copied one to one, at eight times its first current |
 | ring_stage | leaf | vdd vss inp inn outp outn vbn vbp b0..b3 bb0..bb3 | Two starved lvt inverters on rvt unit legs with a keeper on every switched leg, cross-coupled lvt pair, latch breaker |
 | phase_buffer | leaf | vdd vss pd in out | Inverter chain with a NOR stage, so that power-down drives every phase low |
 | tap_buffer | leaf | vdd vss in out | Buffer from p0 to the divider, repeated as loaded dummies on p1 to p7 |
@@ -36,8 +36,8 @@ A vector instance on the FinFET symbols needs a name that starts with N (`name=N
 | pfd | leaf | vdd vss en ref fb up upb dn dnb | NAND tri-state PFD with an RC reset delay, held cleared with up and dn off while en is low. The macro drives en from cp_en |
 | charge_pump | leaf | vdd vss pd cp_en preset up upb dn dnb iref vctrl vdum t0..t4 | Current-steering pump with 5-bit trim and vctrl preset |
 | cp_buffer | leaf | vdd vss pd nbias pbias inp out | Complementary unity-gain buffer holding vdum at vctrl |
-| loop_filter | leaf | vctrl vss | 12.55 kΩ in series with 9.0 pF, 0.30 pF in parallel |
-| vco | SPICE | vdd vss pd vctrl iref b0..b3 bb0..bb3 p0..p7 | vi_stage and four ring stages |
+| loop_filter | leaf | vctrl vss | 2.95 kΩ in series with 24 pF, 0.24 pF in parallel |
+| vco | SPICE | vdd vss pd vctrl iref preset b0..b3 bb0..bb3 p0..p7 | vi_stage and four ring stages |
 | divider | SPICE | vdd vss clk ndiv0 ndiv1 fb slip | tspc_div2 then div678, N = 12, 14 or 16 |
 | datring | SPICE | vdd vss pd ref fb slip cp_en preset ndiv0 ndiv1 b0..b3 bb0..bb3 t0..t4 ph0..ph7 vctrl | The analog macro |
 
@@ -67,7 +67,7 @@ Every switched leg has a one-fin keeper that ties its inner node to the rail whi
 | Finite-difference steps | 2 and 1 fins |
 | Stop | every variable at a whole-fin minimum, or the constraints met with the objective moving less than 1%, or 5 iterations or 28 evaluations |
 
-Every evaluation, failed ones too, goes into `doc/sizing.csv`, which the target writes. Its run on 041fde5 (22 CPU minutes, schematic netlist copies) found FF, 0.665 V, 125 °C with R and C +20% the slowest point and stopped after 9 evaluations at 22 core fins with 2 starving fins, with the objective at 4.51 against 5.60 for the drawn 24 and 2. The schematic keeps 24 core fins. At that point even band 15 runs at 3.835 GHz at mid-window, so 4 GHz there at mid-window needs 29.2 units of the 28 the code has, and the ring reaches 4 GHz there only above mid-window, as the tuning plan intends (4.660 GHz at the top). The smaller core leaves only 19 units at ff_cold in the script's units check, at the vco_units row's limit, and the vco bench's static operating point at ff_cold failed on it, as the note "Ring sizing: 4 GHz at mid-window at fast and hot against 19 units at ff_cold" says.
+Every evaluation, failed ones too, goes into `doc/sizing.csv`, which the target writes. Its run on 041fde5 (22 CPU minutes, schematic netlist copies) found FF, 0.665 V, 125 °C with R and C +20% the slowest point and stopped after 9 evaluations at 22 core fins with 2 starving fins, with the objective at 4.51 against 5.60 for the drawn 24 and 2. The schematic kept 24 core fins then. It now draws the ring at 1.5 times that current for its phase noise, with 36 fins a core unit and 3 a starving unit and band switch (note "Ring: its own phase noise at ss_hot" in `doc/failures/`), outside the script's bounds, and `make size` was not run again on it. At that point even band 15 runs at 3.835 GHz at mid-window, so 4 GHz there at mid-window needs 29.2 units of the 28 the code has, and the ring reaches 4 GHz there only above mid-window, as the tuning plan intends (4.660 GHz at the top). The smaller core leaves only 19 units at ff_cold in the script's units check, at the vco_units row's limit, and the vco bench's static operating point at ff_cold failed on it, as the note "Ring sizing: 4 GHz at mid-window at fast and hot against 19 units at ff_cold" says.
 
 The loop model is described under Model below. The noise budget and the mismatch bench are described under Results.
 
@@ -163,7 +163,7 @@ At each corner the model locks at every ratio from reset release with the band a
 | ss_hot | 12 / 14 / 16 | 6 / 9 / 12 | 7 / 9 / 12 | 349 / 346 / 342 mV | 2.37 / 2.44 / 2.40 µs | 7.86 / 7.82 / 7.94 MHz | 62.4 / 62.4 / 62.2° |
 | ff_cold | 12 / 14 / 16 | 3 / 5 / 7 | 0 / 0 / 1 | 387 / 391 / 392 mV | 1.97 / 1.97 / 1.97 µs | 8.09 / 7.78 / 7.72 MHz | 62.0 / 61.9 / 61.9° |
 
-The ring's fit misses the direct runs at bands 4 and 12 by at most 0.42%, and its Kvco at each locked point lies within 3.75 to 4.34% of the loaded ring's own, 20 mV either side. From vctrl at 0 V the bias starts in 21, 34 and 11 ns and the preset settles within 5 mV in 262, 382 and 167 ns at tt, ss_hot and ff_cold, inside the 512 ns start wait. The trim table centred over the corners and crossings holds every corner's crossover within 7.72 to 8.11 MHz.
+The ring's fit misses the direct runs at bands 4 and 12 by at most 0.42%, and its Kvco at each locked point lies within 3.35 to 4.31% of the loaded ring's own, 20 mV either side. From vctrl at 0 V the bias starts in 79, 125 and 48 ns, counting vi_stage's filtered gate line, and the preset settles within 5 mV in 242, 353 and 153 ns at tt, ss_hot and ff_cold, inside the 512 ns start wait (whole run of 1840b95). The trim table centred over the corners and crossings holds every corner's crossover within 7.65 to 8.52 MHz (whole run of 1840b95).
 
 The temperature check meets its rows at every corner on the tuning plan. With the worst landing the locked vctrl keeps 74.7, 38.6 and 102.6 mV from the window at the far end at tt, ss_hot and ff_cold, the crossover stays within 6.34 to 9.41 MHz with at least 59.8° of phase margin, and the far-end model run ends locked.
 
@@ -175,79 +175,90 @@ The figures come from the schematics (xschem leaf netlists with estimated wire l
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 (tuning_low) | at most 3.0 GHz | 1.619 | 1.579 | 1.603 | vco bench |
-| Highest frequency of band 15 (tuning_high) | at least 4.0 GHz | 6.183 | 5.062 | 7.181 | vco bench |
-| Smallest band overlap (band_overlap) | at least 1 MHz | 847.2 | 572.2 | 1101.6 | vco bench |
+| Lowest frequency of band 0 (tuning_low) | at most 3.0 GHz | 1.700 | 1.663 | 1.680 | vco bench |
+| Highest frequency of band 15 (tuning_high) | at least 4.0 GHz | 6.444 | 5.304 | 7.449 | vco bench |
+| Smallest band overlap (band_overlap) | at least 1 MHz | 899.1 | 611.3 | 1166.6 | vco bench |
 | Divider error at the top of every band (divider_top) | at most 1% | 0 | 0 | 0 | vco bench |
-| Units conducting at the band nearest 4 GHz (vco_units, own row) | at least 19 | 22 | 25 | 21 | vco bench |
-| Dummy node against vctrl, worst of trim codes 0, 15 and 16 (dummy_tracking) | at most 10 mV | 2.59 | 3.43 | 2.97 | pump bench |
-| Lock, peak-to-peak offset over the last 16 held cycles (lock_typical, lock_corners) | at most 5 ps | 1.08 | 1.64 | 0.01 | settle bench |
-| Mean offset of the hold's second 16 cycles against its first (settle_hold, own row) | at most 1 ps | 1.78 | 2.08 | 0.02 | settle bench |
-| Offset at the first reference edge (lock_start) | at least 250 ps | 486.6 | 490.0 | 481.6 | settle bench |
+| Units conducting at the band nearest 4 GHz (vco_units, own row) | at least 19 | 21 | 24 | 20 | vco bench |
+| Dummy node against vctrl, worst of trim codes 0, 15 and 16 (dummy_tracking) | at most 10 mV | 6.69 | 6.85 | 9.78 | pump bench |
+| Lock, peak-to-peak offset over the last 16 held cycles (lock_typical, lock_corners) | at most 5 ps | 0.58 | 0.08 | 0.15 | settle bench |
+| Mean offset of the hold's second 16 cycles against its first (settle_hold, own row) | at most 1 ps | 1.02 | 0.39 | 0.24 | settle bench |
+| Offset at the first reference edge (lock_start) | at least 250 ps | 465.6 | 471.3 | 460.3 | settle bench |
 | Cycle slips from release to the stop of the settling run (settle_slips) | 0 | 0 | 0 | 0 | settle bench |
 | Count error, whole macro on transistors (step_count) | 0 | 0 | 0 | 0 | step bench |
-| Share of a 100 ps step removed after 5 cycles (step_sign) | at least 5% | 54.6 | 48.9 | 58.4 | step bench |
-| Model against transistors over the 5 cycles after the step (model_agreement) | at most 20% | 0.97 | 1.40 | 0.83 | step bench, model and schematic |
-| Reference spur over 4 locked periods (reference_spur) | at most -32 dBc | -73.0 | -78.1 | -72.0 | step bench |
-| Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | 1.07 |  |  | step bench |
-| Static phase error (stretch) | at most 10 ps | -1.44 | -2.68 | -0.27 | step bench |
+| Share of a 100 ps step removed after 5 cycles (step_sign) | at least 5% | 53.3 | 50.5 | 56.4 | step bench |
+| Model against transistors over the 5 cycles after the step (model_agreement) | at most 20% | 6.11 | 5.45 | 8.06 | step bench, model and schematic |
+| Reference spur over 4 locked periods (reference_spur) | at most -32 dBc | -73.1 | -67.5 | -69.1 | step bench |
+| Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | 2.47 |  |  | step bench |
+| Static phase error (stretch) | at most 10 ps | -1.41 | -3.19 | -0.87 | step bench |
 | Bias start from zero current (own row) | at most 200 ns | 23.5 | 36.9 | 12.0 | bias_start bench |
 | Half the spread of iref over -40 to 125 °C (bias_tempco, own row) | at most 5% | 3.87 | 3.08 | 4.61 | cgm_bias bench |
-| V-to-I slope spread over the window (vi_slope_window, own row) | at most 25% | 11.9 | 15.0 | 15.9 | vi_stage bench |
+| V-to-I slope spread over the window (vi_slope_window, own row) | at most 25% | 12.2 | 14.9 | 16.0 | vi_stage bench |
 | V-to-I slope spread over its central 60% (vi_slope_center, own row) | at most 10% | 5.4 | 8.5 | 5.3 | vi_stage bench |
-| Cycles lost to the start from the latch, worse of bands 0 and 15 (ring_start, own row) | at most 1 | 0.28 | 0.36 | 0.27 | ring_start bench |
+| Cycles lost to the start from the latch, worse of bands 0 and 15 (ring_start, own row) | at most 1 | 0.35 | 0.40 | 0.34 | ring_start bench |
 | Phase buffer delay into its lane load (own row) | at most 30 ps | 15.6 | 22.2 | 11.3 | phase_buffer bench |
-| Fine-range rule margin from -40 to 125 °C (drift_rule, own row) | at least 0% | 4.04 | 0.27 | 9.05 | temperature bench |
-| Lock time from reset release, worst of N = 12, 14, 16 (lock_time) | at most 3 µs | 2.23 | 2.44 | 1.97 | model bench, model |
-| Lowest unity-gain frequency (bandwidth_low) | at least 6 MHz | 7.81 | 7.82 | 7.72 | model bench, model |
-| Highest unity-gain frequency (bandwidth_high) | at most 10 MHz | 8.11 | 7.94 | 8.09 | model bench, model |
-| Lowest phase margin (phase_margin) | at least 55° | 63.5 | 62.2 | 61.9 | model bench, model |
-| Locked vctrl's distance from the window (vctrl_window) | at least 20 mV | 131.9 | 116.0 | 143.2 | model bench, model |
-| Model Kvco against the loaded ring 20 mV either side of each locked point (model_kvco, own row) | at most 5% | 3.75 | 4.33 | 3.82 | model bench |
-| Model ring against direct runs at bands 4 and 12 (model_ring_fit, own row) | at most 1% | 0.33 | 0.28 | 0.42 | model bench |
-| Start wait less bias start and preset settling from 0 V (model_start_wait, own row) | at least 0 ns | 249.6 | 129.7 | 345.0 | model bench |
+| Fine-range rule margin from -40 to 125 °C (drift_rule, own row) | at least 0% | 4.89 | 0.93 | 10.19 | temperature bench |
+| Lock time from reset release, worst of N = 12, 14, 16 (lock_time) | at most 3 µs | 1.97 | 2.16 | 1.97 | model bench, model |
+| Lowest unity-gain frequency (bandwidth_low) | at least 6 MHz | 7.75 | 7.65 | 8.00 | model bench, model |
+| Highest unity-gain frequency (bandwidth_high) | at most 10 MHz | 8.23 | 7.91 | 8.52 | model bench, model |
+| Lowest phase margin (phase_margin) | at least 55° | 66.0 | 69.8 | 59.0 | model bench, model |
+| Locked vctrl's distance from the window (vctrl_window) | at least 20 mV | 135.5 | 109.9 | 160.7 | model bench, model |
+| Model Kvco against the loaded ring 20 mV either side of each locked point (model_kvco, own row) | at most 5% | 3.70 | 4.31 | 3.35 | model bench |
+| Model ring against direct runs at bands 4 and 12 (model_ring_fit, own row) | at most 1% | 0.34 | 0.30 | 0.42 | model bench |
+| Start wait less bias start and preset settling from 0 V (model_start_wait, own row) | at least 0 ns | 270.3 | 158.7 | 358.7 | model bench |
 | Model runs ending in cal_fail (model_calibration, own row) | 0 | 0 | 0 | 0 | model bench, model |
-| Window margin at the far temperature end, worst landing (temperature_window, own row) | at least 20 mV | 74.7 | 38.6 | 102.6 | temperature bench, model |
-| Lowest unity-gain frequency at the far end (temperature_bandwidth_low, own row) | at least 6 MHz | 6.95 | 6.34 | 7.33 | temperature bench, model |
-| Highest unity-gain frequency at the far end (temperature_bandwidth_high, own row) | at most 10 MHz | 9.41 | 9.29 | 9.23 | temperature bench, model |
-| Phase margin at the far end (temperature_phase_margin, own row) | at least 55° | 62.2 | 59.9 | 61.7 | temperature bench, model |
+| Window margin at the far temperature end, worst landing (temperature_window, own row) | at least 20 mV | 81.0 | 45.7 | 111.0 | temperature bench, model |
+| Lowest unity-gain frequency at the far end (temperature_bandwidth_low, own row) | at least 6 MHz | 7.08 | 6.36 | 7.42 | temperature bench, model |
+| Highest unity-gain frequency at the far end (temperature_bandwidth_high, own row) | at most 10 MHz | 9.21 | 9.20 | 8.95 | temperature bench, model |
+| Phase margin at the far end (temperature_phase_margin, own row) | at least 55° | 65.3 | 69.0 | 57.9 | temperature bench, model |
 | Worst case run at the far end, locked inside the window (temperature_far_lock, own row) | 1 | 1 | 1 | 1 | temperature bench, model |
-| Random jitter, 10 kHz to 100 MHz, worst of N = 12, 14, 16 (random_jitter; stretch 3 ps) | at most 4 ps | 17.69 | 17.52 | 16.10 | noise bench, estimate |
-| Worst adjacent-phase spacing error at 4 GHz over 20 seeds (phase_spacing) | at most 2.5 ps | 2.64 | 3.28 | 2.75 | mismatch bench |
+| Random jitter, 10 kHz to 100 MHz, worst of N = 12, 14, 16 (random_jitter; stretch 3 ps) | at most 4 ps | 2.91 | 3.09 | 2.76 | noise bench, estimate |
+| Worst adjacent-phase spacing error at 4 GHz over 20 seeds (phase_spacing) | at most 2.5 ps | 3.01 | 2.86 | 3.30 | mismatch bench |
 | Seeds run (mismatch_samples) | at least 20 | 20 | 20 | 20 | mismatch bench |
-| Lowest duty cycle at the buffer outputs (duty_low) | at least 47% | 47.49 | 46.77 | 48.09 | mismatch bench |
-| Highest duty cycle at the buffer outputs (duty_high) | at most 53% | 50.59 | 49.92 | 51.47 | mismatch bench |
-| Systematic spacing error, no offsets (systematic_spacing, own row) | at most 0.2 ps | 0.040 | 0.155 | 0.058 | mismatch bench |
-| Latch breaker's detect node margin, no offsets (detect_margin, own row) | at least 0 mV | 102.8 | 49.2 | 135.3 | mismatch bench |
-| Conducting units at the mismatch bench's band (mismatch_units, own row) | at least 19 | 22 | 25 | 20 | mismatch bench |
+| Lowest duty cycle at the buffer outputs (duty_low) | at least 47% | 47.13 | 46.72 | 47.37 | mismatch bench |
+| Highest duty cycle at the buffer outputs (duty_high) | at most 53% | 51.05 | 49.86 | 51.70 | mismatch bench |
+| Systematic spacing error, no offsets (systematic_spacing, own row) | at most 0.2 ps | 0.044 | 0.093 | 0.049 | mismatch bench |
+| Latch breaker's detect node margin, no offsets (detect_margin, own row) | at least 0 mV | 96.0 | 50.6 | 131.4 | mismatch bench |
+| Conducting units at the mismatch bench's band (mismatch_units, own row) | at least 19 | 21 | 24 | 20 | mismatch bench |
 
-The settling run stops once the lock rows' condition holds and then holds 32 more reference cycles, so the lock rows take the wander over the last 16 of them, and the own row settle_hold compares the means of the hold's two 16-cycle windows, so a loop that still drifts fails. At ff_cold the hold moves by 0.02 ps. At tt and ss_hot it moves by 1.78 and 2.08 ps, because the loop still works off its start on the slow term of the filter zero, and settle_hold stands in `signoff/pending`. Lock itself holds at every corner.
+The settling run stops once the lock rows' condition holds and then holds 32 more reference cycles, so the lock rows take the wander over the last 16 of them, and the own row settle_hold compares the means of the hold's two 16-cycle windows, so a loop that still drifts fails. The hold moves by 1.02, 0.39 and 0.24 ps at tt, ss_hot and ff_cold, so settle_hold is missed at tt by 0.02 ps and stands in `signoff/pending`. After the stop the loop still works off the overshoot of its start on the slow term of the filter zero, and how far the hold moves depends on where in that tail the stop condition first passes. C1 at 23, 25, 26 and 28 pF each met the row at one corner and missed it at another (note "Settling run: the loop still drifts at ss_hot after the hold" in `doc/failures/`). Lock itself holds at every corner.
 
-The ring starts from the common-mode latch at every corner and at both bands the ring_start bench runs. The deck releases bands 0 and 15 with vctrl at the top of the window from the latched state (outp = outn in every stage), and `benches/ring_start.py` reads p0 - p4, takes each band's free-running period from its last four cycles and counts how many cycles the start cost against a ring that had run freely from release. Band 0 loses 0.12, 0.12 and 0.12 cycles and band 15 loses 0.28, 0.36 and 0.27 at tt, ss_hot and ff_cold, against at most one (own row ring_start, from the ring_start bench in the whole run, schematic). The row replaces a count of whole cycles in 2 ns, which band 0 near 2.3 to 2.9 GHz could not pass even from a differential start.
+The ring starts from the common-mode latch at every corner and at both bands the ring_start bench runs. The deck releases bands 0 and 15 with vctrl at the top of the window from the latched state (outp = outn in every stage), and `benches/ring_start.py` reads p0 - p4, takes each band's free-running period from its last four cycles and counts how many cycles the start cost against a ring that had run freely from release. Band 0 loses 0.16, 0.15 and 0.17 cycles and band 15 loses 0.35, 0.40 and 0.34 at tt, ss_hot and ff_cold, against at most one (own row ring_start, from the ring_start bench in the whole run, schematic). The row replaces a count of whole cycles in 2 ns, which band 0 near 2.3 to 2.9 GHz could not pass even from a differential start.
 
 The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` on 9d88532 (`python3 benches/loop.py settle --corner tt --plot`): the ring model fitted to the transistor ring at tt, with the transistor PFD, pump, dummy buffer, bias and filter from the schematics. The run keeps band 9, the only band a count reaches there, with trim 5 from the table. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 487 ps late. The preset lies 5 mV below the lock point, so vctrl jumps with the first pump pulses and settles at 357 mV while the offset falls without crossing zero. The loop slips no cycle, the offset lies within 50 ps of its final value after 134 ns and within 5 ps after 254 ns, the stop check passes after 56 cycles at 286 ns and the hold ends at 412 ns.
 
-The temperature bench's runs at -40 and 125 °C check the fine-range rule of the architecture (Bias and loop gain) at each corner. They run the ring loaded as in the loop benches' ring fits, with phase buffers, tap buffers and the divider, at the corner's process, supply and passives, set to each temperature end by a `.temp` line that overrides the corner's, and the bench checks in each log that every analysis ran at the temperature asked for. At both ends they measure band 8, where the band search starts, at the bottom of the window, 20 mV above it, the middle, 20 mV below the top and the top, and bands 0 and 1 at mid-window. Each is a short run that waits 0.3 ns and holds two periods, read on all eight phases, as in the ring fits. These runs replace the drift bench of earlier landings, and give the same figures. The figures below come from the temperature bench in the whole run of a03ab5c, on the schematics.
+The temperature bench's runs at -40 and 125 °C check the fine-range rule of the architecture (Bias and loop gain) at each corner. They run the ring loaded as in the loop benches' ring fits, with phase buffers, tap buffers and the divider, at the corner's process, supply and passives, set to each temperature end by a `.temp` line that overrides the corner's, and the bench checks in each log that every analysis ran at the temperature asked for. At both ends they measure band 8, where the band search starts, at the bottom of the window, 20 mV above it, the middle, 20 mV below the top and the top, and bands 0 and 1 at mid-window. Each is a short run that waits 0.45 ns and holds two periods, read on all eight phases, as in the ring fits. These runs replace the drift bench of earlier landings, and give the same figures. The figures below come from the temperature bench in the whole run of 1840b95, on the schematics.
 
 | Figure | Meaning | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| drift_pct | f at mid-window at -40 °C over f at 125 °C, minus 1 | 5.11 | 6.00 | 3.92 |
-| fine_range_pct | Half of (f_top - f_bottom)/f_mid, the smaller end | 19.32 | 15.94 | 23.41 |
-| band_step_pct | Band 1 over band 0 at mid-window, minus 1, the larger end | 9.61 | 9.14 | 9.86 |
-| edge_share_pct | Rise of f over the 20 mV at a window edge as a share of f at that edge, the larger edge and end | 3.81 | 3.54 | 3.95 |
-| rule_need_pct | Half the step, plus 1.5625 for one 64-cycle count, plus the drift's magnitude, plus the edge share | 15.28 | 15.67 | 14.36 |
-| rule_margin_pct | fine_range_pct less rule_need_pct, at least 0 by the row drift_rule | 4.04 | 0.27 | 9.05 |
-| f_mid_cold_ghz, f_mid_hot_ghz | Band 8 at mid-window at -40 and 125 °C | 3.781, 3.597 | 3.473, 3.277 | 4.102, 3.948 |
+| drift_pct | f at mid-window at -40 °C over f at 125 °C, minus 1 | 4.35 | 5.50 | 2.70 |
+| fine_range_pct | Half of (f_top - f_bottom)/f_mid, the smaller end | 19.39 | 16.09 | 23.30 |
+| band_step_pct | Band 1 over band 0 at mid-window, minus 1, the larger end | 9.50 | 9.03 | 9.76 |
+| edge_share_pct | Rise of f over the 20 mV at a window edge as a share of f at that edge, the larger edge and end | 3.84 | 3.58 | 3.97 |
+| rule_need_pct | Half the step, plus 1.5625 for one 64-cycle count, plus the drift's magnitude, plus the edge share | 14.51 | 15.16 | 13.11 |
+| rule_margin_pct | fine_range_pct less rule_need_pct, at least 0 by the row drift_rule | 4.89 | 0.93 | 10.19 |
+| f_mid_cold_ghz, f_mid_hot_ghz | Band 8 at mid-window at -40 and 125 °C | 3.941, 3.776 | 3.630, 3.441 | 4.266, 4.154 |
 
-The rule holds at every corner on the tuning plan. ss_hot keeps the least margin, 0.27%, because there iref rises only 6.3% from -40 to 125 °C against 9.7% at ff_cold, and the bias_tempco row (half the spread at most 5%, 4.61% at ff_cold) leaves no room for a steeper PTAT slope. A smaller band step (more always-on units) or more fine range at SS would add margin there. These figures come from the temperature bench's ring runs in the whole run of a03ab5c, on the schematics.
+The rule holds at every corner on the tuning plan. ss_hot keeps the least margin, 0.93%, because there iref rises only 6.3% from -40 to 125 °C against 9.7% at ff_cold, and the bias_tempco row (half the spread at most 5%, 4.61% at ff_cold) leaves no room for a steeper PTAT slope. A smaller band step (more always-on units) or more fine range at SS would add margin there. These figures come from the temperature bench's ring runs in the whole run of 1840b95, on the schematics.
 
-The crossing bench builds the decks of both crossings itself and runs once, at tt in signoff's terms. At SS, 0.665 V, -40 °C with R and C -20% band 0 at the bottom of the window runs at 2.347 GHz (own row crossing_cold_low, at most 2.7) and band 15 at the top at 6.949 GHz. At FF, 0.665 V, 125 °C with R and C +20% band 0 runs at 1.197 GHz and band 15 reaches 4.660 GHz (crossing_hot_high, at least 4.4). Adjacent bands overlap by at least 26.7% and 45.2% of f at bands 0/1 and 7/8, and 18 units conduct at band 5, the band nearest 4 GHz at slow and cold (crossing_cold_units, at least 16). These figures come from the crossing bench in the whole run, on the schematics.
+The crossing bench builds the decks of both crossings itself and runs once, at tt in signoff's terms. At SS, 0.665 V, -40 °C with R and C -20% band 0 at the bottom of the window runs at 2.472 GHz (own row crossing_cold_low, at most 2.7) and band 15 at the top at 7.282 GHz. At FF, 0.665 V, 125 °C with R and C +20% band 0 runs at 1.246 GHz and band 15 reaches 4.876 GHz (crossing_hot_high, at least 4.4). Adjacent bands overlap by at least 27.3% and 45.7% of f at bands 0/1 and 7/8, and 17 units conduct at band 4, the band nearest 4 GHz at slow and cold (crossing_cold_units, at least 16). These figures come from the crossing bench in the whole run, on the schematics.
 
 Every block's shortest bench also ran once at both crossings with R and C at both ends (`make crossings`, outside CI, 40.1 CPU minutes on this tuning plan). `doc/crossings.md` holds every figure, and what misses a row there stands in `signoff/pending` under crossings. vi_stage's slope spread reaches 60.9% over the window at FF, 125 °C with R +20% and 17.6% over its centre at SS, -40 °C with R -20%, the phase buffer's spacing sigma is 0.409 ps at SS, -40 °C with R +20%, and bias_start at SS, -40 °C and the pump's switching deck at SS, -40 °C with R +20% found no operating point there. The pump's preset island has had a keeper since, and the pump bench then ran by hand at SS, -40 °C with R +20% and met its rows (dummy tracking 1.96 mV). doc/crossings.md was not made again.
 
-The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 20 charge kicks of 1 fC, 1.382 periods apart, in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, and of the divider, the PFD and a phase buffer at the switching points of their edges. Each source goes through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks and is integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run it gives 17.69, 17.52 and 16.10 ps at tt, ss_hot and ff_cold, against 4 ps, so random_jitter stands in `signoff/pending`. vi_stage and its bias give 15.7 to 17.5 ps of it: the base units' current carries the noise of vi_stage's diodes and of cgm_bias, which the ring sees through a Kvco of 3.5 to 5.8 GHz/V. The ring's own devices give 1.6 to 3.9 ps, the pump 0.9 to 1.1 ps, the filter resistor 1.3 to 1.6 ps, and the divider, the PFD and the phase buffer 0.04 to 0.10, 0.10 to 0.25 and 0.02 to 0.04 ps. A filter on the base units' gates brings the estimate to 7.1, 8.6 and 6.4 ps (noise bench on the lost branch bias-filter, schematic), and on top of it the current path at eight times its current, the ring at 1.5 times its current with the latch breaker's detect stacks at 80 nm, and a loop filter of a quarter of the resistance each bring their own line within its budget on branches at the corners where they ran, but none of them is on the main line yet. The filter fails the step bench's model_agreement row (28.5% at tt, step bench on a branch, schematic), and the locked macro holds a static offset of 15 ps, because the step run's uic start leaves the filtered line 0.23 mV off its level, which the filter then holds for its 5 µs. The notes in `doc/failures/` on vi_stage's bias noise, the starving current, the ring's noise and the loop filter give every attempt and how to draw it again. `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on e50780f (an estimate from the schematics).
+The noise bench estimates the random jitter from the ring's impulse sensitivity function, measured with 20 charge kicks of 1 fC, 1.382 periods apart, in one transient of the loaded ring at the band of each mode, and from `.noise` of the ring stage at 8 points of its cycle, vi_stage with the bias, the pump and the filter resistor, and of the divider, the PFD and a phase buffer at the switching points of their edges. Each source goes through the loop's exact open-loop gain at the band, trim and vctrl that the controller picks and is integrated from 10 kHz to 100 MHz (`doc/noise.md`). ngspice has no periodic noise analysis, so every figure of it is an estimate. In the whole run of 1840b95 it gives 2.91, 3.09 and 2.76 ps at tt, ss_hot and ff_cold, against 4 ps, with N = 12 the worst mode at each corner. The stretch row of 3 ps is missed at ss_hot. The bench prints each source against its line of the architecture's jitter budget (Spacing, duty cycle, jitter and power budgets) and writes the same into `noise_budget.csv`. At N = 12 in that run:
 
-The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so one DC sweep of every seed's bias and vi_stage places each seed's run at the band and vctrl where its starving drive matches the nominal one, and a run counts within 2% of 4 GHz, which moves a spacing error by at most 2% of itself. In the whole run of a03ab5c the worst adjacent spacing lies 2.64, 3.28 and 2.75 ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.49 to 50.59%, 46.77 to 49.92% and 48.09 to 51.47%, against 47 to 53%. Its nominal run with no offsets gives a systematic spacing of 0.040, 0.155 and 0.058 ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 102.8, 49.2 and 135.3 mV over the kick device's turn-on. The margin was 111.8, 56.6 and 146.2 mV in the run of 7db3f66. It is read at the nominal run's last point, and that run now starts from a snapshot that the fit's shorter lock run takes at another point of the cycle, which most likely moved it (not checked by a separate run). Each seed run holds 1.3 periods and reads its spacing over one ring cycle from the first rising edge after a 0.3 ns settle. Runs outside CI with the offsets on one block group at a time put the ring stages at 0.90 ps of spacing sigma at ss_hot, against the architecture's 0.4 ps, and the phase buffers at 0.49 ps, against 0.4. At ss_hot the nominal run's ring nodes sit about 0.8% low and the buffers take about 0.9% more, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` gives the split and the attempts.
+| Budget line | Budget | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Starving current path (vi_stage and its bias) | 2.4 ps | 2.30 | 2.22 | 2.28 |
+| Ring devices | 2.0 ps | 1.50 | 1.88 | 1.30 |
+| Pump, cp_buffer and filter resistor | 1.2 ps | 0.95 | 0.99 | 0.83 |
+| Divider, PFD and phase buffers | 0.4 ps | 0.17 | 0.25 | 0.12 |
+| Reference at a -150 dBc/Hz floor | 0.1 ps | 0.12, over by 0.02 | 0.11, over by 0.01 | 0.12, over by 0.02 |
+| Sum of squares | 3.4 ps | 2.91 | 3.09 | 2.76 |
+
+The reference line is over its 0.1 ps at every corner. It is set by the assumed floor at the PFD input and the loop's bandwidth, not by a block of ours, and the sum keeps 0.9 ps of room against 4 ps. The first drawing gave 17.69, 17.52 and 16.10 ps (whole run of a03ab5c). Four changes brought it down, each in its note in `doc/failures/`. vi_stage's base units sit on a filtered gate line (2 MΩ, 2.5 pF to vdd, bypassed while preset is high). The starving current path runs at eight times its first current. The ring runs at 1.5 times its current with the latch breaker's detect stacks at 80 nm. The loop filter is 2.95 kΩ, 24 pF and 0.24 pF with the pump at four times its current. The free-running ring gives -87.8, -86.0 and -89.1 dBc/Hz at 1 MHz at N = 12, on 1.73, 1.42 and 2.30 mW, a figure of merit of 154.9, 154.1 and 155.0 dB. Under uic the step run's first time step would couple the filtered line 0.22 mV off its level, which Rf and Cf then keep for 5 µs, so the step run holds that line at the snapshot's value for its first 2 ns through a bench switch. `doc/plots/phase_noise.png` shows phase noise by source at tt, N = 16, from the noise bench at tt on 1840b95 (an estimate from the schematics).
+
+The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so one DC sweep of every seed's bias and vi_stage places each seed's run at the band and vctrl where its starving drive matches the nominal one, and a run counts within 2% of 4 GHz, which moves a spacing error by at most 2% of itself. In the whole run of 1840b95 the worst adjacent spacing lies 3.01, 2.86 and 3.30 ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.13 to 51.05%, 46.72 to 49.86% and 47.37 to 51.70%, against 47 to 53%. The whole run of a03ab5c, before the bias filter, the eight-times current path and the ring at 1.5 times its current, gave 2.64, 3.28 and 2.75 ps. The seeds' offsets now fall on other devices too, since po and the reference branch have four units each. Its nominal run with no offsets gives a systematic spacing of 0.044, 0.093 and 0.049 ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 96.0, 50.6 and 131.4 mV over the kick device's turn-on, read at the nominal run's last point. Each seed run holds 1.3 periods and reads its spacing over one ring cycle from the first rising edge after a 0.3 ns settle. Runs outside CI with the offsets on one block group at a time put the ring stages at 0.90 ps of spacing sigma at ss_hot, against the architecture's 0.4 ps, and the phase buffers at 0.49 ps, against 0.4. At ss_hot the nominal run's ring nodes sit about 0.8% low and the buffers take about 0.9% more, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` gives the split and the attempts.
 
 The macro's power by block at tt comes from `make power` on 9b8f4cd, on the schematics, in 383 s of ngspice CPU (`doc/power.md`). A copy of the macro with each group of blocks on its own supply runs open loop at N = 16, with vctrl held at 364.99 mV, where the step bench's ring fit puts band 8 at 4 GHz, and with cp_en low, so the pump idles with its bias on and its pulses in lock are left out. Each supply's current is averaged over 32 whole ring periods after a 2 ns start. The budget is the architecture's power table (Spacing, duty cycle, jitter and power budgets).
 
@@ -265,7 +276,7 @@ Every measured row is within its budget. The power row above (1.07 mW) comes fro
 
 The controller's flow has no figure yet, and its rows stand in `signoff/pending`.
 
-Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state. Its bias and vi_stage still drift for a few hundred picoseconds, so a short run waits 0.3 ns and then holds two periods. The bench reads the frequency from every period of the eight phases p0 to p7 in that span, at least 8 of them, and the periods of its earlier and later halves must agree within 0.05%. A short run that reads no fb edge has a tap_load in place of the divider on p0, the same load that p1 to p7 carry, and skips the plain Newton start of its operating point, which never converged there. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band. On that curve the bench finds every band that the controller's count rule can reach at N = 16 (`python/datring/calibration.py`) and runs the one whose lock point lies nearer the window's edge, with the trim that the controller's table gives it. The lock points come from each band's frequency at preset scaled by band 8's own tuning, measured at both window edges in the same ring deck. Both loop benches make the same choice and print the reachable bands (reachable_low, reachable_high), the band and the trim. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
+Both loop benches fit the ring at their own corner, and every fit run starts the ring from a running state. Its bias and vi_stage still drift for a few hundred picoseconds, so a short run waits 0.45 ns and then holds two periods. The bench reads the frequency from every period of the eight phases p0 to p7 in that span, at least 8 of them, and the periods of its earlier and later halves must agree within 0.05%. A short run that reads no fb edge has a tap_load in place of the divider on p0, the same load that p1 to p7 carry, and skips the plain Newton start of its operating point, which never converged there. The band search runs on the ring's physics. The starving current is the number of conducting units, 13 always on plus the band code, times the unit current, and the frequency follows it as a near power law. So three runs at bands 0, 8 and 15 at the preset voltage give log f as a quadratic in log units for every band. On that curve the bench finds every band that the controller's count rule can reach at N = 16 (`python/datring/calibration.py`) and runs the one whose lock point lies nearer the window's edge, with the trim that the controller's table gives it. The lock points come from each band's frequency at preset scaled by band 8's own tuning, measured at both window edges in the same ring deck. Both loop benches make the same choice and print the reachable bands (reachable_low, reachable_high), the band and the trim. Fitted at tt through band 8 from the settle bench's earlier binary search and bands 0 and 15 from a one-off run outside CI, the curve met that search's runs of bands 4, 6 and 7 within 0.03%. The settle bench then measures its table at the picked band, four points over the window and a 4.6 ns run at preset that also gives the divider delay, and prints how far the curve missed that run (settle.band_fit_error_pct). The step bench finds the lock voltage by one secant step from preset and prints how far its lock run lands from 4 GHz (step.lock_frequency_error_pct).
 
 In the same one-off run we also tried carrying the control voltage through the units, scaling the curve by the unit current of a DC sweep of vi_stage, or by band 15's own tuning between the window edges. At tt either way missed band 8's measured table by 0.5 to 1.6% at the window edges, which moves Kvco by 10 to 25%. Band 15 tunes over 9.1% of its frequency and band 8 over 11.2%, further apart than the units account for. So the tuning at the picked band stays a direct measurement.
 
@@ -309,10 +320,10 @@ signoff runs the benches in parallel, each ngspice run on one thread. Every comm
 
 That `.ci/run` ran on a clean clone of ccfd66a with an empty HOME beside a copy of the shared folder, with nothing else on this 8-core machine. Its benches are those of a03ab5c, whose whole run gave the same figures in every row. It ended in SIGNOFF OPEN after 43 minutes of wall time and 295.5 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`). The benches took 293.1 CPU minutes, 374.9 on the slower machine by this run's yardstick of 17.2 s, against the 180 that the architecture gives the benches before the faults. The yardstick is noisy here. In earlier whole runs on this machine it took 16.1, 18.8 and 26.5 s, and a lone run took 22.2 s. The vco bench has not changed since the run of 16d4288, and it took 19% less CPU here than there while the yardstick took 35% less, so the scaled figures of this run are most likely about a quarter high. Unscaled, the benches took 356 CPU minutes in the run of 16d4288 and 293 here. Only the crossing bench with logic and reset keeps to its line. run_budget stays in `signoff/pending` with these figures.
 
-Every cut was checked against the run it replaced at one corner, and each bench's note in `doc/failures/` (the notes whose names end in run_time) gives the figures before and after. The short run of the loaded ring, which every ring fit is made of, waits 0.3 ns instead of 0.6 ns, and a run that reads no fb edge carries a tap_load in place of the divider and skips the plain Newton start of its operating point, about 10 to 20% less CPU a run with every frequency within 0.01% of the old form at the three corners. Each short run now holds two periods after the wait and reads every period of the eight phases, instead of the last two of three periods of p0, which took 5 to 31% off every bench with a ring fit in its check at tt against the run of 16d4288 (the note "Ring fit: the short run of the loaded ring"). The model bench took three cuts and still misses its line of 6 minutes. Its rows need 19 runs of the loaded ring, which come to about 7 minutes a corner on the slower machine before its model and block runs (the note on the model bench's run time). The temperature check and the drift rule's runs left the model bench for the temperature bench, and the model bench times its window-edge runs from its runs at preset. The settle bench times its table's runs from the band curve. The mismatch bench holds 1.3 periods a seed instead of 2.25 and runs band 8 at the window edges only where a count reaches two bands. The divider, pump, ring_start, bias_start and phase_buffer benches and the crossing bench run shorter transients or larger steps where their figures allow. The vco bench's shorter holds at each band switch left band 8 at ss_hot too few cycles in the run of 21e505e, so it runs in its earlier form.
+Every cut was checked against the run it replaced at one corner, and each bench's note in `doc/failures/` (the notes whose names end in run_time) gives the figures before and after. The short run of the loaded ring, which every ring fit is made of, waited 0.3 ns instead of 0.6 ns (0.45 ns since the ring went to 1.5 times its current, whose band 15 at ss_hot had not settled by 0.3 ns), and a run that reads no fb edge carries a tap_load in place of the divider and skips the plain Newton start of its operating point, about 10 to 20% less CPU a run with every frequency within 0.01% of the old form at the three corners. Each short run now holds two periods after the wait and reads every period of the eight phases, instead of the last two of three periods of p0, which took 5 to 31% off every bench with a ring fit in its check at tt against the run of 16d4288 (the note "Ring fit: the short run of the loaded ring"). The model bench took three cuts and still misses its line of 6 minutes. Its rows need 19 runs of the loaded ring, which come to about 7 minutes a corner on the slower machine before its model and block runs (the note on the model bench's run time). The temperature check and the drift rule's runs left the model bench for the temperature bench, and the model bench times its window-edge runs from its runs at preset. The settle bench times its table's runs from the band curve. The mismatch bench holds 1.3 periods a seed instead of 2.25 and runs band 8 at the window edges only where a count reaches two bands. The divider, pump, ring_start, bias_start and phase_buffer benches and the crossing bench run shorter transients or larger steps where their figures allow. The vco bench's shorter holds at each band switch left band 8 at ss_hot too few cycles in the run of 21e505e, so it runs in its earlier form.
 
 What stands in the way is the cost of a simulated nanosecond. Nearly every transient runs at its 2 ps step limit, and a larger step stopped the vco, pfd and divider runs ("timestep too small" on the bias's start-up node or on ref) or moved the figures. The ring fits, the vco bench's one transient, the ISF transients and the whole-macro run all cost 17 to 27 CPU s a simulated nanosecond on this machine, and benches share no results, so every loop bench pays for its own fit. The lines would need the loaded ring's short runs at a few seconds each, for example runs of the ring and buffers with the bias held at its operating point, and a whole-macro run of half today's cost a nanosecond. The noise bench's ISF transients could not be cut, since its kicks sample the ISF's narrow peak and small changes of the waves moved the ring's share by up to 16%.
 
 Earlier cuts also left every row and its limit as it was. Before the run of 623481e, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In the run of 63b7d68 the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations. In the run of e2a55fb the step run starts from a short pause after the macro's second feedback rise and holds 5 + 5 cycles instead of 6 + 10 after an 18 to 26 ns pre-roll, its transient runs on KLU, the drift bench's runs moved into the model bench, the model bench reuses the table's band 8 runs at its own temperature, and the pump bench runs its switching deck from the operating point at a 20 ps step. In the run of 7db3f66 the mismatch bench places each seed by one DC sweep of every seed's bias and vi_stage instead of 1 to 5 secant runs and holds 2.25 periods a run, and the noise bench runs only the settle bench's band-choice fit and 20 kicks instead of 24, which brought them from 22.6 to 44.7 and 16.9 to 23.0 CPU minutes a corner in the run of 7fa70bf to their figures in the run of 7db3f66.
 
-The whole macro has 1,535 transistors before the latch breaker (2,185 devices with the wire loads). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 5 locked reference cycles, the 100 ps step and 5 more. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run. The run pauses after the macro's second feedback rise and places the first reference edge on the next one, with cp_en half a period before it. Placing it on the edge that the fit's snapshot predicts put it 428 ps early at tt, as the note "Step run: the macro's feedback ran behind the fit's prediction" in `doc/failures/` describes, so the pause costs one feedback period. The whole-macro transient runs on KLU. A timed comparison at tt with the default SPARSE solver on the same deck gave the same figures to every printed digit, with 880 against 936 CPU seconds for the whole bench on a loaded machine, so the step deck keeps KLU and no deck with .noise uses it. The spur and the power come from the 4 whole reference periods before the step, the static phase error from the 5 locked cycles, and the model's agreement from the 5 cycles after the step. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 200 cycles, the acquisition budget of the architecture, and then holds 32 more cycles. It prints the stop's count as settle.settled_cycles and the whole run's as settle.run_cycles. It also counts the cycle slips from release to the stop as settle.slips (`measure.cycle_slips`): the span is cut at the midpoints between reference edges into one window around each, and a window holding n feedback edges counts |n - 1|, so a period with no feedback edge or with two counts one. At each check it prints the simulated time, which `make lock` and the bench's log show as the run goes.
+The whole macro has 1,812 transistors (2,492 devices with the wire loads), by the counter of `make slice` over the leaf netlists of 40e7841. The bias filter, po and the reference branch at four units added 10 to the 1,802 before them. The ring's and the current path's extra current comes from more fins per unit, so they added no device. The count is 18% over the 1,535 that the macro had before the latch breaker, from which the architecture's cap of 15% for twice the core and buffer input units was counted. The step bench's whole-macro run at tt took 772.9 CPU seconds for its 47.7 ns in the whole run of 1840b95, 16.2 CPU seconds a nanosecond with every core of the machine busy. A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 5 locked reference cycles, the 100 ps step and 5 more. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run. The run pauses after the macro's second feedback rise and places the first reference edge on the next one, with cp_en half a period before it. Placing it on the edge that the fit's snapshot predicts put it 428 ps early at tt, as the note "Step run: the macro's feedback ran behind the fit's prediction" in `doc/failures/` describes, so the pause costs one feedback period. The whole-macro transient runs on KLU. A timed comparison at tt with the default SPARSE solver on the same deck gave the same figures to every printed digit, with 880 against 936 CPU seconds for the whole bench on a loaded machine, so the step deck keeps KLU and no deck with .noise uses it. The spur and the power come from the 4 whole reference periods before the step, the static phase error from the 5 locked cycles, and the model's agreement from the 5 cycles after the step. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 200 cycles, the acquisition budget of the architecture, and then holds 32 more cycles. It prints the stop's count as settle.settled_cycles and the whole run's as settle.run_cycles. It also counts the cycle slips from release to the stop as settle.slips (`measure.cycle_slips`): the span is cut at the midpoints between reference edges into one window around each, and a window holding n feedback edges counts |n - 1|, so a period with no feedback edge or with two counts one. At each check it prints the simulated time, which `make lock` and the bench's log show as the run goes.

@@ -32,9 +32,9 @@ The model bench at tt on 88340f5 met every row, with the crossover at 7.80 to 8.
 
 The model bench at tt on a649c3b met every row. The preset voltage is 351.3 mV as before, and the preset now settles in 241.7 ns, which leaves 270.3 ns of the start wait (249.6 ns in the whole run of 16d4288). The controller picks bands 4, 7 and 9 with trims 2, 4 and 5 as before, and the loop locks at 368.1, 341.8 and 356.7 mV in 1.96 to 1.97 µs, with the crossover at 7.80, 8.10 and 7.83 MHz and 66.1 to 66.3° of phase margin (the model's figures).
 
-## Not on the main line
+## On the lost branch
 
-The change above stood on a branch that is not on the main line, so it has to be drawn again from this note. On top of it the branch had the bias filter of the note "vi_stage: bias noise sets the random jitter". A run of `signoff run` on that branch, beside other runs on this machine, gave these figures against the whole run of a03ab5c on the main line (schematic).
+The change above first stood on a branch that was lost, and it was drawn again from this note. On top of it the branch had the bias filter of the note "vi_stage: bias noise sets the random jitter". A run of `signoff run` on that branch, beside other runs on this machine, gave these figures against the whole run of a03ab5c on the main line (schematic).
 
 | Figure | tt | ss_hot | ff_cold | Main line, a03ab5c |
 |---|---|---|---|---|
@@ -51,3 +51,21 @@ The noise and the settling tail came out as planned. The step bench failed model
 A larger C2 brings the pulses back down but costs phase margin. With the characterisation below and the trim table's generator (every landing of its record, at the corners and both crossings), the worst phase margin falls from 56.9° at C2 = 0.24 pF to 55.2° at 0.6 pF, 54.3° at 0.8 pF and 52.6° at 1.2 pF, and the temperature bench's far-end margin at ff_cold (58.07° at 0.24 pF) would fall by about as much, below 55° for 0.6 pF. So R, C1, C2 and the pump have to be chosen again together, with the spur, settle_hold and the phase margin at both RC corners and at the far temperature end. The next attempt should keep R·C2 near its old 3.8 ns (C2 near 1.2 pF at 2.95 kΩ) and find the phase margin elsewhere, for example in a zero less far below the crossover than the 1.6 times faster one here.
 
 The characterisation (`scripts/characterise.py` at the five points and the vco bench at tt) ran on that branch with the filter constants of the trim table's generator set to 2.95 kΩ, 24 pF and 0.24 pF. The pump gave 42.40 µA at code 0 at tt against 10.62 µA, and the new table moved most trims down by one code. None of it is on the main line.
+
+## On the main line
+
+The filter above, with the pump's mirrors at four times and the preset divider at 1k over 1k, is on the main line with C2 kept at 0.24 pF, the characterisation and the trim table made again on it (1840b95). The step bench's failure and most of the ripple came from the bias filter's static offset, which the step run's hold of the filtered line removed (note "vi_stage: bias noise sets the random jitter"). With the offset gone the pump's pulses cancel each cycle, and C2 did not need to grow. The whole run of 1840b95 (`signoff run` on the schematics) gave these figures.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| step.model_error_pct (model_agreement, at most 20%) | 6.11 | 5.45 | 8.06 |
+| step.spur_dbc (reference_spur, at most -32 dBc) | -73.1 | -67.5 | -69.1 |
+| step.static_phase_error_ps (stretch, at most 10 ps) | -1.41 | -3.19 | -0.87 |
+| settle.hold_shift_ps (settle_hold, at most 1 ps) | 1.02 | 0.39 | 0.24 |
+| model phase margin, worst of N = 12, 14, 16 | 66.03° | 69.83° | 59.03° |
+| temperature.phase_margin_deg | 65.25° | 69.03° | 57.93° |
+| noise, pump and filter resistor, N = 12 | 0.54 and 0.78 ps | 0.56 and 0.82 ps | 0.49 and 0.67 ps |
+
+So the pump, cp_buffer and the filter resistor give 0.95, 0.99 and 0.83 ps together, within their 1.2 ps line. The trim table's record puts the worst phase margin over every landing at the corners and both crossings at 56.83°, at the slow and cold crossing.
+
+We then tried C1 alone for the settling tail at tt (note "Settling run: the loop still drifts at ss_hot after the hold"). At 23 pF the table's worst margin fell to 55.87°, the model bench at ff_cold gave 58.20° and the temperature bench at ff_cold 57.07° (`signoff sim` on 623a747, beside other runs). At 22 pF the table's worst margin fell to 54.94°, below 55°, so it was not run. C1 stays at 24 pF.

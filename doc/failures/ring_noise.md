@@ -1,6 +1,6 @@
 # Ring: its own phase noise at ss_hot
 
-The drawings below are not on the main line. They stood on a branch over the bias filter and the loop filter of the note "Loop filter: the resistor and the pump give too much jitter through Kvco", neither of which is on the main line, and the commits named below are that branch's. The noise bench's figures of the free-running ring (L at 1 MHz, power and figure of merit) stood on that branch too, and are not on the main line. Attempt 1 (the detect stacks at 80 nm) is the smallest change and the first to draw again, and the kept drawing also needs the fits' longer wait of 0.45 ns and a new characterisation.
+The kept drawing (attempt 4, with the detect stacks of attempt 1 and the fits' wait of 0.45 ns) is on the main line, over the bias filter of the note "vi_stage: bias noise sets the random jitter" and the loop filter of the note "Loop filter: the resistor and the pump give too much jitter through Kvco". The commits named below are those of the lost branch it first stood on. The characterisation and the trim table were made again on it (1840b95). In the whole run of 1840b95 (`signoff run` on the schematics) the noise bench gives the ring's own devices 1.50, 1.88 and 1.30 ps at tt, ss_hot and ff_cold (worst N = 12), against 2 ps, with the free-running ring at -87.8, -86.0 and -89.1 dBc/Hz at 1 MHz, 1.73, 1.42 and 2.30 mW and a figure of merit of 154.9, 154.1 and 155.0 dB at N = 12.
 
 The ring's own devices have a 2 ps line in the jitter budget (architecture, Spacing, duty cycle, jitter and power budgets). The noise bench gave them 1.6 to 2.1 ps at tt and ff_cold but 3.5 to 3.9 ps at ss_hot, where the free-running ring at 1 MHz was -77.6 dBc/Hz at N = 16 against about -84 for the budget. Every figure in this note is an estimate of the noise bench on the schematics.
 
@@ -49,6 +49,9 @@ Attempt 1 slows the ring by about 1% at ss_hot: N = 12 locks band 6 at 358.0 mV 
 Attempt 4 makes the ring faster, since the fixed loads on each node (the phase and tap buffers, the detect stacks and the wires) do not grow with the cores. At ss_hot the picks moved from bands 6, 9 and 13 on attempt 1 to 5, 8 and 11, so the ring gained about one band step. Fewer units then conduct at 4 GHz at every corner, which the vco_units row (at least 19 at every CI corner) watches, and band 0 sits higher at the bottom of the window, which the crossing rows watch at slow and cold. The vco bench at ff_cold on c86500c (949 s of ngspice CPU) met every row there: 20 units at 4 GHz against at least 19 (21 in the whole run of a03ab5c), 1.68 to 7.45 GHz over all bands, 1.16 GHz of band overlap, no divider error at the top, and 0.886 mW for the ring and vi_stage at 4 GHz against 0.645. At ss_hot (859 s) it met every row too, with 24 units at 4 GHz, 1.66 to 5.31 GHz over all bands, 0.61 GHz of overlap and 0.582 mW at 4 GHz. The crossing bench on c86500c (530 s) met every crossing row: band 0 at the bottom of the window at slow and cold runs at 2.474 GHz against at most 2.7 (2.347 in the whole run of a03ab5c), band 15 at the top at fast and hot at 4.882 GHz against at least 4.4 (4.660), and 17 units conduct at 4 GHz at slow and cold against at least 16 (18). The ring_start bench on c86500c met its row at every corner, with 0.43, 0.33 and 0.28 cycles lost at ss_hot, tt and ff_cold.
 
 ## What would have to be redone
+
+This section was written on the branch. Since then the characterisation and the trim table were made again, and the mismatch, model, settle, step and vco benches ran on the drawing in the whole run of 1840b95. The README's ring sizing table now gives the drawn fins beside the sizing's result.
+
 
 A ring change moves every band, so the tuning plan's figures, the characterisation at every corner (`make characterise`, with `make tables`) and the trim table generated from it would all have to follow before the loop's rows mean anything. None of them was redone here. Nor were the mismatch, model, temperature, settle or step benches run on these commits, and the vco, crossing, ring_start and noise benches only where this note says so. On attempt 4 these have to be run again, with the vco bench at tt, which was not run, for the band span and vco_units there.
 

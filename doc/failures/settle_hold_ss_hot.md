@@ -19,3 +19,19 @@ The settle bench at tt on 3429b25 (the circuits of a649c3b, schematic, fitted ri
 The settle bench at ss_hot on 3429b25 still misses settle_hold, with 1.36 ps against 1.0 ps (2.10 ps in the whole run of 16d4288), inside the 1.05 to 1.50 ps that the behavioural loop gave. The loop picks band 12 with trim 12, 9 mV above the preset of 332.5 mV, meets the stop condition after 72 cycles (the run of 16d4288 needed more) and holds to 104. The wander over the last 16 cycles is 0.85 ps (1.63 ps), the first edge lies 471.8 ps late (490.0 ps) and no cycle slips. What is left is the slow term of R·C1, 102 ns there. Meeting the row at ss_hot by the zero alone needs C1 near 20 pF, and that leaves 55.1° at ff_cold in the behavioural check above, with no margin for the temperature check's landings, so we did not run it. The row stays open at ss_hot.
 
 The filter of 24 pF with the pump at four times is not on the main line. Its only step runs also held the bias filter, which fails that bench by itself, and its ripple raised the spur (note "Loop filter: the resistor and the pump give too much jitter through Kvco"), so the main line keeps the first filter, and settle_hold stays missed at tt and ss_hot with the figures of the README.
+
+## On the main line
+
+The filter of 24 pF with the pump at four times is now on the main line, with the bias filter, the eight-times current path and the ring at 1.5 times its current, and a trim table made on that circuit. In the whole run of 1840b95 (`signoff run` on the schematics) the hold moves by 1.02, 0.39 and 0.24 ps at tt, ss_hot and ff_cold, so the row is met at ss_hot and ff_cold and missed at tt by 0.02 ps. At tt the loop runs band 8 with trim 4, overshoots to -4.0 ps 28 cycles before the stop and recovers towards its static offset of about -2 ps on the slow term, and the stop condition passes after 64 cycles while that term still moves.
+
+We then changed C1 alone, with the trim table made again for each value, and ran the settle bench (`signoff sim` on copies of 623a747, schematic, beside other runs).
+
+| C1 | tt | ss_hot | ff_cold | Table's worst phase margin |
+|---|---|---|---|---|
+| 23 pF | 1.17 ps | not run | not run | 55.87° |
+| 24 pF, whole run of 1840b95 | 1.02 ps | 0.39 ps | 0.24 ps | 56.83° |
+| 25 pF | 0.35 ps | 0.72 ps | 1.82 ps | 57.85° |
+| 26 pF | not run | 1.26 ps | not run | 58.62° |
+| 28 pF | not run | 1.98 ps | not run | 60.15° |
+
+The faster zero at 23 pF gives a larger overshoot (-5.05 ps against -4.0 ps at tt), and the tail from it is no smaller where the stop passes. A slower zero at 25 pF meets tt and ss_hot but misses at ff_cold, where the hold moved 1.82 ps, and larger C1 misses at ss_hot by more. So the figure depends on where in the tail the stop condition first passes, which moves by 8 cycles at a time, more than on the tail's own rate. C1 stays at 24 pF, the best over the three corners. A fix has to make the tail itself small at every corner, for example a loop with less overshoot from the landing (a smaller landing error through a finer band step or a count that lands nearer the target), rather than another C1.

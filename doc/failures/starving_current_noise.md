@@ -1,6 +1,6 @@
 # vi_stage: the starving current's own noise sets the random jitter
 
-This design is not on the main line. It stood on a branch over the bias filter and over the loop filter of the note "Loop filter: the resistor and the pump give too much jitter through Kvco", neither of which is on the main line, and the commits named below are that branch's. It has to be drawn again from the table under Design, on vi_stage with the bias filter of the note "vi_stage: bias noise sets the random jitter" once that passes the step bench. Its step, settle and model benches and the characterisation were not run.
+This design is on the main line, drawn again from the table under Design over the bias filter of the note "vi_stage: bias noise sets the random jitter" and the loop filter of the note "Loop filter: the resistor and the pump give too much jitter through Kvco". The commits named below are those of the lost branch it first stood on. In the whole run of 1840b95 (`signoff run` on the schematics) the noise bench's line for vi_stage and the bias reads 2.30, 2.22 and 2.28 ps at tt, ss_hot and ff_cold (worst N = 12), against 2.4 ps, and the random jitter in all 2.91, 3.09 and 2.76 ps against 4 ps. The vi_stage bench's slope rows held there too (window 12.2, 14.9 and 16.0%, centre 5.4, 8.5 and 5.3%).
 
 With the bias filter on the base gates, the noise bench at tt gave 6.53 ps for vi_stage and its bias against the 2.4 ps of the architecture's budget (Spacing, duty cycle, jitter and power budgets), and 7.44 and 5.99 ps at ss_hot and ff_cold. The ring is a current-controlled oscillator, so the relative noise of the starving current sets this line whatever Kvco is. We now run the current path at eight times its first current, with the input stage at 16 times, and the noise bench's line reads 2.24, 2.18 and 2.24 ps at tt, ss_hot and ff_cold on the schematics.
 
@@ -92,6 +92,9 @@ The diodes, the p-bank copies and the base units keep their number of units and 
 The vco bench at ss_hot on d1ced39 met its rows as well (1.576 to 5.057 GHz, overlap 572 MHz, 25 units at 4 GHz, 1.343 mW at 4 GHz) in 14.2 CPU minutes. There is no committed table of the vco bench at ss_hot to hold its points against.
 
 ## What is left
+
+The paragraphs below were written on the branch, before the ring's change of the note "Ring: its own phase noise at ss_hot" and before the step, settle and model benches and the characterisation ran on this design in the whole run of 1840b95.
+
 
 The line is met at the three corners on the schematic. The random jitter in all still misses 4 ps at ss_hot (4.31 ps), where the ring's own devices give 3.58 ps. The current path costs 0.90 to 1.56 mW more than before over the corners, against the 0.5 to 0.75 mW the plan expected. A lower gm/I would need a vbn diode and base units that no longer match the ring's units or Nb1. We did not try degeneration or a separate long-channel diode for the base units in this change.
 

@@ -21,7 +21,7 @@ So the referral holds for every source that acts through the starving current. A
 
 ## Attempts
 
-The main line still has the first drawing, since attempt 3 failed the step bench (below). Each jitter below is the vi_stage and bias row of the noise bench at tt unless it says otherwise, worst of N = 12, 14 and 16, on the schematics. The quick estimates came from the new vctrl-referred spectrum through the loop transfer of the earlier tt run, by hand.
+Attempt 3 is on the main line, with the step run's hold of the filtered line described at the end of this note. Each jitter below is the vi_stage and bias row of the noise bench at tt unless it says otherwise, worst of N = 12, 14 and 16, on the schematics. The quick estimates came from the new vctrl-referred spectrum through the loop transfer of the earlier tt run, by hand.
 
 | Attempt | What changed | vi_stage and bias | Source |
 |---|---|---|---|
@@ -46,9 +46,9 @@ The noise bench on 57a957a now gives 6.53, 7.44 and 5.99 ps for vi_stage and its
 
 The step bench at tt on 57a957a failed: in its lock run the feedback edges came about 5.9 ns apart instead of 4 ns, so the ring ran near 2.7 GHz and vctrl climbed from 358 to 513 mV, and the bench found 3 of its 5 edges. The whole run before this change passed there. The cause is not confirmed. A likely one is the step run's start with uic from the ring fit's node voltages, which leaves out vdd: Cf then starts with no charge from vdd, the supply's first step lifts vptf by most of 0.7 V, and the 2 MΩ lets it back down only over microseconds, with the base units off. No run has checked this yet. The settle bench was not run.
 
-## Attempt 3, drawn again and not on the main line
+## Attempt 3, drawn again
 
-The branch is lost, so we drew attempt 2 again from the description above, on the schematic of vi_stage. That drawing is on no branch that survives either, so this section describes it in full. The Nbase gates sit on vptf, which follows vpt through Rf and holds Cf to vdd. An slvt switch of eight fins closes across Rf while preset is high. The controller holds preset high in power-down too, so vptf is tied to vpt there and the clamp on vpt pulls both to vdd. The reference branch (b0 and b1), po and the V-to-I resistor are as in attempt 2. The pin preset runs through the vco level and the macro to the macro's preset pin, and every bench deck that holds vi_stage or vco drives it low, since the ring fits, the vco bench, the noise bench and the mismatch bench all stand for the running loop.
+The branch is lost, so we drew attempt 2 again from the description above, on the schematic of vi_stage. This section describes that drawing, which is now on the main line. The Nbase gates sit on vptf, which follows vpt through Rf and holds Cf to vdd. An slvt switch of eight fins closes across Rf while preset is high. The controller holds preset high in power-down too, so vptf is tied to vpt there and the clamp on vpt pulls both to vdd. The reference branch (b0 and b1), po and the V-to-I resistor are as in attempt 2. The pin preset runs through the vco level and the macro to the macro's preset pin, and every bench deck that holds vi_stage or vco drives it low, since the ring fits, the vco bench, the noise bench and the mismatch bench all stand for the running loop.
 
 ### Leakage
 
@@ -107,4 +107,23 @@ So the lock run's start no longer loses the base current, but the locked macro p
 
 A copy of the step bench's tt deck from that run, run by hand with vctrl, vptf, vpt, vbn, vbp, iref, the filter's zero node and vdum written out (1 CPU thread, outside CI), shows what goes wrong. The snapshot gives vptf 330.739 mV, and vpt settles at 330.727 mV, but vptf averages 330.954 mV over the first 2 ns of the uic start and stays there. Over those 2 ns vpt averages 343 mV and vbn 433 mV, against 330.7 and 445.2 mV later, so the other bias nodes are still moving to their levels, and most likely they couple vptf up through the base units' gate capacitance. We did not check that path by a separate run. Rf and Cf then hold that error of 0.23 mV for their 5 µs, so the ring runs slightly off the frequency the fit predicted, and the loop spends the whole run walking vctrl and C1 to the new lock point. The zero node rises 0.09 mV over the first 30 ns, about 28 nA into C1, which needs the net pump time that the static offset shows.
 
-The fix for the next attempt is in the bench and not in the circuit. The step run should hold preset high for the first nanosecond, as the controller holds it until release, so that the bypass ties vptf to vpt while the snapshot's nodes settle, and then drive it low before the lock window. Every other run that starts vi_stage from a snapshot with uic needs the same, and the mismatch bench's seed runs should be checked for it.
+We first planned to hold preset high for the step run's first nanosecond. preset also closes the pump's preset switch, though, which would pull vctrl and C1 towards the preset voltage, so the bench holds the filtered line itself.
+
+### The step run's hold
+
+The step run now holds vptf at the snapshot's value through a bench switch (100 Ω on, 1 PΩ off) for its first 2 ns, and then lets it go (`loop.filter_hold`). The circuit is unchanged for it. The jump does not come from slow coupling. In the hand run above vptf was already 330.963 mV at the first time point of 10 fs, while vpt stood at 614 mV and vbp at 743 mV against their snapshot values of 330.7 and 227.6 mV. Under uic the nodes that only device charge holds start away from the snapshot, and their first step couples into Cf. The same deck by hand with the hold (10.8 CPU minutes, loop open) gave vptf 330.963 mV at 10 fs, 330.745 mV at 1 ns, and 330.739 mV from 2 ns to the end at 30 ns, with vpt at 330.73 mV from 5 ns on.
+
+The mismatch bench's seed runs start from an operating point that holds the snapshot's ring and divider nodes, with no uic, so the operating point solves vptf from vpt through Rf. They need no hold. The settling run starts with preset high, so the bypass ties vptf to vpt there.
+
+The whole run of 1840b95 (`signoff run` on the schematics, with one other run on the machine for part of it) then held the filter, the current path of the note "vi_stage: the starving current's own noise sets the random jitter", the ring of the note "Ring: its own phase noise at ss_hot" and the loop filter of the note "Loop filter: the resistor and the pump give too much jitter through Kvco".
+
+| Figure | tt | ss_hot | ff_cold | Whole run of a03ab5c, first drawing |
+|---|---|---|---|---|
+| step.model_error_pct (model_agreement, at most 20%) | 6.11 | 5.45 | 8.06 | 0.97, 1.40, 0.83 |
+| step.static_phase_error_ps (stretch, at most 10 ps) | -1.41 | -3.19 | -0.87 | -1.44, -2.68, -0.27 |
+| step.spur_dbc (reference_spur, at most -32 dBc) | -73.1 | -67.5 | -69.1 | -73.0, -78.1, -72.0 |
+| step.count_error (step_count) | 0 | 0 | 0 | 0, 0, 0 |
+| model.bias_start_ns (bias_start, own row, at most 200 ns) | 79.1 | 125.0 | 47.5 | 23.5, 36.9, 12.0 |
+| noise, vi_stage and bias, worst N | 2.30 | 2.22 | 2.28 | 17.5, 17.0, 15.9 |
+
+So the step bench passes again at every corner, and the static offset is back near the first drawing's. The model's agreement is 5 to 8% against about 1% before. The loop filter changed in the same run, and we did not split the two by a separate run.
