@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from datring import measure, ring_fit, tables  # noqa: E402
+from datring.netlist import NetlistError, join_continuations  # noqa: E402
 from datring.ring_fit import (DIVIDE, F_REF, F_TARGET, NDIV_CODE, TOLERATED, band_lines, control,  # noqa: E402
                               deck, distinct_times, edge_band, levels_present, ndiv_lines, ring_kick,
                               trim_lines)
@@ -79,17 +80,10 @@ def macro_subcircuit(text, name="datring"):
 
     Anything in the body other than an instance fails, so that no device escapes the groups.
     """
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise SimulationError("a continuation line comes before any line")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
+    try:
+        lines = join_continuations(text)
+    except NetlistError as error:
+        raise SimulationError(str(error)) from None
     starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
     if len(starts) != 1:
         raise SimulationError(f"{len(starts)} definitions of subcircuit {name}, not one")

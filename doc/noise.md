@@ -61,7 +61,7 @@ These figures are rough. The held neighbours are AC ground to the frozen node, s
 
 The pump conducts only during the PFD's reset pulse, so its white noise is scaled by the pulse's duty cycle and its flicker, slow against the reference, by the square. Every `.noise` deck runs on the default solver.
 
-Each source's output phase noise is integrated from 10 kHz to 100 MHz into rms jitter at the output period. noise.rj_ps is the root sum of squares of the sources, worst of N = 12, 14 and 16. noise.nN_divider_pfd_buffer_ps is the root sum of squares of the divider, the PFD and the phase buffer, against the architecture's 0.9 ps for the three. The run folder holds `noise_sources.csv` (each source's jitter and share by ratio) and `phase_noise_N.csv` (each source's L(f) and the free-running ring's), and `make phase-noise-plot NOISE_RUN=folder` draws the N = 16 table into `doc/plots/phase_noise.png`.
+Each source's output phase noise is integrated from 10 kHz to 100 MHz into rms jitter at the output period. noise.rj_ps is the root sum of squares of the sources, worst of N = 12, 14 and 16. noise.nN_divider_pfd_buffer_ps is the root sum of squares of the divider, the PFD and the phase buffer, against the architecture's 0.4 ps for the three. The run folder holds `noise_sources.csv` (each source's jitter and share by ratio), `noise_budget.csv` (each budget line's jitter, budget and excess by ratio) and `phase_noise_N.csv` (each source's L(f) and the free-running ring's), and `make phase-noise-plot NOISE_RUN=folder` draws the N = 16 table into `doc/plots/phase_noise.png`.
 
 ## Checks by hand
 
@@ -69,27 +69,29 @@ Each source's output phase noise is integrated from 10 kHz to 100 MHz into rms j
 
 ## Results
 
-The figures below come from `signoff sim signoff/datring.toml noise --corner CORNER -j 1` on e50780f, on the schematics. They are estimates, and the specification's random_jitter row (at most 4 ps) and its stretch row (3 ps) are missed at every corner.
+The figures below come from the noise bench in the whole run of 1840b95 (`signoff run` on the schematics), with the bias filter, the eight-times current path, the ring at 1.5 times its current and the loop filter at 2.95 kΩ, 24 pF and 0.24 pF. They are estimates. The specification's random_jitter row (at most 4 ps) is met at every corner, and its stretch row (3 ps) is missed at ss_hot.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| noise.rj_ps, worst of N = 12, 14, 16 | 17.69 (N = 14) | 17.51 (N = 12) | 16.09 (N = 12) |
-| Ring devices | 2.11 | 3.90 | 1.77 |
-| vi_stage and bias | 17.49 | 16.95 | 15.92 |
-| Pump with bias and cp_buffer | 1.06 | 1.14 | 0.93 |
-| Loop filter resistor | 1.51 | 1.61 | 1.30 |
-| Reference at -150 dBc/Hz | 0.12 | 0.12 | 0.12 |
-| Divider | 0.061 | 0.102 | 0.038 |
-| PFD | 0.155 | 0.246 | 0.106 |
-| Phase buffer | 0.030 | 0.040 | 0.020 |
-| Divider, PFD and phase buffer together | 0.168 | 0.269 | 0.113 |
-| Free-running ring at 1 MHz, N = 16 (dBc/Hz) | -84.2 | -77.7 | -85.3 |
-| ISF rms, N = 16 (rad/fC) | 0.0347 | 0.0335 | 0.0288 |
+| Figure | tt | ss_hot | ff_cold | First drawing, e50780f |
+|---|---|---|---|---|
+| noise.rj_ps, worst of N = 12, 14, 16 | 2.91 (N = 12) | 3.09 (N = 12) | 2.76 (N = 12) | 17.69, 17.51, 16.09 |
+| Ring devices | 1.50 | 1.88 | 1.30 | 2.11, 3.90, 1.77 |
+| vi_stage and bias | 2.30 | 2.22 | 2.28 | 17.49, 16.95, 15.92 |
+| Pump with bias and cp_buffer | 0.54 | 0.57 | 0.49 | 1.06, 1.14, 0.93 |
+| Loop filter resistor | 0.78 | 0.82 | 0.67 | 1.51, 1.61, 1.30 |
+| Reference at -150 dBc/Hz | 0.12 | 0.12 | 0.12 | 0.12, 0.12, 0.12 |
+| Divider | 0.060 | 0.096 | 0.040 | 0.061, 0.102, 0.038 |
+| PFD | 0.154 | 0.241 | 0.110 | 0.155, 0.246, 0.106 |
+| Phase buffer | 0.030 | 0.037 | 0.019 | 0.030, 0.040, 0.020 |
+| Divider, PFD and phase buffer together | 0.168 | 0.261 | 0.119 | 0.168, 0.269, 0.113 |
+| Free-running ring at 1 MHz, N = 16 (dBc/Hz) | -86.1 | -85.7 | -87.5 | -84.2, -77.7, -85.3 |
+| ISF rms, N = 16 (rad/fC) | 0.0237 | 0.0230 | 0.0198 | 0.0347, 0.0335, 0.0288 |
 
-The jitter is in ps, and each source's row is its worst over the three ratios. vi_stage and its bias give 94 to 98% of the variance at every corner and ratio. The ring's own devices stay near the architecture's 2 ps budget at tt and ff_cold, but not at ss_hot, where the free-running ring is 6 dB above its -84 dBc/Hz budget at 1 MHz. The filter resistor gives 1.3 to 1.6 ps against its 0.3 ps budget, as the architecture expects once the fine range is wider than ±17%. The divider, the PFD and the phase buffer together give 0.11 to 0.27 ps against their 0.9 ps budget, the PFD the most. Its noise referred to the 250 MHz reference is about 2 dB above the assumed -150 dBc/Hz floor at tt.
+The jitter is in ps, and each source's row is its worst over the three ratios. The bench also prints each source against its line of the architecture's jitter budget (Spacing, duty cycle, jitter and power budgets) at each ratio, with how far it is over, and writes `noise_budget.csv`. In this run every line is within its budget except the reference's, which is 0.11 to 0.12 ps against 0.1 ps. The free-running ring's power and figure of merit at 1 MHz are printed for each ratio too (nN_ring_power_mw, nN_ring_fom_db).
+
+The paragraphs below describe the first drawing on e50780f. vi_stage and its bias gave 94 to 98% of the variance at every corner and ratio. The ring's own devices stayed near the architecture's 2 ps budget at tt and ff_cold, but not at ss_hot, where the free-running ring was 6 dB above its -84 dBc/Hz budget at 1 MHz. The filter resistor gave 1.3 to 1.6 ps. The divider, the PFD and the phase buffer together gave 0.11 to 0.27 ps against their 0.9 ps budget, the PFD the most. Its noise referred to the 250 MHz reference is about 2 dB above the assumed -150 dBc/Hz floor at tt.
 
 Against the run with 24 kicks 1.618 periods apart (326c47c), the jitter of the pump, the filter, vi_stage and the reference is unchanged to every printed digit, and so are the total's worst ratio and its value to 0.01 ps at tt and ff_cold. The ring's jitter moved by -2 to +8% at tt and ff_cold, the most at ff_cold, N = 16. At ss_hot it rose from 3.58, 3.44 and 3.06 ps to 3.90, 3.86 and 3.77 ps at N = 12, 14 and 16, and the free-running ring at 1 MHz, N = 16 from -79.5 to -77.7 dBc/Hz. The stage's spectra are the same, so this comes from where the kicks fall on the ISF's narrow peak near the p0 rising edge, which the 8 frozen points sample. A run by hand at ss_hot, N = 16 with 40 kicks at the same spacing gave -77.5 dBc/Hz from the same stage spectra, so the 20 kicks agree with 40 there and the 24 did not. The ISF's rms at ss_hot, N = 16 is 0.0335 rad/fC from 20 kicks, 0.0396 from the 24 and 0.0402 from the 40, so the rms figure is the one that 20 kicks sample worst.
 
-`doc/plots/phase_noise.png` shows each source's phase noise at the output at N = 16, from the tt run on e50780f (`make phase-noise-plot`).
+`doc/plots/phase_noise.png` shows each source's phase noise at the output at N = 16, from the tt run in the whole run of 1840b95 (`make phase-noise-plot`).
 
 The bench took 11.4, 10.0 and 14.1 CPU minutes at tt, ss_hot and ff_cold (user and system time of `signoff sim`, from `/usr/bin/time`), 11.2, 9.9 and 13.9 of them in ngspice, on a machine shared with other simulations. It is still over the 4 minutes budgeted a corner. At tt the five ring-fit runs took 2.6 minutes, the three ISF transients 7.8 (about 17 CPU s a simulated ns of the loaded ring), the block runs and the ring, vi_stage, pump and filter `.noise` 0.4, and the divider, PFD and phase buffer 0.7. The fit's runs are the settle bench's and the 20 kicks are the specification's fewest, so the ISF's spacing is the one lever left, and closer kicks did not settle. Run by hand at tt on cd2aaf9, the bench took 968.5 ngspice CPU seconds, 14.6 to 20.6 minutes on the slower machine by the yardstick before and after it, with the fit at 206 s and the three ISF transients at 683 s. A larger trtol and leaving out the tap loads moved the divider's, the phase buffer's or the ring's jitter by more than a few percent and were not kept (note "Noise bench: run time of the ISF transients" in `doc/failures/`).
