@@ -225,7 +225,7 @@ The settling run stops once the lock rows' condition holds and then holds 32 mor
 
 The ring starts from the common-mode latch at every corner and at both bands the ring_start bench runs. The deck releases bands 0 and 15 with vctrl at the top of the window from the latched state (outp = outn in every stage), and `benches/ring_start.py` reads p0 - p4, takes each band's free-running period from its last four cycles and counts how many cycles the start cost against a ring that had run freely from release. Band 0 loses 0.16, 0.15 and 0.17 cycles and band 15 loses 0.35, 0.40 and 0.34 at tt, ss_hot and ff_cold, against at most one (own row ring_start, from the ring_start bench in the whole run, schematic). The row replaces a count of whole cycles in 2 ns, which band 0 near 2.3 to 2.9 GHz could not pass even from a differential start.
 
-The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` on 9d88532 (`python3 benches/loop.py settle --corner tt --plot`): the ring model fitted to the transistor ring at tt, with the transistor PFD, pump, dummy buffer, bias and filter from the schematics. The run keeps band 9, the only band a count reaches there, with trim 5 from the table. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 487 ps late. The preset lies 5 mV below the lock point, so vctrl jumps with the first pump pulses and settles at 357 mV while the offset falls without crossing zero. The loop slips no cycle, the offset lies within 50 ps of its final value after 134 ns and within 5 ps after 254 ns, the stop check passes after 56 cycles at 286 ns and the hold ends at 412 ns.
+The lock transient at tt is in `doc/plots/lock_transient.png`. It comes from `make lock` on 40e7841 (`python3 benches/loop.py settle --corner tt --plot`, 689.9 CPU s beside one other run): the ring model fitted to the transistor ring at tt, with the transistor PFD, pump, dummy buffer, bias and filter from the schematics. The run keeps band 8, the only band a count reaches there, with trim 4 from the table. The PFD is held cleared while cp_en is low, so the loop closes from a clean PFD state at the first reference edge after release, at 62 ns, with the feedback 466 ps late. The preset lies 14 mV below the lock point, so vctrl jumps with the first pump pulses, which are large with the pump at four times its first current, and settles at 365 mV. The offset overshoots to about -4 ps and comes back towards -2 ps. The loop slips no cycle, the offset lies within 50 ps of its final value after 186 ns and within 5 ps after 238 ns, the stop check passes after 64 cycles at 318 ns and the run ends at 444 ns, with the hold moving 1.02 ps as in the settle bench.
 
 The temperature bench's runs at -40 and 125 °C check the fine-range rule of the architecture (Bias and loop gain) at each corner. They run the ring loaded as in the loop benches' ring fits, with phase buffers, tap buffers and the divider, at the corner's process, supply and passives, set to each temperature end by a `.temp` line that overrides the corner's, and the bench checks in each log that every analysis ran at the temperature asked for. At both ends they measure band 8, where the band search starts, at the bottom of the window, 20 mV above it, the middle, 20 mV below the top and the top, and bands 0 and 1 at mid-window. Each is a short run that waits 0.45 ns and holds two periods, read on all eight phases, as in the ring fits. These runs replace the drift bench of earlier landings, and give the same figures. The figures below come from the temperature bench in the whole run of 1840b95, on the schematics.
 
@@ -260,7 +260,7 @@ The reference line is over its 0.1 ps at every corner. It is set by the assumed 
 
 The mismatch bench runs the ring with its eight phase buffers and lane loads, the tap buffers and the divider at the band and control voltage that the step bench's ring fit picks for 4 GHz. Each of 20 fixed seeds gives every transistor of those blocks its own threshold offset through the BSIM-CMG instance parameter delvtrand, at a stated sigma of 10 mV, since the kit has no sampling of its own. The offsets in the bias and vi_stage move the ring by about 30% at fixed band and vctrl, so one DC sweep of every seed's bias and vi_stage places each seed's run at the band and vctrl where its starving drive matches the nominal one, and a run counts within 2% of 4 GHz, which moves a spacing error by at most 2% of itself. In the whole run of 1840b95 the worst adjacent spacing lies 3.01, 2.86 and 3.30 ps from 31.25 ps at tt, ss_hot and ff_cold, against 2.5 ps, and the duty cycle at the buffer outputs lies within 47.13 to 51.05%, 46.72 to 49.86% and 47.37 to 51.70%, against 47 to 53%. The whole run of a03ab5c, before the bias filter, the eight-times current path and the ring at 1.5 times its current, gave 2.64, 3.28 and 2.75 ps. The seeds' offsets now fall on other devices too, since po and the reference branch have four units each. Its nominal run with no offsets gives a systematic spacing of 0.044, 0.093 and 0.049 ps, the same duty on the phases that the latch breaker kicks as on the others, and a detect-node margin of 96.0, 50.6 and 131.4 mV over the kick device's turn-on, read at the nominal run's last point. Each seed run holds 1.3 periods and reads its spacing over one ring cycle from the first rising edge after a 0.3 ns settle. Runs outside CI with the offsets on one block group at a time put the ring stages at 0.90 ps of spacing sigma at ss_hot, against the architecture's 0.4 ps, and the phase buffers at 0.49 ps, against 0.4. At ss_hot the nominal run's ring nodes sit about 0.8% low and the buffers take about 0.9% more, which is most of duty_low's miss there. The misses stand in `signoff/pending`, and the note "Mismatch bench: spacing and duty over the twenty seeds" in `doc/failures/` gives the split and the attempts.
 
-The macro's power by block at tt comes from `make power` on 9b8f4cd, on the schematics, in 383 s of ngspice CPU (`doc/power.md`). A copy of the macro with each group of blocks on its own supply runs open loop at N = 16, with vctrl held at 364.99 mV, where the step bench's ring fit puts band 8 at 4 GHz, and with cp_en low, so the pump idles with its bias on and its pulses in lock are left out. Each supply's current is averaged over 32 whole ring periods after a 2 ns start. The budget is the architecture's power table (Spacing, duty cycle, jitter and power budgets).
+The macro's power by block at tt comes from `make power` on 40e7841, on the schematics, in 535 s of ngspice CPU (`doc/power.md`). A copy of the macro with each group of blocks on its own supply runs open loop at N = 16, with vctrl held at 364.99 mV, where the step bench's ring fit puts band 8 at 4 GHz, and with cp_en low, so the pump idles with its bias on and its pulses in lock are left out. Each supply's current is averaged over 32 whole ring periods after a 2 ns start. The budget is the architecture's power table (Spacing, duty cycle, jitter and power budgets).
 
 | Block at tt, 4 GHz | Power, mW | Budget, mW |
 |---|---|---|
@@ -268,11 +268,11 @@ The macro's power by block at tt comes from `make power` on 9b8f4cd, on the sche
 | Eight phase buffers and eight tap buffers | 0.342 | 2.0 |
 | Divider | 0.010 | 0.6 |
 | Dummy tap loads on tap1 to tap7 | 0.022 | no row |
-| PFD, pump, cp_buffer, bias | 0.219 | 0.4 |
+| PFD, pump, cp_buffer, bias | 0.222 | 0.4 |
 | Controller | not measured, digital and not in the transistor netlist | 0.5 |
-| Total of the measured rows | 2.466 | 7.0, against 20 |
+| Total of the measured rows | 2.468 | 7.0, against 20 |
 
-Every measured row is within its budget. The power row above (1.07 mW) comes from the whole run of a03ab5c, before the eight-times current path and the ring at 1.5 times its current, and was not run again.
+Every measured row is within its budget. The step bench's whole macro in lock drew 2.47 mW at tt in the whole run of 1840b95 (power row above), which agrees with the sum here.
 
 The controller's flow has no figure yet, and its rows stand in `signoff/pending`.
 
