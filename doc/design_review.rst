@@ -523,9 +523,9 @@ slower machine, added R5-1 to R5-4, and a review of the revised budgets added R5
      - medium
      - Budgets that add up within CI's time, each bench's fit made cheap first, and the
        temperature check moved out of the model bench into a temperature bench of its own.
-     - README run-time table from the whole run of ccfd66a, 293.1 CPU minutes unscaled and
-       374.9 scaled by its yardstick of 17.2 s (about 290 by a lone yardstick run), over 180.
-       Pending ``run_budget``.
+     - README run-time table from the whole run of c470908, 343.5 CPU minutes unscaled and
+       377.9 scaled by its yardstick of 20.0 s, over 180 (293.1 and 374.9 in the run of
+       ccfd66a). Pending ``run_budget``.
    * - R5-8
      - More ring current from starving devices at twice the length with each unit keeping its
        fins would need four times the units, about 900 more devices.
@@ -536,7 +536,7 @@ slower machine, added R5-1 to R5-4, and a review of the revised budgets added R5
        yet.
      - The macro's device count in the README, 1,812 transistors, 10 more than before this
        change but 18% over the 1,535 from which the cap was counted. The step bench's
-       whole-macro run at 16.2 CPU seconds a nanosecond at tt (whole run of 1840b95). Pending
+       whole-macro run at 22.9 CPU seconds a nanosecond at tt (whole run of c470908). Pending
        ``phase_spacing``.
    * - R5-9
      - CPU minutes measured on one machine don't hold on another. The same benches took 327 CPU
@@ -547,4 +547,4 @@ slower machine, added R5-1 to R5-4, and a review of the revised budgets added R5
        31-stage inverter ring) run in every CI and printed beside the benches' times, so that a
        figure from any machine scales to it. 180 CPU minutes before the faults, 210 with them.
      - ``make yardstick`` in ``.ci/run`` and ``tests/test_yardstick.py``. README run-time table,
-       from the whole run of ccfd66a. Pending ``run_budget``.
+       from the whole run of c470908. Pending ``run_budget``.

@@ -37,7 +37,7 @@ A vector instance on the FinFET symbols needs a name that starts with N (`name=N
 | charge_pump | leaf | vdd vss pd cp_en preset up upb dn dnb iref vctrl vdum t0..t4 | Current-steering pump with 5-bit trim and vctrl preset |
 | cp_buffer | leaf | vdd vss pd nbias pbias inp out | Complementary unity-gain buffer holding vdum at vctrl |
 | loop_filter | leaf | vctrl vss | 2.95 kΩ in series with 24 pF, 0.24 pF in parallel |
-| vco | SPICE | vdd vss pd vctrl iref preset b0..b3 bb0..bb3 p0..p7 | vi_stage and four ring stages |
+| vco | 18.7 | 17.0 | 19.8 | 55.4 | 5 | vco_static 25, vco 1054 (ff_cold) |
 | divider | SPICE | vdd vss clk ndiv0 ndiv1 fb slip | tspc_div2 then div678, N = 12, 14 or 16 |
 | datring | SPICE | vdd vss pd ref fb slip cp_en preset ndiv0 ndiv1 b0..b3 bb0..bb3 t0..t4 ph0..ph7 vctrl | The analog macro |
 
@@ -171,7 +171,7 @@ The step bench runs the model's response to the same 100 ps step. Its model hold
 
 ## Results
 
-The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model and temperature benches' loop figures, which come from the loop model fitted to the schematics at its corner, and the noise bench's, which are estimates. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of a03ab5c, with nothing else on this machine. That run ended in SIGNOFF OPEN, and the same run on ccfd66a, whose benches and circuits are those of a03ab5c, gave every figure again. The rows missed there and the rows still without a figure stand in `signoff/pending`.
+The figures come from the schematics (xschem leaf netlists with estimated wire loads, no layout), except the model and temperature benches' loop figures, which come from the loop model fitted to the schematics at its corner, and the noise bench's, which are estimates. They come from the whole `signoff run signoff/datring.toml` that `.ci/run` ran on a clean clone of c470908, with nothing else on this machine. That run ended in SIGNOFF OPEN, and a `signoff run` of 1840b95 beforehand, with the same circuits and tables, gave every figure to the last printed digit. The rows missed there and the rows still without a figure stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -191,7 +191,7 @@ The figures come from the schematics (xschem leaf netlists with estimated wire l
 | Reference spur over 4 locked periods (reference_spur) | at most -32 dBc | -73.1 | -67.5 | -69.1 | step bench |
 | Macro power in lock at 4 GHz (power, tt only) | at most 20 mW | 2.47 |  |  | step bench |
 | Static phase error (stretch) | at most 10 ps | -1.41 | -3.19 | -0.87 | step bench |
-| Bias start from zero current (own row) | at most 200 ns | 23.5 | 36.9 | 12.0 | bias_start bench |
+| Bias start from zero current, cgm_bias with fixed receivers (own row) | at most 200 ns | 23.5 | 36.9 | 12.0 | bias_start bench |
 | Half the spread of iref over -40 to 125 °C (bias_tempco, own row) | at most 5% | 3.87 | 3.08 | 4.61 | cgm_bias bench |
 | V-to-I slope spread over the window (vi_slope_window, own row) | at most 25% | 12.2 | 14.9 | 16.0 | vi_stage bench |
 | V-to-I slope spread over its central 60% (vi_slope_center, own row) | at most 10% | 5.4 | 8.5 | 5.3 | vi_stage bench |
@@ -222,6 +222,8 @@ The figures come from the schematics (xschem leaf netlists with estimated wire l
 | Conducting units at the mismatch bench's band (mismatch_units, own row) | at least 19 | 21 | 24 | 20 | mismatch bench |
 
 The settling run stops once the lock rows' condition holds and then holds 32 more reference cycles, so the lock rows take the wander over the last 16 of them, and the own row settle_hold compares the means of the hold's two 16-cycle windows, so a loop that still drifts fails. The hold moves by 1.02, 0.39 and 0.24 ps at tt, ss_hot and ff_cold, so settle_hold is missed at tt by 0.02 ps and stands in `signoff/pending`. After the stop the loop still works off the overshoot of its start on the slow term of the filter zero, and how far the hold moves depends on where in that tail the stop condition first passes. C1 at 23, 25, 26 and 28 pF each met the row at one corner and missed it at another (note "Settling run: the loop still drifts at ss_hot after the hold" in `doc/failures/`). Lock itself holds at every corner.
+
+The bias_start bench starts cgm_bias alone, with two fixed 16-fin gates standing for vi_stage's mirror, and was not redrawn for the current path at eight times. The model bench's start-up from 0 V holds the real vi_stage with its filtered gate line, and there the bias takes 79, 125 and 48 ns at tt, ss_hot and ff_cold (whole run of 1840b95), within the same 200 ns.
 
 The ring starts from the common-mode latch at every corner and at both bands the ring_start bench runs. The deck releases bands 0 and 15 with vctrl at the top of the window from the latched state (outp = outn in every stage), and `benches/ring_start.py` reads p0 - p4, takes each band's free-running period from its last four cycles and counts how many cycles the start cost against a ring that had run freely from release. Band 0 loses 0.16, 0.15 and 0.17 cycles and band 15 loses 0.35, 0.40 and 0.34 at tt, ss_hot and ff_cold, against at most one (own row ring_start, from the ring_start bench in the whole run, schematic). The row replaces a count of whole cycles in 2 ns, which band 0 near 2.3 to 2.9 GHz could not pass even from a differential start.
 
@@ -303,22 +305,22 @@ The make targets below do all the set-up on a fresh machine:
 
 ## Run time
 
-signoff runs the benches in parallel, each ngspice run on one thread. Every command bench prints its own ngspice CPU time and that of each of its runs into its log. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The architecture's lines (Benches and run time) are CPU minutes on the slower machine of its measurements, where the yardstick run (`make yardstick`, a 31-stage inverter ring of fixed work) takes 20 to 24 s. So every figure below is a CPU time from the whole run on ccfd66a, made with nothing else on this 8-core machine, times 22 s over the 17.2 s that the yardstick took at the start of the same CI, in minutes a corner.
+signoff runs the benches in parallel, each ngspice run on one thread. Every command bench prints its own ngspice CPU time and that of each of its runs into its log. The deck benches print none, so their figures are the time from writing the deck to the end of its log, which on one thread is close to its CPU time. The architecture's lines (Benches and run time) are CPU minutes on the slower machine of its measurements, where the yardstick run (`make yardstick`, a 31-stage inverter ring of fixed work) takes 20 to 24 s. So every figure below is a CPU time from the whole run on c470908, made with nothing else on this 8-core machine, times 22 s over the 20.0 s that the yardstick took at the start of the same CI, in minutes a corner.
 
 | Bench | tt | ss_hot | ff_cold | Three corners | Line a corner | Where the time goes at its costliest corner (ngspice CPU s, unscaled) |
 |---|---|---|---|---|---|---|
-| vco | 17.9 | 17.7 | 19.1 | 54.8 | 5 | vco_static 15, vco 882 (ff_cold) |
-| model | 13.3 | 11.9 | 15.0 | 40.1 | 6 | start 19, knots_short 64, knots 123, grid 177, check 91, model 74, kvco 136 (ff_cold) |
-| temperature | 14.2 | 12.7 | 14.3 | 41.2 | 4 | start 22, pump 14, pfd 10, knots_short 55, knots 112, grid 142, temperature_cold 158, temperature_hot 144, far_end 12 (ff_cold) |
-| settle | 11.8 | 13.8 | 15.1 | 40.7 | 7 | knots 139, table_short 97, table 113, settle 357 (ff_cold) |
-| step | 26.4 | 24.1 | 30.9 | 81.5 | 20 | knots 157, secant 29, lock 109, step 1138 (ff_cold) |
-| noise | 17.0 | 14.5 | 18.8 | 50.3 | 6 | knots 137, isf 681, pfd_edge 32 (ff_cold) |
-| mismatch | 8.6 | 7.5 | 14.1 | 30.1 | 4 | knots 77, edges 63, secant 26, lock 25, mismatch_drive 26, mismatch_nominal 21, seeds 423 (ff_cold) |
-| pump, divider, ring_start and block benches | 8.7 | 8.7 | 9.1 | 26.6 | 5 | pump 77, divider 132, ring_start 103, bias_start 17, pfd 66, phase_buffer 28, vi_stage 5, cgm_bias 0 (ff_cold) |
-| crossing, logic, reset (once) | 8.5 + 1.0 | | | 9.6 | 12 in all, with the flow | crossing 399, logic 49, reset 0.2 |
-| Benches in all | | | | 374.9 | 180 before the faults | |
+| vco | 18.7 | 17.0 | 19.8 | 55.4 | 5 | vco_static 25, vco 1054 (ff_cold) |
+| model | 13.9 | 12.5 | 15.6 | 42.1 | 6 | start 45, pump 15, knots_short 81, knots 123, grid 205, check 122, model 78, kvco 172 (ff_cold) |
+| temperature | 15.5 | 13.7 | 15.3 | 44.6 | 4 | start 30, knots_short 52, knots 112, grid 182, temperature_cold 237, temperature_hot 201, far_end 14 (tt) |
+| settle | 12.4 | 11.7 | 15.4 | 39.4 | 7 | knots 183, table_short 134, table 145, settle 374 (ff_cold) |
+| step | 26.1 | 24.7 | 30.7 | 81.6 | 20 | knots 213, secant 32, lock 154, step 1253, pump 11, pfd 11 (ff_cold) |
+| noise | 17.5 | 14.6 | 18.9 | 50.9 | 6 | knots 175, isf 793, pfd_edge 31 (ff_cold) |
+| mismatch | 8.7 | 8.1 | 13.5 | 30.3 | 4 | knots 118, secant 40, lock 39, mismatch_drive 20, mismatch_nominal 24, seeds 495 (ff_cold) |
+| pump, divider, ring_start and block benches | 7.6 | 7.9 | 8.1 | 23.6 | 5 | pump 94, divider 117, ring_start 115, bias_start 16, pfd 61, phase_buffer 29, vi_stage 9, cgm_bias 0 (ff_cold) |
+| crossing, logic, reset (once) | 8.9 + 1.1 | | | 10.0 | 12 in all, with the flow | crossing 485, logic 59, reset 0.2 |
+| Benches in all | | | | 377.9 | 180 before the faults | |
 
-That `.ci/run` ran on a clean clone of ccfd66a with an empty HOME beside a copy of the shared folder, with nothing else on this 8-core machine. Its benches are those of a03ab5c, whose whole run gave the same figures in every row. It ended in SIGNOFF OPEN after 43 minutes of wall time and 295.5 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`). The benches took 293.1 CPU minutes, 374.9 on the slower machine by this run's yardstick of 17.2 s, against the 180 that the architecture gives the benches before the faults. The yardstick is noisy here. In earlier whole runs on this machine it took 16.1, 18.8 and 26.5 s, and a lone run took 22.2 s. The vco bench has not changed since the run of 16d4288, and it took 19% less CPU here than there while the yardstick took 35% less, so the scaled figures of this run are most likely about a quarter high. Unscaled, the benches took 356 CPU minutes in the run of 16d4288 and 293 here. Only the crossing bench with logic and reset keeps to its line. run_budget stays in `signoff/pending` with these figures.
+That `.ci/run` ran on a clean clone of c470908 with an empty HOME beside a copy of the shared folder, with nothing else on this 8-core machine, and gave every figure of the whole run of 1840b95, whose circuits and tables are the same. It ended in SIGNOFF OPEN (71 of 77 items) after 50 minutes of wall time and 346.2 CPU minutes in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`). The benches took 343.5 CPU minutes, 377.9 on the slower machine by this run's yardstick of 20.0 s, against the 180 that the architecture gives the benches before the faults. The run of ccfd66a, before the bias filter, the current path at eight times, the ring at 1.5 times and the new loop filter, took 293.1 unscaled and 374.9 scaled, with a yardstick of 17.2 s. The yardstick is noisy here (16.1 to 26.5 s over earlier whole runs), and the vco bench, whose ring runs at 1.5 times its current now, rose 19% unscaled at ff_cold where the yardstick rose 16%, so most of the rise is the machine's. Only the crossing bench with logic and reset keeps to its line. run_budget stays in `signoff/pending` with these figures.
 
 Every cut was checked against the run it replaced at one corner, and each bench's note in `doc/failures/` (the notes whose names end in run_time) gives the figures before and after. The short run of the loaded ring, which every ring fit is made of, waited 0.3 ns instead of 0.6 ns (0.45 ns since the ring went to 1.5 times its current, whose band 15 at ss_hot had not settled by 0.3 ns), and a run that reads no fb edge carries a tap_load in place of the divider and skips the plain Newton start of its operating point, about 10 to 20% less CPU a run with every frequency within 0.01% of the old form at the three corners. Each short run now holds two periods after the wait and reads every period of the eight phases, instead of the last two of three periods of p0, which took 5 to 31% off every bench with a ring fit in its check at tt against the run of 16d4288 (the note "Ring fit: the short run of the loaded ring"). The model bench took three cuts and still misses its line of 6 minutes. Its rows need 19 runs of the loaded ring, which come to about 7 minutes a corner on the slower machine before its model and block runs (the note on the model bench's run time). The temperature check and the drift rule's runs left the model bench for the temperature bench, and the model bench times its window-edge runs from its runs at preset. The settle bench times its table's runs from the band curve. The mismatch bench holds 1.3 periods a seed instead of 2.25 and runs band 8 at the window edges only where a count reaches two bands. The divider, pump, ring_start, bias_start and phase_buffer benches and the crossing bench run shorter transients or larger steps where their figures allow. The vco bench's shorter holds at each band switch left band 8 at ss_hot too few cycles in the run of 21e505e, so it runs in its earlier form.
 
@@ -326,4 +328,4 @@ What stands in the way is the cost of a simulated nanosecond. Nearly every trans
 
 Earlier cuts also left every row and its limit as it was. Before the run of 623481e, the step run came to start from a snapshot instead of a 24 to 45 ns pre-roll, the settling run came to stop once settled, and the vco bench came to ramp each band over 6 ring cycles instead of 7. In the run of 63b7d68 the ring fits pick the band from the band curve on three bands instead of a binary search over four or five, each short fit run holds three periods after 0.6 ns instead of 2 ns, the step bench finds the lock voltage by one secant step instead of a four-point table, the long fit run lasts 4.6 ns instead of 6.6, and the settling run integrates with Gear's method in steps of up to 5 ps instead of the trapezoidal rule at 2 ps. The run before all these cuts took 259 CPU minutes on a machine shared with other simulations. In the run of e2a55fb the step run starts from a short pause after the macro's second feedback rise and holds 5 + 5 cycles instead of 6 + 10 after an 18 to 26 ns pre-roll, its transient runs on KLU, the drift bench's runs moved into the model bench, the model bench reuses the table's band 8 runs at its own temperature, and the pump bench runs its switching deck from the operating point at a 20 ps step. In the run of 7db3f66 the mismatch bench places each seed by one DC sweep of every seed's bias and vi_stage instead of 1 to 5 secant runs and holds 2.25 periods a run, and the noise bench runs only the settle bench's band-choice fit and 20 kicks instead of 24, which brought them from 22.6 to 44.7 and 16.9 to 23.0 CPU minutes a corner in the run of 7fa70bf to their figures in the run of 7db3f66.
 
-The whole macro has 1,812 transistors (2,492 devices with the wire loads), by the counter of `make slice` over the leaf netlists of 40e7841. The bias filter, po and the reference branch at four units added 10 to the 1,802 before them. The ring's and the current path's extra current comes from more fins per unit, so they added no device. The count is 18% over the 1,535 that the macro had before the latch breaker, from which the architecture's cap of 15% for twice the core and buffer input units was counted. The step bench's whole-macro run at tt took 772.9 CPU seconds for its 47.7 ns in the whole run of 1840b95, 16.2 CPU seconds a nanosecond with every core of the machine busy. A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 5 locked reference cycles, the 100 ps step and 5 more. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run. The run pauses after the macro's second feedback rise and places the first reference edge on the next one, with cp_en half a period before it. Placing it on the edge that the fit's snapshot predicts put it 428 ps early at tt, as the note "Step run: the macro's feedback ran behind the fit's prediction" in `doc/failures/` describes, so the pause costs one feedback period. The whole-macro transient runs on KLU. A timed comparison at tt with the default SPARSE solver on the same deck gave the same figures to every printed digit, with 880 against 936 CPU seconds for the whole bench on a loaded machine, so the step deck keeps KLU and no deck with .noise uses it. The spur and the power come from the 4 whole reference periods before the step, the static phase error from the 5 locked cycles, and the model's agreement from the 5 cycles after the step. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 200 cycles, the acquisition budget of the architecture, and then holds 32 more cycles. It prints the stop's count as settle.settled_cycles and the whole run's as settle.run_cycles. It also counts the cycle slips from release to the stop as settle.slips (`measure.cycle_slips`): the span is cut at the midpoints between reference edges into one window around each, and a window holding n feedback edges counts |n - 1|, so a period with no feedback edge or with two counts one. At each check it prints the simulated time, which `make lock` and the bench's log show as the run goes.
+The whole macro has 1,812 transistors (2,492 devices with the wire loads), by the counter of `make slice` over the leaf netlists of 40e7841. The bias filter, po and the reference branch at four units added 10 to the 1,802 before them. The ring's and the current path's extra current comes from more fins per unit, so they added no device. The count is 18% over the 1,535 that the macro had before the latch breaker, from which the architecture's cap of 15% for twice the core and buffer input units was counted. The step bench's whole-macro run at tt took 1,093.2 CPU seconds for its 47.7 ns in the whole run of c470908, 22.9 CPU seconds a nanosecond unscaled (772.9 s, 16.2 a nanosecond, in the run of 1840b95, on the same machine). A timed 2 ns slice of it at tt (`make slice`) took 27 CPU seconds after a 371-second start, so the 600 ns a closed transistor loop needs to settle would take over two hours a corner. That is why the lock rows use the two-run form. The settle bench settles with the behavioural ring and divider fitted at its corner and the transistor PFD, pump, dummy buffer, bias and filter. The step bench runs the whole macro on transistors from lock for 5 locked reference cycles, the 100 ps step and 5 more. Its ring fit ends with a 4.6 ns run of the ring, buffers, divider and bias alone at the lock voltage, and `wrnodev` writes that run's last node voltages. The macro starts from them, so its ring, divider and bias already run. The run pauses after the macro's second feedback rise and places the first reference edge on the next one, with cp_en half a period before it. Placing it on the edge that the fit's snapshot predicts put it 428 ps early at tt, as the note "Step run: the macro's feedback ran behind the fit's prediction" in `doc/failures/` describes, so the pause costs one feedback period. The whole-macro transient runs on KLU. A timed comparison at tt with the default SPARSE solver on the same deck gave the same figures to every printed digit, with 880 against 936 CPU seconds for the whole bench on a loaded machine, so the step deck keeps KLU and no deck with .noise uses it. The spur and the power come from the 4 whole reference periods before the step, the static phase error from the 5 locked cycles, and the model's agreement from the 5 cycles after the step. The settle bench runs from release until the loop has settled, counted in reference cycles. From the 16th cycle on it looks every 8 cycles at the last 16, and stops once each holds one feedback edge and their offsets lie within the lock rows' 5 ps peak to peak, or after 200 cycles, the acquisition budget of the architecture, and then holds 32 more cycles. It prints the stop's count as settle.settled_cycles and the whole run's as settle.run_cycles. It also counts the cycle slips from release to the stop as settle.slips (`measure.cycle_slips`): the span is cut at the midpoints between reference edges into one window around each, and a window holding n feedback edges counts |n - 1|, so a period with no feedback edge or with two counts one. At each check it prints the simulated time, which `make lock` and the bench's log show as the run goes.

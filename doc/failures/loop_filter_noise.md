@@ -66,6 +66,6 @@ The filter above, with the pump's mirrors at four times and the preset divider a
 | temperature.phase_margin_deg | 65.25° | 69.03° | 57.93° |
 | noise, pump and filter resistor, N = 12 | 0.54 and 0.78 ps | 0.56 and 0.82 ps | 0.49 and 0.67 ps |
 
-So the pump, cp_buffer and the filter resistor give 0.95, 0.99 and 0.83 ps together, within their 1.2 ps line. The trim table's record puts the worst phase margin over every landing at the corners and both crossings at 56.83°, at the slow and cold crossing.
+So the pump, cp_buffer and the filter resistor give 0.95, 0.99 and 0.83 ps together, within their 1.2 ps line. The pump bench's dummy_tracking row is met with less room than before, 6.69, 6.85 and 9.78 mV against 10 mV (2.59, 3.43 and 2.97 mV in the whole run of a03ab5c), since cp_buffer now holds vdum against four times the steered current. It is worst at ff_cold, and it is the first row to watch if the pump's current rises again. The trim table's record puts the worst phase margin over every landing at the corners and both crossings at 56.83°, at the slow and cold crossing.
 
 We then tried C1 alone for the settling tail at tt (note "Settling run: the loop still drifts at ss_hot after the hold"). At 23 pF the table's worst margin fell to 55.87°, the model bench at ff_cold gave 58.20° and the temperature bench at ff_cold 57.07° (`signoff sim` on 623a747, beside other runs). At 22 pF the table's worst margin fell to 54.94°, below 55°, so it was not run. C1 stays at 24 pF.
