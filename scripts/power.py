@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from datring import measure, ring_fit, tables  # noqa: E402
+from datring.measure import window_mean  # noqa: E402
 from datring.netlist import NetlistError, join_continuations  # noqa: E402
 from datring.ring_fit import (DIVIDE, F_REF, F_TARGET, NDIV_CODE, TOLERATED, band_lines, control,  # noqa: E402
                               deck, distinct_times, edge_band, levels_present, ndiv_lines, ring_kick,
@@ -218,20 +219,6 @@ def power_deck(corner, run_dir, pick, copy_path, ports):
 
 
 # measurement
-
-def window_mean(time, values, start, stop):
-    """Time average of values from start to stop, the ends interpolated between samples."""
-    time = measure.increasing("time", time, 2)
-    values = measure.series("current", values, 2)
-    if values.size != time.size:
-        raise ValueError("time and current differ in length")
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"the window {start:g} to {stop:g} s is empty or lies outside the run")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate([[start], time[inside], [stop]])
-    v = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
-    return float(np.trapezoid(v, t) / (stop - start))
-
 
 def measure_power(time, values, vdd, groups=GROUPS):
     """Power per group in W from the run's columns, as COLUMNS orders them.

@@ -85,6 +85,20 @@ def edges_from_columns(time, values, level, edge="rise"):
     return [crossings(time, values[:, column], level, edge) for column in range(values.shape[1])]
 
 
+def window_mean(time, values, start, stop, name="current"):
+    """Time average of values from start to stop, trapezoidal, the ends interpolated between samples."""
+    time = increasing("time", time, 2)
+    values = series(name, values, 2)
+    if values.size != time.size:
+        raise ValueError(f"{values.size} {name}s for {time.size} times")
+    start, stop = _number("start", start), _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start:g} to {stop:g} s is empty or lies outside the run")
+    inside = (time > start) & (time < stop)
+    at = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(at, time, values), at) / (stop - start))
+
+
 def mean_period(edges):
     """Mean spacing of successive edges, from the first to the last."""
     edges = increasing("edges", edges, 2)

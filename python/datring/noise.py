@@ -215,18 +215,8 @@ def mean_power(time, current, vdd, start, stop):
     `current` is the current drawn from the supply, positive when the circuit draws it (the
     negative of ngspice's current through the source). The window should hold whole periods.
     """
-    time = measure.increasing("time", time, 2)
-    current = measure.series("supply current", current, 2)
-    if current.size != time.size:
-        raise ValueError(f"{current.size} currents for {time.size} times")
     vdd = measure._number("supply voltage", vdd, positive=True)
-    start, stop = measure._number("start", start), measure._number("stop", stop)
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"window {start:g} to {stop:g} s lies outside the run")
-    inside = (time > start) & (time < stop)
-    at = np.concatenate([[start], time[inside], [stop]])
-    drawn = np.interp(at, time, current)
-    power = vdd * float(np.trapezoid(drawn, at)) / (stop - start)
+    power = vdd * measure.window_mean(time, current, start, stop, "supply current")
     if not power > 0:
         raise ValueError(f"the supply delivers {power:g} W, not a positive power")
     return power
