@@ -636,9 +636,10 @@ def run(corner, run_dir):
         f_out = isf[ratio]["frequency"]
         jitter = {name: noise.rms_jitter(grid, spectra[name], f_out) for name in SOURCES}
         total = math.sqrt(sum(value ** 2 for value in jitter.values()))
+        budget_rows = noise.budget_rows(jitter)
         results[ratio] = {"spectra": spectra, "free": free, "jitter": jitter, "total": total}
         progress(f"noise: N = {ratio} against the jitter budget")
-        for line, value, limit, excess in noise.budget_rows(jitter):
+        for line, value, limit, excess in budget_rows:
             verdict = f"over by {1e12 * excess:.2f} ps" if excess > 0 else "within"
             progress(f"  {line:38s} {1e12 * value:6.2f} ps  budget {1e12 * limit:4.1f} ps  {verdict}")
         rms, dc = noise.rms_and_dc(noise.isf_grid(isf[ratio]["theta"], isf[ratio]["sensitivity"])[1])
@@ -653,8 +654,8 @@ def run(corner, run_dir):
                         f"n{ratio}_divider_ps": 1e12 * jitter["divider"],
                         f"n{ratio}_pfd_ps": 1e12 * jitter["pfd"],
                         f"n{ratio}_buffer_ps": 1e12 * jitter["phase buffer"],
-                        f"n{ratio}_divider_pfd_buffer_ps": 1e12 * math.sqrt(sum(jitter[name] ** 2 for name in
-                                                                                 ("divider", "pfd", "phase buffer"))),
+                        f"n{ratio}_divider_pfd_buffer_ps": 1e12 * {line: value for line, value, _, _ in budget_rows}[
+                            "divider, PFD and phase buffers"],
                         f"n{ratio}_divider_path_nodes": edge_counts[ratio],
                         f"n{ratio}_band": points[ratio]["band"], f"n{ratio}_trim": points[ratio]["trim"],
                         f"n{ratio}_vctrl_mv": 1e3 * points[ratio]["vctrl"],
